@@ -1,0 +1,129 @@
+Design review
+=============
+
+This table records the design review of the architecture (rows 1 to 16) and three later cases (rows 17 to 19) that held for the architecture as written and changed it, although none of the three has been simulated yet. Each row gives the fix now in the architecture and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 14
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 1
+     - An output that was high floats near \|Vtp\| through wait (1.06 V at tt, 0.93 V at ss, 1.16 V at ff for a buffer with 3 fF a rail at T = 40 ns), which is above vdd/2. A model with both outputs low in wait fails signoff logic, and the slice draws 5.6 fJ a cycle when its data toggles against 0.78 fJ when it repeats.
+     - serious
+     - Outputs are three-state in the models while PC is low, and every datasheet states the residual. The charge study measures the leak. A variant that clears both rails needs more clocks and belongs to a later release.
+     - signoff logic on every logic slice at tt and ss, the residual bench at each corner, the charge study
+     - not built yet, listed in signoff/pending
+   * - 2
+     - In a four-phase chain at T = 40 ns the inputs of a slice return to 00 while its own PC is still high. A combinational model then hands 00 to the next stage, while the transistors keep the datum.
+     - serious
+     - Each slice is modelled as a dual-rail register clocked by its PC (PC-edge always blocks in Verilog, an ff or statetable group in Liberty), with setup and hold to the PC rise and 00 legal while PC is high.
+     - the four-phase chain bench, with at least four slices run in Verilog and as extracted netlists in ngspice, whose outputs must agree
+     - not built yet, listed in signoff/pending
+   * - 3
+     - A stand-alone bitline sense cell has PC as its only input and equal loads on BL and BL_N, so no function can name the rail that rises and signoff logic cannot pass it.
+     - serious
+     - The stand-alone sense cell is dropped, the column is sensed by a plaq_buf_x2 with its inputs on VGND, and the ROM slice is signed off whole. Row 18 gives the bitline stage its own cell again, with the bitlines as pins.
+     - signoff logic and lvs on the ROM slice
+     - not built yet, listed in signoff/pending
+   * - 4
+     - The four met2 tracks of the phase band lie over the pfet region in every placement, and a bare slice does not show them. A 0.14 um met1 strap on Y under the band gains about 21 aF at 133.86 aF/um², more than 2% of an output below 1 fF.
+     - serious
+     - plaq-balance adds the band coupling of each net from its overlap with the band and the kit's coefficients, and the ROM slice is extracted whole.
+     - a plaq-balance case with wiring under the band on one rail only, which must fail
+     - not built yet, listed in signoff/pending
+   * - 5
+     - A pin whose only access point is on li1 track j = 10 (y = 3.57 um) passes on a lone slice. In a row the band forbids its via1 and the neighbour's PC stub cuts its met1 track.
+     - serious
+     - Pins must cover a track crossing with j from 1 to 8, and plaq-pins judges each slice with the band and its neighbours' stubs in place.
+     - a plaq-pins case whose only access point is on track j = 10, which must fail
+     - not built yet, listed in signoff/pending
+   * - 6
+     - A route cannot cross a band on vertical met3, because the kit's technology LEF makes met3 horizontal and met4 vertical.
+     - minor
+     - Band crossings are routed on met4.
+     - the routed block
+     - not built yet, listed in signoff/pending
+   * - 7
+     - A lone logic slice has no tap, so plaq-wells rejects every correct slice, whether it reports an error or a finding. A defect whose check ends in an error could also be scored as caught.
+     - serious
+     - Wells are judged on arrays that the kit builds, a well with no contacted tap is a finding, and only exit 1 with the expected rule counts as a catch.
+     - plaq-wells on the kit's arrays, and the defect-set score, which prints errors apart from catches
+     - not built yet, listed in signoff/pending
+   * - 8
+     - The deck grows the latch-up reach (LU.2, LU.3) from each contacted tap's licon in square steps clipped to the well. A plain distance to the tap passes a pdiff 14.95 um from a tap whose licon is 0.12 um inside it, which the deck fails, and errs the other way on a diagonal.
+     - serious
+     - plaq-wells repeats the deck's construction and reads the steps from the deck.
+     - plaq-wells limit cases at 14.91 and 14.92 um from the licon edge, straight and diagonal
+     - not built yet, listed in signoff/pending
+   * - 9
+     - The unprogrammed ROM device had a floating source that kept charge from the last read of its word, so a repeated read drew less. The coupling from BL_N of one column to BL of the next also depended on the word.
+     - serious
+     - The unprogrammed device has its gate and source on VGND, and a grounded met3 shield runs between neighbouring bitline pairs.
+     - the ROM slice's charge per read over all 16 words, repeated and changed (benches/rom_charge)
+     - not built yet, listed in signoff/pending
+   * - 10
+     - Rule values compared as floating-point micrometres misjudge exact edges (0.23 + 0.46 × 4 + 0.085 gives 2.1550000000000002).
+     - minor
+     - All geometry is held in integer nanometres.
+     - the rule table loader's limit tests (tests/test_rules.py), and later each check's limit cases
+     - covered by tests/test_rules.py. The checks' limit cases are not built yet, listed in signoff/pending
+   * - 11
+     - plaq-grid judged pins by centre line, so a pin from x = 0.145 to 0.485 um was rejected although it covers the crossing at 0.23 um.
+     - minor
+     - Pins are judged by whether they cover a track crossing.
+     - a legal off-centre plaq-grid case, which must pass
+     - not built yet, listed in signoff/pending
+   * - 12
+     - A balance fault drawn with a fixed patch drifts past or inside the limit as the base cell's own imbalance changes.
+     - minor
+     - The fault's build step sizes the added met1 from the base cell's extraction.
+     - the balance_past fault and its inside case
+     - not built yet, listed in signoff/pending
+   * - 13
+     - With one characterisation session per corner on 2 cores, the third corner waits a whole session. The 8-core budget also had only 2 minutes of slack.
+     - serious
+     - Characterisation runs a pool of ngspice sessions, one a core, each loading its corner once. The budget keeps 15% slack within 60 minutes and gains a measured 2-core column, and CI prints the time of each step.
+     - CI's printed step times (reports/ci_times.md), here and on a 2-core run
+     - covered by CI's printed step times (reports/ci_times.md) for the budget. The session pool and the 2-core column are not built yet, listed in signoff/pending
+   * - 14
+     - The kit draws mismatch when the netlist is read, so 100 samples taken by alterparam and reset in one session are identical, and reading the netlist again costs 8 s a sample.
+     - serious
+     - The Monte Carlo deck holds N copies of each cell with their own sources in one session with a fixed seed.
+     - the Monte Carlo test that the spread across copies is not zero
+     - not built yet, listed in signoff/pending
+   * - 15
+     - A series stack whose midpoint can be cut off on both sides keeps the previous cycle's charge (XOR2 at A = B = 1), so no tree with such a stack discharges every internal node in every evaluation.
+     - serious
+     - Pull-down networks are fully connected, and XOR2 shares its B-gated devices between the two trees, with A and A_N grounding the shared nodes.
+     - the charge study of plaq_and2_x1 and plaq_xor2_x1, which reports the history dependence that remains
+     - not built yet, listed in signoff/pending
+   * - 16
+     - The PC pin's capacitance had no definition, and the charge on that pin includes the rising output.
+     - minor
+     - It is the charge of one unloaded rising edge at the worst side state, divided by the swing.
+     - signoff arcs, which compares pin capacitance within a factor of 1.35
+     - not built yet, listed in signoff/pending
+   * - 17
+     - At tt a slice that last held Y = 1 keeps Y at 1.06 V, so the pfet of Y_N needs PC near 2.1 V while the pfet of Y is already on, and the old 1 is latched again unless Y and its load are discharged first. Setup measured with both outputs at 0 V misses this, comes out too short and ignores the load.
+     - serious
+     - Setup and hold are measured starting from the opposite datum's recovered state (the old high rail at its residual) at the largest output load. Clock-to-output delay keeps the 0 V start.
+     - the setup bench on the extracted buffer (benches/setup_residual.sp), then signoff arcs on the setup and hold tables
+     - not built yet, listed in signoff/pending
+   * - 18
+     - The bitline stage is a plaq_buf_x2 with its inputs on VGND, so its models give fixed outputs whatever the word holds, and the ROM's logic view cannot read a 1. Its setup and hold lie on the constant A and A_N, so a wordline that discharges a bitline too late for PC0 still meets timing.
+     - serious
+     - The bitline stage gets its own cell and views, with BL and BL_N as bidirectional pins sampled at the PC rise and with setup and hold characterised on them. This agrees with row 3, which dropped a sense cell whose only input was PC, because the new cell has BL and BL_N as pins and its function can be stated in them.
+     - signoff logic, liberty and arcs on the bitline cell, and signoff logic on the ROM slice
+     - not built yet, listed in signoff/pending
+   * - 19
+     - The router treats Y and Y_N as unrelated nets, so 40 um of wire against 50 um gives about 20% imbalance, ten times the 2% limit, and no proof run looks at the routed block. Routing imbalance is the main leak of a measured masked dual-rail chip (Masked Dual-Rail Precharge Logic Encounters State-of-the-Art Power Analysis Methods, section IV).
+     - serious
+     - Each pair is routed as matched parallel wires, and plaq-balance runs on the extracted routed block against the same 2% limit.
+     - plaq-balance on the extracted routed block
+     - not built yet, listed in signoff/pending

@@ -1,0 +1,445 @@
+import argparse
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, fields
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+TABLE = Path(__file__).resolve().parent.parent / "rules" / "plaq_slice.toml"
+
+# sky130 minimum for nfet_01v8 and pfet_01v8
+KIT_MIN_WIDTH = 420
+KIT_MIN_LENGTH = 150
+
+# templayer grown from the taps, templayer of uncovered diffusion, rule name
+REACHES = {
+    "lu2": ("ptap_reach", "ptap_missing", "LU.2"),
+    "lu3": ("ntap_reach", "ntap_missing", "LU.3"),
+}
+
+NUMBER = r"[0-9]+(?:\.[0-9]+)?"
+
+
+class RuleError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class SliceRules:
+    table: Path
+    kit: Path
+    grid: int
+    site_name: str
+    site_width: int
+    height: int
+    tracks: int
+    track_pitch: int
+    li1_x_offset: int
+    li1_x_pitch: int
+    li1_y_offset: int
+    li1_y_pitch: int
+    pin_rows: tuple[int, int]
+    rail_layer: str
+    rail_width: int
+    band_layer: str
+    band_width: int
+    band_centres: tuple[int, ...]
+    band_nets: tuple[str, ...]
+    stub_layer: str
+    stub_width: int
+    stub_bottom: int
+    stub_top: int
+    nwell_bottom: int
+    implant_split: int
+    device_models: tuple[str, ...]
+    device_min_length: int
+    device_min_width: int
+    boundary: tuple[int, int]
+    nwell_min_width: int
+    nwell_min_space: int
+    lu2_steps: tuple[int, ...]
+    lu3_steps: tuple[int, ...]
+    lu2_limit: int
+    lu3_limit: int
+
+    @property
+    def nwell_height(self):
+        return self.height - self.nwell_bottom
+
+    def li1_x(self, i):
+        return self.li1_x_offset + i * self.li1_x_pitch
+
+    def li1_y(self, j):
+        return self.li1_y_offset + j * self.li1_y_pitch
+
+    def pin_ys(self):
+        first, last = self.pin_rows
+        return tuple(self.li1_y(j) for j in range(first, last + 1))
+
+
+class _Table:
+    def __init__(self, path):
+        self.path = path
+        try:
+            with open(path, "rb") as handle:
+                self.data = tomllib.load(handle)
+        except FileNotFoundError:
+            raise RuleError(f"rule table {path} does not exist") from None
+        except OSError as error:
+            raise RuleError(f"rule table {path} cannot be read: {error.strerror}") from None
+        except tomllib.TOMLDecodeError as error:
+            raise RuleError(f"{path}: {error}") from None
+        self.grid = self.integer("kit", "manufacturing_grid")
+        if self.grid <= 0:
+            raise RuleError(f"{path}: [kit] manufacturing_grid must be positive, got {self.grid}")
+
+    def value(self, section, key):
+        try:
+            return self.data[section][key]
+        except (KeyError, TypeError):
+            raise RuleError(f"{self.path}: [{section}] {key} is missing") from None
+
+    def text(self, section, key):
+        value = self.value(section, key)
+        if not isinstance(value, str) or not value:
+            raise RuleError(f"{self.path}: [{section}] {key} must be a non-empty string, got {value!r}")
+        return value
+
+    def texts(self, section, key):
+        value = self.value(section, key)
+        if not isinstance(value, list) or not value or not all(isinstance(item, str) and item for item in value):
+            raise RuleError(f"{self.path}: [{section}] {key} must be a list of strings, got {value!r}")
+        return tuple(value)
+
+    def integer(self, section, key):
+        value = self.value(section, key)
+        if type(value) is not int:
+            raise RuleError(f"{self.path}: [{section}] {key} must be an integer, got {value!r}")
+        return value
+
+    def integers(self, section, key, count=None):
+        value = self.value(section, key)
+        if not isinstance(value, list) or not value or any(type(item) is not int for item in value):
+            raise RuleError(f"{self.path}: [{section}] {key} must be a list of integers, got {value!r}")
+        if count is not None and len(value) != count:
+            raise RuleError(f"{self.path}: [{section}] {key} must have {count} entries, got {value!r}")
+        return tuple(value)
+
+    def length(self, section, key, positive=True):
+        value = self.integer(section, key)
+        self._on_grid(section, key, value, positive)
+        return value
+
+    def lengths(self, section, key):
+        values = self.integers(section, key)
+        for value in values:
+            self._on_grid(section, key, value, True)
+        return values
+
+    def _on_grid(self, section, key, value, positive):
+        if value < 0 or (positive and value == 0):
+            raise RuleError(f"{self.path}: [{section}] {key} = {value} must be {'positive' if positive else 'zero or more'}")
+        if value % self.grid:
+            raise RuleError(f"{self.path}: [{section}] {key} = {value} nm is off the {self.grid} nm manufacturing grid")
+
+
+def _nanometres(text, grid, where):
+    try:
+        value = Decimal(text) * 1000
+    except InvalidOperation:
+        raise RuleError(f"{where}: {text!r} is not a number") from None
+    if value != value.to_integral_value():
+        raise RuleError(f"{where}: {text} um is not a whole number of nanometres")
+    value = int(value)
+    if value <= 0:
+        raise RuleError(f"{where}: {text} um must be positive")
+    if value % grid:
+        raise RuleError(f"{where}: {text} um is off the {grid} nm manufacturing grid")
+    return value
+
+
+def _read_lines(path, what):
+    if not path.is_file():
+        raise RuleError(f"{what} {path} is missing")
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        return handle.read().splitlines()
+
+
+# klayout deck
+
+def _drc_value(path, lines, rule, check, grid):
+    output = re.compile(r"\.output\(\s*[\"']" + re.escape(rule) + r"[\"']")
+    hits = [number for number, line in enumerate(lines, 1)
+            if output.search(line) and not line.lstrip().startswith("#")]
+    if not hits:
+        raise RuleError(f"{path}: rule {rule} not found")
+    if len(hits) > 1:
+        raise RuleError(f"{path}: rule {rule} is output on more than one line ({', '.join(map(str, hits))})")
+
+    number = hits[0]
+    where = f"{path}:{number}"
+    arguments = re.findall(r"\." + check + r"\(\s*([^,()]*?)\s*[,)]", lines[number - 1])
+    if len(arguments) != 1:
+        raise RuleError(f"{where}: cannot parse the {check} of rule {rule}: {lines[number - 1].strip()}")
+    if not re.fullmatch(NUMBER, arguments[0]):
+        raise RuleError(f"{where}: cannot parse the {check} of rule {rule}: {arguments[0]!r} is not a number")
+    return _nanometres(arguments[0], grid, f"{where} ({rule})")
+
+
+# magic tech file
+
+def _logical_lines(lines):
+    # join backslash continuations, keeping the number of the first line
+    joined = []
+    pending = None
+    for number, line in enumerate(lines, 1):
+        text = line.rstrip()
+        if pending is not None:
+            pending = (pending[0], pending[1] + " " + text.rstrip("\\").strip())
+        else:
+            pending = (number, text.rstrip("\\").strip())
+        if not text.endswith("\\"):
+            joined.append(pending)
+            pending = None
+    if pending is not None:
+        joined.append(pending)
+    return [(number, text) for number, text in joined if text and not text.startswith("#")]
+
+
+def _templayer(path, logical, name):
+    starts = [index for index, (_, text) in enumerate(logical)
+              if text.split()[:2] == ["templayer", name]]
+    if not starts:
+        raise RuleError(f"{path}: templayer {name} not found")
+    if len(starts) > 1:
+        numbers = ", ".join(str(logical[index][0]) for index in starts)
+        raise RuleError(f"{path}: templayer {name} is defined more than once (lines {numbers})")
+
+    start = starts[0]
+    scale = [text for _, text in logical[:start] if text.split()[0] == "scalefactor"]
+    if not scale or "nanometers" not in scale[-1].split():
+        raise RuleError(f"{path}:{logical[start][0]}: templayer {name} is not in a style scaled in nanometers")
+
+    body = []
+    for number, text in logical[start + 1:]:
+        words = text.split()
+        if words[0] in ("templayer", "layer", "style", "end"):
+            break
+        body.append((number, words))
+    return logical[start][0], body
+
+
+def _reach_steps(path, logical, name):
+    line, body = _templayer(path, logical, name)
+    steps = []
+    for number, words in body:
+        if words[0] == "grow":
+            if len(words) != 2 or not re.fullmatch("[0-9]+", words[1]) or int(words[1]) == 0:
+                raise RuleError(f"{path}:{number}: cannot parse the grow step of templayer {name}: {' '.join(words)}")
+            steps.append(int(words[1]))
+        elif words[0] not in ("and", "and-not", "or"):
+            # any other operation changes the reach in a way these sums do not cover
+            raise RuleError(f"{path}:{number}: unexpected '{words[0]}' in templayer {name}")
+    if not steps:
+        raise RuleError(f"{path}:{line}: templayer {name} has no grow steps")
+    return tuple(steps)
+
+
+def _reach_limit(path, logical, reach, missing, rule, grid):
+    _, body = _templayer(path, logical, missing)
+    if ["and-not", reach] not in [words for _, words in body]:
+        raise RuleError(f"{path}: templayer {missing} is not cut by {reach}")
+
+    hits = [(number, text) for number, text in logical if text.split()[:2] == ["cifmaxwidth", missing]]
+    if len(hits) != 1:
+        raise RuleError(f"{path}: expected one 'cifmaxwidth {missing}' check, found {len(hits)}")
+    number, text = hits[0]
+    found = re.search(r'"[^"]*<\s*(' + NUMBER + r')\s*um\s*\((LU\.[0-9.]+)\)\s*"', text)
+    if not found:
+        raise RuleError(f"{path}:{number}: cannot parse the limit and rule name of 'cifmaxwidth {missing}': {text}")
+    if found.group(2) != rule:
+        raise RuleError(f"{path}:{number}: 'cifmaxwidth {missing}' names rule {found.group(2)}, expected {rule}")
+    return _nanometres(found.group(1), grid, f"{path}:{number} ({rule})")
+
+
+# loader
+
+def load(table=None, pdk_root=None):
+    table_path = Path(table) if table is not None else TABLE
+    source = _Table(table_path)
+
+    grid = source.grid
+    kit_name = source.text("kit", "name")
+    drc_name = source.text("kit", "drc_deck")
+    tech_name = source.text("kit", "magic_tech")
+
+    project = dict(
+        table=table_path,
+        grid=grid,
+        site_name=source.text("site", "name"),
+        site_width=source.length("site", "width"),
+        height=source.length("site", "height"),
+        tracks=source.integer("site", "tracks"),
+        track_pitch=source.length("site", "track_pitch"),
+        li1_x_offset=source.length("li1_grid", "x_offset", positive=False),
+        li1_x_pitch=source.length("li1_grid", "x_pitch"),
+        li1_y_offset=source.length("li1_grid", "y_offset", positive=False),
+        li1_y_pitch=source.length("li1_grid", "y_pitch"),
+        pin_rows=source.integers("li1_grid", "pin_rows", count=2),
+        rail_layer=source.text("rails", "layer"),
+        rail_width=source.length("rails", "width"),
+        band_layer=source.text("band", "layer"),
+        band_width=source.length("band", "width"),
+        band_centres=source.lengths("band", "centres"),
+        band_nets=source.texts("band", "nets"),
+        stub_layer=source.text("pc_stub", "layer"),
+        stub_width=source.length("pc_stub", "width"),
+        stub_bottom=source.length("pc_stub", "bottom", positive=False),
+        stub_top=source.length("pc_stub", "top"),
+        nwell_bottom=source.length("wells", "nwell_bottom"),
+        implant_split=source.length("wells", "implant_split"),
+        device_models=source.texts("devices", "models"),
+        device_min_length=source.length("devices", "min_length"),
+        device_min_width=source.length("devices", "min_width"),
+        boundary=source.integers("boundary", "gds", count=2),
+    )
+
+    # kit decks
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleError("PDK_ROOT is not set, so the kit's decks cannot be read")
+    kit = Path(root) / kit_name
+    if not kit.is_dir():
+        raise RuleError(f"kit folder {kit} does not exist ([kit] name = {kit_name!r} in {table_path})")
+    drc_path = kit / drc_name
+    tech_path = kit / tech_name
+    drc_lines = _read_lines(drc_path, f"KLayout DRC deck ([kit] drc_deck in {table_path})")
+    tech_lines = _logical_lines(_read_lines(tech_path, f"Magic tech file ([kit] magic_tech in {table_path})"))
+
+    kit_values = dict(
+        kit=kit,
+        nwell_min_width=_drc_value(drc_path, drc_lines, "nwell.1", "width", grid),
+        nwell_min_space=_drc_value(drc_path, drc_lines, "nwell.2a", "space", grid),
+    )
+    for key, (reach, missing, rule) in REACHES.items():
+        kit_values[f"{key}_steps"] = _reach_steps(tech_path, tech_lines, reach)
+        kit_values[f"{key}_limit"] = _reach_limit(tech_path, tech_lines, reach, missing, rule, grid)
+
+    rules = SliceRules(**project, **kit_values)
+    _enforce(rules, drc_path, tech_path)
+    return rules
+
+
+def _enforce(rules, drc_path, tech_path):
+    table = rules.table
+
+    def fail(message):
+        raise RuleError(f"{table}: {message}")
+
+    # site and track grid
+    if rules.tracks <= 0:
+        fail(f"[site] tracks must be positive, got {rules.tracks}")
+    if rules.height != rules.tracks * rules.track_pitch:
+        fail(f"[site] height {rules.height} is not tracks x track_pitch "
+             f"({rules.tracks} x {rules.track_pitch} = {rules.tracks * rules.track_pitch})")
+    first, last = rules.pin_rows
+    if not 0 <= first <= last < rules.tracks:
+        fail(f"[li1_grid] pin_rows {list(rules.pin_rows)} must be rows in order within 0 to {rules.tracks - 1}")
+    if rules.li1_x_offset >= rules.site_width:
+        fail(f"[li1_grid] x_offset {rules.li1_x_offset} lies outside the site width {rules.site_width}")
+
+    # phase band and stub
+    if len(rules.band_nets) != len(rules.band_centres):
+        fail(f"[band] has {len(rules.band_centres)} centres but {len(rules.band_nets)} nets")
+    for centre in rules.band_centres:
+        if 2 * centre - rules.band_width < 0 or 2 * centre + rules.band_width > 2 * rules.height:
+            fail(f"[band] track at {centre} with width {rules.band_width} lies outside the site (0 to {rules.height})")
+    if not rules.stub_bottom < rules.stub_top <= rules.height:
+        fail(f"[pc_stub] bottom {rules.stub_bottom} and top {rules.stub_top} must lie in order within the site")
+
+    # wells against the kit
+    if not 0 < rules.nwell_bottom < rules.height:
+        fail(f"[wells] nwell_bottom {rules.nwell_bottom} lies outside the site (0 to {rules.height})")
+    if rules.implant_split != rules.nwell_bottom:
+        fail(f"[wells] implant_split {rules.implant_split} must equal nwell_bottom {rules.nwell_bottom}")
+    if rules.nwell_height < rules.nwell_min_width:
+        fail(f"slice nwell from {rules.nwell_bottom} to {rules.height} is {rules.nwell_height} nm wide, "
+             f"below nwell.1 ({rules.nwell_min_width} nm in {drc_path})")
+    if 2 * rules.nwell_bottom < rules.nwell_min_space:
+        fail(f"nwell gap between rows mirrored about VGND is {2 * rules.nwell_bottom} nm, "
+             f"below nwell.2a ({rules.nwell_min_space} nm in {drc_path})")
+
+    # latch-up reach
+    for key, (reach, _, rule) in REACHES.items():
+        steps = getattr(rules, f"{key}_steps")
+        limit = getattr(rules, f"{key}_limit")
+        if sum(steps) > limit:
+            raise RuleError(f"{tech_path}: templayer {reach} grows {sum(steps)} nm in total, "
+                            f"past the {rule} limit of {limit} nm")
+
+    # devices
+    if rules.device_min_width < KIT_MIN_WIDTH:
+        fail(f"[devices] min_width {rules.device_min_width} is below the kit minimum of {KIT_MIN_WIDTH}")
+    if rules.device_min_length < KIT_MIN_LENGTH:
+        fail(f"[devices] min_length {rules.device_min_length} is below the kit minimum of {KIT_MIN_LENGTH}")
+
+
+# command line
+
+def _steps_text(steps):
+    runs = []
+    for step in steps:
+        if runs and runs[-1][0] == step:
+            runs[-1][1] += 1
+        else:
+            runs.append([step, 1])
+    parts = [f"{step} x{count}" if count > 1 else str(step) for step, count in runs]
+    return f"{', '.join(parts)} (sum {sum(steps)})"
+
+
+def _rows(rules):
+    kit_sources = {
+        "nwell_min_width": "nwell.1",
+        "nwell_min_space": "nwell.2a",
+        "lu2_steps": "LU.2 ptap_reach",
+        "lu3_steps": "LU.3 ntap_reach",
+        "lu2_limit": "LU.2",
+        "lu3_limit": "LU.3",
+    }
+    rows = []
+    for field in fields(rules):
+        value = getattr(rules, field.name)
+        if field.name.endswith("_steps"):
+            text = _steps_text(value)
+        elif isinstance(value, tuple):
+            text = " ".join(map(str, value))
+        else:
+            text = str(value)
+        rows.append((field.name, text, kit_sources.get(field.name, "")))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="plaq-rules", description="Print the resolved PLAQ slice rule table (lengths in nm).")
+    parser.add_argument("--table", help="rule table (default: rules/plaq_slice.toml of the repository)")
+    parser.add_argument("--pdk-root", help="PDK root (default: $PDK_ROOT)")
+    options = parser.parse_args(argv)
+
+    try:
+        rules = load(table=options.table, pdk_root=options.pdk_root)
+    except RuleError as error:
+        print(f"plaq-rules: error: {error}", file=sys.stderr)
+        return 2
+
+    rows = _rows(rules)
+    name_width = max(len(name) for name, _, _ in rows)
+    value_width = max(len(text) for _, text, _ in rows)
+    for name, text, source in rows:
+        print(f"{name:<{name_width}}  {text:<{value_width}}  {source}".rstrip())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
