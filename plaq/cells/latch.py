@@ -1,0 +1,77 @@
+from .. import layout
+from .. import tech as kit
+
+N_STRIP_Y = 600
+P_STRIP_Y = 3330
+N_WIDTH = 420
+P_WIDTH = 420
+CONTACT_ROW_N = N_STRIP_Y + N_WIDTH // 2
+CONTACT_ROW_P = P_STRIP_Y + P_WIDTH // 2
+PIN_ROW_LOW = 4
+PIN_ROW_HIGH = 6
+CROSS_Y = 6
+CROSS_Y_N = 8
+MET1_HALF = kit.CONTACT // 2 + kit.MCON_MET1_SIDE
+MET1_END = kit.CONTACT // 2 + kit.MCON_MET1_END
+
+
+class Slice(layout.Slice):
+    """A 2N-2N2P slice: one n strip that holds the latch pair and the pull-down trees, and the pfet pair on PC."""
+
+    def __init__(self, technology, name, sites, ports):
+        super().__init__(technology, name, sites, ports)
+        self.gate_x = {}
+        self.contact_y = CONTACT_ROW_N
+
+    def n_strip(self, contacts, gates):
+        self.strip("n", N_STRIP_Y, N_WIDTH, contacts, gates)
+        for n, net in enumerate(gates):
+            self.gate_x.setdefault(net, []).append((contacts[n][0] + contacts[n + 1][0]) // 2)
+
+    def to_rail(self, x, layer="li1"):
+        half = kit.CONTACT // 2
+        if layer == "li1":
+            self.li((x - half, -half, x + half, CONTACT_ROW_N), "VGND")
+            self.mcon(x, 0, "VGND")
+        else:
+            self.mcon(x, CONTACT_ROW_N, "VGND")
+            self.met1((x - MET1_HALF, 0, x + MET1_HALF, CONTACT_ROW_N), "VGND")
+
+    def gate_poly(self, x, top):
+        """Extend a gate of the n strip up to y = top."""
+        self.poly((x - 75, N_STRIP_Y + N_WIDTH, x + 75, top))
+
+    def input_pin(self, net, row):
+        x, y = self.gate_x[net][0], self.tech.row(row)
+        self.gate_poly(x, y)
+        self.poly_contact(x, y, net)
+        half = kit.CONTACT // 2
+        self.signal_pin(net, (x - half, y - 175, x + half, y + 175))
+
+    def latch(self, left):
+        """The cross-coupled pairs: Y on the contact column at left, PC in the middle, Y_N at left + 2 sites."""
+        site = self.rules.site_width
+        middle, right = left + site, left + 2 * site
+        gate_y_n, gate_y = left + site // 2, middle + site // 2
+        self.strip("p", P_STRIP_Y, P_WIDTH, [(left, "Y"), (middle, "PC"), (right, "Y_N")], ["Y_N", "Y"])
+        for x in (gate_y_n, gate_y):
+            self.poly((x - 75, N_STRIP_Y + N_WIDTH, x + 75, P_STRIP_Y))
+
+        for x, net in ((left, "Y"), (right, "Y_N")):
+            self.mcon(x, CONTACT_ROW_N, net)
+            self.mcon(x, CONTACT_ROW_P, net)
+            self.met1((x - MET1_HALF, CONTACT_ROW_N - MET1_END, x + MET1_HALF, CONTACT_ROW_P + MET1_END), net)
+
+        half = kit.CONTACT // 2
+        y = self.tech.row(CROSS_Y)
+        self.mcon(left, y, "Y")
+        self.poly_contact(gate_y, y, "Y", li="h")
+        self.signal_pin("Y", (left - half, y - half, gate_y + half + kit.LI_PAD_END, y + half), "OUTPUT")
+
+        y = self.tech.row(CROSS_Y_N)
+        self.mcon(right, y, "Y_N")
+        self.poly_contact(gate_y_n, y, "Y_N", li="h")
+        self.signal_pin("Y_N", (gate_y_n - half - kit.LI_PAD_END, y - half, right + half, y + half), "OUTPUT")
+
+        self.mcon(middle, CONTACT_ROW_P, "PC")
+        self.pc_stub(middle)

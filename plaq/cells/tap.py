@@ -1,0 +1,33 @@
+from .. import layout
+from .. import tech as kit
+
+NAME = "plaq_tap"
+PORTS = ["VGND", "VPWR"]
+SITES = 2
+TAP = 410
+PTAP_Y = 520
+NTAP_Y = 4905
+ISLAND = 330
+
+
+def build(technology):
+    """Ties the substrate to VGND and the nwell to VPWR. The implants are swapped against the logic slices."""
+    r = technology.rules
+    cell = layout.Slice(technology, NAME, SITES, PORTS, well=False)
+    x = cell.width // 2
+    cell.add("nwell", (0, r.nwell_bottom, cell.width, cell.height))
+    margin = layout.IMPLANT_MARGIN
+    cell.add("psdm", (0, margin, cell.width, PTAP_Y + ISLAND))
+    cell.add("nsdm", (0, PTAP_Y + ISLAND, cell.width, r.implant_split))
+    cell.add("psdm", (0, r.implant_split, cell.width, NTAP_Y - ISLAND))
+    cell.add("nsdm", (0, NTAP_Y - ISLAND, cell.width, cell.height - margin))
+
+    half, contact = TAP // 2, kit.CONTACT // 2
+    for y, rail, net in ((PTAP_Y, 0, "VGND"), (NTAP_Y, cell.height, "VPWR")):
+        cell.add("tap", (x - half, y - half, x + half, y + half))
+        cell.add("licon1", (x - contact, y - contact, x + contact, y + contact))
+        bottom = min(y - contact - kit.LI_PAD_END, rail - contact)
+        top = max(y + contact + kit.LI_PAD_END, rail + contact)
+        cell.li((x - contact, bottom, x + contact, top), net)
+        cell.mcon(x, rail, net)
+    return cell
