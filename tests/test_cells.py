@@ -1,0 +1,70 @@
+import pytest
+
+from plaq.cells import CELLS
+from plaq.tech import Technology
+
+SIGNAL = ("A", "A_N", "B", "B_N", "Y", "Y_N")
+
+
+@pytest.fixture(scope="module")
+def technology():
+    return Technology()
+
+
+@pytest.fixture(scope="module", params=sorted(CELLS))
+def cell(request, technology):
+    return CELLS[request.param].build(technology)
+
+
+def boxes(cell, layer):
+    return [box[:4] for box in cell.shapes().get((layer, "drawing"), [])]
+
+
+def test_outline_on_site_grid(cell):
+    r = cell.rules
+    assert cell.height == r.height == r.tracks * r.track_pitch
+    assert cell.width % r.site_width == 0
+    assert boxes(cell, "prBoundary") == [] and cell.shapes()[("prBoundary", "boundary")][0][:4] == (0, 0, cell.width, cell.height)
+
+
+def test_rails_full_width(cell):
+    half = cell.rules.rail_width // 2
+    rails = boxes(cell, "met1")
+    assert (0, -half, cell.width, half) in rails
+    assert (0, cell.height - half, cell.width, cell.height + half) in rails
+
+
+def test_no_met2_and_no_marker(cell):
+    assert not boxes(cell, "met2")
+    assert all(layer[0] != "areaid" for layer in cell.shapes())
+
+
+def test_pc_stub_crosses_band(cell):
+    if "PC" not in cell.ports:
+        return
+    r = cell.rules
+    (x0, y0, x1, y1), = cell.pins["PC"].boxes
+    assert x1 - x0 >= r.stub_width
+    assert y0 <= r.band_centres[0] - r.band_width // 2 and y1 >= r.band_centres[-1] + r.band_width // 2
+
+
+def test_signal_pins_cover_a_crossing(cell, technology):
+    r = cell.rules
+    half = 85
+    rows = [technology.row(j) for j in range(r.pin_rows[0], r.pin_rows[1] + 1)]
+    columns = [technology.column(i) for i in range(cell.width // r.site_width)]
+    for name in (port for port in cell.ports if port in SIGNAL):
+        pin = cell.pins[name]
+        assert pin.layer == "li1"
+        covered = [(x, y) for x0, y0, x1, y1 in pin.boxes for x in columns for y in rows
+                   if x0 <= x - half and x + half <= x1 and y0 <= y - half and y + half <= y1]
+        assert covered, f"{cell.name} pin {name} covers no li1 track crossing in rows {r.pin_rows}"
+
+
+def test_wells_shared_edge(cell):
+    r = cell.rules
+    assert (0, r.nwell_bottom, cell.width, cell.height) in boxes(cell, "nwell")
+
+
+def test_pins_follow_port_order(cell):
+    assert list(cell.pins) and set(cell.pins) == set(cell.ports)

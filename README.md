@@ -1,0 +1,41 @@
+# PLAQ
+
+PLAQ is a library of dual-rail 2N-2N2P charge-recovery slices for SKY130 (sky130A, devices from sky130_fd_pr) and the Python kit that draws, abstracts and checks them. Every slice is 16 tracks (5.44 um) high on the site `plaq_slice` (0.46 um), tiles by abutment, and carries a PC stub across a band of four met2 power-clock tracks, so one layout serves every phase.
+
+## Commands
+
+On a fresh machine these two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make library` | makes a virtual environment in build/venv, installs the kit with its pinned packages, draws every cell into build/gds, writes the abstracts into build/lef and extracts every cell into build/extracted with `signoff extract` |
+| `make check` | runs pytest, then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
+
+`make lef` copies the rebuilt abstracts over the committed ones in lef/ after a generator change. The committed LEF must equal the rebuilt one, and signoff's check `rebuilt` compares them.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off of every cell: DRC (the kit's KLayout deck and Magic's full rules), abutment, LVS, parasitic extraction, LEF, originality, models and the routed block. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending |
+| Magic, Netgen, KLayout, ngspice | run by `signoff` and by the benches |
+| Python 3.11 | the kit, with laygo2, gdstk, klayout, numpy and pytest from PyPI, pinned in pyproject.toml. laygo2 imports PyYAML and matplotlib without declaring them, so those are pinned too |
+
+The kit's models and decks are read in place from `$PDK_ROOT` (sky130A).
+
+## Layout
+
+The generators build each cell in a laygo2 design: the placement grid is the site, the li1 tracks and the phase band are laygo2 grids, and each contacted diffusion strip is a laygo2 template placed into the design. laygo2 falls short in two places, where gdstk does the work: merging the rectangles of each layer (and closing npc gaps below the npc spacing) and writing the GDS.
+
+| path | contents |
+|---|---|
+| plaq/rules.py | the slice rule table, with nwell.1, nwell.2a, LU.2 and LU.3 read from the kit's decks (`plaq-rules` prints it) |
+| plaq/tech.py | the laygo2 technology: layers, grids and the diffusion strip template |
+| plaq/layout.py, plaq/cells/ | the slice template and one generator a cell |
+| plaq/lef.py | abstracts written from the built layout |
+| cells/CELL/ | the hand-written CDL of each cell |
+| lef/ | committed abstracts and the site |
+| rules/ | plaq_slice.toml |
+| signoff/ | plaq.toml, plaq.limits.toml and the open items in pending |
+| doc/ | the reference manual: slice_rules.rst and design_review.rst |
+| reports/ | short results, each naming the run that made it |
