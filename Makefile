@@ -7,23 +7,28 @@ CONFIG := signoff/plaq.toml
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: library check install layouts lef extract test signoff pending clean
+SOURCES := $(shell git ls-files plaq rules pyproject.toml 2>/dev/null)
 
-library: extract
+library: build/.extracted
 
 install: $(BIN)/plaq-build
 
 $(BIN)/plaq-build: pyproject.toml
 	$(call timed,install,$(PYTHON) -m venv $(VENV) && $(BIN)/pip install --quiet --no-cache-dir -e . && touch $@)
 
-layouts: install
-	$(call timed,layouts,$(BIN)/plaq-build --gds build/gds --lef build/lef)
+layouts: build/.layouts
+
+build/.layouts: $(BIN)/plaq-build $(SOURCES)
+	$(call timed,layouts,$(BIN)/plaq-build --gds build/gds --lef build/lef && touch $@)
 
 # copies the rebuilt abstracts over the committed ones, after a generator change
-lef: layouts
+lef: build/.layouts
 	cp build/lef/*.lef lef/
 
-extract: layouts
-	$(call timed,extract,signoff extract $(CONFIG))
+extract: build/.extracted
+
+build/.extracted: build/.layouts $(wildcard cells/*/*.cdl) $(CONFIG)
+	$(call timed,extract,signoff extract $(CONFIG) && touch $@)
 
 check: test signoff pending
 

@@ -27,7 +27,12 @@ A cell is joined to its phase by a via where the stub crosses the track of that 
 
 Every slice draws nwell from ``wells.nwell_bottom`` up to the top edge of the site.
 The nwell edge is therefore at the same height in every slice, and abutted slices form one continuous nwell strip.
-The implant changes at the same height, with psdm below ``wells.implant_split`` and nsdm above it.
+The implant changes at the same height, with nsdm below ``wells.implant_split`` and psdm above it.
+Both implants stop ``wells.implant_margin`` short of the rails, which is half their spacing rule.
+The tap swaps them locally (psdm around its ptap, nsdm around its ntap), and the margin keeps those islands from meeting a mirrored row's implant corner to corner.
+
+The VGND li1 of a slice reaches 85 nm past the bottom edge to land its mcon on the rail.
+Every other li1 shape stays ``li1_grid.edge_clearance`` inside the top and bottom edges, so a mirrored neighbour's rail li1 is always a full li1 spacing away.
 
 The transistors are the kit's ``nfet_01v8`` below the split and ``pfet_01v8`` above it.
 No device may be drawn shorter or narrower than the minimum in ``[devices]``.
@@ -57,6 +62,7 @@ Key                           Value                       Meaning
 ``li1_grid.y_offset``         170                         y of li1 row 0 (nm)
 ``li1_grid.y_pitch``          340                         li1 row pitch (nm)
 ``li1_grid.pin_rows``         1, 8                        first and last li1 row holding pins
+``li1_grid.edge_clearance``   255                         least distance of non-rail li1 from the top and bottom edges (nm)
 ``rails.layer``               met1                        rail layer
 ``rails.width``               480                         rail width, centred on the site edge (nm)
 ``band.layer``                met2                        phase band layer
@@ -68,7 +74,8 @@ Key                           Value                       Meaning
 ``pc_stub.bottom``            3250                        stub bottom edge (nm)
 ``pc_stub.top``               5030                        stub top edge (nm)
 ``wells.nwell_bottom``        3060                        bottom edge of the nwell (nm)
-``wells.implant_split``       3060                        psdm and nsdm boundary (nm)
+``wells.implant_split``       3060                        nsdm and psdm boundary (nm)
+``wells.implant_margin``      190                         gap between the implants and the site's top and bottom edges (nm)
 ``devices.models``            nfet_01v8, pfet_01v8        transistor models
 ``devices.min_length``        150                         minimum gate length (nm)
 ``devices.min_width``         420                         minimum gate width (nm)

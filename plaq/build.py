@@ -12,10 +12,11 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--gds", default="build/gds", help="folder for CELL.gds")
     parser.add_argument("--lef", default="build/lef", help="folder for CELL.lef and the site LEF")
+    parser.add_argument("--table", help="the slice rule table (default: rules/plaq_slice.toml)")
     args = parser.parse_args(argv)
 
     try:
-        technology = Technology()
+        technology = Technology(args.table)
     except rules.RuleError as error:
         print(f"plaq-build: error: {error}", file=sys.stderr)
         return 2

@@ -8,8 +8,6 @@ from laygo2.object.physical import Rect, Text
 
 from . import tech as kit
 
-# implants stop half their spacing short of the rails, so mirrored rows never meet corner to corner
-IMPLANT_MARGIN = 190
 
 
 @dataclasses.dataclass
@@ -119,8 +117,8 @@ class Slice:
             self.pin(net, "met1", box, "INOUT", use)
         if well:
             self.add("nwell", (0, r.nwell_bottom, self.width, self.height))
-            self.add("nsdm", (0, IMPLANT_MARGIN, self.width, r.implant_split))
-            self.add("psdm", (0, r.implant_split, self.width, self.height - IMPLANT_MARGIN))
+            self.add("nsdm", (0, r.implant_margin, self.width, r.implant_split))
+            self.add("psdm", (0, r.implant_split, self.width, self.height - r.implant_margin))
 
     def well_pins(self):
         r = self.rules

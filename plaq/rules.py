@@ -53,6 +53,8 @@ class SliceRules:
     stub_top: int
     nwell_bottom: int
     implant_split: int
+    implant_margin: int
+    edge_clearance: int
     device_models: tuple[str, ...]
     device_min_length: int
     device_min_width: int
@@ -300,6 +302,8 @@ def load(table=None, pdk_root=None):
         stub_top=source.length("pc_stub", "top"),
         nwell_bottom=source.length("wells", "nwell_bottom"),
         implant_split=source.length("wells", "implant_split"),
+        implant_margin=source.length("wells", "implant_margin"),
+        edge_clearance=source.length("li1_grid", "edge_clearance"),
         device_models=source.texts("devices", "models"),
         device_min_length=source.length("devices", "min_length"),
         device_min_width=source.length("devices", "min_width"),
@@ -362,6 +366,10 @@ def _enforce(rules, drc_path, tech_path):
     # wells against the kit
     if not 0 < rules.nwell_bottom < rules.height:
         fail(f"[wells] nwell_bottom {rules.nwell_bottom} lies outside the site (0 to {rules.height})")
+    if not 0 <= rules.implant_margin < rules.implant_split:
+        fail(f"[wells] implant_margin {rules.implant_margin} must lie between 0 and implant_split {rules.implant_split}")
+    if not 0 <= rules.edge_clearance < rules.height // 2:
+        fail(f"[li1_grid] edge_clearance {rules.edge_clearance} must lie between 0 and half the height")
     if rules.implant_split != rules.nwell_bottom:
         fail(f"[wells] implant_split {rules.implant_split} must equal nwell_bottom {rules.nwell_bottom}")
     if rules.nwell_height < rules.nwell_min_width:

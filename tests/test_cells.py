@@ -68,3 +68,33 @@ def test_wells_shared_edge(cell):
 
 def test_pins_follow_port_order(cell):
     assert list(cell.pins) and set(cell.pins) == set(cell.ports)
+
+
+def test_build_refuses_unknown_kit(tmp_path, capsys):
+    from plaq import build, rules
+
+    table = tmp_path / "nokit.toml"
+    table.write_text(rules.TABLE.read_text().replace('name = "sky130A"', 'name = "nokit"'))
+    assert build.main(["--table", str(table), "--gds", str(tmp_path), "--lef", str(tmp_path)]) == 2
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_build_refuses_unknown_cell(tmp_path, capsys):
+    from plaq import build
+
+    assert build.main(["plaq_nand9", "--gds", str(tmp_path), "--lef", str(tmp_path)]) == 2
+    assert "plaq_nand9" in capsys.readouterr().err
+
+
+def test_li1_clear_of_edges(cell):
+    clearance = cell.rules.edge_clearance
+    for x0, y0, x1, y1, net in cell.shapes()[("li1", "drawing")]:
+        if net not in ("VGND", "VPWR"):
+            assert y0 >= clearance and y1 <= cell.height - clearance, f"{cell.name} {net} li1 at {(x0, y0, x1, y1)}"
+
+
+def test_implants_clear_of_rails(cell):
+    margin = cell.rules.implant_margin
+    for layer in ("nsdm", "psdm"):
+        for x0, y0, x1, y1 in boxes(cell, layer):
+            assert y0 >= margin and y1 <= cell.height - margin

@@ -36,7 +36,8 @@ def build(technology):
         cell.met1((first - latch.MET1_HALF, row - latch.MET1_END, last + latch.MET1_HALF, row + latch.MET1_END), net)
 
     # m under the strip
-    low, high = 255, 425
+    low = technology.rules.edge_clearance
+    high = low + kit.CONTACT
     cell.li((x[2] - half, low, x[2] + half, row), "m")
     cell.li((x[6] - 2 * half, low, x[6], row), "m")
     cell.li((x[2] - half, low, x[6], high), "m")

@@ -16,7 +16,7 @@ def build(technology):
     cell = layout.Slice(technology, NAME, SITES, PORTS, well=False)
     x = cell.width // 2
     cell.add("nwell", (0, r.nwell_bottom, cell.width, cell.height))
-    margin = layout.IMPLANT_MARGIN
+    margin = r.implant_margin
     cell.add("psdm", (0, margin, cell.width, PTAP_Y + ISLAND))
     cell.add("nsdm", (0, PTAP_Y + ISLAND, cell.width, r.implant_split))
     cell.add("psdm", (0, r.implant_split, cell.width, NTAP_Y - ISLAND))
