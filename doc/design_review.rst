@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16) and three later cases (rows 17 to 19) that held for the architecture as written and changed it, although none of the three has been simulated yet. Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, and the template changes that the first drawn slices forced (rows 20 and 21). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,15 @@ This table records the design review of the architecture (rows 1 to 16) and thre
      - Each pair is routed as matched parallel wires, and plaq-balance runs on the extracted routed block against the same 2% limit.
      - plaq-balance on the extracted routed block
      - not built yet, listed in signoff/pending
+   * - 20
+     - The first drawing of the slices ran nsdm and psdm to the rails, and the tap swapped them. In a mirrored array a tap's psdm met a neighbour row's psdm corner to corner, and signoff abutment and drc failed nsdm.1, nsdm.2, psdm.1 and psdm.2.
+     - serious
+     - Every implant stops ``wells.implant_margin`` (half the implant spacing) short of the rails, and the tap's swapped implants are islands across its full width.
+     - signoff drc and abutment on every slice, and the template test ``test_implants_clear_of_rails``
+     - covered by signoff drc and abutment in CI
+   * - 21
+     - The VGND li1 of every slice reaches 85 nm past the bottom edge to land its mcon. A li1 route of another net 0.15 um from the edge (the m node of plaq_and2_x1) then failed li.3 against a mirrored neighbour's VGND li1.
+     - serious
+     - li1 of any net but the rails stays ``li1_grid.edge_clearance`` inside the top and bottom edges.
+     - signoff abutment, and the template test ``test_li1_clear_of_edges``
+     - covered by signoff abutment in CI
