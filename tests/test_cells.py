@@ -3,7 +3,7 @@ import pytest
 from plaq.cells import CELLS
 from plaq.tech import Technology
 
-SIGNAL = ("A", "A_N", "B", "B_N", "Y", "Y_N")
+SIGNAL = ("A", "A_N", "B", "B_N", "Y", "Y_N", "BL", "BL_N", "WL")
 
 
 @pytest.fixture(scope="module")
