@@ -18,7 +18,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Outputs are three-state in the models while PC is low, and every datasheet states the residual. The charge study measures the leak. A variant that clears both rails needs more clocks and belongs to a later release.
      - signoff logic on every logic slice at tt and ss, the residual bench at each corner, the charge study
-     - not built yet, listed in signoff/pending
+     - the residual bench (python -m plaq.benches residual, with its tt run also in pytest) measured 0.69 V at tt, 0.62 V at ss and 0.74 V at ff on the extracted plaq_buf_x1 (reports/residual.md), below the plan's figures; the models and the charge study are not built yet, listed in signoff/pending
    * - 2
      - In a four-phase chain at T = 40 ns the inputs of a slice return to 00 while its own PC is still high. A combinational model then hands 00 to the next stage, while the transistors keep the datum.
      - serious
@@ -66,7 +66,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - The unprogrammed device has its gate and source on VGND, and a grounded met3 shield runs between neighbouring bitline pairs.
      - the ROM slice's charge per read over all 16 words, repeated and changed (benches/rom_charge)
-     - not built yet, listed in signoff/pending
+     - plaq_rombit0 and plaq_rombit1 are drawn with the unprogrammed gate on VGND and pass signoff drc, lvs and abutment; the shield and the charge per read wait for the ROM slice, listed in signoff/pending
    * - 10
      - Rule values compared as floating-point micrometres misjudge exact edges (0.23 + 0.46 × 4 + 0.085 gives 2.1550000000000002).
      - minor
@@ -102,7 +102,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Pull-down networks are fully connected, and XOR2 shares its B-gated devices between the two trees, with A and A_N grounding the shared nodes.
      - the charge study of plaq_and2_x1 and plaq_xor2_x1, which reports the history dependence that remains
-     - not built yet, listed in signoff/pending
+     - plaq_and2_x1 and plaq_xor2_x1 are drawn with fully connected networks and pass signoff lvs; the charge study is not built yet, listed in signoff/pending
    * - 16
      - The PC pin's capacitance had no definition, and the charge on that pin includes the rising output.
      - minor
@@ -114,7 +114,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Setup and hold are measured starting from the opposite datum's recovered state (the old high rail at its residual) at the largest output load. Clock-to-output delay keeps the 0 V start.
      - the setup bench on the extracted buffer (benches/setup_residual.sp), then signoff arcs on the setup and hold tables
-     - not built yet, listed in signoff/pending
+     - the setup bench on the extracted buffer shows the case at tt (reports/residual.md); the characteriser is not built yet, so the rule stands in doc/views.rst and the case in signoff/pending
    * - 18
      - The bitline stage is a plaq_buf_x2 with its inputs on VGND, so its models give fixed outputs whatever the word holds, and the ROM's logic view cannot read a 1. Its setup and hold lie on the constant A and A_N, so a wordline that discharges a bitline too late for PC0 still meets timing.
      - serious
