@@ -17,10 +17,6 @@ Y_N_ROW = 8
 A_ROW = 6
 A_N_ROW = 8
 
-# li1 track of p and q under the strip, as for m in plaq_and2_x1
-UNDER_LOW = 255
-UNDER_HIGH = 425
-
 # poly bar that closes the B_N loop under the strip. Its length is set from the extracted
 # netlist, so that B_N carries as much wiring capacitance as the longer B bars
 LOOP_BOTTOM = 110
@@ -68,9 +64,12 @@ def build(technology):
     # VGND on met1, so that p and q can pass under the strip on li1
     cell.to_rail(x[1], layer="met1")
     cell.to_rail(width - x[1], layer="met1")
-    li_pair((x[0] - half, UNDER_LOW, x[0] + half, contact_row), "p")
-    li_pair((x[3] - half, UNDER_LOW, x[3] + half, contact_row), "p")
-    li_pair((x[0] - half, UNDER_LOW, x[3] + half, UNDER_HIGH), "p")
+    # p and q under the strip, as m in plaq_and2_x1
+    under_low = technology.rules.edge_clearance
+    under_high = under_low + kit.CONTACT
+    li_pair((x[0] - half, under_low, x[0] + half, contact_row), "p")
+    li_pair((x[3] - half, under_low, x[3] + half, contact_row), "p")
+    li_pair((x[0] - half, under_low, x[3] + half, under_high), "p")
 
     # latch pfets, one on each side, sharing the latch gates with the n strips
     y_n_gate, y_gate = cell.gate_x["Y_N"][0], cell.gate_x["Y"][0]
