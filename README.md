@@ -11,6 +11,8 @@ On a fresh machine these two commands do all the set-up:
 | `make library` | makes a virtual environment in build/venv, installs the kit with its pinned packages, draws every cell into build/gds, writes the abstracts into build/lef and extracts every cell into build/extracted with `signoff extract` |
 | `make check` | runs pytest, then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
 
+The benches of the buffer slice (the residual of the old high rail at tt, ss and ff, and setup measured from that residual) are run by `build/venv/bin/python -m plaq.benches residual setup`, which rewrites reports/residual.md. pytest runs the residual bench at tt.
+
 `make lef` copies the rebuilt abstracts over the committed ones in lef/ after a generator change. The committed LEF must equal the rebuilt one, and signoff's check `rebuilt` compares them.
 
 ## Tools
@@ -38,4 +40,5 @@ The generators build each cell in a laygo2 design: the placement grid is the sit
 | rules/ | plaq_slice.toml |
 | signoff/ | plaq.toml, plaq.limits.toml and the open items in pending |
 | doc/ | the reference manual: slice_rules.rst and design_review.rst |
+| benches/, plaq/benches.py | ngspice testbenches of the project and their runner |
 | reports/ | short results, each naming the run that made it |

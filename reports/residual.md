@@ -1,6 +1,6 @@
 # Residual, charge and setup of plaq_buf_x1
 
-Made by `python -m plaq.benches residual setup` on commit 7c06ced with uncommitted changes in the tree, with ngspice in batch mode on one thread and the extracted netlist build/extracted/plaq_buf_x1.spice.
+Made by `python -m plaq.benches residual setup` on commit 1e58322, with ngspice in batch mode on one thread and the extracted netlist build/extracted/plaq_buf_x1.spice.
 
 ## Residual and charge per cycle
 
@@ -8,9 +8,9 @@ The testbench benches/residual.sp drives the extracted plaq_buf_x1 with a trapez
 
 | corner | supply (V) | temperature (C) | residual Y (V) | residual Y_N (V) | energy, toggle (fJ) | energy, repeat (fJ) | run |
 |---|---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | 0.693 | 0.693 | 6.21 | 1.15 | build/benches/residual_tt__72_5juz |
-| ss | 1.60 | 100 | 0.616 | 0.616 | 5.49 | 1.15 | build/benches/residual_ss_fnq1wvat |
-| ff | 1.95 | -40 | 0.737 | 0.737 | 6.52 | 1.10 | build/benches/residual_ff_9vmgfp0v |
+| tt | 1.80 | 25 | 0.693 | 0.693 | 6.21 | 1.15 | build/benches/residual_tt_aijupy7o |
+| ss | 1.60 | 100 | 0.616 | 0.616 | 5.49 | 1.15 | build/benches/residual_ss_b3ixewsc |
+| ff | 1.95 | -40 | 0.737 | 0.737 | 6.52 | 1.10 | build/benches/residual_ff_bv7_2vp8 |
 
 The net charge is what the clock source gives and never takes back within the cycle. The delivered charge is what it gives while it rises and holds.
 
@@ -33,13 +33,13 @@ In a toggle the new high rail (Y) charges from 0 V to the supply through its pfe
 | junctions | 0.49 |
 | total | 5.99 |
 
-At tt this gives 10.79 fC against 12.85 fC delivered by PC in a toggle (build/benches/residual_tt__72_5juz), a ratio of 1.19. The hand figure leaves out the PC pin's own wiring and junctions (0.95 fC by the same method) and the inversion charge of the conducting pfet.
+At tt this gives 10.79 fC against 12.85 fC delivered by PC in a toggle (build/benches/residual_tt_aijupy7o), a ratio of 1.19. The hand figure leaves out the PC pin's own wiring and junctions (0.95 fC by the same method) and the inversion charge of the conducting pfet.
 
 ## Setup against the PC rise
 
 The testbench benches/setup_residual.sp gives plaq_buf_x1 one new datum as a 0.2 ns edge and moves its arrival (the 50% point) against the start of the PC rise at tt. The slice has latched when, at the end of evaluate, the rail of the new datum is above 90% of the supply and the other below 10%. Twelve bisection steps between the start of wait and the end of evaluate give the latest arrival that latches, to 5 ps. A positive setup is an arrival before the rise, and a negative one is after it. From residual, cycle 0 latches the opposite datum, so its high rail floats at the residual when the new datum arrives. From 0 V, both rails start at 0 V as the characteriser starts them. The A_N rows are case 1 of issue 5 (old Y = 1, new datum 0).
 
-The figures below come from the run in build/benches/setup_residual_tt_kcdxw5xf.
+The figures below come from the run in build/benches/setup_residual_tt_m8vo6qgd.
 
 | pin | load (fF) | from residual (ns) | from 0 V (ns) | residual minus 0 V (ns) |
 |---|---|---|---|---|
