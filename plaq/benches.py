@@ -321,7 +321,7 @@ def residual_section(benches):
         parts, total, charge, measured, clock = hand_check(typical)
         lines += [
             "",
-            "## Charge of a toggle by hand",
+            "## Charge of a toggle against C V",
             "",
             "In a toggle the new high rail (Y) charges from 0 V to the supply through its pfet, while every net "
             "around it stays put except PC, which rises with it. The charge is therefore close to C V, with C the "
@@ -338,7 +338,7 @@ def residual_section(benches):
             f"| total | {total * 1e15:.2f} |",
             "",
             f"At tt this gives {charge * 1e15:.2f} fC against {measured * 1e15:.2f} fC delivered by PC in a toggle "
-            f"({relative(typical.folder)}), a ratio of {measured / charge:.2f}. The hand figure leaves out the "
+            f"({relative(typical.folder)}), a ratio of {measured / charge:.2f}. The C V estimate leaves out the "
             f"PC pin's own wiring and junctions ({clock * 1e15:.2f} fC by the same method) and the inversion charge "
             "of the conducting pfet.",
         ]

@@ -128,6 +128,6 @@ def test_residual_at_tt(tmp_path):
     for rail in ("residual_y", "residual_y_n"):
         assert 0.3 < bench.results[rail] < 1.5
 
-    # the charge of a toggle against C V by hand, a check on sign and units
+    # the charge of a toggle against an estimate of C V, a check on sign and units
     parts, total, charge, measured, clock = benches.hand_check(bench)
     assert 1 / 1.5 < measured / charge < 1.5

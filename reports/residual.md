@@ -20,7 +20,7 @@ The net charge is what the clock source gives and never takes back within the cy
 | ss | 4.81 | 0.000 | 11.63 | 7.05 |
 | ff | 5.54 | -0.001 | 13.73 | 8.45 |
 
-## Charge of a toggle by hand
+## Charge of a toggle against C V
 
 In a toggle the new high rail (Y) charges from 0 V to the supply through its pfet, while every net around it stays put except PC, which rises with it. The charge is therefore close to C V, with C the sum below. The wiring is every extracted capacitor on Y except the one to PC. Gates are Cox W L of the two devices that Y drives, and overlaps are the gate-to-diffusion overlap towards nets that do not move. Junctions are the three diffusions on Y, each with its area, side and gate-edge parts averaged over a swing of the full supply. Device constants are the tt values of the kit's model cards.
 
@@ -33,7 +33,7 @@ In a toggle the new high rail (Y) charges from 0 V to the supply through its pfe
 | junctions | 0.49 |
 | total | 5.99 |
 
-At tt this gives 10.79 fC against 12.85 fC delivered by PC in a toggle (build/benches/residual_tt_aijupy7o), a ratio of 1.19. The hand figure leaves out the PC pin's own wiring and junctions (0.95 fC by the same method) and the inversion charge of the conducting pfet.
+At tt this gives 10.79 fC against 12.85 fC delivered by PC in a toggle (build/benches/residual_tt_aijupy7o), a ratio of 1.19. The C V estimate leaves out the PC pin's own wiring and junctions (0.95 fC by the same method) and the inversion charge of the conducting pfet.
 
 ## Setup against the PC rise
 
