@@ -1,4 +1,5 @@
 import dataclasses
+import datetime
 from pathlib import Path
 
 import gdstk
@@ -175,7 +176,5 @@ class Slice:
             number, datatype = kit.LAYERS[layer]
             cell.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
         Path(path).parent.mkdir(parents=True, exist_ok=True)
-        library.write_gds(str(path), timestamp=_EPOCH)
-
-
-_EPOCH = __import__("datetime").datetime(2000, 1, 1)
+        # a fixed timestamp keeps rebuilt GDS files identical
+        library.write_gds(str(path), timestamp=datetime.datetime(2000, 1, 1))
