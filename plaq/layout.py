@@ -63,15 +63,23 @@ class Slice:
 
     def strip(self, kind, y, width, contacts, gates):
         """Place a contacted diffusion strip with its bottom edge at y."""
-        params = {"kind": kind, "width": width, "contacts": contacts, "gates": gates}
+        params = {"width": width, "contacts": contacts, "gates": gates}
         self.count += 1
-        instance = self.tech.strip.generate(name=f"{kind}strip{self.count}", params=params)
+        template = self.tech.templates["nfet_01v8" if kind == "n" else "pfet_01v8"]
+        instance = template.generate(name=f"{kind}strip{self.count}", params=params)
         instance.xy = np.array([0, y])
         self.design.append(instance)
         for gate in gates:
             if gate not in ("VGND",):
                 self.gate_area[gate] = self.gate_area.get(gate, 0) + width * 150
         return {net: x for x, net in contacts}
+
+    def tap(self, x, y, size):
+        """Place a tap of the given size centred on (x, y)."""
+        self.count += 1
+        instance = self.tech.templates["tap"].generate(name=f"tap{self.count}", params={"size": size})
+        instance.xy = np.array([x - size // 2, y - size // 2])
+        self.design.append(instance)
 
     def poly_contact(self, x, y, net, li="v"):
         """A licon on a poly pad, with its li1 pad and npc. li is 'v' or 'h': the sides given 0.08 um of li1."""

@@ -58,9 +58,15 @@ class Technology:
         )
         self.li1_columns = OneDimGrid(name="li1_x", scope=[0, r.li1_x_pitch], elements=[r.li1_x_offset])
         self.li1_rows = OneDimGrid(name="li1_y", scope=[0, r.li1_y_pitch], elements=[r.li1_y_offset])
+        self.met1_rows = OneDimGrid(name="met1_y", scope=[0, r.track_pitch], elements=[r.track_pitch // 2])
         self.band = OneDimGrid(name="band_y", scope=[0, r.height], elements=list(r.band_centres))
-        self.strip = UserDefinedTemplate(bbox_func=_strip_bbox, pins_func=_strip_pins,
-                                         generate_func=_strip_generate, name="mos_strip")
+        self.templates = {
+            "nfet_01v8": UserDefinedTemplate(bbox_func=_strip_bbox, pins_func=_strip_pins,
+                                             generate_func=_strip_of("n"), name="nfet_01v8"),
+            "pfet_01v8": UserDefinedTemplate(bbox_func=_strip_bbox, pins_func=_strip_pins,
+                                             generate_func=_strip_of("p"), name="pfet_01v8"),
+            "tap": UserDefinedTemplate(bbox_func=_tap_bbox, pins_func=_strip_pins, generate_func=_tap_generate, name="tap"),
+        }
 
     def column(self, i):
         return int(self.li1_columns[i][0])
@@ -85,6 +91,29 @@ def _strip_bbox(params):
 
 def _strip_pins(params):
     return {}
+
+
+def _strip_of(kind):
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        return _strip_generate(name, shape, pitch, transform, params | {"kind": kind})
+
+    return generate
+
+
+def _tap_bbox(params):
+    return np.array([[0, 0], [params["size"], params["size"]]])
+
+
+def _tap_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    """A square tap with one licon and its li1 pad. The caller draws the implant around it."""
+    size, half = params["size"], CONTACT // 2
+    middle = size // 2
+    elements = {
+        "tap": Rect(xy=[[0, 0], [size, size]], layer=["tap", "drawing"]),
+        "licon": Rect(xy=[[middle - half, middle - half], [middle + half, middle + half]], layer=["licon1", "drawing"]),
+    }
+    return VirtualInstance(name=name, libname="plaq", cellname="tap", xy=np.array([0, 0]),
+                           native_elements=elements, transform=transform, unit_size=_tap_bbox(params)[1])
 
 
 def _strip_generate(name=None, shape=None, pitch=None, transform="R0", params=None):

@@ -22,10 +22,9 @@ def build(technology):
     cell.add("psdm", (0, r.implant_split, cell.width, NTAP_Y - ISLAND))
     cell.add("nsdm", (0, NTAP_Y - ISLAND, cell.width, cell.height - margin))
 
-    half, contact = TAP // 2, kit.CONTACT // 2
+    contact = kit.CONTACT // 2
     for y, rail, net in ((PTAP_Y, 0, "VGND"), (NTAP_Y, cell.height, "VPWR")):
-        cell.add("tap", (x - half, y - half, x + half, y + half))
-        cell.add("licon1", (x - contact, y - contact, x + contact, y + contact))
+        cell.tap(x, y, TAP)
         bottom = min(y - contact - kit.LI_PAD_END, rail - contact)
         top = max(y + contact + kit.LI_PAD_END, rail + contact)
         cell.li((x - contact, bottom, x + contact, top), net)

@@ -27,7 +27,7 @@ The kit's models and decks are read in place from `$PDK_ROOT` (sky130A).
 
 ## Layout
 
-The generators build each cell in a laygo2 design: the placement grid is the site, the li1 tracks and the phase band are laygo2 grids, and each contacted diffusion strip is a laygo2 template placed into the design. laygo2 falls short in two places, where gdstk does the work: merging the rectangles of each layer (and closing npc gaps below the npc spacing) and writing the GDS.
+The generators build each cell in a laygo2 design: the placement grid is the site, the li1 tracks, the met1 tracks and the phase band are laygo2 grids, and the nfet_01v8 and pfet_01v8 diffusion strips and the tap are laygo2 templates placed into the design. laygo2 falls short in two places, where gdstk does the work: merging the rectangles of each layer (and closing npc gaps below the npc spacing) and writing the GDS.
 
 | path | contents |
 |---|---|
