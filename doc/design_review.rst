@@ -114,7 +114,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Setup and hold are measured starting from the opposite datum's recovered state (the old high rail at its residual) at the largest output load. Clock-to-output delay keeps the 0 V start.
      - the setup bench on the extracted buffer (benches/setup_residual.sp), then signoff arcs on the setup and hold tables
-     - the setup bench on the extracted buffer shows the case at tt (reports/residual.md); the characteriser is not built yet, so the rule stands in doc/views.rst and the case in signoff/pending
+     - the setup bench on the extracted buffer shows the case at tt, where the old high rail sits at 0.69 V rather than 1.06 V (reports/residual.md); the characteriser is not built yet, so the rule stands in doc/views.rst and the case in signoff/pending
    * - 18
      - The bitline stage is a plaq_buf_x2 with its inputs on VGND, so its models give fixed outputs whatever the word holds, and the ROM's logic view cannot read a 1. Its setup and hold lie on the constant A and A_N, so a wordline that discharges a bitline too late for PC0 still meets timing.
      - serious
