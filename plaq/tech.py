@@ -32,9 +32,7 @@ LAYERS = {
 # device construction, in nm
 CONTACT = 170
 CONTACT_DIFF_SIDE = 40
-CONTACT_DIFF_END = 60
 POLY_ENDCAP = 130
-GATE_CONTACT_PITCH = 230
 LI_PAD_END = 85
 PAD_POLY_SIDE = 50
 PAD_POLY_END = 80
@@ -42,7 +40,6 @@ NPC_ENCLOSURE = 100
 NPC_SPACE = 270
 MCON_MET1_SIDE = 30
 MCON_MET1_END = 60
-SHAPE_HALF = {"diff": 135, "tap": 135, "poly": 105, "li1": 85, "met1": 70}
 
 
 class Technology:
@@ -73,9 +70,6 @@ class Technology:
 
     def row(self, j):
         return int(self.li1_rows[j][0])
-
-    def site_x(self, k):
-        return int(self.placement[k, 0][0])
 
 
 def _strip_extent(params):
