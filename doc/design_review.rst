@@ -116,7 +116,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - the setup bench on the extracted buffer (benches/setup_residual.sp), then signoff arcs on the setup and hold tables
      - the setup bench on the extracted buffer shows the case at tt, where the old high rail sits at 0.69 V rather than 1.06 V (reports/residual.md); the characteriser is not built yet, so the rule stands in doc/views.rst and the case in signoff/pending
    * - 18
-     - The bitline stage is a plaq_buf_x2 with its inputs on VGND, so its models give fixed outputs whatever the word holds, and the ROM's logic view cannot read a 1. Its setup and hold lie on the constant A and A_N, so a wordline that discharges a bitline too late for PC0 still meets timing.
+     - The bitline stage is a plaq_buf_x2 with its inputs on VGND, so its models give fixed outputs whatever the word holds, and the ROM's logic view cannot read a 1. Its setup and hold lie on the constant A and A_N, so a wordline that discharges a bitline too late for pc0 still meets timing.
      - serious
      - The bitline stage gets its own cell and views, with BL and BL_N as bidirectional pins sampled at the PC rise and with setup and hold characterised on them. This agrees with row 3, which dropped a sense cell whose only input was PC, because the new cell has BL and BL_N as pins and its function can be stated in them.
      - signoff logic, liberty and arcs on the bitline cell, and signoff logic on the ROM slice
@@ -139,3 +139,21 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - li1 of any net but the rails stays ``li1_grid.edge_clearance`` inside the top and bottom edges.
      - signoff abutment, and the template test ``test_li1_clear_of_edges``
      - covered by signoff abutment in CI
+   * - 26
+     - The routed block needs fill slices, which the plan first built with the remaining cells. A one-site gap leaves two nwells 0.46 um apart, below nwell.2a (1.27 um), so the block fails DRC, and the pfet bodies of the slices beside the gap lose VPWR.
+     - serious
+     - plaq_fill_1 and plaq_fill_2 (rails, wells and implants, no device) are built with the routed block, and the flow fills every gap with them.
+     - signoff routed on the block, and the flow's own check that no row gap is left unfilled
+     - plaq_fill_1 and plaq_fill_2 pass the drawn checks of signoff run
+   * - 27
+     - The block's netlist names the phase nets pc0 to pc3 and the band named them PC0 to PC3. odb names are case-sensitive, so the strap vias and the pins would sit on other nets.
+     - minor
+     - The phase nets are pc0 to pc3 in the netlist, the band of the rule table and the block's pins.
+     - the routed block's LVS in signoff routed
+     - the rule table's ``band.nets`` reads pc0 to pc3
+   * - 28
+     - The only access points of A and A_N of plaq_buf_x1 (0.69 and 2.07 um, row 4) and plaq_and2_x1 (1.61 and 2.99 um, row 4) lay where the mcon's met1 pad touches a latch strap, and no crossing of Y or Y_N of either slice left room for a pad, so detailed routing stopped with DRT-0073 and reached Y only off track.
+     - serious
+     - Each of these pins runs along its row to the next li1 column clear of the straps (plaq_buf_x1: columns 0 and 5; plaq_and2_x1: columns 2 and 7), mirrored so that both rails of a pair gain the same length.
+     - the template test ``test_signal_pins_have_an_access_point``, which fails on the slices as they were, and the routed block
+     - the template test passes on every slice

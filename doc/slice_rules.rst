@@ -21,7 +21,7 @@ Local interconnect is drawn on a grid of li1 points.
 Column ``i`` lies at ``x_offset + i * x_pitch`` and row ``j`` at ``y_offset + j * y_pitch``.
 Cell pins are placed on the rows ``j = 1`` to ``j = 8`` of that grid.
 
-The upper part of the slice carries the phase band, four horizontal met2 tracks for the power clocks PC0 to PC3.
+The upper part of the slice carries the phase band, four horizontal met2 tracks for the power clocks pc0 to pc3.
 A met1 PC stub runs vertically from ``pc_stub.bottom`` to ``pc_stub.top`` and crosses all four band tracks.
 A cell is joined to its phase by a via where the stub crosses the track of that phase.
 
@@ -68,7 +68,7 @@ Key                           Value                       Meaning
 ``band.layer``                met2                        phase band layer
 ``band.width``                280                         band track width (nm)
 ``band.centres``              3450, 3910, 4370, 4830      band track centres (nm)
-``band.nets``                 PC0, PC1, PC2, PC3          net of each band track
+``band.nets``                 pc0, pc1, pc2, pc3          net of each band track
 ``pc_stub.layer``             met1                        stub layer
 ``pc_stub.width``             260                         stub width (nm)
 ``pc_stub.bottom``            3250                        stub bottom edge (nm)

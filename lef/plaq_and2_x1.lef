@@ -16,6 +16,7 @@ MACRO plaq_and2_x1
     PORT
       LAYER li1 ;
         RECT 2.905 1.355 3.075 1.705 ;
+        RECT 2.905 1.445 3.535 1.615 ;
     END
   END A
   PIN A_N
@@ -24,6 +25,7 @@ MACRO plaq_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 1.065 1.445 1.695 1.615 ;
         RECT 1.525 1.355 1.695 1.705 ;
     END
   END A_N
@@ -58,7 +60,7 @@ MACRO plaq_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.755 2.125 2.700 2.295 ;
+        RECT 1.755 2.125 3.535 2.295 ;
     END
   END Y
   PIN Y_N
@@ -66,7 +68,7 @@ MACRO plaq_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.900 2.805 2.845 2.975 ;
+        RECT 1.065 2.805 2.845 2.975 ;
     END
   END Y_N
   PIN VGND

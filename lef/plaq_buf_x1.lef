@@ -16,6 +16,7 @@ MACRO plaq_buf_x1
     PORT
       LAYER li1 ;
         RECT 1.985 1.355 2.155 1.705 ;
+        RECT 1.985 1.445 2.615 1.615 ;
     END
   END A
   PIN A_N
@@ -24,6 +25,7 @@ MACRO plaq_buf_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 0.145 1.445 0.775 1.615 ;
         RECT 0.605 1.355 0.775 1.705 ;
     END
   END A_N
@@ -40,7 +42,7 @@ MACRO plaq_buf_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.835 2.125 1.780 2.295 ;
+        RECT 0.145 2.125 1.780 2.295 ;
     END
   END Y
   PIN Y_N
@@ -48,7 +50,7 @@ MACRO plaq_buf_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.980 2.805 1.925 2.975 ;
+        RECT 0.980 2.805 2.615 2.975 ;
     END
   END Y_N
   PIN VGND

@@ -6,6 +6,8 @@ from . import lef, rules
 from .cells import CELLS
 from .tech import Technology
 
+CLASSES = {"plaq_tap": "CORE WELLTAP", "plaq_fill_1": "CORE SPACER", "plaq_fill_2": "CORE SPACER"}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plaq-build", description="write the GDS and LEF of the slices")
@@ -31,7 +33,7 @@ def main(argv=None):
     for name in args.cells or sorted(CELLS):
         cell = CELLS[name].build(technology)
         cell.write_gds(gds / f"{name}.gds")
-        kind = "CORE WELLTAP" if name == "plaq_tap" else "CORE"
+        kind = CLASSES.get(name, "CORE")
         (abstracts / f"{name}.lef").write_text(lef.macro(cell, kind))
         print(f"{name:16} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um")
     return 0

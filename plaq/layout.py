@@ -102,13 +102,15 @@ class Slice:
     # pins
 
     def pin(self, name, layer, box, direction="INPUT", use="SIGNAL"):
-        if name not in self.pins:
+        first = name not in self.pins
+        if first:
             self.pins[name] = Pin(name, direction, use, layer, [])
         self.pins[name].boxes.append(tuple(box))
         if layer in ("li1", "met1"):
             self.add(layer, box, name, purpose="pin")
-            x, y = (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
-            self.label(layer, "label", name, x, y)
+            if first:
+                x, y = (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
+                self.label(layer, "label", name, x, y)
 
     def signal_pin(self, name, box, direction="INPUT"):
         self.li(box, name)

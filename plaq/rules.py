@@ -61,6 +61,7 @@ class SliceRules:
     boundary: tuple[int, int]
     nwell_min_width: int
     nwell_min_space: int
+    met1_min_space: int
     lu2_steps: tuple[int, ...]
     lu3_steps: tuple[int, ...]
     lu2_limit: int
@@ -326,6 +327,7 @@ def load(table=None, pdk_root=None):
         kit=kit,
         nwell_min_width=_drc_value(drc_path, drc_lines, "nwell.1", "width", grid),
         nwell_min_space=_drc_value(drc_path, drc_lines, "nwell.2a", "space", grid),
+        met1_min_space=_drc_value(drc_path, drc_lines, "m1.2", "space", grid),
     )
     for key, (reach, missing, rule) in REACHES.items():
         kit_values[f"{key}_steps"] = _reach_steps(tech_path, tech_lines, reach)
@@ -411,6 +413,7 @@ def _rows(rules):
     kit_sources = {
         "nwell_min_width": "nwell.1",
         "nwell_min_space": "nwell.2a",
+        "met1_min_space": "m1.2",
         "lu2_steps": "LU.2 ptap_reach",
         "lu3_steps": "LU.3 ntap_reach",
         "lu2_limit": "LU.2",

@@ -51,10 +51,12 @@ def build(technology):
     cell.li((pad - half, -half, pad + half, DUMMY_PAD_Y), "VGND")
     cell.mcon(pad, 0, "VGND")
 
-    cell.latch(left=x[3])
-    for net, pin_row in (("B_N", latch.PIN_ROW_LOW), ("B", latch.PIN_ROW_HIGH),
-                         ("A_N", latch.PIN_ROW_LOW), ("A", latch.PIN_ROW_LOW)):
-        cell.input_pin(net, pin_row)
+    # the pins beside the latch straps reach li1 columns 2 and 7, clear of the straps
+    cell.latch(left=x[3], y_reach=7, y_n_reach=2)
+    cell.input_pin("B_N", latch.PIN_ROW_LOW)
+    cell.input_pin("B", latch.PIN_ROW_HIGH)
+    cell.input_pin("A_N", latch.PIN_ROW_LOW, reach=2)
+    cell.input_pin("A", latch.PIN_ROW_LOW, reach=7)
 
     cell.well_pins()
     return cell

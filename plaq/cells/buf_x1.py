@@ -18,9 +18,10 @@ def build(technology):
     for x, net in zip((contacts[0][0], contacts[2][0], contacts[4][0]), ("VGND",) * 3):
         cell.to_rail(x)
 
-    cell.latch(left=contacts[1][0])
-    for gate, row in (("A_N", latch.PIN_ROW_LOW), ("A", latch.PIN_ROW_LOW)):
-        cell.input_pin(gate, row)
+    # every pin reaches an outer li1 column, clear of the latch straps
+    cell.latch(left=contacts[1][0], y_reach=0, y_n_reach=SITES - 1)
+    cell.input_pin("A_N", latch.PIN_ROW_LOW, reach=0)
+    cell.input_pin("A", latch.PIN_ROW_LOW, reach=SITES - 1)
 
     cell.well_pins()
     return cell

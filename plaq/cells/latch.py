@@ -41,15 +41,25 @@ class Slice(layout.Slice):
         """Extend a gate of the n strip up to y = top."""
         self.poly((x - 75, N_STRIP_Y + N_WIDTH, x + 75, top))
 
-    def input_pin(self, net, row):
+    def input_pin(self, net, row, reach=None):
+        """A gate contact on li1 row `row`. With `reach`, the pin runs along the row to that li1 column,
+        whose crossing leaves room for an mcon pad clear of the latch straps."""
         x, y = self.gate_x[net][0], self.tech.row(row)
         self.gate_poly(x, y)
         self.poly_contact(x, y, net)
         half = kit.CONTACT // 2
         self.signal_pin(net, (x - half, y - 175, x + half, y + 175))
+        if reach is not None:
+            end = self.tech.column(reach)
+            first, last = sorted((x, end))
+            self.signal_pin(net, (first - half, y - half, last + half, y + half))
 
-    def latch(self, left):
-        """The cross-coupled pairs: Y on the contact column at left, PC in the middle, Y_N at left + 2 sites."""
+    def latch(self, left, y_reach, y_n_reach):
+        """The cross-coupled pairs: Y on the contact column at left, PC in the middle, Y_N at left + 2 sites.
+
+        The Y and Y_N pins run along their rows out to the li1 columns y_reach and y_n_reach, because
+        no crossing between the straps leaves an mcon pad the met1 spacing to them.
+        """
         site = self.rules.site_width
         middle, right = left + site, left + 2 * site
         gate_y_n, gate_y = left + site // 2, middle + site // 2
@@ -66,12 +76,19 @@ class Slice(layout.Slice):
         y = self.tech.row(CROSS_Y)
         self.mcon(left, y, "Y")
         self.poly_contact(gate_y, y, "Y", li="h")
-        self.signal_pin("Y", (left - half, y - half, gate_y + half + kit.LI_PAD_END, y + half), "OUTPUT")
+        self.signal_pin("Y", _span(left - half, gate_y + half + kit.LI_PAD_END, self.tech.column(y_reach), y), "OUTPUT")
 
         y = self.tech.row(CROSS_Y_N)
         self.mcon(right, y, "Y_N")
         self.poly_contact(gate_y_n, y, "Y_N", li="h")
-        self.signal_pin("Y_N", (gate_y_n - half - kit.LI_PAD_END, y - half, right + half, y + half), "OUTPUT")
+        self.signal_pin("Y_N", _span(gate_y_n - half - kit.LI_PAD_END, right + half, self.tech.column(y_n_reach), y),
+                        "OUTPUT")
 
         self.mcon(middle, CONTACT_ROW_P, "PC")
         self.pc_stub(middle)
+
+
+def _span(first, last, column, y):
+    """An li1 bar on row y from first to last, stretched to cover the crossing at column."""
+    half = kit.CONTACT // 2
+    return (min(first, column - half), y - half, max(last, column + half), y + half)

@@ -1,0 +1,4 @@
+* plaq_fill_1: 1-site fill slice, rails and wells only
+.SUBCKT plaq_fill_1 VGND VPWR VPB VNB
+*.PININFO VGND:B VPWR:B VPB:B VNB:B
+.ENDS plaq_fill_1

@@ -1,0 +1,11 @@
+from .. import layout
+
+NAMES = {"plaq_fill_1": 1, "plaq_fill_2": 2}
+PORTS = ["VGND", "VPWR", "VPB", "VNB"]
+
+
+def build(technology, name):
+    """Rails, wells and implants only, so that a gap in a row keeps the nwell and the rails whole."""
+    cell = layout.Slice(technology, name, NAMES[name], PORTS)
+    cell.well_pins()
+    return cell
