@@ -6,10 +6,10 @@ CONFIG := signoff/plaq.toml
 # runs a recipe line and prints its wall time, so CI shows each step
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: library check install layouts lef extract test signoff pending clean
+.PHONY: library check install layouts lef extract block test signoff pending clean
 SOURCES := $(shell git ls-files plaq rules pyproject.toml 2>/dev/null)
 
-library: build/.extracted
+library: build/.extracted build/.block
 
 install: $(BIN)/plaq-build
 
@@ -29,6 +29,14 @@ extract: build/.extracted
 
 build/.extracted: build/.layouts $(wildcard cells/*/*.cdl) $(CONFIG)
 	$(call timed,extract,signoff extract $(CONFIG) && touch $@)
+
+block: build/.block
+
+build/.block: build/.layouts $(wildcard block/*)
+	$(call timed,block,mkdir -p build/block && $(BIN)/python block/values.py build/block/values.tcl \
+		&& { openroad -exit -no_init -no_splash -log build/block/flow.log block/flow.tcl >/dev/null \
+		|| { tail -n 20 build/block/flow.log; false; }; } \
+		&& $(BIN)/python block/merge.py && touch $@)
 
 check: test signoff pending
 

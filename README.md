@@ -8,10 +8,12 @@ On a fresh machine these two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make library` | makes a virtual environment in build/venv, installs the kit with its pinned packages, draws every cell into build/gds, writes the abstracts into build/lef and extracts every cell into build/extracted with `signoff extract` |
+| `make library` | makes a virtual environment in build/venv, installs the kit with its pinned packages, draws every cell into build/gds, writes the abstracts into build/lef, extracts every cell into build/extracted with `signoff extract`, and places and routes the block into build/block |
 | `make check` | runs pytest, then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
 
 The benches of the buffer slice (the residual of the old high rail at tt, ss and ff, and setup measured from that residual) are run by `build/venv/bin/python -m plaq.benches residual setup`, which rewrites reports/residual.md. pytest runs the residual bench at tt.
+
+The routed block (block/plaq_block.v) is placed and routed by block/flow.tcl in OpenROAD and merged with the cells' GDS by block/merge.py. `build/venv/bin/python block/report.py` extracts it with Magic and rewrites reports/routed_block.md.
 
 `make lef` copies the rebuilt abstracts over the committed ones in lef/ after a generator change. The committed LEF must equal the rebuilt one, and signoff's check `rebuilt` compares them.
 
@@ -20,6 +22,7 @@ The benches of the buffer slice (the residual of the old high rail at tt, ss and
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off of every cell: DRC (the kit's KLayout deck and Magic's full rules), abutment, LVS, parasitic extraction, LEF, originality, models and the routed block. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending |
+| OpenROAD | places and routes the block |
 | Magic, Netgen, KLayout, ngspice | run by `signoff` and by the benches |
 | Python 3.11 | the kit, with laygo2, gdstk, klayout, numpy and pytest from PyPI, pinned in pyproject.toml. laygo2 imports PyYAML and matplotlib without declaring them, so those are pinned too |
 
@@ -36,6 +39,7 @@ The generators build each cell in a laygo2 design: the placement grid is the sit
 | plaq/layout.py, plaq/cells/ | the slice template and one generator a cell |
 | plaq/lef.py | abstracts written from the built layout |
 | cells/CELL/ | the hand-written CDL of each cell |
+| block/ | the routed block's netlist, its OpenROAD flow, the KLayout merge and the report |
 | lef/ | committed abstracts and the site |
 | rules/ | plaq_slice.toml |
 | signoff/ | plaq.toml, plaq.limits.toml and the open items in pending |

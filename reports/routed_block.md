@@ -1,0 +1,59 @@
+# Routed block
+
+The routed block plaq_block (block/plaq_block.v) is a four-phase dual-rail datapath.
+Phase 0 registers the inputs a, b, c and s, phases 1 and 2 form the full sum and carry of a, b and c, and phase 3 masks the sum with the bit that s selects from a two-word ROM column (y) and forms the carry (carry).
+Every slice reads slices of the phase before it, and the ROM column's wordline pair is driven on phase 1 and its bitlines are read on phase 2.
+block/flow.tcl places and routes it with OpenROAD, and block/merge.py merges the DEF with the cells' GDS.
+These figures come from `make block` and `build/venv/bin/python block/report.py` at commit 318ea9e with uncommitted changes.
+
+## Instances
+
+| cell | instances |
+|---|---|
+| plaq_and2_x1 | 3 |
+| plaq_buf_x1 | 8 |
+| plaq_fill_1 | 11 |
+| plaq_fill_2 | 28 |
+| plaq_rombit0 | 1 |
+| plaq_rombit1 | 1 |
+| plaq_tap | 3 |
+| plaq_xor2_x1 | 3 |
+
+The core is 22.08 um wide and 4 rows (21.76 um) high, 480.5 um2.
+Slices and taps cover 312.8 um2 of it, a utilisation of 65%, and fill slices the remaining 167.7 um2.
+
+## Signal wiring
+
+| layer | length (um) |
+|---|---|
+| met1 | 143.9 |
+| met2 | 218.6 |
+| met3 | 295.3 |
+| met4 | 63.2 |
+| total | 721.1 |
+
+The phase band, the phase spines and the supply rails and straps are special wiring and are not counted.
+
+## Pair balance
+
+Magic extracted the merged GDS, flattened, with `ext2spice cthresh 0`.
+C is the sum of the capacitors on a net, to every other net and to substrate, so it contains the wiring inside the cells and no device junction or gate capacitance.
+The router does not match the two nets of a pair (open item plan:review:19).
+
+| driver | Y net | Y_N net | C of Y (fF) | C of Y_N (fF) | imbalance |
+|---|---|---|---|---|---|
+| full_sum (plaq_xor2_x1) | s2 | s2_n | 5.79 | 4.06 | 29.9% |
+| half_carry (plaq_and2_x1) | g1 | g1_n | 5.38 | 8.26 | 34.9% |
+| half_sum (plaq_xor2_x1) | p1 | p1_n | 10.04 | 11.89 | 15.6% |
+| in_a (plaq_buf_x1) | a0 | a0_n | 5.66 | 6.80 | 16.7% |
+| in_b (plaq_buf_x1) | b0 | b0_n | 11.12 | 8.08 | 27.4% |
+| in_c (plaq_buf_x1) | c0 | c0_n | 3.62 | 2.78 | 23.3% |
+| in_s (plaq_buf_x1) | s0 | s0_n | 4.49 | 3.86 | 14.0% |
+| out_carry (plaq_and2_x1) | carry_n | carry | 7.03 | 7.79 | 9.7% |
+| out_sum (plaq_xor2_x1) | y | y_n | 6.02 | 10.75 | 44.0% |
+| pass_c (plaq_buf_x1) | c1 | c1_n | 9.90 | 10.81 | 8.4% |
+| pass_g (plaq_buf_x1) | g2 | g2_n | 3.75 | 2.84 | 24.3% |
+| propagate (plaq_and2_x1) | t2 | t2_n | 6.00 | 6.97 | 13.9% |
+| rom_read (plaq_buf_x1) | r2 | r2_n | 4.23 | 3.42 | 19.0% |
+| word (plaq_buf_x1) | wl | wl_n | 2.75 | 2.09 | 24.2% |
+| rom column (BL, BL_N) | bl | bl_n | 1.95 | 1.47 | 25.1% |
