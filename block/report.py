@@ -21,10 +21,16 @@ def section(text, name):
     return [entry.strip() for entry in (body[1] if body else "").split(";") if entry.strip()]
 
 
+class ReportError(Exception):
+    pass
+
+
 def read_def(path):
     text = path.read_text()
-    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text)[1])
-    design = re.search(r"^DESIGN (\S+)", text, re.M)[1]
+    units, design = re.search(r"UNITS DISTANCE MICRONS (\d+)", text), re.search(r"^DESIGN (\S+)", text, re.M)
+    if not units or not design or not re.search(r"^END DESIGN", text, re.M) or not section(text, "COMPONENTS"):
+        raise ReportError(f"{path} is cut off or is not the block's DEF")
+    units, design = int(units[1]), design[1]
     masters = {entry.split()[1]: entry.split()[2] for entry in section(text, "COMPONENTS")}
     rows = [tuple(map(int, row)) for row in re.findall(r"^ROW \S+ \S+ (\d+) (\d+) \S+ DO (\d+) BY 1 STEP (\d+)", text, re.M)]
 
@@ -96,18 +102,74 @@ def extract(gds, design, folder):
     if not netlist.is_file():
         sys.exit(f"report: Magic wrote no netlist; see {folder / 'extract.log'}")
 
-    # each net's capacitance to every other net and to substrate
+    return capacitances(netlist.read_text())
+
+
+def capacitances(text):
+    """Each net's capacitance to every other net and to substrate, in farads, from a SPICE netlist."""
     farads = defaultdict(float)
-    for line in netlist.read_text().splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if len(words) >= 4 and words[0][0] in "Cc" and not words[0].startswith("C_"):
-            value = re.fullmatch(r"([0-9.eE+-]+)([afpnum]?)", words[3])
-            if not value or words[1] == words[2]:
-                continue
-            scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1}[value[2]]
-            for node in words[1:3]:
-                farads[node] += float(value[1]) * scale
+        if not words or words[0][0] not in "Cc":
+            continue
+        value = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)([afpnum]?)[fF]?", words[3]) if len(words) >= 4 else None
+        if not value:
+            raise ReportError(f"line {number} is a capacitor that cannot be read: {line.strip()}")
+        if words[1] == words[2]:
+            continue
+        scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1}[value[2]]
+        for node in words[1:3]:
+            farads[node] += float(value[1]) * scale
+    if not farads:
+        raise ReportError("the netlist holds no capacitor")
     return farads
+
+
+def imbalance(first, second):
+    """|C_true - C_false| over the larger of the two."""
+    larger = max(first, second)
+    if larger <= 0 or min(first, second) < 0:
+        raise ReportError(f"capacitances {first} and {second} cannot be compared")
+    return abs(first - second) / larger
+
+
+def spef_capacitances(text):
+    """Total capacitance of each net of a SPEF file, in farads."""
+    unit = re.search(r"^\*C_UNIT ([0-9.]+) (FF|PF)", text, re.M)
+    if not unit:
+        raise ReportError("the SPEF file has no *C_UNIT line in FF or PF")
+    scale = float(unit[1]) * {"FF": 1e-15, "PF": 1e-12}[unit[2]]
+    names = dict(re.findall(r"^(\*\d+) (\S+)$", text.split("*PORTS")[0], re.M))
+    totals = {}
+    for key, value in re.findall(r"^\*D_NET (\S+) ([0-9.eE+-]+)", text, re.M):
+        totals[names.get(key, key)] = float(value) * scale
+    if not totals:
+        raise ReportError("the SPEF file holds no *D_NET")
+    return totals
+
+
+def second_extraction(folder, odb):
+    """OpenRCX's capacitance of each routed net, with the kit's RC patterns from the flow's sky130hd platform."""
+    rules_file = Path(os.environ["FLOW_HOME"]) / "platforms/sky130hd/rcx_patterns.rules"
+    spef = folder / "openrcx.spef"
+    script = folder / "openrcx.tcl"
+    script.write_text(f"read_db {odb}\ndefine_process_corner -ext_model_index 0 X\n"
+                      f"extract_parasitics -ext_model_file {rules_file}\nwrite_spef {spef}\n")
+    with open(folder / "openrcx.log", "w") as log:
+        subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)], stdout=log,
+                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=True)
+    return spef_capacitances(spef.read_text())
+
+
+def in_cells(pins, masters, net):
+    """The capacitance that each cell's own extraction gives the pins of a net, in farads."""
+    total = 0.0
+    for instance, pin in pins[net]:
+        netlist = ROOT / "build/extracted" / f"{masters[instance]}.spice"
+        if not netlist.is_file():
+            raise ReportError(f"{netlist} is missing (make extract writes it)")
+        total += capacitances(netlist.read_text()).get(pin, 0.0)
+    return total
 
 
 def commit():
@@ -122,10 +184,17 @@ def main():
     parser.add_argument("--output", type=Path, default=ROOT / "reports/routed_block.md")
     options = parser.parse_args()
 
-    def_path, gds = options.block / "plaq_block.def", options.block / "plaq_block.gds"
-    for path in (def_path, gds):
+    try:
+        write(options)
+    except (ReportError, OSError, subprocess.CalledProcessError) as error:
+        sys.exit(f"report: {error}")
+
+
+def write(options):
+    def_path, gds, odb = (options.block / f"plaq_block.{kind}" for kind in ("def", "gds", "odb"))
+    for path in (def_path, gds, odb):
         if not path.is_file():
-            sys.exit(f"report: {path} is missing (make block writes it)")
+            raise ReportError(f"{path} is missing (make block writes it)")
     design, units, masters, rows, pins, lengths = read_def(def_path)
     sizes = lef_sizes(ROOT / "build/lef")
 
@@ -146,7 +215,7 @@ def main():
         pairs.append(("rom column (BL, BL_N)", bitlines["BL"], bitlines["BL_N"]))
     missing = sorted({net for _, true, false in pairs for net in (true, false) if net not in named or net not in farads})
     if missing:
-        sys.exit(f"report: no extracted capacitance for {', '.join(missing)}; see {folder}")
+        raise ReportError(f"no extracted capacitance for {', '.join(missing)}; see {folder}")
 
     height = rules.load().height * units // 1000
     left = min(x for x, _, _, _ in rows)
@@ -196,7 +265,28 @@ def main():
     ]
     for driver, true, false in pairs:
         first, second = farads[true] * 1e15, farads[false] * 1e15
-        lines.append(f"| {driver} | {true} | {false} | {first:.2f} | {second:.2f} | {100 * abs(first - second) / max(first, second):.1f}% |")
+        lines.append(f"| {driver} | {true} | {false} | {first:.2f} | {second:.2f} | {100 * imbalance(first, second):.1f}% |")
+
+    # the routed part of the first pair, from Magic less the cells' own wiring, against OpenRCX
+    rcx = second_extraction(folder, odb)
+    lines += [
+        "",
+        "## Second extraction",
+        "",
+        "OpenRCX (`extract_parasitics` with the RC patterns of the flow's sky130hd platform) extracts the routed wires alone.",
+        "For the first pair, Magic's figure less the capacitance that each cell's own extraction (build/extracted) gives the pins of the net is set beside it.",
+        "OpenRCX sees no shape inside the cells, so the coupling of a route to the cells' own wiring under it is in Magic's figure alone, and the two are expected to differ by tens of percent but not by a factor of 2.",
+        "",
+        "| net | Magic (fF) | in the cells (fF) | Magic, routed part (fF) | OpenRCX (fF) | ratio |",
+        "|---|---|---|---|---|---|",
+    ]
+    for net in pairs[0][1:]:
+        if net not in rcx:
+            raise ReportError(f"OpenRCX gave no capacitance for {net}")
+        inside_cells = in_cells(pins, masters, net)
+        routed = farads[net] - inside_cells
+        lines.append(f"| {net} | {farads[net] * 1e15:.2f} | {inside_cells * 1e15:.2f} | {routed * 1e15:.2f} | "
+                     f"{rcx[net] * 1e15:.2f} | {routed / rcx[net]:.2f} |")
     options.output.write_text("\n".join(lines) + "\n")
     print(f"report: wrote {options.output}")
 

@@ -4,7 +4,7 @@ The routed block plaq_block (block/plaq_block.v) is a four-phase dual-rail datap
 Phase 0 registers the inputs a, b, c and s, phases 1 and 2 form the full sum and carry of a, b and c, and phase 3 masks the sum with the bit that s selects from a two-word ROM column (y) and forms the carry (carry).
 Every slice reads slices of the phase before it, and the ROM column's wordline pair is driven on phase 1 and its bitlines are read on phase 2.
 block/flow.tcl places and routes it with OpenROAD, and block/merge.py merges the DEF with the cells' GDS.
-These figures come from `make block` and `build/venv/bin/python block/report.py` at commit 318ea9e with uncommitted changes.
+These figures come from `make block` and `build/venv/bin/python block/report.py` at commit dc66dcb with uncommitted changes.
 
 ## Instances
 
@@ -57,3 +57,13 @@ The router does not match the two nets of a pair (open item plan:review:19).
 | rom_read (plaq_buf_x1) | r2 | r2_n | 4.23 | 3.42 | 19.0% |
 | word (plaq_buf_x1) | wl | wl_n | 2.75 | 2.09 | 24.2% |
 | rom column (BL, BL_N) | bl | bl_n | 1.95 | 1.47 | 25.1% |
+
+## Second extraction
+
+OpenRCX (`extract_parasitics` with the RC patterns of the flow's sky130hd platform) extracts the routed wires alone.
+For the first pair, Magic's figure less the capacitance that each cell's own extraction (build/extracted) gives the pins of the net is set beside it.
+
+| net | Magic (fF) | in the cells (fF) | Magic, routed part (fF) | OpenRCX (fF) | ratio |
+|---|---|---|---|---|---|
+| s2 | 5.79 | 2.11 | 3.69 | 2.86 | 1.29 |
+| s2_n | 4.06 | 2.11 | 1.95 | 1.33 | 1.47 |
