@@ -4,7 +4,7 @@ The routed block plaq_block (block/plaq_block.v) is a four-phase dual-rail datap
 Phase 0 registers the inputs a, b, c and s, phases 1 and 2 form the full sum and carry of a, b and c, and phase 3 masks the sum with the bit that s selects from a two-word ROM column (y) and forms the carry (carry).
 Every slice reads slices of the phase before it, and the ROM column's wordline pair is driven on phase 1 and its bitlines are read on phase 2.
 block/flow.tcl places and routes it with OpenROAD, and block/merge.py merges the DEF with the cells' GDS.
-These figures come from `make block` and `build/venv/bin/python block/report.py` at commit dc66dcb with uncommitted changes.
+These figures come from `make block` and `build/venv/bin/python block/report.py` at commit cab983a.
 
 ## Instances
 
@@ -54,7 +54,7 @@ The router does not match the two nets of a pair (open item plan:review:19).
 | pass_c (plaq_buf_x1) | c1 | c1_n | 9.90 | 10.81 | 8.4% |
 | pass_g (plaq_buf_x1) | g2 | g2_n | 3.75 | 2.84 | 24.3% |
 | propagate (plaq_and2_x1) | t2 | t2_n | 6.00 | 6.97 | 13.9% |
-| rom_read (plaq_buf_x1) | r2 | r2_n | 4.23 | 3.42 | 19.0% |
+| rom_read (plaq_buf_x1) | r2 | r2_n | 4.22 | 3.42 | 19.0% |
 | word (plaq_buf_x1) | wl | wl_n | 2.75 | 2.09 | 24.2% |
 | rom column (BL, BL_N) | bl | bl_n | 1.95 | 1.47 | 25.1% |
 
@@ -62,6 +62,7 @@ The router does not match the two nets of a pair (open item plan:review:19).
 
 OpenRCX (`extract_parasitics` with the RC patterns of the flow's sky130hd platform) extracts the routed wires alone.
 For the first pair, Magic's figure less the capacitance that each cell's own extraction (build/extracted) gives the pins of the net is set beside it.
+OpenRCX sees no shape inside the cells, so the coupling of a route to the cells' own wiring under it is in Magic's figure alone, and the two are expected to differ by tens of percent but not by a factor of 2.
 
 | net | Magic (fF) | in the cells (fF) | Magic, routed part (fF) | OpenRCX (fF) | ratio |
 |---|---|---|---|---|---|
