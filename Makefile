@@ -36,6 +36,7 @@ build/.block: build/.layouts $(wildcard block/*)
 	$(call timed,block,mkdir -p build/block && $(BIN)/python block/values.py build/block/values.tcl \
 		&& { openroad -exit -no_init -no_splash -log build/block/flow.log block/flow.tcl >/dev/null \
 		|| { tail -n 20 build/block/flow.log; false; }; } \
+		&& $(BIN)/python block/access.py build/block/plaq_block.def \
 		&& $(BIN)/python block/merge.py && touch $@)
 
 check: test signoff pending

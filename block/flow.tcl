@@ -221,7 +221,9 @@ foreach name $band_nets x $spines {
 # routing
 set_routing_layers -signal met1-met4
 global_route
-detailed_route -output_drc $out/drc.rpt -verbose 1
+# With the default count the router also takes half-track points inside a pin, so it is asked for
+# one access point a pin, which it finds on a track crossing. block/access.py judges the result.
+detailed_route -min_access_points 1 -output_drc $out/drc.rpt -verbose 1
 set violations [detailed_route_num_drvs]
 if {$violations > 0} {
     fail "detailed routing left $violations violations (see $out/drc.rpt)"

@@ -10,6 +10,8 @@ import klayout.db as db
 
 from plaq import rules
 
+import access
+
 ROOT = Path(__file__).resolve().parent.parent
 METALS = {"met1": 68, "met2": 69, "met3": 70, "met4": 71}
 DRAWING, LABEL = 20, 5
@@ -186,7 +188,7 @@ def main():
 
     try:
         write(options)
-    except (ReportError, OSError, subprocess.CalledProcessError) as error:
+    except (ReportError, access.AccessError, OSError, subprocess.CalledProcessError) as error:
         sys.exit(f"report: {error}")
 
 
@@ -217,7 +219,10 @@ def write(options):
     if missing:
         raise ReportError(f"no extracted capacitance for {', '.join(missing)}; see {folder}")
 
-    height = rules.load().height * units // 1000
+    table = rules.load()
+    landings = access.vias(def_path.read_text(), access.lef_sizes(ROOT / "build/lef"))
+    off = access.off_track(landings, table)
+    height = table.height * units // 1000
     left = min(x for x, _, _, _ in rows)
     width = max(x + sites * step for x, _, sites, step in rows) - left
     core_area = width * height * len(rows) / units**2
@@ -252,6 +257,8 @@ def write(options):
         f"| total | {sum(lengths.values()):.1f} |",
         "",
         "The phase band, the phase spines and the supply rails and straps are special wiring and are not counted.",
+        f"block/access.py finds {len(landings) - len(off)} of the {len(landings)} mcon landings on slice pins on a li1 track crossing of rows "
+        f"{table.pin_rows[0]} to {table.pin_rows[1]}.",
         "",
         "## Pair balance",
         "",

@@ -1,9 +1,12 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+# report.py imports access.py beside it, as it does when run as a script
+sys.path.insert(0, str(ROOT / "block"))
 spec = importlib.util.spec_from_file_location("block_report", ROOT / "block" / "report.py")
 report = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(report)

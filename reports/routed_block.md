@@ -4,7 +4,7 @@ The routed block plaq_block (block/plaq_block.v) is a four-phase dual-rail datap
 Phase 0 registers the inputs a, b, c and s, phases 1 and 2 form the full sum and carry of a, b and c, and phase 3 masks the sum with the bit that s selects from a two-word ROM column (y) and forms the carry (carry).
 Every slice reads slices of the phase before it, and the ROM column's wordline pair is driven on phase 1 and its bitlines are read on phase 2.
 block/flow.tcl places and routes it with OpenROAD, and block/merge.py merges the DEF with the cells' GDS.
-These figures come from `make block` and `build/venv/bin/python block/report.py` at commit cab983a.
+These figures come from `make block` and `build/venv/bin/python block/report.py` at commit 7276c61 with uncommitted changes.
 
 ## Instances
 
@@ -26,11 +26,11 @@ Slices and taps cover 312.8 um2 of it, a utilisation of 65%, and fill slices the
 
 | layer | length (um) |
 |---|---|
-| met1 | 143.9 |
-| met2 | 218.6 |
-| met3 | 295.3 |
-| met4 | 63.2 |
-| total | 721.1 |
+| met1 | 127.0 |
+| met2 | 217.0 |
+| met3 | 315.1 |
+| met4 | 73.4 |
+| total | 732.5 |
 
 The phase band, the phase spines and the supply rails and straps are special wiring and are not counted.
 
@@ -42,21 +42,21 @@ The router does not match the two nets of a pair (open item plan:review:19).
 
 | driver | Y net | Y_N net | C of Y (fF) | C of Y_N (fF) | imbalance |
 |---|---|---|---|---|---|
-| full_sum (plaq_xor2_x1) | s2 | s2_n | 5.79 | 4.06 | 29.9% |
-| half_carry (plaq_and2_x1) | g1 | g1_n | 5.38 | 8.26 | 34.9% |
-| half_sum (plaq_xor2_x1) | p1 | p1_n | 10.04 | 11.89 | 15.6% |
-| in_a (plaq_buf_x1) | a0 | a0_n | 5.66 | 6.80 | 16.7% |
-| in_b (plaq_buf_x1) | b0 | b0_n | 11.12 | 8.08 | 27.4% |
+| full_sum (plaq_xor2_x1) | s2 | s2_n | 5.28 | 4.09 | 22.5% |
+| half_carry (plaq_and2_x1) | g1 | g1_n | 5.32 | 9.44 | 43.6% |
+| half_sum (plaq_xor2_x1) | p1 | p1_n | 10.58 | 11.69 | 9.6% |
+| in_a (plaq_buf_x1) | a0 | a0_n | 5.52 | 6.70 | 17.6% |
+| in_b (plaq_buf_x1) | b0 | b0_n | 9.33 | 7.95 | 14.8% |
 | in_c (plaq_buf_x1) | c0 | c0_n | 3.62 | 2.78 | 23.3% |
-| in_s (plaq_buf_x1) | s0 | s0_n | 4.49 | 3.86 | 14.0% |
-| out_carry (plaq_and2_x1) | carry_n | carry | 7.03 | 7.79 | 9.7% |
-| out_sum (plaq_xor2_x1) | y | y_n | 6.02 | 10.75 | 44.0% |
-| pass_c (plaq_buf_x1) | c1 | c1_n | 9.90 | 10.81 | 8.4% |
-| pass_g (plaq_buf_x1) | g2 | g2_n | 3.75 | 2.84 | 24.3% |
-| propagate (plaq_and2_x1) | t2 | t2_n | 6.00 | 6.97 | 13.9% |
-| rom_read (plaq_buf_x1) | r2 | r2_n | 4.22 | 3.42 | 19.0% |
-| word (plaq_buf_x1) | wl | wl_n | 2.75 | 2.09 | 24.2% |
-| rom column (BL, BL_N) | bl | bl_n | 1.95 | 1.47 | 25.1% |
+| in_s (plaq_buf_x1) | s0 | s0_n | 4.51 | 3.88 | 13.9% |
+| out_carry (plaq_and2_x1) | carry_n | carry | 7.07 | 10.12 | 30.2% |
+| out_sum (plaq_xor2_x1) | y | y_n | 6.19 | 10.82 | 42.8% |
+| pass_c (plaq_buf_x1) | c1 | c1_n | 9.66 | 10.57 | 8.6% |
+| pass_g (plaq_buf_x1) | g2 | g2_n | 3.12 | 2.86 | 8.1% |
+| propagate (plaq_and2_x1) | t2 | t2_n | 5.41 | 6.52 | 17.0% |
+| rom_read (plaq_buf_x1) | r2 | r2_n | 4.64 | 4.07 | 12.4% |
+| word (plaq_buf_x1) | wl | wl_n | 2.76 | 2.08 | 24.5% |
+| rom column (BL, BL_N) | bl | bl_n | 2.52 | 1.24 | 51.0% |
 
 ## Second extraction
 
@@ -66,5 +66,5 @@ OpenRCX sees no shape inside the cells, so the coupling of a route to the cells'
 
 | net | Magic (fF) | in the cells (fF) | Magic, routed part (fF) | OpenRCX (fF) | ratio |
 |---|---|---|---|---|---|
-| s2 | 5.79 | 2.11 | 3.69 | 2.86 | 1.29 |
-| s2_n | 4.06 | 2.11 | 1.95 | 1.33 | 1.47 |
+| s2 | 5.28 | 2.11 | 3.17 | 2.51 | 1.27 |
+| s2_n | 4.09 | 2.11 | 1.97 | 1.29 | 1.53 |
