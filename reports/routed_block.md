@@ -4,7 +4,7 @@ The routed block plaq_block (block/plaq_block.v) is a four-phase dual-rail datap
 Phase 0 registers the inputs a, b, c and s, phases 1 and 2 form the full sum and carry of a, b and c, and phase 3 masks the sum with the bit that s selects from a two-word ROM column (y) and forms the carry (carry).
 Every slice reads slices of the phase before it, and the ROM column's wordline pair is driven on phase 1 and its bitlines are read on phase 2.
 block/flow.tcl places and routes it with OpenROAD, and block/merge.py merges the DEF with the cells' GDS.
-These figures come from `make block` and `build/venv/bin/python block/report.py` at commit 7276c61 with uncommitted changes.
+These figures come from `make block` and `build/venv/bin/python block/report.py` at commit 8a0de97.
 
 ## Instances
 
@@ -33,6 +33,7 @@ Slices and taps cover 312.8 um2 of it, a utilisation of 65%, and fill slices the
 | total | 732.5 |
 
 The phase band, the phase spines and the supply rails and straps are special wiring and are not counted.
+block/access.py finds 74 of the 74 mcon landings on slice pins on a li1 track crossing of rows 1 to 8.
 
 ## Pair balance
 
