@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, and the template changes that the first drawn slices forced (rows 20 and 21). Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 26 and 27 of the review of the routed block, and the pin redraw that the block forced (row 28). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - minor
      - Band crossings are routed on met4.
      - the routed block
-     - not built yet, listed in signoff/pending
+     - signoff routed passes on the routed block in CI. The band stripes block the router's met2, so vertical routes over a band use met4 (reports/routed_block.md)
    * - 7
      - A lone logic slice has no tap, so plaq-wells rejects every correct slice, whether it reports an error or a finding. A defect whose check ends in an error could also be scored as caught.
      - serious
@@ -126,7 +126,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Each pair is routed as matched parallel wires, and plaq-balance runs on the extracted routed block against the same 2% limit.
      - plaq-balance on the extracted routed block
-     - not built yet, listed in signoff/pending
+     - the routed block's pairs are 8% to 44% apart (reports/routed_block.md); matched routing and plaq-balance are not built yet, listed in signoff/pending
    * - 20
      - The first drawing of the slices ran nsdm and psdm to the rails, and the tap swapped them. In a mirrored array a tap's psdm met a neighbour row's psdm corner to corner, and signoff abutment and drc failed nsdm.1, nsdm.2, psdm.1 and psdm.2.
      - serious
@@ -144,16 +144,16 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - plaq_fill_1 and plaq_fill_2 (rails, wells and implants, no device) are built with the routed block, and the flow fills every gap with them.
      - signoff routed on the block, and the flow's own check that no row gap is left unfilled
-     - plaq_fill_1 and plaq_fill_2 pass the drawn checks of signoff run
+     - the flow fills every gap and stops on an unfilled one (tests/test_block.py), and signoff routed passes on the block in CI
    * - 27
      - The block's netlist names the phase nets pc0 to pc3 and the band named them PC0 to PC3. odb names are case-sensitive, so the strap vias and the pins would sit on other nets.
      - minor
      - The phase nets are pc0 to pc3 in the netlist, the band of the rule table and the block's pins.
      - the routed block's LVS in signoff routed
-     - the rule table's ``band.nets`` reads pc0 to pc3
+     - signoff routed passes the block's LVS in CI with the phase nets pc0 to pc3
    * - 28
      - The only access points of A and A_N of plaq_buf_x1 (0.69 and 2.07 um, row 4) and plaq_and2_x1 (1.61 and 2.99 um, row 4) lay where the mcon's met1 pad touches a latch strap, and no crossing of Y or Y_N of either slice left room for a pad, so detailed routing stopped with DRT-0073 and reached Y only off track.
      - serious
      - Each of these pins runs along its row to the next li1 column clear of the straps (plaq_buf_x1: columns 0 and 5; plaq_and2_x1: columns 2 and 7), mirrored so that both rails of a pair gain the same length.
      - the template test ``test_signal_pins_have_an_access_point``, which fails on the slices as they were, and the routed block
-     - the template test passes on every slice
+     - the template test passes on every slice, and block/access.py finds every mcon of the routed block on a li1 crossing of rows 1 to 8

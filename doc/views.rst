@@ -2,7 +2,7 @@ Views and their measurement rules
 =================================
 
 The layout, the CDL schematic and the LEF abstract of each slice are built now.
-The Verilog and Liberty views, the routed block and the ROM slice are not built yet, and each stands in signoff/pending.
+The routed block is built. The Verilog and Liberty views and the ROM slice are not built yet, and each stands in signoff/pending.
 The rules below are part of their description, so that they are built to them.
 
 Register model
@@ -35,6 +35,12 @@ A wordline that discharges its bitline too late for the PC rise then fails timin
 
 Routed block
 ------------
+
+The block (block/plaq_block.v) is a four-phase datapath of fourteen slices and a two-word ROM column, and it holds every row cell.
+OpenROAD places it on rows of plaq_slice with taps at the deck's latch-up reach and fills every gap with plaq_fill_1 and plaq_fill_2.
+The phase band, the strap vias and four met4 spines are special wiring of the nets pc0 to pc3, drawn through odb from the rule table's values.
+The router asks for one access point a pin, and block/access.py rejects the block if any mcon on a slice pin misses a li1 crossing of rows 1 to 8.
+The ROM column's bitlines are read by the A and A_N inputs of a slice on the next phase and are not precharged, so the column is there for routing and LVS and does not read a word.
 
 Each complementary pair (Y and Y_N of every slice) is routed as matched parallel wires on the same layers.
 plaq-balance runs on the extracted routed block against the same limit as on the slices, 2% of the larger of the two net capacitances.
