@@ -6,10 +6,10 @@ CONFIG := signoff/plaq.toml
 # runs a recipe line and prints its wall time, so CI shows each step
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: library check install layouts lef extract block test signoff pending clean
+.PHONY: library check install layouts lef extract block characterise models commit-models test signoff pending clean
 SOURCES := $(shell git ls-files plaq rules pyproject.toml 2>/dev/null)
 
-library: build/.extracted build/.block
+library: build/.extracted build/.block build/.models
 
 install: $(BIN)/plaq-build
 
@@ -38,6 +38,25 @@ build/.block: build/.layouts $(wildcard block/*)
 		|| { tail -n 20 build/block/flow.log; false; }; } \
 		&& $(BIN)/python block/access.py build/block/plaq_block.def \
 		&& $(BIN)/python block/merge.py && touch $@)
+
+characterise: build/.charz
+
+build/.charz: build/.extracted $(SOURCES)
+	$(call timed,characterise,$(BIN)/python -m plaq.charz --out build/charz && touch $@)
+
+models: build/.models
+
+# Liberty and Verilog written from the characterisation, and the slices' vectors for signoff
+build/.models: build/.charz $(SOURCES)
+	$(call timed,models,$(BIN)/python -m plaq.views.liberty --charz build/charz --lef lef --out build/lib \
+		&& $(BIN)/python -m plaq.views.verilog --lib build/lib/plaq_tt.lib --out build/verilog \
+		&& $(BIN)/python -m plaq.views.vectors --out build/vectors/vectors.toml && touch $@)
+
+# copies the rebuilt models over the committed ones, after a change to a cell or the characteriser
+commit-models: build/.models
+	cp build/lib/*.lib lib/
+	for model in build/verilog/*.v; do cp $$model cells/$$(basename $$model .v)/; done
+	cp build/vectors/vectors.toml signoff/
 
 check: test signoff pending
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 26 and 27 of the review of the routed block, and the pin redraw that the block forced (row 28). Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, and the pin redraw that the block forced (row 28). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Setup and hold are measured starting from the opposite datum's recovered state (the old high rail at its residual) at the largest output load. Clock-to-output delay keeps the 0 V start.
      - the setup bench on the extracted buffer (benches/setup_residual.sp), then signoff arcs on the setup and hold tables
-     - the setup bench on the extracted buffer shows the case at tt, where the old high rail sits at 0.69 V rather than 1.06 V (reports/residual.md); the characteriser is not built yet, so the rule stands in doc/views.rst and the case in signoff/pending
+     - the setup bench on the extracted buffer shows the case at tt, where the old high rail sits at 0.69 V rather than 1.06 V (reports/residual.md). python -m plaq.charz measures every setup and hold from the recovered opposite state at 30 fF. signoff arcs cannot re-simulate constraints of cells judged through vectors, which stands in signoff/pending as a tool row
    * - 18
      - The bitline stage is a plaq_buf_x2 with its inputs on VGND, so its models give fixed outputs whatever the word holds, and the ROM's logic view cannot read a 1. Its setup and hold lie on the constant A and A_N, so a wordline that discharges a bitline too late for pc0 still meets timing.
      - serious
@@ -139,6 +139,30 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - li1 of any net but the rails stays ``li1_grid.edge_clearance`` inside the top and bottom edges.
      - signoff abutment, and the template test ``test_li1_clear_of_edges``
      - covered by signoff abutment in CI
+   * - 22
+     - The transistors latch a datum that arrives up to 3.24 ns after the PC midpoint (tt, 10 ns ramp, 30 fF), so a measured setup_rising would be negative. A datum 2 ns after the midpoint then passes STA and the transistors, but the Verilog model has already sampled 00 at the PC rise.
+     - serious
+     - The published setup is the larger of the measured limit and zero, and the datasheet gives the measured limit.
+     - the Liberty writer's test ``test_setup_is_published_as_at_least_zero``, and a late-datum run of the four-phase chain bench, Verilog against ngspice
+     - the characterisation measures every setup from the recovered opposite state at 30 fF (-15.1 to -1.9 ns at tt, positive only at ss for four entries at a 0.1 ns PC edge and 5 ns data, up to 0.32 ns), and lib/plaq_CORNER.lib publishes the larger of each and zero (the characterisation behind the committed lib/, written by make library); the late-datum chain run is not built yet, listed in signoff/pending
+   * - 23
+     - With one hold limit for both data edges, a rail that rises while PC is high (which flips the slice) meets the short return-to-00 limit. OpenSTA on a trial Liberty passed a pc1 slice feeding a pc0 slice (slack 10.3 ns) and a pc1 slice feeding a pc1 slice (0.3 ns).
+     - serious
+     - hold_rising has a fall_constraint equal to the earliest return to 00 and a rise_constraint equal to the whole time that PC is high. Each disable table is checked for the edge that OpenSTA reads from it.
+     - an OpenSTA run that passes a correct chain and fails a same-phase and a backward link
+     - lib/plaq_CORNER.lib carries both hold tables (the rise_constraint is 0.5 R + max(R, 10 ns) + 0.8 R); the OpenSTA chain run and the check of each disable table's edge are not built yet, listed in signoff/pending
+   * - 24
+     - A Z to 0 enable arc measured as signoff's convention starts it, from the full rail with PC at 0 V, is set by the testbench (at ss with 30 fF the old rail crosses 50% through its latch pfet 0.24 ns into the run). A real old rail sits at its residual (0.62 to 0.74 V), below that threshold.
+     - serious
+     - The arc starts from the residual with the datum at its setup limit, fall events are taken at 20% of the supply, and the Liberty file states both.
+     - the project's stand-in for signoff arcs, which uses the same start
+     - the characterisation starts the Z to 0 arc from the residual of plaq_buf_x1 (0.687 V tt, 0.609 V ss, 0.731 V ff) with the datum at its published setup, and the Liberty header states the 20% fall threshold; the stand-in for signoff arcs is not built yet, listed in signoff/pending
+   * - 25
+     - The capacitance of a three-state output measured as charge over the full swing with PC low is mostly current into PC through the latch pfet, and gives 2.0, 9.8 and 88 fF for ramps of 0.1, 1 and 10 ns.
+     - serious
+     - It is measured by an AC analysis at the held state with the latch pfet off.
+     - a second simulation of one output's capacitance
+     - the characterisation takes the output capacitance from an AC analysis (2.87 fF for Y of plaq_buf_x1 at tt), and benches/models_check.sp, a charge step with every device off, gives 2.50 fF (reports/models_check.md)
    * - 26
      - The routed block needs fill slices, which the plan first built with the remaining cells. A one-site gap leaves two nwells 0.46 um apart, below nwell.2a (1.27 um), so the block fails DRC, and the pfet bodies of the slices beside the gap lose VPWR.
      - serious

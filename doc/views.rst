@@ -1,30 +1,75 @@
 Views and their measurement rules
 =================================
 
-The layout, the CDL schematic and the LEF abstract of each slice are built now.
-The routed block is built. The Verilog and Liberty views and the ROM slice are not built yet, and each stands in signoff/pending.
-The rules below are part of their description, so that they are built to them.
+The layout, the CDL schematic, the LEF abstract, the Liberty tables at tt, ss and ff and the Verilog model of each cell are built, and so is the routed block.
+The ROM slice is not built yet and stands in signoff/pending.
 
 Register model
 --------------
 
 Each logic slice is a dual-rail register clocked by its own PC.
 Its outputs take the function and its complement from the inputs present while PC rises, hold them while PC is high (also after the inputs return to 00), and are three-state while PC is low.
-The Verilog model is an always block on the PC edges with three-state outputs, and the Liberty model is an ff or statetable group with both outputs three-state while PC is low.
+In Liberty the slice is an ``ff`` group clocked on PC whose ``next_state`` is the function of the true rails, and Y and Y_N are three-state on ``!PC``.
+The Verilog model latches the function in an always block on the PC rise and drives Y and Y_N through ``bufif1`` and ``notif1`` gates enabled by PC.
+An opposite datum that arrives while PC is high flips the outputs, because the pull-down tree overpowers the latch pfet, so the four-phase discipline forbids it.
+
+The ROM bits drive one bitline low while WL is high (``bufif1`` of a constant 0) and leave the other bitline undriven.
+signoff treats the undriven bitline as a port that carries no signal (``bias = "open"``), because it holds only the drain of the device whose gate is on VGND.
+
+signoff logic judges each slice through its own vectors (signoff/vectors.toml, written by ``python -m plaq.views.vectors``).
+A datum arrives while PC is low, PC rises, the inputs return to 00 while PC is high and PC falls.
+The data follow a de Bruijn order, so every datum comes to a PC rise after each datum, and the steps with PC low are marked ``?`` and not judged.
+
+Timing arcs
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - Liberty
+     - measured from
+   * - Z to 1
+     - ``three_state_enable`` cell_rise and rise_transition from PC
+     - the recovered opposite state, so the rising output starts at 0 V, with the datum arrived early
+   * - Z to 0
+     - ``three_state_enable`` cell_fall and fall_transition from PC
+     - the residual of the old high rail, with the datum at its published setup limit
+   * - 1 to Z and 0 to Z
+     - ``three_state_disable`` from the PC fall, one table for both edges
+     - the old high rail, falling with PC, reaching its residual plus 5% of the supply
+   * - setup
+     - ``setup_rising`` of every data pin
+     - the recovered opposite state at the largest load, published as the larger of the measured limit and zero
+   * - hold, falling data
+     - ``hold_rising`` fall_constraint
+     - the earliest return of the datum rail to 00 that still holds the datum
+   * - hold, rising data
+     - ``hold_rising`` rise_constraint
+     - the whole time that PC is high, from the 50% point of its rise to the 20% point of its fall
+
+Rise events are taken at 50% of the supply and fall events at 20%, with rising slews from 20% to 80% and falling slews from 30% to 10%.
+A Z to 0 output starts at the residual of the old high rail, near 38% of the supply at every corner, so it never crosses 50%.
+A disable arc's transition is that of the falling PC, which the released rail follows until it floats.
+The transistors take a datum up to a few nanoseconds after the PC midpoint, but the Verilog model samples at the PC rise, so a negative setup is published as zero and the datasheet gives the measured limit.
+A rail that rises while PC is high flips the slice, so its hold covers the whole high time, and OpenSTA then rejects a slice that feeds one of its own phase or of the phase before.
 
 Characterisation
 ----------------
 
-Delays, slews and energies are measured on the netlist that ``signoff extract`` writes, at tt, ss and ff, indexed by the PC transition (0.1 to 10 ns) and the output load.
+``python -m plaq.charz`` characterises the netlists that ``signoff extract`` writes, at tt, ss and ff, with a pool of ngspice sessions (one a core, one thread a session, each loading a corner once).
+Delay and slew tables are indexed by the PC transition (0.1 to 10 ns) and the output load (1 to 30 fF).
+Constraint tables are indexed by the PC transition and the data transition.
+Where several data give the same output edge, a table takes the slowest at each point, and a setup or hold the most restrictive.
 
-Clock-to-output delay starts every evaluation from both outputs at 0 V.
-
-Setup and hold of the data pins against the PC rise must not start from 0 V.
-They start from the recovered state of the opposite datum, with the old high rail at its residual and the other rail at 0 V, at the largest output load of the table.
-From 0 V even a weak, late pull-down decides the result, so a setup time measured there is too short and ignores the load, and a block could meet timing while latching stale data whenever its data toggles.
-
-Input-pin capacitance is measured with PC held low.
+Input-pin capacitance is the charge over the swing with PC held low.
+The capacitance of a three-state output comes from an AC analysis at the held state with the latch pfet off, because a charge over the full swing with PC low is mostly current into PC through that pfet.
 The PC pin's capacitance is the charge of one unloaded rising edge at the worst side state, divided by the swing.
+The ROM bits' pins are measured with WL low.
+
+``python -m plaq.views.liberty`` writes lib/plaq_CORNER.lib from the characterisation, and ``python -m plaq.views.verilog`` writes cells/CELL/CELL.v from the tt Liberty file.
+A specify delay is the table entry at the PC transition of the four-phase clock at T = 40 ns (6 ns) and 10 fF, and a setup or hold the entry at a PC transition of 2 ns and a data transition of 1 ns.
+A negative release time is written into the Verilog model as zero.
 
 ROM bitline stage
 -----------------

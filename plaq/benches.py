@@ -35,6 +35,8 @@ SETUP_RESULTS = ("bracket_errors",) + tuple(
     for kind in ("setup", "unbounded")
 )
 
+MODELS_CHECK_RESULTS = ("delay_rise", "setup_a", "cap_y")
+
 RESULT = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 LIB = re.compile(r"^(\.lib\s+\S+\s+)(\w+)[ \t]*$", re.MULTILINE | re.IGNORECASE)
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)[ \t]*$", re.MULTILINE | re.IGNORECASE)
@@ -171,6 +173,13 @@ def setup(runs=RUNS, executable="ngspice", slew=SETUP_SLEW):
     if bench.results["bracket_errors"] != 0:
         raise BenchError(f"{bench.folder}: {bench.results['bracket_errors']:.0f} series do not latch even with the earliest arrival")
     return bench
+
+
+def models_check(runs=RUNS, executable="ngspice"):
+    """The second simulation of one delay, one setup and one output capacitance of the tt Liberty."""
+    supply, temperature = CORNERS["tt"]
+    return run(BENCHES / "models_check.sp", MODELS_CHECK_RESULTS, "tt", {"vdd": supply, "tc": temperature},
+               executable=executable, runs=runs)
 
 
 # hand estimate of the charge of a rising rail

@@ -1,0 +1,606 @@
+from dataclasses import dataclass
+
+from plaq.charz import cells as netlists
+from plaq.charz.cells import LOGIC, ROM, lane, node, source, load
+from plaq.charz.search import bisect_many, steps_for
+from plaq.charz.session import CharzError, FAILURE
+from plaq.charz.waves import ARRIVAL, Clock, Wave, fall_ramp, rise_ramp
+
+CORNERS = {"tt": (1.80, 25), "ss": (1.60, 100), "ff": (1.95, -40)}
+
+PC_INDEX = (0.1, 0.6, 2.0, 6.0, 10.0)
+LOADS = (1.0, 3.0, 10.0, 30.0)
+CONSTRAINT_PC = (0.1, 2.0, 10.0)
+CONSTRAINT_DATA = (0.1, 1.0, 5.0)
+LARGEST_LOAD = 30.0
+RESIDUAL_LOAD = 3.0
+
+EARLY_SLEW = 0.5
+ENABLE_FALL_SLEW = 1.0
+PIN_RAMP = 1.0
+PC_CHARGE_SLEW = 2.0
+RESIDUAL_SLEW = 6.0
+ENABLE_STEP = 0.05
+CONSTRAINT_STEP = 0.1
+AC_FREQUENCIES = (1e6, 1e7, 1e8)
+AC_FLATNESS = 0.02
+WAIT_MARGIN = 0.5
+
+ABSENT = "no limit: the slice holds the datum with this rail absent"
+
+QUIET = "[ 0n 0 1n 0 ]"
+
+
+def pwl(wave):
+    return wave if isinstance(wave, str) else wave.pwl()
+
+
+def flat(level):
+    return f"[ 0n {level:.6f} 1n {level:.6f} ]"
+
+
+# edges
+
+def edge(wave, time, fraction, slew, supply, rising):
+    # a straight edge over the whole swing through fraction * supply at time, started from the present level
+    level = wave.level
+    if rising:
+        span = rise_ramp(slew)
+        zero = time - span * fraction
+        return wave.ramp(zero + span * level / supply, span * (supply - level) / supply, supply)
+    span = fall_ramp(slew)
+    top = time - span * (1 - fraction)
+    return wave.ramp(top + span * (supply - level) / supply, span * level / supply, 0.0)
+
+
+def release(wave, start, ramp, supply, residual):
+    # a rail from a previous slice follows that slice's PC down to its residual, once it has arrived.
+    # The previous phase leads by a quarter of the period, so its PC falls a quarter period after this one rises.
+    start = max(start, wave.points[-1][0])
+    return wave.ramp(start, ramp * (supply - residual) / supply, residual)
+
+
+@dataclass(frozen=True)
+class Constraint:
+    kind: str
+    rail: str
+    slew: float
+    time: float = None
+
+
+def logic_waves(cell, clock, supply, residual, new, constraint=None, arrivals=None, previous=None):
+    previous = cell.previous(new) if previous is None else previous
+    before, after = cell.high(previous), cell.high(new)
+    period = clock.period
+    waves = {}
+
+    for rail in cell.rails:
+        wave = Wave()
+        if rail in before:
+            edge(wave, ARRIVAL, 0.5, EARLY_SLEW, supply, True)
+            release(wave, clock.rise(0) + clock.period / 4, clock.ramp, supply, residual)
+
+        kind = constraint.kind if constraint and constraint.rail == rail else None
+        if kind == "setup_rise":
+            if constraint.time is not None:
+                edge(wave, clock.middle(1) - constraint.time, 0.5, constraint.slew, supply, True)
+        elif kind == "setup_fall":
+            if constraint.time is not None:
+                edge(wave, clock.middle(1) - constraint.time, 0.2, constraint.slew, supply, False)
+        elif kind == "hold_fall":
+            if constraint.time is not None:
+                edge(wave, period + ARRIVAL, 0.5, EARLY_SLEW, supply, True)
+                edge(wave, clock.middle(1) + constraint.time, 0.2, constraint.slew, supply, False)
+        elif rail in after:
+            # a rail that arrives at its setup limit stays up through the measurement, since its return would be a hold test
+            if arrivals is not None:
+                edge(wave, clock.middle(1) - arrivals[rail], 0.5, ENABLE_FALL_SLEW, supply, True)
+            else:
+                edge(wave, period + ARRIVAL, 0.5, EARLY_SLEW, supply, True)
+                release(wave, clock.rise(1) + clock.period / 4, clock.ramp, supply, residual)
+        elif rail in before:
+            edge(wave, period + ARRIVAL, 0.2, EARLY_SLEW, supply, False)
+        waves[rail] = wave
+
+    waves["PC"] = clock.wave(supply)
+    return waves
+
+
+def rising_output(cell, datum):
+    return "Y" if cell.output(datum) else "Y_N"
+
+
+def falling_output(cell, datum):
+    return "Y_N" if cell.output(datum) else "Y"
+
+
+# problems of each constrained edge
+
+def constraint_problems(cell, kind):
+    problems = []
+    for datum in cell.data:
+        after = cell.high(datum)
+        if kind == "setup_fall":
+            # every opposite previous datum, so that each rail is an old rail somewhere
+            for previous in cell.data:
+                if cell.output(previous) != cell.output(datum):
+                    before = cell.high(previous)
+                    problems += [(rail, datum, previous) for rail in cell.rails if rail in before and rail not in after]
+        else:
+            problems += [(rail, datum, cell.previous(datum)) for rail in cell.rails if rail in after]
+    return problems
+
+
+def side_label(cell, datum, previous):
+    return f"{cell.label(datum)} after {cell.label(previous)}"
+
+
+def lane_counts(cells):
+    counts = {}
+    for name in cells:
+        if name in LOGIC:
+            cell = LOGIC[name]
+            counts[name] = max([len(cell.data)] + [len(constraint_problems(cell, kind)) for kind in ("setup_rise", "setup_fall", "hold_fall")])
+    return counts
+
+
+def constraint_clock(kind, pc_slew, data_slew):
+    span = rise_ramp(data_slew) if kind == "setup_rise" else fall_ramp(data_slew)
+    return Clock(pc_slew, quarter_floor=max(10.0, span + 5.0))
+
+
+def constraint_bounds(kind, clock, data_slew):
+    half = clock.ramp / 2
+    start = clock.period + WAIT_MARGIN
+    if kind == "setup_rise":
+        passing = clock.middle(1) - start - rise_ramp(data_slew) / 2
+        failing = -(half + clock.quarter / 2)
+    elif kind == "setup_fall":
+        passing = clock.middle(1) - start - 0.2 * fall_ramp(data_slew)
+        failing = -(half + clock.quarter / 2)
+    else:
+        passing = half + clock.quarter / 2
+        failing = clock.period + ARRIVAL + rise_ramp(EARLY_SLEW) / 2 + 0.8 * fall_ramp(data_slew) - clock.middle(1)
+    resolution = max(0.01, 0.01 * clock.ramp)
+    return passing, failing, steps_for(passing - failing, resolution)
+
+
+class Bench:
+    def __init__(self, session, corner, cells, lanes, residual=None):
+        self.session = session
+        self.corner = corner
+        self.cells = cells
+        self.lanes = lanes
+        self.supply, self.temperature = CORNERS[corner]
+        self.residual = residual
+        self.sources = netlists.sources(cells, lanes)
+        self.loads = netlists.loads(cells, lanes)
+        self.current = {}
+
+    def execute(self, text):
+        lines = self.session.command(text)
+        for line in lines:
+            if FAILURE.search(line):
+                raise CharzError(f"{self.corner}: {line.strip()}")
+        return lines
+
+    def set(self, waves, loads):
+        commands = []
+        for name in self.sources:
+            text = pwl(waves.get(name, QUIET))
+            if self.current.get(name) != text:
+                commands.append(f"alter @{name}[pwl] = {text}")
+                self.current[name] = text
+        for name in self.loads:
+            value = f"{loads.get(name, 1.0):g}f"
+            if self.current.get(name) != value:
+                commands.append(f"alter {name} = {value}")
+                self.current[name] = value
+        unknown = set(waves) - set(self.sources) | set(loads) - set(self.loads)
+        if unknown:
+            raise CharzError(f"no such source or load in the deck: {', '.join(sorted(unknown))}")
+        if commands:
+            self.execute("\n".join(commands))
+
+    def transient(self, stop, step):
+        self.execute(f"tran {step}n {stop:.6f}n 0 {step}n")
+
+    def measure(self, measures, where, legend=None):
+        if not measures:
+            return {}
+        text = "\n".join(f"meas {analysis} {name} {body}" for name, (analysis, body) in measures.items())
+        try:
+            values = self.session.measure(text, list(measures), f"{self.corner} {where}")
+        except CharzError as error:
+            # name the cell and side state behind a lane
+            named = [f"{prefix} is {text}" for prefix, text in (legend or {}).items() if f"{prefix}_" in str(error)]
+            raise CharzError(f"{error}" + (f" ({', '.join(named)})" if named else "")) from None
+        return {name: values[name.lower()] for name in measures}
+
+    # helpers for measures
+    def when(self, net, level, edge, after):
+        return ("tran", f"when v({net})={level:.6f} {edge}=1 td={after:.6f}n")
+
+    def find(self, net, at):
+        return ("tran", f"find v({net}) at={at:.6f}n")
+
+
+def logic_lanes(bench, problems):
+    by_cell = {}
+    for problem in problems:
+        by_cell.setdefault(problem[0], []).append(problem)
+    batches = []
+    for name, items in by_cell.items():
+        count = bench.lanes[name]
+        for start in range(0, len(items), count):
+            index = start // count
+            while len(batches) <= index:
+                batches.append([])
+            batches[index] += [(lane(LOGIC[name], number), item) for number, item in enumerate(items[start:start + count])]
+    return batches
+
+
+def lane_waves(prefix, waves):
+    return {source(prefix, rail): wave for rail, wave in waves.items()}
+
+
+# residual
+
+def residual(bench):
+    cell = LOGIC["plaq_buf_x1"]
+    clock = Clock(RESIDUAL_SLEW)
+    supply = bench.supply
+    waves, loads, measures = {}, {}, {}
+    for index, (datum, output) in enumerate((((1,), "Y"), ((0,), "Y_N"))):
+        prefix = lane(cell, index)
+        rails = {}
+        for rail in cell.rails:
+            wave = Wave()
+            if rail in cell.high(datum):
+                edge(wave, ARRIVAL, 0.5, EARLY_SLEW, supply, True)
+                wave.ramp(clock.hold(0), clock.ramp, 0.0)
+            rails[rail] = wave
+        rails["PC"] = clock.wave(supply, cycles=(0,))
+        waves.update(lane_waves(prefix, rails))
+        loads.update({load(prefix, rail): RESIDUAL_LOAD for rail in ("Y", "Y_N")})
+        measures[f"residual_{output.lower()}"] = bench.find(node(prefix, output), clock.period + clock.quarter / 2)
+    bench.set(waves, loads)
+    bench.transient(clock.period + clock.quarter, CONSTRAINT_STEP)
+    values = bench.measure(measures, "residual")
+    for name, value in values.items():
+        if not 0.1 * supply < value < 0.9 * supply:
+            raise CharzError(f"{bench.corner}: plaq_buf_x1 {name} is {value:.3f} V, not a floating rail")
+    return {"y": values["residual_y"], "y_n": values["residual_y_n"], "value": (values["residual_y"] + values["residual_y_n"]) / 2}
+
+
+# enable rise, disable and the ROM bits
+
+def enable(bench, pc_slew, load_ff):
+    supply, residual_level = bench.supply, bench.residual
+    clock = Clock(pc_slew, fall_slew=pc_slew)
+    period = clock.period
+    waves, loads, first, labels = {}, {}, {}, {}
+    stop = clock.low() + clock.quarter + 0.5
+
+    problems = [(name, datum) for name in bench.cells if name in LOGIC for datum in LOGIC[name].data]
+    batches = logic_lanes(bench, problems)
+    if len(batches) > 1:
+        raise CharzError("enable jobs need one lane a datum")
+    for prefix, (name, datum) in batches[0] if batches else []:
+        cell = LOGIC[name]
+        output = node(prefix, rising_output(cell, datum))
+        pc = node(prefix, "PC")
+        waves.update(lane_waves(prefix, logic_waves(cell, clock, supply, residual_level, datum)))
+        loads.update({load(prefix, rail): load_ff for rail in ("Y", "Y_N")})
+        labels[prefix] = (name, datum)
+        first[f"{prefix}_pc50"] = bench.when(pc, 0.5 * supply, "rise", period)
+        first[f"{prefix}_o50"] = bench.when(output, 0.5 * supply, "rise", period)
+        first[f"{prefix}_o20"] = bench.when(output, 0.2 * supply, "rise", period)
+        first[f"{prefix}_o80"] = bench.when(output, 0.8 * supply, "rise", period)
+        first[f"{prefix}_rest"] = bench.find(output, clock.low() + clock.quarter)
+        first[f"{prefix}_pc20"] = bench.when(pc, 0.2 * supply, "fall", clock.fall(1))
+
+    roms = [name for name in bench.cells if name in ROM]
+    start_fall = 4.0
+    for name in roms:
+        cell = ROM[name]
+        wordline = edge(Wave(), 1.0 + rise_ramp(pc_slew) / 2, 0.5, pc_slew, supply, True)
+        waves[source(cell.prefix, "WL")] = wordline
+        loads.update({load(cell.prefix, rail): load_ff for rail in ("BL", "BL_N")})
+        bitline = node(cell.prefix, cell.driven)
+        first[f"{cell.prefix}_wl50"] = bench.when(node(cell.prefix, "WL"), 0.5 * supply, "rise", 0.0)
+        for percent in (30, 20, 10):
+            first[f"{cell.prefix}_b{percent}"] = bench.when(bitline, percent / 100 * supply, "fall", 0.0)
+        stop = max(stop, 1.0 + rise_ramp(pc_slew) + 12.0)
+        if load_ff == LOADS[0]:
+            prefix = cell.prefix + "d"
+            wordline = edge(Wave(), 1.0 + rise_ramp(0.1) / 2, 0.5, 0.1, supply, True)
+            edge(wordline, start_fall + 0.8 * fall_ramp(pc_slew), 0.2, pc_slew, supply, False)
+            waves[source(prefix, "WL")] = wordline
+            waves[source(prefix, "BL")] = flat(supply / 2)
+            waves[source(prefix, "BL_N")] = flat(supply / 2)
+            first[f"{prefix}_on"] = ("tran", f"find {netlists.device_current(name)} at={start_fall - 0.1}n")
+            first[f"{prefix}_wl20"] = bench.when(node(prefix, "WL"), 0.2 * supply, "fall", start_fall)
+            stop = max(stop, start_fall + fall_ramp(pc_slew) + 3.0)
+
+    # the step follows the edge, because a bitline on 1 fF falls in about 10 ps
+    bench.set(waves, loads)
+    bench.transient(stop, min(ENABLE_STEP, rise_ramp(pc_slew) / 100))
+    legend = {prefix: f"{name} {LOGIC[name].label(datum)}" for prefix, (name, datum) in labels.items()}
+    values = bench.measure(first, f"enable {pc_slew} ns {load_ff} fF", legend)
+
+    second = {}
+    for prefix, (name, datum) in labels.items():
+        output = node(prefix, rising_output(LOGIC[name], datum))
+        second[f"{prefix}_off"] = bench.when(output, values[f"{prefix}_rest"] + 0.05 * supply, "fall", clock.fall(1))
+    for name in roms:
+        if load_ff == LOADS[0]:
+            prefix = ROM[name].prefix + "d"
+            on = values[f"{prefix}_on"]
+            if on <= 0:
+                raise CharzError(f"{bench.corner} {name}: the bit device carries {on:.3g} A with WL high")
+            second[f"{prefix}_off"] = ("tran", f"when {netlists.device_current(name)}={0.01 * on:.6g} fall=1 td={start_fall}n")
+    values.update(bench.measure(second, f"disable {pc_slew} ns {load_ff} fF", legend))
+
+    results = {"logic": {}, "rom": {}}
+    for prefix, (name, datum) in labels.items():
+        get = lambda key: values[f"{prefix}_{key}"] * 1e9
+        results["logic"].setdefault(name, {})[LOGIC[name].label(datum)] = {
+            "output": rising_output(LOGIC[name], datum),
+            "delay": get("o50") - get("pc50"),
+            "transition": get("o80") - get("o20"),
+            "residual": values[f"{prefix}_rest"],
+            "disable": get("off") - get("pc20"),
+        }
+    for name in roms:
+        prefix = ROM[name].prefix
+        get = lambda key: values[f"{prefix}_{key}"] * 1e9
+        entry = {"delay": get("b20") - get("wl50"), "transition": get("b10") - get("b30")}
+        if load_ff == LOADS[0]:
+            entry["disable"] = values[f"{prefix}d_off"] * 1e9 - values[f"{prefix}d_wl20"] * 1e9
+            entry["on_current"] = values[f"{prefix}d_on"]
+        results["rom"][name] = entry
+    return results
+
+
+# enable fall, with the datum at its published setup
+
+def enable_fall(bench, pc_slew, load_ff, arrivals):
+    supply = bench.supply
+    clock = Clock(pc_slew)
+    waves, loads, measures, labels = {}, {}, {}, {}
+    problems = [(name, datum) for name in bench.cells if name in LOGIC for datum in LOGIC[name].data]
+    for prefix, (name, datum) in (logic_lanes(bench, problems) or [[]])[0]:
+        cell = LOGIC[name]
+        output = node(prefix, falling_output(cell, datum))
+        waves.update(lane_waves(prefix, logic_waves(cell, clock, supply, bench.residual, datum, arrivals=arrivals[name])))
+        loads.update({load(prefix, rail): load_ff for rail in ("Y", "Y_N")})
+        labels[prefix] = (name, datum)
+        measures[f"{prefix}_pc50"] = bench.when(node(prefix, "PC"), 0.5 * supply, "rise", clock.period)
+        for percent in (30, 20, 10):
+            measures[f"{prefix}_o{percent}"] = bench.when(output, percent / 100 * supply, "fall", clock.period)
+    if not labels:
+        return {}
+    bench.set(waves, loads)
+    bench.transient(clock.mid_hold(1), ENABLE_STEP)
+    legend = {prefix: f"{name} {LOGIC[name].label(datum)}, {falling_output(LOGIC[name], datum)} falling" for prefix, (name, datum) in labels.items()}
+    values = bench.measure(measures, f"enable fall {pc_slew} ns {load_ff} fF", legend)
+
+    results = {}
+    for prefix, (name, datum) in labels.items():
+        get = lambda key: values[f"{prefix}_{key}"] * 1e9
+        results.setdefault(name, {})[LOGIC[name].label(datum)] = {
+            "output": falling_output(LOGIC[name], datum),
+            "delay": get("o20") - get("pc50"),
+            "transition": get("o10") - get("o30"),
+        }
+    return results
+
+
+# PC charge of one unloaded rising edge
+
+def pc_charge(bench):
+    supply = bench.supply
+    clock = Clock(PC_CHARGE_SLEW)
+    waves, loads, measures, labels = {}, {}, {}, {}
+    problems = [(name, datum) for name in bench.cells if name in LOGIC for datum in LOGIC[name].data]
+    for prefix, (name, datum) in (logic_lanes(bench, problems) or [[]])[0]:
+        waves.update(lane_waves(prefix, logic_waves(LOGIC[name], clock, supply, bench.residual, datum)))
+        loads.update({load(prefix, rail): 0.0 for rail in ("Y", "Y_N")})
+        labels[prefix] = (name, datum)
+        measures[f"{prefix}_q"] = ("tran", f"integ i({source(prefix, 'PC')}) from={clock.rise(1):.6f}n to={clock.hold(1):.6f}n")
+    if not labels:
+        return {}
+    bench.set(waves, loads)
+    bench.transient(clock.hold(1) + 0.5, ENABLE_STEP)
+    values = bench.measure(measures, "PC charge")
+    results = {}
+    for prefix, (name, datum) in labels.items():
+        results.setdefault(name, {})[LOGIC[name].label(datum)] = -values[f"{prefix}_q"] / supply * 1e15
+    return results
+
+
+# setup and hold by bisection at the largest load
+
+def constraint(bench, kind, pc_slew, data_slew):
+    supply = bench.supply
+    clock = constraint_clock(kind, pc_slew, data_slew)
+    passing, failing, steps = constraint_bounds(kind, clock, data_slew)
+    problems = [(name, *problem) for name in bench.cells if name in LOGIC for problem in constraint_problems(LOGIC[name], kind)]
+    results = {}
+
+    for batch in logic_lanes(bench, problems):
+        def check(times, batch=batch):
+            waves, loads, measures = {}, {}, {}
+            for (prefix, (name, rail, datum, previous)), time in zip(batch, times):
+                cell = LOGIC[name]
+                rule = Constraint(kind, rail, data_slew, time)
+                waves.update(lane_waves(prefix, logic_waves(cell, clock, supply, bench.residual, datum, rule, previous=previous)))
+                loads.update({load(prefix, output): LARGEST_LOAD for output in ("Y", "Y_N")})
+                measures[f"{prefix}_y"] = bench.find(node(prefix, "Y"), clock.mid_hold(1))
+                measures[f"{prefix}_y_n"] = bench.find(node(prefix, "Y_N"), clock.mid_hold(1))
+            bench.set(waves, loads)
+            bench.transient(clock.mid_hold(1) + 0.01, CONSTRAINT_STEP)
+            values = bench.measure(measures, f"{kind} {pc_slew} ns {data_slew} ns")
+            verdicts = []
+            for prefix, (name, rail, datum, previous) in batch:
+                high, low = ("y", "y_n") if LOGIC[name].output(datum) else ("y_n", "y")
+                verdicts.append(values[f"{prefix}_{high}"] >= 0.9 * supply and values[f"{prefix}_{low}"] <= 0.1 * supply)
+            return verdicts
+
+        # a rail whose absence leaves the datum latched does not decide it
+        def record(item, value):
+            prefix, (name, rail, datum, previous) = item
+            results.setdefault(name, {}).setdefault(rail, {})[side_label(LOGIC[name], datum, previous)] = value
+
+        def title(item):
+            prefix, (name, rail, datum, previous) = item
+            return f"{name} {rail} at {side_label(LOGIC[name], datum, previous)} ({kind}, PC {pc_slew} ns, data {data_slew} ns, {bench.corner})"
+
+        # A hold rail whose absence leaves the datum latched may return at any time, so the earliest
+        # return tried stands as its limit, as it does for a rail that may return as soon as it arrives.
+        deciding = []
+        for item, passed in zip(batch, check([None] * len(batch))):
+            if passed:
+                record(item, failing if kind == "hold_fall" else ABSENT)
+            else:
+                deciding.append(item)
+        if not deciding:
+            continue
+
+        for item, passed in zip(deciding, check([passing] * len(deciding), batch=deciding)):
+            if not passed:
+                raise CharzError(f"{title(item)}: the slice loses the datum even at the earliest arrival, {passing:.4g} ns")
+
+        # A datum rail that may return as soon as it has arrived sets no hold limit inside the window,
+        # so the earliest return tried, which held, stands as the limit.
+        bounded = []
+        for item, passed in zip(deciding, check([failing] * len(deciding), batch=deciding)):
+            if not passed:
+                bounded.append(item)
+            elif kind == "hold_fall":
+                record(item, failing)
+            else:
+                raise CharzError(f"{title(item)}: the slice takes the datum even when the rail arrives at mid-hold ({failing:.4g} ns)")
+        if not bounded:
+            continue
+
+        limits = bisect_many(
+            lambda times: check(times, batch=bounded), [passing] * len(bounded), [failing] * len(bounded), steps,
+            [title(item) for item in bounded], bracketed=True,
+        )
+        for item, limit in zip(bounded, limits):
+            record(item, limit)
+
+    return {"cells": results, "steps": steps, "passing": passing, "failing": failing, "quarter": clock.quarter}
+
+
+# capacitances
+
+def input_capacitance(bench):
+    supply = bench.supply
+    clock = Clock(PC_CHARGE_SLEW)
+    start = clock.period + ARRIVAL
+    rise_window = (start, start + PIN_RAMP + 1.0)
+    fall_window = (start + 4.0, start + 4.0 + PIN_RAMP + 1.0)
+    results = {}
+
+    problems = [(name, rail, datum) for name in bench.cells if name in LOGIC for rail in LOGIC[name].rails for datum in LOGIC[name].data]
+    for batch in logic_lanes(bench, problems):
+        waves, loads, measures = {}, {}, {}
+        for prefix, (name, rail, datum) in batch:
+            cell = LOGIC[name]
+            rails = {}
+            for other in cell.rails:
+                wave = Wave()
+                if other in cell.high(datum):
+                    edge(wave, ARRIVAL, 0.5, EARLY_SLEW, supply, True)
+                    wave.ramp(clock.hold(0), clock.ramp, 0.0)
+                if other == rail:
+                    wave.ramp(rise_window[0], PIN_RAMP, supply).ramp(fall_window[0], PIN_RAMP, 0.0)
+                rails[other] = wave
+            rails["PC"] = clock.wave(supply, cycles=(0,))
+            waves.update(lane_waves(prefix, rails))
+            loads.update({load(prefix, output): 0.0 for output in ("Y", "Y_N")})
+            current = f"i({source(prefix, rail)})"
+            measures[f"{prefix}_rise"] = ("tran", f"integ {current} from={rise_window[0]:.6f}n to={rise_window[1]:.6f}n")
+            measures[f"{prefix}_fall"] = ("tran", f"integ {current} from={fall_window[0]:.6f}n to={fall_window[1]:.6f}n")
+        bench.set(waves, loads)
+        bench.transient(fall_window[1] + 0.5, ENABLE_STEP)
+        values = bench.measure(measures, "input capacitance")
+        for prefix, (name, rail, datum) in batch:
+            results.setdefault(name, {}).setdefault(rail, {})[LOGIC[name].label(datum)] = {
+                "rise": -values[f"{prefix}_rise"] / supply * 1e15,
+                "fall": values[f"{prefix}_fall"] / supply * 1e15,
+            }
+
+    # ROM bits with WL low, each rail swung in turn with the others at 0 V
+    waves, measures, order = {}, {}, ("WL", "BL", "BL_N")
+    for name in bench.cells:
+        if name not in ROM:
+            continue
+        prefix = ROM[name].prefix + "d"
+        for number, rail in enumerate(order):
+            begin = 2.0 + 6.0 * number
+            waves[source(prefix, rail)] = Wave().ramp(begin, PIN_RAMP, supply).ramp(begin + 3.0, PIN_RAMP, 0.0)
+            current = f"i({source(prefix, rail)})"
+            measures[f"{prefix}_{rail.lower()}_rise"] = ("tran", f"integ {current} from={begin}n to={begin + PIN_RAMP + 1.0}n")
+            measures[f"{prefix}_{rail.lower()}_fall"] = ("tran", f"integ {current} from={begin + 3.0}n to={begin + 4.0 + PIN_RAMP}n")
+    if measures:
+        bench.set(waves, {})
+        bench.transient(2.0 + 6.0 * len(order) + 1.0, ENABLE_STEP)
+        values = bench.measure(measures, "ROM capacitance")
+        for name in bench.cells:
+            if name in ROM:
+                prefix = ROM[name].prefix + "d"
+                results[name] = {rail: {
+                    "rise": -values[f"{prefix}_{rail.lower()}_rise"] / supply * 1e15,
+                    "fall": values[f"{prefix}_{rail.lower()}_fall"] / supply * 1e15,
+                } for rail in order}
+    return results
+
+
+def output_capacitance(bench):
+    supply = bench.supply
+    results = {}
+    names = [name for name in bench.cells if name in LOGIC]
+    for output in ("Y", "Y_N"):
+        other = "Y_N" if output == "Y" else "Y"
+        settings = {name: [datum for datum in LOGIC[name].data if rising_output(LOGIC[name], datum) == other] for name in names}
+        for index in range(max(len(data) for data in settings.values())):
+            waves, commands, measures, active = {}, [], {}, []
+            for name in names:
+                cell, prefix = LOGIC[name], LOGIC[name].prefix + "ac"
+                if index >= len(settings[name]):
+                    continue
+                datum = settings[name][index]
+                active.append((name, datum))
+                for rail in cell.rails:
+                    waves[source(prefix, rail)] = flat(supply if rail in cell.high(datum) else 0.0)
+                waves[source(prefix, "PC")] = QUIET
+                commands += [
+                    f"alter @{source(prefix, output)}[dc] = 0", f"alter @{source(prefix, output)}[acmag] = 1",
+                    f"alter @{source(prefix, other)}[dc] = {bench.residual:.6f}", f"alter @{source(prefix, other)}[acmag] = 0",
+                    f"let {prefix}_c = -imag(i({source(prefix, output)}))",
+                ]
+                for number, frequency in enumerate(AC_FREQUENCIES):
+                    measures[f"{prefix}_f{number}"] = ("ac", f"find {prefix}_c at={frequency:g}")
+            for name in names:
+                if not any(item[0] == name for item in active):
+                    prefix = LOGIC[name].prefix + "ac"
+                    commands += [f"alter @{source(prefix, rail)}[acmag] = 0" for rail in ("Y", "Y_N")]
+            bench.set(waves, {})
+            bench.execute("\n".join(command for command in commands if not command.startswith("let")))
+            bench.execute(f"ac dec 1 {AC_FREQUENCIES[0]:g} {AC_FREQUENCIES[-1]:g}")
+            bench.execute("\n".join(command for command in commands if command.startswith("let")))
+            values = bench.measure(measures, f"{output} AC")
+            for name, datum in active:
+                prefix = LOGIC[name].prefix + "ac"
+                figures = [values[f"{prefix}_f{number}"] / (6.283185307179586 * frequency) * 1e15 for number, frequency in enumerate(AC_FREQUENCIES)]
+                middle = figures[1]
+                if middle <= 0 or max(abs(figure - middle) for figure in figures) > AC_FLATNESS * middle:
+                    raise CharzError(f"{bench.corner} {name} {output}: the AC capacitance is not flat ({', '.join(f'{f:.3f}' for f in figures)} fF)")
+                results.setdefault(name, {}).setdefault(output, {})[LOGIC[name].label(datum)] = {
+                    "value": middle, "spread": [min(figures), max(figures)],
+                }
+    return results

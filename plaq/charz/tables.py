@@ -1,0 +1,249 @@
+from plaq.charz.cells import LOGIC, ROM
+from plaq.charz.jobs import (
+    AC_FREQUENCIES, CONSTRAINT_DATA, CONSTRAINT_PC, EARLY_SLEW, ENABLE_FALL_SLEW, LARGEST_LOAD, LOADS, PC_CHARGE_SLEW,
+    PC_INDEX, PIN_RAMP, RESIDUAL_LOAD,
+)
+from plaq.charz.search import worst
+from plaq.charz.session import CharzError
+from plaq.charz.waves import MIN_QUARTER, rise_ramp
+
+THRESHOLDS = {
+    "input_threshold_pct_rise": 50.0, "output_threshold_pct_rise": 50.0,
+    "input_threshold_pct_fall": 20.0, "output_threshold_pct_fall": 20.0,
+    "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+    "slew_lower_threshold_pct_fall": 10.0, "slew_upper_threshold_pct_fall": 30.0,
+    "slew_derate_from_library": 1.0,
+}
+
+
+
+def high_time(slew):
+    """From the PC rise's 50% point to its fall's 20% point, with a hold quarter of at least 10 ns."""
+    ramp = rise_ramp(slew)
+    return 0.5 * ramp + max(ramp, MIN_QUARTER) + 0.8 * ramp
+
+def finite(value, where):
+    if value is None or value != value or value in (float("inf"), float("-inf")):
+        raise CharzError(f"{where}: no figure")
+    return value
+
+
+def published_setups(result, name):
+    arrivals = {}
+    for rail in LOGIC[name].rails:
+        values = result["cells"].get(name, {}).get(rail, {})
+        chosen = worst((label, value) for label, value in values.items() if not isinstance(value, str))
+        arrivals[rail] = max(chosen[1], 0.0) if chosen else 0.0
+    return arrivals
+
+
+def grid_table(rows, columns, pick):
+    values, sides = [], []
+    for row in rows:
+        value_row, side_row = [], []
+        for column in columns:
+            value, side = pick(row, column)
+            value_row.append(value)
+            side_row.append(side)
+        values.append(value_row)
+        sides.append(side_row)
+    return values, sides
+
+
+def logic_arcs(name, results):
+    cell = LOGIC[name]
+    arcs = []
+    for output in ("Y", "Y_N"):
+        def rise(slew, load, field):
+            entries = results[("enable", slew, load)]["logic"][name]
+            chosen = worst((label, entry["delay"], entry) for label, entry in entries.items() if entry["output"] == output)
+            if chosen is None:
+                raise CharzError(f"{name}: no datum raises {output}")
+            return finite(chosen[2][field], f"{name} {output} {field}"), chosen[0]
+
+        def fall(slew, load, field):
+            entries = results[("enable_fall", slew, load)][name]
+            chosen = worst((label, entry["delay"], entry) for label, entry in entries.items() if entry["output"] == output)
+            if chosen is None:
+                raise CharzError(f"{name}: no datum lowers {output}")
+            return finite(chosen[2][field], f"{name} {output} {field}"), chosen[0]
+
+        def release(slew, load):
+            entries = results[("enable", slew, load)]["logic"][name]
+            chosen = worst((label, entry["disable"]) for label, entry in entries.items() if entry["output"] == output)
+            return finite(chosen[1], f"{name} {output} disable"), chosen[0]
+
+        cell_rise, rise_sides = grid_table(PC_INDEX, LOADS, lambda s, c: rise(s, c, "delay"))
+        rise_transition, _ = grid_table(PC_INDEX, LOADS, lambda s, c: rise(s, c, "transition"))
+        cell_fall, fall_sides = grid_table(PC_INDEX, LOADS, lambda s, c: fall(s, c, "delay"))
+        fall_transition, _ = grid_table(PC_INDEX, LOADS, lambda s, c: fall(s, c, "transition"))
+        arcs.append({
+            "pin": output, "related": "PC", "type": "three_state_enable",
+            "index_1": list(PC_INDEX), "index_2": list(LOADS),
+            "cell_rise": cell_rise, "rise_transition": rise_transition,
+            "cell_fall": cell_fall, "fall_transition": fall_transition,
+            "side_states": {"cell_rise": rise_sides, "rise_transition": rise_sides, "cell_fall": fall_sides, "fall_transition": fall_sides},
+            "method": {
+                "cell_rise": f"from the recovered opposite state, so the rising output starts at 0 V; the datum arrives {EARLY_SLEW} ns (20-80) early in the wait; delay from PC 50% to output 50%, transition 20-80",
+                "cell_fall": f"the falling output is the old high rail at its residual; the rising data rails arrive with a {ENABLE_FALL_SLEW} ns (20-80) edge whose 50% point leads the PC 50% point by the published setup of their pin; delay from PC 50% to output 20%, transition 30-10",
+            },
+        })
+
+        disable, disable_sides = grid_table(PC_INDEX, LOADS, release)
+        arcs.append({
+            "pin": output, "related": "PC", "type": "three_state_disable",
+            "index_1": list(PC_INDEX), "index_2": list(LOADS),
+            "cell_rise": disable, "cell_fall": [list(row) for row in disable],
+            "side_states": {"cell_rise": disable_sides, "cell_fall": disable_sides},
+            "method": "index_1 is the PC fall transition (30-10); delay from the PC 20% fall crossing to the old high rail crossing its residual plus 5% of the supply, the residual taken one quarter after PC reaches 0 V",
+        })
+    return arcs
+
+
+def constraint_table(name, rail, results, kind):
+    def pick(slew, data):
+        values = results[(kind, slew, data)]["cells"].get(name, {}).get(rail, {})
+        chosen = worst((label, value) for label, value in values.items() if not isinstance(value, str))
+        if chosen is None:
+            reasons = sorted({f"{label}: {value}" for label, value in values.items()})
+            return None, "no side state gives a limit; " + "; ".join(reasons) if reasons else "no side state has this edge"
+        return chosen[1], chosen[0]
+    return grid_table(CONSTRAINT_PC, CONSTRAINT_DATA, pick)
+
+
+def logic_constraints(name, results):
+    cell = LOGIC[name]
+    entries = []
+    for rail in cell.rails:
+        rise, rise_sides = constraint_table(name, rail, results, "setup_rise")
+        fall, fall_sides = constraint_table(name, rail, results, "setup_fall")
+        steps = {str((slew, data)): results[("setup_rise", slew, data)]["steps"] for slew in CONSTRAINT_PC for data in CONSTRAINT_DATA}
+        entries.append({
+            "pin": rail, "related": "PC", "type": "setup_rising",
+            "index_1": list(CONSTRAINT_PC), "index_2": list(CONSTRAINT_DATA),
+            "rise_constraint": rise, "fall_constraint": fall,
+            "side_states": {"rise_constraint": rise_sides, "fall_constraint": fall_sides},
+            "method": {
+                "load": LARGEST_LOAD,
+                "rise_constraint": "the rail rises with its 50% point at the PC 50% point minus t; the least t that still holds the new datum at mid-hold (correct rail >= 90% of the supply, the other <= 10%); measured value, to be published as max(value, 0)",
+                "fall_constraint": "the rail is an old rail falling from the residual with its 20% point at the PC 50% point minus t; the least t that still holds the new datum at mid-hold; measured value",
+                "bisection": "resolution 10 ps or 1% of the PC ramp, whichever is larger, fixed step count a grid point",
+                "steps": steps,
+            },
+        })
+
+        hold, hold_sides = constraint_table(name, rail, results, "hold_fall")
+        whole = [[high_time(slew) for _ in CONSTRAINT_DATA] for slew in CONSTRAINT_PC]
+        entries.append({
+            "pin": rail, "related": "PC", "type": "hold_rising",
+            "index_1": list(CONSTRAINT_PC), "index_2": list(CONSTRAINT_DATA),
+            "rise_constraint": whole, "fall_constraint": hold,
+            "side_states": {"fall_constraint": hold_sides},
+            "method": {
+                "load": LARGEST_LOAD,
+                "fall_constraint": "the datum rail arrives early and falls with its 20% point at the PC 50% point plus t; the least t that still holds the datum at mid-hold, or the earliest return tried where the slice holds even then or with the rail absent",
+                "rise_constraint": "not simulated: the whole time PC is high, 0.5 R + Q + 0.8 R with R = index_1 / 0.6 and the hold quarter Q = max(R, 10 ns), from the PC rise 50% point to the PC fall 20% point, because a rail that rises while PC is high flips the slice",
+            },
+        })
+    return entries
+
+
+def logic_capacitance(name, results):
+    cell = LOGIC[name]
+    pins = results[("input_capacitance",)][name]
+    capacitance = {}
+    for rail in cell.rails:
+        states = pins[rail]
+        rise = sum(state["rise"] for state in states.values()) / len(states)
+        fall = sum(state["fall"] for state in states.values()) / len(states)
+        capacitance[rail] = {
+            "rise": rise, "fall": fall, "value": (rise + fall) / 2,
+            "method": f"charge drawn from the pin's source over a {PIN_RAMP} ns 0 to supply ramp (and returned on the fall), over the supply, PC held low, other rails at 0 V, mean over the recovered states after each legal datum",
+        }
+
+    charges = results[("pc_charge",)][name]
+    chosen = worst(charges.items())
+    capacitance["PC"] = {
+        "value": chosen[1], "side_state": chosen[0],
+        "method": f"charge of one unloaded PC rising edge (index {PC_CHARGE_SLEW} ns) from the recovered opposite state, over the supply, largest over the side states",
+    }
+
+    outputs = results[("output_capacitance",)][name]
+    for output in ("Y", "Y_N"):
+        chosen = worst((label, entry["value"], entry) for label, entry in outputs[output].items())
+        capacitance[output] = {
+            "value": chosen[1], "side_state": chosen[0], "spread": chosen[2]["spread"],
+            "method": f"AC analysis at the held state: PC at 0 V, the datum holding {output} low through its tree, the other output at the residual, latch pfet off; C = -Im(I)/(2 pi f) at {AC_FREQUENCIES[1]:g} Hz, flat within 2% from {AC_FREQUENCIES[0]:g} to {AC_FREQUENCIES[-1]:g} Hz; largest over the side states",
+        }
+    return capacitance
+
+
+def rom_cell(name, results):
+    cell = ROM[name]
+    table = lambda field: grid_table(PC_INDEX, LOADS, lambda s, c: (finite(results[("enable", s, c)]["rom"][name][field], f"{name} {field}"), "WL=1"))[0]
+    disable = [[finite(results[("enable", s, LOADS[0])]["rom"][name]["disable"], f"{name} disable") for _ in LOADS] for s in PC_INDEX]
+    pins = results[("input_capacitance",)][name]
+    capacitance = {
+        rail: {
+            "rise": pins[rail]["rise"], "fall": pins[rail]["fall"], "value": (pins[rail]["rise"] + pins[rail]["fall"]) / 2,
+            "method": f"charge over a {PIN_RAMP} ns 0 to supply ramp, over the supply, WL low and the other rails at 0 V",
+        }
+        for rail in ("WL", "BL", "BL_N")
+    }
+    return {
+        "capacitance": capacitance,
+        "arcs": [
+            {
+                "pin": cell.driven, "related": "WL", "type": "three_state_enable",
+                "index_1": list(PC_INDEX), "index_2": list(LOADS),
+                "cell_fall": table("delay"), "fall_transition": table("transition"),
+                "method": "the bitline starts at the supply on its load (.ic), WL rises with index_1 (20-80); delay from WL 50% to bitline 20%, transition 30-10",
+            },
+            {
+                "pin": cell.driven, "related": "WL", "type": "three_state_disable",
+                "index_1": list(PC_INDEX), "index_2": list(LOADS),
+                "cell_rise": disable, "cell_fall": [list(row) for row in disable],
+                "method": "bitline held at half the supply by an ideal source; delay from the WL 20% fall crossing (index_1 is the WL fall transition, 30-10) to the bit device's drain current falling below 1% of its on current; the load does not enter, so every column repeats",
+            },
+        ],
+        "constraints": [],
+    }
+
+
+def corner_json(corner, supply, temperature, cells, results):
+    residual = results[("residual",)]
+    document = {
+        "corner": corner, "vdd": supply, "temp": temperature,
+        "residual": {"plaq_buf_x1": residual["value"], "method": f"plaq_buf_x1 at {RESIDUAL_LOAD} fF a rail, old high rail in the middle of the next wait, mean of Y ({residual['y']:.4f} V) and Y_N ({residual['y_n']:.4f} V)"},
+        "thresholds": THRESHOLDS,
+        "grid": {
+            "pc_transition": list(PC_INDEX), "load": list(LOADS),
+            "constraint_pc_transition": list(CONSTRAINT_PC), "constraint_data_transition": list(CONSTRAINT_DATA),
+            "largest_load": LARGEST_LOAD, "units": {"time": "ns", "capacitance": "fF"},
+        },
+        "cells": {},
+    }
+    for name in cells:
+        if name in LOGIC:
+            document["cells"][name] = {
+                "capacitance": logic_capacitance(name, results),
+                "arcs": logic_arcs(name, results),
+                "constraints": logic_constraints(name, results),
+            }
+        else:
+            document["cells"][name] = rom_cell(name, results)
+    check_figures(document, corner)
+    return document
+
+
+def check_figures(document, corner):
+    def walk(value, path):
+        if isinstance(value, dict):
+            for key, item in value.items():
+                walk(item, f"{path}.{key}")
+        elif isinstance(value, list):
+            for index, item in enumerate(value):
+                walk(item, f"{path}[{index}]")
+        elif isinstance(value, float) and (value != value or abs(value) == float("inf")):
+            raise CharzError(f"{corner}: {path} is {value}")
+    walk(document, corner)
