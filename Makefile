@@ -6,7 +6,7 @@ CONFIG := signoff/plaq.toml
 # runs a recipe line and prints its wall time, so CI shows each step
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: library check install layouts lef extract block characterise models commit-models test signoff pending clean
+.PHONY: library check install layouts lef extract block characterise models commit-models test qa signoff pending clean
 SOURCES := $(shell git ls-files plaq rules pyproject.toml 2>/dev/null)
 
 library: build/.extracted build/.block build/.models
@@ -58,10 +58,15 @@ commit-models: build/.models
 	for model in build/verilog/*.v; do cp $$model cells/$$(basename $$model .v)/; done
 	cp build/vectors/vectors.toml signoff/
 
-check: test signoff pending
+check: test qa signoff pending
 
 test: library
 	$(call timed,pytest,$(BIN)/pytest -q tests)
+
+# the kit's own checks on the library, then the kit's DRC on the arrays that plaq-abutment wrote
+qa: library
+	$(call timed,qa,$(BIN)/plaq-grid build/gds/*.gds && $(BIN)/plaq-abutment \
+		&& signoff run signoff/arrays.toml --only drc)
 
 signoff: library
 	$(call timed,signoff,signoff run $(CONFIG))

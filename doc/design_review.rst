@@ -72,13 +72,13 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - minor
      - All geometry is held in integer nanometres.
      - the rule table loader's limit tests (tests/test_rules.py), and later each check's limit cases
-     - covered by tests/test_rules.py. The checks' limit cases are not built yet, listed in signoff/pending
+     - covered by tests/test_rules.py for the rule table. plaq-grid and plaq-abutment read layouts in 1 nm units and compare integers; their limit cases one 5 nm grid step apart pass and fail in tests/test_grid.py and tests/test_abutment.py
    * - 11
      - plaq-grid judged pins by centre line, so a pin from x = 0.145 to 0.485 um was rejected although it covers the crossing at 0.23 um.
      - minor
      - Pins are judged by whether they cover a track crossing.
      - a legal off-centre plaq-grid case, which must pass
-     - not built yet, listed in signoff/pending
+     - tests/test_grid.py passes the pin from 0.145 to 0.485 um and fails the same pin from 0.150 um
    * - 12
      - A balance fault drawn with a fixed patch drifts past or inside the limit as the base cell's own imbalance changes.
      - minor

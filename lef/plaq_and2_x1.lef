@@ -107,7 +107,7 @@ MACRO plaq_and2_x1
     LAYER li1 ;
       RECT 0.375 0.640 0.545 0.980 ;
       RECT 0.835 -0.085 1.005 0.980 ;
-      POLYGON 3.305 0.640 3.305 0.980 3.135 0.980 3.135 0.810 3.050 0.810 3.050 0.425 1.465 0.425 1.465 0.980 1.295 0.980 1.295 0.255 3.220 0.255 3.220 0.640 ;
+      POLYGON 3.135 0.980 3.135 0.425 1.465 0.425 1.465 0.980 1.295 0.980 1.295 0.255 3.305 0.255 3.305 0.980 ;
       RECT 1.755 0.640 1.925 0.980 ;
       RECT 1.755 3.370 1.925 3.710 ;
       RECT 2.215 0.640 2.385 0.980 ;

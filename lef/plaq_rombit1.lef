@@ -68,7 +68,7 @@ MACRO plaq_rombit1
   END VNB
   OBS
     LAYER li1 ;
-      POLYGON 1.320 1.210 1.320 1.380 0.520 1.380 0.520 1.210 0.835 1.210 0.835 -0.085 1.005 -0.085 1.005 1.210 ;
+      POLYGON 1.320 1.445 1.320 1.615 0.520 1.615 0.520 1.445 0.835 1.445 0.835 -0.085 1.005 -0.085 1.005 1.445 ;
   END
 END plaq_rombit1
 

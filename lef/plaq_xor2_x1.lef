@@ -105,7 +105,7 @@ MACRO plaq_xor2_x1
     LAYER li1 ;
       POLYGON 1.755 0.980 1.755 0.425 0.545 0.425 0.545 0.980 0.375 0.980 0.375 0.255 1.925 0.255 1.925 0.980 ;
       RECT 0.835 0.640 1.005 0.980 ;
-      POLYGON 4.515 3.880 4.515 3.370 4.685 3.370 4.685 4.050 0.835 4.050 0.835 3.370 1.005 3.370 1.005 3.880 ;
+      POLYGON 4.515 4.165 4.515 3.370 4.685 3.370 4.685 4.335 0.835 4.335 0.835 3.370 1.005 3.370 1.005 4.165 ;
       POLYGON 0.980 1.615 0.980 1.445 2.215 1.445 2.215 0.640 2.385 0.640 2.385 1.615 ;
       RECT 1.295 0.640 1.465 0.980 ;
       RECT 1.295 3.370 1.465 3.710 ;

@@ -103,7 +103,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.20484, 1.221, 5.1635", \
+          values ("0.21087, 1.221, 5.1635", \
                   "0.2418, 1.3135, 5.3281", \
                   "-0.48197, 0.69401, 4.6283");
         }
@@ -138,7 +138,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.20484, 1.2039, 5.108", \
+          values ("0.21087, 1.2039, 5.108", \
                   "0.21149, 1.3135, 5.3028", \
                   "-0.48197, 0.69401, 4.6283");
         }
@@ -206,9 +206,9 @@ library (plaq_ff) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.1688, 1.2661, 1.6145, 2.4559", \
-                  "0.87653, 0.97489, 1.2243, 1.876", \
+                  "0.87654, 0.97489, 1.2243, 1.876", \
                   "0.48357, 0.52576, 0.66106, 1.0999", \
-                  "-1.5688, -1.7617, -1.9853, -1.8377", \
+                  "-1.5688, -1.7616, -1.9853, -1.8377", \
                   "-2.2594, -2.6027, -3.1203, -3.3164");
         }
         rise_transition (plaq_delay) {
@@ -224,9 +224,9 @@ library (plaq_ff) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.1688, 1.2661, 1.6145, 2.4559", \
-                  "0.87653, 0.97489, 1.2243, 1.876", \
+                  "0.87654, 0.97489, 1.2243, 1.876", \
                   "0.48357, 0.52576, 0.66106, 1.0999", \
-                  "-1.5688, -1.7617, -1.9853, -1.8377", \
+                  "-1.5688, -1.7616, -1.9853, -1.8377", \
                   "-2.2594, -2.6027, -3.1203, -3.3164");
         }
         fall_transition (plaq_delay) {
@@ -276,7 +276,7 @@ library (plaq_ff) {
                   "-0.05293, -0.01497, 0.07896, 0.27725", \
                   "-0.04675, -0.01093, 0.07336, 0.22383", \
                   "-0.03492, -0.0035, 0.07514, 0.21594", \
-                  "-0.02651, 0.00132, 0.07493, 0.20949");
+                  "-0.0265, 0.00132, 0.07493, 0.20949");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -296,7 +296,7 @@ library (plaq_ff) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.1657, 1.2645, 1.6139, 2.4557", \
                   "0.85031, 0.96054, 1.2194, 1.8746", \
-                  "0.45796, 0.5075, 0.65189, 1.0958", \
+                  "0.45796, 0.5075, 0.6519, 1.0958", \
                   "-1.568, -1.7635, -1.9874, -1.8393", \
                   "-2.2603, -2.6066, -3.1236, -3.3185");
         }
@@ -314,7 +314,7 @@ library (plaq_ff) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.1657, 1.2645, 1.6139, 2.4557", \
                   "0.85031, 0.96054, 1.2194, 1.8746", \
-                  "0.45796, 0.5075, 0.65189, 1.0958", \
+                  "0.45796, 0.5075, 0.6519, 1.0958", \
                   "-1.568, -1.7635, -1.9874, -1.8393", \
                   "-2.2603, -2.6066, -3.1236, -3.3185");
         }
@@ -356,7 +356,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000716993;
+      capacitance : 0.000716969;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -391,7 +391,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000817056;
+      capacitance : 0.000817128;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -416,7 +416,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.20484, 1.2125, 5.1413", \
+          values ("0.21087, 1.2125, 5.1413", \
                   "0.21149, 1.3368, 5.3281", \
                   "-0.63372, 0.69401, 4.6283");
         }
@@ -426,7 +426,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000889577;
+      capacitance : 0.000889625;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -497,13 +497,13 @@ library (plaq_ff) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00518949;
+      capacitance : 0.00518923;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.0053283;
+      capacitance : 0.005331;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -513,38 +513,38 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1027, 0.1264, 0.20894, 0.44297", \
-                  "0.26716, 0.31248, 0.42839, 0.66658", \
-                  "0.49224, 0.58748, 0.82287, 1.2359", \
-                  "0.77456, 0.97111, 1.4441, 2.239", \
-                  "0.88692, 1.1639, 1.8246, 2.9216");
+          values ("0.10269, 0.1264, 0.20894, 0.44296", \
+                  "0.26715, 0.31248, 0.42839, 0.66658", \
+                  "0.49223, 0.58748, 0.82286, 1.2359", \
+                  "0.77454, 0.9711, 1.4441, 2.239", \
+                  "0.8869, 1.1638, 1.8245, 2.9216");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.07693, 0.10848, 0.22284, 0.54711", \
-                  "0.19562, 0.21174, 0.27023, 0.54259", \
-                  "0.75779, 0.71428, 0.68229, 0.816", \
+          values ("0.07693, 0.10849, 0.22283, 0.5471", \
+                  "0.19562, 0.21174, 0.27023, 0.54258", \
+                  "0.7578, 0.71429, 0.68228, 0.816", \
                   "2.7427, 2.6235, 2.3547, 2.0786", \
                   "4.8743, 4.6919, 4.279, 3.6885");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.61317, 0.66227, 0.78764, 1.0073", \
-                  "0.0615, 0.12367, 0.3821, 0.74411", \
-                  "0.05708, 0.09804, 0.20204, 0.39551", \
-                  "0.06712, 0.10255, 0.19565, 0.36822", \
+          values ("0.61315, 0.66225, 0.78763, 1.0072", \
+                  "0.0615, 0.12366, 0.38208, 0.7441", \
+                  "0.05708, 0.09804, 0.20203, 0.39551", \
+                  "0.06713, 0.10255, 0.19565, 0.36821", \
                   "0.07597, 0.10724, 0.19392, 0.35777");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.66866, 0.07269, 0.1349, 0.32155", \
-                  "0.22827, 0.28466, 0.41942, 0.34034", \
-                  "0.14261, 0.16, 0.20683, 0.32019", \
-                  "0.12667, 0.14072, 0.18221, 0.26944", \
-                  "0.11798, 0.13485, 0.18024, 0.26871");
+          values ("0.66865, 0.07267, 0.13489, 0.32153", \
+                  "0.22827, 0.28465, 0.41941, 0.34034", \
+                  "0.14262, 0.16001, 0.20684, 0.3202", \
+                  "0.12668, 0.14074, 0.18221, 0.26945", \
+                  "0.11799, 0.13487, 0.18024, 0.26872");
         }
       }
       timing () {
@@ -553,11 +553,11 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1947, 1.2943, 1.642, 2.4772", \
-                  "0.90888, 0.99732, 1.2437, 1.8941", \
-                  "0.49563, 0.53554, 0.67287, 1.1127", \
-                  "-1.6458, -1.8029, -1.9915, -1.8284", \
-                  "-2.3934, -2.6819, -3.1449, -3.313");
+          values ("1.1947, 1.2943, 1.642, 2.4771", \
+                  "0.90887, 0.99729, 1.2437, 1.8941", \
+                  "0.49561, 0.53554, 0.6729, 1.1128", \
+                  "-1.6457, -1.8029, -1.9915, -1.8284", \
+                  "-2.3934, -2.6819, -3.1448, -3.313");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -571,11 +571,11 @@ library (plaq_ff) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1947, 1.2943, 1.642, 2.4772", \
-                  "0.90888, 0.99732, 1.2437, 1.8941", \
-                  "0.49563, 0.53554, 0.67287, 1.1127", \
-                  "-1.6458, -1.8029, -1.9915, -1.8284", \
-                  "-2.3934, -2.6819, -3.1449, -3.313");
+          values ("1.1947, 1.2943, 1.642, 2.4771", \
+                  "0.90887, 0.99729, 1.2437, 1.8941", \
+                  "0.49561, 0.53554, 0.6729, 1.1128", \
+                  "-1.6457, -1.8029, -1.9915, -1.8284", \
+                  "-2.3934, -2.6819, -3.1448, -3.313");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -592,7 +592,7 @@ library (plaq_ff) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00400836;
+      capacitance : 0.00400931;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -602,38 +602,38 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10612, 0.12843, 0.20698, 0.44109", \
-                  "0.28236, 0.32327, 0.43011, 0.66471", \
-                  "0.53731, 0.62241, 0.84052, 1.2336", \
-                  "0.88642, 1.0583, 1.4945, 2.2565", \
-                  "1.0537, 1.2933, 1.9011, 2.9547");
+          values ("0.10617, 0.12849, 0.20696, 0.44107", \
+                  "0.28247, 0.32336, 0.43017, 0.66469", \
+                  "0.53755, 0.62261, 0.84066, 1.2335", \
+                  "0.88693, 1.0587, 1.4948, 2.2566", \
+                  "1.0544, 1.2939, 1.9015, 2.9549");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.08531, 0.1148, 0.22166, 0.54598", \
-                  "0.21377, 0.22848, 0.28313, 0.54172", \
-                  "0.76533, 0.72451, 0.70338, 0.8169", \
-                  "2.7349, 2.6205, 2.3611, 2.1067", \
-                  "4.8508, 4.6773, 4.2786, 3.7074");
+          values ("0.08534, 0.11483, 0.22163, 0.54595", \
+                  "0.21373, 0.22846, 0.28313, 0.54168", \
+                  "0.7651, 0.72434, 0.70331, 0.81689", \
+                  "2.7344, 2.6201, 2.3609, 2.1066", \
+                  "4.8501, 4.6768, 4.2783, 3.7073");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.61218, 0.66131, 0.78717, 1.0077", \
-                  "0.06673, 0.12931, 0.38667, 0.74522", \
-                  "0.06076, 0.1006, 0.20348, 0.3963", \
-                  "0.06997, 0.1045, 0.19684, 0.36893", \
-                  "0.07865, 0.10913, 0.19506, 0.35849");
+          values ("0.61216, 0.6613, 0.78716, 1.0076", \
+                  "0.06665, 0.12922, 0.38659, 0.7452", \
+                  "0.0607, 0.10055, 0.20345, 0.39628", \
+                  "0.06992, 0.10446, 0.19681, 0.36891", \
+                  "0.0786, 0.10909, 0.19503, 0.35847");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.65934, 0.07286, 0.13494, 0.32168", \
-                  "0.22891, 0.28212, 0.41614, 0.33824", \
-                  "0.1376, 0.15494, 0.2044, 0.31887", \
-                  "0.12208, 0.13696, 0.18011, 0.26833", \
-                  "0.11405, 0.13198, 0.17806, 0.26738");
+          values ("0.65943, 0.07286, 0.13495, 0.32167", \
+                  "0.22888, 0.28212, 0.41617, 0.33827", \
+                  "0.13763, 0.15498, 0.20443, 0.31888", \
+                  "0.12211, 0.13698, 0.18012, 0.26833", \
+                  "0.11407, 0.132, 0.17808, 0.26739");
         }
       }
       timing () {
@@ -643,10 +643,10 @@ library (plaq_ff) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.1901, 1.2905, 1.639, 2.4749", \
-                  "0.88496, 0.98293, 1.2373, 1.891", \
-                  "0.47121, 0.51747, 0.66273, 1.1074", \
-                  "-1.6393, -1.8011, -1.9932, -1.831", \
-                  "-2.3839, -2.6786, -3.1459, -3.3155");
+                  "0.88489, 0.98286, 1.2373, 1.891", \
+                  "0.47118, 0.51742, 0.66271, 1.1073", \
+                  "-1.6391, -1.801, -1.9932, -1.8311", \
+                  "-2.3835, -2.6784, -3.1458, -3.3156");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -661,10 +661,10 @@ library (plaq_ff) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.1901, 1.2905, 1.639, 2.4749", \
-                  "0.88496, 0.98293, 1.2373, 1.891", \
-                  "0.47121, 0.51747, 0.66273, 1.1074", \
-                  "-1.6393, -1.8011, -1.9932, -1.831", \
-                  "-2.3839, -2.6786, -3.1459, -3.3155");
+                  "0.88489, 0.98286, 1.2373, 1.891", \
+                  "0.47118, 0.51742, 0.66271, 1.1073", \
+                  "-1.6391, -1.801, -1.9932, -1.8311", \
+                  "-2.3835, -2.6784, -3.1458, -3.3156");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -704,7 +704,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00097911;
+      capacitance : 0.000979117;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -729,7 +729,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-7.1099, 0.99032, 4.2526", \
+          values ("-7.128, -3.6667, 4.1804", \
                   "-8.7591, -5.25, -9.25", \
                   "-22.032, -18.583, -15.917");
         }
@@ -739,7 +739,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000981187;
+      capacitance : 0.00098119;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -774,7 +774,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00205532;
+      capacitance : 0.00205488;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -799,9 +799,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.19278, 1.2296, 5.208", \
-                  "0.090267, 1.2902, 5.3028", \
-                  "-1.3925, 0.55632, -15.917");
+          values ("0.20484, 1.2296, 5.2357", \
+                  "0.12057, 1.3135, 5.3534", \
+                  "-1.089, 0.55632, -15.917");
         }
       }
     }
@@ -809,7 +809,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00206344;
+      capacitance : 0.00206355;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -834,8 +834,8 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.22896, 1.3236, 5.5968", \
-                  "0.30241, 1.4299, 5.6571", \
+          values ("0.23499, 1.315, 5.5801", \
+                  "0.30241, 1.4531, 5.6571", \
                   "-0.33021, 0.9694, 4.9349");
         }
       }
@@ -845,13 +845,13 @@ library (plaq_ff) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00559579;
+      capacitance : 0.00564215;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.0042175;
+      capacitance : 0.00420739;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -861,38 +861,38 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.11168, 0.13585, 0.2193, 0.45458", \
-                  "0.28738, 0.329, 0.43963, 0.67724", \
-                  "0.54298, 0.62807, 0.84827, 1.2507", \
-                  "0.89376, 1.0648, 1.5014, 2.2698", \
-                  "1.0622, 1.3012, 1.9084, 2.9662");
+          values ("0.11177, 0.13593, 0.21936, 0.4546", \
+                  "0.2875, 0.32912, 0.43974, 0.67733", \
+                  "0.5431, 0.62818, 0.8484, 1.2508", \
+                  "0.89379, 1.0649, 1.5015, 2.2699", \
+                  "1.0621, 1.3011, 1.9084, 2.9663");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.09211, 0.12366, 0.23847, 0.56339", \
-                  "0.21561, 0.22973, 0.28633, 0.55886", \
-                  "0.76463, 0.72345, 0.70098, 0.83141", \
-                  "2.7365, 2.6211, 2.3579, 2.0947", \
-                  "4.8538, 4.6791, 4.2768, 3.6944");
+          values ("0.09192, 0.1235, 0.23829, 0.5632", \
+                  "0.21513, 0.22933, 0.28606, 0.55867", \
+                  "0.76386, 0.72275, 0.70043, 0.83108", \
+                  "2.735, 2.62, 2.3572, 2.0941", \
+                  "4.8519, 4.6776, 4.2758, 3.6938");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.626, 0.67293, 0.79377, 1.0121", \
-                  "0.09259, 0.14697, 0.37788, 0.74443", \
-                  "0.08122, 0.11702, 0.21442, 0.40301", \
-                  "0.08791, 0.11988, 0.20777, 0.3762", \
-                  "0.09531, 0.12419, 0.20604, 0.36595");
+          values ("0.62571, 0.6727, 0.79364, 1.0121", \
+                  "0.09207, 0.14686, 0.37943, 0.74487", \
+                  "0.08055, 0.11653, 0.21412, 0.40282", \
+                  "0.08733, 0.11941, 0.20747, 0.376", \
+                  "0.0948, 0.12375, 0.20575, 0.36575");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.06564, 0.08525, 0.14293, 0.32964", \
-                  "0.17201, 0.24345, 0.39547, 0.34104", \
-                  "0.11362, 0.13517, 0.1923, 0.31024", \
-                  "0.10408, 0.12398, 0.17283, 0.26403", \
-                  "0.1016, 0.11964, 0.17036, 0.26298");
+          values ("0.06545, 0.08511, 0.14283, 0.32954", \
+                  "0.17416, 0.246, 0.39676, 0.3409", \
+                  "0.11386, 0.13551, 0.19257, 0.31042", \
+                  "0.10396, 0.12416, 0.17293, 0.26409", \
+                  "0.10152, 0.11978, 0.17042, 0.26301");
         }
       }
       timing () {
@@ -901,11 +901,11 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.2011, 1.3019, 1.6501, 2.4836", \
-                  "0.90366, 0.9943, 1.2448, 1.8978", \
-                  "0.48504, 0.52764, 0.66987, 1.1129", \
-                  "-1.6655, -1.8149, -1.9944, -1.8267", \
-                  "-2.4281, -2.7047, -3.1534, -3.3132");
+          values ("1.2035, 1.3033, 1.6505, 2.4837", \
+                  "0.92287, 1.0066, 1.25, 1.8995", \
+                  "0.50622, 0.54352, 0.67862, 1.1172", \
+                  "-1.6626, -1.8119, -1.9921, -1.8252", \
+                  "-2.4223, -2.6991, -3.1497, -3.3112");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -919,11 +919,11 @@ library (plaq_ff) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.2011, 1.3019, 1.6501, 2.4836", \
-                  "0.90366, 0.9943, 1.2448, 1.8978", \
-                  "0.48504, 0.52764, 0.66987, 1.1129", \
-                  "-1.6655, -1.8149, -1.9944, -1.8267", \
-                  "-2.4281, -2.7047, -3.1534, -3.3132");
+          values ("1.2035, 1.3033, 1.6505, 2.4837", \
+                  "0.92287, 1.0066, 1.25, 1.8995", \
+                  "0.50622, 0.54352, 0.67862, 1.1172", \
+                  "-1.6626, -1.8119, -1.9921, -1.8252", \
+                  "-2.4223, -2.6991, -3.1497, -3.3112");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -940,7 +940,7 @@ library (plaq_ff) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00407852;
+      capacitance : 0.00406396;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -950,38 +950,38 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10551, 0.12965, 0.21315, 0.44867", \
-                  "0.27828, 0.3209, 0.43328, 0.67124", \
-                  "0.52793, 0.61497, 0.83813, 1.2432", \
-                  "0.8673, 1.0429, 1.4851, 2.2582", \
-                  "1.028, 1.2726, 1.8874, 2.9516");
+          values ("0.10594, 0.13009, 0.2136, 0.4491", \
+                  "0.27878, 0.3214, 0.43374, 0.67171", \
+                  "0.52857, 0.61557, 0.83868, 1.2437", \
+                  "0.86807, 1.0436, 1.4857, 2.2588", \
+                  "1.0288, 1.2733, 1.8881, 2.9523");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.09283, 0.12323, 0.23777, 0.56293", \
-                  "0.22911, 0.24021, 0.29145, 0.55935", \
-                  "0.79902, 0.75107, 0.7174, 0.83946", \
-                  "2.807, 2.6763, 2.3943, 2.115", \
-                  "4.9558, 4.7577, 4.3265, 3.7248");
+          values ("0.09255, 0.12305, 0.2376, 0.56274", \
+                  "0.22806, 0.23935, 0.29089, 0.55911", \
+                  "0.79688, 0.74941, 0.7162, 0.83879", \
+                  "2.8032, 2.6733, 2.3923, 2.1136", \
+                  "4.9504, 4.7536, 4.3239, 3.723");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.62599, 0.673, 0.79447, 1.0153", \
-                  "0.10969, 0.16629, 0.4137, 0.75328", \
-                  "0.09153, 0.12528, 0.21969, 0.40617", \
-                  "0.09721, 0.12753, 0.21218, 0.37856", \
-                  "0.10337, 0.13154, 0.21036, 0.36824");
+          values ("0.62563, 0.6727, 0.79422, 1.0149", \
+                  "0.10752, 0.1643, 0.41184, 0.75281", \
+                  "0.09007, 0.12404, 0.21888, 0.40564", \
+                  "0.09608, 0.1265, 0.21151, 0.37813", \
+                  "0.1024, 0.13058, 0.20972, 0.36783");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.06562, 0.08528, 0.14323, 0.33053", \
-                  "0.20377, 0.26706, 0.3975, 0.33683", \
-                  "0.11476, 0.13677, 0.1913, 0.31092", \
-                  "0.10417, 0.12204, 0.17098, 0.26331", \
-                  "0.10038, 0.11784, 0.16852, 0.26228");
+          values ("0.06547, 0.08515, 0.14312, 0.33037", \
+                  "0.20342, 0.26774, 0.39882, 0.33727", \
+                  "0.11474, 0.13694, 0.19174, 0.31111", \
+                  "0.10421, 0.12216, 0.17125, 0.26344", \
+                  "0.10049, 0.11797, 0.16874, 0.26238");
         }
       }
       timing () {
@@ -990,11 +990,11 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1881, 1.2946, 1.6473, 2.4824", \
-                  "0.78963, 0.92786, 1.2204, 1.8905", \
-                  "0.37916, 0.44709, 0.6259, 1.0921", \
-                  "-1.6565, -1.8191, -2.0039, -1.835", \
-                  "-2.4225, -2.7161, -3.1681, -3.3236");
+          values ("1.1933, 1.2974, 1.6481, 2.4826", \
+                  "0.83515, 0.95453, 1.2305, 1.8935", \
+                  "0.41703, 0.47663, 0.64262, 1.1003", \
+                  "-1.6606, -1.8178, -2.0004, -1.832", \
+                  "-2.4259, -2.7124, -3.1626, -3.3199");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -1008,11 +1008,11 @@ library (plaq_ff) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1881, 1.2946, 1.6473, 2.4824", \
-                  "0.78963, 0.92786, 1.2204, 1.8905", \
-                  "0.37916, 0.44709, 0.6259, 1.0921", \
-                  "-1.6565, -1.8191, -2.0039, -1.835", \
-                  "-2.4225, -2.7161, -3.1681, -3.3236");
+          values ("1.1933, 1.2974, 1.6481, 2.4826", \
+                  "0.83515, 0.95453, 1.2305, 1.8935", \
+                  "0.41703, 0.47663, 0.64262, 1.1003", \
+                  "-1.6606, -1.8178, -2.0004, -1.832", \
+                  "-2.4259, -2.7124, -3.1626, -3.3199");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -1048,13 +1048,13 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000921372;
+      capacitance : 0.000930562;
     }
     pin (BL) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000363993;
+      capacitance : 0.000363273;
       max_capacitance : 0.03;
       function : "0";
       three_state : "!WL";
@@ -1064,20 +1064,20 @@ library (plaq_ff) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.026405, 0.048976, 0.096892, 0.2164", \
-                  "0.002038, 0.062416, 0.18042, 0.37106", \
-                  "-0.18261, -0.052354, 0.18262, 0.54144", \
-                  "-0.92209, -0.62977, -0.14996, 0.52499", \
-                  "-1.7809, -1.3426, -0.65021, 0.27937");
+          values ("0.026394, 0.048969, 0.096887, 0.2164", \
+                  "0.002008, 0.062399, 0.18041, 0.37106", \
+                  "-0.18268, -0.05239, 0.1826, 0.54143", \
+                  "-0.92225, -0.62984, -0.15, 0.52497", \
+                  "-1.7812, -1.3427, -0.65026, 0.27935");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.007373, 0.011193, 0.023019, 0.066639", \
-                  "0.023047, 0.030164, 0.047032, 0.080905", \
-                  "0.059663, 0.070866, 0.09669, 0.14745", \
-                  "0.15076, 0.16889, 0.20954, 0.28633", \
-                  "0.2366, 0.26155, 0.31119, 0.40474");
+          values ("0.007372, 0.011192, 0.023018, 0.066638", \
+                  "0.023041, 0.030162, 0.04703, 0.080904", \
+                  "0.059661, 0.070865, 0.096689, 0.14745", \
+                  "0.15075, 0.16888, 0.20954, 0.28633", \
+                  "0.23658, 0.26154, 0.31118, 0.40474");
         }
       }
       timing () {
@@ -1125,7 +1125,7 @@ library (plaq_ff) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000363992;
+      capacitance : 0.000363272;
       max_capacitance : 0.03;
       function : "0";
       three_state : "1";
@@ -1153,13 +1153,13 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000921372;
+      capacitance : 0.000930562;
     }
     pin (BL) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000363992;
+      capacitance : 0.000363272;
       max_capacitance : 0.03;
       function : "0";
       three_state : "1";
@@ -1168,7 +1168,7 @@ library (plaq_ff) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000363992;
+      capacitance : 0.000363272;
       max_capacitance : 0.03;
       function : "0";
       three_state : "!WL";
@@ -1178,20 +1178,20 @@ library (plaq_ff) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.026405, 0.048976, 0.096892, 0.2164", \
-                  "0.002038, 0.062416, 0.18042, 0.37106", \
-                  "-0.18261, -0.052354, 0.18262, 0.54144", \
-                  "-0.92209, -0.62977, -0.14996, 0.52499", \
-                  "-1.7809, -1.3426, -0.65021, 0.27937");
+          values ("0.026394, 0.048969, 0.096887, 0.2164", \
+                  "0.002008, 0.062399, 0.18041, 0.37106", \
+                  "-0.18268, -0.05239, 0.1826, 0.54143", \
+                  "-0.92225, -0.62984, -0.15, 0.52497", \
+                  "-1.7812, -1.3427, -0.65026, 0.27935");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.007373, 0.011193, 0.023019, 0.066639", \
-                  "0.023047, 0.030164, 0.047032, 0.080905", \
-                  "0.059663, 0.070866, 0.09669, 0.14745", \
-                  "0.15076, 0.16889, 0.20954, 0.28633", \
-                  "0.2366, 0.26155, 0.31119, 0.40474");
+          values ("0.007372, 0.011192, 0.023018, 0.066638", \
+                  "0.023041, 0.030162, 0.04703, 0.080904", \
+                  "0.059661, 0.070865, 0.096689, 0.14745", \
+                  "0.15075, 0.16888, 0.20954, 0.28633", \
+                  "0.23658, 0.26154, 0.31118, 0.40474");
         }
       }
       timing () {

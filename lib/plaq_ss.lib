@@ -103,7 +103,7 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.32545, 1.8534, 7.674", \
+          values ("0.32545, 1.8534, 7.6907", \
                   "0.54486, 2.1281, 7.9097", \
                   "-0.026693, 1.7956, 7.388");
         }
@@ -192,10 +192,10 @@ library (plaq_ss) {
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.078, 0.10262, 0.1729, 0.40818", \
+          values ("0.078, 0.10262, 0.1729, 0.40819", \
                   "0.28317, 0.31441, 0.22361, 0.3946", \
-                  "0.15257, 0.16874, 0.21214, 0.31999", \
-                  "0.14225, 0.15976, 0.20099, 0.2832", \
+                  "0.15257, 0.16873, 0.21214, 0.31999", \
+                  "0.14226, 0.15976, 0.20099, 0.2832", \
                   "0.14271, 0.16272, 0.20685, 0.29269");
         }
       }
@@ -206,10 +206,10 @@ library (plaq_ss) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("2.867, 2.9635, 3.2911, 4.0736", \
-                  "2.4866, 2.5826, 2.8391, 3.5259", \
+                  "2.4866, 2.5826, 2.8391, 3.5258", \
                   "1.8414, 1.9539, 2.1304, 2.5731", \
-                  "0.99329, 0.83165, 0.49345, 0.39407", \
-                  "2.063, 1.8037, 1.1841, 0.6287");
+                  "0.9933, 0.83165, 0.49345, 0.39407", \
+                  "2.0631, 1.8038, 1.1841, 0.6287");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -224,10 +224,10 @@ library (plaq_ss) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("2.867, 2.9635, 3.2911, 4.0736", \
-                  "2.4866, 2.5826, 2.8391, 3.5259", \
+                  "2.4866, 2.5826, 2.8391, 3.5258", \
                   "1.8414, 1.9539, 2.1304, 2.5731", \
-                  "0.99329, 0.83165, 0.49345, 0.39407", \
-                  "2.063, 1.8037, 1.1841, 0.6287");
+                  "0.9933, 0.83165, 0.49345, 0.39407", \
+                  "2.0631, 1.8038, 1.1841, 0.6287");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -256,7 +256,7 @@ library (plaq_ss) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.13954, 0.1825, 0.33071, 0.75006", \
                   "0.36062, 0.42066, 0.57456, 0.99616", \
-                  "0.73574, 0.86616, 1.1713, 1.6836", \
+                  "0.73575, 0.86616, 1.1713, 1.6836", \
                   "1.3464, 1.6267, 2.2595, 3.2711", \
                   "1.7209, 2.1295, 3.0347, 4.45");
         }
@@ -297,8 +297,8 @@ library (plaq_ss) {
           values ("2.8648, 2.9623, 3.2907, 4.0734", \
                   "2.4689, 2.5731, 2.836, 3.5249", \
                   "1.8039, 1.9266, 2.116, 2.5683", \
-                  "0.98007, 0.82013, 0.4862, 0.39028", \
-                  "2.0394, 1.7846, 1.1724, 0.6231");
+                  "0.98008, 0.82014, 0.4862, 0.39028", \
+                  "2.0395, 1.7846, 1.1724, 0.6231");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -315,8 +315,8 @@ library (plaq_ss) {
           values ("2.8648, 2.9623, 3.2907, 4.0734", \
                   "2.4689, 2.5731, 2.836, 3.5249", \
                   "1.8039, 1.9266, 2.116, 2.5683", \
-                  "0.98007, 0.82013, 0.4862, 0.39028", \
-                  "2.0394, 1.7846, 1.1724, 0.6231");
+                  "0.98008, 0.82014, 0.4862, 0.39028", \
+                  "2.0395, 1.7846, 1.1724, 0.6231");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -356,7 +356,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000677491;
+      capacitance : 0.000677445;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -391,7 +391,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000748077;
+      capacitance : 0.000748082;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -416,7 +416,7 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.33148, 1.8704, 7.674", \
+          values ("0.33148, 1.8704, 7.6907", \
                   "0.54486, 2.1514, 7.9097", \
                   "-0.17845, 1.7956, 7.388");
         }
@@ -426,7 +426,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000846311;
+      capacitance : 0.000846355;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -451,7 +451,7 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-5.5299, 1.4432, 5.6245", \
+          values ("-5.5541, 1.4432, 5.6023", \
                   "0.15088, 1.8022, 6.9732", \
                   "-0.63372, 1.3825, 6.7747");
         }
@@ -486,7 +486,7 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.3556, 1.9388, 7.9462", \
+          values ("0.3556, 1.9388, 7.9573", \
                   "0.51455, 2.1048, 7.7831", \
                   "-1.8478, 1.1071, 6.4681");
         }
@@ -497,13 +497,13 @@ library (plaq_ss) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00537541;
+      capacitance : 0.00537905;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00581018;
+      capacitance : 0.00581288;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -513,38 +513,38 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.17369, 0.22168, 0.38706, 0.85432", \
-                  "0.40124, 0.45793, 0.62285, 1.0961", \
-                  "0.80773, 0.92744, 1.2255, 1.7571", \
+          values ("0.17368, 0.22167, 0.38705, 0.85431", \
+                  "0.40123, 0.45792, 0.62284, 1.0961", \
+                  "0.80772, 0.92743, 1.2255, 1.7571", \
                   "1.482, 1.7346, 2.337, 3.3514", \
-                  "1.9108, 2.2767, 3.1329, 4.5352");
+                  "1.9107, 2.2766, 3.1329, 4.5352");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.15845, 0.22054, 0.43666, 1.0525", \
-                  "0.20287, 0.24007, 0.42293, 1.0409", \
-                  "0.56408, 0.58132, 0.67947, 1.0676", \
-                  "2.1641, 2.0167, 1.7945, 1.985", \
-                  "4.0244, 3.7836, 3.2743, 3.0642");
+          values ("0.15844, 0.22054, 0.43666, 1.0525", \
+                  "0.20287, 0.24007, 0.42292, 1.0409", \
+                  "0.56409, 0.58132, 0.67947, 1.0675", \
+                  "2.1641, 2.0167, 1.7946, 1.985", \
+                  "4.0245, 3.7836, 3.2743, 3.0642");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.0926, 1.2251, 1.6867, 2.7901", \
-                  "1.0387, 1.1426, 1.4083, 2.2085", \
-                  "0.34097, 0.4091, 0.58753, 0.96545", \
-                  "0.31425, 0.3732, 0.5236, 0.8112", \
-                  "0.30658, 0.36172, 0.50387, 0.77602");
+          values ("1.0926, 1.2251, 1.6867, 2.79", \
+                  "1.0387, 1.1425, 1.4083, 2.2085", \
+                  "0.34095, 0.40909, 0.58752, 0.96545", \
+                  "0.31424, 0.37318, 0.52359, 0.81119", \
+                  "0.30656, 0.3617, 0.50386, 0.77601");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12957, 0.17224, 0.32057, 0.74308", \
-                  "0.12885, 0.1711, 0.31582, 0.73657", \
-                  "0.22313, 0.26023, 0.38057, 1.2547", \
-                  "0.18222, 0.20701, 0.27605, 0.44285", \
-                  "0.18285, 0.21126, 0.28067, 0.43257");
+          values ("0.12952, 0.17219, 0.32053, 0.74304", \
+                  "0.12881, 0.17106, 0.31578, 0.73652", \
+                  "0.22317, 0.26026, 0.38059, 1.2547", \
+                  "0.18224, 0.20704, 0.27607, 0.44286", \
+                  "0.18287, 0.21127, 0.28069, 0.43258");
         }
       }
       timing () {
@@ -553,11 +553,11 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.9037, 2.9951, 3.3192, 4.0942", \
-                  "2.533, 2.6131, 2.8628, 3.5459", \
-                  "1.9098, 1.9889, 2.1482, 2.5884", \
-                  "0.9961, 0.82894, 0.49078, 0.40171", \
-                  "2.0296, 1.7948, 1.1774, 0.6312");
+          values ("2.9037, 2.9951, 3.3191, 4.0942", \
+                  "2.5331, 2.6131, 2.8628, 3.5458", \
+                  "1.9098, 1.9889, 2.1481, 2.5884", \
+                  "0.99614, 0.82892, 0.49072, 0.40168", \
+                  "2.0297, 1.7948, 1.1775, 0.6311");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -571,11 +571,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.9037, 2.9951, 3.3192, 4.0942", \
-                  "2.533, 2.6131, 2.8628, 3.5459", \
-                  "1.9098, 1.9889, 2.1482, 2.5884", \
-                  "0.9961, 0.82894, 0.49078, 0.40171", \
-                  "2.0296, 1.7948, 1.1774, 0.6312");
+          values ("2.9037, 2.9951, 3.3191, 4.0942", \
+                  "2.5331, 2.6131, 2.8628, 3.5458", \
+                  "1.9098, 1.9889, 2.1481, 2.5884", \
+                  "0.99614, 0.82892, 0.49072, 0.40168", \
+                  "2.0297, 1.7948, 1.1775, 0.6311");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -592,7 +592,7 @@ library (plaq_ss) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00428281;
+      capacitance : 0.00428376;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -602,38 +602,38 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.17341, 0.21753, 0.38226, 0.84977", \
-                  "0.41103, 0.46196, 0.61836, 1.0915", \
-                  "0.85402, 0.96037, 1.2323, 1.753", \
-                  "1.6153, 1.8366, 2.3892, 3.3454", \
-                  "2.1213, 2.4383, 3.2221, 4.5533");
+          values ("0.1735, 0.21763, 0.38222, 0.84973", \
+                  "0.41114, 0.46206, 0.61832, 1.0915", \
+                  "0.85427, 0.96058, 1.2325, 1.753", \
+                  "1.6159, 1.837, 2.3895, 3.3453", \
+                  "2.1221, 2.4389, 3.2226, 4.5535");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.15767, 0.21489, 0.43396, 1.05", \
-                  "0.21745, 0.25177, 0.42102, 1.0382", \
-                  "0.58329, 0.60497, 0.70116, 1.0666", \
-                  "2.1335, 2.0012, 1.8173, 1.9882", \
-                  "3.9581, 3.7407, 3.2715, 3.1132");
+          values ("0.15772, 0.21494, 0.43388, 1.0499", \
+                  "0.21741, 0.25177, 0.42096, 1.0381", \
+                  "0.58313, 0.60486, 0.70109, 1.0665", \
+                  "2.1329, 2.0007, 1.8171, 1.9882", \
+                  "3.9572, 3.74, 3.2711, 3.1131");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.0902, 1.2226, 1.6844, 2.7885", \
-                  "1.0381, 1.1412, 1.4072, 2.2071", \
-                  "0.3383, 0.40689, 0.58591, 0.96385", \
-                  "0.31276, 0.37184, 0.52267, 0.81058", \
-                  "0.3058, 0.36081, 0.50315, 0.77552");
+          values ("1.0902, 1.2226, 1.6843, 2.7885", \
+                  "1.038, 1.1412, 1.4071, 2.207", \
+                  "0.33823, 0.40682, 0.58586, 0.96381", \
+                  "0.31269, 0.37178, 0.52263, 0.81055", \
+                  "0.30572, 0.36075, 0.5031, 0.77549");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12993, 0.17242, 0.32081, 0.74327", \
-                  "0.12927, 0.17149, 0.316, 0.73663", \
-                  "0.2198, 0.25701, 0.37798, 1.2538", \
-                  "0.17987, 0.20545, 0.2749, 0.44164", \
-                  "0.17975, 0.20923, 0.27934, 0.4315");
+          values ("0.12994, 0.17243, 0.32081, 0.74327", \
+                  "0.12927, 0.1715, 0.316, 0.73663", \
+                  "0.21984, 0.25704, 0.37799, 1.2538", \
+                  "0.17993, 0.2055, 0.27493, 0.44165", \
+                  "0.1798, 0.20928, 0.27937, 0.43152");
         }
       }
       timing () {
@@ -642,11 +642,11 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.898, 2.9904, 3.3157, 4.0922", \
-                  "2.5157, 2.6024, 2.8574, 3.543", \
-                  "1.8737, 1.9625, 2.1333, 2.5822", \
-                  "0.9885, 0.8222, 0.48511, 0.39734", \
-                  "2.0143, 1.7829, 1.1694, 0.6259");
+          values ("2.8979, 2.9904, 3.3157, 4.0922", \
+                  "2.5156, 2.6023, 2.8573, 3.543", \
+                  "1.8736, 1.9624, 2.1333, 2.5822", \
+                  "0.98867, 0.82227, 0.4852, 0.39733", \
+                  "2.0148, 1.783, 1.1694, 0.6259");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -660,11 +660,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.898, 2.9904, 3.3157, 4.0922", \
-                  "2.5157, 2.6024, 2.8574, 3.543", \
-                  "1.8737, 1.9625, 2.1333, 2.5822", \
-                  "0.9885, 0.8222, 0.48511, 0.39734", \
-                  "2.0143, 1.7829, 1.1694, 0.6259");
+          values ("2.8979, 2.9904, 3.3157, 4.0922", \
+                  "2.5156, 2.6023, 2.8573, 3.543", \
+                  "1.8736, 1.9624, 2.1333, 2.5822", \
+                  "0.98867, 0.82227, 0.4852, 0.39733", \
+                  "2.0148, 1.783, 1.1694, 0.6259");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -704,7 +704,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000931999;
+      capacitance : 0.000932012;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -729,9 +729,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.27721, 1.7081, 7.002", \
-                  "-7.4256, 1.5695, 6.7454", \
-                  "-20.969, -18.583, -15.917");
+          values ("0.27721, 1.6995, 6.9798", \
+                  "-7.4862, 1.5462, 6.7201", \
+                  "-21.121, -18.583, -15.917");
         }
       }
     }
@@ -739,7 +739,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000934053;
+      capacitance : 0.00093407;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -764,7 +764,7 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-6.3742, -3.6667, -7.6667", \
+          values ("-6.3802, -3.6667, -7.6667", \
                   "-8.1227, -5.25, -9.25", \
                   "-21.576, -18.583, -15.917");
         }
@@ -774,7 +774,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00190651;
+      capacitance : 0.00190595;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -799,9 +799,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.31339, 1.879, 7.7407", \
-                  "0.15088, 2.035, 7.7831", \
-                  "-20.514, 1.3825, 6.9281");
+          values ("0.31942, 1.8875, 7.7796", \
+                  "0.21149, 2.0583, 7.8084", \
+                  "-20.514, 1.3825, 7.0814");
         }
       }
     }
@@ -809,7 +809,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00194634;
+      capacitance : 0.00194625;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -845,13 +845,13 @@ library (plaq_ss) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00607583;
+      capacitance : 0.00612511;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.0044895;
+      capacitance : 0.00447939;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -861,38 +861,38 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.19285, 0.24236, 0.41092, 0.88234", \
-                  "0.4242, 0.47743, 0.64383, 1.1214", \
-                  "0.86742, 0.97559, 1.2571, 1.7792", \
-                  "1.6306, 1.8518, 2.4094, 3.3915", \
-                  "2.1381, 2.4546, 3.2413, 4.5935");
+          values ("0.19295, 0.24241, 0.41086, 0.88218", \
+                  "0.42446, 0.47766, 0.64404, 1.1215", \
+                  "0.86775, 0.9759, 1.2573, 1.7794", \
+                  "1.6309, 1.8521, 2.4097, 3.3917", \
+                  "2.1383, 2.4548, 3.2415, 4.5938");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.18294, 0.24588, 0.46376, 1.0818", \
-                  "0.22483, 0.26409, 0.44913, 1.0693", \
-                  "0.58875, 0.60935, 0.70254, 1.0941", \
-                  "2.1347, 1.9992, 1.8115, 2.0099", \
-                  "3.9628, 3.7413, 3.2613, 3.0899");
+          values ("0.1826, 0.24552, 0.46336, 1.0813", \
+                  "0.22421, 0.26357, 0.44878, 1.069", \
+                  "0.58739, 0.60828, 0.70182, 1.0937", \
+                  "2.1325, 1.9975, 1.8101, 2.0091", \
+                  "3.96, 3.7391, 3.2598, 3.0889");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1303, 1.2645, 1.7273, 2.8185", \
-                  "0.93918, 1.0822, 1.3693, 2.1885", \
-                  "0.3788, 0.43732, 0.60267, 0.97065", \
-                  "0.35897, 0.40843, 0.54666, 0.82493", \
-                  "0.35386, 0.39948, 0.52864, 0.79183");
+          values ("1.1296, 1.2637, 1.7267, 2.8188", \
+                  "0.96801, 1.0953, 1.375, 2.1917", \
+                  "0.37845, 0.43712, 0.60259, 0.97065", \
+                  "0.35858, 0.40806, 0.54634, 0.82469", \
+                  "0.3537, 0.39926, 0.52836, 0.79158");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.15831, 0.2006, 0.34945, 0.77129", \
-                  "0.14311, 0.19342, 0.33741, 0.75799", \
-                  "0.17182, 0.21374, 0.33634, 1.2276", \
-                  "0.15116, 0.18271, 0.25858, 0.43346", \
-                  "0.14972, 0.1849, 0.26378, 0.42488");
+          values ("0.15806, 0.20028, 0.34919, 0.77105", \
+                  "0.14787, 0.1944, 0.33756, 0.75811", \
+                  "0.17269, 0.21466, 0.33741, 1.2295", \
+                  "0.15123, 0.18294, 0.25875, 0.43352", \
+                  "0.14962, 0.18493, 0.2639, 0.42492");
         }
       }
       timing () {
@@ -901,11 +901,11 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.9083, 3.0012, 3.3265, 4.0997", \
-                  "2.5112, 2.5982, 2.8591, 3.5479", \
-                  "1.8726, 1.9586, 2.1316, 2.5837", \
-                  "0.97404, 0.81651, 0.48991, 0.40482", \
-                  "1.9887, 1.7687, 1.1714, 0.6335");
+          values ("2.9118, 3.0033, 3.3274, 4.1002", \
+                  "2.5349, 2.6142, 2.8662, 3.5503", \
+                  "1.9173, 1.9919, 2.1502, 2.591", \
+                  "0.98792, 0.8236, 0.49201, 0.40585", \
+                  "2.018, 1.7849, 1.1758, 0.6348");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -919,11 +919,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.9083, 3.0012, 3.3265, 4.0997", \
-                  "2.5112, 2.5982, 2.8591, 3.5479", \
-                  "1.8726, 1.9586, 2.1316, 2.5837", \
-                  "0.97404, 0.81651, 0.48991, 0.40482", \
-                  "1.9887, 1.7687, 1.1714, 0.6335");
+          values ("2.9118, 3.0033, 3.3274, 4.1002", \
+                  "2.5349, 2.6142, 2.8662, 3.5503", \
+                  "1.9173, 1.9919, 2.1502, 2.591", \
+                  "0.98792, 0.8236, 0.49201, 0.40585", \
+                  "2.018, 1.7849, 1.1758, 0.6348");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -940,7 +940,7 @@ library (plaq_ss) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00432445;
+      capacitance : 0.0043099;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -950,38 +950,38 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.17588, 0.22537, 0.3943, 0.86686", \
-                  "0.40768, 0.46269, 0.62805, 1.1055", \
-                  "0.84032, 0.95188, 1.2384, 1.7645", \
-                  "1.5825, 1.8112, 2.38, 3.3706", \
-                  "2.0728, 2.4004, 3.2034, 4.5678");
+          values ("0.17687, 0.22639, 0.39532, 0.86785", \
+                  "0.40865, 0.46364, 0.6291, 1.1066", \
+                  "0.8416, 0.95305, 1.2395, 1.7655", \
+                  "1.5841, 1.8127, 2.3812, 3.3717", \
+                  "2.0747, 2.402, 3.2047, 4.569");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.17808, 0.24154, 0.46003, 1.0785", \
-                  "0.23966, 0.27284, 0.44888, 1.0656", \
-                  "0.63291, 0.64303, 0.72249, 1.0984", \
-                  "2.2458, 2.0879, 1.8634, 2.0352", \
-                  "4.126, 3.8693, 3.3414, 3.1284");
+          values ("0.17796, 0.24139, 0.45984, 1.0783", \
+                  "0.23838, 0.27189, 0.44849, 1.0655", \
+                  "0.62997, 0.64049, 0.72091, 1.0977", \
+                  "2.2401, 2.0833, 1.8602, 2.0334", \
+                  "4.1182, 3.8632, 3.3373, 3.126");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1289, 1.2638, 1.7299, 2.8363", \
-                  "1.096, 1.1854, 1.4453, 2.2427", \
-                  "0.39527, 0.4518, 0.61351, 0.98241", \
-                  "0.36912, 0.41692, 0.552, 0.82763", \
-                  "0.36375, 0.40774, 0.53378, 0.79421");
+          values ("1.128, 1.2629, 1.7289, 2.8348", \
+                  "1.0949, 1.1844, 1.444, 2.2413", \
+                  "0.39356, 0.45033, 0.61241, 0.9813", \
+                  "0.36779, 0.41572, 0.5511, 0.82702", \
+                  "0.3626, 0.40667, 0.53291, 0.79362");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.15829, 0.20048, 0.34876, 0.77111", \
-                  "0.15791, 0.19952, 0.34227, 0.76113", \
-                  "0.17874, 0.21868, 0.34684, 1.2521", \
-                  "0.14957, 0.17986, 0.2582, 0.43567", \
-                  "0.14777, 0.18061, 0.26117, 0.42531");
+          values ("0.15811, 0.20018, 0.34856, 0.77085", \
+                  "0.15766, 0.19927, 0.34198, 0.76093", \
+                  "0.17946, 0.21961, 0.34751, 1.2527", \
+                  "0.14986, 0.1802, 0.25838, 0.43564", \
+                  "0.14786, 0.18108, 0.26157, 0.42536");
         }
       }
       timing () {
@@ -990,11 +990,11 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.8998, 2.9964, 3.3246, 4.0986", \
-                  "2.4387, 2.5558, 2.8439, 3.5434", \
-                  "1.7167, 1.8375, 2.06, 2.5591", \
-                  "0.9077, 0.75717, 0.45191, 0.38496", \
-                  "1.8794, 1.6705, 1.1087, 0.603");
+          values ("2.905, 2.9994, 3.3256, 4.0992", \
+                  "2.4786, 2.5808, 2.854, 3.5466", \
+                  "1.786, 1.8912, 2.093, 2.5712", \
+                  "0.92998, 0.77337, 0.46076, 0.38974", \
+                  "1.9229, 1.7021, 1.1242, 0.61");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -1008,11 +1008,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.8998, 2.9964, 3.3246, 4.0986", \
-                  "2.4387, 2.5558, 2.8439, 3.5434", \
-                  "1.7167, 1.8375, 2.06, 2.5591", \
-                  "0.9077, 0.75717, 0.45191, 0.38496", \
-                  "1.8794, 1.6705, 1.1087, 0.603");
+          values ("2.905, 2.9994, 3.3256, 4.0992", \
+                  "2.4786, 2.5808, 2.854, 3.5466", \
+                  "1.786, 1.8912, 2.093, 2.5712", \
+                  "0.92998, 0.77337, 0.46076, 0.38974", \
+                  "1.9229, 1.7021, 1.1242, 0.61");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -1048,13 +1048,13 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000879769;
+      capacitance : 0.000888962;
     }
     pin (BL) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000439153;
+      capacitance : 0.000438433;
       max_capacitance : 0.03;
       function : "0";
       three_state : "!WL";
@@ -1064,20 +1064,20 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.065959, 0.097817, 0.20021, 0.49358", \
-                  "0.16182, 0.24768, 0.41451, 0.71553", \
-                  "0.2501, 0.43937, 0.78058, 1.2916", \
-                  "0.17931, 0.60521, 1.3145, 2.3007", \
-                  "-0.073277, 0.56607, 1.5931, 2.9654");
+          values ("0.065944, 0.097806, 0.2002, 0.49357", \
+                  "0.16178, 0.24766, 0.4145, 0.71552", \
+                  "0.25, 0.43932, 0.78056, 1.2916", \
+                  "0.17909, 0.6051, 1.3144, 2.3007", \
+                  "-0.073614, 0.5659, 1.593, 2.9653");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.011666, 0.020257, 0.059361, 0.17112", \
-                  "0.030211, 0.041705, 0.070826, 0.17116", \
-                  "0.07349, 0.090341, 0.1322, 0.21725", \
-                  "0.1797, 0.20488, 0.26534, 0.38625", \
-                  "0.28242, 0.31237, 0.38468, 0.52798");
+          values ("0.011662, 0.020253, 0.059357, 0.17111", \
+                  "0.030213, 0.041699, 0.070824, 0.17116", \
+                  "0.07349, 0.090339, 0.13219, 0.21724", \
+                  "0.1797, 0.20487, 0.26533, 0.38625", \
+                  "0.28241, 0.31236, 0.38467, 0.52799");
         }
       }
       timing () {
@@ -1125,7 +1125,7 @@ library (plaq_ss) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000439152;
+      capacitance : 0.000438432;
       max_capacitance : 0.03;
       function : "0";
       three_state : "1";
@@ -1153,13 +1153,13 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000879769;
+      capacitance : 0.000888962;
     }
     pin (BL) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000439152;
+      capacitance : 0.000438432;
       max_capacitance : 0.03;
       function : "0";
       three_state : "1";
@@ -1168,7 +1168,7 @@ library (plaq_ss) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000439152;
+      capacitance : 0.000438432;
       max_capacitance : 0.03;
       function : "0";
       three_state : "!WL";
@@ -1178,20 +1178,20 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.065959, 0.097817, 0.20021, 0.49358", \
-                  "0.16182, 0.24768, 0.41451, 0.71553", \
-                  "0.2501, 0.43937, 0.78058, 1.2916", \
-                  "0.17931, 0.60521, 1.3145, 2.3007", \
-                  "-0.073277, 0.56607, 1.5931, 2.9654");
+          values ("0.065944, 0.097806, 0.2002, 0.49357", \
+                  "0.16178, 0.24766, 0.4145, 0.71552", \
+                  "0.25, 0.43932, 0.78056, 1.2916", \
+                  "0.17909, 0.6051, 1.3144, 2.3007", \
+                  "-0.073614, 0.5659, 1.593, 2.9653");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.011666, 0.020257, 0.059361, 0.17112", \
-                  "0.030211, 0.041705, 0.070826, 0.17116", \
-                  "0.07349, 0.090341, 0.1322, 0.21725", \
-                  "0.1797, 0.20488, 0.26534, 0.38625", \
-                  "0.28242, 0.31237, 0.38468, 0.52798");
+          values ("0.011662, 0.020253, 0.059357, 0.17111", \
+                  "0.030213, 0.041699, 0.070824, 0.17116", \
+                  "0.07349, 0.090339, 0.13219, 0.21724", \
+                  "0.1797, 0.20487, 0.26533, 0.38625", \
+                  "0.28241, 0.31236, 0.38467, 0.52799");
         }
       }
       timing () {

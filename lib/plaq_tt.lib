@@ -103,7 +103,7 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.24102, 1.4432, 6.0744", \
+          values ("0.24102, 1.4432, 6.08", \
                   "0.36302, 1.6393, 6.2646", \
                   "-0.17845, 1.2448, 5.7015");
         }
@@ -168,7 +168,7 @@ library (plaq_tt) {
           values ("0.10911, 0.13868, 0.2412, 0.53204", \
                   "0.29761, 0.35072, 0.47972, 0.77048", \
                   "0.58518, 0.70001, 0.96918, 1.4209", \
-                  "1.0154, 1.2576, 1.8098, 2.6995", \
+                  "1.0155, 1.2576, 1.8098, 2.6995", \
                   "1.2515, 1.5989, 2.381, 3.6204");
         }
         rise_transition (plaq_delay) {
@@ -192,7 +192,7 @@ library (plaq_tt) {
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.51813, 0.07281, 0.11794, 0.22354", \
+          values ("0.51813, 0.07282, 0.11794, 0.22354", \
                   "0.14097, 0.17512, 0.29048, 0.40493", \
                   "0.1221, 0.13741, 0.17067, 0.24466", \
                   "0.11622, 0.13108, 0.16474, 0.2293", \
@@ -208,7 +208,7 @@ library (plaq_tt) {
           values ("1.9634, 2.0476, 2.3776, 3.1955", \
                   "1.6022, 1.685, 1.9293, 2.6036", \
                   "1.109, 1.1583, 1.2822, 1.6963", \
-                  "-0.42962, -0.65821, -0.98568, -0.9881", \
+                  "-0.42962, -0.6582, -0.98568, -0.98809", \
                   "-0.2762, -0.6657, -1.3308, -1.7631");
         }
         rise_transition (plaq_delay) {
@@ -226,7 +226,7 @@ library (plaq_tt) {
           values ("1.9634, 2.0476, 2.3776, 3.1955", \
                   "1.6022, 1.685, 1.9293, 2.6036", \
                   "1.109, 1.1583, 1.2822, 1.6963", \
-                  "-0.42962, -0.65821, -0.98568, -0.9881", \
+                  "-0.42962, -0.6582, -0.98568, -0.98809", \
                   "-0.2762, -0.6657, -1.3308, -1.7631");
         }
         fall_transition (plaq_delay) {
@@ -272,7 +272,7 @@ library (plaq_tt) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.46437, 0.50648, 0.59138, 0.7537", \
+          values ("0.46437, 0.50649, 0.59138, 0.7537", \
                   "0.04367, 0.09526, 0.23999, 0.57451", \
                   "0.04072, 0.08475, 0.18949, 0.37667", \
                   "0.04372, 0.08492, 0.18316, 0.3572", \
@@ -297,7 +297,7 @@ library (plaq_tt) {
           values ("1.9605, 2.0461, 2.377, 3.1953", \
                   "1.5781, 1.6715, 1.9246, 2.6022", \
                   "1.0753, 1.1344, 1.2703, 1.691", \
-                  "-0.43398, -0.66267, -0.9886, -0.98995", \
+                  "-0.43398, -0.66266, -0.9886, -0.98995", \
                   "-0.2866, -0.6748, -1.3359, -1.7657");
         }
         rise_transition (plaq_delay) {
@@ -315,7 +315,7 @@ library (plaq_tt) {
           values ("1.9605, 2.0461, 2.377, 3.1953", \
                   "1.5781, 1.6715, 1.9246, 2.6022", \
                   "1.0753, 1.1344, 1.2703, 1.691", \
-                  "-0.43398, -0.66267, -0.9886, -0.98995", \
+                  "-0.43398, -0.66266, -0.9886, -0.98995", \
                   "-0.2866, -0.6748, -1.3359, -1.7657");
         }
         fall_transition (plaq_delay) {
@@ -356,7 +356,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000699493;
+      capacitance : 0.000699456;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -381,7 +381,7 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25308, 1.4859, 6.2466", \
+          values ("0.25308, 1.4859, 6.2577", \
                   "0.39333, 1.7091, 6.4164", \
                   "-0.17845, 1.3825, 5.8548");
         }
@@ -391,7 +391,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000794683;
+      capacitance : 0.000794769;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -426,7 +426,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000870728;
+      capacitance : 0.00087079;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -461,7 +461,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000749336;
+      capacitance : 0.000749335;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -487,7 +487,7 @@ library (plaq_tt) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
           values ("0.25911, 1.4859, 6.241", \
-                  "0.2418, 1.5229, 5.8849", \
+                  "0.2418, 1.5229, 5.9102", \
                   "-0.93724, 0.83171, 5.0882");
         }
       }
@@ -497,13 +497,13 @@ library (plaq_tt) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00519364;
+      capacitance : 0.00519344;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00556932;
+      capacitance : 0.00557202;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -513,38 +513,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12833, 0.16072, 0.27298, 0.5909", \
-                  "0.32753, 0.37738, 0.50518, 0.82462", \
-                  "0.64035, 0.74529, 1.0055, 1.4653", \
+          values ("0.12832, 0.16072, 0.27297, 0.5909", \
+                  "0.32753, 0.37737, 0.50517, 0.82462", \
+                  "0.64034, 0.74528, 1.0055, 1.4653", \
                   "1.1208, 1.3405, 1.8661, 2.749", \
                   "1.3981, 1.7125, 2.4544, 3.6757");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10434, 0.14798, 0.29878, 0.72774", \
-                  "0.19237, 0.21476, 0.3135, 0.71574", \
-                  "0.64115, 0.61559, 0.6592, 0.86669", \
+          values ("0.10433, 0.14798, 0.29877, 0.72774", \
+                  "0.19237, 0.21476, 0.31349, 0.71573", \
+                  "0.64116, 0.61559, 0.6592, 0.86669", \
                   "2.4381, 2.307, 2.0249, 1.9581", \
-                  "4.4145, 4.2085, 3.7523, 3.225");
+                  "4.4146, 4.2086, 3.7523, 3.225");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.7826, 0.84086, 1.0207, 1.4406", \
-                  "0.35664, 0.49635, 0.73415, 1.1093", \
+          values ("0.78257, 0.84083, 1.0207, 1.4405", \
+                  "0.35661, 0.49631, 0.73414, 1.1093", \
                   "0.15973, 0.2114, 0.34361, 0.59552", \
-                  "0.15535, 0.20191, 0.31968, 0.53838", \
-                  "0.15433, 0.19829, 0.30978, 0.51824");
+                  "0.15535, 0.2019, 0.31968, 0.53838", \
+                  "0.15433, 0.19828, 0.30977, 0.51824");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.08014, 0.10585, 0.2097, 0.48873", \
-                  "0.35033, 0.38277, 0.17762, 0.45135", \
-                  "0.16573, 0.18853, 0.2497, 0.43695", \
-                  "0.14439, 0.16413, 0.21475, 0.32329", \
-                  "0.14181, 0.1634, 0.21755, 0.32392");
+          values ("0.08012, 0.10582, 0.20966, 0.4887", \
+                  "0.35032, 0.38276, 0.1776, 0.45133", \
+                  "0.16576, 0.18854, 0.24972, 0.43696", \
+                  "0.14441, 0.16414, 0.21475, 0.3233", \
+                  "0.14183, 0.16341, 0.21756, 0.32393");
         }
       }
       timing () {
@@ -554,10 +554,10 @@ library (plaq_tt) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.9847, 2.0736, 2.4049, 3.2168", \
-                  "1.6284, 1.7056, 1.9498, 2.6228", \
+                  "1.6285, 1.7056, 1.9498, 2.6228", \
                   "1.1251, 1.1684, 1.2933, 1.7092", \
-                  "-0.52009, -0.71136, -0.99885, -0.98119", \
-                  "-0.4319, -0.7631, -1.3662, -1.7644");
+                  "-0.52015, -0.71136, -0.99879, -0.98121", \
+                  "-0.4318, -0.7629, -1.3661, -1.7644");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -572,10 +572,10 @@ library (plaq_tt) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.9847, 2.0736, 2.4049, 3.2168", \
-                  "1.6284, 1.7056, 1.9498, 2.6228", \
+                  "1.6285, 1.7056, 1.9498, 2.6228", \
                   "1.1251, 1.1684, 1.2933, 1.7092", \
-                  "-0.52009, -0.71136, -0.99885, -0.98119", \
-                  "-0.4319, -0.7631, -1.3662, -1.7644");
+                  "-0.52015, -0.71136, -0.99879, -0.98121", \
+                  "-0.4318, -0.7629, -1.3661, -1.7644");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -592,7 +592,7 @@ library (plaq_tt) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00415073;
+      capacitance : 0.00415168;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -602,38 +602,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.13168, 0.16191, 0.27015, 0.58819", \
-                  "0.34205, 0.38689, 0.50413, 0.82192", \
-                  "0.68853, 0.7821, 1.0217, 1.4625", \
-                  "1.2452, 1.437, 1.9207, 2.7616", \
-                  "1.5875, 1.8596, 2.5398, 3.7077");
+          values ("0.13174, 0.16198, 0.27012, 0.58816", \
+                  "0.34217, 0.38699, 0.5042, 0.82189", \
+                  "0.68878, 0.78232, 1.0218, 1.4624", \
+                  "1.2457, 1.4375, 1.921, 2.7618", \
+                  "1.5883, 1.8602, 2.5402, 3.7079");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.11072, 0.15181, 0.29714, 0.72616", \
-                  "0.21076, 0.2305, 0.32261, 0.71407", \
-                  "0.64994, 0.6328, 0.68301, 0.86703", \
-                  "2.421, 2.2979, 2.0332, 1.9947", \
-                  "4.3759, 4.1831, 3.7486, 3.2573");
+          values ("0.11077, 0.15186, 0.2971, 0.72612", \
+                  "0.21072, 0.23048, 0.32263, 0.71402", \
+                  "0.64974, 0.63267, 0.68295, 0.867", \
+                  "2.4205, 2.2975, 2.0329, 1.9946", \
+                  "4.3751, 4.1825, 3.7482, 3.2572");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.78126, 0.83958, 1.0196, 1.4405", \
-                  "0.36395, 0.50079, 0.73605, 1.1103", \
-                  "0.16153, 0.21257, 0.34419, 0.59576", \
-                  "0.15668, 0.20283, 0.32025, 0.53867", \
-                  "0.15572, 0.19923, 0.31038, 0.51858");
+          values ("0.78125, 0.83956, 1.0196, 1.4405", \
+                  "0.3638, 0.50071, 0.73601, 1.1102", \
+                  "0.16146, 0.21252, 0.34415, 0.59573", \
+                  "0.15662, 0.20278, 0.32021, 0.53865", \
+                  "0.15566, 0.19919, 0.31035, 0.51856");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.08041, 0.10597, 0.20983, 0.48885", \
-                  "0.34594, 0.37676, 0.17726, 0.45147", \
-                  "0.16108, 0.18428, 0.24729, 0.43541", \
-                  "0.14061, 0.16041, 0.21274, 0.32227", \
-                  "0.13809, 0.15981, 0.21554, 0.32278");
+          values ("0.08041, 0.10597, 0.20984, 0.48886", \
+                  "0.34601, 0.37692, 0.17728, 0.45148", \
+                  "0.16109, 0.18432, 0.24731, 0.43542", \
+                  "0.14063, 0.16043, 0.21276, 0.32228", \
+                  "0.13811, 0.15984, 0.21556, 0.32279");
         }
       }
       timing () {
@@ -642,11 +642,11 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9799, 2.0699, 2.4022, 3.2147", \
-                  "1.6058, 1.6916, 1.9435, 2.6198", \
-                  "1.0935, 1.1454, 1.2806, 1.7028", \
-                  "-0.5169, -0.7107, -1.0005, -0.98383", \
-                  "-0.429, -0.7628, -1.3676, -1.7668");
+          values ("1.9799, 2.0698, 2.4021, 3.2147", \
+                  "1.6057, 1.6915, 1.9435, 2.6197", \
+                  "1.0935, 1.1453, 1.2806, 1.7027", \
+                  "-0.51665, -0.7106, -1.0005, -0.98382", \
+                  "-0.4286, -0.7626, -1.3675, -1.767");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -660,11 +660,11 @@ library (plaq_tt) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9799, 2.0699, 2.4022, 3.2147", \
-                  "1.6058, 1.6916, 1.9435, 2.6198", \
-                  "1.0935, 1.1454, 1.2806, 1.7028", \
-                  "-0.5169, -0.7107, -1.0005, -0.98383", \
-                  "-0.429, -0.7628, -1.3676, -1.7668");
+          values ("1.9799, 2.0698, 2.4021, 3.2147", \
+                  "1.6057, 1.6915, 1.9435, 2.6197", \
+                  "1.0935, 1.1453, 1.2806, 1.7027", \
+                  "-0.51665, -0.7106, -1.0005, -0.98382", \
+                  "-0.4286, -0.7626, -1.3675, -1.767");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -704,7 +704,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00095696;
+      capacitance : 0.000956968;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -729,8 +729,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-6.5611, 1.2381, 5.3191", \
-                  "-8.3651, -5.25, 4.9485", \
+          values ("-6.6154, 1.2296, 5.2635", \
+                  "-8.3651, -5.25, 4.8979", \
                   "-21.728, -18.583, -15.917");
         }
       }
@@ -739,7 +739,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000959036;
+      capacitance : 0.000959042;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -774,7 +774,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00198016;
+      capacitance : 0.0019798;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -799,9 +799,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.22896, 1.4603, 6.1744", \
-                  "0.18118, 1.616, 6.2393", \
-                  "-2.6066, 1.1071, 5.5482");
+          values ("0.23499, 1.4688, 6.2133", \
+                  "0.21149, 1.616, 6.2899", \
+                  "-1.8478, 1.1071, 5.5482");
         }
       }
     }
@@ -809,7 +809,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00200157;
+      capacitance : 0.00200155;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -834,9 +834,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.27721, 1.5799, 6.591", \
+          values ("0.27721, 1.5714, 6.5743", \
                   "0.45394, 1.779, 6.6695", \
-                  "-0.026693, 1.5202, 6.1615");
+                  "0.12507, 1.5202, 6.1615");
         }
       }
     }
@@ -845,13 +845,13 @@ library (plaq_tt) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00584022;
+      capacitance : 0.00588872;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00435821;
+      capacitance : 0.0043481;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -861,38 +861,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.14166, 0.17484, 0.28871, 0.60882", \
-                  "0.34989, 0.39606, 0.51908, 0.84104", \
-                  "0.69676, 0.79071, 1.0346, 1.4829", \
-                  "1.2549, 1.4464, 1.9315, 2.7848", \
-                  "1.5985, 1.8698, 2.5506, 3.7273");
+          values ("0.14177, 0.17493, 0.28875, 0.6088", \
+                  "0.35007, 0.39623, 0.51922, 0.84115", \
+                  "0.69699, 0.79092, 1.0348, 1.4831", \
+                  "1.2551, 1.4466, 1.9317, 2.785", \
+                  "1.5987, 1.8699, 2.5507, 3.7275");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1233, 0.16739, 0.31905, 0.74909", \
-                  "0.21366, 0.23299, 0.33347, 0.7368", \
-                  "0.64971, 0.63363, 0.68117, 0.88592", \
-                  "2.4222, 2.2974, 2.0271, 1.9804", \
-                  "4.3793, 4.1844, 3.7436, 3.239");
+          values ("0.12308, 0.16716, 0.31881, 0.74883", \
+                  "0.21313, 0.23255, 0.33316, 0.73659", \
+                  "0.64868, 0.63273, 0.68053, 0.88554", \
+                  "2.4203, 2.2959, 2.026, 1.9797", \
+                  "4.3766, 4.1824, 3.7422, 3.2381");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.79732, 0.85281, 1.031, 1.4512", \
-                  "0.34224, 0.49054, 0.73066, 1.1072", \
-                  "0.19338, 0.2378, 0.35964, 0.60473", \
-                  "0.18874, 0.22886, 0.33774, 0.54956", \
-                  "0.18801, 0.2256, 0.32857, 0.53001");
+          values ("0.797, 0.85252, 1.0307, 1.4511", \
+                  "0.34685, 0.49483, 0.73246, 1.108", \
+                  "0.19278, 0.23732, 0.35934, 0.60454", \
+                  "0.18822, 0.22838, 0.33739, 0.54933", \
+                  "0.18762, 0.22521, 0.32825, 0.52977");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.09493, 0.12184, 0.22665, 0.50502", \
-                  "0.28111, 0.31295, 0.18591, 0.45693", \
-                  "0.13084, 0.15858, 0.23044, 0.41751", \
-                  "0.12031, 0.1455, 0.20211, 0.31606", \
-                  "0.11861, 0.14474, 0.20174, 0.31683");
+          values ("0.09479, 0.12166, 0.22647, 0.50485", \
+                  "0.28414, 0.31406, 0.1858, 0.45726", \
+                  "0.13125, 0.15909, 0.23078, 0.41785", \
+                  "0.12035, 0.14566, 0.20217, 0.31614", \
+                  "0.11858, 0.1448, 0.2019, 0.31687");
         }
       }
       timing () {
@@ -901,11 +901,11 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9897, 2.0805, 2.4128, 3.223", \
-                  "1.6199, 1.7005, 1.9502, 2.6262", \
-                  "1.1068, 1.154, 1.2863, 1.7074", \
-                  "-0.54646, -0.72846, -1.0042, -0.98047", \
-                  "-0.4766, -0.7936, -1.3788, -1.7662");
+          values ("1.9924, 2.0821, 2.4133, 3.2232", \
+                  "1.6393, 1.7134, 1.9559, 2.6281", \
+                  "1.1367, 1.1763, 1.2986, 1.7134", \
+                  "-0.53914, -0.72285, -1.0011, -0.97868", \
+                  "-0.4627, -0.7834, -1.3735, -1.7638");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -919,11 +919,11 @@ library (plaq_tt) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9897, 2.0805, 2.4128, 3.223", \
-                  "1.6199, 1.7005, 1.9502, 2.6262", \
-                  "1.1068, 1.154, 1.2863, 1.7074", \
-                  "-0.54646, -0.72846, -1.0042, -0.98047", \
-                  "-0.4766, -0.7936, -1.3788, -1.7662");
+          values ("1.9924, 2.0821, 2.4133, 3.2232", \
+                  "1.6393, 1.7134, 1.9559, 2.6281", \
+                  "1.1367, 1.1763, 1.2986, 1.7134", \
+                  "-0.53914, -0.72285, -1.0011, -0.97868", \
+                  "-0.4627, -0.7834, -1.3735, -1.7638");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -940,7 +940,7 @@ library (plaq_tt) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00420139;
+      capacitance : 0.00418683;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -950,38 +950,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.13237, 0.16557, 0.2796, 0.60015", \
-                  "0.3384, 0.38585, 0.51074, 0.83217", \
-                  "0.67747, 0.77395, 1.0217, 1.4735", \
-                  "1.2196, 1.4168, 1.9103, 2.7699", \
-                  "1.5506, 1.83, 2.5228, 3.7086");
+          values ("0.13299, 0.16622, 0.28024, 0.60077", \
+                  "0.33909, 0.38651, 0.51136, 0.83285", \
+                  "0.6784, 0.77481, 1.0225, 1.4742", \
+                  "1.2208, 1.4179, 1.9112, 2.7707", \
+                  "1.5521, 1.8313, 2.5239, 3.7095");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12168, 0.16554, 0.31771, 0.74802", \
-                  "0.2275, 0.24376, 0.3371, 0.73541", \
-                  "0.68901, 0.66342, 0.69804, 0.89303", \
-                  "2.509, 2.3653, 2.0709, 2.0019", \
-                  "4.5076, 4.2834, 3.8057, 3.2732");
+          values ("0.12148, 0.16539, 0.31753, 0.7478", \
+                  "0.22633, 0.24283, 0.33657, 0.73524", \
+                  "0.6865, 0.66132, 0.69669, 0.8923", \
+                  "2.5039, 2.3615, 2.0682, 2.0004", \
+                  "4.5007, 4.2781, 3.8023, 3.2711");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.79644, 0.85219, 1.0321, 1.4558", \
-                  "0.43709, 0.5477, 0.75826, 1.1242", \
-                  "0.20477, 0.24758, 0.36628, 0.60899", \
-                  "0.19855, 0.23689, 0.34253, 0.55205", \
-                  "0.19803, 0.23379, 0.33335, 0.53242");
+          values ("0.79605, 0.85181, 1.0317, 1.4551", \
+                  "0.43464, 0.54647, 0.75754, 1.1235", \
+                  "0.20315, 0.24621, 0.36532, 0.60833", \
+                  "0.19726, 0.23576, 0.34174, 0.55154", \
+                  "0.19681, 0.23272, 0.33259, 0.53192");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.0947, 0.12162, 0.22669, 0.50536", \
-                  "0.29276, 0.17616, 0.18334, 0.46298", \
-                  "0.13129, 0.15691, 0.23344, 0.423", \
-                  "0.11871, 0.14232, 0.20114, 0.31548", \
-                  "0.11663, 0.14137, 0.2005, 0.31616");
+          values ("0.09458, 0.12146, 0.22654, 0.50519", \
+                  "0.29628, 0.18554, 0.18343, 0.46285", \
+                  "0.13182, 0.15768, 0.23367, 0.42305", \
+                  "0.11897, 0.14279, 0.20132, 0.31563", \
+                  "0.11682, 0.14175, 0.2006, 0.31625");
         }
       }
       timing () {
@@ -990,11 +990,11 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9779, 2.0738, 2.4102, 3.2217", \
-                  "1.5166, 1.6386, 1.9272, 2.6195", \
-                  "0.96916, 1.0495, 1.2295, 1.6813", \
-                  "-0.55923, -0.74484, -1.0179, -0.99004", \
-                  "-0.5107, -0.8286, -1.4021, -1.7792");
+          values ("1.9829, 2.0766, 2.4111, 3.222", \
+                  "1.5591, 1.6647, 1.9374, 2.6226", \
+                  "1.0207, 1.0895, 1.252, 1.6922", \
+                  "-0.554, -0.73847, -1.0127, -0.98655", \
+                  "-0.4973, -0.8152, -1.3932, -1.7744");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -1008,11 +1008,11 @@ library (plaq_tt) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9779, 2.0738, 2.4102, 3.2217", \
-                  "1.5166, 1.6386, 1.9272, 2.6195", \
-                  "0.96916, 1.0495, 1.2295, 1.6813", \
-                  "-0.55923, -0.74484, -1.0179, -0.99004", \
-                  "-0.5107, -0.8286, -1.4021, -1.7792");
+          values ("1.9829, 2.0766, 2.4111, 3.222", \
+                  "1.5591, 1.6647, 1.9374, 2.6226", \
+                  "1.0207, 1.0895, 1.252, 1.6922", \
+                  "-0.554, -0.73847, -1.0127, -0.98655", \
+                  "-0.4973, -0.8152, -1.3932, -1.7744");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -1048,13 +1048,13 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000903158;
+      capacitance : 0.000912347;
     }
     pin (BL) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000400964;
+      capacitance : 0.000400244;
       max_capacitance : 0.03;
       function : "0";
       three_state : "!WL";
@@ -1064,20 +1064,20 @@ library (plaq_tt) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.042626, 0.068764, 0.13119, 0.3059", \
-                  "0.066342, 0.13791, 0.27665, 0.499", \
-                  "-0.01214, 0.1444, 0.42601, 0.84987", \
-                  "-0.49597, -0.14492, 0.43627, 1.2478", \
-                  "-1.1262, -0.59969, 0.23992, 1.3648");
+          values ("0.042613, 0.068757, 0.13118, 0.30589", \
+                  "0.066308, 0.13789, 0.27664, 0.49899", \
+                  "-0.012219, 0.14436, 0.42599, 0.84985", \
+                  "-0.49616, -0.14502, 0.43622, 1.2478", \
+                  "-1.1265, -0.59983, 0.23986, 1.3647");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.008707, 0.013743, 0.034433, 0.099453", \
-                  "0.024993, 0.033639, 0.054663, 0.10133", \
-                  "0.06248, 0.075922, 0.1078, 0.16954", \
-                  "0.15528, 0.17463, 0.22273, 0.31492", \
-                  "0.24439, 0.2692, 0.32621, 0.4372");
+          values ("0.008706, 0.013741, 0.03443, 0.09945", \
+                  "0.024993, 0.033638, 0.054662, 0.10133", \
+                  "0.062482, 0.075919, 0.10779, 0.16954", \
+                  "0.15526, 0.17461, 0.22273, 0.31492", \
+                  "0.24437, 0.26919, 0.32621, 0.4372");
         }
       }
       timing () {
@@ -1125,7 +1125,7 @@ library (plaq_tt) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000400962;
+      capacitance : 0.000400242;
       max_capacitance : 0.03;
       function : "0";
       three_state : "1";
@@ -1153,13 +1153,13 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000903158;
+      capacitance : 0.000912347;
     }
     pin (BL) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000400962;
+      capacitance : 0.000400242;
       max_capacitance : 0.03;
       function : "0";
       three_state : "1";
@@ -1168,7 +1168,7 @@ library (plaq_tt) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000400962;
+      capacitance : 0.000400242;
       max_capacitance : 0.03;
       function : "0";
       three_state : "!WL";
@@ -1178,20 +1178,20 @@ library (plaq_tt) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.042626, 0.068764, 0.13119, 0.3059", \
-                  "0.066342, 0.13791, 0.27665, 0.499", \
-                  "-0.01214, 0.1444, 0.42601, 0.84987", \
-                  "-0.49597, -0.14492, 0.43627, 1.2478", \
-                  "-1.1262, -0.59969, 0.23992, 1.3648");
+          values ("0.042613, 0.068757, 0.13118, 0.30589", \
+                  "0.066308, 0.13789, 0.27664, 0.49899", \
+                  "-0.012219, 0.14436, 0.42599, 0.84985", \
+                  "-0.49616, -0.14502, 0.43622, 1.2478", \
+                  "-1.1265, -0.59983, 0.23986, 1.3647");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.008707, 0.013743, 0.034433, 0.099453", \
-                  "0.024993, 0.033639, 0.054663, 0.10133", \
-                  "0.06248, 0.075922, 0.1078, 0.16954", \
-                  "0.15528, 0.17463, 0.22273, 0.31492", \
-                  "0.24439, 0.2692, 0.32621, 0.4372");
+          values ("0.008706, 0.013741, 0.03443, 0.09945", \
+                  "0.024993, 0.033638, 0.054662, 0.10133", \
+                  "0.062482, 0.075919, 0.10779, 0.16954", \
+                  "0.15526, 0.17461, 0.22273, 0.31492", \
+                  "0.24437, 0.26919, 0.32621, 0.4372");
         }
       }
       timing () {

@@ -15,8 +15,8 @@ module plaq_xor2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
   notif1 (Y_N, held, PC);
 
   specify
-    (PC => Y) = (1.931, 0.338, 0.000, 1.931, 0.000, 0.338);
-    (PC => Y_N) = (1.910, 0.343, 0.000, 1.910, 0.000, 0.343);
+    (PC => Y) = (1.932, 0.337, 0.000, 1.932, 0.000, 0.337);
+    (PC => Y_N) = (1.911, 0.342, 0.000, 1.911, 0.000, 0.342);
     $setup(posedge A, posedge PC, 0.000);
     $hold(posedge PC, posedge A, 14.333);
     $hold(posedge PC, negedge A, 0.000);

@@ -39,8 +39,8 @@ def build(technology):
     low = technology.rules.edge_clearance
     high = low + kit.CONTACT
     cell.li((x[2] - half, low, x[2] + half, row), "m")
-    cell.li((x[6] - 2 * half, low, x[6], row), "m")
-    cell.li((x[2] - half, low, x[6], high), "m")
+    cell.li((x[6] - half, low, x[6] + half, row), "m")
+    cell.li((x[2] - half, low, x[6] + half, high), "m")
 
     # dummy gate to VGND below the strip
     gate, pad = cell.gate_x["VGND"][0], x[7]

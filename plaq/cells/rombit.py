@@ -6,8 +6,8 @@ PORTS = ["BL", "BL_N", "WL", "VGND", "VPWR", "VPB", "VNB"]
 SITES = 4
 WL_ROW = 6
 
-# lowest licon on poly that keeps 0.19 um from the strip
-TIE_PAD_Y = 1295
+# the tie bar lies on li1 row 4, the lowest row whose licon on poly keeps 0.19 um from the strip
+TIE_ROW = 4
 
 # gate of the BL device and of the BL_N device
 GATES = {"plaq_rombit0": ["WL", "VGND"], "plaq_rombit1": ["VGND", "WL"]}
@@ -37,9 +37,10 @@ def build(technology, name):
 
     # the tie bar crosses both gates, and the tied one is contacted under it
     tied, driven = cell.gate_x["VGND"][0], cell.gate_x["WL"][0]
-    cell.poly_contact(tied, TIE_PAD_Y, "VGND", li="h")
-    cell.li((first - half - kit.LI_PAD_END, TIE_PAD_Y - half, last + half + kit.LI_PAD_END, TIE_PAD_Y + half), "VGND")
-    cell.li((2 * site - half, contact_row, 2 * site + half, TIE_PAD_Y), "VGND")
+    tie_y = technology.row(TIE_ROW)
+    cell.poly_contact(tied, tie_y, "VGND", li="h")
+    cell.li((first - half - kit.LI_PAD_END, tie_y - half, last + half + kit.LI_PAD_END, tie_y + half), "VGND")
+    cell.li((2 * site - half, contact_row, 2 * site + half, tie_y), "VGND")
 
     cell.poly_contact(driven, wl_y, "WL")
     cell.signal_pin("WL", (first - half, wl_y - half - kit.LI_PAD_END, last + half, wl_y + half + kit.LI_PAD_END))

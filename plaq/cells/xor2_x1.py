@@ -22,7 +22,8 @@ A_N_ROW = 8
 LOOP_BOTTOM = 110
 LOOP_HALF = 1550
 
-PC_BAR_Y = 3965
+# li1 row of the bar that joins the two pfet sources to PC
+PC_BAR_ROW = 12
 
 
 def mirrored(net):
@@ -124,10 +125,11 @@ def build(technology):
     cell.gate_poly(cell.gate_x["A"][0], top)
 
     # PC joins the two pfet sources over the strips
+    bar_y = row(PC_BAR_ROW)
     for position in (x[1], width - x[1]):
-        cell.li((position - half, latch.CONTACT_ROW_P, position + half, PC_BAR_Y + half), "PC")
-    cell.li((x[1] - half, PC_BAR_Y - half, width - x[1] + half, PC_BAR_Y + half), "PC")
-    cell.mcon(middle, PC_BAR_Y, "PC")
+        cell.li((position - half, latch.CONTACT_ROW_P, position + half, bar_y + half), "PC")
+    cell.li((x[1] - half, bar_y - half, width - x[1] + half, bar_y + half), "PC")
+    cell.mcon(middle, bar_y, "PC")
     cell.pc_stub(middle)
 
     cell.well_pins()

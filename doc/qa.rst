@@ -1,0 +1,238 @@
+QA commands
+===========
+
+Each QA command judges built slices against the rule table ``rules/plaq_slice.toml``, prints a short table and writes a JSON verdict.
+
+Verdicts
+--------
+
+Every command exits with 0 when its target passes, 1 when it has findings and 2 when it could not judge its target.
+A missing or unreadable GDS, a GDS without one top cell, a missing layer, an unparsed rule table and a rule table that names a kit that is not under ``$PDK_ROOT`` (such as nokit) give exit 2 and never a pass.
+The verdict is written as JSON (by default build/qa/COMMAND.json).
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - contents
+   * - check
+     - the command's name
+   * - verdict
+     - pass, fail or error
+   * - target
+     - the files judged
+   * - rules
+     - every rule value used, with its source
+   * - findings
+     - rule, cell, layer, box (x0, y0, x1, y1 in nm) and message of each finding
+   * - counts
+     - what was judged, such as pins, wires and junctions
+   * - notes
+     - what was left out and why
+   * - error
+     - the reason, when the verdict is error
+
+Arrays
+------
+
+``plaq.tiler`` abuts slices in rows in any order and mirror and stacks the rows, each row above the last and flipped about the rail they share, as the kit's rows are.
+It draws the phase band as four met2 stripes a row at the rule table's band centres (measured from the top edge in a flipped row) and drops one 0.15 um via1 from each slice's PC stub onto the stripe of the phase given to that slice.
+``plaq-tile`` writes such an array as GDS, and the arrays that plaq-abutment builds pass signoff's DRC (``signoff run signoff/arrays.toml --only drc``).
+
+plaq-grid
+---------
+
+``plaq-grid`` judges the top cell of each GDS it is given against the track grid of the rule table.
+It reads the layout in integer nanometres (database unit 1 nm) and compares every coordinate exactly.
+
+.. code-block:: text
+
+   plaq-grid build/gds/*.gds
+   plaq-grid --cells LIST [--table TABLE] [--out build/qa/plaq-grid.json]
+
+``--cells`` names a text file with one GDS path a line, relative to the current folder.
+Blank lines and lines starting with ``#`` are skipped.
+
+Outline
+~~~~~~~
+
+The prBoundary (235/4) must be one rectangle with its lower left corner at (0, 0), a whole number of sites wide (``site.width``, 460 nm) and ``site.height`` (5440 nm) high.
+A cell with more than one prBoundary shape is a finding.
+A cell with none cannot be judged, because the crossings are placed from its outline.
+
+Signal pins
+~~~~~~~~~~~
+
+Every li1 pin shape (67/16) is named by the li1 label (67/5) that lies on it.
+A signal pin shape must cover at least one li1 crossing at x = ``li1_x(i)``, y = ``li1_y(j)`` with j in ``pin_rows`` (1 to 8).
+A crossing is covered when the whole 170 nm mcon square around it lies inside the merged pin shape, edges included.
+A pin from x = 145 to 485 nm over the crossing at x = 230 nm therefore passes, and the same pin starting at x = 150 nm fails.
+Pins labelled VGND, VPWR, VPB or VNB are not signal pins and are not judged.
+A pin shape with no label, or with the labels of two pins, is a finding.
+
+Tracks
+~~~~~~
+
+Every other li1, met1 and met2 shape is judged by its centre line.
+Each merged shape is cut into its maximal rectangles, and a rectangle is kept when some of its area belongs to no other maximal rectangle, so the arms of an L or a T are judged one by one and the overlap of two pads is not.
+A kept rectangle that is longer than it is wide is a wire, and its centre line must lie exactly on one of the tracks below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - vertical wires, centre x
+     - horizontal wires, centre y
+   * - li1
+     - a li1 column, 230 + 460 i, or a contact column, 460 + 460 i
+     - a li1 row, 170 + 340 j, a contact row, or with the lower edge at 255 or the upper edge at 5185
+   * - met1
+     - a li1 column or a contact column
+     - a met1 track, 170 + 340 k, or a contact row
+   * - met2
+     - a li1 column
+     - a met1 track or a band track (3450, 3910, 4370 or 4830)
+
+The values are those of the committed table, and ``plaq-grid`` takes them from the table in use.
+The contact columns lie midway between the li1 columns.
+The gates sit on the li1 columns, so every diffusion strip places its source and drain contacts on the contact columns, and the straps from those contacts run there.
+A contact row is the centre line of the licon1 cuts on a diffusion strip of the cell, along which met1 joins the contacts of one net.
+Below the n strip of the logic slices no li1 row keeps the li1 spacing to the strip's contact pads, so li1 that passes under the strip runs along the edge clearance (``li1_grid.edge_clearance``).
+The met1 tracks lie every ``site.track_pitch`` with an offset of half a pitch, on the li1 rows.
+
+The following shapes are not wires and are not judged by centre line:
+
+* squares,
+* contact pads, which are rectangles no longer than 340 nm (two cuts) that hold a licon1, mcon or via cut, including the li1 of the diffusion strips,
+* the rails, which are the met1 pin shapes labelled VGND and VPWR,
+* the PC stub, which is the met1 pin shape labelled PC,
+* the li1 pin shapes, which are judged as pins.
+
+A cell with no li1 at all (plaq_fill_1 and plaq_fill_2) is judged for its outline and metal only, and the verdict notes it.
+
+Findings
+~~~~~~~~
+
+============================  ==================================================================
+rule                          finding
+============================  ==================================================================
+``grid.outline``              a prBoundary that breaks the outline rule, or more than one
+``grid.pin``                  a signal pin shape covers no crossing of the pin rows
+``grid.pin_label``            a pin shape with no label or with two
+``grid.li1``                  a li1 wire off its tracks
+``grid.met1``                 a met1 wire off its tracks
+``grid.met2``                 a met2 wire off its tracks
+============================  ==================================================================
+
+The box of a wire finding is the wire's centre line, and its message gives the distance to the nearest track.
+
+Verdict
+~~~~~~~
+
+The verdict is written to ``build/qa/plaq-grid.json`` unless ``--out`` names another file.
+
+=============  ===================================================================================
+field          content
+=============  ===================================================================================
+check          ``plaq-grid``
+verdict        ``pass``, ``fail`` or ``error``
+target         the GDS files judged
+rules          the rules applied, with the values of the table in use
+findings       one entry per finding: rule, cell, layer, box (x0, y0, x1, y1 in nm) and message
+counts         cells, pins and wires judged, and pads and squares skipped
+notes          the shapes that were not judged, and why
+error          the reason the check could not run, only with ``error``
+=============  ===================================================================================
+
+Exit codes
+~~~~~~~~~~
+
+====  ==============================================================================================
+code  meaning
+====  ==============================================================================================
+0     every cell passes
+1     at least one finding
+2     the check could not run: a GDS that is missing or unreadable, or has no single top cell, a
+      cell with no prBoundary, li1 labels without li1, a pin label with no pin shape under it, or a
+      rule table that cannot be read (an unparsed line, a kit that is not installed)
+====  ==============================================================================================
+
+An error is never a pass.
+
+plaq-abutment
+-------------
+
+``plaq-abutment`` builds arrays of the row cells with the tiler and judges every junction between two slices by edge analysis, in integer nanometres.
+
+.. code-block:: text
+
+   plaq-abutment [CELL ...] [--gds build/gds] [--table TABLE] [--out build/qa/plaq-abutment.json] [--arrays build/arrays]
+
+The cells default to the row cells of the library.
+Each cell is taken with and without a mirror about its vertical centre line, which gives 16 slices for the library.
+``plaq_abut_side`` is one row in which every ordered pair of these slices abuts once (a de Bruijn order).
+The arrays ``plaq_abut_stack0`` to ``plaq_abut_stack3`` hold three rows, so that every slice sits above every slice across a shared VPWR (rows 0 and 1) and across a shared VGND (rows 1 and 2).
+Each column of a stack is evened out with plaq_fill_2 and plaq_fill_1, and a slice with a PC pin takes the phases 0 to 3 in turn.
+A plaq_tap is placed at least every LU.2 (or LU.3) reach along each row, so that the arrays pass the latch-up rules.
+A tap splits no pair, because it goes in as "previous slice, tap, previous slice".
+Every junction in the arrays is judged, including those at the taps and the fill.
+The library gives 2148 side and 1740 vertical junctions (run ``plaq-abutment`` on the row cells as built from the current generators).
+
+The arrays are written to ``--arrays`` and signed off as cells by ``signoff run signoff/arrays.toml --only drc``, which runs the kit's KLayout deck and Magic's full rules on them.
+
+Rules
+~~~~~
+
+At a side junction, the VGND and VPWR met1 of both slices must reach the shared edge over the whole rail width, and the nwell of both must reach it from ``wells.nwell_bottom`` to the top edge.
+At a vertical junction, the met1 of both slices must cover the shared rail along the junction, and across VPWR the nwell of both rows must reach the edge.
+
+For each layer below, a shape of either slice that lies closer to the shared edge than half the layer's minimum spacing must merge with a shape of the neighbour on the same layer.
+A shape at exactly half the spacing passes.
+A shape that reaches past a side edge without merging is reported under ``outline``.
+Two kinds of shape are judged against the neighbour's own shapes with the full spacing instead:
+
+* li1 and mcon that land on a shared rail and reach past the row's edge,
+* the implant islands of plaq_tap, which meet the other implant of the neighbour at a side edge.
+
+At a vertical junction, li1 that does not reach the edge must also keep ``li1_grid.edge_clearance`` (255 nm) from it, because a rail li1 of the other row reaches 85 nm past the edge.
+
+The spacings are read at run time from the output lines of the kit's KLayout deck (``kit.drc_deck`` of the rule table), and each verdict lists them with the deck line.
+A rule that is output on more than one line is read only if every line gives the same space.
+
+======  ===========
+layer   deck rule
+======  ===========
+nwell   nwell.2a
+diff    difftap.3
+tap     difftap.3
+poly    poly.2
+licon1  licon.2
+li1     li.3
+mcon    ct.2
+met1    m1.2
+via     via.2
+met2    m2.2
+nsdm    nsdm.1
+psdm    psdm.1
+npc     npc.2
+======  ===========
+
+The kit's values are not repeated here, since ``plaq-abutment`` prints each space and its half.
+The command also prints, for each layer, the least distance to the edge of a shape that does not merge with the neighbour, where one lies within the full spacing.
+
+Findings and exit codes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A finding names the rule (the deck rule, ``rail``, ``nwell``, ``outline`` or ``li1_grid.edge_clearance``), the two slices with their mirrors (``A | B`` for a side junction, ``B over A`` for a vertical one), the layer, the box in nm in the frame of the array, and a message that gives the distance, the array and the junction.
+
+====  ==============================================================================================
+code  meaning
+====  ==============================================================================================
+0     every junction passes
+1     at least one finding
+2     the check could not run: a GDS that is missing, unreadable or without the cell, a slice with no
+      rails or no prBoundary of the slice height, a deck rule that cannot be read, or a rule table
+      that cannot be read (an unparsed line, a kit that is not installed)
+====  ==============================================================================================
+
+The planted fault ``abutment_overlap`` (tests/faults/abutment_overlap.patch) stretches the li1 of pin A_N of plaq_buf_x1 0.1 um past its left edge, and ``plaq-abutment`` fails on it with an ``outline`` finding.

@@ -9,13 +9,15 @@ On a fresh machine these two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make library` | makes a virtual environment in build/venv, installs the kit with its pinned packages, draws every cell into build/gds, writes the abstracts into build/lef, extracts every cell into build/extracted with `signoff extract`, characterises the extracted netlists at tt, ss and ff into build/charz, writes the Liberty files, the Verilog models and the slices' vectors from them into build/lib, build/verilog and build/vectors, and places and routes the block into build/block |
-| `make check` | runs pytest, then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
+| `make check` | runs pytest, then the kit's QA commands on the library (plaq-grid, plaq-abutment and signoff's DRC on the arrays that plaq-abutment writes), then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
 
 The benches of the buffer slice (the residual of the old high rail at tt, ss and ff, and setup measured from that residual) are run by `build/venv/bin/python -m plaq.benches residual setup`, which rewrites reports/residual.md. pytest runs the residual bench at tt.
 
 The routed block (block/plaq_block.v) is placed and routed by block/flow.tcl in OpenROAD and merged with the cells' GDS by block/merge.py. `build/venv/bin/python block/report.py` extracts it with Magic and rewrites reports/routed_block.md.
 
 `make lef` copies the rebuilt abstracts over the committed ones in lef/ after a generator change, and `make commit-models` copies the rebuilt Liberty files, Verilog models and vectors over lib/, cells/CELL/CELL.v and signoff/vectors.toml. The committed views must equal the rebuilt ones, and signoff's check `rebuilt` compares them.
+
+The kit's QA commands (`plaq-grid`, `plaq-abutment`) are described in doc/qa.rst, and `build/venv/bin/python -m plaq.qa.core_report` runs them over the library beside signoff's DRC and rewrites reports/core_qa.md. `plaq-tile` abuts slices into rows and writes the array with its phase band.
 
 `build/venv/bin/python -m plaq.views.check` compares one delay, one setup and one output capacitance of the tt models with a second simulation (benches/models_check.sp) and rewrites reports/models_check.md.
 
@@ -41,12 +43,13 @@ The generators build each cell in a laygo2 design: the placement grid is the sit
 | plaq/layout.py, plaq/cells/ | the slice template and one generator a cell |
 | plaq/lef.py | abstracts written from the built layout |
 | cells/CELL/ | the hand-written CDL of each cell and its generated Verilog model |
+| plaq/tiler.py, plaq/qa/ | the tiler and the QA commands with their common verdict format |
 | plaq/charz/, plaq/views/ | the characteriser and the writers of the Liberty files, Verilog models and vectors |
 | lib/ | the committed Liberty files, plaq_tt.lib, plaq_ss.lib and plaq_ff.lib |
 | block/ | the routed block's netlist, its OpenROAD flow, the KLayout merge and the report |
 | lef/ | committed abstracts and the site |
 | rules/ | plaq_slice.toml |
 | signoff/ | plaq.toml, plaq.limits.toml and the open items in pending |
-| doc/ | the reference manual: slice_rules.rst and design_review.rst |
+| doc/ | the reference manual: slice_rules.rst, views.rst, qa.rst and design_review.rst |
 | benches/, plaq/benches.py | ngspice testbenches of the project and their runner |
 | reports/ | short results, each naming the run that made it |
