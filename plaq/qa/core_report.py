@@ -49,7 +49,10 @@ def main(argv=None):
         sys.exit(f"core_report: a check could not run:\n{grid.stderr}{abutment.stderr}")
 
     def counts(found):
-        return ", ".join(f"{key} {value}" for key, value in sorted(found["counts"].items()))
+        return ", ".join(f"{key} {value}" for key, value in sorted(found["counts"].items())
+                         if value is not None and not key.startswith("least_"))
+
+    least = sorted((key[6:], value) for key, value in abutment_verdict["counts"].items() if key.startswith("least_") and value is not None)
 
     lines = [
         "# Core QA",
@@ -61,6 +64,9 @@ def main(argv=None):
         "|---|---|---|---|---|---|",
         f"| plaq-grid | the eight row cells | {grid_verdict['verdict']} | {len(grid_verdict['findings'])} | {counts(grid_verdict)} | {grid_seconds:.1f} |",
         f"| plaq-abutment | the arrays it builds of the eight row cells | {abutment_verdict['verdict']} | {len(abutment_verdict['findings'])} | {counts(abutment_verdict)} | {abutment_seconds:.1f} |",
+        "",
+        "The least distance from a junction that plaq-abutment found for each layer, in nm (layers with none near an edge are left out): "
+        + ", ".join(f"{name.replace('_', ' ')} {value}" for name, value in least) + ".",
         "",
         "The kit's DRC inside signoff (its KLayout deck and Magic's full rules) on the same cells:",
         "",
