@@ -65,7 +65,7 @@ test: library
 
 # the kit's own checks on the library, then the kit's DRC on the arrays that plaq-abutment wrote
 qa: library
-	$(call timed,qa,$(BIN)/plaq-grid build/gds/*.gds && $(BIN)/plaq-abutment \
+	$(call timed,qa,$(BIN)/plaq-grid build/gds/*.gds && $(BIN)/plaq-pins && $(BIN)/plaq-abutment \
 		&& signoff run signoff/arrays.toml --only drc)
 
 signoff: library

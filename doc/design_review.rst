@@ -42,7 +42,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Pins must cover a track crossing with j from 1 to 8, and plaq-pins judges each slice with the band and its neighbours' stubs in place.
      - a plaq-pins case whose only access point is on track j = 10, which must fail
-     - not built yet, listed in signoff/pending
+     - plaq-pins fails the case (tests/test_pins.py), because row 10 lies outside the pin rows; it judges each slice between every neighbour and under the band, but does not follow a met1 path through the neighbour, so the cut by the neighbour's PC stub is not what fails it
    * - 6
      - A route cannot cross a band on vertical met3, because the kit's technology LEF makes met3 horizontal and met4 vertical.
      - minor

@@ -236,3 +236,57 @@ code  meaning
 ====  ==============================================================================================
 
 The planted fault ``abutment_overlap`` (tests/faults/abutment_overlap.patch) stretches the li1 of pin A_N of plaq_buf_x1 0.1 um past its left edge, and ``plaq-abutment`` fails on it with an ``outline`` finding.
+
+plaq-pins
+---------
+
+``plaq-pins`` judges whether a router can reach every signal pin of a slice once the slice stands in a row.
+Each slice is placed by ``plaq.tiler`` in four contexts, unmirrored and mirrored, in an upright and in a flipped row.
+In each context every row cell of the library, in both mirrors, stands once on its left and once on its right, and the met1 of all of them is taken together, so the metal of whichever slice abuts is an obstruction.
+The band's met2 stripes and the strap vias that the tiler draws are the met2 and via1 obstructions.
+All geometry is judged in the slice's own frame in integer nanometres.
+
+.. code-block:: text
+
+   plaq-pins [CELL ...] [--gds build/gds] [--table TABLE] [--out build/qa/plaq-pins.json]
+
+The cells default to plaq_buf_x1, plaq_and2_x1, plaq_xor2_x1, plaq_rombit0 and plaq_rombit1, the row cells with signal pins.
+
+Access points
+~~~~~~~~~~~~~
+
+A signal pin is the merged li1 pin shape (67/16) under a li1 label (67/5) other than VGND, VPWR, VPB and VNB.
+A candidate is a li1 track crossing (x = ``li1_x(i)``, y = ``li1_y(j)``) whose whole 170 nm mcon square lies inside the pin shape.
+A candidate is an access point when all of the following hold:
+
+* j lies in ``pin_rows`` (1 to 8),
+* the mcon's met1 pad (170 + 2 x 30 by 170 + 2 x 60 nm, in either turn) keeps m1.2 to every other met1 shape of the slice and its neighbours, including met1 of the pin's own net, because the abstract shows that metal as an obstruction,
+* from the pad either a met1 wire of m1.1 width reaches a side edge of the slice keeping m1.2 to every obstruction, or a via1 stacked on the mcon fits, with its met1 pad (via.4a and via.5a) keeping m1.2, its met2 pad (m2.4 and m2.5) outside the band and m2.2 from the stripes, and the cut via.2 from the strap vias.
+
+Pads and vias are judged with the Euclidean distance, as the deck does.
+The wire is searched on the obstructions grown by a square of m1.2 plus half of m1.1, which is never looser than the Euclidean rule, so a wire that passes a corner diagonally at exactly the spacing is not found.
+Every kit value is read from the kit's KLayout deck (``kit.drc_deck`` of the rule table) and listed in the verdict with its line.
+The values of via.5a and m2.5 stand only in the message of their output line, and are read from there.
+
+A pin with no access point in one of the four contexts is a ``pins.access`` finding.
+Its message names the contexts and, for the first crossings, why each was refused.
+A crossing outside the pin rows is reported with the ways out it would have, so the j = 10 case of the design review (y = 3570 nm) is shown with its via1 refused by the band.
+
+Verdict and exit codes
+~~~~~~~~~~~~~~~~~~~~~~
+
+``counts.access`` lists, for every cell and pin, the access points common to the four contexts with their pad turn, clearance and ways out, their number in each context, and the best point.
+The best point has the most ways out, then the widest pad clearance, then the lowest y and x.
+
+====  ==============================================================================================
+code  meaning
+====  ==============================================================================================
+0     every signal pin has an access point in every context
+1     at least one pin without one
+2     the check could not run: a GDS that is missing, unreadable or without the cell, a missing met1
+      layer, a li1 label with no pin shape under it, a tiler error, a deck rule that cannot be read,
+      or a rule table that cannot be read (an unparsed line, a kit that is not installed)
+====  ==============================================================================================
+
+The slices plaq_buf_x1 and plaq_and2_x1 as drawn before the routed block (design review row 28) fail on A, A_N, Y and Y_N, and the test builds them from their own generators at that commit.
+The planted fault ``pin_half_track`` (tests/faults/pin_half_track.patch) draws the pin of B_N of plaq_and2_x1 0.23 um above its poly contact, so that it covers no crossing, and ``plaq-pins`` fails on it.

@@ -1,5 +1,6 @@
 import argparse
 import json
+import re
 import subprocess
 import sys
 import time
@@ -34,6 +35,52 @@ def signoff_line(result, what):
     return lines[0].split()[0]
 
 
+def pin_access_section():
+    """The routed block's mcon landings on slice pins against the access points of plaq-pins."""
+    sys.path.insert(0, str(ROOT / "block"))
+    import access
+
+    definition = ROOT / "build" / "block" / "plaq_block.def"
+    netlist = (ROOT / "block" / "plaq_block.v").read_text()
+    landings = access.vias(definition.read_text(), access.lef_sizes(ROOT / "build" / "lef"))
+    found = json_access()
+    connections = {}
+    for master, instance, body in re.findall(r"^\s*(plaq_\w+)\s+(\w+)\s*\((.*?)\);", netlist, re.M | re.S):
+        for pin, net in re.findall(r"\.(\w+)\((\w+)\)", body):
+            connections[(instance, net)] = pin
+    inside = other = 0
+    differences = []
+    for net, instance, master, x, y in landings:
+        pin = connections.get((instance, net))
+        points = found.get(master, {}).get(pin)
+        if points is None:
+            differences.append(f"{instance} ({master}) {net}: no plaq-pins record of pin {pin}")
+        elif (x, y) in points:
+            inside += 1
+        else:
+            other += 1
+            differences.append(f"{instance} ({master}) {pin} at ({x}, {y}) nm")
+    lines = [
+        "## Pin access against the routed block",
+        "",
+        f"Of the {len(landings)} mcon landings on slice pins in the routed block (build/block/plaq_block.def, read by block/access.py), "
+        f"{inside} lie on an access point that plaq-pins reports for that pin and {other} do not.",
+        "The flow asks the router for one access point a pin, so the DEF shows the point the router used and not every point its pin access found, and the comparison runs from the router's side only.",
+        "",
+    ]
+    if differences:
+        lines += ["Landings on no access point of plaq-pins:", "", *(f"- {text}" for text in differences), ""]
+    return lines
+
+
+def json_access():
+    """{cell: {pin: {(x, y)}}} of the access points common to every context, from the verdict of plaq-pins."""
+    found = {}
+    for cell, pins in verdict("plaq-pins")["counts"].get("access", {}).items():
+        found[cell] = {pin: {(point["x"], point["y"]) for point in entry["points"]} for pin, entry in pins.items()}
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plaq.qa.core_report", description="run the QA commands over the library and write reports/core_qa.md")
     parser.add_argument("--report", type=Path, default=REPORT)
@@ -41,16 +88,17 @@ def main(argv=None):
 
     gds = [str(ROOT / "build" / "gds" / f"{cell}.gds") for cell in CELLS]
     grid, grid_seconds = timed([str(BIN / "plaq-grid"), *gds])
+    pins, pins_seconds = timed([str(BIN / "plaq-pins")])
     abutment, abutment_seconds = timed([str(BIN / "plaq-abutment")])
     cells, cells_seconds = timed(["signoff", "run", "signoff/plaq.toml", "--only", "drc"])
     arrays, arrays_seconds = timed(["signoff", "run", "signoff/arrays.toml", "--only", "drc"])
-    grid_verdict, abutment_verdict = verdict("plaq-grid"), verdict("plaq-abutment")
-    if grid.returncode == 2 or abutment.returncode == 2:
-        sys.exit(f"core_report: a check could not run:\n{grid.stderr}{abutment.stderr}")
+    grid_verdict, pins_verdict, abutment_verdict = verdict("plaq-grid"), verdict("plaq-pins"), verdict("plaq-abutment")
+    if 2 in (grid.returncode, pins.returncode, abutment.returncode):
+        sys.exit(f"core_report: a check could not run:\n{grid.stderr}{pins.stderr}{abutment.stderr}")
 
     def counts(found):
         return ", ".join(f"{key} {value}" for key, value in sorted(found["counts"].items())
-                         if value is not None and not key.startswith("least_"))
+                         if isinstance(value, (int, float)) and not key.startswith("least_"))
 
     least = sorted((key[6:], value) for key, value in abutment_verdict["counts"].items() if key.startswith("least_") and value is not None)
 
@@ -63,6 +111,7 @@ def main(argv=None):
         "| command | judged | verdict | findings | counts | wall time (s) |",
         "|---|---|---|---|---|---|",
         f"| plaq-grid | the eight row cells | {grid_verdict['verdict']} | {len(grid_verdict['findings'])} | {counts(grid_verdict)} | {grid_seconds:.1f} |",
+        f"| plaq-pins | the five slices with signal pins, each in four contexts | {pins_verdict['verdict']} | {len(pins_verdict['findings'])} | {counts(pins_verdict)} | {pins_seconds:.1f} |",
         f"| plaq-abutment | the arrays it builds of the eight row cells | {abutment_verdict['verdict']} | {len(abutment_verdict['findings'])} | {counts(abutment_verdict)} | {abutment_seconds:.1f} |",
         "",
         "The least distance from a junction that plaq-abutment found for each layer, in nm (layers with none near an edge are left out): "
@@ -72,11 +121,12 @@ def main(argv=None):
         "",
         "| signoff run | judged | drc | wall time (s) | QA command over signoff's drc |",
         "|---|---|---|---|---|",
-        f"| signoff/plaq.toml --only drc | the eight row cells | {signoff_line(cells, 'drc of the cells')} | {cells_seconds:.1f} | plaq-grid {grid_seconds / cells_seconds:.2f} |",
+        f"| signoff/plaq.toml --only drc | the eight row cells | {signoff_line(cells, 'drc of the cells')} | {cells_seconds:.1f} | plaq-grid {grid_seconds / cells_seconds:.2f}, plaq-pins {pins_seconds / cells_seconds:.2f} |",
         f"| signoff/arrays.toml --only drc | the arrays of plaq-abutment | {signoff_line(arrays, 'drc of the arrays')} | {arrays_seconds:.1f} | plaq-abutment {abutment_seconds / arrays_seconds:.2f} |",
         "",
-        "Findings, if any, are listed in build/qa/plaq-grid.json and build/qa/plaq-abutment.json.",
+        "Findings, if any, are listed in build/qa/plaq-grid.json, build/qa/plaq-pins.json and build/qa/plaq-abutment.json.",
         "",
+        *pin_access_section(),
     ]
     options.report.write_text("\n".join(lines))
     print(f"core_report: wrote {options.report}")

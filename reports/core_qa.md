@@ -1,11 +1,12 @@
 # Core QA
 
-Made by `python -m plaq.qa.core_report` on commit 859e09d, on the library that `make library` built into build/gds. Each command ran once, with the wall time of its whole process.
+Made by `python -m plaq.qa.core_report` on commit 321a4db with uncommitted changes in the tree, on the library that `make library` built into build/gds. Each command ran once, with the wall time of its whole process.
 
 | command | judged | verdict | findings | counts | wall time (s) |
 |---|---|---|---|---|---|
-| plaq-grid | the eight row cells | pass | 0 | cells 8, pins 22, skipped pads 20, skipped squares 0, wires 38 | 1.4 |
-| plaq-abutment | the arrays it builds of the eight row cells | pass | 0 | VGND_junctions 870, VGND_pairs 256, VPWR_junctions 870, VPWR_pairs 256, arrays 5, rail_shapes_judged_directly 1112, side_junctions 2148, side_pairs 256, swapped_shapes_judged_directly 1308, vertical_junctions 1740 | 6.8 |
+| plaq-grid | the eight row cells | pass | 0 | cells 8, pins 22, skipped pads 20, skipped squares 0, wires 38 | 1.3 |
+| plaq-pins | the five slices with signal pins, each in four contexts | pass | 0 | access_points 32, cells 5, contexts 4, pins 22 | 1.7 |
+| plaq-abutment | the arrays it builds of the eight row cells | pass | 0 | VGND_junctions 870, VGND_pairs 256, VPWR_junctions 870, VPWR_pairs 256, arrays 5, rail_shapes_judged_directly 1112, side_junctions 2148, side_pairs 256, swapped_shapes_judged_directly 1308, vertical_junctions 1740 | 6.9 |
 
 The least distance from a junction that plaq-abutment found for each layer, in nm (layers with none near an edge are left out): side li1 145, side tap 255, vertical npc 140, vertical nsdm 190, vertical poly 110, vertical psdm 190.
 
@@ -13,7 +14,12 @@ The kit's DRC inside signoff (its KLayout deck and Magic's full rules) on the sa
 
 | signoff run | judged | drc | wall time (s) | QA command over signoff's drc |
 |---|---|---|---|---|
-| signoff/plaq.toml --only drc | the eight row cells | PASS | 5.4 | plaq-grid 0.25 |
-| signoff/arrays.toml --only drc | the arrays of plaq-abutment | PASS | 10.1 | plaq-abutment 0.67 |
+| signoff/plaq.toml --only drc | the eight row cells | PASS | 6.2 | plaq-grid 0.21, plaq-pins 0.28 |
+| signoff/arrays.toml --only drc | the arrays of plaq-abutment | PASS | 9.7 | plaq-abutment 0.71 |
 
-Findings, if any, are listed in build/qa/plaq-grid.json and build/qa/plaq-abutment.json.
+Findings, if any, are listed in build/qa/plaq-grid.json, build/qa/plaq-pins.json and build/qa/plaq-abutment.json.
+
+## Pin access against the routed block
+
+Of the 74 mcon landings on slice pins in the routed block (build/block/plaq_block.def, read by block/access.py), 74 lie on an access point that plaq-pins reports for that pin and 0 do not.
+The flow asks the router for one access point a pin, so the DEF shows the point the router used and not every point its pin access found, and the comparison runs from the router's side only.
