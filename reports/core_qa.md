@@ -1,12 +1,12 @@
 # Core QA
 
-Made by `python -m plaq.qa.core_report` on commit 321a4db with uncommitted changes in the tree, on the library that `make library` built into build/gds. Each command ran once, with the wall time of its whole process.
+Made by `python -m plaq.qa.core_report` on commit 67d492e, on the library that `make library` built into build/gds. Each command ran once, with the wall time of its whole process.
 
 | command | judged | verdict | findings | counts | wall time (s) |
 |---|---|---|---|---|---|
 | plaq-grid | the eight row cells | pass | 0 | cells 8, pins 22, skipped pads 20, skipped squares 0, wires 38 | 1.3 |
-| plaq-pins | the five slices with signal pins, each in four contexts | pass | 0 | access_points 32, cells 5, contexts 4, pins 22 | 1.7 |
-| plaq-abutment | the arrays it builds of the eight row cells | pass | 0 | VGND_junctions 870, VGND_pairs 256, VPWR_junctions 870, VPWR_pairs 256, arrays 5, rail_shapes_judged_directly 1112, side_junctions 2148, side_pairs 256, swapped_shapes_judged_directly 1308, vertical_junctions 1740 | 6.9 |
+| plaq-pins | the five slices with signal pins, each in four contexts | pass | 0 | access_points 32, cells 5, contexts 4, pins 22 | 1.5 |
+| plaq-abutment | the arrays it builds of the eight row cells | pass | 0 | VGND_junctions 870, VGND_pairs 256, VPWR_junctions 870, VPWR_pairs 256, arrays 5, rail_shapes_judged_directly 1112, side_junctions 2148, side_pairs 256, swapped_shapes_judged_directly 1308, vertical_junctions 1740 | 6.1 |
 
 The least distance from a junction that plaq-abutment found for each layer, in nm (layers with none near an edge are left out): side li1 145, side tap 255, vertical npc 140, vertical nsdm 190, vertical poly 110, vertical psdm 190.
 
@@ -14,8 +14,8 @@ The kit's DRC inside signoff (its KLayout deck and Magic's full rules) on the sa
 
 | signoff run | judged | drc | wall time (s) | QA command over signoff's drc |
 |---|---|---|---|---|
-| signoff/plaq.toml --only drc | the eight row cells | PASS | 6.2 | plaq-grid 0.21, plaq-pins 0.28 |
-| signoff/arrays.toml --only drc | the arrays of plaq-abutment | PASS | 9.7 | plaq-abutment 0.71 |
+| signoff/plaq.toml --only drc | the eight row cells | PASS | 6.5 | plaq-grid 0.19, plaq-pins 0.23 |
+| signoff/arrays.toml --only drc | the arrays of plaq-abutment | PASS | 8.4 | plaq-abutment 0.73 |
 
 Findings, if any, are listed in build/qa/plaq-grid.json, build/qa/plaq-pins.json and build/qa/plaq-abutment.json.
 
