@@ -6,7 +6,7 @@ CONFIG := signoff/plaq.toml
 # runs a recipe line and prints its wall time, so CI shows each step
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: library check install layouts lef extract block characterise models commit-models test qa signoff pending clean
+.PHONY: library check install layouts lef extract block characterise models commit-models test qa proofs signoff pending clean
 SOURCES := $(shell git ls-files plaq rules pyproject.toml 2>/dev/null)
 
 library: build/.extracted build/.block build/.models
@@ -58,7 +58,7 @@ commit-models: build/.models
 	for model in build/verilog/*.v; do cp $$model cells/$$(basename $$model .v)/; done
 	cp build/vectors/vectors.toml signoff/
 
-check: test qa signoff pending
+check: test qa proofs signoff pending
 
 test: library
 	$(call timed,pytest,$(BIN)/pytest -q tests)
@@ -67,6 +67,14 @@ test: library
 qa: library
 	$(call timed,qa,$(BIN)/plaq-grid build/gds/*.gds && $(BIN)/plaq-pins && $(BIN)/plaq-abutment \
 		&& signoff run signoff/arrays.toml --only drc)
+
+# what stands in for signoff arcs on the slices: fresh ngspice runs of the tables, the four-phase chain
+# against the Verilog models, and the phases in OpenSTA; each writes its report under build/reports
+proofs: library
+	$(call timed,proofs,mkdir -p build/reports \
+		&& $(BIN)/python -m plaq.standin --report build/reports/standin.md \
+		&& $(BIN)/python -m plaq.chain --corner tt ss --report build/reports/four_phase_chain.md \
+		&& $(BIN)/python -m plaq.sta --report build/reports/phase_timing.md)
 
 signoff: library
 	$(call timed,signoff,signoff run $(CONFIG))

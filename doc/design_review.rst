@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, and the pin redraw that the block forced (row 28). Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), and the disable arcs that phase timing in OpenSTA changed (row 29). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Each slice is modelled as a dual-rail register clocked by its PC (PC-edge always blocks in Verilog, an ff or statetable group in Liberty), with setup and hold to the PC rise and 00 legal while PC is high.
      - the four-phase chain bench, with at least four slices run in Verilog and as extracted netlists in ngspice, whose outputs must agree
-     - not built yet, listed in signoff/pending
+     - python -m plaq.chain runs buf, and2, xor2 and buf on pc0 to pc3 for 32 cycles of seed 1, and the Verilog models and the extracted netlists agree at all 128 holds at tt and ss (reports/four_phase_chain.md)
    * - 3
      - A stand-alone bitline sense cell has PC as its only input and equal loads on BL and BL_N, so no function can name the rail that rises and signoff logic cannot pass it.
      - serious
@@ -144,13 +144,13 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - The published setup is the larger of the measured limit and zero, and the datasheet gives the measured limit.
      - the Liberty writer's test ``test_setup_is_published_as_at_least_zero``, and a late-datum run of the four-phase chain bench, Verilog against ngspice
-     - the characterisation measures every setup from the recovered opposite state at 30 fF (-15.1 to -1.9 ns at tt, positive only at ss for four entries at a 0.1 ns PC edge and 5 ns data, up to 0.32 ns), and lib/plaq_CORNER.lib publishes the larger of each and zero (the characterisation behind the committed lib/, written by make library); the late-datum chain run is not built yet, listed in signoff/pending
+     - lib/plaq_CORNER.lib publishes the larger of each measured setup and zero. In the chain's late-datum run a datum 2 ns after the PC midpoint is taken by the extracted slices and not by the models, at 16 holds at tt and ss (reports/four_phase_chain.md), as the published setup of zero says
    * - 23
      - With one hold limit for both data edges, a rail that rises while PC is high (which flips the slice) meets the short return-to-00 limit. OpenSTA on a trial Liberty passed a pc1 slice feeding a pc0 slice (slack 10.3 ns) and a pc1 slice feeding a pc1 slice (0.3 ns).
      - serious
      - hold_rising has a fall_constraint equal to the earliest return to 00 and a rise_constraint equal to the whole time that PC is high. Each disable table is checked for the edge that OpenSTA reads from it.
      - an OpenSTA run that passes a correct chain and fails a same-phase and a backward link
-     - lib/plaq_CORNER.lib carries both hold tables (the rise_constraint is 0.5 R + max(R, 10 ns) + 0.8 R); the OpenSTA chain run and the check of each disable table's edge are not built yet, listed in signoff/pending
+     - python -m plaq.sta passes the correct chain (worst hold 5.64 ns at tt, 5.67 ns at ss) and fails the same-phase link (-24.3 ns) and the backward link (-14.3 ns); OpenSTA reads cell_fall for 1 to Z and cell_rise for 0 to Z, and each disable arc now carries only its measured edge (reports/phase_timing.md)
    * - 24
      - A Z to 0 enable arc measured as signoff's convention starts it, from the full rail with PC at 0 V, is set by the testbench (at ss with 30 fF the old rail crosses 50% through its latch pfet 0.24 ns into the run). A real old rail sits at its residual (0.62 to 0.74 V), below that threshold.
      - serious
@@ -181,3 +181,9 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - Each of these pins runs along its row to the next li1 column clear of the straps (plaq_buf_x1: columns 0 and 5; plaq_and2_x1: columns 2 and 7), mirrored so that both rails of a pair gain the same length.
      - the template test ``test_signal_pins_have_an_access_point``, which fails on the slices as they were, and the routed block
      - the template test passes on every slice, and block/access.py finds every mcon of the routed block on a li1 crossing of rows 1 to 8
+   * - 29
+     - OpenSTA reads a three_state_disable arc's cell_rise table for the 0 to Z edge and times it as a rising arrival. With both tables on a slice's disable arc, every PC fall launched a rising edge into the next slice, which met its hold rise_constraint (the whole PC-high time) while that slice's PC was high, and the correct four-phase chain failed hold by 12.0 ns at tt and 11.1 ns at ss.
+     - serious
+     - Each disable arc carries only the edge that was measured: cell_fall and fall_transition for a slice's old high rail (1 to Z), cell_rise and rise_transition for the bitline that a ROM bit pulled low (0 to Z).
+     - python -m plaq.sta on the correct chain and the two faulty links at tt and ss, and the check of each disable table against the edge OpenSTA reads from it
+     - the correct chain passes and both faulty links fail at tt and ss (reports/phase_timing.md)

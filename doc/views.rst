@@ -54,6 +54,37 @@ A disable arc's transition is that of the falling PC, which the released rail fo
 The transistors take a datum up to a few nanoseconds after the PC midpoint, but the Verilog model samples at the PC rise, so a negative setup is published as zero and the datasheet gives the measured limit.
 A rail that rises while PC is high flips the slice, so its hold covers the whole high time, and OpenSTA then rejects a slice that feeds one of its own phase or of the phase before.
 
+Stand-in for signoff arcs
+-------------------------
+
+``python -m plaq.standin`` stands in for signoff arcs, which cannot re-simulate a cell judged through vectors.
+It re-simulates one grid point of every delay, slew and constraint table of the slices and ROM bits at tt and ss (PC 2 ns and 10 fF for delays, PC 2 ns and data 1 ns at 30 fF for setup and hold).
+Its testbenches are generated apart from the characteriser, and every datum is taken after every opposite datum, so each figure is that of the slowest side state.
+A figure must lie within 5% or 2 ps of the stand-in, whichever is larger.
+The measured setup is compared with the characterisation, and the published setup must be the larger of that and zero.
+The hold rise_constraint and the disable transitions are checked against their formulas.
+The command writes reports/standin.md and exits 1 when a figure is outside tolerance and not listed under ``plan:standin`` in signoff/pending, or when such a row lists a figure that is within tolerance.
+
+Phase timing
+------------
+
+OpenSTA reads a three_state_disable arc's cell_rise table for the 0 to Z edge and its cell_fall table for the 1 to Z edge, and it times 0 to Z as a rising arrival and 1 to Z as a falling one (an OpenSTA run on tests/cases/sta/disable_edges.lib).
+A logic slice's disable arc is measured on the old high rail (1 to Z) and a ROM bit's on the bitline that it pulled low (0 to Z), so each arc carries that edge's tables alone.
+A 0 to Z table on a slice would make OpenSTA time a rising arrival at every PC fall, and the next slice's hold would then fail on a rail that does not rise.
+``python -m plaq.sta`` times a four-phase chain and two faulty links (sta/phases.tcl) at tt and ss, checks that each disable measurement stands in the table that OpenSTA reads for its edge, and writes reports/phase_timing.md.
+Each PC is a clock of 40 ns whose rise is taken at its 50% point and whose fall 23 ns later at its 20% point, with transitions of 6 ns rising and 2 ns falling.
+
+Four-phase chain
+----------------
+
+``python -m plaq.chain`` simulates plaq_buf_x1 on pc0, plaq_and2_x1 on pc1, plaq_xor2_x1 on pc2 and plaq_buf_x1 on pc3 twice from one stimulus, as the Verilog models in iverilog and as the extracted netlists in ngspice, at T = 40 ns over 32 cycles of seeded random data.
+The inputs of each stage rise while its PC is low and return to 00 while it is high.
+In the middle of every hold both simulations must give the function of the inputs, with one rail at 90% of the supply or above and the other at 10% or below, and any disagreement or undecided level fails.
+A second run brings the first datum 2 ns after the PC midpoint, inside the measured setup.
+The extracted slice takes it and the model, which samples at the PC rise, does not, as the published setup of zero says.
+reports/four_phase_chain.md gives the run.
+Icarus Verilog does not run the models' ``$setup`` and ``$hold`` checks, so a late datum raises no violation in that simulation.
+
 Characterisation
 ----------------
 

@@ -2,7 +2,8 @@
 /* Rise delays run from 50% to 50% and fall delays from 20% to 20% of the supply. A Z to 0 output starts at the */
 /* residual of the old high rail with the datum at its setup limit, so it never crosses 50%. Slews are 20-80% */
 /* rising and 30-10% falling. Setup is the larger of the measured limit and zero. A disable arc's transition */
-/* is the falling PC's, which the released rail follows until it floats. A setup with no fall_constraint */
+/* is the falling PC's, which the released rail follows until it floats, and it holds the measured edge alone: */
+/* 1 to Z for a slice's old high rail, 0 to Z for a ROM bit's bitline. A setup with no fall_constraint */
 /* has no side state in which a late-falling old rail changes the datum. */
 library (plaq_ff) {
   technology (cmos);
@@ -202,24 +203,6 @@ library (plaq_ff) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1688, 1.2661, 1.6145, 2.4559", \
-                  "0.87654, 0.97489, 1.2243, 1.876", \
-                  "0.48357, 0.52576, 0.66106, 1.0999", \
-                  "-1.5688, -1.7616, -1.9853, -1.8377", \
-                  "-2.2594, -2.6027, -3.1203, -3.3164");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -291,24 +274,6 @@ library (plaq_ff) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1657, 1.2645, 1.6139, 2.4557", \
-                  "0.85031, 0.96054, 1.2194, 1.8746", \
-                  "0.45796, 0.5075, 0.6519, 1.0958", \
-                  "-1.568, -1.7635, -1.9874, -1.8393", \
-                  "-2.2603, -2.6066, -3.1236, -3.3185");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -550,24 +515,6 @@ library (plaq_ff) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1947, 1.2943, 1.642, 2.4771", \
-                  "0.90887, 0.99729, 1.2437, 1.8941", \
-                  "0.49561, 0.53554, 0.6729, 1.1128", \
-                  "-1.6457, -1.8029, -1.9915, -1.8284", \
-                  "-2.3934, -2.6819, -3.1448, -3.313");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -639,24 +586,6 @@ library (plaq_ff) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1901, 1.2905, 1.639, 2.4749", \
-                  "0.88489, 0.98286, 1.2373, 1.891", \
-                  "0.47118, 0.51742, 0.66271, 1.1073", \
-                  "-1.6391, -1.801, -1.9932, -1.8311", \
-                  "-2.3835, -2.6784, -3.1458, -3.3156");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -898,24 +827,6 @@ library (plaq_ff) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.2035, 1.3033, 1.6505, 2.4837", \
-                  "0.92287, 1.0066, 1.25, 1.8995", \
-                  "0.50622, 0.54352, 0.67862, 1.1172", \
-                  "-1.6626, -1.8119, -1.9921, -1.8252", \
-                  "-2.4223, -2.6991, -3.1497, -3.3112");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -987,24 +898,6 @@ library (plaq_ff) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1933, 1.2974, 1.6481, 2.4826", \
-                  "0.83515, 0.95453, 1.2305, 1.8935", \
-                  "0.41703, 0.47663, 0.64262, 1.1003", \
-                  "-1.6606, -1.8178, -2.0004, -1.832", \
-                  "-2.4259, -2.7124, -3.1626, -3.3199");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -1101,24 +994,6 @@ library (plaq_ff) {
                   "6, 6, 6, 6", \
                   "10, 10, 10, 10");
         }
-        cell_fall (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("-0.087605, -0.087605, -0.087605, -0.087605", \
-                  "-0.52591, -0.52591, -0.52591, -0.52591", \
-                  "-1.7532, -1.7532, -1.7532, -1.7532", \
-                  "-5.2598, -5.2598, -5.2598, -5.2598", \
-                  "-8.7666, -8.7666, -8.7666, -8.7666");
-        }
-        fall_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
       }
     }
     pin (BL_N) {
@@ -1207,24 +1082,6 @@ library (plaq_ff) {
                   "-8.7666, -8.7666, -8.7666, -8.7666");
         }
         rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
-        cell_fall (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("-0.087605, -0.087605, -0.087605, -0.087605", \
-                  "-0.52591, -0.52591, -0.52591, -0.52591", \
-                  "-1.7532, -1.7532, -1.7532, -1.7532", \
-                  "-5.2598, -5.2598, -5.2598, -5.2598", \
-                  "-8.7666, -8.7666, -8.7666, -8.7666");
-        }
-        fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.1, 0.1, 0.1, 0.1", \

@@ -2,7 +2,8 @@
 /* Rise delays run from 50% to 50% and fall delays from 20% to 20% of the supply. A Z to 0 output starts at the */
 /* residual of the old high rail with the datum at its setup limit, so it never crosses 50%. Slews are 20-80% */
 /* rising and 30-10% falling. Setup is the larger of the measured limit and zero. A disable arc's transition */
-/* is the falling PC's, which the released rail follows until it floats. A setup with no fall_constraint */
+/* is the falling PC's, which the released rail follows until it floats, and it holds the measured edge alone: */
+/* 1 to Z for a slice's old high rail, 0 to Z for a ROM bit's bitline. A setup with no fall_constraint */
 /* has no side state in which a late-falling old rail changes the datum. */
 library (plaq_ss) {
   technology (cmos);
@@ -202,24 +203,6 @@ library (plaq_ss) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.867, 2.9635, 3.2911, 4.0736", \
-                  "2.4866, 2.5826, 2.8391, 3.5258", \
-                  "1.8414, 1.9539, 2.1304, 2.5731", \
-                  "0.9933, 0.83165, 0.49345, 0.39407", \
-                  "2.0631, 1.8038, 1.1841, 0.6287");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -291,24 +274,6 @@ library (plaq_ss) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.8648, 2.9623, 3.2907, 4.0734", \
-                  "2.4689, 2.5731, 2.836, 3.5249", \
-                  "1.8039, 1.9266, 2.116, 2.5683", \
-                  "0.98008, 0.82014, 0.4862, 0.39028", \
-                  "2.0395, 1.7846, 1.1724, 0.6231");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -550,24 +515,6 @@ library (plaq_ss) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.9037, 2.9951, 3.3191, 4.0942", \
-                  "2.5331, 2.6131, 2.8628, 3.5458", \
-                  "1.9098, 1.9889, 2.1481, 2.5884", \
-                  "0.99614, 0.82892, 0.49072, 0.40168", \
-                  "2.0297, 1.7948, 1.1775, 0.6311");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -639,24 +586,6 @@ library (plaq_ss) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.8979, 2.9904, 3.3157, 4.0922", \
-                  "2.5156, 2.6023, 2.8573, 3.543", \
-                  "1.8736, 1.9624, 2.1333, 2.5822", \
-                  "0.98867, 0.82227, 0.4852, 0.39733", \
-                  "2.0148, 1.783, 1.1694, 0.6259");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -898,24 +827,6 @@ library (plaq_ss) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.9118, 3.0033, 3.3274, 4.1002", \
-                  "2.5349, 2.6142, 2.8662, 3.5503", \
-                  "1.9173, 1.9919, 2.1502, 2.591", \
-                  "0.98792, 0.8236, 0.49201, 0.40585", \
-                  "2.018, 1.7849, 1.1758, 0.6348");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -987,24 +898,6 @@ library (plaq_ss) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.905, 2.9994, 3.3256, 4.0992", \
-                  "2.4786, 2.5808, 2.854, 3.5466", \
-                  "1.786, 1.8912, 2.093, 2.5712", \
-                  "0.92998, 0.77337, 0.46076, 0.38974", \
-                  "1.9229, 1.7021, 1.1242, 0.61");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -1101,24 +994,6 @@ library (plaq_ss) {
                   "6, 6, 6, 6", \
                   "10, 10, 10, 10");
         }
-        cell_fall (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("-0.12383, -0.12383, -0.12383, -0.12383", \
-                  "-0.74325, -0.74325, -0.74325, -0.74325", \
-                  "-2.4776, -2.4776, -2.4776, -2.4776", \
-                  "-7.4334, -7.4334, -7.4334, -7.4334", \
-                  "-12.389, -12.389, -12.389, -12.389");
-        }
-        fall_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
       }
     }
     pin (BL_N) {
@@ -1207,24 +1082,6 @@ library (plaq_ss) {
                   "-12.389, -12.389, -12.389, -12.389");
         }
         rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
-        cell_fall (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("-0.12383, -0.12383, -0.12383, -0.12383", \
-                  "-0.74325, -0.74325, -0.74325, -0.74325", \
-                  "-2.4776, -2.4776, -2.4776, -2.4776", \
-                  "-7.4334, -7.4334, -7.4334, -7.4334", \
-                  "-12.389, -12.389, -12.389, -12.389");
-        }
-        fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.1, 0.1, 0.1, 0.1", \

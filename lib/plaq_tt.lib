@@ -2,7 +2,8 @@
 /* Rise delays run from 50% to 50% and fall delays from 20% to 20% of the supply. A Z to 0 output starts at the */
 /* residual of the old high rail with the datum at its setup limit, so it never crosses 50%. Slews are 20-80% */
 /* rising and 30-10% falling. Setup is the larger of the measured limit and zero. A disable arc's transition */
-/* is the falling PC's, which the released rail follows until it floats. A setup with no fall_constraint */
+/* is the falling PC's, which the released rail follows until it floats, and it holds the measured edge alone: */
+/* 1 to Z for a slice's old high rail, 0 to Z for a ROM bit's bitline. A setup with no fall_constraint */
 /* has no side state in which a late-falling old rail changes the datum. */
 library (plaq_tt) {
   technology (cmos);
@@ -202,24 +203,6 @@ library (plaq_tt) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9634, 2.0476, 2.3776, 3.1955", \
-                  "1.6022, 1.685, 1.9293, 2.6036", \
-                  "1.109, 1.1583, 1.2822, 1.6963", \
-                  "-0.42962, -0.6582, -0.98568, -0.98809", \
-                  "-0.2762, -0.6657, -1.3308, -1.7631");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -291,24 +274,6 @@ library (plaq_tt) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9605, 2.0461, 2.377, 3.1953", \
-                  "1.5781, 1.6715, 1.9246, 2.6022", \
-                  "1.0753, 1.1344, 1.2703, 1.691", \
-                  "-0.43398, -0.66266, -0.9886, -0.98995", \
-                  "-0.2866, -0.6748, -1.3359, -1.7657");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -550,24 +515,6 @@ library (plaq_tt) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9847, 2.0736, 2.4049, 3.2168", \
-                  "1.6285, 1.7056, 1.9498, 2.6228", \
-                  "1.1251, 1.1684, 1.2933, 1.7092", \
-                  "-0.52015, -0.71136, -0.99879, -0.98121", \
-                  "-0.4318, -0.7629, -1.3661, -1.7644");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -639,24 +586,6 @@ library (plaq_tt) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9799, 2.0698, 2.4021, 3.2147", \
-                  "1.6057, 1.6915, 1.9435, 2.6197", \
-                  "1.0935, 1.1453, 1.2806, 1.7027", \
-                  "-0.51665, -0.7106, -1.0005, -0.98382", \
-                  "-0.4286, -0.7626, -1.3675, -1.767");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -898,24 +827,6 @@ library (plaq_tt) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9924, 2.0821, 2.4133, 3.2232", \
-                  "1.6393, 1.7134, 1.9559, 2.6281", \
-                  "1.1367, 1.1763, 1.2986, 1.7134", \
-                  "-0.53914, -0.72285, -1.0011, -0.97868", \
-                  "-0.4627, -0.7834, -1.3735, -1.7638");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -987,24 +898,6 @@ library (plaq_tt) {
       timing () {
         related_pin : "PC";
         timing_type : three_state_disable;
-        cell_rise (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9829, 2.0766, 2.4111, 3.222", \
-                  "1.5591, 1.6647, 1.9374, 2.6226", \
-                  "1.0207, 1.0895, 1.252, 1.6922", \
-                  "-0.554, -0.73847, -1.0127, -0.98655", \
-                  "-0.4973, -0.8152, -1.3932, -1.7744");
-        }
-        rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -1101,24 +994,6 @@ library (plaq_tt) {
                   "6, 6, 6, 6", \
                   "10, 10, 10, 10");
         }
-        cell_fall (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("-0.10227, -0.10227, -0.10227, -0.10227", \
-                  "-0.61392, -0.61392, -0.61392, -0.61392", \
-                  "-2.0465, -2.0465, -2.0465, -2.0465", \
-                  "-6.1398, -6.1398, -6.1398, -6.1398", \
-                  "-10.233, -10.233, -10.233, -10.233");
-        }
-        fall_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
       }
     }
     pin (BL_N) {
@@ -1207,24 +1082,6 @@ library (plaq_tt) {
                   "-10.233, -10.233, -10.233, -10.233");
         }
         rise_transition (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1, 0.1, 0.1, 0.1", \
-                  "0.6, 0.6, 0.6, 0.6", \
-                  "2, 2, 2, 2", \
-                  "6, 6, 6, 6", \
-                  "10, 10, 10, 10");
-        }
-        cell_fall (plaq_delay) {
-          index_1 ("0.1, 0.6, 2, 6, 10");
-          index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("-0.10227, -0.10227, -0.10227, -0.10227", \
-                  "-0.61392, -0.61392, -0.61392, -0.61392", \
-                  "-2.0465, -2.0465, -2.0465, -2.0465", \
-                  "-6.1398, -6.1398, -6.1398, -6.1398", \
-                  "-10.233, -10.233, -10.233, -10.233");
-        }
-        fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.1, 0.1, 0.1, 0.1", \

@@ -68,11 +68,14 @@ def test_hold_without_a_table_is_refused():
         write(data)
 
 
-def test_disable_transition_follows_the_clock():
-    cell = dict(verilog.blocks(write(CASE), "cell"))["plaq_buf_x1"]
-    disable = verilog.timings(cell, "Y")["three_state_disable"]
+def test_disable_arc_holds_its_measured_edge_alone():
+    cells = dict(verilog.blocks(write(CASE), "cell"))
+    disable = verilog.timings(cells["plaq_buf_x1"], "Y")["three_state_disable"]
     assert verilog.value_at(disable, "fall_transition", (10, 0.03)) == 10
-    assert verilog.value_at(disable, "rise_transition", (0.1, 0.001)) == 0.1
+    assert not verilog.blocks(disable, "cell_rise") and not verilog.blocks(disable, "rise_transition")
+    bit = verilog.timings(cells["plaq_rombit0"], "BL")["three_state_disable"]
+    assert verilog.value_at(bit, "rise_transition", (0.1, 0.001)) == 0.1
+    assert not verilog.blocks(bit, "cell_fall")
 
 
 @pytest.mark.parametrize("damage, message", [

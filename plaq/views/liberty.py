@@ -85,11 +85,15 @@ def timing(group, cell):
         for name in present:
             lines += table(name, "plaq_delay", group, where)
     elif kind == "three_state_disable":
-        # a released rail follows the falling clock until it floats, so it takes the clock's transition
+        # A released rail follows the falling clock until it floats, so it takes the clock's transition.
+        # OpenSTA reads cell_fall for 1 to Z and cell_rise for 0 to Z, and times 0 to Z as a rising
+        # arrival, so each arc carries only the edge that was measured: the old high rail of a slice
+        # (1 to Z) and the bitline that a ROM bit pulled low (0 to Z).
         follow = [list(numbers(group.get("index_1"), f"{where} index_1")) for _ in numbers(group.get("index_2"), f"{where} index_2")]
         follow = [list(line) for line in zip(*follow)]
-        group = {"rise_transition": follow, "fall_transition": follow} | group
-        for name in TABLES:
+        edge = "rise" if cell in BITS else "fall"
+        group = {f"{edge}_transition": follow} | group
+        for name in (f"cell_{edge}", f"{edge}_transition"):
             lines += table(name, "plaq_delay", group, where)
     elif kind in ("setup_rising", "hold_rising"):
         present = [name for name in CONSTRAINTS if not absent(group.get(name))]
@@ -183,7 +187,8 @@ def library(data, lef_folder, source):
         "/* Rise delays run from 50% to 50% and fall delays from 20% to 20% of the supply. A Z to 0 output starts at the */",
         "/* residual of the old high rail with the datum at its setup limit, so it never crosses 50%. Slews are 20-80% */",
         "/* rising and 30-10% falling. Setup is the larger of the measured limit and zero. A disable arc's transition */",
-        "/* is the falling PC's, which the released rail follows until it floats. A setup with no fall_constraint */",
+        "/* is the falling PC's, which the released rail follows until it floats, and it holds the measured edge alone: */",
+        "/* 1 to Z for a slice's old high rail, 0 to Z for a ROM bit's bitline. A setup with no fall_constraint */",
         "/* has no side state in which a late-falling old rail changes the datum. */",
         f"library (plaq_{corner}) {{",
         "  technology (cmos);",

@@ -1,0 +1,223 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from plaq import standin
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "lib" / "plaq_tt.lib"
+
+
+def liberty():
+    return LIBRARY.read_text()
+
+
+def charz_document(setup=-4.0):
+    cells = {}
+    for name, model in standin.SLICES.items():
+        cells[name] = {"constraints": [
+            {"pin": rail, "type": "setup_rising", "index_1": [0.1, 2.0, 10.0], "index_2": [0.1, 1.0, 5.0],
+             "rise_constraint": [[setup] * 3 for _ in range(3)]}
+            for rail in model.rails
+        ]}
+    return {"cells": cells}
+
+
+def folders(tmp_path, text=None, setup=-4.0):
+    libraries, charz = tmp_path / "lib", tmp_path / "charz"
+    libraries.mkdir(parents=True)
+    charz.mkdir(parents=True)
+    (libraries / "plaq_tt.lib").write_text(liberty() if text is None else text)
+    (charz / "tt.json").write_text(json.dumps(charz_document(setup)))
+    (tmp_path / "pending").write_text("# no listed misses\n")
+    return ["--corners", "tt", "--lib", str(libraries), "--charz", str(charz), "--runs", str(tmp_path / "runs"),
+            "--report", str(tmp_path / "standin.md"), "--pending", str(tmp_path / "pending")]
+
+
+def agreeing(tables, measured):
+    """Figures that equal the Liberty file, as a simulation would give them."""
+    figures = {}
+    for key in standin.required() + standin.disable_keys(tables):
+        cell, pin, timing, table = key
+        if timing.startswith("three_state"):
+            figures[key] = tables[key].at(standin.PC_SLEW, standin.LOAD * 1e-3, "")
+        elif timing == "setup_rising":
+            figures[key] = measured[(cell, pin)]
+        elif table == "fall_constraint":
+            figures[key] = tables[key].at(standin.PC_SLEW, standin.DATA_SLEW, "")
+    return figures
+
+
+# tolerance
+
+@pytest.mark.parametrize("simulated, inside, past", [
+    (1.0, 1.0499, 1.0501), (1.0, 0.9501, 0.9499),
+    (0.01, 0.0119, 0.0121), (0.01, 0.0081, 0.0079),
+    (-4.0, -4.199, -4.201), (-4.0, -3.801, -3.799),
+])
+def test_each_tolerance_in_both_directions(simulated, inside, past):
+    assert standin.within(inside, simulated)
+    assert not standin.within(past, simulated)
+
+
+def test_rows_judge_by_the_tolerance_and_formulas_by_rounding():
+    assert standin.Row("c", "Y", "t", "cell_rise", "", 1.0499, 1.0, "ngspice").within
+    assert not standin.Row("c", "Y", "t", "cell_rise", "", 1.0501, 1.0, "ngspice").within
+    assert standin.Row("c", "A", "t", "rise_constraint", "", 14.333, 14.33333, "formula").within
+    assert not standin.Row("c", "A", "t", "rise_constraint", "", 14.4, 14.33333, "formula").within
+    assert not standin.Row("c", "A", "t", "fall_constraint", "", 1.0, None, "ngspice").within
+
+
+# Liberty
+
+def test_committed_library_has_every_table():
+    tables, thresholds = standin.read_liberty(liberty())
+    standin.check_tables(tables, "tt")
+    levels = standin.levels_from(thresholds)
+    assert (levels.rise, levels.fall, levels.fall_low, levels.fall_high) == (0.5, 0.2, 0.1, 0.3)
+
+
+def test_missing_table_fails():
+    text = liberty()
+    cut = re.sub(r"fall_transition \(plaq_delay\) \{[^}]*\}", "", text, count=1)
+    assert cut != text
+    tables, _ = standin.read_liberty(cut)
+    with pytest.raises(standin.StandinError, match="missing table plaq_buf_x1 Y three_state_enable fall_transition"):
+        standin.check_tables(tables, "cut")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[: len(text) // 2],
+    lambda text: text.replace("0.96918", "0.9x918", 1),
+    lambda text: text.replace('"0.58518, 0.70001, 0.96918, 1.4209"', '"0.58518, 0.70001, 0.96918"', 1),
+    lambda text: text.replace("input_threshold_pct_rise : 50;", "", 1),
+])
+def test_garbled_library_fails(garble):
+    with pytest.raises(standin.StandinError):
+        tables, thresholds = standin.read_liberty(garble(liberty()))
+        standin.check_tables(tables, "garbled")
+        standin.levels_from(thresholds)
+
+
+def test_main_fails_on_a_missing_table_and_a_garbled_file(tmp_path, capsys):
+    cut = re.sub(r"hold_rising;\s*rise_constraint \(plaq_constraint\) \{[^}]*\}", "hold_rising;", liberty(), count=1)
+    assert standin.main(folders(tmp_path / "cut", cut)) == 2
+    assert "missing table" in capsys.readouterr().err
+    assert standin.main(folders(tmp_path / "garbled", liberty()[:-400])) == 2
+    assert standin.main(folders(tmp_path / "absent", "")) == 2
+
+
+def test_setup_point_missing_from_the_characterisation_fails():
+    document = charz_document()
+    document["cells"]["plaq_and2_x1"]["constraints"][0]["index_2"] = [0.1, 2.0, 5.0]
+    with pytest.raises(standin.StandinError, match="no point 1"):
+        standin.measured_setups(document, "tt.json")
+
+
+# comparison
+
+def test_agreeing_figures_pass_and_one_past_tolerance_fails():
+    tables, thresholds = standin.read_liberty(liberty())
+    levels = standin.levels_from(thresholds)
+    measured = {(cell, rail): -4.0 for cell, model in standin.SLICES.items() for rail in model.rails}
+    figures = agreeing(tables, measured)
+    rows = standin.compare(tables, measured, figures, {}, levels)
+    assert rows and all(row.within for row in rows)
+
+    key = ("plaq_xor2_x1", "Y_N", "three_state_enable", "cell_fall")
+    figures[key] = figures[key] * 1.06
+    rows = standin.compare(tables, measured, figures, {}, levels)
+    assert [(row.cell, row.pin, row.table) for row in rows if not row.within] == [("plaq_xor2_x1", "Y_N", "cell_fall")]
+
+
+def test_published_setup_must_be_the_larger_of_measured_and_zero():
+    tables, thresholds = standin.read_liberty(liberty())
+    levels = standin.levels_from(thresholds)
+    measured = {(cell, rail): 0.3 for cell, model in standin.SLICES.items() for rail in model.rails}
+    rows = standin.compare(tables, measured, agreeing(tables, measured), {}, levels)
+    published = [row for row in rows if row.table == "rise_constraint (published)"]
+    assert published and not any(row.within for row in published)
+
+
+def test_main_exits_1_when_a_figure_is_outside(tmp_path, monkeypatch):
+    def fake(corner, levels, setups, runs, executable):
+        tables, _ = standin.read_liberty(liberty())
+        measured = {(cell, rail): -4.0 for cell, model in standin.SLICES.items() for rail in model.rails}
+        figures = agreeing(tables, measured)
+        figures[("plaq_buf_x1", "A", "hold_rising", "fall_constraint")] *= scale
+        return standin.Simulation(corner, {"delays": tmp_path}, {"delays": 1.0}, figures, {}, [], [0.7])
+
+    monkeypatch.setattr(standin, "simulate", fake)
+    scale = 1.0
+    assert standin.main(folders(tmp_path / "agree")) == 0
+    scale = 1.2
+    assert standin.main(folders(tmp_path / "outside")) == 1
+    assert "| no |" in (tmp_path / "outside" / "standin.md").read_text()
+
+    # the same miss listed in the open items does not fail, and a listed row with no miss under it does
+    listed = folders(tmp_path / "listed")
+    (tmp_path / "listed" / "pending").write_text("plan:standin:tt/plaq_buf_x1/A/hold_rising/fall_constraint   known\n")
+    assert standin.main(listed) == 0
+    scale = 1.0
+    stale = folders(tmp_path / "stale")
+    (tmp_path / "stale" / "pending").write_text("plan:standin:tt/plaq_buf_x1/A/hold_rising/fall_constraint   known\n")
+    assert standin.main(stale) == 1
+
+
+# simulation
+
+def test_fake_ngspice_fails(tmp_path, capsys):
+    assert standin.main(folders(tmp_path) + ["--ngspice", "nokit-ngspice"]) == 2
+    assert "nokit-ngspice" in capsys.readouterr().err
+
+
+def test_simulator_that_reports_an_error_fails(tmp_path):
+    # a stand-in for ngspice that writes its results but complains about the deck
+    fake = tmp_path / "fake-ngspice"
+    fake.write_text("#!/bin/sh\necho 'Error: unknown subckt: plaq_buf_x1'\n: > results.txt\n")
+    fake.chmod(0o755)
+    tables, thresholds = standin.read_liberty(liberty())
+    deck = standin.Deck("tt", "delays", standin.levels_from(thresholds), standin.published_setups(tables))
+    with pytest.raises(standin.StandinError):
+        standin.run_part(deck, tmp_path / "runs", str(fake))
+
+
+def test_decks_hold_every_lane_once():
+    tables, thresholds = standin.read_liberty(liberty())
+    levels, setups = standin.levels_from(thresholds), standin.published_setups(tables)
+    for part, kinds in standin.PARTS.items():
+        deck = standin.Deck("tt", part, levels, setups)
+        text, expected = deck.text()
+        assert text.count("\n.lib ") == 1 and text.rstrip().endswith(".end")
+        assert {lane.kind for _, lane in deck.lanes} == set(kinds)
+        assert len(expected) == len(set(expected))
+        for prefix, _ in deck.lanes:
+            assert f"\nx{prefix} " in text
+
+
+def test_disable_arc_without_a_delay_table_fails():
+    text = liberty()
+    start = text.index("timing_type : three_state_disable;")
+    end = text.index("timing_type : three_state_disable;", start + 1)
+    body = re.sub(r"cell_(rise|fall) \(plaq_delay\) \{[^}]*\}", "", text[start:end])
+    tables, _ = standin.read_liberty(text[:start] + body + text[end:])
+    with pytest.raises(standin.StandinError, match="plaq_buf_x1 Y three_state_disable cell_rise or cell_fall"):
+        standin.check_tables(tables, "cut")
+
+
+def test_a_constraint_without_a_limit_passes_only_if_the_slice_held_at_the_liberty_value():
+    row = standin.limit_row(standin.Row("c", "A", "hold_rising", "fall_constraint", "", -5.25, None, "ngspice"),
+                            standin.Unbounded(-5.33))
+    assert row.value is None and row.within
+    row = standin.limit_row(standin.Row("c", "A", "hold_rising", "fall_constraint", "", -5.4, None, "ngspice"),
+                            standin.Unbounded(-5.33))
+    assert not row.within
+
+
+def test_pending_rows_are_read_as_listed_misses(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\nplan:standin:tt/plaq_buf_x1/Y/three_state_enable/cell_rise   a reason\n"
+                       "plan:other:row   not a stand-in row\n")
+    assert standin.listed_misses(pending) == {"tt/plaq_buf_x1/Y/three_state_enable/cell_rise"}

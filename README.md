@@ -9,7 +9,7 @@ On a fresh machine these two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make library` | makes a virtual environment in build/venv, installs the kit with its pinned packages, draws every cell into build/gds, writes the abstracts into build/lef, extracts every cell into build/extracted with `signoff extract`, characterises the extracted netlists at tt, ss and ff into build/charz, writes the Liberty files, the Verilog models and the slices' vectors from them into build/lib, build/verilog and build/vectors, and places and routes the block into build/block |
-| `make check` | runs pytest, then the kit's QA commands on the library (plaq-grid, plaq-abutment and signoff's DRC on the arrays that plaq-abutment writes), then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
+| `make check` | runs pytest, then the kit's QA commands on the library (plaq-grid, plaq-pins, plaq-abutment and signoff's DRC on the arrays that plaq-abutment writes), then the stand-in for signoff arcs, the four-phase chain bench and phase timing in OpenSTA (`python -m plaq.standin`, `plaq.chain`, `plaq.sta`, with their reports under build/reports), then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
 
 The benches of the buffer slice (the residual of the old high rail at tt, ss and ff, and setup measured from that residual) are run by `build/venv/bin/python -m plaq.benches residual setup`, which rewrites reports/residual.md. pytest runs the residual bench at tt.
 
@@ -43,6 +43,7 @@ The generators build each cell in a laygo2 design: the placement grid is the sit
 | plaq/layout.py, plaq/cells/ | the slice template and one generator a cell |
 | plaq/lef.py | abstracts written from the built layout |
 | cells/CELL/ | the hand-written CDL of each cell and its generated Verilog model |
+| plaq/standin.py, plaq/chain.py, plaq/sta.py, sta/ | the stand-in for signoff arcs, the four-phase chain bench and phase timing in OpenSTA |
 | plaq/tiler.py, plaq/qa/ | the tiler and the QA commands with their common verdict format |
 | plaq/charz/, plaq/views/ | the characteriser and the writers of the Liberty files, Verilog models and vectors |
 | lib/ | the committed Liberty files, plaq_tt.lib, plaq_ss.lib and plaq_ff.lib |
