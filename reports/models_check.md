@@ -1,6 +1,6 @@
 # Second simulation of the tt models
 
-Made by `python -m plaq.views.check` on commit 27d6834 with uncommitted changes in the tree. The second simulation is benches/models_check.sp on the extracted plaq_buf_x1 (run build/benches/models_check_tt_svrhhh3e), a deck apart from the characteriser's. The delay and the capacitance are read from lib/plaq_tt.lib, and the setup from the characterisation (build/charz/tt.json), because the Liberty file publishes the larger of the measured setup and zero.
+Made by `python -m plaq.views.check` on commit 578395f with uncommitted changes in the tree. The second simulation is benches/models_check.sp on the extracted plaq_buf_x1 (run build/benches/models_check_tt_j6b8lbie), a deck apart from the characteriser's. The delay and the capacitance are read from lib/plaq_tt.lib, and the setup from the characterisation (build/charz/tt.json), because the Liberty file publishes the larger of the measured setup and zero.
 
 | figure | models | second simulation | within tolerance |
 |---|---|---|---|
