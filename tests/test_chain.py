@@ -1,5 +1,3 @@
-import shutil
-
 import pytest
 
 from plaq import chain
@@ -140,7 +138,6 @@ def test_expected_levels_follow_the_functions():
 
 # one short run of both simulations
 
-@pytest.mark.skipif(not all(shutil.which(tool) for tool in ("ngspice", "iverilog", "vvp")), reason="needs ngspice and iverilog")
 def test_four_cycles_at_tt_agree(tmp_path, monkeypatch):
     monkeypatch.setattr(chain, "FOLDER", tmp_path)
     monkeypatch.setattr(chain, "RUNS", tmp_path / "runs")

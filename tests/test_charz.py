@@ -1,4 +1,3 @@
-import shutil
 import sys
 
 import pytest
@@ -64,10 +63,6 @@ def test_bad_measure_output_fails(lines, message):
 
 # sessions
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-
-@needs_ngspice
 @pytest.mark.parametrize("body", [".include /nonexistent/nokit.spice", "xbad a 0 nosuchsubckt"])
 def test_deck_with_an_error_fails(tmp_path, body):
     path = tmp_path / "bad.sp"
@@ -98,8 +93,6 @@ def test_ngspice_that_dies_fails(tmp_path):
 
 # one real grid point
 
-@needs_ngspice
-@pytest.mark.skipif(not (EXTRACTED / "plaq_buf_x1.spice").is_file(), reason="run `make library` first")
 def test_enable_rise_of_the_buffer_at_tt(tmp_path):
     cells = ["plaq_buf_x1"]
     lanes = jobs.lane_counts(cells)

@@ -39,7 +39,7 @@ def test_strap_via_sits_on_its_phase_track(row, phase):
     centre = array.band_centres(row)[phase]
     # the buffer's PC stub is centred 1.38 um from its left edge
     assert any(box.center() == db.Point(1380, centre) for box in vias)
-    # by hand: an upright row puts track k at 3.45 + 0.46 k um, a flipped one at its top edge less that
+    # from the rule table: an upright row puts track k at 3.45 + 0.46 k um, a flipped one at its top edge less that
     expected = 3450 + 460 * phase if row == 0 else 2 * 5440 - (3450 + 460 * phase)
     assert centre == expected
 
