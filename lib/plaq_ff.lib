@@ -4,7 +4,9 @@
 /* rising and 30-10% falling. Setup is the larger of the measured limit and zero. A disable arc's transition */
 /* is the falling PC's, which the released rail follows until it floats, and it holds the measured edge alone: */
 /* 1 to Z for a slice's old high rail, 0 to Z for a ROM bit's bitline. A setup with no fall_constraint */
-/* has no side state in which a late-falling old rail changes the datum. */
+/* has no side state in which a late-falling old rail changes the datum. The rise_power of an output is the */
+/* net energy that PC gives over the cycle in which that output rises from the opposite datum, in pJ, its */
+/* load included. No fall_power is given, so a toggle counts once. */
 library (plaq_ff) {
   technology (cmos);
   delay_model : table_lookup;
@@ -43,6 +45,12 @@ library (plaq_ff) {
   default_input_pin_cap : 0;
   lu_table_template (plaq_delay) {
     variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.6, 2, 6, 10");
+    index_2 ("0.001, 0.003, 0.01, 0.03");
+  }
+  power_lut_template (plaq_power) {
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.6, 2, 6, 10");
     index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -222,6 +230,18 @@ library (plaq_ff) {
                   "10, 10, 10, 10");
         }
       }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.014855, 0.023715, 0.056388, 0.15345", \
+                  "0.0095182, 0.014783, 0.038301, 0.12433", \
+                  "0.0081049, 0.011724, 0.027323, 0.087259", \
+                  "0.0075348, 0.010398, 0.022515, 0.064802", \
+                  "0.0073517, 0.0099959, 0.021175, 0.058777");
+        }
+      }
     }
     pin (Y_N) {
       direction : output;
@@ -291,6 +311,18 @@ library (plaq_ff) {
                   "2, 2, 2, 2", \
                   "6, 6, 6, 6", \
                   "10, 10, 10, 10");
+        }
+      }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.014678, 0.023533, 0.056203, 0.15326", \
+                  "0.009391, 0.014656, 0.03815, 0.12415", \
+                  "0.0079805, 0.011616, 0.027214, 0.087123", \
+                  "0.0073971, 0.010292, 0.022423, 0.064701", \
+                  "0.0072056, 0.0098889, 0.021089, 0.058686");
         }
       }
     }
@@ -534,6 +566,18 @@ library (plaq_ff) {
                   "10, 10, 10, 10");
         }
       }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.018441, 0.027478, 0.060642, 0.15897", \
+                  "0.011616, 0.017254, 0.042028, 0.13014", \
+                  "0.0095637, 0.013352, 0.029445, 0.091279", \
+                  "0.0087074, 0.011693, 0.024013, 0.06695", \
+                  "0.0084341, 0.011198, 0.022523, 0.060524");
+        }
+      }
     }
     pin (Y_N) {
       direction : output;
@@ -603,6 +647,18 @@ library (plaq_ff) {
                   "2, 2, 2, 2", \
                   "6, 6, 6, 6", \
                   "10, 10, 10, 10");
+        }
+      }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.020314, 0.029387, 0.062389, 0.15979", \
+                  "0.012661, 0.018489, 0.043256, 0.13026", \
+                  "0.010181, 0.014221, 0.030539, 0.091782", \
+                  "0.0090415, 0.012348, 0.024943, 0.067872", \
+                  "0.0087281, 0.011834, 0.023443, 0.061516");
         }
       }
     }
@@ -846,6 +902,18 @@ library (plaq_ff) {
                   "10, 10, 10, 10");
         }
       }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.021934, 0.031142, 0.064604, 0.16329", \
+                  "0.013707, 0.019674, 0.045186, 0.13396", \
+                  "0.011033, 0.015099, 0.031611, 0.094191", \
+                  "0.0098313, 0.013141, 0.025779, 0.069048", \
+                  "0.0095045, 0.01261, 0.024238, 0.062484");
+        }
+      }
     }
     pin (Y_N) {
       direction : output;
@@ -915,6 +983,18 @@ library (plaq_ff) {
                   "2, 2, 2, 2", \
                   "6, 6, 6, 6", \
                   "10, 10, 10, 10");
+        }
+      }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.020569, 0.02974, 0.063183, 0.16192", \
+                  "0.013077, 0.018837, 0.043883, 0.13247", \
+                  "0.010783, 0.014718, 0.030912, 0.093001", \
+                  "0.0097306, 0.01296, 0.025377, 0.06831", \
+                  "0.0094394, 0.012479, 0.023924, 0.061883");
         }
       }
     }

@@ -4,7 +4,9 @@
 /* rising and 30-10% falling. Setup is the larger of the measured limit and zero. A disable arc's transition */
 /* is the falling PC's, which the released rail follows until it floats, and it holds the measured edge alone: */
 /* 1 to Z for a slice's old high rail, 0 to Z for a ROM bit's bitline. A setup with no fall_constraint */
-/* has no side state in which a late-falling old rail changes the datum. */
+/* has no side state in which a late-falling old rail changes the datum. The rise_power of an output is the */
+/* net energy that PC gives over the cycle in which that output rises from the opposite datum, in pJ, its */
+/* load included. No fall_power is given, so a toggle counts once. */
 library (plaq_ss) {
   technology (cmos);
   delay_model : table_lookup;
@@ -43,6 +45,12 @@ library (plaq_ss) {
   default_input_pin_cap : 0;
   lu_table_template (plaq_delay) {
     variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.6, 2, 6, 10");
+    index_2 ("0.001, 0.003, 0.01, 0.03");
+  }
+  power_lut_template (plaq_power) {
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.6, 2, 6, 10");
     index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -222,6 +230,18 @@ library (plaq_ss) {
                   "10, 10, 10, 10");
         }
       }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.011646, 0.017866, 0.040308, 0.10562", \
+                  "0.0080857, 0.012858, 0.032322, 0.09309", \
+                  "0.0062846, 0.0095311, 0.023401, 0.074957", \
+                  "0.0053915, 0.0079237, 0.018092, 0.054845", \
+                  "0.0050877, 0.0074287, 0.016592, 0.048297");
+        }
+      }
     }
     pin (Y_N) {
       direction : output;
@@ -291,6 +311,18 @@ library (plaq_ss) {
                   "2, 2, 2, 2", \
                   "6, 6, 6, 6", \
                   "10, 10, 10, 10");
+        }
+      }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.011507, 0.017726, 0.040168, 0.10548", \
+                  "0.007974, 0.01274, 0.032192, 0.092957", \
+                  "0.0061943, 0.0094437, 0.023305, 0.074836", \
+                  "0.0053126, 0.0078517, 0.01802, 0.054758", \
+                  "0.0050144, 0.0073625, 0.016527, 0.048222");
         }
       }
     }
@@ -534,6 +566,18 @@ library (plaq_ss) {
                   "10, 10, 10, 10");
         }
       }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.014421, 0.020801, 0.043696, 0.11015", \
+                  "0.010302, 0.015462, 0.035676, 0.097633", \
+                  "0.0077005, 0.011152, 0.025753, 0.079431", \
+                  "0.0064653, 0.0090905, 0.019543, 0.057374", \
+                  "0.006072, 0.0084802, 0.017831, 0.050176");
+        }
+      }
     }
     pin (Y_N) {
       direction : output;
@@ -603,6 +647,18 @@ library (plaq_ss) {
                   "2, 2, 2, 2", \
                   "6, 6, 6, 6", \
                   "10, 10, 10, 10");
+        }
+      }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.015913, 0.022258, 0.044916, 0.11048", \
+                  "0.011438, 0.016614, 0.036603, 0.097723", \
+                  "0.0086154, 0.012152, 0.026718, 0.079226", \
+                  "0.0072463, 0.0099535, 0.020487, 0.057936", \
+                  "0.0068723, 0.0093548, 0.018797, 0.051003");
         }
       }
     }
@@ -846,6 +902,18 @@ library (plaq_ss) {
                   "10, 10, 10, 10");
         }
       }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.017178, 0.023653, 0.046734, 0.11345", \
+                  "0.012427, 0.01781, 0.038342, 0.10067", \
+                  "0.0092816, 0.01289, 0.027865, 0.082092", \
+                  "0.0078189, 0.010542, 0.02118, 0.059347", \
+                  "0.0074247, 0.0099145, 0.019409, 0.051988");
+        }
+      }
     }
     pin (Y_N) {
       direction : output;
@@ -915,6 +983,18 @@ library (plaq_ss) {
                   "2, 2, 2, 2", \
                   "6, 6, 6, 6", \
                   "10, 10, 10, 10");
+        }
+      }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.016018, 0.022472, 0.04556, 0.11237", \
+                  "0.011508, 0.016726, 0.037117, 0.099501", \
+                  "0.0087967, 0.012284, 0.026959, 0.080852", \
+                  "0.0075326, 0.010183, 0.020639, 0.058488", \
+                  "0.0071949, 0.0096246, 0.018975, 0.051308");
         }
       }
     }

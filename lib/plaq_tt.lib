@@ -4,7 +4,9 @@
 /* rising and 30-10% falling. Setup is the larger of the measured limit and zero. A disable arc's transition */
 /* is the falling PC's, which the released rail follows until it floats, and it holds the measured edge alone: */
 /* 1 to Z for a slice's old high rail, 0 to Z for a ROM bit's bitline. A setup with no fall_constraint */
-/* has no side state in which a late-falling old rail changes the datum. */
+/* has no side state in which a late-falling old rail changes the datum. The rise_power of an output is the */
+/* net energy that PC gives over the cycle in which that output rises from the opposite datum, in pJ, its */
+/* load included. No fall_power is given, so a toggle counts once. */
 library (plaq_tt) {
   technology (cmos);
   delay_model : table_lookup;
@@ -43,6 +45,12 @@ library (plaq_tt) {
   default_input_pin_cap : 0;
   lu_table_template (plaq_delay) {
     variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.6, 2, 6, 10");
+    index_2 ("0.001, 0.003, 0.01, 0.03");
+  }
+  power_lut_template (plaq_power) {
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.6, 2, 6, 10");
     index_2 ("0.001, 0.003, 0.01, 0.03");
@@ -222,6 +230,18 @@ library (plaq_tt) {
                   "10, 10, 10, 10");
         }
       }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.013721, 0.021387, 0.049401, 0.13186", \
+                  "0.0090217, 0.014201, 0.036644, 0.11188", \
+                  "0.0073646, 0.010887, 0.025974, 0.083694", \
+                  "0.0065775, 0.0093816, 0.020813, 0.061249", \
+                  "0.0063003, 0.0089135, 0.019369, 0.054846");
+        }
+      }
     }
     pin (Y_N) {
       direction : output;
@@ -291,6 +311,18 @@ library (plaq_tt) {
                   "2, 2, 2, 2", \
                   "6, 6, 6, 6", \
                   "10, 10, 10, 10");
+        }
+      }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.013562, 0.021226, 0.049237, 0.1317", \
+                  "0.0089025, 0.014078, 0.036497, 0.11172", \
+                  "0.0072577, 0.010788, 0.02587, 0.083561", \
+                  "0.0064712, 0.0092918, 0.020729, 0.061152", \
+                  "0.0061945, 0.0088267, 0.019291, 0.054761");
         }
       }
     }
@@ -534,6 +566,18 @@ library (plaq_tt) {
                   "10, 10, 10, 10");
         }
       }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.016957, 0.024792, 0.053294, 0.13699", \
+                  "0.011222, 0.016808, 0.040438, 0.1171", \
+                  "0.0088308, 0.012537, 0.028228, 0.088157", \
+                  "0.0077345, 0.010644, 0.022316, 0.063575", \
+                  "0.0073748, 0.010075, 0.020695, 0.05667");
+        }
+      }
     }
     pin (Y_N) {
       direction : output;
@@ -603,6 +647,18 @@ library (plaq_tt) {
                   "2, 2, 2, 2", \
                   "6, 6, 6, 6", \
                   "10, 10, 10, 10");
+        }
+      }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.018785, 0.026626, 0.054924, 0.1377", \
+                  "0.012432, 0.018144, 0.041635, 0.11739", \
+                  "0.0096858, 0.013564, 0.029393, 0.088408", \
+                  "0.0084036, 0.011491, 0.023342, 0.06447", \
+                  "0.0080485, 0.01092, 0.021719, 0.057694");
         }
       }
     }
@@ -846,6 +902,18 @@ library (plaq_tt) {
                   "10, 10, 10, 10");
         }
       }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.020279, 0.02825, 0.056993, 0.141", \
+                  "0.01348, 0.019373, 0.043612, 0.12074", \
+                  "0.010465, 0.014389, 0.030499, 0.0912", \
+                  "0.0091015, 0.012198, 0.024118, 0.065729", \
+                  "0.0087282, 0.011603, 0.022436, 0.058659");
+        }
+      }
     }
     pin (Y_N) {
       direction : output;
@@ -915,6 +983,18 @@ library (plaq_tt) {
                   "2, 2, 2, 2", \
                   "6, 6, 6, 6", \
                   "10, 10, 10, 10");
+        }
+      }
+      internal_power () {
+        related_pin : "PC";
+        rise_power (plaq_power) {
+          index_1 ("0.1, 0.6, 2, 6, 10");
+          index_2 ("0.001, 0.003, 0.01, 0.03");
+          values ("0.019038, 0.026991, 0.055732, 0.13981", \
+                  "0.012703, 0.01841, 0.042318, 0.11944", \
+                  "0.010089, 0.013894, 0.029708, 0.089955", \
+                  "0.0088897, 0.01191, 0.023636, 0.06493", \
+                  "0.0085592, 0.01137, 0.022043, 0.058009");
         }
       }
     }

@@ -327,6 +327,10 @@ def enable(bench, pc_slew, load_ff):
     bench.set(waves, loads)
     bench.transient(stop, min(ENABLE_STEP, rise_ramp(pc_slew) / 100))
     legend = {prefix: f"{name} {LOGIC[name].label(datum)}" for prefix, (name, datum) in labels.items()}
+    # the energy that each lane's PC source gives over the whole cycle of the test datum
+    for prefix in labels:
+        bench.session.command(f"let {prefix}_power = -v({node(prefix, 'PC')}) * i({source(prefix, 'PC')})")
+        first[f"{prefix}_energy"] = ("tran", f"integ {prefix}_power from={period:.6f}n to={2 * period:.6f}n")
     values = bench.measure(first, f"enable {pc_slew} ns {load_ff} fF", legend)
 
     second = {}
@@ -351,6 +355,7 @@ def enable(bench, pc_slew, load_ff):
             "transition": get("o80") - get("o20"),
             "residual": values[f"{prefix}_rest"],
             "disable": get("off") - get("pc20"),
+            "energy": values[f"{prefix}_energy"] * 1e15,
         }
     for name in roms:
         prefix = ROM[name].prefix

@@ -73,17 +73,25 @@ def logic_arcs(name, results):
             chosen = worst((label, entry["disable"]) for label, entry in entries.items() if entry["output"] == output)
             return finite(chosen[1], f"{name} {output} disable"), chosen[0]
 
+        def energy(slew, load):
+            entries = results[("enable", slew, load)]["logic"][name]
+            chosen = worst((label, entry["energy"]) for label, entry in entries.items() if entry["output"] == output)
+            return finite(chosen[1], f"{name} {output} energy"), chosen[0]
+
         cell_rise, rise_sides = grid_table(PC_INDEX, LOADS, lambda s, c: rise(s, c, "delay"))
+        rise_energy, energy_sides = grid_table(PC_INDEX, LOADS, energy)
         rise_transition, _ = grid_table(PC_INDEX, LOADS, lambda s, c: rise(s, c, "transition"))
         cell_fall, fall_sides = grid_table(PC_INDEX, LOADS, lambda s, c: fall(s, c, "delay"))
         fall_transition, _ = grid_table(PC_INDEX, LOADS, lambda s, c: fall(s, c, "transition"))
         arcs.append({
             "pin": output, "related": "PC", "type": "three_state_enable",
             "index_1": list(PC_INDEX), "index_2": list(LOADS),
-            "cell_rise": cell_rise, "rise_transition": rise_transition,
+            "cell_rise": cell_rise, "rise_transition": rise_transition, "rise_energy": rise_energy,
             "cell_fall": cell_fall, "fall_transition": fall_transition,
-            "side_states": {"cell_rise": rise_sides, "rise_transition": rise_sides, "cell_fall": fall_sides, "fall_transition": fall_sides},
+            "side_states": {"cell_rise": rise_sides, "rise_transition": rise_sides, "cell_fall": fall_sides, "fall_transition": fall_sides,
+                            "rise_energy": energy_sides},
             "method": {
+                "rise_energy": "fJ the PC source gives over the whole cycle in which this output rises from the recovered opposite state (a toggle), the largest over the side states",
                 "cell_rise": f"from the recovered opposite state, so the rising output starts at 0 V; the datum arrives {EARLY_SLEW} ns (20-80) early in the wait; delay from PC 50% to output 50%, transition 20-80",
                 "cell_fall": f"the falling output is the old high rail at its residual; the rising data rails arrive with a {ENABLE_FALL_SLEW} ns (20-80) edge whose 50% point leads the PC 50% point by the published setup of their pin; delay from PC 50% to output 20%, transition 30-10",
             },

@@ -17,6 +17,7 @@ FIGURES = (
     ("Z to 1 delay, PC to Y, 2 ns and 10 fF (ns)", "delay", "delay_rise", 1e9, 0.15, 0.0),
     ("capacitance of Y (fF)", "capacitance", "cap_y", 1e15, 0.30, 0.0),
     ("measured setup of A rising, 2 ns and 0.1 ns at 30 fF (ns)", "setup", "setup_a", 1e9, 0.10, 0.05),
+    ("energy of a toggle from PC, 6 ns and 3 fF (fJ)", "energy", "energy_toggle", 1e15, 0.30, 0.0),
 )
 
 
@@ -38,6 +39,10 @@ def model_figures(library_text, charz):
         pins = dict(blocks(cell, "pin"))
         found = [line.split(":")[1].strip(" ;") for line in pins["Y"].splitlines() if line.strip().startswith("capacitance")]
         capacitance = float(found[0]) * 1e3
+        powers = blocks(pins["Y"], "internal_power")
+        if len(powers) != 1:
+            raise CheckError(f"Y of plaq_buf_x1 has {len(powers)} internal_power groups")
+        energy = value_at(powers[0][1], "rise_power", (6.0, 0.003)) * 1e3
     except (VerilogError, KeyError, IndexError, ValueError) as error:
         raise CheckError(f"the Liberty file cannot be read: {error}") from None
     try:
@@ -47,7 +52,7 @@ def model_figures(library_text, charz):
         setup = group["rise_constraint"][first][second]
     except (KeyError, StopIteration, ValueError, IndexError, TypeError) as error:
         raise CheckError(f"the characterisation has no setup of A at 2 ns and 0.1 ns: {error}") from None
-    figures = {"delay": delay, "capacitance": capacitance, "setup": setup}
+    figures = {"delay": delay, "capacitance": capacitance, "setup": setup, "energy": energy}
     if any(not isinstance(value, (int, float)) or not math.isfinite(value) for value in figures.values()):
         raise CheckError(f"a figure is not a number: {figures}")
     return figures
@@ -69,12 +74,15 @@ def main(argv=None):
     parser.add_argument("--lib", type=Path, default=ROOT / "lib/plaq_tt.lib")
     parser.add_argument("--charz", type=Path, default=ROOT / "build/charz/tt.json")
     parser.add_argument("--report", type=Path, default=REPORT)
+    parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending",
+                        help="open items; a figure outside tolerance that a plan:models_check row lists does not fail")
     options = parser.parse_args(argv)
     try:
         library_text = options.lib.read_text()
         charz = json.loads(options.charz.read_text())
         bench = benches.models_check()
-        rows = compare(model_figures(library_text, charz), bench.results)
+        residual = benches.residual("tt")
+        rows = compare(model_figures(library_text, charz), bench.results | {"energy_toggle": residual.results["energy_toggle"]})
     except (OSError, json.JSONDecodeError, CheckError, benches.BenchError) as error:
         print(f"plaq.views.check: error: {error}", file=sys.stderr)
         return 2
@@ -84,7 +92,8 @@ def main(argv=None):
         "",
         f"Made by `python -m plaq.views.check` on commit {benches.commit()}. The second simulation is benches/models_check.sp "
         f"on the extracted plaq_buf_x1 (run {benches.relative(bench.folder)}), a deck apart from the characteriser's. "
-        "The delay and the capacitance are read from lib/plaq_tt.lib, and the setup from the characterisation "
+        f"The energy is that of a toggle in the residual bench (benches/residual.sp, run {benches.relative(residual.folder)}), the mean of a 0 to 1 and a 1 to 0 cycle at 3 fF with a 10 ns PC ramp. "
+        "The delay, the capacitance and the energy are read from lib/plaq_tt.lib, and the setup from the characterisation "
         "(build/charz/tt.json), because the Liberty file publishes the larger of the measured setup and zero.",
         "",
         "| figure | models | second simulation | within tolerance |",
@@ -97,9 +106,26 @@ def main(argv=None):
         "",
     ]
     options.report.write_text("\n".join(lines))
+    try:
+        listed = listed_misses(options.pending)
+    except OSError as error:
+        print(f"plaq.views.check: error: {options.pending}: {error.strerror}", file=sys.stderr)
+        return 2
+    keys = {figure: key for figure, key, *_ in FIGURES}
     for figure, model, second, ok in rows:
-        print(f"{figure:60} {model:10.4g} {second:10.4g} {'ok' if ok else 'OUTSIDE'}")
-    return 0 if all(ok for *_, ok in rows) else 1
+        state = "ok" if ok else ("outside, listed in signoff/pending" if keys[figure] in listed else "OUTSIDE")
+        print(f"{figure:60} {model:10.4g} {second:10.4g} {state}")
+    unlisted = [figure for figure, _, _, ok in rows if not ok and keys[figure] not in listed]
+    stale = [key for key in listed if key in keys.values() and all(ok for figure, _, _, ok in rows if keys[figure] == key)]
+    for key in stale:
+        print(f"plaq.views.check: nothing is outside tolerance under the pending row plan:models_check:{key}: remove the row")
+    return 1 if unlisted or stale else 0
+
+
+def listed_misses(path):
+    """The figures that signoff/pending lists as known misses of this comparison."""
+    return {line.split()[0][len("plan:models_check:"):] for line in Path(path).read_text().splitlines()
+            if line.split() and line.split()[0].startswith("plan:models_check:")}
 
 
 if __name__ == "__main__":

@@ -65,7 +65,7 @@ def table(kind, template, group, where):
     values = numbers(group.get(kind), f"{where} {kind}")
     if len(values) != len(index_1) or any(not isinstance(line, list) or len(line) != len(index_2) for line in values):
         raise LibertyError(f"{where} {kind} is not {len(index_1)} by {len(index_2)}")
-    scale = 1e-3 if template == "plaq_delay" else 1
+    scale = 1e-3 if template in ("plaq_delay", "plaq_power") else 1
     lines = [f"        {kind} ({template}) {{",
              f'          index_1 ("{row(index_1)}");',
              f'          index_2 ("{row(value * scale for value in index_2)}");',
@@ -127,6 +127,16 @@ def groups(data, cell, pin, kinds):
     return [line for group in found for line in timing(group, cell)]
 
 
+def power(data, cell, pin):
+    """The energy from PC of the cycle in which the output rises, as its rise_power from PC, in pJ."""
+    found = [group for group in data.get("arcs", []) if group.get("pin") == pin and group.get("type") == "three_state_enable"]
+    if len(found) != 1 or "rise_energy" not in found[0]:
+        raise LibertyError(f"{cell} {pin} has no energy of its rising enable")
+    group = found[0] | {"rise_power": [[value * 1e-3 for value in line] for line in numbers(found[0]["rise_energy"], f"{cell} {pin} rise_energy")]}
+    lines = table("rise_power", "plaq_power", group, f"{cell} {pin} internal_power")
+    return ["      internal_power () {", '        related_pin : "PC";', *lines, "      }"]
+
+
 def cell_lines(name, data, area, heaviest):
     lines = [f"  cell ({name}) {{", f"    area : {area:.4f};"]
     for pg, kind in (("VGND", "primary_ground"), ("VPWR", "primary_power"), ("VNB", "pwell"), ("VPB", "nwell")):
@@ -160,6 +170,8 @@ def cell_lines(name, data, area, heaviest):
             if not timed:
                 raise LibertyError(f"{name} {pin} has no enable or disable arc")
             lines += timed
+            if name in SLICES:
+                lines += power(data, name, pin)
         lines.append("    }")
     return lines + ["  }"]
 
@@ -189,7 +201,9 @@ def library(data, lef_folder, source):
         "/* rising and 30-10% falling. Setup is the larger of the measured limit and zero. A disable arc's transition */",
         "/* is the falling PC's, which the released rail follows until it floats, and it holds the measured edge alone: */",
         "/* 1 to Z for a slice's old high rail, 0 to Z for a ROM bit's bitline. A setup with no fall_constraint */",
-        "/* has no side state in which a late-falling old rail changes the datum. */",
+        "/* has no side state in which a late-falling old rail changes the datum. The rise_power of an output is the */",
+        "/* net energy that PC gives over the cycle in which that output rises from the opposite datum, in pJ, its */",
+        "/* load included. No fall_power is given, so a toggle counts once. */",
         f"library (plaq_{corner}) {{",
         "  technology (cmos);",
         "  delay_model : table_lookup;",
@@ -221,6 +235,12 @@ def library(data, lef_folder, source):
         "  default_input_pin_cap : 0;",
         "  lu_table_template (plaq_delay) {",
         "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{row(first["index_1"])}");',
+        f'    index_2 ("{row(value * 1e-3 for value in first["index_2"])}");',
+        "  }",
+        "  power_lut_template (plaq_power) {",
+        "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{row(first["index_1"])}");',
         f'    index_2 ("{row(value * 1e-3 for value in first["index_2"])}");',

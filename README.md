@@ -19,7 +19,7 @@ The routed block (block/plaq_block.v) is placed and routed by block/flow.tcl in 
 
 The kit's QA commands (`plaq-grid`, `plaq-abutment`) are described in doc/qa.rst, and `build/venv/bin/python -m plaq.qa.core_report` runs them over the library beside signoff's DRC and rewrites reports/core_qa.md. `plaq-tile` abuts slices into rows and writes the array with its phase band.
 
-`build/venv/bin/python -m plaq.views.check` compares one delay, one setup and one output capacitance of the tt models with a second simulation (benches/models_check.sp) and rewrites reports/models_check.md.
+`build/venv/bin/python -m plaq.views.check` compares one delay, one setup and one output capacitance of the tt models with a second simulation (benches/models_check.sp), and the energy of one arc with the residual bench, and rewrites reports/models_check.md.
 
 ## Tools
 
