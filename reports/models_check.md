@@ -1,6 +1,6 @@
 # Second simulation of the tt models
 
-Made by `python -m plaq.views.check` on commit 81bfb61 with uncommitted changes in the tree. The second simulation is benches/models_check.sp on the extracted plaq_buf_x1 (run build/benches/models_check_tt_63wbkkom), a deck apart from the characteriser's. The energy is that of a toggle in the residual bench (benches/residual.sp, run build/benches/residual_tt_avq3j_he), the mean of a 0 to 1 and a 1 to 0 cycle at 3 fF with a 10 ns PC ramp. The delay, the capacitance and the energy are read from lib/plaq_tt.lib, and the setup from the characterisation (build/charz/tt.json), because the Liberty file publishes the larger of the measured setup and zero.
+Made by `python -m plaq.views.check` on commit 7981405. The second simulation is benches/models_check.sp on the extracted plaq_buf_x1 (run build/benches/models_check_tt_cmg44pyf), a deck apart from the characteriser's. The energy is that of a toggle in the residual bench (benches/residual.sp, run build/benches/residual_tt_q3fe11hz), the mean of a 0 to 1 and a 1 to 0 cycle at 3 fF with a 10 ns PC ramp. The delay, the capacitance and the energy are read from lib/plaq_tt.lib, and the setup from the characterisation (build/charz/tt.json), because the Liberty file publishes the larger of the measured setup and zero.
 
 | figure | models | second simulation | within tolerance |
 |---|---|---|---|
