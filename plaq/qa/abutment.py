@@ -1,7 +1,6 @@
 import argparse
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import klayout.db as db
 from .. import rules as rule_table
 from ..tech import LAYERS
 from ..tiler import Array, Place, Placement, TilerError
-from .verdict import ROOT, CannotRun, load_rules, print_table, read_gds, region, run, top_cell
+from .verdict import ROOT, CannotRun, kit_deck, load_rules, print_table, read_gds, region, run, top_cell
 
 CHECK = "plaq-abutment"
 LIBRARY = ["plaq_buf_x1", "plaq_and2_x1", "plaq_xor2_x1", "plaq_rombit0", "plaq_rombit1",
@@ -87,15 +86,7 @@ def deck_spacing(path, lines, rule, grid):
 
 
 def spacings(rules):
-    try:
-        with open(rules.table, "rb") as handle:
-            deck = tomllib.load(handle)["kit"]["drc_deck"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise CannotRun(f"rule table {rules.table}: cannot read [kit] drc_deck ({error})") from None
-    path = rules.kit / deck
-    if not path.is_file():
-        raise CannotRun(f"KLayout DRC deck {path} is missing")
-    lines = path.read_text(encoding="utf-8", errors="replace").splitlines()
+    path, lines = kit_deck(rules)
     found = {}
     for layer, rule in SPACINGS.items():
         space, line = deck_spacing(path, lines, rule, rules.grid)

@@ -1,7 +1,6 @@
 import argparse
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from ..tech import LAYERS
 from ..tiler import Array, Place, TilerError
 from .abutment import LIBRARY
 from .grid import labels
-from .verdict import ROOT, CannotRun, load_rules, print_table, read_gds, region, run, top_cell
+from .verdict import ROOT, CannotRun, kit_deck, load_rules, print_table, read_gds, region, run, top_cell
 
 CHECK = "plaq-pins"
 CELLS = ["plaq_buf_x1", "plaq_and2_x1", "plaq_xor2_x1", "plaq_rombit0", "plaq_rombit1"]
@@ -114,15 +113,7 @@ class Limits:
 
 
 def deck_limits(rules):
-    try:
-        with open(rules.table, "rb") as handle:
-            deck = tomllib.load(handle)["kit"]["drc_deck"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise CannotRun(f"rule table {rules.table}: cannot read [kit] drc_deck ({error})") from None
-    path = rules.kit / deck
-    if not path.is_file():
-        raise CannotRun(f"KLayout DRC deck {path} is missing")
-    lines = path.read_text(encoding="utf-8", errors="replace").splitlines()
+    path, lines = kit_deck(rules)
     values, sources = {}, {"met1_space": ("m1.2", "plaq.rules")}
     for name, (rule, check, _) in DECK.items():
         values[name], sources[name] = deck_value(path, lines, rule, check, rules.grid)

@@ -1,5 +1,6 @@
 import json
 import sys
+import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -86,6 +87,19 @@ def load_rules(table=None, pdk_root=None):
         return rule_table.load(table, pdk_root)
     except rule_table.RuleError as error:
         raise CannotRun(f"rule table: {error}") from None
+
+
+def kit_deck(rules):
+    """(path, lines) of the kit's KLayout DRC deck that the rule table names."""
+    try:
+        with open(rules.table, "rb") as handle:
+            deck = tomllib.load(handle)["kit"]["drc_deck"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise CannotRun(f"rule table {rules.table}: cannot read [kit] drc_deck ({error})") from None
+    path = rules.kit / deck
+    if not path.is_file():
+        raise CannotRun(f"KLayout DRC deck {path} is missing")
+    return path, path.read_text(encoding="utf-8", errors="replace").splitlines()
 
 
 def read_gds(path):
