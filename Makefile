@@ -63,10 +63,10 @@ check: test qa proofs signoff pending
 test: library
 	$(call timed,pytest,$(BIN)/pytest -q tests)
 
-# the kit's own checks on the library, then the kit's DRC on the arrays that plaq-abutment wrote
+# the kit's own checks on the library, then the kit's DRC on the arrays that plaq-abutment and plaq-wells wrote
 qa: library
-	$(call timed,qa,$(BIN)/plaq-grid build/gds/*.gds && $(BIN)/plaq-pins && $(BIN)/plaq-abutment \
-		&& signoff run signoff/arrays.toml --only drc)
+	$(call timed,qa,$(BIN)/plaq-grid build/gds/*.gds && $(BIN)/plaq-pins && $(BIN)/plaq-abutment && $(BIN)/plaq-wells \
+		&& signoff run signoff/arrays.toml --only drc && signoff run signoff/wells.toml --only drc)
 
 # what stands in for signoff arcs on the slices: fresh ngspice runs of the tables, the four-phase chain
 # against the Verilog models, and the phases in OpenSTA; each writes its report under build/reports

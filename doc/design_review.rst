@@ -54,13 +54,13 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Wells are judged on arrays that the kit builds, a well with no contacted tap is a finding, and only exit 1 with the expected rule counts as a catch.
      - plaq-wells on the kit's arrays, and the defect-set score, which prints errors apart from catches
-     - not built yet, listed in signoff/pending
+     - plaq-wells built: its arrays of the five slices with diffusion pass, and a tap cell with no contacted tap gives nwell.4, LU.2 and LU.3 findings (tests/test_wells.py). The defect set is not built yet, listed in signoff/pending
    * - 8
      - The deck grows the latch-up reach (LU.2, LU.3) from each contacted tap's licon in square steps clipped to the well. A plain distance to the tap passes a pdiff 14.95 um from a tap whose licon is 0.12 um inside it, which the deck fails, and errs the other way on a diagonal.
      - serious
      - plaq-wells repeats the deck's construction and reads the steps from the deck.
      - plaq-wells limit cases at 14.91 and 14.92 um from the licon edge, straight and diagonal
-     - not built yet, listed in signoff/pending
+     - done: the cases in tests/cases/wells pass and fail as the deck does, and Magic's drc(full) reports the same rules at the same places on each (tests/test_wells.py)
    * - 9
      - The unprogrammed ROM device had a floating source that kept charge from the last read of its word, so a repeated read drew less. The coupling from BL_N of one column to BL of the next also depended on the word.
      - serious

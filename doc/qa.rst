@@ -290,3 +290,76 @@ code  meaning
 
 The slices plaq_buf_x1 and plaq_and2_x1 as drawn before the routed block (design review row 28) fail on A, A_N, Y and Y_N, and the test builds them from their own generators at that commit.
 The planted fault ``pin_half_track`` (tests/faults/pin_half_track.patch) draws the pin of B_N of plaq_and2_x1 0.23 um above its poly contact, so that it covers no crossing, and ``plaq-pins`` fails on it.
+
+plaq-wells
+----------
+
+``plaq-wells`` judges whether every well is tied and every diffusion lies inside the latch-up reach, the way the kit's Magic deck judges it.
+A logic slice holds no tap, so the slices are judged in arrays that the tiler builds (design review row 7).
+
+.. code-block:: text
+
+   plaq-wells [GDS ...] [--cells CELL ...] [--tap plaq_tap] [--gds build/gds] [--arrays build/arrays]
+              [--table TABLE] [--pdk-root ROOT] [--out build/qa/plaq-wells.json]
+
+Without GDS files it builds one array for each of plaq_buf_x1, plaq_and2_x1, plaq_xor2_x1, plaq_rombit0 and plaq_rombit1 (or ``--cells``) and writes it to ``--arrays`` as ``plaq_wells_CELL.gds``.
+An array holds three rows that share VPWR (rows 0 and 1) and VGND (rows 1 and 2).
+Each row is: the slice upright and mirrored in turn from the row's start, filled out with plaq_fill_2 and plaq_fill_1 to a tap whose origin lies one pitch from the row's start, the same again to a second tap one pitch further on, and the same again for one pitch past it.
+The pitch is the deck's reach (the sum of the grow steps of LU.2 and LU.3, the lesser of the two) rounded down to the site grid: 14720 nm, 32 sites, with the kit on this machine.
+So the first slice of each row stands as far from a tap as the block's tapcell places the first slice of a row, and every slice between two taps is within one pitch of each.
+A user tiling by hand keeps every slice within that pitch of a plaq_tap's origin in its row.
+With GDS files, each file's one top cell is judged as it is; the arrays that plaq-abutment writes are judged this way in reports/core_qa.md.
+The arrays of plaq-wells are signed off as cells by the kit's DRC with ``signoff run signoff/wells.toml --only drc``.
+
+The deck's construction
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``plaq.rules`` reads from ``sky130A.tech`` (style drc) the templayers behind three checks of the full style: ``ptap_missing`` (LU.2), ``ntap_missing`` (LU.3) and ``nwell_missing_tap`` (nwell.4), with every templayer that they name (``ptap_reach``, ``ntap_reach``, ``pwell_in_dnwell``, ``nwell_with_tap``), each as its source layers and its steps in order.
+A step other than ``grow``, ``and``, ``and-not``, ``or`` and ``bloat-all``, or one that cannot be parsed, stops the loader.
+``plaq-wells`` repeats those steps on the array's shapes in integer nanometres (design review row 8):
+
+* ``grow`` is a square step, the Minkowski sum with a square of that half-width, as Magic grows each tile on all four sides,
+* ``and``, ``and-not`` and ``or`` are the boolean operations with the union of the named layers,
+* ``bloat-all A B`` adds A and every merged shape of B that touches A.
+
+So the reach of LU.2 is grown from each contacted P-tap's licon in 17 steps of 840 nm and one of 635 nm, with nwell taken away after each step, and that of LU.3 from each contacted N-tap's licon in 11 steps of 1270 nm and one of 945 nm, kept inside nwell after each step.
+Any n-diffusion outside the first or p-diffusion outside the second, and any nwell that no contacted N-tap touches, is a finding.
+
+The Magic layers that the steps start from are drawn from GDS as the kit's cifinput style reads them:
+
+==================  ==================================================================================
+Magic layer         drawn from
+==================  ==================================================================================
+nwell, pnp          nwell outside and inside pnp (82/44)
+dnwell              dnwell (64/18)
+psc, mvpsc          licon1 on li1 and on diff or tap, inside psdm and outside nwell; mv with hvi
+nsc, mvnsc          licon1 on li1 and on diff or tap, inside nsdm and nwell; mv with hvi
+\*ndiff, \*mvndiff  diff in nsdm, outside poly, nwell and psdm; mv with hvi
+\*pdiff, \*mvpdiff  diff in psdm and nwell, outside poly and nsdm; mv with hvi
+==================  ==================================================================================
+
+Magic also closes gaps of less than 170 nm between contacts before it grows them; ``plaq-wells`` does not, which can change the reach only inside a tap.
+An array that holds dnwell gives exit 2, since the deep-nwell rule LU.2.1 is not judged.
+
+Findings and exit codes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each finding is one merged shape: rule ``nwell.4`` on layer nwell, ``LU.2`` on ndiff or ``LU.3`` on pdiff, with its box in the array's frame and the slice under the box's centre.
+The counts give the arrays judged and their contacted P-taps and N-taps, nwells, and n- and p-diffusion shapes.
+
+====  ==============================================================================================
+code  meaning
+====  ==============================================================================================
+0     every nwell tied and every diffusion inside the reach
+1     at least one finding, including an array whose tap cell has no contacted tap (``--tap plaq_fill_2``)
+      and a tap without licon
+2     the check could not run: a GDS that is missing, unreadable or without one top cell, a missing nwell
+      or diff layer, an array with no n- or p-diffusion or with dnwell, a tiler error, a deck templayer that
+      cannot be read or that names a layer plaq-wells does not draw, or a rule table that cannot be read
+      (an unparsed line, a kit that is not installed, such as nokit)
+====  ==============================================================================================
+
+The limit cases are in tests/cases/wells/cases.toml and are drawn at test time: the far side of a diffusion 14910 nm from the licon's edge passes and 14920 nm fails, straight and diagonal, for LU.2 and LU.3.
+The case of design review row 8 (a p-diffusion whose far side is 14950 nm from a tap whose licon sits 120 nm inside it) fails LU.3, and a p-diffusion 4710 nm from an N-tap but in another nwell fails nwell.4 and LU.3.
+Each case is also run through Magic's DRC (``drc(full)`` with the kit's startup file) by ``plaq.qa.wells_magic``, and the test requires the same rules from Magic, each box of one method inside a box of the other.
+The planted fault ``nwell_tie_removed`` (tests/faults/nwell_tie_removed.patch) draws plaq_tap without its ntap, and ``plaq-wells`` fails on it with nwell.4 and LU.3 findings.

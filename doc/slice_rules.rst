@@ -96,6 +96,9 @@ nwell.2a           ``sky130A_mr.drc``      argument of ``.space(...)`` on the li
 LU.2 reach steps   ``sky130A.tech``        ``grow`` steps of templayer ``ptap_reach``
 LU.3 reach steps   ``sky130A.tech``        ``grow`` steps of templayer ``ntap_reach``
 LU.2, LU.3 limits  ``sky130A.tech``        message of ``cifmaxwidth ptap_missing`` and ``cifmaxwidth ntap_missing``
+wells templayers   ``sky130A.tech``        sources and steps of ``ptap_missing``, ``ntap_missing`` and
+                                           ``nwell_missing_tap`` and of every templayer they name
+nwell.4            ``sky130A.tech``        message of ``cifmaxwidth nwell_missing_tap``
 =================  ======================  ===================================================================
 
 Magic does not check latch-up as a single distance.
@@ -103,6 +106,7 @@ It grows each tap in a chain of short steps and cuts the result at every nwell b
 The reach that Magic enforces is the sum of those steps, and it is smaller than the limit printed in the rule message.
 The loader therefore keeps the whole list of steps and checks their sum against the limit.
 Each list ends at the next templayer, and a reach templayer may contain only ``grow``, ``and``, ``and-not`` and ``or`` steps.
+The wells templayers are kept whole, in order, for plaq-wells to repeat (doc/qa.rst); they may also hold ``bloat-all``, and any other step stops the loader.
 The templayer must also lie in a CIF style whose scale factor is given in nanometers.
 
 Values in microns are converted to nanometres with exact decimal arithmetic.

@@ -18,6 +18,10 @@ REACHES = {
     "lu2": ("ptap_reach", "ptap_missing", "LU.2"),
     "lu3": ("ntap_reach", "ntap_missing", "LU.3"),
 }
+# templayer of the wells that hold no contacted tap, and its rule name
+WELL_TIE = ("nwell_missing_tap", "nwell.4")
+# the operations of a templayer that plaq-wells can repeat on GDS shapes
+TEMPLAYER_OPS = ("grow", "and", "and-not", "or", "bloat-all")
 
 NUMBER = r"[0-9]+(?:\.[0-9]+)?"
 
@@ -66,6 +70,21 @@ class SliceRules:
     lu3_steps: tuple[int, ...]
     lu2_limit: int
     lu3_limit: int
+    # the deck's own construction of the latch-up and well-tie checks: for each templayer
+    # that those checks name, directly or through another templayer, (name, sources, steps),
+    # where sources are the layers it starts from and each step is (operation, operands)
+    well_templayers: tuple
+    lu2_missing: str
+    lu3_missing: str
+    well_tie_missing: str
+    well_tie_rule: str
+
+    def templayer(self, name):
+        """(sources, steps) of a templayer that the wells checks use."""
+        for found, sources, steps in self.well_templayers:
+            if found == name:
+                return sources, steps
+        raise KeyError(name)
 
     @property
     def nwell_height(self):
@@ -250,6 +269,73 @@ def _reach_steps(path, logical, name):
     return tuple(steps)
 
 
+def _templayer_steps(path, logical, name):
+    """(sources, steps) of a templayer, each step (operation, operands) with grow sizes in nm."""
+    start = [index for index, (_, text) in enumerate(logical) if text.split()[:2] == ["templayer", name]]
+    line, body = _templayer(path, logical, name)
+    header = logical[start[0]][1].split()
+    if len(header) > 3:
+        raise RuleError(f"{path}:{line}: cannot parse the head of templayer {name}: {' '.join(header)}")
+    sources = tuple(header[2].split(",")) if len(header) == 3 else ()
+    steps = []
+    for number, words in body:
+        operation = words[0]
+        if operation not in TEMPLAYER_OPS:
+            raise RuleError(f"{path}:{number}: unexpected '{operation}' in templayer {name}")
+        if operation == "grow":
+            if len(words) != 2 or not re.fullmatch("[0-9]+", words[1]) or int(words[1]) == 0:
+                raise RuleError(f"{path}:{number}: cannot parse the grow step of templayer {name}: {' '.join(words)}")
+            steps.append((operation, int(words[1])))
+        elif operation == "bloat-all":
+            if len(words) != 3:
+                raise RuleError(f"{path}:{number}: cannot parse the bloat-all step of templayer {name}: {' '.join(words)}")
+            steps.append((operation, (tuple(words[1].split(",")), tuple(words[2].split(",")))))
+        else:
+            if len(words) != 2:
+                raise RuleError(f"{path}:{number}: cannot parse the {operation} step of templayer {name}: {' '.join(words)}")
+            steps.append((operation, tuple(words[1].split(","))))
+    if not sources and not steps:
+        raise RuleError(f"{path}:{line}: templayer {name} is empty")
+    return sources, tuple(steps)
+
+
+def _operands(steps):
+    for operation, operands in steps:
+        if operation == "grow":
+            continue
+        if operation == "bloat-all":
+            yield from operands[0]
+            yield from operands[1]
+        else:
+            yield from operands
+
+
+def _well_templayers(path, logical, names):
+    """The named templayers and every templayer that they name, in the order first named."""
+    defined = {text.split()[1] for _, text in logical if text.split()[0] == "templayer" and len(text.split()) > 1}
+    found, queue = [], list(names)
+    while queue:
+        name = queue.pop(0)
+        if name in (entry[0] for entry in found):
+            continue
+        sources, steps = _templayer_steps(path, logical, name)
+        found.append((name, sources, steps))
+        queue += [layer for layer in (*sources, *_operands(steps)) if layer in defined]
+    return tuple(found)
+
+
+def _check_rule(path, logical, missing, rule):
+    """The rule name in the message of 'cifmaxwidth missing', which must be `rule`."""
+    hits = [(number, text) for number, text in logical if text.split()[:2] == ["cifmaxwidth", missing]]
+    if len(hits) != 1:
+        raise RuleError(f"{path}: expected one 'cifmaxwidth {missing}' check, found {len(hits)}")
+    number, text = hits[0]
+    found = re.search(r'\(([A-Za-z]+\.[0-9.a-z]+)\)\s*"\s*$', text)
+    if not found or found.group(1) != rule:
+        raise RuleError(f"{path}:{number}: 'cifmaxwidth {missing}' does not name rule {rule}: {text}")
+    return rule
+
+
 def _reach_limit(path, logical, reach, missing, rule, grid):
     _, body = _templayer(path, logical, missing)
     if ["and-not", reach] not in [words for _, words in body]:
@@ -332,6 +418,11 @@ def load(table=None, pdk_root=None):
     for key, (reach, missing, rule) in REACHES.items():
         kit_values[f"{key}_steps"] = _reach_steps(tech_path, tech_lines, reach)
         kit_values[f"{key}_limit"] = _reach_limit(tech_path, tech_lines, reach, missing, rule, grid)
+        kit_values[f"{key}_missing"] = missing
+    kit_values["well_tie_missing"], kit_values["well_tie_rule"] = WELL_TIE
+    _check_rule(tech_path, tech_lines, *WELL_TIE)
+    kit_values["well_templayers"] = _well_templayers(
+        tech_path, tech_lines, [missing for _, missing, _ in REACHES.values()] + [WELL_TIE[0]])
 
     rules = SliceRules(**project, **kit_values)
     _enforce(rules, drc_path, tech_path)
@@ -418,10 +509,16 @@ def _rows(rules):
         "lu3_steps": "LU.3 ntap_reach",
         "lu2_limit": "LU.2",
         "lu3_limit": "LU.3",
+        "lu2_missing": "LU.2",
+        "lu3_missing": "LU.3",
+        "well_tie_missing": "nwell.4",
+        "well_tie_rule": "nwell.4",
     }
     rows = []
     for field in fields(rules):
         value = getattr(rules, field.name)
+        if field.name == "well_templayers":
+            continue
         if field.name.endswith("_steps"):
             text = _steps_text(value)
         elif isinstance(value, tuple):

@@ -8,6 +8,9 @@ from . import rules as rule_table
 # kit layer names, GDS layer and datatype
 LAYERS = {
     ("nwell", "drawing"): (64, 20),
+    ("dnwell", "drawing"): (64, 18),
+    ("hvi", "drawing"): (75, 20),
+    ("pnp", "drawing"): (82, 44),
     ("nwell", "label"): (64, 5),
     ("pwell", "label"): (64, 59),
     ("diff", "drawing"): (65, 20),

@@ -187,3 +187,36 @@ def test_cli_unknown_kit(tmp_path, capsys):
     err = capsys.readouterr().err
     assert err.startswith("plaq-rules: error: kit folder ")
     assert "nokit does not exist" in err
+
+
+# the deck's wells templayers, which plaq-wells repeats
+
+def test_well_templayers(real_root):
+    slice_rules = load(pdk_root=real_root)
+    names = [name for name, _, _ in slice_rules.well_templayers]
+    assert names[:3] == ["ptap_missing", "ntap_missing", "nwell_missing_tap"]
+    assert set(names) >= {"ptap_reach", "ntap_reach", "pwell_in_dnwell", "nwell_with_tap"}
+    sources, steps = slice_rules.templayer("ntap_reach")
+    assert sources == ("nsc", "mvnsc")
+    assert [size for operation, size in steps if operation == "grow"] == list(slice_rules.lu3_steps)
+    assert steps[1] == ("and", ("nwell", "pnp"))
+    assert slice_rules.templayer("nwell_with_tap") == ((), (("bloat-all", (("nsc", "mvnsc"), ("nwell", "pnp"))),))
+    assert slice_rules.well_tie_rule == "nwell.4"
+
+
+def test_garbled_bloat_all(kit_root):
+    edit(kit_root, TECH, "bloat-all nsc,mvnsc nwell,pnp", "bloat-all nsc,mvnsc")
+    with pytest.raises(RuleError, match="cannot parse the bloat-all step of templayer nwell_with_tap"):
+        load(pdk_root=kit_root)
+
+
+def test_missing_tie_check(kit_root):
+    edit(kit_root, TECH, "cifmaxwidth nwell_missing_tap", "cifmaxwidth nwell_missing_tapx")
+    with pytest.raises(RuleError, match="expected one 'cifmaxwidth nwell_missing_tap' check, found 0"):
+        load(pdk_root=kit_root)
+
+
+def test_templayer_head_garbled(kit_root):
+    edit(kit_root, TECH, "templayer pwell_in_dnwell dnwell", "templayer pwell_in_dnwell dnwell nwell")
+    with pytest.raises(RuleError, match="cannot parse the head of templayer pwell_in_dnwell"):
+        load(pdk_root=kit_root)

@@ -14,6 +14,11 @@ BIN = ROOT / "build" / "venv" / "bin"
 CELLS = ["plaq_buf_x1", "plaq_and2_x1", "plaq_xor2_x1", "plaq_rombit0", "plaq_rombit1", "plaq_tap", "plaq_fill_1", "plaq_fill_2"]
 
 
+def counts(found):
+    return ", ".join(f"{key} {value}" for key, value in sorted(found["counts"].items())
+                     if isinstance(value, (int, float)) and not key.startswith("least_"))
+
+
 def timed(command):
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -73,6 +78,53 @@ def pin_access_section():
     return lines
 
 
+def wells_section():
+    """plaq-wells on its own arrays and on those of plaq-abutment, beside signoff's DRC, and Magic's reach."""
+    from . import wells, wells_magic
+    from .verdict import load_rules
+
+    own, own_seconds = timed([str(BIN / "plaq-wells")])
+    abutment_arrays = sorted(str(path) for path in (ROOT / "build" / "arrays").glob("plaq_abut_*.gds"))
+    if not abutment_arrays:
+        sys.exit("core_report: build/arrays holds no array of plaq-abutment")
+    other, other_seconds = timed([str(BIN / "plaq-wells"), *abutment_arrays, "--out", str(ROOT / "build" / "qa" / "plaq-wells-abutment.json")])
+    if 2 in (own.returncode, other.returncode):
+        sys.exit(f"core_report: plaq-wells could not run:\n{own.stderr}{other.stderr}")
+    drc, drc_seconds = timed(["signoff", "run", "signoff/wells.toml", "--only", "drc"])
+    own_verdict, other_verdict = verdict("plaq-wells"), verdict("plaq-wells-abutment")
+    cell = "plaq_and2_x1"
+    rows = wells_magic.study(cell, ROOT / "build" / "arrays", ROOT / "build" / "gds")
+    rules = ["nwell.4", "LU.2", "LU.3"]
+
+    def found(entry):
+        return ", ".join(f"{rule} {entry[rule]}" for rule in rules)
+
+    return [
+        "## Wells",
+        "",
+        f"plaq-wells builds one array a slice: three rows, each with taps {wells.pitch(load_rules())} nm apart "
+        "(the deck's reach on the site grid) and the slices upright and mirrored in turn. It also judged the arrays that plaq-abutment wrote.",
+        "",
+        "| command | judged | verdict | findings | counts | wall time (s) |",
+        "|---|---|---|---|---|---|",
+        f"| plaq-wells | its arrays of the five slices with diffusion | {own_verdict['verdict']} | {len(own_verdict['findings'])} | {counts(own_verdict)} | {own_seconds:.1f} |",
+        f"| plaq-wells build/arrays/plaq_abut_*.gds | the arrays of plaq-abutment | {other_verdict['verdict']} | {len(other_verdict['findings'])} | {counts(other_verdict)} | {other_seconds:.1f} |",
+        "",
+        "| signoff run | judged | drc | wall time (s) | plaq-wells over signoff's drc |",
+        "|---|---|---|---|---|",
+        f"| signoff/wells.toml --only drc | the arrays of plaq-wells | {signoff_line(drc, 'drc of the wells arrays')} | {drc_seconds:.1f} | {own_seconds / drc_seconds:.2f} |",
+        "",
+        f"The second method (`python -m plaq.qa.wells_magic`): the array of {cell} with its first slices at the reach, "
+        "and the same array with them one site further from the tap, each judged by plaq-wells and by Magic's DRC "
+        "(style drc(full), the kit's startup file). Agree means that every box of one lies in a box of the other of the same rule, both ways.",
+        "",
+        "| array | sites further | plaq-wells | Magic | agree |",
+        "|---|---|---|---|---|",
+        *(f"| {name} | {extra} | {found(ours)} | {found(theirs)} | {'yes' if agree else 'no'} |" for name, extra, ours, theirs, agree in rows),
+        "",
+    ]
+
+
 def json_access():
     """{cell: {pin: {(x, y)}}} of the access points common to every context, from the verdict of plaq-pins."""
     found = {}
@@ -95,10 +147,6 @@ def main(argv=None):
     grid_verdict, pins_verdict, abutment_verdict = verdict("plaq-grid"), verdict("plaq-pins"), verdict("plaq-abutment")
     if 2 in (grid.returncode, pins.returncode, abutment.returncode):
         sys.exit(f"core_report: a check could not run:\n{grid.stderr}{pins.stderr}{abutment.stderr}")
-
-    def counts(found):
-        return ", ".join(f"{key} {value}" for key, value in sorted(found["counts"].items())
-                         if isinstance(value, (int, float)) and not key.startswith("least_"))
 
     least = sorted((key[6:], value) for key, value in abutment_verdict["counts"].items() if key.startswith("least_") and value is not None)
 
@@ -127,6 +175,7 @@ def main(argv=None):
         "Findings, if any, are listed in build/qa/plaq-grid.json, build/qa/plaq-pins.json and build/qa/plaq-abutment.json.",
         "",
         *pin_access_section(),
+        *wells_section(),
     ]
     options.report.write_text("\n".join(lines))
     print(f"core_report: wrote {options.report}")

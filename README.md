@@ -9,7 +9,7 @@ On a fresh machine these two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make library` | makes a virtual environment in build/venv, installs the kit with its pinned packages, draws every cell into build/gds, writes the abstracts into build/lef, extracts every cell into build/extracted with `signoff extract`, characterises the extracted netlists at tt, ss and ff into build/charz, writes the Liberty files, the Verilog models and the slices' vectors from them into build/lib, build/verilog and build/vectors, and places and routes the block into build/block |
-| `make check` | runs pytest, then the kit's QA commands on the library (plaq-grid, plaq-pins, plaq-abutment and signoff's DRC on the arrays that plaq-abutment writes), then the stand-in for signoff arcs, the four-phase chain bench and phase timing in OpenSTA (`python -m plaq.standin`, `plaq.chain`, `plaq.sta`, with their reports under build/reports), then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
+| `make check` | runs pytest, then the kit's QA commands on the library (plaq-grid, plaq-pins, plaq-abutment, plaq-wells and signoff's DRC on the arrays that plaq-abutment and plaq-wells write), then the stand-in for signoff arcs, the four-phase chain bench and phase timing in OpenSTA (`python -m plaq.standin`, `plaq.chain`, `plaq.sta`, with their reports under build/reports), then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
 
 The benches of the buffer slice (the residual of the old high rail at tt, ss and ff, and setup measured from that residual) are run by `build/venv/bin/python -m plaq.benches residual setup`, which rewrites reports/residual.md. pytest runs the residual bench at tt.
 
@@ -17,7 +17,7 @@ The routed block (block/plaq_block.v) is placed and routed by block/flow.tcl in 
 
 `make lef` copies the rebuilt abstracts over the committed ones in lef/ after a generator change, and `make commit-models` copies the rebuilt Liberty files, Verilog models and vectors over lib/, cells/CELL/CELL.v and signoff/vectors.toml. The committed views must equal the rebuilt ones, and signoff's check `rebuilt` compares them.
 
-The kit's QA commands (`plaq-grid`, `plaq-abutment`) are described in doc/qa.rst, and `build/venv/bin/python -m plaq.qa.core_report` runs them over the library beside signoff's DRC and rewrites reports/core_qa.md. `plaq-tile` abuts slices into rows and writes the array with its phase band.
+The kit's QA commands (`plaq-grid`, `plaq-pins`, `plaq-abutment`, `plaq-wells`) are described in doc/qa.rst, and `build/venv/bin/python -m plaq.qa.core_report` runs them over the library beside signoff's DRC and rewrites reports/core_qa.md. `plaq-tile` abuts slices into rows and writes the array with its phase band.
 
 `build/venv/bin/python -m plaq.views.check` compares one delay, one setup and one output capacitance of the tt models with a second simulation (benches/models_check.sp), and the energy of one arc with the residual bench, and rewrites reports/models_check.md.
 
@@ -38,7 +38,7 @@ The generators build each cell in a laygo2 design: the placement grid is the sit
 
 | path | contents |
 |---|---|
-| plaq/rules.py | the slice rule table, with nwell.1, nwell.2a, LU.2 and LU.3 read from the kit's decks (`plaq-rules` prints it) |
+| plaq/rules.py | the slice rule table, with nwell.1, nwell.2a, m1.2, LU.2, LU.3 and the templayers of nwell.4, LU.2 and LU.3 read from the kit's decks (`plaq-rules` prints it) |
 | plaq/tech.py | the laygo2 technology: layers, grids and the diffusion strip template |
 | plaq/layout.py, plaq/cells/ | the slice template and one generator a cell |
 | plaq/lef.py | abstracts written from the built layout |
@@ -50,7 +50,7 @@ The generators build each cell in a laygo2 design: the placement grid is the sit
 | block/ | the routed block's netlist, its OpenROAD flow, the KLayout merge and the report |
 | lef/ | committed abstracts and the site |
 | rules/ | plaq_slice.toml |
-| signoff/ | plaq.toml, plaq.limits.toml and the open items in pending |
+| signoff/ | plaq.toml, plaq.limits.toml, arrays.toml and wells.toml (the QA arrays under the kit's DRC) and the open items in pending |
 | doc/ | the reference manual: slice_rules.rst, views.rst, qa.rst and design_review.rst |
 | benches/, plaq/benches.py | ngspice testbenches of the project and their runner |
 | reports/ | short results, each naming the run that made it |
