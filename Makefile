@@ -66,6 +66,7 @@ test: library
 # the kit's own checks on the library, then the kit's DRC on the arrays that plaq-abutment and plaq-wells wrote
 qa: library
 	$(call timed,qa,$(BIN)/plaq-grid build/gds/*.gds && $(BIN)/plaq-pins && $(BIN)/plaq-abutment && $(BIN)/plaq-wells \
+		&& $(BIN)/plaq-balance \
 		&& signoff run signoff/arrays.toml --only drc && signoff run signoff/wells.toml --only drc)
 
 # what stands in for signoff arcs on the slices: fresh ngspice runs of the tables, the four-phase chain

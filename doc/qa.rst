@@ -363,3 +363,58 @@ The limit cases are in tests/cases/wells/cases.toml and are drawn at test time: 
 The case of design review row 8 (a p-diffusion whose far side is 14950 nm from a tap whose licon sits 120 nm inside it) fails LU.3, and a p-diffusion 4710 nm from an N-tap but in another nwell fails nwell.4 and LU.3.
 Each case is also run through Magic's DRC (``drc(full)`` with the kit's startup file) by ``plaq.qa.wells_magic``, and the test requires the same rules from Magic, each box of one method inside a box of the other.
 The planted fault ``nwell_tie_removed`` (tests/faults/nwell_tie_removed.patch) draws plaq_tap without its ntap, and ``plaq-wells`` fails on it with nwell.4 and LU.3 findings.
+
+plaq-balance
+------------
+
+``plaq-balance`` judges the capacitance of every true and false pair of a slice, which the dual-rail hiding rests on.
+The pairs are the nets X and X_N of the cell's schematic (cells/CELL/CELL.cdl), inputs, outputs and internal nodes alike, and the internal pairs that ``balance.internal_pairs`` of the rule table names (p and q of plaq_xor2_x1).
+
+.. code-block:: text
+
+   plaq-balance [CELL ...] [--gds build/gds] [--extracted build/extracted] [--schematics cells]
+                [--table TABLE] [--pdk-root ROOT] [--out build/qa/plaq-balance.json] [--report FILE]
+
+The cells default to the library's row cells, and a cell without a pair is noted and passes.
+
+Capacitance of a net
+~~~~~~~~~~~~~~~~~~~~
+
+The capacitance of a net is the sum of every capacitor on it in the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), to every other net and to substrate (VNB and VPB), plus its coupling to the four band rails.
+A capacitor between the two nets of a pair counts on both sides.
+Device junction and gate capacitance are not in the netlist's capacitors and not in the figure.
+
+The band is not in the extracted slice, so its coupling is added from the net's shapes, which are found by connecting poly, diffusion outside the gates, tap, licon1, li1, mcon, met1 and via in the GDS and naming each net by its li1 and met1 labels.
+The rails are the rule table's band stripes, run on 2 um past both side edges as they do in a row.
+For each of met1, li1, poly and diffusion, the part of the net that no layer between it and met2 covers (met1 shields li1, li1 and met1 shield poly, and poly, li1 and met1 shield diffusion) adds:
+
+* its area under the rails times the kit's ``defaultoverlap`` of allm2 over the layer,
+* the length of the rails' edges over it times the ``defaultsideoverlap`` of allm2 over the layer,
+* the length of its own edges under the rails times the ``defaultsideoverlap`` of the layer under allm2.
+
+The coefficients are those of the nominal ngspice extract style of ``sky130A.tech``, read by ``plaq.rules`` (133.86 aF/um2, 67.05 and 48.19 aF/um for met1 with the kit on this machine).
+Both fringe terms take the whole coefficient wherever the edge lies over the net, whereas Magic shares the fringe of two rails 180 nm apart and lets neighbouring wires shield it.
+The model therefore reads high, and it gives a net and its mirror image the same coupling where Magic's extraction finds them a few aF apart (reports/balance.md).
+
+The imbalance is \|C_true - C_false\| / max(C_true, C_false), summed in exact decimals, and a pair past ``balance.limit_percent`` (the specification's 2%) is a ``balance`` finding on the cell.
+
+Verdict and exit codes
+~~~~~~~~~~~~~~~~~~~~~~
+
+``counts.balance`` lists, for every cell and pair, each side's net, total, wiring and band coupling, the band coupling by layer (area, rail edges, own edges) and the imbalance.
+``--report`` writes the same table as Markdown (reports/balance.md).
+
+====  ==============================================================================================
+code  meaning
+====  ==============================================================================================
+0     every pair within the limit
+1     at least one pair past it
+2     the check could not run: a GDS, schematic or netlist that is missing, unreadable or without the
+      cell, a capacitor line that cannot be parsed, a net of a pair missing from the netlist or with no
+      capacitor, two labels on one net, an unlabelled net under the band where a pair net has no label,
+      a kit coefficient that cannot be read, or a rule table that cannot be read (an unparsed line, a
+      limit outside 0 to 100%, a kit that is not installed, such as nokit)
+====  ==============================================================================================
+
+The cases are in tests/cases/balance/cases.toml: a pair 2.01% apart fails and 1.99% passes, in both orders, as does 2.00% exactly, and the case of design review row 4 (a met1 strap under the band on Y only, with equal wiring in the netlist) fails.
+``python -m plaq.qa.balance_magic`` extracts a slice under a band that the tiler draws with Magic and compares its coupling to the rails with the band coupling above.

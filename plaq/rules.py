@@ -20,6 +20,15 @@ REACHES = {
 }
 # templayer of the wells that hold no contacted tap, and its rule name
 WELL_TIE = ("nwell_missing_tap", "nwell.4")
+# the layers under the band whose coupling to it plaq-balance adds: the GDS layer, Magic's type list and
+# plane in the extract section, and the type lists that may carry the layer's own edge fringe to the band
+BAND_LAYERS = (
+    ("met1", "allm1", "metal1", ("allm1",)),
+    ("li1", "allli", "locali", ("allli",)),
+    ("poly", "allpolynonres", "active", ("*poly", "allpolynonres")),
+    ("diff", "allactivenonfet", "active", ("allactivenonfet",)),
+)
+BAND_TYPES = {"met2": ("allm2", "metal2")}
 # the operations of a templayer that plaq-wells can repeat on GDS shapes
 TEMPLAYER_OPS = ("grow", "and", "and-not", "or", "bloat-all")
 
@@ -78,6 +87,13 @@ class SliceRules:
     lu3_missing: str
     well_tie_missing: str
     well_tie_rule: str
+    # the specification's imbalance limit of a true and false pair, in percent of the larger capacitance
+    balance_limit: Decimal
+    # internal pairs not named X and X_N: (cell, true net, false net)
+    balance_internal_pairs: tuple
+    # coupling of each layer under the band to the band, from the kit's extract section (nominal):
+    # (layer, area aF/um2, band edge over the layer aF/um, layer edge under the band aF/um, line numbers)
+    band_coefficients: tuple
 
     def templayer(self, name):
         """(sources, steps) of a templayer that the wells checks use."""
@@ -336,6 +352,63 @@ def _check_rule(path, logical, missing, rule):
     return rule
 
 
+def _extract_lines(path, logical):
+    """(number, words) of the extract section's lines that hold for the default style and variant."""
+    starts = [index for index, (_, text) in enumerate(logical) if text.split() == ["extract"]]
+    if len(starts) != 1:
+        raise RuleError(f"{path}: expected one extract section, found {len(starts)}")
+    found, variants, styles = [], {"()"}, 0
+    for number, text in logical[starts[0] + 1:]:
+        words = text.split()
+        if words == ["end"]:
+            break
+        if words[0] == "style":
+            styles += 1
+            if styles > 1:
+                break
+            variants = {"()"}
+        elif words[0] == "variants":
+            variants = set(words[1].split(","))
+        elif "()" in variants or "*" in variants:
+            found.append((number, words))
+    if styles == 0:
+        raise RuleError(f"{path}: the extract section holds no style")
+    return found
+
+
+def _band_coefficients(path, logical, band_layer):
+    if band_layer not in BAND_TYPES:
+        raise RuleError(f"no extract coefficients are known for a band on {band_layer}")
+    band_types, band_plane = BAND_TYPES[band_layer]
+    lines = _extract_lines(path, logical)
+
+    def value(key, optional=False):
+        hits = [(number, words[-1]) for number, words in lines if tuple(words[:-1]) == key]
+        if not hits and optional:
+            return "0", None
+        if len(hits) != 1:
+            raise RuleError(f"{path}: expected one '{' '.join(key)}' line in the extract section, found {len(hits)}")
+        number, text = hits[0]
+        try:
+            if Decimal(text) < 0:
+                raise InvalidOperation
+        except InvalidOperation:
+            raise RuleError(f"{path}:{number}: cannot parse the coefficient of '{' '.join(key)}': {text}") from None
+        return text, number
+
+    found = []
+    for layer, types, plane, edge_types in BAND_LAYERS:
+        area, area_line = value(("defaultoverlap", band_types, band_plane, types, plane))
+        over, over_line = value(("defaultsideoverlap", band_types, band_plane, types, plane))
+        under = [value(("defaultsideoverlap", edge, plane, band_types, band_plane), optional=True) for edge in edge_types]
+        under = [entry for entry in under if entry[1] is not None] or [("0", None)]
+        if len(under) > 1:
+            raise RuleError(f"{path}: more than one edge coefficient of {layer} under {band_layer}")
+        lines_used = tuple(number for number in (area_line, over_line, under[0][1]) if number is not None)
+        found.append((layer, area, over, under[0][0], lines_used))
+    return tuple(found)
+
+
 def _reach_limit(path, logical, reach, missing, rule, grid):
     _, body = _templayer(path, logical, missing)
     if ["and-not", reach] not in [words for _, words in body]:
@@ -354,6 +427,26 @@ def _reach_limit(path, logical, reach, missing, rule, grid):
 
 
 # loader
+
+def _percent(source, section, key):
+    value = source.value(section, key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RuleError(f"{source.path}: [{section}] {key} must be a number, got {value!r}")
+    percent = Decimal(str(value))
+    if not 0 < percent < 100:
+        raise RuleError(f"{source.path}: [{section}] {key} must lie between 0 and 100, got {value}")
+    return percent
+
+
+def _pairs(source, section, key):
+    found = []
+    for text in source.texts(section, key):
+        parts = text.split(":")
+        if len(parts) != 3 or not all(parts) or parts[1] == parts[2]:
+            raise RuleError(f"{source.path}: [{section}] {key} entry {text!r} is not 'cell:true:false'")
+        found.append(tuple(parts))
+    return tuple(found)
+
 
 def load(table=None, pdk_root=None):
     table_path = Path(table) if table is not None else TABLE
@@ -395,6 +488,8 @@ def load(table=None, pdk_root=None):
         device_min_length=source.length("devices", "min_length"),
         device_min_width=source.length("devices", "min_width"),
         boundary=source.integers("boundary", "gds", count=2),
+        balance_limit=_percent(source, "balance", "limit_percent"),
+        balance_internal_pairs=_pairs(source, "balance", "internal_pairs"),
     )
 
     # kit decks
@@ -421,6 +516,7 @@ def load(table=None, pdk_root=None):
         kit_values[f"{key}_missing"] = missing
     kit_values["well_tie_missing"], kit_values["well_tie_rule"] = WELL_TIE
     _check_rule(tech_path, tech_lines, *WELL_TIE)
+    kit_values["band_coefficients"] = _band_coefficients(tech_path, tech_lines, project["band_layer"])
     kit_values["well_templayers"] = _well_templayers(
         tech_path, tech_lines, [missing for _, missing, _ in REACHES.values()] + [WELL_TIE[0]])
 
@@ -517,7 +613,7 @@ def _rows(rules):
     rows = []
     for field in fields(rules):
         value = getattr(rules, field.name)
-        if field.name == "well_templayers":
+        if field.name in ("well_templayers", "band_coefficients"):
             continue
         if field.name.endswith("_steps"):
             text = _steps_text(value)

@@ -4,9 +4,11 @@ import re
 import subprocess
 import sys
 import time
+from decimal import Decimal
 from pathlib import Path
 
 from ..benches import commit
+from .balance import worst
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 REPORT = ROOT / "reports" / "core_qa.md"
@@ -142,11 +144,15 @@ def main(argv=None):
     grid, grid_seconds = timed([str(BIN / "plaq-grid"), *gds])
     pins, pins_seconds = timed([str(BIN / "plaq-pins")])
     abutment, abutment_seconds = timed([str(BIN / "plaq-abutment")])
+    balance, balance_seconds = timed([str(BIN / "plaq-balance")])
     cells, cells_seconds = timed(["signoff", "run", "signoff/plaq.toml", "--only", "drc"])
     arrays, arrays_seconds = timed(["signoff", "run", "signoff/arrays.toml", "--only", "drc"])
     grid_verdict, pins_verdict, abutment_verdict = verdict("plaq-grid"), verdict("plaq-pins"), verdict("plaq-abutment")
-    if 2 in (grid.returncode, pins.returncode, abutment.returncode):
-        sys.exit(f"core_report: a check could not run:\n{grid.stderr}{pins.stderr}{abutment.stderr}")
+    balance_verdict = verdict("plaq-balance")
+    if 2 in (grid.returncode, pins.returncode, abutment.returncode, balance.returncode):
+        sys.exit(f"core_report: a check could not run:\n{grid.stderr}{pins.stderr}{abutment.stderr}{balance.stderr}")
+    widest = worst([{"pair": f"{cell} {entry['pair']}", "imbalance": Decimal(entry["imbalance_percent"])}
+                    for cell, entries in balance_verdict["counts"]["balance"].items() for entry in entries])
 
     least = sorted((key[6:], value) for key, value in abutment_verdict["counts"].items() if key.startswith("least_") and value is not None)
 
@@ -161,6 +167,7 @@ def main(argv=None):
         f"| plaq-grid | the eight row cells | {grid_verdict['verdict']} | {len(grid_verdict['findings'])} | {counts(grid_verdict)} | {grid_seconds:.1f} |",
         f"| plaq-pins | the five slices with signal pins, each in four contexts | {pins_verdict['verdict']} | {len(pins_verdict['findings'])} | {counts(pins_verdict)} | {pins_seconds:.1f} |",
         f"| plaq-abutment | the arrays it builds of the eight row cells | {abutment_verdict['verdict']} | {len(abutment_verdict['findings'])} | {counts(abutment_verdict)} | {abutment_seconds:.1f} |",
+        f"| plaq-balance | the eight row cells, from their extracted netlists | {balance_verdict['verdict']} | {len(balance_verdict['findings'])} | cells {balance_verdict['counts']['cells']}, pairs {balance_verdict['counts'].get('pairs', 0)}, widest {widest['pair']} {widest['imbalance']}% | {balance_seconds:.1f} |",
         "",
         "The least distance from a junction that plaq-abutment found for each layer, in nm (layers with none near an edge are left out): "
         + ", ".join(f"{name.replace('_', ' ')} {value}" for name, value in least) + ".",
@@ -172,7 +179,8 @@ def main(argv=None):
         f"| signoff/plaq.toml --only drc | the eight row cells | {signoff_line(cells, 'drc of the cells')} | {cells_seconds:.1f} | plaq-grid {grid_seconds / cells_seconds:.2f}, plaq-pins {pins_seconds / cells_seconds:.2f} |",
         f"| signoff/arrays.toml --only drc | the arrays of plaq-abutment | {signoff_line(arrays, 'drc of the arrays')} | {arrays_seconds:.1f} | plaq-abutment {abutment_seconds / arrays_seconds:.2f} |",
         "",
-        "Findings, if any, are listed in build/qa/plaq-grid.json, build/qa/plaq-pins.json and build/qa/plaq-abutment.json.",
+        "Findings, if any, are listed in build/qa/plaq-grid.json, build/qa/plaq-pins.json, build/qa/plaq-abutment.json and build/qa/plaq-balance.json, "
+        "and every pair of plaq-balance in reports/balance.md.",
         "",
         *pin_access_section(),
         *wells_section(),

@@ -1,0 +1,158 @@
+"""A second method for the band coupling of plaq-balance: Magic's extraction of a slice under the band.
+
+The tiler draws one slice in a row with its band; the strap via from the slice's PC stub is taken out so
+that every band rail is a net of its own, and each rail is labelled with its phase net. Magic (the kit's
+startup file) flattens the array, extracts it and writes SPICE with every coupling capacitance
+(ext2spice cthresh 0). The coupling of a net to the band is the sum of its capacitors to the four rails.
+"""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from decimal import Decimal
+from pathlib import Path
+
+import klayout.db as db
+
+from ..tech import LAYERS
+from ..tiler import Array, Place, TilerError
+from . import balance
+from .verdict import ROOT, CannotRun, load_rules, read_gds, top_cell
+
+TIMEOUT = 600
+SCRIPT = """\
+gds read {gds}
+load {top}
+select top cell
+flatten {flat}
+load {flat}
+extract all
+ext2spice cthresh 0
+ext2spice -o {spice}
+puts "PLAQ-END"
+quit -noprompt
+"""
+
+
+def array_under_band(cell, gds, folder, table=None, phase=0):
+    """The GDS of one slice under the band, with the rails labelled pc0 to pc3 and no strap via."""
+    try:
+        array = Array(f"{cell}_banded", [[Place(cell, False, phase if has_pc(gds, cell) else None)]], gds=gds, table=table)
+    except TilerError as error:
+        raise CannotRun(f"tiler: {error}") from None
+    vias = array.layout.find_layer(*LAYERS[("via", "drawing")])
+    if vias is not None:
+        array.top.shapes(vias).clear()
+    labels = array.layout.layer(69, 5)
+    for net, y in zip(array.rules.band_nets, array.band_centres(0)):
+        array.top.shapes(labels).insert(db.Text(net, db.Trans(db.Vector(array.width // 2, y))))
+    return array.write_gds(Path(folder) / f"{array.name}.gds"), array.name, array
+
+
+def has_pc(gds, cell):
+    layout = read_gds(Path(gds) / f"{cell}.gds")
+    top = top_cell(layout, Path(gds) / f"{cell}.gds", cell)
+    index = layout.find_layer(*LAYERS[("met1", "label")])
+    return index is not None and any(shape.is_text() and shape.text.string == "PC" for shape in top.shapes(index).each())
+
+
+def magic_coupling(gds, top, cell, nets, band_nets, pdk_root=None):
+    """{net: aF to the band rails} from Magic's extraction of the flattened array."""
+    if shutil.which("magic") is None:
+        raise CannotRun("magic is not on PATH")
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    rc = Path(root or "") / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not root or not rc.is_file():
+        raise CannotRun(f"the kit's Magic startup file {rc} is missing")
+    with tempfile.TemporaryDirectory(prefix="plaq-balance-magic-") as folder:
+        spice = Path(folder) / "flat.spice"
+        script = Path(folder) / "extract.tcl"
+        script.write_text(SCRIPT.format(gds=Path(gds).resolve(), top=top, flat="plaq_flat", spice=spice))
+        try:
+            result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                                    cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise CannotRun(f"magic took longer than {TIMEOUT} s to extract {gds}") from None
+        if "PLAQ-END" not in result.stdout.splitlines() or not spice.is_file():
+            raise CannotRun(f"magic did not extract {gds} (exit {result.returncode}):\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+        caps = _top_level(spice, f"{cell}_0.")
+    for net in (*nets, *band_nets):
+        if net not in caps:
+            raise CannotRun(f"Magic's extraction of {gds} has no capacitor on net {net}")
+    return {net: sum((caps[net].get(rail, Decimal(0)) for rail in band_nets), Decimal(0)) for net in nets}
+
+
+def _top_level(spice, prefix):
+    """{net: {other: aF}} of the capacitors of the flattened array, with the slice's instance prefix taken off
+    its nets and Magic's '**FLOATING' remarks dropped."""
+    lines = []
+    for line in spice.read_text().splitlines():
+        words = [word for word in line.split() if word != "**FLOATING"]
+        lines.append(" ".join(word.removeprefix(prefix) for word in words))
+    if any(line.lower().startswith(".subckt") for line in lines):
+        raise CannotRun(f"{spice}: expected the flattened array at the top level, found a subcircuit")
+    wrapped = spice.with_suffix(".wrapped.spice")
+    wrapped.write_text(".subckt plaq_flat\n" + "\n".join(lines) + "\n.ends\n")
+    return balance.wiring(wrapped, "plaq_flat")
+
+
+def compare(cell, nets, gds, folder, table=None, pdk_root=None):
+    """[(net, plaq-balance aF, Magic aF)] for the nets of one slice under the band."""
+    rules = load_rules(table, pdk_root)
+    path, top, array = array_under_band(cell, gds, folder, table)
+    layout = read_gds(Path(gds) / f"{cell}.gds")
+    found = balance.Nets(layout, top_cell(layout, Path(gds) / f"{cell}.gds", cell))
+    band = balance.band_region(rules, top_cell(layout, Path(gds) / f"{cell}.gds", cell).bbox().width())
+    ours = {}
+    for net in nets:
+        if net not in found.by_name:
+            raise CannotRun(f"{cell} has no net labelled {net}")
+        ours[net] = balance.band_coupling(found, found.by_name[net], band, rules).total
+    theirs = magic_coupling(path, top, cell, nets, rules.band_nets, pdk_root)
+    return [(net, ours[net], theirs[net]) for net in nets]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m plaq.qa.balance_magic",
+                                     description="compare the band coupling of plaq-balance with Magic's extraction")
+    parser.add_argument("--cell", default="plaq_and2_x1")
+    parser.add_argument("--nets", nargs="+", default=["Y", "Y_N"])
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--folder", default=str(ROOT / "build" / "arrays"))
+    parser.add_argument("--report", help="append the comparison to this Markdown report")
+    options = parser.parse_args(argv)
+    try:
+        rows = compare(options.cell, options.nets, options.gds, options.folder)
+    except CannotRun as error:
+        print(f"balance_magic: error: {error}", file=sys.stderr)
+        return 2
+    lines = []
+    for net, ours, theirs in rows:
+        ratio = f"{ours / theirs:.2f}" if theirs else "-"
+        print(f"{options.cell} {net}: plaq-balance {ours:.2f} aF, Magic {theirs:.2f} aF, ratio {ratio}")
+        lines.append(f"| {net} | {ours:.2f} | {theirs:.2f} | {ratio} |")
+    if options.report:
+        section = [
+            "",
+            "## Band coupling against Magic",
+            "",
+            f"`python -m plaq.qa.balance_magic --cell {options.cell} --nets {' '.join(options.nets)}`: the tiler draws "
+            f"{options.cell} in a row under its band, the strap via is taken out so that each rail is a net of its own, "
+            "and Magic (the kit's startup file) flattens and extracts it with every coupling capacitance. "
+            "Its coupling of each net to the four rails stands beside the band coupling of plaq-balance, in aF.",
+            "",
+            "| net | plaq-balance | Magic | ratio |",
+            "|---|---|---|---|",
+            *lines,
+            "",
+        ]
+        with open(options.report, "a") as handle:
+            handle.write("\n".join(section))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

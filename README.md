@@ -9,7 +9,7 @@ On a fresh machine these two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make library` | makes a virtual environment in build/venv, installs the kit with its pinned packages, draws every cell into build/gds, writes the abstracts into build/lef, extracts every cell into build/extracted with `signoff extract`, characterises the extracted netlists at tt, ss and ff into build/charz, writes the Liberty files, the Verilog models and the slices' vectors from them into build/lib, build/verilog and build/vectors, and places and routes the block into build/block |
-| `make check` | runs pytest, then the kit's QA commands on the library (plaq-grid, plaq-pins, plaq-abutment, plaq-wells and signoff's DRC on the arrays that plaq-abutment and plaq-wells write), then the stand-in for signoff arcs, the four-phase chain bench and phase timing in OpenSTA (`python -m plaq.standin`, `plaq.chain`, `plaq.sta`, with their reports under build/reports), then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
+| `make check` | runs pytest, then the kit's QA commands on the library (plaq-grid, plaq-pins, plaq-abutment, plaq-wells, plaq-balance and signoff's DRC on the arrays that plaq-abutment and plaq-wells write), then the stand-in for signoff arcs, the four-phase chain bench and phase timing in OpenSTA (`python -m plaq.standin`, `plaq.chain`, `plaq.sta`, with their reports under build/reports), then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
 
 The benches of the buffer slice (the residual of the old high rail at tt, ss and ff, and setup measured from that residual) are run by `build/venv/bin/python -m plaq.benches residual setup`, which rewrites reports/residual.md. pytest runs the residual bench at tt.
 
@@ -17,7 +17,7 @@ The routed block (block/plaq_block.v) is placed and routed by block/flow.tcl in 
 
 `make lef` copies the rebuilt abstracts over the committed ones in lef/ after a generator change, and `make commit-models` copies the rebuilt Liberty files, Verilog models and vectors over lib/, cells/CELL/CELL.v and signoff/vectors.toml. The committed views must equal the rebuilt ones, and signoff's check `rebuilt` compares them.
 
-The kit's QA commands (`plaq-grid`, `plaq-pins`, `plaq-abutment`, `plaq-wells`) are described in doc/qa.rst, and `build/venv/bin/python -m plaq.qa.core_report` runs them over the library beside signoff's DRC and rewrites reports/core_qa.md. `plaq-tile` abuts slices into rows and writes the array with its phase band.
+The kit's QA commands (`plaq-grid`, `plaq-pins`, `plaq-abutment`, `plaq-wells`, `plaq-balance`) are described in doc/qa.rst, and `build/venv/bin/python -m plaq.qa.core_report` runs them over the library beside signoff's DRC and rewrites reports/core_qa.md. `build/venv/bin/plaq-balance --report reports/balance.md && build/venv/bin/python -m plaq.qa.balance_magic --report reports/balance.md` rewrites reports/balance.md. `plaq-tile` abuts slices into rows and writes the array with its phase band.
 
 `build/venv/bin/python -m plaq.views.check` compares one delay, one setup and one output capacitance of the tt models with a second simulation (benches/models_check.sp), and the energy of one arc with the residual bench, and rewrites reports/models_check.md.
 
