@@ -8,7 +8,6 @@ P_WIDTH = 420
 CONTACT_ROW_N = N_STRIP_Y + N_WIDTH // 2
 CONTACT_ROW_P = P_STRIP_Y + P_WIDTH // 2
 PIN_ROW_LOW = 4
-PIN_ROW_HIGH = 6
 CROSS_Y = 6
 CROSS_Y_N = 8
 MET1_HALF = kit.CONTACT // 2 + kit.MCON_MET1_SIDE
@@ -58,7 +57,8 @@ class Slice(layout.Slice):
         """The cross-coupled pairs: Y on the contact column at left, PC in the middle, Y_N at left + 2 sites.
 
         The Y and Y_N pins run along their rows out to the li1 columns y_reach and y_n_reach, because
-        no crossing between the straps leaves an mcon pad the met1 spacing to them.
+        no crossing between the straps leaves an mcon pad the met1 spacing to them. Both bars run on to
+        both columns, so that the input gates under them see Y and Y_N alike.
         """
         site = self.rules.site_width
         middle, right = left + site, left + 2 * site
@@ -73,22 +73,22 @@ class Slice(layout.Slice):
             self.met1((x - MET1_HALF, CONTACT_ROW_N - MET1_END, x + MET1_HALF, CONTACT_ROW_P + MET1_END), net)
 
         half = kit.CONTACT // 2
+        columns = sorted((self.tech.column(y_reach), self.tech.column(y_n_reach)))
         y = self.tech.row(CROSS_Y)
         self.mcon(left, y, "Y")
         self.poly_contact(gate_y, y, "Y", li="h")
-        self.signal_pin("Y", _span(left - half, gate_y + half + kit.LI_PAD_END, self.tech.column(y_reach), y), "OUTPUT")
+        self.signal_pin("Y", _span(left - half, gate_y + half + kit.LI_PAD_END, columns, y), "OUTPUT")
 
         y = self.tech.row(CROSS_Y_N)
         self.mcon(right, y, "Y_N")
         self.poly_contact(gate_y_n, y, "Y_N", li="h")
-        self.signal_pin("Y_N", _span(gate_y_n - half - kit.LI_PAD_END, right + half, self.tech.column(y_n_reach), y),
-                        "OUTPUT")
+        self.signal_pin("Y_N", _span(gate_y_n - half - kit.LI_PAD_END, right + half, columns, y), "OUTPUT")
 
         self.mcon(middle, CONTACT_ROW_P, "PC")
         self.pc_stub(middle)
 
 
-def _span(first, last, column, y):
-    """An li1 bar on row y from first to last, stretched to cover the crossing at column."""
+def _span(first, last, columns, y):
+    """An li1 bar on row y from first to last, stretched to cover the crossings at both columns."""
     half = kit.CONTACT // 2
-    return (min(first, column - half), y - half, max(last, column + half), y + half)
+    return (min(first, columns[0] - half), y - half, max(last, columns[1] + half), y + half)
