@@ -15,8 +15,7 @@ MACRO plaq_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.905 1.355 3.075 1.705 ;
-        RECT 2.905 1.445 3.535 1.615 ;
+        RECT 2.360 2.125 2.700 2.295 ;
     END
   END A
   PIN A_N
@@ -25,8 +24,7 @@ MACRO plaq_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.445 1.695 1.615 ;
-        RECT 1.525 1.355 1.695 1.705 ;
+        RECT 1.440 2.125 1.780 2.295 ;
     END
   END A_N
   PIN B
@@ -35,7 +33,7 @@ MACRO plaq_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 2.035 1.235 2.385 ;
+        RECT 2.840 1.785 3.180 1.955 ;
     END
   END B
   PIN B_N
@@ -44,7 +42,7 @@ MACRO plaq_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.355 0.775 1.705 ;
+        RECT 0.960 1.785 1.300 1.955 ;
     END
   END B_N
   PIN PC
@@ -52,7 +50,7 @@ MACRO plaq_and2_x1
     USE CLOCK ;
     PORT
       LAYER met1 ;
-        RECT 2.170 3.250 2.430 5.030 ;
+        RECT 1.940 3.250 2.200 5.030 ;
     END
   END PC
   PIN Y
@@ -60,7 +58,7 @@ MACRO plaq_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.755 2.125 3.535 2.295 ;
+        RECT 0.375 2.465 3.620 2.635 ;
     END
   END Y
   PIN Y_N
@@ -68,7 +66,7 @@ MACRO plaq_and2_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 2.805 2.845 2.975 ;
+        RECT 0.520 2.805 3.845 2.975 ;
     END
   END Y_N
   PIN VGND
@@ -106,20 +104,19 @@ MACRO plaq_and2_x1
   OBS
     LAYER li1 ;
       RECT 0.375 0.640 0.545 0.980 ;
+      RECT 0.375 3.370 0.545 3.710 ;
       RECT 0.835 -0.085 1.005 0.980 ;
-      POLYGON 3.135 0.980 3.135 0.425 1.465 0.425 1.465 0.980 1.295 0.980 1.295 0.255 3.305 0.255 3.305 0.980 ;
-      RECT 1.755 0.640 1.925 0.980 ;
-      RECT 1.755 3.370 1.925 3.710 ;
-      RECT 2.215 0.640 2.385 0.980 ;
-      RECT 2.215 3.370 2.385 3.710 ;
-      RECT 2.675 0.640 2.845 0.980 ;
-      RECT 2.675 3.370 2.845 3.710 ;
-      POLYGON 3.765 0.240 3.850 0.240 3.850 0.410 3.510 0.410 3.510 0.240 3.595 0.240 3.595 -0.085 3.765 -0.085 ;
+      POLYGON 3.135 4.165 3.135 3.370 3.305 3.370 3.305 4.335 0.835 4.335 0.835 3.370 1.005 3.370 1.005 4.165 ;
+      POLYGON 2.675 1.445 2.675 0.640 2.845 0.640 2.845 1.615 1.295 1.615 1.295 1.445 1.755 1.445 1.755 0.640 1.925 0.640 1.925 1.445 ;
+      RECT 1.295 0.640 1.465 1.275 ;
+      POLYGON 1.925 0.085 2.215 0.085 2.215 -0.085 2.385 -0.085 2.385 0.255 2.240 0.255 2.240 0.410 1.900 0.410 1.900 0.255 1.755 0.255 1.755 -0.085 1.925 -0.085 ;
+      RECT 2.215 0.640 2.385 1.275 ;
+      RECT 3.135 -0.085 3.305 0.980 ;
       RECT 3.595 0.640 3.765 0.980 ;
+      RECT 3.595 3.370 3.765 3.710 ;
     LAYER met1 ;
-      POLYGON 1.725 3.685 1.725 0.955 0.345 0.955 0.345 0.665 1.955 0.665 1.955 3.685 ;
-      RECT 2.185 0.240 2.415 0.955 ;
-      POLYGON 2.875 3.685 2.645 3.685 2.645 0.665 3.795 0.665 3.795 0.955 2.875 0.955 ;
+      POLYGON 0.575 3.685 0.345 3.685 0.345 0.665 1.955 0.665 1.955 0.955 0.575 0.955 ;
+      POLYGON 3.565 3.685 3.565 0.955 2.185 0.955 2.185 0.665 3.795 0.665 3.795 3.685 ;
   END
 END plaq_and2_x1
 

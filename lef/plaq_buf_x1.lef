@@ -42,7 +42,7 @@ MACRO plaq_buf_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 2.125 1.780 2.295 ;
+        RECT 0.145 2.125 2.615 2.295 ;
     END
   END Y
   PIN Y_N
@@ -50,7 +50,7 @@ MACRO plaq_buf_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.980 2.805 2.615 2.975 ;
+        RECT 0.145 2.805 2.615 2.975 ;
     END
   END Y_N
   PIN VGND
