@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), and the disable arcs that phase timing in OpenSTA changed (row 29). Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), and the balance redraw and band model that plaq-balance brought (rows 30 and 31). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - plaq-balance adds the band coupling of each net from its overlap with the band and the kit's coefficients, and the ROM slice is extracted whole.
      - a plaq-balance case with wiring under the band on one rail only, which must fail
-     - not built yet, listed in signoff/pending
+     - the case fails (tests/cases/balance); the ROM slice is not built yet, listed in signoff/pending
    * - 5
      - A pin whose only access point is on li1 track j = 10 (y = 3.57 um) passes on a lone slice. In a row the band forbids its via1 and the neighbour's PC stub cuts its met1 track.
      - serious
@@ -84,7 +84,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - minor
      - The fault's build step sizes the added met1 from the base cell's extraction.
      - the balance_past fault and its inside case
-     - not built yet, listed in signoff/pending
+     - done: balance_past is caught by signoff's faults check and the inside case passes (tests/test_balance.py)
    * - 13
      - With one characterisation session per corner on 2 cores, the third corner waits a whole session. The 8-core budget also had only 2 minutes of slack.
      - serious
@@ -178,7 +178,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
    * - 28
      - The only access points of A and A_N of plaq_buf_x1 (0.69 and 2.07 um, row 4) and plaq_and2_x1 (1.61 and 2.99 um, row 4) lay where the mcon's met1 pad touches a latch strap, and no crossing of Y or Y_N of either slice left room for a pad, so detailed routing stopped with DRT-0073 and reached Y only off track.
      - serious
-     - Each of these pins runs along its row to the next li1 column clear of the straps (plaq_buf_x1: columns 0 and 5; plaq_and2_x1: columns 2 and 7), mirrored so that both rails of a pair gain the same length.
+     - Each of these pins runs along its row to the next li1 column clear of the straps (plaq_buf_x1: columns 0 and 5; plaq_and2_x1: columns 2 and 7), mirrored so that both rails of a pair gain the same length. The AND2 was later redrawn as mirror images (row 30), and its input pins now lie on their own gates in rows 5 and 6.
      - the template test ``test_signal_pins_have_an_access_point``, which fails on the slices as they were, and the routed block
      - the template test passes on every slice, and block/access.py finds every mcon of the routed block on a li1 crossing of rows 1 to 8
    * - 29
@@ -187,3 +187,15 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - Each disable arc carries only the edge that was measured: cell_fall and fall_transition for a slice's old high rail (1 to Z), cell_rise and rise_transition for the bitline that a ROM bit pulled low (0 to Z).
      - python -m plaq.sta on the correct chain and the two faulty links at tt and ss, and the check of each disable table against the edge OpenSTA reads from it
      - the correct chain passes and both faulty links fail at tt and ss (reports/phase_timing.md)
+   * - 30
+     - plaq_and2_x1 as drawn put B and B_N 37% apart, A and A_N 6% and Y and Y_N 4%, and plaq_buf_x1's A and A_N 3%, on plaq-balance. The strip order was not symmetric and the pins of a pair ran to different columns and rows.
+     - serious
+     - The AND2 strip is drawn as mirror images about its dummy gate, with the latch devices at both ends and A, A_N, B and B_N paired either side, and the Y and Y_N bars of the AND2 and of the buffer run across the slice so that every input gate lies under both.
+     - plaq-balance on the library
+     - every pair of the library is within 0.54% (reports/balance.md)
+   * - 31
+     - The band coupling of plaq-balance counts the whole fringe coefficient wherever a rail's edge lies over a net, so it reads 1.3 to 1.5 times Magic's extraction of a slice under the band, and it gives a net and its mirror image the same coupling where Magic finds them a few aF apart.
+     - minor
+     - None in the model. The AND2's Y_N bar runs 80 nm past its strap so that the pair is within 0.6% by both methods, and the comparison with Magic stands in reports/balance.md.
+     - python -m plaq.qa.balance_magic, and the test that the coupling of Y of plaq_and2_x1 lies within 0.8 to 1.6 times Magic's
+     - reports/balance.md

@@ -1,4 +1,7 @@
 import json
+import os
+import shutil
+import subprocess
 import tomllib
 from decimal import Decimal
 from pathlib import Path
@@ -227,3 +230,30 @@ def test_band_coupling_against_magic(tmp_path):
     (net, ours, theirs), = balance_magic.compare("plaq_and2_x1", ["Y"], ROOT / "build" / "gds", tmp_path)
     assert theirs > 0
     assert Decimal("0.8") <= ours / theirs <= Decimal("1.6")
+
+
+@pytest.mark.parametrize("patch, code", [("balance_past", 1), ("balance_inside", 0)])
+def test_planted_widening(tmp_path, patch, code):
+    """The planted fault and its partner inside the limit, each sized from the base cell's own extraction."""
+    project = tmp_path / "project"
+    for folder in ("plaq", "rules", "signoff", "cells"):
+        shutil.copytree(ROOT / folder, project / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    for folder in ("gds", "extracted", "lef"):
+        shutil.copytree(ROOT / "build" / folder, project / "build" / folder)
+    python = str(ROOT / "build" / "venv" / "bin" / "python")
+    environment = os.environ | {"PYTHONPATH": str(project)}
+
+    def step(*command):
+        return subprocess.run(command, cwd=project, env=environment, capture_output=True, text=True)
+
+    assert step(python, "-m", "plaq.qa.balance", "plaq_and2_x1", "--out", "build/qa/balance_base.json").returncode == 0
+    assert step("patch", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{patch}.patch")).returncode == 0
+    assert step(python, "-m", "plaq.build", "--gds", "build/gds", "--lef", "build/lef", "plaq_and2_x1").returncode == 0
+    assert step("signoff", "extract", "signoff/plaq.toml", "plaq_and2_x1").returncode == 0
+    judged = step(python, "-m", "plaq.qa.balance", "plaq_and2_x1", "--out", "build/qa/balance.json")
+    assert judged.returncode == code, judged.stdout
+    pair = next(entry for entry in json.loads((project / "build" / "qa" / "balance.json").read_text())["counts"]["balance"]["plaq_and2_x1"]
+                if entry["pair"] == "Y/Y_N")
+    # the widening lands within half a percentage point of its target, 0.25 points from the limit
+    target = Decimal("2.25") if code else Decimal("1.75")
+    assert abs(Decimal(pair["imbalance_percent"]) - target) < Decimal("0.5")
