@@ -418,3 +418,7 @@ code  meaning
 
 The cases are in tests/cases/balance/cases.toml: a pair 2.01% apart fails and 1.99% passes, in both orders, as does 2.00% exactly, and the case of design review row 4 (a met1 strap under the band on Y only, with equal wiring in the netlist) fails.
 ``python -m plaq.qa.balance_magic`` extracts a slice under a band that the tiler draws with Magic and compares its coupling to the rails with the band coupling above.
+The planted fault ``balance_past`` (tests/faults/balance_past.patch) widens the met1 of the Y latch strap of plaq_and2_x1 on its outer side, below the band.
+Its build step first runs ``plaq-balance`` on the base cell, and the patched generator sizes the widening from those totals and the kit's met1 coefficients to put Y/Y_N 0.25 percentage points past the limit, so the fault stays just past the limit as the base cell changes.
+The build step then rebuilds and extracts the patched cell with ``signoff extract``, and ``plaq-balance`` fails on it.
+Its partner tests/faults/balance_inside.patch sizes the same widening 0.25 points inside the limit, and tests/test_balance.py requires a pass on it.

@@ -372,6 +372,8 @@ def check(options):
         verdict.counts["balance"] = report
         print_table(table, ["cell", "pair", "true wiring", "band", "total", "false wiring", "band", "total",
                             "imbalance %", ""])
+        for finding in verdict.findings:
+            print(f"{finding.cell}: {finding.message}")
         if options.report:
             write_report(options.report, rows_out, rules, options)
 
