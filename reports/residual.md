@@ -1,6 +1,6 @@
 # Residual, charge and setup of plaq_buf_x1
 
-Made by `python -m plaq.benches residual setup` on commit 1e58322, with ngspice in batch mode on one thread and the extracted netlist build/extracted/plaq_buf_x1.spice.
+Made by `python -m plaq.benches residual setup` on commit 8c1288d, with ngspice in batch mode on one thread and the extracted netlist build/extracted/plaq_buf_x1.spice.
 
 ## Residual and charge per cycle
 
@@ -8,17 +8,17 @@ The testbench benches/residual.sp drives the extracted plaq_buf_x1 with a trapez
 
 | corner | supply (V) | temperature (C) | residual Y (V) | residual Y_N (V) | energy, toggle (fJ) | energy, repeat (fJ) | run |
 |---|---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | 0.693 | 0.693 | 6.21 | 1.15 | build/benches/residual_tt_aijupy7o |
-| ss | 1.60 | 100 | 0.616 | 0.616 | 5.49 | 1.15 | build/benches/residual_ss_b3ixewsc |
-| ff | 1.95 | -40 | 0.737 | 0.737 | 6.52 | 1.10 | build/benches/residual_ff_bv7_2vp8 |
+| tt | 1.80 | 25 | 0.698 | 0.695 | 6.68 | 1.23 | build/benches/residual_tt_oljfc1qc |
+| ss | 1.60 | 100 | 0.621 | 0.618 | 5.88 | 1.22 | build/benches/residual_ss_jxw4krub |
+| ff | 1.95 | -40 | 0.742 | 0.738 | 7.03 | 1.19 | build/benches/residual_ff_ulr_q7y3 |
 
 The net charge is what the clock source gives and never takes back within the cycle. The delivered charge is what it gives while it rises and holds.
 
 | corner | net, toggle (fC) | net, repeat (fC) | delivered, toggle (fC) | delivered, repeat (fC) |
 |---|---|---|---|---|
-| tt | 5.28 | -0.001 | 12.85 | 7.83 |
-| ss | 4.81 | 0.000 | 11.63 | 7.05 |
-| ff | 5.54 | -0.001 | 13.73 | 8.45 |
+| tt | 5.67 | -0.001 | 13.45 | 8.06 |
+| ss | 5.15 | 0.000 | 12.15 | 7.25 |
+| ff | 5.98 | -0.001 | 14.40 | 8.70 |
 
 ## Charge of a toggle against C V
 
@@ -27,28 +27,28 @@ In a toggle the new high rail (Y) charges from 0 V to the supply through its pfe
 | part | capacitance (fF) |
 |---|---|
 | load | 3.00 |
-| wiring | 1.01 |
+| wiring | 1.22 |
 | gates | 1.04 |
 | overlaps | 0.46 |
 | junctions | 0.49 |
-| total | 5.99 |
+| total | 6.20 |
 
-At tt this gives 10.79 fC against 12.85 fC delivered by PC in a toggle (build/benches/residual_tt_aijupy7o), a ratio of 1.19. The C V estimate leaves out the PC pin's own wiring and junctions (0.95 fC by the same method) and the inversion charge of the conducting pfet.
+At tt this gives 11.16 fC against 13.45 fC delivered by PC in a toggle (build/benches/residual_tt_oljfc1qc), a ratio of 1.21. The C V estimate leaves out the PC pin's own wiring and junctions (0.95 fC by the same method) and the inversion charge of the conducting pfet.
 
 ## Setup against the PC rise
 
 The testbench benches/setup_residual.sp gives plaq_buf_x1 one new datum as a 0.2 ns edge and moves its arrival (the 50% point) against the start of the PC rise at tt. The slice has latched when, at the end of evaluate, the rail of the new datum is above 90% of the supply and the other below 10%. Twelve bisection steps between the start of wait and the end of evaluate give the latest arrival that latches, to 5 ps. A positive setup is an arrival before the rise, and a negative one is after it. From residual, cycle 0 latches the opposite datum, so its high rail floats at the residual when the new datum arrives. From 0 V, both rails start at 0 V as the characteriser starts them. The A_N rows are case 1 of issue 5 (old Y = 1, new datum 0).
 
-The figures below come from the run in build/benches/setup_residual_tt_m8vo6qgd.
+The figures below come from the run in build/benches/setup_residual_tt_rj62n40o.
 
 | pin | load (fF) | from residual (ns) | from 0 V (ns) | residual minus 0 V (ns) |
 |---|---|---|---|---|
-| A_N | 3 | -9.653 | no limit | n/a |
-| A_N | 10 | -9.321 | no limit | n/a |
-| A_N | 30 | -8.237 | -8.965 | 0.728 |
-| A | 3 | -9.653 | -9.653 | 0.000 |
-| A | 10 | -9.321 | -9.326 | 0.005 |
-| A | 30 | -8.237 | -8.940 | 0.703 |
+| A_N | 3 | -9.644 | no limit | n/a |
+| A_N | 10 | -9.312 | no limit | n/a |
+| A_N | 30 | -8.223 | -8.955 | 0.732 |
+| A | 3 | -9.644 | -9.644 | 0.000 |
+| A | 10 | -9.312 | -9.312 | 0.000 |
+| A | 30 | -8.223 | -8.931 | 0.708 |
 
 No limit means that the slice latched the new datum even when it arrived at the end of evaluate, because the latch resolved to that side by itself from 0 V. A positive difference means that the residual state needs the datum earlier.
 
