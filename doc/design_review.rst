@@ -18,7 +18,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Outputs are three-state in the models while PC is low, and every datasheet states the residual. The charge study measures the leak. A variant that clears both rails needs more clocks and belongs to a later release.
      - signoff logic on every logic slice at tt and ss, the residual bench at each corner, the charge study
-     - the residual bench (python -m plaq.benches residual, with its tt run also in pytest) measured 0.69 V at tt, 0.62 V at ss and 0.74 V at ff on the extracted plaq_buf_x1 (reports/residual.md), below the plan's figures; the models and the charge study are not built yet, listed in signoff/pending
+     - the residual bench (python -m plaq.benches residual, with its tt run also in pytest) measured 0.70 V at tt, 0.62 V at ss and 0.74 V at ff on the extracted plaq_buf_x1 (reports/residual.md), below the plan's figures; the models and the charge study are not built yet, listed in signoff/pending
    * - 2
      - In a four-phase chain at T = 40 ns the inputs of a slice return to 00 while its own PC is still high. A combinational model then hands 00 to the next stage, while the transistors keep the datum.
      - serious
@@ -114,7 +114,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Setup and hold are measured starting from the opposite datum's recovered state (the old high rail at its residual) at the largest output load. Clock-to-output delay keeps the 0 V start.
      - the setup bench on the extracted buffer (benches/setup_residual.sp), then signoff arcs on the setup and hold tables
-     - the setup bench on the extracted buffer shows the case at tt, where the old high rail sits at 0.69 V rather than 1.06 V (reports/residual.md). python -m plaq.charz measures every setup and hold from the recovered opposite state at 30 fF. signoff arcs cannot re-simulate constraints of cells judged through vectors, which stands in signoff/pending as a tool row
+     - the setup bench on the extracted buffer shows the case at tt, where the old high rail sits at 0.70 V rather than 1.06 V (reports/residual.md). python -m plaq.charz measures every setup and hold from the recovered opposite state at 30 fF. signoff arcs cannot re-simulate constraints of cells judged through vectors, which stands in signoff/pending as a tool row
    * - 18
      - The bitline stage is a plaq_buf_x2 with its inputs on VGND, so its models give fixed outputs whatever the word holds, and the ROM's logic view cannot read a 1. Its setup and hold lie on the constant A and A_N, so a wordline that discharges a bitline too late for pc0 still meets timing.
      - serious

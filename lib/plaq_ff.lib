@@ -87,7 +87,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00082006;
+      capacitance : 0.000827419;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -112,9 +112,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.21087, 1.221, 5.1635", \
-                  "0.2418, 1.3135, 5.3281", \
-                  "-0.48197, 0.69401, 4.6283");
+          values ("0.2169, 1.2381, 5.2524", \
+                  "0.2721, 1.36, 5.4294", \
+                  "-0.33021, 0.83171, 4.7816");
         }
       }
     }
@@ -122,7 +122,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000829497;
+      capacitance : 0.000829792;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -147,9 +147,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.21087, 1.2039, 5.108", \
-                  "0.21149, 1.3135, 5.3028", \
-                  "-0.48197, 0.69401, 4.6283");
+          values ("0.2169, 1.2296, 5.1969", \
+                  "0.2418, 1.3368, 5.4041", \
+                  "-0.48197, 0.69401, 4.7816");
         }
       }
     }
@@ -158,13 +158,13 @@ library (plaq_ff) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00452183;
+      capacitance : 0.00479167;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00281137;
+      capacitance : 0.00294358;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -174,38 +174,38 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.09031, 0.11221, 0.18849, 0.40517", \
-                  "0.24287, 0.29149, 0.40909, 0.63357", \
-                  "0.44629, 0.55045, 0.79522, 1.2049", \
-                  "0.68847, 0.90355, 1.3991, 2.2035", \
-                  "0.76908, 1.0716, 1.7654, 2.8803");
+          values ("0.09238, 0.11433, 0.19066, 0.40744", \
+                  "0.24791, 0.2955, 0.41175, 0.63579", \
+                  "0.45673, 0.55867, 0.80035, 1.208", \
+                  "0.70831, 0.91844, 1.4086, 2.2092", \
+                  "0.79512, 1.0916, 1.7782, 2.8877");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.06392, 0.09256, 0.2005, 0.50937", \
-                  "0.19798, 0.21156, 0.26536, 0.51591", \
-                  "0.78939, 0.73893, 0.69113, 0.82155", \
-                  "2.8082, 2.6743, 2.3892, 2.1016", \
-                  "4.9685, 4.7633, 4.3247, 3.7247");
+          values ("0.06582, 0.09476, 0.20287, 0.51173", \
+                  "0.19706, 0.21127, 0.26606, 0.51784", \
+                  "0.78145, 0.733, 0.68955, 0.82145", \
+                  "2.7911, 2.661, 2.3812, 2.0989", \
+                  "4.9436, 4.7447, 4.3135, 3.7189");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("-0.05495, -0.01669, 0.30177, 0.51913", \
-                  "-0.0529, -0.015, 0.07885, 0.27703", \
-                  "-0.0468, -0.01096, 0.07336, 0.22384", \
-                  "-0.03497, -0.0035, 0.07518, 0.21599", \
-                  "-0.02656, 0.0013, 0.07497, 0.20954");
+          values ("-0.05294, -0.01488, 0.30622, 0.5207", \
+                  "-0.05076, -0.0131, 0.08046, 0.27855", \
+                  "-0.04376, -0.00967, 0.07442, 0.22456", \
+                  "-0.03263, -0.00135, 0.07587, 0.21682", \
+                  "-0.0249, 0.00361, 0.07566, 0.21054");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10608, 0.24894, 0.35542, 0.17987", \
-                  "0.10976, 0.12539, 0.17996, 0.35822", \
-                  "0.11362, 0.12403, 0.15319, 0.21326", \
-                  "0.10646, 0.11624, 0.1473, 0.20485", \
-                  "0.09837, 0.11264, 0.14629, 0.20759");
+          values ("0.14925, 0.26008, 0.35826, 0.18115", \
+                  "0.11171, 0.12735, 0.18267, 0.36189", \
+                  "0.11397, 0.12436, 0.15332, 0.2146", \
+                  "0.10868, 0.11687, 0.1466, 0.20455", \
+                  "0.10355, 0.11209, 0.1459, 0.20613");
         }
       }
       timing () {
@@ -214,11 +214,11 @@ library (plaq_ff) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1688, 1.2661, 1.6145, 2.4559", \
-                  "0.87654, 0.97489, 1.2243, 1.876", \
-                  "0.48357, 0.52576, 0.66106, 1.0999", \
-                  "-1.5688, -1.7616, -1.9853, -1.8377", \
-                  "-2.2594, -2.6027, -3.1203, -3.3164");
+          values ("1.1737, 1.2713, 1.6195, 2.4598", \
+                  "0.8839, 0.97946, 1.228, 1.8794", \
+                  "0.48589, 0.5275, 0.66327, 1.1024", \
+                  "-1.5868, -1.7713, -1.987, -1.8359", \
+                  "-2.2898, -2.6203, -3.1258, -3.316");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -235,11 +235,11 @@ library (plaq_ff) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.014855, 0.023715, 0.056388, 0.15345", \
-                  "0.0095182, 0.014783, 0.038301, 0.12433", \
-                  "0.0081049, 0.011724, 0.027323, 0.087259", \
-                  "0.0075348, 0.010398, 0.022515, 0.064802", \
-                  "0.0073517, 0.0099959, 0.021175, 0.058777");
+          values ("0.015729, 0.024609, 0.057315, 0.15442", \
+                  "0.010119, 0.015434, 0.039104, 0.12527", \
+                  "0.0086154, 0.012232, 0.027889, 0.088003", \
+                  "0.0080107, 0.010842, 0.022961, 0.065328", \
+                  "0.0078115, 0.010416, 0.021585, 0.059239");
         }
       }
     }
@@ -247,7 +247,7 @@ library (plaq_ff) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00283732;
+      capacitance : 0.00296338;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -257,38 +257,38 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.08993, 0.11182, 0.18809, 0.40477", \
-                  "0.24222, 0.29093, 0.40866, 0.63318", \
-                  "0.44531, 0.54956, 0.79456, 1.2044", \
-                  "0.68682, 0.90218, 1.3981, 2.2028", \
-                  "0.76719, 1.0699, 1.7641, 2.8794");
+          values ("0.09228, 0.11422, 0.19054, 0.4073", \
+                  "0.24787, 0.29543, 0.41166, 0.63567", \
+                  "0.45679, 0.55868, 0.80031, 1.2079", \
+                  "0.70854, 0.91858, 1.4087, 2.2092", \
+                  "0.79547, 1.0919, 1.7784, 2.8878");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.06401, 0.0926, 0.2005, 0.50939", \
-                  "0.19875, 0.21217, 0.26571, 0.51599", \
-                  "0.79128, 0.7404, 0.69204, 0.82204", \
-                  "2.8115, 2.6771, 2.3911, 2.1027", \
-                  "4.9731, 4.7672, 4.3273, 3.7263");
+          values ("0.06572, 0.09467, 0.2028, 0.51166", \
+                  "0.1967, 0.21102, 0.2659, 0.51776", \
+                  "0.78064, 0.73237, 0.68915, 0.82125", \
+                  "2.7892, 2.6596, 2.3803, 2.0984", \
+                  "4.9407, 4.7424, 4.3121, 3.7181");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("-0.05534, -0.01672, 0.30319, 0.51961", \
-                  "-0.05293, -0.01497, 0.07896, 0.27725", \
-                  "-0.04675, -0.01093, 0.07336, 0.22383", \
-                  "-0.03492, -0.0035, 0.07514, 0.21594", \
-                  "-0.0265, 0.00132, 0.07493, 0.20949");
+          values ("-0.05367, -0.01525, 0.30646, 0.5206", \
+                  "-0.05119, -0.01347, 0.08014, 0.27824", \
+                  "-0.04428, -0.01017, 0.07406, 0.2243", \
+                  "-0.03328, -0.002, 0.07546, 0.21655", \
+                  "-0.02551, 0.00301, 0.0752, 0.21024");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10714, 0.25272, 0.35665, 0.17993", \
-                  "0.11014, 0.12571, 0.18041, 0.35881", \
-                  "0.11377, 0.12414, 0.15323, 0.21329", \
-                  "0.10646, 0.11625, 0.1473, 0.20487", \
-                  "0.0983, 0.11263, 0.1463, 0.20759");
+          values ("0.15285, 0.262, 0.35917, 0.18107", \
+                  "0.11184, 0.12735, 0.18249, 0.36169", \
+                  "0.11374, 0.12434, 0.15339, 0.21458", \
+                  "0.10847, 0.11698, 0.14672, 0.2045", \
+                  "0.10352, 0.11207, 0.14609, 0.20615");
         }
       }
       timing () {
@@ -297,11 +297,11 @@ library (plaq_ff) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1657, 1.2645, 1.6139, 2.4557", \
-                  "0.85031, 0.96054, 1.2194, 1.8746", \
-                  "0.45796, 0.5075, 0.6519, 1.0958", \
-                  "-1.568, -1.7635, -1.9874, -1.8393", \
-                  "-2.2603, -2.6066, -3.1236, -3.3185");
+          values ("1.1704, 1.2694, 1.6187, 2.4593", \
+                  "0.85849, 0.96522, 1.2228, 1.8778", \
+                  "0.46076, 0.50944, 0.65406, 1.0982", \
+                  "-1.5856, -1.7726, -1.989, -1.8377", \
+                  "-2.2898, -2.6236, -3.129, -3.3181");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -318,11 +318,11 @@ library (plaq_ff) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.014678, 0.023533, 0.056203, 0.15326", \
-                  "0.009391, 0.014656, 0.03815, 0.12415", \
-                  "0.0079805, 0.011616, 0.027214, 0.087123", \
-                  "0.0073971, 0.010292, 0.022423, 0.064701", \
-                  "0.0072056, 0.0098889, 0.021089, 0.058686");
+          values ("0.01561, 0.02448, 0.057171, 0.15426", \
+                  "0.010054, 0.015355, 0.039004, 0.12514", \
+                  "0.0085818, 0.012177, 0.027817, 0.087914", \
+                  "0.008017, 0.010807, 0.022902, 0.06526", \
+                  "0.0078402, 0.010391, 0.021531, 0.059177");
         }
       }
     }
@@ -353,7 +353,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000716969;
+      capacitance : 0.000781846;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -378,8 +378,8 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.21087, 1.2552, 5.3191", \
-                  "0.2418, 1.3833, 5.4547", \
+          values ("0.2169, 1.2638, 5.3413", \
+                  "0.2418, 1.36, 5.4547", \
                   "-0.48197, 0.83171, 4.7816");
         }
       }
@@ -388,7 +388,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000817128;
+      capacitance : 0.000862185;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -413,9 +413,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.21087, 1.2125, 5.1413", \
-                  "0.21149, 1.3368, 5.3281", \
-                  "-0.63372, 0.69401, 4.6283");
+          values ("0.20484, 1.2039, 5.0802", \
+                  "0.18118, 1.3135, 5.3028", \
+                  "-0.78548, 0.69401, 4.6283");
         }
       }
     }
@@ -423,7 +423,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000889625;
+      capacitance : 0.000844176;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -448,9 +448,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-7.1521, -3.6667, -7.6667", \
-                  "0.090267, 1.1738, 4.8979", \
-                  "-0.63372, 0.55632, 4.3216");
+          values ("0.12042, 0.99032, 4.2471", \
+                  "0.21149, 1.2437, 5.1003", \
+                  "-0.48197, 0.69401, 4.6283");
         }
       }
     }
@@ -458,7 +458,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000765924;
+      capacitance : 0.000847961;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -483,9 +483,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.21087, 1.2381, 5.2302", \
-                  "-0.030957, 1.1273, 4.7713", \
-                  "-0.93724, 0.41862, 4.1683");
+          values ("0.2169, 1.221, 5.1358", \
+                  "0.029655, 1.1273, 4.7713", \
+                  "-0.78548, 0.41862, 4.3216");
         }
       }
     }
@@ -494,13 +494,13 @@ library (plaq_ff) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00518923;
+      capacitance : 0.00583856;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.005331;
+      capacitance : 0.00553947;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -510,38 +510,38 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10269, 0.1264, 0.20894, 0.44296", \
-                  "0.26715, 0.31248, 0.42839, 0.66658", \
-                  "0.49223, 0.58748, 0.82286, 1.2359", \
-                  "0.77454, 0.9711, 1.4441, 2.239", \
-                  "0.8869, 1.1638, 1.8245, 2.9216");
+          values ("0.10552, 0.12925, 0.21181, 0.44587", \
+                  "0.27247, 0.31694, 0.43154, 0.66941", \
+                  "0.50271, 0.59609, 0.82859, 1.2396", \
+                  "0.79599, 0.98782, 1.4547, 2.2453", \
+                  "0.91587, 1.1859, 1.8386, 2.9299");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.07693, 0.10849, 0.22283, 0.5471", \
-                  "0.19562, 0.21174, 0.27023, 0.54258", \
-                  "0.7578, 0.71429, 0.68228, 0.816", \
-                  "2.7427, 2.6235, 2.3547, 2.0786", \
-                  "4.8743, 4.6919, 4.279, 3.6885");
+          values ("0.07969, 0.11147, 0.22582, 0.55007", \
+                  "0.19608, 0.21246, 0.27184, 0.54528", \
+                  "0.75167, 0.70986, 0.68201, 0.81668", \
+                  "2.7281, 2.6121, 2.3481, 2.0773", \
+                  "4.8529, 4.6752, 4.2691, 3.6838");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.61315, 0.66225, 0.78763, 1.0072", \
-                  "0.0615, 0.12366, 0.38208, 0.7441", \
-                  "0.05708, 0.09804, 0.20203, 0.39551", \
-                  "0.06713, 0.10255, 0.19565, 0.36821", \
-                  "0.07597, 0.10724, 0.19392, 0.35777");
+          values ("0.61823, 0.66718, 0.79107, 1.0101", \
+                  "0.06861, 0.13225, 0.39302, 0.7478", \
+                  "0.06335, 0.10335, 0.2058, 0.39776", \
+                  "0.07297, 0.10801, 0.19921, 0.37068", \
+                  "0.08068, 0.11231, 0.19724, 0.36016");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.66865, 0.07267, 0.13489, 0.32153", \
-                  "0.22827, 0.28465, 0.41941, 0.34034", \
-                  "0.14262, 0.16001, 0.20684, 0.3202", \
-                  "0.12668, 0.14074, 0.18221, 0.26945", \
-                  "0.11799, 0.13487, 0.18024, 0.26872");
+          values ("0.66713, 0.07519, 0.13698, 0.32377", \
+                  "0.23891, 0.2923, 0.42097, 0.33955", \
+                  "0.14749, 0.16247, 0.20539, 0.32166", \
+                  "0.12797, 0.14395, 0.18338, 0.26965", \
+                  "0.12101, 0.13734, 0.18101, 0.26943");
         }
       }
       timing () {
@@ -550,11 +550,11 @@ library (plaq_ff) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1947, 1.2943, 1.642, 2.4771", \
-                  "0.90887, 0.99729, 1.2437, 1.8941", \
-                  "0.49561, 0.53554, 0.6729, 1.1128", \
-                  "-1.6457, -1.8029, -1.9915, -1.8284", \
-                  "-2.3934, -2.6819, -3.1448, -3.313");
+          values ("1.2069, 1.3051, 1.6508, 2.4836", \
+                  "0.95158, 1.0247, 1.2574, 1.9018", \
+                  "0.54018, 0.56855, 0.69213, 1.1237", \
+                  "-1.6594, -1.8079, -1.9888, -1.8227", \
+                  "-2.415, -2.6917, -3.1447, -3.308");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -571,11 +571,11 @@ library (plaq_ff) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.018441, 0.027478, 0.060642, 0.15897", \
-                  "0.011616, 0.017254, 0.042028, 0.13014", \
-                  "0.0095637, 0.013352, 0.029445, 0.091279", \
-                  "0.0087074, 0.011693, 0.024013, 0.06695", \
-                  "0.0084341, 0.011198, 0.022523, 0.060524");
+          values ("0.019894, 0.028965, 0.062182, 0.16055", \
+                  "0.012649, 0.018371, 0.043353, 0.13162", \
+                  "0.010415, 0.014241, 0.030434, 0.092494", \
+                  "0.0094712, 0.012484, 0.024848, 0.067888", \
+                  "0.0091704, 0.01196, 0.023317, 0.061387");
         }
       }
     }
@@ -583,7 +583,7 @@ library (plaq_ff) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00400931;
+      capacitance : 0.00418659;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -593,38 +593,38 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10617, 0.12849, 0.20696, 0.44107", \
-                  "0.28247, 0.32336, 0.43017, 0.66469", \
-                  "0.53755, 0.62261, 0.84066, 1.2335", \
-                  "0.88693, 1.0587, 1.4948, 2.2566", \
-                  "1.0544, 1.2939, 1.9015, 2.9549");
+          values ("0.10615, 0.12842, 0.20996, 0.44396", \
+                  "0.28278, 0.32351, 0.43011, 0.66773", \
+                  "0.53865, 0.62333, 0.84085, 1.238", \
+                  "0.88977, 1.0606, 1.4956, 2.2567", \
+                  "1.0587, 1.297, 1.9029, 2.9551");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.08534, 0.11483, 0.22163, 0.54595", \
-                  "0.21373, 0.22846, 0.28313, 0.54168", \
-                  "0.7651, 0.72434, 0.70331, 0.81689", \
-                  "2.7344, 2.6201, 2.3609, 2.1066", \
-                  "4.8501, 4.6768, 4.2783, 3.7073");
+          values ("0.08788, 0.11721, 0.22541, 0.54968", \
+                  "0.21861, 0.2326, 0.28623, 0.54509", \
+                  "0.77191, 0.73063, 0.70892, 0.81751", \
+                  "2.7466, 2.6303, 2.3687, 2.113", \
+                  "4.8673, 4.6911, 4.2883, 3.7146");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.61216, 0.6613, 0.78716, 1.0076", \
-                  "0.06665, 0.12922, 0.38659, 0.7452", \
-                  "0.0607, 0.10055, 0.20345, 0.39628", \
-                  "0.06992, 0.10446, 0.19681, 0.36891", \
-                  "0.0786, 0.10909, 0.19503, 0.35847");
+          values ("0.617, 0.66584, 0.79011, 1.0099", \
+                  "0.07544, 0.13792, 0.397, 0.74811", \
+                  "0.0659, 0.10499, 0.20646, 0.39782", \
+                  "0.07364, 0.10824, 0.1992, 0.37052", \
+                  "0.08153, 0.11251, 0.19708, 0.35997");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.65943, 0.07286, 0.13495, 0.32167", \
-                  "0.22888, 0.28212, 0.41617, 0.33827", \
-                  "0.13763, 0.15498, 0.20443, 0.31888", \
-                  "0.12211, 0.13698, 0.18012, 0.26833", \
-                  "0.11407, 0.132, 0.17808, 0.26739");
+          values ("0.65784, 0.07477, 0.13654, 0.32346", \
+                  "0.2366, 0.28953, 0.417, 0.33732", \
+                  "0.1407, 0.15789, 0.20261, 0.31966", \
+                  "0.12469, 0.14075, 0.18151, 0.26823", \
+                  "0.11807, 0.13454, 0.17924, 0.26821");
         }
       }
       timing () {
@@ -633,11 +633,11 @@ library (plaq_ff) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1901, 1.2905, 1.639, 2.4749", \
-                  "0.88489, 0.98286, 1.2373, 1.891", \
-                  "0.47118, 0.51742, 0.66271, 1.1073", \
-                  "-1.6391, -1.801, -1.9932, -1.8311", \
-                  "-2.3835, -2.6784, -3.1458, -3.3156");
+          values ("1.1959, 1.2986, 1.6481, 2.4822", \
+                  "0.85715, 0.96785, 1.2356, 1.8949", \
+                  "0.43648, 0.49163, 0.65103, 1.1044", \
+                  "-1.6612, -1.8165, -1.9986, -1.8307", \
+                  "-2.4255, -2.7094, -3.1596, -3.3181");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -654,11 +654,11 @@ library (plaq_ff) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.020314, 0.029387, 0.062389, 0.15979", \
-                  "0.012661, 0.018489, 0.043256, 0.13026", \
-                  "0.010181, 0.014221, 0.030539, 0.091782", \
-                  "0.0090415, 0.012348, 0.024943, 0.067872", \
-                  "0.0087281, 0.011834, 0.023443, 0.061516");
+          values ("0.020783, 0.029863, 0.062893, 0.16034", \
+                  "0.013073, 0.018895, 0.043655, 0.13073", \
+                  "0.010592, 0.014613, 0.03091, 0.092158", \
+                  "0.0094733, 0.012761, 0.02532, 0.068225", \
+                  "0.0091584, 0.012247, 0.02382, 0.061859");
         }
       }
     }
@@ -714,7 +714,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-7.128, -3.6667, 4.1804", \
+          values ("-7.1219, -3.6667, 4.186", \
                   "-8.7591, -5.25, -9.25", \
                   "-22.032, -18.583, -15.917");
         }
@@ -784,7 +784,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.20484, 1.2296, 5.2357", \
+          values ("0.20484, 1.2381, 5.2413", \
                   "0.12057, 1.3135, 5.3534", \
                   "-1.089, 0.55632, -15.917");
         }
@@ -819,9 +819,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.23499, 1.315, 5.5801", \
+          values ("0.22896, 1.3236, 5.5801", \
                   "0.30241, 1.4531, 5.6571", \
-                  "-0.33021, 0.9694, 4.9349");
+                  "-0.33021, 0.9694, -15.917");
         }
       }
     }
@@ -830,13 +830,13 @@ library (plaq_ff) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00564215;
+      capacitance : 0.00564236;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00420739;
+      capacitance : 0.00420839;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -846,38 +846,38 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.11177, 0.13593, 0.21936, 0.4546", \
-                  "0.2875, 0.32912, 0.43974, 0.67733", \
-                  "0.5431, 0.62818, 0.8484, 1.2508", \
-                  "0.89379, 1.0649, 1.5015, 2.2699", \
-                  "1.0621, 1.3011, 1.9084, 2.9663");
+          values ("0.11177, 0.13594, 0.21936, 0.4546", \
+                  "0.28751, 0.32912, 0.43974, 0.67734", \
+                  "0.54311, 0.62819, 0.84841, 1.2508", \
+                  "0.89382, 1.0649, 1.5015, 2.2699", \
+                  "1.0622, 1.3012, 1.9085, 2.9663");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.09192, 0.1235, 0.23829, 0.5632", \
-                  "0.21513, 0.22933, 0.28606, 0.55867", \
-                  "0.76386, 0.72275, 0.70043, 0.83108", \
-                  "2.735, 2.62, 2.3572, 2.0941", \
-                  "4.8519, 4.6776, 4.2758, 3.6938");
+          values ("0.09192, 0.12349, 0.23829, 0.56321", \
+                  "0.21512, 0.22932, 0.28606, 0.55867", \
+                  "0.76384, 0.72272, 0.70041, 0.83108", \
+                  "2.735, 2.6199, 2.3571, 2.0941", \
+                  "4.8518, 4.6775, 4.2758, 3.6937");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.62571, 0.6727, 0.79364, 1.0121", \
-                  "0.09207, 0.14686, 0.37943, 0.74487", \
-                  "0.08055, 0.11653, 0.21412, 0.40282", \
-                  "0.08733, 0.11941, 0.20747, 0.376", \
-                  "0.0948, 0.12375, 0.20575, 0.36575");
+                  "0.09205, 0.14688, 0.37949, 0.74488", \
+                  "0.08018, 0.11716, 0.21455, 0.40258", \
+                  "0.08665, 0.1199, 0.20802, 0.37614", \
+                  "0.0945, 0.12397, 0.2063, 0.36594");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.06545, 0.08511, 0.14283, 0.32954", \
-                  "0.17416, 0.246, 0.39676, 0.3409", \
-                  "0.11386, 0.13551, 0.19257, 0.31042", \
-                  "0.10396, 0.12416, 0.17293, 0.26409", \
-                  "0.10152, 0.11978, 0.17042, 0.26301");
+                  "0.17418, 0.24604, 0.39677, 0.34091", \
+                  "0.11561, 0.13722, 0.19137, 0.31085", \
+                  "0.1061, 0.12521, 0.17282, 0.26296", \
+                  "0.10045, 0.1215, 0.17103, 0.26272");
         }
       }
       timing () {
@@ -886,11 +886,11 @@ library (plaq_ff) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.2035, 1.3033, 1.6505, 2.4837", \
-                  "0.92287, 1.0066, 1.25, 1.8995", \
-                  "0.50622, 0.54352, 0.67862, 1.1172", \
-                  "-1.6626, -1.8119, -1.9921, -1.8252", \
-                  "-2.4223, -2.6991, -3.1497, -3.3112");
+          values ("1.2036, 1.3033, 1.6505, 2.4837", \
+                  "0.92289, 1.0066, 1.25, 1.8995", \
+                  "0.50621, 0.54348, 0.67865, 1.1172", \
+                  "-1.6628, -1.812, -1.9922, -1.8252", \
+                  "-2.4223, -2.6993, -3.1498, -3.3112");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -907,11 +907,11 @@ library (plaq_ff) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.021934, 0.031142, 0.064604, 0.16329", \
-                  "0.013707, 0.019674, 0.045186, 0.13396", \
-                  "0.011033, 0.015099, 0.031611, 0.094191", \
-                  "0.0098313, 0.013141, 0.025779, 0.069048", \
-                  "0.0095045, 0.01261, 0.024238, 0.062484");
+          values ("0.021935, 0.031143, 0.064605, 0.16329", \
+                  "0.013708, 0.019675, 0.045187, 0.13397", \
+                  "0.011034, 0.015101, 0.031613, 0.094193", \
+                  "0.0098312, 0.013141, 0.025779, 0.069049", \
+                  "0.0095047, 0.012611, 0.024239, 0.062485");
         }
       }
     }
@@ -919,7 +919,7 @@ library (plaq_ff) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00406396;
+      capacitance : 0.00406499;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -929,38 +929,38 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10594, 0.13009, 0.2136, 0.4491", \
-                  "0.27878, 0.3214, 0.43374, 0.67171", \
-                  "0.52857, 0.61557, 0.83868, 1.2437", \
-                  "0.86807, 1.0436, 1.4857, 2.2588", \
-                  "1.0288, 1.2733, 1.8881, 2.9523");
+          values ("0.10595, 0.1301, 0.2136, 0.44911", \
+                  "0.27879, 0.3214, 0.43375, 0.67171", \
+                  "0.52858, 0.61558, 0.83869, 1.2437", \
+                  "0.8681, 1.0436, 1.4857, 2.2588", \
+                  "1.0289, 1.2734, 1.8881, 2.9523");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.09255, 0.12305, 0.2376, 0.56274", \
-                  "0.22806, 0.23935, 0.29089, 0.55911", \
-                  "0.79688, 0.74941, 0.7162, 0.83879", \
-                  "2.8032, 2.6733, 2.3923, 2.1136", \
-                  "4.9504, 4.7536, 4.3239, 3.723");
+          values ("0.09256, 0.12305, 0.23761, 0.56274", \
+                  "0.22805, 0.23934, 0.29088, 0.5591", \
+                  "0.79686, 0.74938, 0.71618, 0.83878", \
+                  "2.8031, 2.6732, 2.3922, 2.1136", \
+                  "4.9503, 4.7535, 4.3238, 3.723");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.62563, 0.6727, 0.79422, 1.0149", \
-                  "0.10752, 0.1643, 0.41184, 0.75281", \
-                  "0.09007, 0.12404, 0.21888, 0.40564", \
-                  "0.09608, 0.1265, 0.21151, 0.37813", \
-                  "0.1024, 0.13058, 0.20972, 0.36783");
+                  "0.10756, 0.16441, 0.41179, 0.75283", \
+                  "0.08955, 0.12427, 0.2192, 0.40548", \
+                  "0.09592, 0.12645, 0.21201, 0.37824", \
+                  "0.10287, 0.13026, 0.21024, 0.368");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.06547, 0.08515, 0.14312, 0.33037", \
-                  "0.20342, 0.26774, 0.39882, 0.33727", \
-                  "0.11474, 0.13694, 0.19174, 0.31111", \
-                  "0.10421, 0.12216, 0.17125, 0.26344", \
-                  "0.10049, 0.11797, 0.16874, 0.26238");
+                  "0.20346, 0.26783, 0.3988, 0.33727", \
+                  "0.11412, 0.13584, 0.192, 0.31213", \
+                  "0.10205, 0.1231, 0.1709, 0.26228", \
+                  "0.09636, 0.119, 0.16902, 0.26155");
         }
       }
       timing () {
@@ -970,10 +970,10 @@ library (plaq_ff) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.1933, 1.2974, 1.6481, 2.4826", \
-                  "0.83515, 0.95453, 1.2305, 1.8935", \
-                  "0.41703, 0.47663, 0.64262, 1.1003", \
-                  "-1.6606, -1.8178, -2.0004, -1.832", \
-                  "-2.4259, -2.7124, -3.1626, -3.3199");
+                  "0.83517, 0.95455, 1.2305, 1.8935", \
+                  "0.41698, 0.47662, 0.64262, 1.1003", \
+                  "-1.6608, -1.8179, -2.0005, -1.832", \
+                  "-2.4261, -2.7124, -3.1627, -3.3198");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -990,11 +990,11 @@ library (plaq_ff) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.020569, 0.02974, 0.063183, 0.16192", \
-                  "0.013077, 0.018837, 0.043883, 0.13247", \
-                  "0.010783, 0.014718, 0.030912, 0.093001", \
-                  "0.0097306, 0.01296, 0.025377, 0.06831", \
-                  "0.0094394, 0.012479, 0.023924, 0.061883");
+          values ("0.02057, 0.029741, 0.063184, 0.16192", \
+                  "0.013077, 0.018838, 0.043884, 0.13248", \
+                  "0.010783, 0.014719, 0.030913, 0.093003", \
+                  "0.00973, 0.012959, 0.025377, 0.06831", \
+                  "0.0094391, 0.012479, 0.023924, 0.061884");
         }
       }
     }

@@ -87,7 +87,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000776791;
+      capacitance : 0.000784227;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -112,9 +112,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.32545, 1.8534, 7.6907", \
-                  "0.54486, 2.1281, 7.9097", \
-                  "-0.026693, 1.7956, 7.388");
+          values ("0.33751, 1.8875, 7.7962", \
+                  "0.57516, 2.1746, 8.0362", \
+                  "0.27682, 1.9333, 7.5413");
         }
       }
     }
@@ -122,7 +122,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000786031;
+      capacitance : 0.000786497;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -147,9 +147,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.32545, 1.8363, 7.6018", \
-                  "0.51455, 2.1048, 7.859", \
-                  "-0.17845, 1.7956, 7.388");
+          values ("0.33148, 1.8704, 7.7351", \
+                  "0.54486, 2.1514, 7.9856", \
+                  "0.12507, 1.9333, 7.5413");
         }
       }
     }
@@ -158,13 +158,13 @@ library (plaq_ss) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00443088;
+      capacitance : 0.00466572;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.0029366;
+      capacitance : 0.00306872;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -174,38 +174,38 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1405, 0.18345, 0.33167, 0.75102", \
-                  "0.36178, 0.42164, 0.57544, 0.99708", \
-                  "0.73766, 0.86775, 1.1725, 1.6844", \
-                  "1.3496, 1.6294, 2.2613, 3.2723", \
-                  "1.7251, 2.1329, 3.037, 4.4515");
+          values ("0.14495, 0.188, 0.33644, 0.7562", \
+                  "0.36832, 0.42696, 0.57999, 1.0021", \
+                  "0.7509, 0.87828, 1.1795, 1.6889", \
+                  "1.3758, 1.6499, 2.2742, 3.28", \
+                  "1.7625, 2.1613, 3.0545, 4.4617");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.11744, 0.17437, 0.37283, 0.93933", \
-                  "0.19525, 0.22395, 0.3782, 0.935", \
-                  "0.58661, 0.58866, 0.68044, 1.0193", \
-                  "2.2627, 2.0941, 1.8299, 2.0046", \
-                  "4.1696, 3.8953, 3.3483, 3.1006");
+          values ("0.12235, 0.1792, 0.3776, 0.94407", \
+                  "0.19588, 0.22538, 0.38178, 0.93974", \
+                  "0.58041, 0.58675, 0.68031, 1.0218", \
+                  "2.2407, 2.0773, 1.8234, 2.0038", \
+                  "4.137, 3.8704, 3.3339, 3.0979");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.66675, 0.72103, 0.84436, 1.1013", \
-                  "0.28921, 0.41569, 0.64361, 0.93097", \
-                  "0.18241, 0.23799, 0.37255, 0.61652", \
-                  "0.17662, 0.22818, 0.35168, 0.57371", \
-                  "0.1727, 0.2215, 0.33923, 0.55155");
+          values ("0.67452, 0.72695, 0.84731, 1.1037", \
+                  "0.3068, 0.43064, 0.64837, 0.93356", \
+                  "0.18593, 0.24093, 0.37464, 0.61791", \
+                  "0.17942, 0.23055, 0.35336, 0.57481", \
+                  "0.17549, 0.22382, 0.34081, 0.55259");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.078, 0.10262, 0.1729, 0.40819", \
-                  "0.28317, 0.31441, 0.22361, 0.3946", \
-                  "0.15257, 0.16873, 0.21214, 0.31999", \
-                  "0.14226, 0.15976, 0.20099, 0.2832", \
-                  "0.14271, 0.16272, 0.20685, 0.29269");
+          values ("0.08458, 0.10666, 0.17632, 0.41182", \
+                  "0.29556, 0.31986, 0.22325, 0.39826", \
+                  "0.15494, 0.17044, 0.21391, 0.3213", \
+                  "0.14438, 0.16123, 0.20196, 0.28384", \
+                  "0.14495, 0.16426, 0.20784, 0.29332");
         }
       }
       timing () {
@@ -214,11 +214,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.867, 2.9635, 3.2911, 4.0736", \
-                  "2.4866, 2.5826, 2.8391, 3.5258", \
-                  "1.8414, 1.9539, 2.1304, 2.5731", \
-                  "0.9933, 0.83165, 0.49345, 0.39407", \
-                  "2.0631, 1.8038, 1.1841, 0.6287");
+          values ("2.8676, 2.9656, 3.2944, 4.0764", \
+                  "2.49, 2.5853, 2.8423, 3.5288", \
+                  "1.8429, 1.9549, 2.1327, 2.5757", \
+                  "0.96914, 0.81761, 0.49067, 0.39551", \
+                  "2.0251, 1.7789, 1.1762, 0.6289");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -235,11 +235,11 @@ library (plaq_ss) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.011646, 0.017866, 0.040308, 0.10562", \
-                  "0.0080857, 0.012858, 0.032322, 0.09309", \
-                  "0.0062846, 0.0095311, 0.023401, 0.074957", \
-                  "0.0053915, 0.0079237, 0.018092, 0.054845", \
-                  "0.0050877, 0.0074287, 0.016592, 0.048297");
+          values ("0.012252, 0.01849, 0.040971, 0.10634", \
+                  "0.0085813, 0.013406, 0.032952, 0.093782", \
+                  "0.0066491, 0.0099246, 0.023888, 0.075591", \
+                  "0.0056816, 0.0082271, 0.018441, 0.055303", \
+                  "0.0053506, 0.0077023, 0.016899, 0.048682");
         }
       }
     }
@@ -247,7 +247,7 @@ library (plaq_ss) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00295956;
+      capacitance : 0.0030857;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -257,38 +257,38 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.13954, 0.1825, 0.33071, 0.75006", \
-                  "0.36062, 0.42066, 0.57456, 0.99616", \
-                  "0.73575, 0.86616, 1.1713, 1.6836", \
-                  "1.3464, 1.6267, 2.2595, 3.2711", \
-                  "1.7209, 2.1295, 3.0347, 4.45");
+          values ("0.14483, 0.18784, 0.3362, 0.75587", \
+                  "0.36835, 0.42692, 0.57986, 1.0019", \
+                  "0.75131, 0.8785, 1.1795, 1.6888", \
+                  "1.377, 1.6507, 2.2745, 3.2801", \
+                  "1.7642, 2.1626, 3.0551, 4.4619");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.11735, 0.17431, 0.37281, 0.9393", \
-                  "0.19627, 0.22467, 0.37839, 0.93496", \
-                  "0.58955, 0.59071, 0.68168, 1.0198", \
-                  "2.269, 2.0991, 1.8327, 2.0059", \
-                  "4.1784, 3.9023, 3.3525, 3.1026");
+          values ("0.12222, 0.17906, 0.37746, 0.94393", \
+                  "0.19538, 0.22503, 0.38158, 0.9396", \
+                  "0.57881, 0.58559, 0.67974, 1.0216", \
+                  "2.2367, 2.0743, 1.8217, 2.003", \
+                  "4.1307, 3.8658, 3.3312, 3.0966");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.66668, 0.72101, 0.84455, 1.1018", \
-                  "0.29474, 0.42091, 0.645, 0.93152", \
-                  "0.18251, 0.23806, 0.37256, 0.61649", \
-                  "0.17657, 0.22807, 0.35151, 0.57355", \
-                  "0.17282, 0.22145, 0.33906, 0.55138");
+          values ("0.67395, 0.7264, 0.84674, 1.103", \
+                  "0.30188, 0.42776, 0.64715, 0.93276", \
+                  "0.18461, 0.23978, 0.37377, 0.61731", \
+                  "0.17821, 0.22948, 0.35257, 0.57426", \
+                  "0.17415, 0.22263, 0.34001, 0.55203");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.07799, 0.1026, 0.17294, 0.40845", \
-                  "0.28631, 0.31518, 0.22219, 0.39498", \
-                  "0.15331, 0.16916, 0.21238, 0.32011", \
-                  "0.14264, 0.16001, 0.20113, 0.28326", \
-                  "0.14288, 0.16285, 0.20693, 0.29274");
+          values ("0.08433, 0.10651, 0.17617, 0.41152", \
+                  "0.29489, 0.32077, 0.22433, 0.39791", \
+                  "0.15503, 0.17062, 0.21373, 0.32107", \
+                  "0.14454, 0.16146, 0.20209, 0.28385", \
+                  "0.14503, 0.16443, 0.20791, 0.29337");
         }
       }
       timing () {
@@ -297,11 +297,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.8648, 2.9623, 3.2907, 4.0734", \
-                  "2.4689, 2.5731, 2.836, 3.5249", \
-                  "1.8039, 1.9266, 2.116, 2.5683", \
-                  "0.98008, 0.82014, 0.4862, 0.39028", \
-                  "2.0395, 1.7846, 1.1724, 0.6231");
+          values ("2.8651, 2.9642, 3.2937, 4.076", \
+                  "2.4725, 2.5756, 2.8389, 3.5277", \
+                  "1.8061, 1.928, 2.1183, 2.5708", \
+                  "0.95707, 0.80712, 0.48373, 0.39168", \
+                  "2.0032, 1.7611, 1.1652, 0.6233");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -318,11 +318,11 @@ library (plaq_ss) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.011507, 0.017726, 0.040168, 0.10548", \
-                  "0.007974, 0.01274, 0.032192, 0.092957", \
-                  "0.0061943, 0.0094437, 0.023305, 0.074836", \
-                  "0.0053126, 0.0078517, 0.01802, 0.054758", \
-                  "0.0050144, 0.0073625, 0.016527, 0.048222");
+          values ("0.012174, 0.018406, 0.040875, 0.10623", \
+                  "0.0085394, 0.013354, 0.032883, 0.093694", \
+                  "0.0066267, 0.0098915, 0.023843, 0.075529", \
+                  "0.0056703, 0.0082034, 0.018407, 0.055261", \
+                  "0.005341, 0.0076805, 0.016868, 0.048646");
         }
       }
     }
@@ -353,14 +353,14 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000677445;
+      capacitance : 0.000743111;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0, 0, 0.2356", \
+          values ("0, 0, 0.2583", \
                   "0, 0, 0", \
                   "0, 0, 0");
         }
@@ -378,9 +378,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.3556, 1.9217, 7.8851", \
-                  "0.60547, 2.2212, 8.1121", \
-                  "0.12507, 1.9333, 7.6947");
+          values ("0.3556, 1.9388, 7.9295", \
+                  "0.60547, 2.2212, 8.1375", \
+                  "-0.026693, 1.9333, 7.5413");
         }
       }
     }
@@ -388,14 +388,14 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000748082;
+      capacitance : 0.000790968;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0, 0, 0.2356", \
+          values ("0, 0, 0.2583", \
                   "0, 0, 0", \
                   "0, 0, 0");
         }
@@ -413,9 +413,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.33148, 1.8704, 7.6907", \
-                  "0.54486, 2.1514, 7.9097", \
-                  "-0.17845, 1.7956, 7.388");
+          values ("0.32545, 1.8534, 7.6185", \
+                  "0.51455, 2.1281, 7.9097", \
+                  "-0.33021, 1.7956, 7.388");
         }
       }
     }
@@ -423,7 +423,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000846355;
+      capacitance : 0.000800049;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -448,9 +448,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-5.5541, 1.4432, 5.6023", \
-                  "0.15088, 1.8022, 6.9732", \
-                  "-0.63372, 1.3825, 6.7747");
+          values ("0.27721, 1.6226, 6.5354", \
+                  "0.45394, 1.9419, 7.3276", \
+                  "-0.17845, 1.6579, 7.0814");
         }
       }
     }
@@ -458,7 +458,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000723748;
+      capacitance : 0.000805345;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -483,9 +483,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.3556, 1.9388, 7.9573", \
-                  "0.51455, 2.1048, 7.7831", \
-                  "-1.8478, 1.1071, 6.4681");
+          values ("0.34957, 1.9132, 7.8407", \
+                  "0.48424, 2.0583, 7.6313", \
+                  "-1.5443, 1.1071, 6.4681");
         }
       }
     }
@@ -494,13 +494,13 @@ library (plaq_ss) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00537905;
+      capacitance : 0.00594082;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00581288;
+      capacitance : 0.00604307;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -510,38 +510,38 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.17368, 0.22167, 0.38705, 0.85431", \
-                  "0.40123, 0.45792, 0.62284, 1.0961", \
-                  "0.80772, 0.92743, 1.2255, 1.7571", \
-                  "1.482, 1.7346, 2.337, 3.3514", \
-                  "1.9107, 2.2766, 3.1329, 4.5352");
+          values ("0.17993, 0.22793, 0.39338, 0.86079", \
+                  "0.40838, 0.46398, 0.62876, 1.1023", \
+                  "0.82142, 0.93865, 1.2333, 1.7627", \
+                  "1.5092, 1.7561, 2.3509, 3.3599", \
+                  "1.9491, 2.3067, 3.1518, 4.5463");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.15844, 0.22054, 0.43666, 1.0525", \
-                  "0.20287, 0.24007, 0.42292, 1.0409", \
-                  "0.56409, 0.58132, 0.67947, 1.0675", \
-                  "2.1641, 2.0167, 1.7946, 1.985", \
-                  "4.0245, 3.7836, 3.2743, 3.0642");
+          values ("0.16473, 0.22675, 0.44281, 1.0587", \
+                  "0.20466, 0.24346, 0.42833, 1.047", \
+                  "0.56221, 0.58195, 0.68056, 1.0719", \
+                  "2.1458, 2.0024, 1.7911, 1.9859", \
+                  "3.9958, 3.7622, 3.2628, 3.0641");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.0926, 1.2251, 1.6867, 2.79", \
-                  "1.0387, 1.1425, 1.4083, 2.2085", \
-                  "0.34095, 0.40909, 0.58752, 0.96545", \
-                  "0.31424, 0.37318, 0.52359, 0.81119", \
-                  "0.30656, 0.3617, 0.50386, 0.77601");
+          values ("1.1069, 1.2394, 1.7008, 2.8046", \
+                  "1.0671, 1.1634, 1.4284, 2.2272", \
+                  "0.35388, 0.41999, 0.59589, 0.97383", \
+                  "0.32562, 0.38262, 0.53032, 0.81586", \
+                  "0.31694, 0.37058, 0.51023, 0.78064");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12952, 0.17219, 0.32053, 0.74304", \
-                  "0.12881, 0.17106, 0.31578, 0.73652", \
-                  "0.22317, 0.26026, 0.38059, 1.2547", \
-                  "0.18224, 0.20704, 0.27607, 0.44286", \
-                  "0.18287, 0.21127, 0.28069, 0.43258");
+          values ("0.13567, 0.17699, 0.32514, 0.74802", \
+                  "0.13442, 0.17622, 0.3211, 0.74146", \
+                  "0.22633, 0.26471, 0.38733, 1.2641", \
+                  "0.18239, 0.20797, 0.27653, 0.44502", \
+                  "0.18241, 0.21048, 0.28083, 0.43416");
         }
       }
       timing () {
@@ -550,11 +550,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.9037, 2.9951, 3.3191, 4.0942", \
-                  "2.5331, 2.6131, 2.8628, 3.5458", \
-                  "1.9098, 1.9889, 2.1481, 2.5884", \
-                  "0.99614, 0.82892, 0.49072, 0.40168", \
-                  "2.0297, 1.7948, 1.1775, 0.6311");
+          values ("2.9134, 3.0039, 3.3269, 4.0999", \
+                  "2.5625, 2.6324, 2.8736, 3.5525", \
+                  "1.9768, 2.043, 2.1753, 2.6005", \
+                  "1.0057, 0.83804, 0.50024, 0.41012", \
+                  "2.049, 1.8096, 1.1895, 0.641");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -571,11 +571,11 @@ library (plaq_ss) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.014421, 0.020801, 0.043696, 0.11015", \
-                  "0.010302, 0.015462, 0.035676, 0.097633", \
-                  "0.0077005, 0.011152, 0.025753, 0.079431", \
-                  "0.0064653, 0.0090905, 0.019543, 0.057374", \
-                  "0.006072, 0.0084802, 0.017831, 0.050176");
+          values ("0.015465, 0.021863, 0.044785, 0.11127", \
+                  "0.011172, 0.016392, 0.036677, 0.09869", \
+                  "0.0083707, 0.01186, 0.026573, 0.080404", \
+                  "0.0070405, 0.0096843, 0.020188, 0.058139", \
+                  "0.0066205, 0.0090424, 0.018429, 0.050858");
         }
       }
     }
@@ -583,7 +583,7 @@ library (plaq_ss) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00428376;
+      capacitance : 0.00446176;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -593,38 +593,38 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1735, 0.21763, 0.38222, 0.84973", \
-                  "0.41114, 0.46206, 0.61832, 1.0915", \
-                  "0.85427, 0.96058, 1.2325, 1.753", \
-                  "1.6159, 1.837, 2.3895, 3.3453", \
-                  "2.1221, 2.4389, 3.2226, 4.5535");
+          values ("0.17548, 0.22337, 0.38855, 0.85562", \
+                  "0.41094, 0.46171, 0.62507, 1.0979", \
+                  "0.85443, 0.96044, 1.232, 1.7596", \
+                  "1.6168, 1.8374, 2.3892, 3.357", \
+                  "2.1237, 2.4397, 3.2224, 4.5528");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.15772, 0.21494, 0.43388, 1.0499", \
-                  "0.21741, 0.25177, 0.42096, 1.0381", \
-                  "0.58313, 0.60486, 0.70109, 1.0665", \
-                  "2.1329, 2.0007, 1.8171, 1.9882", \
-                  "3.9572, 3.74, 3.2711, 3.1131");
+          values ("0.16313, 0.22521, 0.44129, 1.0571", \
+                  "0.2244, 0.25794, 0.42757, 1.0456", \
+                  "0.5977, 0.6177, 0.70934, 1.0719", \
+                  "2.1559, 2.0202, 1.8331, 1.9874", \
+                  "3.9901, 3.7672, 3.2898, 3.1266");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.0902, 1.2226, 1.6843, 2.7885", \
-                  "1.038, 1.1412, 1.4071, 2.207", \
-                  "0.33823, 0.40682, 0.58586, 0.96381", \
-                  "0.31269, 0.37178, 0.52263, 0.81055", \
-                  "0.30572, 0.36075, 0.5031, 0.77549");
+          values ("1.1033, 1.236, 1.6975, 2.7993", \
+                  "1.0515, 1.1509, 1.4159, 2.2167", \
+                  "0.34596, 0.41312, 0.59046, 0.96831", \
+                  "0.31929, 0.37715, 0.52619, 0.81287", \
+                  "0.31214, 0.3659, 0.50653, 0.77773");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12994, 0.17243, 0.32081, 0.74327", \
-                  "0.12927, 0.1715, 0.316, 0.73663", \
-                  "0.21984, 0.25704, 0.37799, 1.2538", \
-                  "0.17993, 0.2055, 0.27493, 0.44165", \
-                  "0.1798, 0.20928, 0.27937, 0.43152");
+          values ("0.13541, 0.17683, 0.32473, 0.74753", \
+                  "0.13478, 0.17545, 0.32007, 0.74075", \
+                  "0.22246, 0.25968, 0.3803, 1.2597", \
+                  "0.1817, 0.20702, 0.27605, 0.44347", \
+                  "0.18215, 0.21078, 0.2806, 0.43309");
         }
       }
       timing () {
@@ -633,11 +633,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.8979, 2.9904, 3.3157, 4.0922", \
-                  "2.5156, 2.6023, 2.8573, 3.543", \
-                  "1.8736, 1.9624, 2.1333, 2.5822", \
-                  "0.98867, 0.82227, 0.4852, 0.39733", \
-                  "2.0148, 1.783, 1.1694, 0.6259");
+          values ("2.9047, 2.9985, 3.3243, 4.0987", \
+                  "2.5006, 2.5952, 2.8595, 3.5479", \
+                  "1.8249, 1.9223, 2.1119, 2.5781", \
+                  "0.93985, 0.78222, 0.46567, 0.39204", \
+                  "1.9398, 1.7171, 1.133, 0.6137");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -654,11 +654,11 @@ library (plaq_ss) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.015913, 0.022258, 0.044916, 0.11048", \
-                  "0.011438, 0.016614, 0.036603, 0.097723", \
-                  "0.0086154, 0.012152, 0.026718, 0.079226", \
-                  "0.0072463, 0.0099535, 0.020487, 0.057936", \
-                  "0.0068723, 0.0093548, 0.018797, 0.051003");
+          values ("0.016226, 0.022577, 0.045255, 0.11086", \
+                  "0.011694, 0.016864, 0.036863, 0.098048", \
+                  "0.0088653, 0.012396, 0.02696, 0.07986", \
+                  "0.0075136, 0.010212, 0.020734, 0.058189", \
+                  "0.0071419, 0.0096149, 0.019043, 0.051244");
         }
       }
     }
@@ -715,8 +715,8 @@ library (plaq_ss) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
           values ("0.27721, 1.6995, 6.9798", \
-                  "-7.4862, 1.5462, 6.7201", \
-                  "-21.121, -18.583, -15.917");
+                  "-7.4559, 1.5462, 6.7201", \
+                  "-20.969, -18.583, -15.917");
         }
       }
     }
@@ -785,7 +785,7 @@ library (plaq_ss) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
           values ("0.31942, 1.8875, 7.7796", \
-                  "0.21149, 2.0583, 7.8084", \
+                  "0.21149, 2.0583, 7.8337", \
                   "-20.514, 1.3825, 7.0814");
         }
       }
@@ -830,13 +830,13 @@ library (plaq_ss) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00612511;
+      capacitance : 0.00612604;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00447939;
+      capacitance : 0.00448046;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -846,38 +846,38 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.19295, 0.24241, 0.41086, 0.88218", \
-                  "0.42446, 0.47766, 0.64404, 1.1215", \
-                  "0.86775, 0.9759, 1.2573, 1.7794", \
-                  "1.6309, 1.8521, 2.4097, 3.3917", \
-                  "2.1383, 2.4548, 3.2415, 4.5938");
+          values ("0.19297, 0.24244, 0.41088, 0.8822", \
+                  "0.42449, 0.47768, 0.64406, 1.1215", \
+                  "0.8678, 0.97595, 1.2574, 1.7794", \
+                  "1.631, 1.8522, 2.4098, 3.3917", \
+                  "2.1385, 2.4549, 3.2416, 4.5938");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1826, 0.24552, 0.46336, 1.0813", \
-                  "0.22421, 0.26357, 0.44878, 1.069", \
-                  "0.58739, 0.60828, 0.70182, 1.0937", \
-                  "2.1325, 1.9975, 1.8101, 2.0091", \
-                  "3.96, 3.7391, 3.2598, 3.0889");
+          values ("0.1826, 0.24554, 0.46337, 1.0813", \
+                  "0.22419, 0.26355, 0.44878, 1.069", \
+                  "0.58731, 0.60822, 0.70177, 1.0937", \
+                  "2.1323, 1.9973, 1.81, 2.009", \
+                  "3.9597, 3.7388, 3.2596, 3.0888");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.1296, 1.2637, 1.7267, 2.8188", \
-                  "0.96801, 1.0953, 1.375, 2.1917", \
-                  "0.37845, 0.43712, 0.60259, 0.97065", \
-                  "0.35858, 0.40806, 0.54634, 0.82469", \
-                  "0.3537, 0.39926, 0.52836, 0.79158");
+                  "0.96851, 1.0955, 1.3751, 2.1918", \
+                  "0.37835, 0.43708, 0.6026, 0.97065", \
+                  "0.35859, 0.40806, 0.54633, 0.82471", \
+                  "0.35372, 0.39926, 0.52831, 0.79156");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.15806, 0.20028, 0.34919, 0.77105", \
-                  "0.14787, 0.1944, 0.33756, 0.75811", \
-                  "0.17269, 0.21466, 0.33741, 1.2295", \
-                  "0.15123, 0.18294, 0.25875, 0.43352", \
-                  "0.14962, 0.18493, 0.2639, 0.42492");
+          values ("0.15806, 0.20029, 0.34919, 0.77105", \
+                  "0.14796, 0.19441, 0.33756, 0.75811", \
+                  "0.17293, 0.21467, 0.33748, 1.2296", \
+                  "0.151, 0.18309, 0.25874, 0.43351", \
+                  "0.14928, 0.18492, 0.26398, 0.42494");
         }
       }
       timing () {
@@ -886,11 +886,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.9118, 3.0033, 3.3274, 4.1002", \
-                  "2.5349, 2.6142, 2.8662, 3.5503", \
-                  "1.9173, 1.9919, 2.1502, 2.591", \
-                  "0.98792, 0.8236, 0.49201, 0.40585", \
-                  "2.018, 1.7849, 1.1758, 0.6348");
+          values ("2.9113, 3.0031, 3.3273, 4.1001", \
+                  "2.5344, 2.6139, 2.8661, 3.5503", \
+                  "1.9165, 1.9914, 2.1501, 2.591", \
+                  "0.98477, 0.82163, 0.49151, 0.40578", \
+                  "2.0133, 1.7812, 1.1745, 0.6345");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -907,11 +907,11 @@ library (plaq_ss) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.017178, 0.023653, 0.046734, 0.11345", \
-                  "0.012427, 0.01781, 0.038342, 0.10067", \
-                  "0.0092816, 0.01289, 0.027865, 0.082092", \
-                  "0.0078189, 0.010542, 0.02118, 0.059347", \
-                  "0.0074247, 0.0099145, 0.019409, 0.051988");
+          values ("0.01718, 0.023654, 0.046736, 0.11345", \
+                  "0.012429, 0.017812, 0.038344, 0.10067", \
+                  "0.0092829, 0.012891, 0.027867, 0.082094", \
+                  "0.0078197, 0.010544, 0.021182, 0.059349", \
+                  "0.0074255, 0.0099155, 0.019411, 0.05199");
         }
       }
     }
@@ -919,7 +919,7 @@ library (plaq_ss) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.0043099;
+      capacitance : 0.00431083;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -929,38 +929,38 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.17687, 0.22639, 0.39532, 0.86785", \
-                  "0.40865, 0.46364, 0.6291, 1.1066", \
-                  "0.8416, 0.95305, 1.2395, 1.7655", \
-                  "1.5841, 1.8127, 2.3812, 3.3717", \
-                  "2.0747, 2.402, 3.2047, 4.569");
+          values ("0.17689, 0.22641, 0.39534, 0.86787", \
+                  "0.40867, 0.46366, 0.62913, 1.1066", \
+                  "0.84165, 0.9531, 1.2395, 1.7655", \
+                  "1.5842, 1.8128, 2.3813, 3.3717", \
+                  "2.0748, 2.4021, 3.2048, 4.569");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.17796, 0.24139, 0.45984, 1.0783", \
-                  "0.23838, 0.27189, 0.44849, 1.0655", \
-                  "0.62997, 0.64049, 0.72091, 1.0977", \
-                  "2.2401, 2.0833, 1.8602, 2.0334", \
-                  "4.1182, 3.8632, 3.3373, 3.126");
+          values ("0.17797, 0.24139, 0.45984, 1.0783", \
+                  "0.23836, 0.27187, 0.44849, 1.0655", \
+                  "0.62989, 0.64042, 0.72087, 1.0977", \
+                  "2.2398, 2.0831, 1.8601, 2.0334", \
+                  "4.1179, 3.8629, 3.3371, 3.1259");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.128, 1.2629, 1.7289, 2.8348", \
-                  "1.0949, 1.1844, 1.444, 2.2413", \
-                  "0.39356, 0.45033, 0.61241, 0.9813", \
-                  "0.36779, 0.41572, 0.5511, 0.82702", \
-                  "0.3626, 0.40667, 0.53291, 0.79362");
+                  "1.0949, 1.1845, 1.4441, 2.2413", \
+                  "0.39357, 0.45036, 0.61246, 0.98132", \
+                  "0.3678, 0.41574, 0.55111, 0.82702", \
+                  "0.36263, 0.40668, 0.53289, 0.79361");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.15811, 0.20018, 0.34856, 0.77085", \
-                  "0.15766, 0.19927, 0.34198, 0.76093", \
-                  "0.17946, 0.21961, 0.34751, 1.2527", \
-                  "0.14986, 0.1802, 0.25838, 0.43564", \
-                  "0.14786, 0.18108, 0.26157, 0.42536");
+          values ("0.15811, 0.20019, 0.34856, 0.77085", \
+                  "0.15766, 0.19928, 0.34199, 0.76094", \
+                  "0.17944, 0.21983, 0.34774, 1.2527", \
+                  "0.14979, 0.18018, 0.25822, 0.43563", \
+                  "0.14769, 0.18118, 0.26169, 0.42537");
         }
       }
       timing () {
@@ -969,11 +969,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.905, 2.9994, 3.3256, 4.0992", \
-                  "2.4786, 2.5808, 2.854, 3.5466", \
-                  "1.786, 1.8912, 2.093, 2.5712", \
-                  "0.92998, 0.77337, 0.46076, 0.38974", \
-                  "1.9229, 1.7021, 1.1242, 0.61");
+          values ("2.9045, 2.9992, 3.3256, 4.0992", \
+                  "2.4781, 2.5805, 2.854, 3.5466", \
+                  "1.7852, 1.8907, 2.0929, 2.5712", \
+                  "0.9272, 0.77168, 0.46024, 0.38966", \
+                  "1.919, 1.6989, 1.1231, 0.6099");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -990,11 +990,11 @@ library (plaq_ss) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.016018, 0.022472, 0.04556, 0.11237", \
-                  "0.011508, 0.016726, 0.037117, 0.099501", \
-                  "0.0087967, 0.012284, 0.026959, 0.080852", \
-                  "0.0075326, 0.010183, 0.020639, 0.058488", \
-                  "0.0071949, 0.0096246, 0.018975, 0.051308");
+          values ("0.016019, 0.022473, 0.045562, 0.11237", \
+                  "0.011509, 0.016727, 0.037119, 0.099502", \
+                  "0.0087971, 0.012284, 0.026961, 0.080854", \
+                  "0.0075328, 0.010183, 0.02064, 0.05849", \
+                  "0.007195, 0.0096249, 0.018975, 0.051309");
         }
       }
     }

@@ -87,7 +87,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000803631;
+      capacitance : 0.000811247;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -112,9 +112,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.24102, 1.4432, 6.08", \
-                  "0.36302, 1.6393, 6.2646", \
-                  "-0.17845, 1.2448, 5.7015");
+          values ("0.25308, 1.4688, 6.1911", \
+                  "0.42363, 1.6859, 6.3658", \
+                  "-0.026693, 1.3825, 5.8548");
         }
       }
     }
@@ -122,7 +122,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000813061;
+      capacitance : 0.000813742;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -147,9 +147,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.24102, 1.4261, 6.0133", \
-                  "0.36302, 1.616, 6.2139", \
-                  "-0.33021, 1.2448, 5.7015");
+          values ("0.24705, 1.4517, 6.1244", \
+                  "0.39333, 1.6626, 6.3405", \
+                  "-0.17845, 1.2448, 5.8548");
         }
       }
     }
@@ -158,13 +158,13 @@ library (plaq_tt) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00447392;
+      capacitance : 0.00473827;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00287353;
+      capacitance : 0.00300579;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -174,38 +174,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10911, 0.13868, 0.2412, 0.53204", \
-                  "0.29761, 0.35072, 0.47972, 0.77048", \
-                  "0.58518, 0.70001, 0.96918, 1.4209", \
-                  "1.0155, 1.2576, 1.8098, 2.6995", \
-                  "1.2515, 1.5989, 2.381, 3.6204");
+          values ("0.11207, 0.14168, 0.2443, 0.53531", \
+                  "0.30334, 0.35532, 0.4828, 0.77368", \
+                  "0.597, 0.7091, 0.9751, 1.4245", \
+                  "1.0385, 1.2749, 1.8207, 2.706", \
+                  "1.2831, 1.6232, 2.3959, 3.629");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.08168, 0.12199, 0.26367, 0.66744", \
-                  "0.18993, 0.21168, 0.29713, 0.66344", \
-                  "0.67632, 0.63531, 0.66439, 0.85963", \
-                  "2.5167, 2.3686, 2.0661, 1.979", \
-                  "4.5291, 4.296, 3.8097, 3.2633");
+          values ("0.08473, 0.12525, 0.26687, 0.67061", \
+                  "0.18988, 0.21186, 0.29883, 0.66652", \
+                  "0.66739, 0.63037, 0.66332, 0.86048", \
+                  "2.4972, 2.3531, 2.0572, 1.9775", \
+                  "4.5007, 4.2744, 3.7968, 3.2585");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.45954, 0.50535, 0.59046, 0.75337", \
-                  "0.04349, 0.09493, 0.23941, 0.57401", \
-                  "0.04069, 0.08472, 0.18949, 0.37669", \
-                  "0.04369, 0.08496, 0.18324, 0.35729", \
-                  "0.04465, 0.0838, 0.17742, 0.34437");
+          values ("0.46821, 0.50926, 0.5923, 0.75467", \
+                  "0.04693, 0.09825, 0.24272, 0.57648", \
+                  "0.04332, 0.08693, 0.19105, 0.37772", \
+                  "0.04586, 0.08683, 0.18459, 0.35817", \
+                  "0.04651, 0.0855, 0.17871, 0.34521");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.51813, 0.07282, 0.11794, 0.22354", \
-                  "0.14097, 0.17512, 0.29048, 0.40493", \
-                  "0.1221, 0.13741, 0.17067, 0.24466", \
-                  "0.11622, 0.13108, 0.16474, 0.2293", \
-                  "0.1146, 0.13103, 0.16776, 0.23525");
+          values ("0.52382, 0.07464, 0.11926, 0.22515", \
+                  "0.14533, 0.18198, 0.29697, 0.40631", \
+                  "0.12413, 0.13898, 0.17157, 0.24537", \
+                  "0.11831, 0.13257, 0.16552, 0.22979", \
+                  "0.11672, 0.13261, 0.16855, 0.23578");
         }
       }
       timing () {
@@ -214,11 +214,11 @@ library (plaq_tt) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9634, 2.0476, 2.3776, 3.1955", \
-                  "1.6022, 1.685, 1.9293, 2.6036", \
-                  "1.109, 1.1583, 1.2822, 1.6963", \
-                  "-0.42962, -0.6582, -0.98568, -0.98809", \
-                  "-0.2762, -0.6657, -1.3308, -1.7631");
+          values ("1.9663, 2.0514, 2.3818, 3.1989", \
+                  "1.6073, 1.6884, 1.9326, 2.6068", \
+                  "1.1112, 1.1595, 1.2839, 1.6986", \
+                  "-0.45101, -0.67073, -0.98891, -0.98696", \
+                  "-0.3112, -0.6876, -1.3388, -1.7639");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -235,11 +235,11 @@ library (plaq_tt) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.013721, 0.021387, 0.049401, 0.13186", \
-                  "0.0090217, 0.014201, 0.036644, 0.11188", \
-                  "0.0073646, 0.010887, 0.025974, 0.083694", \
-                  "0.0065775, 0.0093816, 0.020813, 0.061249", \
-                  "0.0063003, 0.0089135, 0.019369, 0.054846");
+          values ("0.014485, 0.022167, 0.050214, 0.13273", \
+                  "0.0095945, 0.014828, 0.037404, 0.11271", \
+                  "0.0078181, 0.011353, 0.026518, 0.084415", \
+                  "0.0069637, 0.0097621, 0.021221, 0.061754", \
+                  "0.0066566, 0.0092629, 0.019735, 0.055281");
         }
       }
     }
@@ -247,7 +247,7 @@ library (plaq_tt) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.0029015;
+      capacitance : 0.00302763;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -257,38 +257,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10855, 0.13811, 0.24063, 0.53145", \
-                  "0.29679, 0.35001, 0.47918, 0.76992", \
-                  "0.58377, 0.69886, 0.96833, 1.4203", \
-                  "1.0132, 1.2557, 1.8084, 2.6986", \
-                  "1.2484, 1.5963, 2.3793, 3.6193");
+          values ("0.11193, 0.14153, 0.24412, 0.53509", \
+                  "0.30329, 0.35524, 0.48267, 0.77352", \
+                  "0.59715, 0.70915, 0.97505, 1.4244", \
+                  "1.0391, 1.2753, 1.8209, 2.7061", \
+                  "1.2839, 1.6238, 2.3962, 3.6291");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.0817, 0.12196, 0.26367, 0.66745", \
-                  "0.19073, 0.21236, 0.29742, 0.66345", \
-                  "0.67864, 0.63705, 0.66544, 0.86008", \
-                  "2.5211, 2.3723, 2.0686, 1.9802", \
-                  "4.5356, 4.3013, 3.8131, 3.2652");
+          values ("0.08461, 0.12515, 0.26677, 0.67052", \
+                  "0.1895, 0.21161, 0.29867, 0.66642", \
+                  "0.66633, 0.62958, 0.6629, 0.86028", \
+                  "2.4944, 2.3512, 2.056, 1.9769", \
+                  "4.4965, 4.2714, 3.795, 3.2575");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.46437, 0.50649, 0.59138, 0.7537", \
-                  "0.04367, 0.09526, 0.23999, 0.57451", \
-                  "0.04072, 0.08475, 0.18949, 0.37667", \
-                  "0.04372, 0.08492, 0.18316, 0.3572", \
-                  "0.0448, 0.0838, 0.17733, 0.34427");
+          values ("0.46852, 0.50908, 0.59204, 0.75437", \
+                  "0.0462, 0.09754, 0.24201, 0.57601", \
+                  "0.04258, 0.08629, 0.19057, 0.37735", \
+                  "0.04502, 0.08612, 0.18407, 0.35781", \
+                  "0.04567, 0.08474, 0.17809, 0.34483");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.52244, 0.07277, 0.11781, 0.22362", \
-                  "0.14209, 0.17656, 0.29167, 0.40496", \
-                  "0.12247, 0.13762, 0.17076, 0.24471", \
-                  "0.11635, 0.13118, 0.16479, 0.22933", \
-                  "0.11463, 0.13106, 0.16779, 0.23528");
+          values ("0.52521, 0.07461, 0.11923, 0.225", \
+                  "0.14514, 0.18131, 0.29657, 0.40636", \
+                  "0.1242, 0.13898, 0.1716, 0.24531", \
+                  "0.11811, 0.13266, 0.16558, 0.22981", \
+                  "0.11655, 0.13274, 0.16861, 0.23584");
         }
       }
       timing () {
@@ -297,11 +297,11 @@ library (plaq_tt) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9605, 2.0461, 2.377, 3.1953", \
-                  "1.5781, 1.6715, 1.9246, 2.6022", \
-                  "1.0753, 1.1344, 1.2703, 1.691", \
-                  "-0.43398, -0.66266, -0.9886, -0.98995", \
-                  "-0.2866, -0.6748, -1.3359, -1.7657");
+          values ("1.9632, 2.0497, 2.381, 3.1985", \
+                  "1.5838, 1.675, 1.9277, 2.6053", \
+                  "1.0782, 1.1359, 1.272, 1.6932", \
+                  "-0.45456, -0.67455, -0.99172, -0.9889", \
+                  "-0.3199, -0.6955, -1.3436, -1.7664");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -318,11 +318,11 @@ library (plaq_tt) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.013562, 0.021226, 0.049237, 0.1317", \
-                  "0.0089025, 0.014078, 0.036497, 0.11172", \
-                  "0.0072577, 0.010788, 0.02587, 0.083561", \
-                  "0.0064712, 0.0092918, 0.020729, 0.061152", \
-                  "0.0061945, 0.0088267, 0.019291, 0.054761");
+          values ("0.014379, 0.022053, 0.050088, 0.13259", \
+                  "0.0095354, 0.014757, 0.037312, 0.1126", \
+                  "0.0077861, 0.011305, 0.026454, 0.084334", \
+                  "0.0069566, 0.0097296, 0.021171, 0.061696", \
+                  "0.006659, 0.009236, 0.01969, 0.055229");
         }
       }
     }
@@ -353,7 +353,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000699456;
+      capacitance : 0.000764364;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -378,7 +378,7 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25308, 1.4859, 6.2577", \
+          values ("0.25308, 1.4945, 6.2799", \
                   "0.39333, 1.7091, 6.4164", \
                   "-0.17845, 1.3825, 5.8548");
         }
@@ -388,7 +388,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000794769;
+      capacitance : 0.000836945;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -413,9 +413,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.24102, 1.4432, 6.0578", \
-                  "0.33271, 1.6393, 6.2646", \
-                  "-0.33021, 1.2448, 5.7015");
+          values ("0.22896, 1.4176, 5.9911", \
+                  "0.30241, 1.6393, 6.2393", \
+                  "-0.48197, 1.2448, 5.7015");
         }
       }
     }
@@ -423,7 +423,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00087079;
+      capacitance : 0.000824954;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -448,9 +448,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-6.7782, -3.6667, -7.6667", \
-                  "0.12057, 1.4066, 5.6318", \
-                  "-0.48197, 0.9694, 5.2415");
+          values ("0.16866, 1.1783, 4.9914", \
+                  "0.30241, 1.5229, 5.9102", \
+                  "-0.17845, 1.1071, 5.5482");
         }
       }
     }
@@ -458,7 +458,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000749335;
+      capacitance : 0.000831338;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -483,9 +483,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25911, 1.4859, 6.241", \
-                  "0.2418, 1.5229, 5.9102", \
-                  "-0.93724, 0.83171, 5.0882");
+          values ("0.25308, 1.4688, 6.1466", \
+                  "0.21149, 1.4764, 5.7837", \
+                  "-0.78548, 0.83171, 5.0882");
         }
       }
     }
@@ -494,13 +494,13 @@ library (plaq_tt) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00519344;
+      capacitance : 0.005868;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00557202;
+      capacitance : 0.00579378;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -510,38 +510,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12832, 0.16072, 0.27297, 0.5909", \
-                  "0.32753, 0.37737, 0.50517, 0.82462", \
-                  "0.64034, 0.74528, 1.0055, 1.4653", \
-                  "1.1208, 1.3405, 1.8661, 2.749", \
-                  "1.3981, 1.7125, 2.4544, 3.6757");
+          values ("0.13233, 0.16474, 0.27702, 0.59502", \
+                  "0.33357, 0.38246, 0.50891, 0.82862", \
+                  "0.65207, 0.75494, 1.0121, 1.4696", \
+                  "1.1445, 1.359, 1.878, 2.7562", \
+                  "1.431, 1.738, 2.4707, 3.6852");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10433, 0.14798, 0.29877, 0.72774", \
-                  "0.19237, 0.21476, 0.31349, 0.71573", \
-                  "0.64116, 0.61559, 0.6592, 0.86669", \
-                  "2.4381, 2.307, 2.0249, 1.9581", \
-                  "4.4146, 4.2086, 3.7523, 3.225");
+          values ("0.10855, 0.1521, 0.30282, 0.73177", \
+                  "0.19352, 0.21587, 0.31633, 0.71981", \
+                  "0.63531, 0.61299, 0.65953, 0.86856", \
+                  "2.422, 2.2944, 2.0178, 1.958", \
+                  "4.3904, 4.1895, 3.741, 3.222");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.78257, 0.84083, 1.0207, 1.4405", \
-                  "0.35661, 0.49631, 0.73414, 1.1093", \
-                  "0.15973, 0.2114, 0.34361, 0.59552", \
-                  "0.15535, 0.2019, 0.31968, 0.53838", \
-                  "0.15433, 0.19828, 0.30977, 0.51824");
+          values ("0.78938, 0.84694, 1.0263, 1.4458", \
+                  "0.38627, 0.51489, 0.74306, 1.1159", \
+                  "0.16802, 0.21832, 0.34857, 0.59922", \
+                  "0.16337, 0.20842, 0.32433, 0.54156", \
+                  "0.16194, 0.20451, 0.31425, 0.52129");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.08012, 0.10582, 0.20966, 0.4887", \
-                  "0.35032, 0.38276, 0.1776, 0.45133", \
-                  "0.16576, 0.18854, 0.24972, 0.43696", \
-                  "0.14441, 0.16414, 0.21475, 0.3233", \
-                  "0.14183, 0.16341, 0.21756, 0.32393");
+          values ("0.08307, 0.1093, 0.21307, 0.49185", \
+                  "0.35617, 0.37738, 0.17974, 0.45521", \
+                  "0.16921, 0.18958, 0.25192, 0.44073", \
+                  "0.14647, 0.1655, 0.21509, 0.32418", \
+                  "0.14266, 0.16373, 0.21788, 0.32477");
         }
       }
       timing () {
@@ -550,11 +550,11 @@ library (plaq_tt) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9847, 2.0736, 2.4049, 3.2168", \
-                  "1.6285, 1.7056, 1.9498, 2.6228", \
-                  "1.1251, 1.1684, 1.2933, 1.7092", \
-                  "-0.52015, -0.71136, -0.99879, -0.98121", \
-                  "-0.4318, -0.7629, -1.3661, -1.7644");
+          values ("1.9953, 2.0835, 2.4134, 3.223", \
+                  "1.6672, 1.7313, 1.9632, 2.6303", \
+                  "1.1824, 1.2102, 1.3167, 1.7219", \
+                  "-0.53017, -0.71545, -0.9966, -0.97592", \
+                  "-0.4448, -0.7693, -1.366, -1.76");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -571,11 +571,11 @@ library (plaq_tt) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.016957, 0.024792, 0.053294, 0.13699", \
-                  "0.011222, 0.016808, 0.040438, 0.1171", \
-                  "0.0088308, 0.012537, 0.028228, 0.088157", \
-                  "0.0077345, 0.010644, 0.022316, 0.063575", \
-                  "0.0073748, 0.010075, 0.020695, 0.05667");
+          values ("0.018232, 0.026092, 0.054635, 0.13836", \
+                  "0.012202, 0.017866, 0.041654, 0.11839", \
+                  "0.0096104, 0.013356, 0.029157, 0.089299", \
+                  "0.0084232, 0.011354, 0.023075, 0.064449", \
+                  "0.0080365, 0.010754, 0.02141, 0.057463");
         }
       }
     }
@@ -583,7 +583,7 @@ library (plaq_tt) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00415168;
+      capacitance : 0.00432927;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -593,38 +593,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.13174, 0.16198, 0.27012, 0.58816", \
-                  "0.34217, 0.38699, 0.5042, 0.82189", \
-                  "0.68878, 0.78232, 1.0218, 1.4624", \
-                  "1.2457, 1.4375, 1.921, 2.7618", \
-                  "1.5883, 1.8602, 2.5402, 3.7079");
+          values ("0.13168, 0.16201, 0.27422, 0.59206", \
+                  "0.34237, 0.38702, 0.50674, 0.82606", \
+                  "0.68956, 0.78275, 1.0218, 1.4674", \
+                  "1.2475, 1.4386, 1.9213, 2.7616", \
+                  "1.5908, 1.8619, 2.5407, 3.7077");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.11077, 0.15186, 0.2971, 0.72612", \
-                  "0.21072, 0.23048, 0.32263, 0.71402", \
-                  "0.64974, 0.63267, 0.68295, 0.867", \
-                  "2.4205, 2.2975, 2.0329, 1.9946", \
-                  "4.3751, 4.1825, 3.7482, 3.2572");
+          values ("0.11391, 0.15132, 0.30214, 0.73109", \
+                  "0.21643, 0.23517, 0.31647, 0.71911", \
+                  "0.65898, 0.64167, 0.68961, 0.86927", \
+                  "2.4366, 2.3111, 2.0434, 2.0025", \
+                  "4.3991, 4.2019, 3.7618, 3.2673");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.78125, 0.83956, 1.0196, 1.4405", \
-                  "0.3638, 0.50071, 0.73601, 1.1102", \
-                  "0.16146, 0.21252, 0.34415, 0.59573", \
-                  "0.15662, 0.20278, 0.32021, 0.53865", \
-                  "0.15566, 0.19919, 0.31035, 0.51856");
+          values ("0.78739, 0.84498, 1.0246, 1.4446", \
+                  "0.38527, 0.51421, 0.74232, 1.1147", \
+                  "0.16754, 0.21753, 0.3476, 0.59808", \
+                  "0.16148, 0.20678, 0.32305, 0.54049", \
+                  "0.16026, 0.20295, 0.31303, 0.52031");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.08041, 0.10597, 0.20984, 0.48886", \
-                  "0.34601, 0.37692, 0.17728, 0.45148", \
-                  "0.16109, 0.18432, 0.24731, 0.43542", \
-                  "0.14063, 0.16043, 0.21276, 0.32228", \
-                  "0.13811, 0.15984, 0.21556, 0.32279");
+          values ("0.0826, 0.10878, 0.21262, 0.49144", \
+                  "0.34951, 0.36981, 0.17898, 0.45454", \
+                  "0.16366, 0.18512, 0.2482, 0.43688", \
+                  "0.14196, 0.16236, 0.21337, 0.32294", \
+                  "0.13961, 0.16074, 0.21638, 0.32349");
         }
       }
       timing () {
@@ -633,11 +633,11 @@ library (plaq_tt) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9799, 2.0698, 2.4021, 3.2147", \
-                  "1.6057, 1.6915, 1.9435, 2.6197", \
-                  "1.0935, 1.1453, 1.2806, 1.7027", \
-                  "-0.51665, -0.7106, -1.0005, -0.98382", \
-                  "-0.4286, -0.7626, -1.3675, -1.767");
+          values ("1.9846, 2.0773, 2.4109, 3.2217", \
+                  "1.5797, 1.6773, 1.9425, 2.624", \
+                  "1.0476, 1.1103, 1.2637, 1.6977", \
+                  "-0.55003, -0.73436, -1.01, -0.98502", \
+                  "-0.4889, -0.8071, -1.3883, -1.772");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -654,11 +654,11 @@ library (plaq_tt) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.018785, 0.026626, 0.054924, 0.1377", \
-                  "0.012432, 0.018144, 0.041635, 0.11739", \
-                  "0.0096858, 0.013564, 0.029393, 0.088408", \
-                  "0.0084036, 0.011491, 0.023342, 0.06447", \
-                  "0.0080485, 0.01092, 0.021719, 0.057694");
+          values ("0.019198, 0.027049, 0.05537, 0.13818", \
+                  "0.012784, 0.018491, 0.041981, 0.11779", \
+                  "0.010025, 0.013892, 0.029713, 0.088736", \
+                  "0.0087576, 0.01183, 0.023659, 0.06478", \
+                  "0.0084013, 0.011259, 0.022033, 0.05799");
         }
       }
     }
@@ -689,7 +689,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000956968;
+      capacitance : 0.000956966;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -724,7 +724,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000959042;
+      capacitance : 0.000959041;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -830,13 +830,13 @@ library (plaq_tt) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00588872;
+      capacitance : 0.00588922;
     }
     pin (Y) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.0043481;
+      capacitance : 0.00434915;
       max_capacitance : 0.03;
       function : "IQ";
       three_state : "!PC";
@@ -846,38 +846,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.14177, 0.17493, 0.28875, 0.6088", \
-                  "0.35007, 0.39623, 0.51922, 0.84115", \
-                  "0.69699, 0.79092, 1.0348, 1.4831", \
-                  "1.2551, 1.4466, 1.9317, 2.785", \
-                  "1.5987, 1.8699, 2.5507, 3.7275");
+          values ("0.14178, 0.17494, 0.28876, 0.60881", \
+                  "0.35008, 0.39624, 0.51923, 0.84116", \
+                  "0.69701, 0.79094, 1.0348, 1.4831", \
+                  "1.2552, 1.4466, 1.9318, 2.785", \
+                  "1.5988, 1.87, 2.5508, 3.7276");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12308, 0.16716, 0.31881, 0.74883", \
-                  "0.21313, 0.23255, 0.33316, 0.73659", \
-                  "0.64868, 0.63273, 0.68053, 0.88554", \
-                  "2.4203, 2.2959, 2.026, 1.9797", \
-                  "4.3766, 4.1824, 3.7422, 3.2381");
+          values ("0.12309, 0.16716, 0.31881, 0.74883", \
+                  "0.21313, 0.23254, 0.33316, 0.73659", \
+                  "0.64864, 0.6327, 0.68051, 0.88553", \
+                  "2.4202, 2.2957, 2.0259, 1.9796", \
+                  "4.3764, 4.1822, 3.7421, 3.238");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.797, 0.85252, 1.0307, 1.4511", \
-                  "0.34685, 0.49483, 0.73246, 1.108", \
-                  "0.19278, 0.23732, 0.35934, 0.60454", \
-                  "0.18822, 0.22838, 0.33739, 0.54933", \
-                  "0.18762, 0.22521, 0.32825, 0.52977");
+                  "0.34698, 0.49493, 0.73249, 1.108", \
+                  "0.19279, 0.23729, 0.35935, 0.60454", \
+                  "0.18822, 0.22829, 0.33737, 0.54932", \
+                  "0.18762, 0.22512, 0.3282, 0.52974");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.09479, 0.12166, 0.22647, 0.50485", \
-                  "0.28414, 0.31406, 0.1858, 0.45726", \
-                  "0.13125, 0.15909, 0.23078, 0.41785", \
-                  "0.12035, 0.14566, 0.20217, 0.31614", \
-                  "0.11858, 0.1448, 0.2019, 0.31687");
+          values ("0.09479, 0.12166, 0.22648, 0.50485", \
+                  "0.28434, 0.31418, 0.1858, 0.45726", \
+                  "0.13135, 0.1593, 0.23059, 0.41784", \
+                  "0.12044, 0.14568, 0.20201, 0.31621", \
+                  "0.11862, 0.14477, 0.20216, 0.31678");
         }
       }
       timing () {
@@ -886,11 +886,11 @@ library (plaq_tt) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9924, 2.0821, 2.4133, 3.2232", \
+          values ("1.9923, 2.082, 2.4133, 3.2232", \
                   "1.6393, 1.7134, 1.9559, 2.6281", \
-                  "1.1367, 1.1763, 1.2986, 1.7134", \
-                  "-0.53914, -0.72285, -1.0011, -0.97868", \
-                  "-0.4627, -0.7834, -1.3735, -1.7638");
+                  "1.1366, 1.1763, 1.2986, 1.7134", \
+                  "-0.53955, -0.7231, -1.0012, -0.97869", \
+                  "-0.4631, -0.7837, -1.3736, -1.7638");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -907,11 +907,11 @@ library (plaq_tt) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.020279, 0.02825, 0.056993, 0.141", \
-                  "0.01348, 0.019373, 0.043612, 0.12074", \
-                  "0.010465, 0.014389, 0.030499, 0.0912", \
-                  "0.0091015, 0.012198, 0.024118, 0.065729", \
-                  "0.0087282, 0.011603, 0.022436, 0.058659");
+          values ("0.02028, 0.02825, 0.056994, 0.141", \
+                  "0.01348, 0.019374, 0.043613, 0.12074", \
+                  "0.010466, 0.014389, 0.0305, 0.091202", \
+                  "0.0091013, 0.012198, 0.024118, 0.06573", \
+                  "0.0087284, 0.011603, 0.022436, 0.05866");
         }
       }
     }
@@ -919,7 +919,7 @@ library (plaq_tt) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00418683;
+      capacitance : 0.00418791;
       max_capacitance : 0.03;
       function : "IQN";
       three_state : "!PC";
@@ -929,38 +929,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.13299, 0.16622, 0.28024, 0.60077", \
-                  "0.33909, 0.38651, 0.51136, 0.83285", \
-                  "0.6784, 0.77481, 1.0225, 1.4742", \
-                  "1.2208, 1.4179, 1.9112, 2.7707", \
-                  "1.5521, 1.8313, 2.5239, 3.7095");
+          values ("0.133, 0.16622, 0.28025, 0.60078", \
+                  "0.3391, 0.38652, 0.51137, 0.83286", \
+                  "0.67843, 0.77483, 1.0225, 1.4742", \
+                  "1.2209, 1.418, 1.9113, 2.7708", \
+                  "1.5522, 1.8314, 2.5239, 3.7095");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12148, 0.16539, 0.31753, 0.7478", \
-                  "0.22633, 0.24283, 0.33657, 0.73524", \
-                  "0.6865, 0.66132, 0.69669, 0.8923", \
-                  "2.5039, 2.3615, 2.0682, 2.0004", \
-                  "4.5007, 4.2781, 3.8023, 3.2711");
+          values ("0.12148, 0.16538, 0.31752, 0.74781", \
+                  "0.22633, 0.24283, 0.33656, 0.73524", \
+                  "0.68646, 0.66129, 0.69667, 0.89229", \
+                  "2.5038, 2.3613, 2.0681, 2.0003", \
+                  "4.5004, 4.2779, 3.8022, 3.271");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.79605, 0.85181, 1.0317, 1.4551", \
-                  "0.43464, 0.54647, 0.75754, 1.1235", \
-                  "0.20315, 0.24621, 0.36532, 0.60833", \
-                  "0.19726, 0.23576, 0.34174, 0.55154", \
-                  "0.19681, 0.23272, 0.33259, 0.53192");
+                  "0.43487, 0.54653, 0.75757, 1.1235", \
+                  "0.20319, 0.24622, 0.36534, 0.60835", \
+                  "0.1973, 0.23574, 0.34174, 0.55154", \
+                  "0.19685, 0.23269, 0.33257, 0.53189");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.09458, 0.12146, 0.22654, 0.50519", \
-                  "0.29628, 0.18554, 0.18343, 0.46285", \
-                  "0.13182, 0.15768, 0.23367, 0.42305", \
-                  "0.11897, 0.14279, 0.20132, 0.31563", \
-                  "0.11682, 0.14175, 0.2006, 0.31625");
+                  "0.29631, 0.18569, 0.18344, 0.46286", \
+                  "0.13199, 0.158, 0.23359, 0.42303", \
+                  "0.11899, 0.14293, 0.20121, 0.31571", \
+                  "0.11684, 0.14184, 0.20035, 0.31618");
         }
       }
       timing () {
@@ -971,9 +971,9 @@ library (plaq_tt) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.9829, 2.0766, 2.4111, 3.222", \
                   "1.5591, 1.6647, 1.9374, 2.6226", \
-                  "1.0207, 1.0895, 1.252, 1.6922", \
-                  "-0.554, -0.73847, -1.0127, -0.98655", \
-                  "-0.4973, -0.8152, -1.3932, -1.7744");
+                  "1.0206, 1.0894, 1.252, 1.6922", \
+                  "-0.55432, -0.73868, -1.0128, -0.98659", \
+                  "-0.4979, -0.8154, -1.3934, -1.7744");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -990,11 +990,11 @@ library (plaq_tt) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.019038, 0.026991, 0.055732, 0.13981", \
-                  "0.012703, 0.01841, 0.042318, 0.11944", \
-                  "0.010089, 0.013894, 0.029708, 0.089955", \
-                  "0.0088897, 0.01191, 0.023636, 0.06493", \
-                  "0.0085592, 0.01137, 0.022043, 0.058009");
+          values ("0.019038, 0.026991, 0.055733, 0.13981", \
+                  "0.012703, 0.018411, 0.042319, 0.11944", \
+                  "0.010089, 0.013894, 0.029708, 0.089956", \
+                  "0.0088888, 0.011909, 0.023636, 0.064931", \
+                  "0.0085588, 0.01137, 0.022043, 0.058009");
         }
       }
     }

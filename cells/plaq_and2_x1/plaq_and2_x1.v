@@ -15,8 +15,8 @@ module plaq_and2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
   notif1 (Y_N, held, PC);
 
   specify
-    (PC => Y) = (1.866, 0.320, 0.000, 1.866, 0.000, 0.320);
-    (PC => Y_N) = (1.921, 0.320, 0.000, 1.921, 0.000, 0.320);
+    (PC => Y) = (1.878, 0.324, 0.000, 1.878, 0.000, 0.324);
+    (PC => Y_N) = (1.921, 0.323, 0.000, 1.921, 0.000, 0.323);
     $setup(posedge A, posedge PC, 0.000);
     $hold(posedge PC, posedge A, 14.333);
     $hold(posedge PC, negedge A, 1.709);
@@ -25,9 +25,9 @@ module plaq_and2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
     $hold(posedge PC, negedge A_N, 1.639);
     $setup(posedge B, posedge PC, 0.000);
     $hold(posedge PC, posedge B, 14.333);
-    $hold(posedge PC, negedge B, 1.407);
+    $hold(posedge PC, negedge B, 1.523);
     $setup(posedge B_N, posedge PC, 0.000);
     $hold(posedge PC, posedge B_N, 14.333);
-    $hold(posedge PC, negedge B_N, 1.523);
+    $hold(posedge PC, negedge B_N, 1.476);
   endspecify
 endmodule

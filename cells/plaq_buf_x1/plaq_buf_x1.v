@@ -15,13 +15,13 @@ module plaq_buf_x1 (A, A_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
   notif1 (Y_N, held, PC);
 
   specify
-    (PC => Y) = (1.810, 0.183, 0.000, 1.810, 0.000, 0.183);
-    (PC => Y_N) = (1.808, 0.183, 0.000, 1.808, 0.000, 0.183);
+    (PC => Y) = (1.821, 0.185, 0.000, 1.821, 0.000, 0.185);
+    (PC => Y_N) = (1.821, 0.184, 0.000, 1.821, 0.000, 0.184);
     $setup(posedge A, posedge PC, 0.000);
     $hold(posedge PC, posedge A, 14.333);
-    $hold(posedge PC, negedge A, 1.639);
+    $hold(posedge PC, negedge A, 1.686);
     $setup(posedge A_N, posedge PC, 0.000);
     $hold(posedge PC, posedge A_N, 14.333);
-    $hold(posedge PC, negedge A_N, 1.616);
+    $hold(posedge PC, negedge A_N, 1.663);
   endspecify
 endmodule
