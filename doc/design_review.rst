@@ -156,13 +156,13 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - The arc starts from the residual with the datum at its setup limit, fall events are taken at 20% of the supply, and the Liberty file states both.
      - the project's stand-in for signoff arcs, which uses the same start
-     - the characterisation starts the Z to 0 arc from the residual of plaq_buf_x1 (0.687 V tt, 0.609 V ss, 0.731 V ff) with the datum at its published setup, and the Liberty header states the 20% fall threshold; the stand-in for signoff arcs is not built yet, listed in signoff/pending
+     - the characterisation starts the Z to 0 arc from the residual of plaq_buf_x1 (0.689 V tt, 0.610 V ss, 0.732 V ff) with the datum at its published setup, and the Liberty header states the 20% fall threshold; the stand-in for signoff arcs is not built yet, listed in signoff/pending
    * - 25
      - The capacitance of a three-state output measured as charge over the full swing with PC low is mostly current into PC through the latch pfet, and gives 2.0, 9.8 and 88 fF for ramps of 0.1, 1 and 10 ns.
      - serious
      - It is measured by an AC analysis at the held state with the latch pfet off.
      - a second simulation of one output's capacitance
-     - the characterisation takes the output capacitance from an AC analysis (2.87 fF for Y of plaq_buf_x1 at tt), and benches/models_check.sp, a charge step with every device off, gives 2.50 fF (reports/models_check.md)
+     - the characterisation takes the output capacitance from an AC analysis (3.01 fF for Y of plaq_buf_x1 at tt), and benches/models_check.sp, a charge step with every device off, gives 2.64 fF (reports/models_check.md)
    * - 26
      - The routed block needs fill slices, which the plan first built with the remaining cells. A one-site gap leaves two nwells 0.46 um apart, below nwell.2a (1.27 um), so the block fails DRC, and the pfet bodies of the slices beside the gap lose VPWR.
      - serious
