@@ -126,7 +126,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Each pair is routed as matched parallel wires, and plaq-balance runs on the extracted routed block against the same 2% limit.
      - plaq-balance on the extracted routed block
-     - the routed block's pairs are 8% to 44% apart (reports/routed_block.md); matched routing and plaq-balance are not built yet, listed in signoff/pending
+     - the routed block's pairs are 1.4% to 42% apart (reports/routed_block.md); matched routing is not built and plaq-balance judges the slices only, listed in signoff/pending
    * - 20
      - The first drawing of the slices ran nsdm and psdm to the rails, and the tap swapped them. In a mirrored array a tap's psdm met a neighbour row's psdm corner to corner, and signoff abutment and drc failed nsdm.1, nsdm.2, psdm.1 and psdm.2.
      - serious

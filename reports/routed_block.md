@@ -4,7 +4,7 @@ The routed block plaq_block (block/plaq_block.v) is a four-phase dual-rail datap
 Phase 0 registers the inputs a, b, c and s, phases 1 and 2 form the full sum and carry of a, b and c, and phase 3 masks the sum with the bit that s selects from a two-word ROM column (y) and forms the carry (carry).
 Every slice reads slices of the phase before it, and the ROM column's wordline pair is driven on phase 1 and its bitlines are read on phase 2.
 block/flow.tcl places and routes it with OpenROAD, and block/merge.py merges the DEF with the cells' GDS.
-These figures come from `make block` and `build/venv/bin/python block/report.py` at commit 8a0de97.
+These figures come from `make block` and `build/venv/bin/python block/report.py` at commit 9ce68e7.
 
 ## Instances
 
@@ -12,8 +12,8 @@ These figures come from `make block` and `build/venv/bin/python block/report.py`
 |---|---|
 | plaq_and2_x1 | 3 |
 | plaq_buf_x1 | 8 |
-| plaq_fill_1 | 11 |
-| plaq_fill_2 | 28 |
+| plaq_fill_1 | 9 |
+| plaq_fill_2 | 29 |
 | plaq_rombit0 | 1 |
 | plaq_rombit1 | 1 |
 | plaq_tap | 3 |
@@ -26,14 +26,14 @@ Slices and taps cover 312.8 um2 of it, a utilisation of 65%, and fill slices the
 
 | layer | length (um) |
 |---|---|
-| met1 | 127.0 |
-| met2 | 217.0 |
-| met3 | 315.1 |
-| met4 | 73.4 |
-| total | 732.5 |
+| met1 | 147.6 |
+| met2 | 190.2 |
+| met3 | 246.4 |
+| met4 | 49.2 |
+| total | 633.4 |
 
 The phase band, the phase spines and the supply rails and straps are special wiring and are not counted.
-block/access.py finds 74 of the 74 mcon landings on slice pins on a li1 track crossing of rows 1 to 8.
+block/access.py finds 75 of the 75 mcon landings on slice pins on a li1 track crossing of rows 1 to 8.
 
 ## Pair balance
 
@@ -43,21 +43,21 @@ The router does not match the two nets of a pair (open item plan:review:19).
 
 | driver | Y net | Y_N net | C of Y (fF) | C of Y_N (fF) | imbalance |
 |---|---|---|---|---|---|
-| full_sum (plaq_xor2_x1) | s2 | s2_n | 5.28 | 4.09 | 22.5% |
-| half_carry (plaq_and2_x1) | g1 | g1_n | 5.32 | 9.44 | 43.6% |
-| half_sum (plaq_xor2_x1) | p1 | p1_n | 10.58 | 11.69 | 9.6% |
-| in_a (plaq_buf_x1) | a0 | a0_n | 5.52 | 6.70 | 17.6% |
-| in_b (plaq_buf_x1) | b0 | b0_n | 9.33 | 7.95 | 14.8% |
-| in_c (plaq_buf_x1) | c0 | c0_n | 3.62 | 2.78 | 23.3% |
-| in_s (plaq_buf_x1) | s0 | s0_n | 4.51 | 3.88 | 13.9% |
-| out_carry (plaq_and2_x1) | carry_n | carry | 7.07 | 10.12 | 30.2% |
-| out_sum (plaq_xor2_x1) | y | y_n | 6.19 | 10.82 | 42.8% |
-| pass_c (plaq_buf_x1) | c1 | c1_n | 9.66 | 10.57 | 8.6% |
-| pass_g (plaq_buf_x1) | g2 | g2_n | 3.12 | 2.86 | 8.1% |
-| propagate (plaq_and2_x1) | t2 | t2_n | 5.41 | 6.52 | 17.0% |
-| rom_read (plaq_buf_x1) | r2 | r2_n | 4.64 | 4.07 | 12.4% |
-| word (plaq_buf_x1) | wl | wl_n | 2.76 | 2.08 | 24.5% |
-| rom column (BL, BL_N) | bl | bl_n | 2.52 | 1.24 | 51.0% |
+| full_sum (plaq_xor2_x1) | s2 | s2_n | 4.55 | 4.05 | 11.1% |
+| half_carry (plaq_and2_x1) | g1 | g1_n | 5.91 | 5.99 | 1.4% |
+| half_sum (plaq_xor2_x1) | p1 | p1_n | 6.28 | 6.49 | 3.2% |
+| in_a (plaq_buf_x1) | a0 | a0_n | 5.73 | 5.65 | 1.5% |
+| in_b (plaq_buf_x1) | b0 | b0_n | 7.56 | 7.34 | 2.9% |
+| in_c (plaq_buf_x1) | c0 | c0_n | 3.17 | 2.87 | 9.7% |
+| in_s (plaq_buf_x1) | s0 | s0_n | 4.53 | 3.87 | 14.7% |
+| out_carry (plaq_and2_x1) | carry_n | carry | 9.64 | 11.42 | 15.5% |
+| out_sum (plaq_xor2_x1) | y | y_n | 6.14 | 10.58 | 41.9% |
+| pass_c (plaq_buf_x1) | c1 | c1_n | 7.69 | 6.69 | 13.0% |
+| pass_g (plaq_buf_x1) | g2 | g2_n | 5.50 | 4.78 | 13.1% |
+| propagate (plaq_and2_x1) | t2 | t2_n | 6.53 | 5.66 | 13.3% |
+| rom_read (plaq_buf_x1) | r2 | r2_n | 3.79 | 4.71 | 19.5% |
+| word (plaq_buf_x1) | wl | wl_n | 2.53 | 2.28 | 10.0% |
+| rom column (BL, BL_N) | bl | bl_n | 2.15 | 1.27 | 40.9% |
 
 ## Second extraction
 
@@ -67,5 +67,5 @@ OpenRCX sees no shape inside the cells, so the coupling of a route to the cells'
 
 | net | Magic (fF) | in the cells (fF) | Magic, routed part (fF) | OpenRCX (fF) | ratio |
 |---|---|---|---|---|---|
-| s2 | 5.28 | 2.11 | 3.17 | 2.51 | 1.27 |
-| s2_n | 4.09 | 2.11 | 1.97 | 1.29 | 1.53 |
+| s2 | 4.55 | 2.10 | 2.46 | 1.78 | 1.38 |
+| s2_n | 4.05 | 2.10 | 1.95 | 1.28 | 1.52 |
