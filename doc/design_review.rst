@@ -194,8 +194,8 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - plaq-balance on the library
      - every pair of the library is within 0.54% (reports/balance.md)
    * - 31
-     - The band coupling of plaq-balance counts the whole fringe coefficient wherever a rail's edge lies over a net, so it reads 1.3 to 1.5 times Magic's extraction of a slice under the band, and it gives a net and its mirror image the same coupling where Magic finds them a few aF apart.
+     - The band coupling of plaq-balance counts the whole fringe coefficient wherever a rail's edge lies over a net, so it reads 1.1 to 1.6 times Magic's extraction of a slice under the band, and it gives a net and its mirror image the same coupling where Magic finds them up to 16 aF apart.
      - minor
-     - None in the model. The AND2's Y_N bar runs 80 nm past its strap so that the pair is within 0.6% by both methods, and the comparison with Magic stands in reports/balance.md.
+     - None in the model. The AND2's Y_N bar runs 80 nm past its strap so that the pair is within 0.6% by both methods, and reports/balance.md gives every pair again with Magic's coupling in place of the model's.
      - python -m plaq.qa.balance_magic, and the test that the coupling of Y of plaq_and2_x1 lies within 0.8 to 1.6 times Magic's
-     - reports/balance.md
+     - with Magic's coupling every pair of the library is within 0.96% (reports/balance.md)

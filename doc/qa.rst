@@ -394,7 +394,7 @@ For each of met1, li1, poly and diffusion, the part of the net that no layer bet
 
 The coefficients are those of the nominal ngspice extract style of ``sky130A.tech``, read by ``plaq.rules`` (133.86 aF/um2, 67.05 and 48.19 aF/um for met1 with the kit on this machine).
 Both fringe terms take the whole coefficient wherever the edge lies over the net, whereas Magic shares the fringe of two rails 180 nm apart and lets neighbouring wires shield it.
-The model therefore reads high, and it gives a net and its mirror image the same coupling where Magic's extraction finds them a few aF apart (reports/balance.md).
+The model therefore reads high (1.1 to 1.6 times Magic's extraction of the slices under a band), and it gives a net and its mirror image the same coupling where Magic finds them up to 16 aF apart. With Magic's coupling in place of the model's, every pair of the library stays within 1% (reports/balance.md).
 
 The imbalance is \|C_true - C_false\| / max(C_true, C_false), summed in exact decimals, and a pair past ``balance.limit_percent`` (the specification's 2%) is a ``balance`` finding on the cell.
 

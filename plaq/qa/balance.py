@@ -386,12 +386,18 @@ def top_box(folder, cell):
     return (box.left, box.bottom, box.right, box.top)
 
 
+def shown(folder):
+    """A folder relative to the repository where it lies inside it."""
+    path = Path(folder).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def write_report(path, rows, rules, options):
     lines = [
         "# Balance",
         "",
-        f"Made by `plaq-balance --report {path}` on commit {commit()}, from the layouts in {options.gds}, the netlists "
-        f"that `signoff extract` wrote to {options.extracted} and the schematics in {options.schematics}.",
+        f"Made by `plaq-balance --report {path}` on commit {commit()}, from the layouts in {shown(options.gds)}, the "
+        f"netlists that `signoff extract` wrote to {shown(options.extracted)} and the schematics in {shown(options.schematics)}.",
         "",
         f"Each net's capacitance is its wiring capacitance to every other net and to substrate (the extracted netlist) "
         f"plus its coupling to the band rails ({rules.band_layer}, {rules.band_width} nm wide at y = "

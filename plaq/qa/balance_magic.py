@@ -115,38 +115,59 @@ def compare(cell, nets, gds, folder, table=None, pdk_root=None):
     return [(net, ours[net], theirs[net]) for net in nets]
 
 
+def schematic_pairs(cell):
+    """The nets X and X_N of the cell's schematic; internal pairs carry no label to find them by."""
+    _, nets = balance.subckt(ROOT / "cells" / cell / f"{cell}.cdl", cell)
+    return [net for pair in balance.pairs(cell, nets, ()) for net in pair]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plaq.qa.balance_magic",
                                      description="compare the band coupling of plaq-balance with Magic's extraction")
-    parser.add_argument("--cell", default="plaq_and2_x1")
-    parser.add_argument("--nets", nargs="+", default=["Y", "Y_N"])
+    parser.add_argument("--cells", nargs="+", default=["plaq_and2_x1"])
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--folder", default=str(ROOT / "build" / "arrays"))
+    parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--report", help="append the comparison to this Markdown report")
     options = parser.parse_args(argv)
+    lines, totals = [], []
     try:
-        rows = compare(options.cell, options.nets, options.gds, options.folder)
-    except CannotRun as error:
+        for cell in options.cells:
+            nets = schematic_pairs(cell)
+            magic = {}
+            for net, ours, theirs in compare(cell, nets, options.gds, options.folder):
+                ratio = f"{ours / theirs:.2f}" if theirs and ours else "-"
+                print(f"{cell} {net}: plaq-balance {ours:.2f} aF, Magic {theirs:.2f} aF, ratio {ratio}")
+                lines.append(f"| {cell} | {net} | {ours:.2f} | {theirs:.2f} | {ratio} |")
+                magic[net] = theirs
+            caps = balance.wiring(Path(options.extracted) / f"{cell}.spice", cell)
+            for true, false in zip(nets[::2], nets[1::2]):
+                first, second = (sum(caps[net].values(), Decimal(0)) + magic[net] for net in (true, false))
+                totals.append(f"| {cell} | {true}/{false} | {first:.2f} | {second:.2f} | "
+                              f"{balance.imbalance(first, second):.3f} |")
+    except (CannotRun, KeyError) as error:
         print(f"balance_magic: error: {error}", file=sys.stderr)
         return 2
-    lines = []
-    for net, ours, theirs in rows:
-        ratio = f"{ours / theirs:.2f}" if theirs else "-"
-        print(f"{options.cell} {net}: plaq-balance {ours:.2f} aF, Magic {theirs:.2f} aF, ratio {ratio}")
-        lines.append(f"| {net} | {ours:.2f} | {theirs:.2f} | {ratio} |")
     if options.report:
         section = [
             "",
             "## Band coupling against Magic",
             "",
-            f"`python -m plaq.qa.balance_magic --cell {options.cell} --nets {' '.join(options.nets)}`: the tiler draws "
-            f"{options.cell} in a row under its band, the strap via is taken out so that each rail is a net of its own, "
-            "and Magic (the kit's startup file) flattens and extracts it with every coupling capacitance. "
-            "Its coupling of each net to the four rails stands beside the band coupling of plaq-balance, in aF.",
+            f"`python -m plaq.qa.balance_magic --cells {' '.join(options.cells)}`: the tiler draws each slice in a row under "
+            "its band, the strap via is taken out so that each rail is a net of its own, and Magic (the kit's startup file) "
+            "flattens and extracts it with every coupling capacitance. Its coupling of each net of a pair to the four rails "
+            "stands beside the band coupling of plaq-balance, in aF.",
             "",
-            "| net | plaq-balance | Magic | ratio |",
-            "|---|---|---|---|",
+            "| cell | net | plaq-balance | Magic | ratio |",
+            "|---|---|---|---|---|",
             *lines,
+            "",
+            "The same pairs with Magic's coupling to the rails in place of the model's, added to the wiring of the "
+            "extracted netlist, in aF:",
+            "",
+            "| cell | pair | true | false | imbalance (%) |",
+            "|---|---|---|---|---|",
+            *totals,
             "",
         ]
         with open(options.report, "a") as handle:

@@ -17,7 +17,7 @@ The routed block (block/plaq_block.v) is placed and routed by block/flow.tcl in 
 
 `make lef` copies the rebuilt abstracts over the committed ones in lef/ after a generator change, and `make commit-models` copies the rebuilt Liberty files, Verilog models and vectors over lib/, cells/CELL/CELL.v and signoff/vectors.toml. The committed views must equal the rebuilt ones, and signoff's check `rebuilt` compares them.
 
-The kit's QA commands (`plaq-grid`, `plaq-pins`, `plaq-abutment`, `plaq-wells`, `plaq-balance`) are described in doc/qa.rst, and `build/venv/bin/python -m plaq.qa.core_report` runs them over the library beside signoff's DRC and rewrites reports/core_qa.md. `build/venv/bin/plaq-balance --report reports/balance.md && build/venv/bin/python -m plaq.qa.balance_magic --report reports/balance.md` rewrites reports/balance.md. `plaq-tile` abuts slices into rows and writes the array with its phase band.
+The kit's QA commands (`plaq-grid`, `plaq-pins`, `plaq-abutment`, `plaq-wells`, `plaq-balance`) are described in doc/qa.rst, and `build/venv/bin/python -m plaq.qa.core_report` runs them over the library beside signoff's DRC and rewrites reports/core_qa.md. `build/venv/bin/plaq-balance --report reports/balance.md && build/venv/bin/python -m plaq.qa.balance_magic --cells plaq_buf_x1 plaq_and2_x1 plaq_xor2_x1 --report reports/balance.md` rewrites reports/balance.md. `plaq-tile` abuts slices into rows and writes the array with its phase band.
 
 `build/venv/bin/python -m plaq.views.check` compares one delay, one setup and one output capacitance of the tt models with a second simulation (benches/models_check.sp), and the energy of one arc with the residual bench, and rewrites reports/models_check.md.
 
