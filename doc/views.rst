@@ -118,5 +118,5 @@ The phase band, the strap vias and four met4 spines are special wiring of the ne
 The router asks for one access point a pin, and block/access.py rejects the block if any mcon on a slice pin misses a li1 crossing of rows 1 to 8.
 The ROM column's bitlines are read by the A and A_N inputs of a slice on the next phase and are not precharged, so the column is there for routing and LVS and does not read a word.
 
-Each complementary pair (Y and Y_N of every slice) is routed as matched parallel wires on the same layers.
-plaq-balance runs on the extracted routed block against the same limit as on the slices, 2% of the larger of the two net capacitances.
+The router treats the two nets of a pair as unrelated, and their wiring capacitances lie 1.4% to 42% apart (reports/routed_block.md) against the 2% that plaq-balance holds the slices to.
+Routing each pair as matched parallel wires, and judging the extracted block with plaq-balance, are not built yet and stand in signoff/pending (plan:review:19).
