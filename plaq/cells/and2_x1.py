@@ -28,10 +28,6 @@ Y_N_TAIL = 80
 B_CONTACT_SHIFT = 20
 
 
-def mirrored(net):
-    return MIRROR.get(net, net)
-
-
 def build(technology):
     """Y = A & B with a fully connected pull-down, drawn as mirror images about the dummy gate.
 
@@ -43,22 +39,10 @@ def build(technology):
     """
     cell = latch.Slice(technology, NAME, SITES, PORTS)
     site = technology.rules.site_width
-    width, middle = cell.width, cell.width // 2
+    middle = cell.width // 2
     half = kit.CONTACT // 2
     contact_row = latch.CONTACT_ROW_N
     row = technology.row
-
-    def flip(box):
-        x0, y0, x1, y1 = box
-        return (width - x1, y0, width - x0, y1)
-
-    def li_pair(box, net):
-        cell.li(box, net)
-        cell.li(flip(box), mirrored(net))
-
-    def met1_pair(box, net):
-        cell.met1(box, net)
-        cell.met1(flip(box), mirrored(net))
 
     nets = ["Y", "VGND", "Y", "m", "Y_N", "m", "VGND", "Y_N"]
     gates = ["Y_N", "B_N", "A_N", "VGND", "A", "B", "Y"]
@@ -76,15 +60,15 @@ def build(technology):
     cell.poly_contact(gate, DUMMY_PAD_Y, "VGND", li="h")
     y = row(0)
     cell.li((x[3] - half, y - half, x[4] + half, y + half), "VGND")
-    li_pair((x[3] - half, -half, x[3] + half, y + half), "VGND")
+    cell.li_pair((x[3] - half, -half, x[3] + half, y + half), "VGND", MIRROR)
     cell.mcon(x[3], 0, "VGND")
     cell.mcon(x[4], 0, "VGND")
 
     # Y and Y_N contacts on met1, each bar running over the inner m contact of its side
     for position, net in ((x[0], "Y"), (x[2], "Y"), (x[4], "Y_N"), (x[7], "Y_N")):
         cell.mcon(position, contact_row, net)
-    met1_pair((x[0] - latch.MET1_HALF, contact_row - latch.MET1_END,
-               x[3] + latch.MET1_HALF, contact_row + latch.MET1_END), "Y")
+    cell.met1_pair((x[0] - latch.MET1_HALF, contact_row - latch.MET1_END,
+                    x[3] + latch.MET1_HALF, contact_row + latch.MET1_END), "Y", MIRROR)
 
     # m over the strip
     y = row(M_ROW)
@@ -104,8 +88,8 @@ def build(technology):
         cell.poly((position - 75, latch.N_STRIP_Y + latch.N_WIDTH, position + 75, latch.P_STRIP_Y))
     for position, net in ((x[0], "Y"), (x[7], "Y_N")):
         cell.mcon(position, latch.CONTACT_ROW_P, net)
-    met1_pair((x[0] - latch.MET1_HALF, contact_row - latch.MET1_END,
-               x[0] + latch.MET1_HALF, latch.CONTACT_ROW_P + latch.MET1_END), "Y")
+    cell.met1_pair((x[0] - latch.MET1_HALF, contact_row - latch.MET1_END,
+                    x[0] + latch.MET1_HALF, latch.CONTACT_ROW_P + latch.MET1_END), "Y", MIRROR)
 
     # the crossing: each strap carries its net across the slice to the far latch gate
     y = row(Y_ROW)
@@ -134,14 +118,14 @@ def build(technology):
     rows = [y for position, y in contacts if position < middle]
     box = (min(columns) - grow, min(rows) - grow, max(columns) + grow, max(rows) + grow)
     cell.add("npc", box)
-    cell.add("npc", flip(box))
+    cell.add("npc", cell.flipped(box))
     # the npc of the Y contact meets that of the right side corner to corner, so a bar joins them
-    x0, _, _, y1 = flip(box)
+    x0, _, _, y1 = cell.flipped(box)
     cell.add("npc", (x0, y1 - kit.NPC_SPACE, cell.gate_x["Y"][0] + grow, row(Y_ROW) + grow))
 
     # PC joins the two pfet sources over the strips
     bar_y = row(PC_BAR_ROW)
-    li_pair((x[1] - half, latch.CONTACT_ROW_P, x[1] + half, bar_y + half), "PC")
+    cell.li_pair((x[1] - half, latch.CONTACT_ROW_P, x[1] + half, bar_y + half), "PC", MIRROR)
     cell.li((x[1] - half, bar_y - half, x[6] + half, bar_y + half), "PC")
     cell.mcon(middle, bar_y, "PC")
     cell.pc_stub(middle)

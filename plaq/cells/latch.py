@@ -22,6 +22,19 @@ class Slice(layout.Slice):
         self.gate_x = {}
         self.contact_y = CONTACT_ROW_N
 
+    def flipped(self, box):
+        """The box mirrored about the slice's vertical centre line."""
+        x0, y0, x1, y1 = box
+        return (self.width - x1, y0, self.width - x0, y1)
+
+    def li_pair(self, box, net, mirror):
+        self.li(box, net)
+        self.li(self.flipped(box), mirror.get(net, net))
+
+    def met1_pair(self, box, net, mirror):
+        self.met1(box, net)
+        self.met1(self.flipped(box), mirror.get(net, net))
+
     def n_strip(self, contacts, gates):
         self.strip("n", N_STRIP_Y, N_WIDTH, contacts, gates)
         for n, net in enumerate(gates):

@@ -46,14 +46,6 @@ def build(technology):
     contact_row = latch.CONTACT_ROW_N
     row = technology.row
 
-    def flip(box):
-        x0, y0, x1, y1 = box
-        return (width - x1, y0, width - x0, y1)
-
-    def li_pair(box, net):
-        cell.li(box, net)
-        cell.li(flip(box), mirrored(net))
-
     # n strips either side of the empty middle column
     nets = ["p", "VGND", "Y", "p", "Y_N"]
     gates = ["A", "Y_N", "B", "B_N"]
@@ -68,9 +60,9 @@ def build(technology):
     # p and q under the strip, as m in plaq_and2_x1
     under_low = technology.rules.edge_clearance
     under_high = under_low + kit.CONTACT
-    li_pair((x[0] - half, under_low, x[0] + half, contact_row), "p")
-    li_pair((x[3] - half, under_low, x[3] + half, contact_row), "p")
-    li_pair((x[0] - half, under_low, x[3] + half, under_high), "p")
+    cell.li_pair((x[0] - half, under_low, x[0] + half, contact_row), "p", MIRROR)
+    cell.li_pair((x[3] - half, under_low, x[3] + half, contact_row), "p", MIRROR)
+    cell.li_pair((x[0] - half, under_low, x[3] + half, under_high), "p", MIRROR)
 
     # latch pfets, one on each side, sharing the latch gates with the n strips
     y_n_gate, y_gate = cell.gate_x["Y_N"][0], cell.gate_x["Y"][0]
@@ -89,8 +81,8 @@ def build(technology):
     y = row(JOIN_ROW)
     cell.poly_contact(y_n_gate, y, "Y_N", li="h")
     cell.poly_contact(y_gate, y, "Y", li="h")
-    li_pair((x[4] - half, contact_row, x[4] + half, y + half), "Y_N")
-    li_pair((y_n_gate - half - kit.LI_PAD_END, y - half, x[4] + half, y + half), "Y_N")
+    cell.li_pair((x[4] - half, contact_row, x[4] + half, y + half), "Y_N", MIRROR)
+    cell.li_pair((y_n_gate - half - kit.LI_PAD_END, y - half, x[4] + half, y + half), "Y_N", MIRROR)
 
     # the crossing: each latch gate column carries its net up to a row that reaches the far side
     y = row(Y_ROW)
