@@ -90,13 +90,16 @@ def test_missing_table_fails():
 
 @pytest.mark.parametrize("garble", [
     lambda text: text[: len(text) // 2],
-    lambda text: text.replace("0.96918", "0.9x918", 1),
-    lambda text: text.replace('"0.58518, 0.70001, 0.96918, 1.4209"', '"0.58518, 0.70001, 0.96918"', 1),
+    # a letter in the first number of a table, and the last number of a table's first row cut off
+    lambda text: re.sub(r'(values \(\s*"\s*)(-?[0-9])', r"\1x\2", text, count=1),
+    lambda text: re.sub(r'(values \(\s*"[^"]*), [-0-9.e]+"', r'\1"', text, count=1),
     lambda text: text.replace("input_threshold_pct_rise : 50;", "", 1),
 ])
 def test_garbled_library_fails(garble):
+    garbled = garble(liberty())
+    assert garbled != liberty()
     with pytest.raises(standin.StandinError):
-        tables, thresholds = standin.read_liberty(garble(liberty()))
+        tables, thresholds = standin.read_liberty(garbled)
         standin.check_tables(tables, "garbled")
         standin.levels_from(thresholds)
 
