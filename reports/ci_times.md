@@ -16,3 +16,5 @@ Wall times printed by `bash .ci/run` on fresh clones with an empty HOME, on this
 | whole run | 60 | 627 | 2212 |
 
 The characterisation takes 6.9 minutes on 8 cores, past its share of 6 minutes, and about 30 minutes under two cores; it stands in signoff/pending. The whole run stays inside the 60 minutes with more than 15% to spare in both columns. The defect set and the charge study are not built, so their columns are still open.
+
+The run of commit 4062e02 on 8 cores, which adds plaq-wells and plaq-balance to `make qa` and their tests to pytest, printed 3 s for apt, 23 s for install, 2 s for the layouts, 1 s for extraction, 6 s for the routed block, 435 s to characterise, 86 s of pytest, 19 s for the QA commands, 53 s for the proofs and 28 s for signoff, 656 s in all.
