@@ -291,8 +291,10 @@ def judge_cell(cell, rules, gds_folder, extracted_folder, schematic_folder):
     top = top_cell(layout, gds, cell)
     _, schematic_nets = subckt(Path(schematic_folder) / cell / f"{cell}.cdl", cell)
     found_pairs = pairs(cell, schematic_nets, rules.balance_internal_pairs)
+    outline = top.bbox()
+    box = (outline.left, outline.bottom, outline.right, outline.top)
     if not found_pairs:
-        return gds, []
+        return gds, [], box
     netlist = Path(extracted_folder) / f"{cell}.spice"
     caps = wiring(netlist, cell)
     _, extracted_nets = subckt(netlist, cell)
@@ -320,7 +322,7 @@ def judge_cell(cell, rules, gds_folder, extracted_folder, schematic_folder):
             sides.append(Side(name, total, coupling))
         a, b = sides
         results.append({"pair": f"{true}/{false}", "true": a, "false": b, "imbalance": imbalance(a.total, b.total)})
-    return gds, results
+    return gds, results, box
 
 
 def rounded(number, places="0.01"):
@@ -343,7 +345,7 @@ def check(options):
         table = []
         report = {}
         for cell in cells:
-            gds, results = judge_cell(cell, rules, options.gds, options.extracted, options.schematics)
+            gds, results, box = judge_cell(cell, rules, options.gds, options.extracted, options.schematics)
             verdict.target.append(gds)
             verdict.count("cells")
             report[cell] = []
@@ -365,7 +367,7 @@ def check(options):
                 rows_out.append((cell, result))
                 if past:
                     larger = a if a.total >= b.total else b
-                    verdict.find("balance", cell, "", top_box(options.gds, cell),
+                    verdict.find("balance", cell, "", box,
                                  f"{result['pair']} differ by {rounded(result['imbalance'], '0.001')}% "
                                  f"({rounded(a.total)} and {rounded(b.total)} aF), past {rules.balance_limit}%; "
                                  f"{larger.net} is the larger")
@@ -378,12 +380,6 @@ def check(options):
             write_report(options.report, rows_out, rules, options)
 
     return run(CHECK, run_judge, options.out)
-
-
-def top_box(folder, cell):
-    layout = read_gds(Path(folder) / f"{cell}.gds")
-    box = top_cell(layout, Path(folder) / f"{cell}.gds", cell).bbox()
-    return (box.left, box.bottom, box.right, box.top)
 
 
 def shown(folder):

@@ -7,9 +7,6 @@ startup file) flattens the array, extracts it and writes SPICE with every coupli
 """
 
 import argparse
-import os
-import shutil
-import subprocess
 import sys
 import tempfile
 from decimal import Decimal
@@ -19,10 +16,9 @@ import klayout.db as db
 
 from ..tech import LAYERS
 from ..tiler import Array, Place, TilerError
-from . import balance
+from . import balance, magic
 from .verdict import ROOT, CannotRun, load_rules, read_gds, top_cell
 
-TIMEOUT = 600
 SCRIPT = """\
 gds read {gds}
 load {top}
@@ -61,23 +57,12 @@ def has_pc(gds, cell):
 
 def magic_coupling(gds, top, cell, nets, band_nets, pdk_root=None):
     """{net: aF to the band rails} from Magic's extraction of the flattened array."""
-    if shutil.which("magic") is None:
-        raise CannotRun("magic is not on PATH")
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    rc = Path(root or "") / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not root or not rc.is_file():
-        raise CannotRun(f"the kit's Magic startup file {rc} is missing")
     with tempfile.TemporaryDirectory(prefix="plaq-balance-magic-") as folder:
         spice = Path(folder) / "flat.spice"
-        script = Path(folder) / "extract.tcl"
-        script.write_text(SCRIPT.format(gds=Path(gds).resolve(), top=top, flat="plaq_flat", spice=spice))
-        try:
-            result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                                    cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise CannotRun(f"magic took longer than {TIMEOUT} s to extract {gds}") from None
-        if "PLAQ-END" not in result.stdout.splitlines() or not spice.is_file():
-            raise CannotRun(f"magic did not extract {gds} (exit {result.returncode}):\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+        magic.run(SCRIPT.format(gds=Path(gds).resolve(), top=top, flat="plaq_flat", spice=spice), folder,
+                  f"extract {gds}", pdk_root)
+        if not spice.is_file():
+            raise CannotRun(f"magic wrote no netlist of {gds}")
         caps = _top_level(spice, f"{cell}_0.")
     for net in (*nets, *band_nets):
         if net not in caps:

@@ -7,20 +7,16 @@ tap, and compares the findings of both methods box for box.
 """
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
+from . import magic, wells
 from .abutment import FILLS, TAP, read_slices
 from .verdict import ROOT, CannotRun, Verdict, load_rules, read_gds, top_cell
-from . import wells
 
 RULES = ("nwell.4", "LU.2", "LU.3")
-TIMEOUT = 600
 SCRIPT = """\
 gds read {gds}
 load {top}
@@ -37,24 +33,11 @@ quit -noprompt
 
 def magic_findings(gds, top, pdk_root=None):
     """{rule: sorted boxes (x0, y0, x1, y1) in nm} of Magic's findings of nwell.4, LU.2 and LU.3."""
-    if shutil.which("magic") is None:
-        raise CannotRun("magic is not on PATH")
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    rc = Path(root or "") / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not root or not rc.is_file():
-        raise CannotRun(f"the kit's Magic startup file {rc} is missing")
     with tempfile.TemporaryDirectory(prefix="plaq-wells-magic-") as folder:
-        script = Path(folder) / "drc.tcl"
-        script.write_text(SCRIPT.format(gds=Path(gds).resolve(), top=top))
-        try:
-            result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                                    cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise CannotRun(f"magic took longer than {TIMEOUT} s on {gds}") from None
-    lines = result.stdout.splitlines()
+        lines = magic.run(SCRIPT.format(gds=Path(gds).resolve(), top=top), folder, f"run its DRC of {gds}", pdk_root)
     scale = [line.split()[1] for line in lines if line.startswith("PLAQ-SCALE ")]
-    if "PLAQ-END" not in lines or len(scale) != 1:
-        raise CannotRun(f"magic did not finish its DRC of {gds} (exit {result.returncode}):\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+    if len(scale) != 1:
+        raise CannotRun(f"magic printed no scale in its DRC of {gds}")
     # microns an internal unit, turned into whole nanometres an internal unit
     step = round(float(scale[0]) * 1000)
     found = {rule: [] for rule in RULES}
