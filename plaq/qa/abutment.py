@@ -9,7 +9,7 @@ import klayout.db as db
 from .. import rules as rule_table
 from ..tech import LAYERS
 from ..tiler import Array, Place, Placement, TilerError
-from .verdict import ROOT, CannotRun, kit_deck, load_rules, print_table, read_gds, region, run, top_cell
+from .verdict import ROOT, CannotRun, kit_deck, load_rules, print_table, read_slice, run
 
 CHECK = "plaq-abutment"
 LIBRARY = ["plaq_buf_x1", "plaq_and2_x1", "plaq_xor2_x1", "plaq_rombit0", "plaq_rombit1",
@@ -209,13 +209,7 @@ def read_slices(names, folder, rules):
     widths, clocked, targets = {}, set(), []
     for name in names:
         path = Path(folder) / f"{name}.gds"
-        layout = read_gds(path)
-        cell = top_cell(layout, path, name)
-        region(layout, cell, "met1")
-        index = layout.find_layer(*LAYERS[("prBoundary", "boundary")])
-        outline = cell.bbox_per_layer(index) if index is not None else db.Box()
-        if outline.empty() or outline.left != 0 or outline.bottom != 0 or outline.height() != rules.height:
-            raise CannotRun(f"{path}: {name} has no prBoundary of the slice height with its origin at (0, 0)")
+        layout, cell, outline = read_slice(path, name, rules)
         if outline.width() % rules.site_width:
             raise CannotRun(f"{path}: {name} is {outline.width()} nm wide, not a whole number of sites")
         widths[name] = outline.width()

@@ -12,7 +12,7 @@ from ..tech import LAYERS
 from ..tiler import Array, Place, TilerError
 from .abutment import LIBRARY
 from .grid import labels
-from .verdict import ROOT, CannotRun, kit_deck, load_rules, print_table, read_gds, region, run, top_cell
+from .verdict import ROOT, CannotRun, kit_deck, load_rules, print_table, read_slice, region, run
 
 CHECK = "plaq-pins"
 CELLS = ["plaq_buf_x1", "plaq_and2_x1", "plaq_xor2_x1", "plaq_rombit0", "plaq_rombit1"]
@@ -360,17 +360,6 @@ def crossings(rules, width, shape):
             if (db.Region(centred(x, y, HALF, HALF)) - shape).is_empty():
                 found.append((i, j, x, y))
     return found
-
-
-def read_slice(path, name, rules):
-    layout = read_gds(path)
-    cell = top_cell(layout, path, name)
-    region(layout, cell, "met1")
-    index = layout.find_layer(*LAYERS[("prBoundary", "boundary")])
-    outline = cell.bbox_per_layer(index) if index is not None else db.Box()
-    if outline.empty() or outline.left != 0 or outline.bottom != 0 or outline.height() != rules.height:
-        raise CannotRun(f"{path}: {name} has no prBoundary of the slice height with its origin at (0, 0)")
-    return layout, cell, outline
 
 
 def judge_cell(verdict, name, options, rules, limits, neighbours, clocked):

@@ -129,6 +129,18 @@ def top_cell(layout, path, name=None):
     return tops[0]
 
 
+def read_slice(path, name, rules):
+    """(layout, cell, outline) of a built slice, whose prBoundary spans the slice height from (0, 0)."""
+    layout = read_gds(path)
+    cell = top_cell(layout, path, name)
+    region(layout, cell, "met1")
+    index = layout.find_layer(*LAYERS[("prBoundary", "boundary")])
+    outline = cell.bbox_per_layer(index) if index is not None else db.Box()
+    if outline.empty() or outline.left != 0 or outline.bottom != 0 or outline.height() != rules.height:
+        raise CannotRun(f"{path}: {name} has no prBoundary of the slice height with its origin at (0, 0)")
+    return layout, cell, outline
+
+
 def region(layout, cell, name, purpose="drawing", required=True):
     """The merged shapes of a kit layer in the cell and everything below it, in nm."""
     number, datatype = LAYERS[(name, purpose)]
