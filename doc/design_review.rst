@@ -18,7 +18,7 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Outputs are three-state in the models while PC is low, and every datasheet states the residual. The charge study measures the leak. A variant that clears both rails needs more clocks and belongs to a later release.
      - signoff logic on every logic slice at tt and ss, the residual bench at each corner, the charge study
-     - the residual bench (python -m plaq.benches residual, with its tt run also in pytest) measured 0.70 V at tt, 0.62 V at ss and 0.74 V at ff on the extracted plaq_buf_x1 (reports/residual.md), below the plan's figures; the models and the charge study are not built yet, listed in signoff/pending
+     - the residual bench (python -m plaq.benches residual, with its tt run also in pytest) measured 0.70 V at tt, 0.62 V at ss and 0.74 V at ff on the extracted plaq_buf_x1 (reports/residual.md), below the plan's figures; the four-phase benches hold the residual of the buffer, AND2 and XOR2 under 0.5 of vdd at tt, ss and ff as signoff spec rows (reports/spec.md); the charge study is not built yet, listed in signoff/pending
    * - 2
      - In a four-phase chain at T = 40 ns the inputs of a slice return to 00 while its own PC is still high. A combinational model then hands 00 to the next stage, while the transistors keep the datum.
      - serious

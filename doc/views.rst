@@ -85,6 +85,42 @@ The extracted slice takes it and the model, which samples at the PC rise, does n
 reports/four_phase_chain.md gives the run.
 Icarus Verilog does not run the models' ``$setup`` and ``$hold`` checks, so a late datum raises no violation in that simulation.
 
+Four-phase benches
+------------------
+
+Each logic slice has a bench of its own under signoff spec (benches/phase_buf.sp, phase_and2.sp and phase_xor2.sp), which ``python -m plaq.phase`` writes from the slice's pairs and function.
+The slice sits on one power clock of T = 40 ns with 3 fF on each output rail, and its dual-rail inputs follow the clock a quarter ahead and return to 00, as in benches/residual.sp.
+The data run through a de Bruijn sequence, so every datum reaches a PC rise after every datum exactly once (4 transitions of the buffer, 16 of a two-input slice) after one settling cycle.
+signoff runs each bench on the netlists of ``signoff extract`` at tt, ss and ff, and the AND2 also in 30 mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 12
+
+   * - figure
+     - measured
+     - unit
+   * - errors
+     - rails on the wrong side of vdd/2 for their datum at the middle of hold, two a pair at most in a cycle
+     - count
+   * - high_min
+     - lowest high rail at the middle of hold
+     - share of vdd
+   * - low_max
+     - highest low rail at the middle of hold
+     - share of vdd
+   * - residual_max
+     - highest rail that the previous datum left high, taken as PC reaches 10% of vdd in its next rise
+     - share of vdd
+   * - energy_fj
+     - mean over the judged cycles of the integral of v(PC) i(PC) over a whole cycle
+     - fJ
+
+A bench exits 1 when the transient stops short, a probed waveform is missing, or any cycle leaves a figure uncomputed, so a broken deck never prints a figure.
+The residual is the lower of the two readings of the buffer's residual, because the bench takes it 6 ns later in wait than benches/residual.sp does.
+tests/test_phase.py checks each kind of figure once against a second method at tt: residual_max against reports/residual.md within 10%, the net charge of a toggling cycle against the charge left on the new high rail (its extracted capacitance and load times the residual it keeps), errors against a copy of the bench with one datum forced wrong, and the hold levels against the rails that a conducting pfet and nfet give with no DC load.
+reports/spec.md gives signoff's table of every row.
+
 Characterisation
 ----------------
 

@@ -88,8 +88,15 @@ def parse(text, expected, where="results"):
 
 # run folder
 
-def prepare(deck, folder, corner, params):
+def prepare(deck, folder, corner, params, temperature=None):
     text = deck.read_text()
+
+    # decks that signoff also runs leave the temperature to the runner
+    if temperature is not None:
+        if re.search(r"^\.temp\b", text, re.MULTILINE | re.IGNORECASE):
+            raise BenchError(f"{deck}: sets its own .temp, so the corner's temperature cannot be given")
+        title, _, rest = text.partition("\n")
+        text = f"{title}\n.temp {temperature}\n{rest}"
 
     libraries = LIB.findall(text)
     if len(libraries) != 1:
@@ -116,14 +123,14 @@ def prepare(deck, folder, corner, params):
     return copy
 
 
-def run(deck, expected, corner="tt", params=None, executable="ngspice", timeout=900, runs=RUNS):
+def run(deck, expected, corner="tt", params=None, executable="ngspice", timeout=900, runs=RUNS, temperature=None):
     deck = Path(deck)
     if shutil.which(executable) is None:
         raise BenchError(f"{executable} is not on PATH")
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{deck.stem}_{corner}_", dir=runs))
-    copy = prepare(deck, folder, corner, params or {})
+    copy = prepare(deck, folder, corner, params or {}, temperature)
 
     start = time.monotonic()
     try:

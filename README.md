@@ -11,6 +11,8 @@ On a fresh machine these two commands do all the set-up:
 | `make library` | makes a virtual environment in build/venv, installs the kit with its pinned packages, draws every cell into build/gds, writes the abstracts into build/lef, extracts every cell into build/extracted with `signoff extract`, characterises the extracted netlists at tt, ss and ff into build/charz, writes the Liberty files, the Verilog models and the slices' vectors from them into build/lib, build/verilog and build/vectors, and places and routes the block into build/block |
 | `make check` | runs pytest, then the kit's QA commands on the library (plaq-grid, plaq-pins, plaq-abutment, plaq-wells, plaq-balance and signoff's DRC on the arrays that plaq-abutment and plaq-wells write), then the stand-in for signoff arcs, the four-phase chain bench and phase timing in OpenSTA (`python -m plaq.standin`, `plaq.chain`, `plaq.sta`, with their reports under build/reports), then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
 
+Each logic slice has a four-phase bench under signoff spec (benches/phase_buf.sp, phase_and2.sp and phase_xor2.sp, written by `build/venv/bin/python -m plaq.phase` from the slices' descriptions). `signoff sim signoff/plaq.toml phase_and2 --corner ss` runs one while designing, and `build/venv/bin/python -m plaq.spec_report` rewrites reports/spec.md from the table of the last `signoff run`.
+
 The benches of the buffer slice (the residual of the old high rail at tt, ss and ff, and setup measured from that residual) are run by `build/venv/bin/python -m plaq.benches residual setup`, which rewrites reports/residual.md. pytest runs the residual bench at tt.
 
 The routed block (block/plaq_block.v) is placed and routed by block/flow.tcl in OpenROAD and merged with the cells' GDS by block/merge.py. `build/venv/bin/python block/report.py` extracts it with Magic and rewrites reports/routed_block.md.
