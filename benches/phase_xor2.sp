@@ -1,5 +1,5 @@
 * plaq_xor2_x1 on one phase of the four-phase clock
-* written by python -m plaq.phase from the slice description in plaq/views/cells.py
+* written by python -m plaq.phase from the description of plaq_xor2_x1 in plaq/cells
 
 .param vdd=1.80 cload=3f
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

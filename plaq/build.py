@@ -3,10 +3,9 @@ import sys
 from pathlib import Path
 
 from . import lef, rules
-from .cells import CELLS
+from .cells import CELLS, DESCRIPTIONS, Passive
 from .tech import Technology
 
-CLASSES = {"plaq_tap": "CORE WELLTAP", "plaq_fill_1": "CORE SPACER", "plaq_fill_2": "CORE SPACER"}
 
 
 def main(argv=None):
@@ -33,7 +32,8 @@ def main(argv=None):
     for name in args.cells or sorted(CELLS):
         cell = CELLS[name].build(technology)
         cell.write_gds(gds / f"{name}.gds")
-        kind = CLASSES.get(name, "CORE")
+        description = DESCRIPTIONS[name]
+        kind = description.lef_class if isinstance(description, Passive) else "CORE"
         (abstracts / f"{name}.lef").write_text(lef.macro(cell, kind))
         print(f"{name:16} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um")
     return 0

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import benches
+from .cells import SLICES
 from .charz.waves import RISE_SPAN, rise_ramp
 
 ROOT = benches.ROOT
@@ -72,11 +73,6 @@ STAGES = (
     Stage("s3", "plaq_buf_x1", 4, (("A", "s2"),)),
 )
 
-FUNCTIONS = {
-    "plaq_buf_x1": lambda a: a,
-    "plaq_and2_x1": lambda a, b: a & b,
-    "plaq_xor2_x1": lambda a, b: a ^ b,
-}
 
 
 # timing of one datum through the chain
@@ -178,7 +174,7 @@ def expected_levels(data):
     table = {}
     for stage in STAGES:
         values[stage.name] = [
-            FUNCTIONS[stage.cell](*(values[source][cycle] for _, source in stage.inputs)) for cycle in range(cycles)
+            SLICES[stage.cell].output(tuple(values[source][cycle] for _, source in stage.inputs)) for cycle in range(cycles)
         ]
         table.update({(stage.name, cycle): value for cycle, value in enumerate(values[stage.name])})
     return table
@@ -468,10 +464,9 @@ def simulate(data, corners, late, name, pool):
 
 def chain_table():
     lines = ["| stage | cell | phase | inputs | function |", "|---|---|---|---|---|"]
-    text = {"plaq_buf_x1": "Y = A", "plaq_and2_x1": "Y = A & B", "plaq_xor2_x1": "Y = A ^ B"}
     for stage in STAGES:
         inputs = ", ".join(f"{pin} from {source}" for pin, source in stage.inputs)
-        lines.append(f"| {stage.name} | {stage.cell} | pc{stage.phase} | {inputs} | {text[stage.cell]} |")
+        lines.append(f"| {stage.name} | {stage.cell} | pc{stage.phase} | {inputs} | Y = {SLICES[stage.cell].function} |")
     return lines
 
 

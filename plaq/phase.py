@@ -3,17 +3,14 @@ import sys
 from pathlib import Path
 
 from . import benches
-from .views.cells import SLICES
+from .cells import SLICES
+from .views.vectors import de_bruijn
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 # bench of each slice, as the specification names them
-NAMES = {
-    "plaq_buf_x1": "phase_buf",
-    "plaq_and2_x1": "phase_and2",
-    "plaq_xor2_x1": "phase_xor2",
-}
+NAMES = {name: f"phase_{cell.prefix}" for name, cell in SLICES.items()}
 FIGURES = ("errors", "high_min", "low_max", "residual_max", "energy_fj")
 
 # ns; the linearised waveforms hold one point every STEP_PS
@@ -28,35 +25,6 @@ CHANGE = PERIOD - QUARTER / 2
 EDGE = 0.1
 MIDDLE_OF_HOLD = 2 * QUARTER + QUARTER / 2
 RISE_AT_TENTH = QUARTER + QUARTER / 10
-
-
-def de_bruijn(symbols):
-    """Every ordered pair of data from range(symbols) exactly once as neighbours, symbols ** 2 + 1 long."""
-    word = [0] * (2 * symbols + 1)
-    sequence = []
-
-    def extend(depth, period):
-        if depth > 2:
-            if 2 % period == 0:
-                sequence.extend(word[1:period + 1])
-            return
-        word[depth] = word[depth - period]
-        extend(depth + 1, period)
-        for symbol in range(word[depth - period] + 1, symbols):
-            word[depth] = symbol
-            extend(depth + 1, depth)
-
-    extend(1, 1)
-    return sequence + sequence[:1]
-
-
-def bits(datum, width):
-    return [(datum >> (width - 1 - index)) & 1 for index in range(width)]
-
-
-def truth(cell, datum):
-    values = dict(zip(cell.pairs, bits(datum, len(cell.pairs))))
-    return int(eval(cell.function, {}, values))
 
 
 def nanoseconds(value):
@@ -76,20 +44,18 @@ def bit_source(pair, column):
 
 def deck(cell):
     name = NAMES[cell.name]
-    width = len(cell.pairs)
-    sequence = de_bruijn(2 ** width)
-    judged = len(sequence) - 1
-    stop = len(sequence) * PERIOD
+    data = de_bruijn(list(cell.data))
+    judged = len(data) - 1
+    stop = len(data) * PERIOD
     points = stop * POINTS_PER_NS + 1
-    data = [bits(datum, width) for datum in sequence]
-    outputs = [truth(cell, datum) for datum in sequence]
+    outputs = [cell.output(datum) for datum in data]
 
     ports = " ".join(rail.lower() for rail in cell.inputs)
     described = " ".join("".join(str(value) for value in datum) for datum in data)
 
     lines = [
         f"* {cell.name} on one phase of the four-phase clock",
-        "* written by python -m plaq.phase from the slice description in plaq/views/cells.py",
+        f"* written by python -m plaq.phase from the description of {cell.name} in plaq/cells",
         "",
         f".param vdd=1.80 cload={LOAD}",
         ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",

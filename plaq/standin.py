@@ -6,10 +6,10 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from itertools import product
 from pathlib import Path
 
 from . import benches
+from .cells import BITS, SLICES
 from .views.verilog import VerilogError, blocks
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,46 +61,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 class StandinError(RuntimeError):
     pass
-
-
-# cells
-
-@dataclass(frozen=True)
-class Slice:
-    name: str
-    pins: tuple
-    function: object
-
-    @property
-    def rails(self):
-        return tuple(rail for pin in self.pins for rail in (pin, pin + "_N"))
-
-    @property
-    def data(self):
-        return tuple(product((0, 1), repeat=len(self.pins)))
-
-    def high(self, datum):
-        return {pin if bit else pin + "_N" for pin, bit in zip(self.pins, datum)}
-
-    def rising(self, datum):
-        return "Y" if self.function(*datum) else "Y_N"
-
-    def falling(self, datum):
-        return "Y_N" if self.function(*datum) else "Y"
-
-    def opposites(self, datum):
-        return [other for other in self.data if self.function(*other) != self.function(*datum)]
-
-    def label(self, datum):
-        return "".join(f"{pin}={bit}" for pin, bit in zip(self.pins, datum))
-
-
-SLICES = {
-    "plaq_buf_x1": Slice("plaq_buf_x1", ("A",), lambda a: a),
-    "plaq_and2_x1": Slice("plaq_and2_x1", ("A", "B"), lambda a, b: a & b),
-    "plaq_xor2_x1": Slice("plaq_xor2_x1", ("A", "B"), lambda a, b: a ^ b),
-}
-BITS = {"plaq_rombit0": "BL", "plaq_rombit1": "BL_N"}
 
 
 # thresholds and the characterisation clock
@@ -415,7 +375,7 @@ class Deck:
         self.circuit += [f"c{prefix}_{rail.lower()} {nets[rail]} 0 {LOAD:g}f" for rail in ("BL", "BL_N")]
         self.initial += [f"v({nets[rail]})={self.supply}" for rail in ("BL", "BL_N")]
 
-        bitline = nets[BITS[lane.cell]]
+        bitline = nets[BITS[lane.cell].driven]
         self.saved += [nets["WL"], bitline]
         self.delays[f"{prefix}_wl50"] = f"when v({nets['WL']})={self.levels.rise * self.supply:.6f} rise=1"
         for name, level in (("b20", self.levels.fall), ("b30", self.levels.fall_high), ("b10", self.levels.fall_low)):
@@ -432,7 +392,7 @@ class Deck:
             self.circuit.append(f"v{prefix}_{rail.lower()} {nets[rail]} 0 {self.supply / 2:.6f}")
         self.circuit.append(instance(lane.cell, prefix, nets, self.extracted))
         # 1 V a 100 uA of current into the bitline
-        self.circuit.append(f"h{prefix} {prefix}_id 0 v{prefix}_{BITS[lane.cell].lower()} -1e4")
+        self.circuit.append(f"h{prefix} {prefix}_id 0 v{prefix}_{BITS[lane.cell].driven.lower()} -1e4")
 
         self.saved += [nets["WL"], f"{prefix}_id"]
         self.delays[f"{prefix}_on"] = f"find v({prefix}_id) at={down - 0.1:.6f}n"
@@ -620,13 +580,13 @@ def required():
         for rail in model.rails:
             keys += [(name, rail, "setup_rising", "rise_constraint"),
                      (name, rail, "hold_rising", "fall_constraint"), (name, rail, "hold_rising", "rise_constraint")]
-    for name, driven in BITS.items():
-        keys += [(name, driven, "three_state_enable", table) for table in ("cell_fall", "fall_transition")]
+    for name, bit in BITS.items():
+        keys += [(name, bit.driven, "three_state_enable", table) for table in ("cell_fall", "fall_transition")]
     return keys
 
 
 def disabled_pins():
-    return [(name, output) for name in SLICES for output in ("Y", "Y_N")] + list(BITS.items())
+    return [(name, output) for name in SLICES for output in ("Y", "Y_N")] + [(name, bit.driven) for name, bit in BITS.items()]
 
 
 def disable_keys(tables):
@@ -732,11 +692,11 @@ def figures_from(decks, values):
                 continue
             offer(key, lane.side(), values[f"{prefix}_pass"])
         elif lane.kind == "enable":
-            pin = BITS[lane.cell]
+            pin = BITS[lane.cell].driven
             offer((lane.cell, pin, "three_state_enable", "cell_fall"), "WL=1", ns(f"{prefix}_b20") - ns(f"{prefix}_wl50"))
             offer((lane.cell, pin, "three_state_enable", "fall_transition"), "WL=1", ns(f"{prefix}_b10") - ns(f"{prefix}_b30"))
         elif lane.kind == "disable":
-            pin = BITS[lane.cell]
+            pin = BITS[lane.cell].driven
             if values[f"{prefix}_on"] <= 0:
                 raise StandinError(f"{deck.corner} {lane.cell}: the bit device carries no current with WL high")
             release = ns(f"{prefix}_off") - ns(f"{prefix}_wl20")

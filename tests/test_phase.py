@@ -5,12 +5,14 @@ import pytest
 
 from plaq import benches, phase
 from plaq.benches import BenchError
-from plaq.views.cells import SLICES
+from plaq.cells import SLICES
+from plaq.views.vectors import de_bruijn
 
 NETLIST = benches.ROOT / "build" / "extracted" / "plaq_buf_x1.spice"
 RESIDUAL_REPORT = benches.ROOT / "reports" / "residual.md"
 
 # the buffer's data are 0 0 1 1 0: cycle 2 takes 1 after 0, so Y rises and is left at its residual
+BUFFER_DATA = [(0,), (0,), (1,), (1,), (0,)]
 TOGGLE_CYCLE = 2
 
 
@@ -35,18 +37,8 @@ def write(tmp_path, text, name="phase_copy.sp"):
 
 # the sequence
 
-@pytest.mark.parametrize("symbols", [2, 4, 8])
-def test_every_datum_follows_every_datum_once(symbols):
-    sequence = phase.de_bruijn(symbols)
-    pairs = list(zip(sequence, sequence[1:]))
-    assert len(sequence) == symbols ** 2 + 1
-    assert sorted(pairs) == [(before, after) for before in range(symbols) for after in range(symbols)]
-
-
-def test_truth_of_each_slice():
-    assert [phase.truth(SLICES["plaq_and2_x1"], datum) for datum in range(4)] == [0, 0, 0, 1]
-    assert [phase.truth(SLICES["plaq_xor2_x1"], datum) for datum in range(4)] == [0, 1, 1, 0]
-    assert [phase.truth(SLICES["plaq_buf_x1"], datum) for datum in range(2)] == [0, 1]
+def test_buffer_data():
+    assert de_bruijn(list(SLICES["plaq_buf_x1"].data)) == BUFFER_DATA
 
 
 @pytest.mark.parametrize("cell", list(phase.NAMES))
@@ -114,7 +106,7 @@ def test_net_charge_of_a_toggle_against_the_residual(buffer_at_tt):
 def test_a_datum_forced_wrong_is_counted(tmp_path):
     cell = SLICES["plaq_buf_x1"]
     text = phase.path(cell.name).read_text()
-    column = [datum for datum in phase.de_bruijn(2)]
+    column = [datum[0] for datum in BUFFER_DATA]
     right = "\n".join(phase.bit_source("A", column))
     column[3] = 1 - column[3]
     wrong = "\n".join(phase.bit_source("A", column))

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from plaq.views import liberty, vectors, verilog
-from plaq.views.cells import SLICES
+from plaq.cells import SLICES
 
 ROOT = Path(__file__).resolve().parent.parent
 # a characterisation of made-up figures on the real grids, to exercise the writers

@@ -1,9 +1,12 @@
 from .. import tech as kit
 from . import latch
+from .description import Slice
 
 NAME = "plaq_and2_x1"
 PORTS = ["A", "A_N", "B", "B_N", "PC", "Y", "Y_N", "VGND", "VPWR", "VPB", "VNB"]
 SITES = 9
+
+DESCRIPTION = Slice(NAME, "and2", tuple(PORTS), ("A", "B"), "A & B")
 
 # the mirror about the middle column exchanges these nets
 MIRROR = {"Y": "Y_N", "Y_N": "Y", "A": "A_N", "A_N": "A", "B": "B_N", "B_N": "B"}

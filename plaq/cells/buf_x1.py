@@ -1,8 +1,11 @@
 from . import latch
+from .description import Slice
 
 NAME = "plaq_buf_x1"
 PORTS = ["A", "A_N", "PC", "Y", "Y_N", "VGND", "VPWR", "VPB", "VNB"]
 SITES = 6
+
+DESCRIPTION = Slice(NAME, "buf", tuple(PORTS), ("A",), "A")
 
 
 def build(technology):

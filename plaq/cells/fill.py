@@ -1,7 +1,10 @@
 from .. import layout
+from .description import Passive
 
 NAMES = {"plaq_fill_1": 1, "plaq_fill_2": 2}
 PORTS = ["VGND", "VPWR", "VPB", "VNB"]
+
+DESCRIPTIONS = {name: Passive(name, tuple(PORTS), "CORE SPACER") for name in NAMES}
 
 
 def build(technology, name):

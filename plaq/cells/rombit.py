@@ -1,5 +1,6 @@
 from .. import tech as kit
 from . import latch
+from .description import RomBit
 
 NAMES = ["plaq_rombit0", "plaq_rombit1"]
 PORTS = ["BL", "BL_N", "WL", "VGND", "VPWR", "VPB", "VNB"]
@@ -11,6 +12,11 @@ TIE_ROW = 4
 
 # gate of the BL device and of the BL_N device
 GATES = {"plaq_rombit0": ["WL", "VGND"], "plaq_rombit1": ["VGND", "WL"]}
+
+DESCRIPTIONS = {
+    "plaq_rombit0": RomBit("plaq_rombit0", "rom0", tuple(PORTS), "BL"),
+    "plaq_rombit1": RomBit("plaq_rombit1", "rom1", tuple(PORTS), "BL_N"),
+}
 
 
 def build(technology, name):

@@ -1,5 +1,6 @@
 from .. import layout
 from .. import tech as kit
+from .description import Passive
 
 NAME = "plaq_tap"
 PORTS = ["VGND", "VPWR"]
@@ -8,6 +9,8 @@ TAP = 410
 PTAP_Y = 520
 NTAP_Y = 4905
 ISLAND = 330
+
+DESCRIPTION = Passive(NAME, tuple(PORTS), "CORE WELLTAP")
 
 
 def build(technology):

@@ -1,9 +1,12 @@
 from .. import tech as kit
 from . import latch
+from .description import Slice
 
 NAME = "plaq_xor2_x1"
 PORTS = ["A", "A_N", "B", "B_N", "PC", "Y", "Y_N", "VGND", "VPWR", "VPB", "VNB"]
 SITES = 12
+
+DESCRIPTION = Slice(NAME, "xor2", tuple(PORTS), ("A", "B"), "A ^ B")
 
 # the mirror about the middle column exchanges these nets
 MIRROR = {"Y": "Y_N", "Y_N": "Y", "p": "q", "q": "p", "A": "A_N", "A_N": "A"}

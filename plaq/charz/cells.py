@@ -1,8 +1,7 @@
-import itertools
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
+from plaq.cells import BITS, SLICES
 from plaq.charz.session import CharzError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -10,55 +9,17 @@ EXTRACTED = ROOT / "build" / "extracted"
 MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 
-@dataclass(frozen=True)
-class Logic:
-    name: str
-    prefix: str
-    pins: tuple
-    function: object
-
-    @property
-    def rails(self):
-        return tuple(rail for pin in self.pins for rail in (pin, pin + "_N"))
-
-    @property
-    def data(self):
-        return tuple(itertools.product((0, 1), repeat=len(self.pins)))
-
-    def output(self, datum):
-        return self.function(*datum)
-
-    def high(self, datum):
-        return {pin if bit else pin + "_N" for pin, bit in zip(self.pins, datum)}
-
-    def previous(self, datum):
-        # the opposite datum that moves the most pins, first in counting order
-        opposite = [other for other in self.data if self.output(other) != self.output(datum)]
-        return max(opposite, key=lambda other: (sum(a != b for a, b in zip(other, datum)), [-bit for bit in other]))
-
-    def label(self, datum):
-        return "".join(f"{pin}={bit}" for pin, bit in zip(self.pins, datum)) if len(self.pins) > 1 else f"{self.pins[0]}={datum[0]}"
-
-
-@dataclass(frozen=True)
-class RomBit:
-    name: str
-    prefix: str
-    driven: str
-
-
-LOGIC = {
-    "plaq_buf_x1": Logic("plaq_buf_x1", "buf", ("A",), lambda a: a),
-    "plaq_and2_x1": Logic("plaq_and2_x1", "and2", ("A", "B"), lambda a, b: a & b),
-    "plaq_xor2_x1": Logic("plaq_xor2_x1", "xor2", ("A", "B"), lambda a, b: a ^ b),
-}
-ROM = {
-    "plaq_rombit0": RomBit("plaq_rombit0", "rom0", "BL"),
-    "plaq_rombit1": RomBit("plaq_rombit1", "rom1", "BL_N"),
-}
+LOGIC = SLICES
+ROM = BITS
 CELLS = tuple(LOGIC) + tuple(ROM)
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+def previous(cell, datum):
+    """The opposite datum that moves the most pins, first in counting order."""
+    opposite = cell.opposites(datum)
+    return max(opposite, key=lambda other: (sum(a != b for a, b in zip(other, datum)), [-bit for bit in other]))
 
 
 def netlist(name):

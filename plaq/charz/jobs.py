@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from plaq.charz import cells as netlists
-from plaq.charz.cells import LOGIC, ROM, lane, node, source, load
+from plaq.charz.cells import LOGIC, ROM, lane, load, node, previous as opposite, source
 from plaq.charz.search import bisect_many, steps_for
 from plaq.charz.session import CharzError, FAILURE
 from plaq.charz.waves import ARRIVAL, Clock, Wave, fall_ramp, rise_ramp
@@ -69,7 +69,7 @@ class Constraint:
 
 
 def logic_waves(cell, clock, supply, residual, new, constraint=None, arrivals=None, previous=None):
-    previous = cell.previous(new) if previous is None else previous
+    previous = opposite(cell, new) if previous is None else previous
     before, after = cell.high(previous), cell.high(new)
     period = clock.period
     waves = {}
@@ -127,7 +127,7 @@ def constraint_problems(cell, kind):
                     before = cell.high(previous)
                     problems += [(rail, datum, previous) for rail in cell.rails if rail in before and rail not in after]
         else:
-            problems += [(rail, datum, cell.previous(datum)) for rail in cell.rails if rail in after]
+            problems += [(rail, datum, opposite(cell, datum)) for rail in cell.rails if rail in after]
     return problems
 
 

@@ -7,13 +7,12 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import rules as rule_table
+from ..cells import LIBRARY
 from ..tech import LAYERS
 from ..tiler import Array, Place, Placement, TilerError
 from .verdict import ROOT, CannotRun, kit_deck, load_rules, print_table, read_slice, run
 
 CHECK = "plaq-abutment"
-LIBRARY = ["plaq_buf_x1", "plaq_and2_x1", "plaq_xor2_x1", "plaq_rombit0", "plaq_rombit1",
-           "plaq_tap", "plaq_fill_1", "plaq_fill_2"]
 TAP = "plaq_tap"
 FILLS = {2: "plaq_fill_2", 1: "plaq_fill_1"}
 COLUMNS = 64

@@ -17,12 +17,11 @@ from pathlib import Path
 import klayout.db as db
 
 from ..benches import commit
+from ..cells import LIBRARY
 from ..tech import LAYERS
 from .verdict import ROOT, CannotRun, load_rules, print_table, read_gds, run, top_cell
 
 CHECK = "plaq-balance"
-LIBRARY = ["plaq_buf_x1", "plaq_and2_x1", "plaq_xor2_x1", "plaq_rombit0", "plaq_rombit1",
-           "plaq_tap", "plaq_fill_1", "plaq_fill_2"]
 SUFFIX = "_N"
 # the band reaches this far past both side edges of the slice, as it runs on along the row
 BAND_OVERHANG = 2000

@@ -8,12 +8,13 @@ from decimal import Decimal
 from pathlib import Path
 
 from ..benches import commit
+from ..cells import LIBRARY
 from .balance import worst
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 REPORT = ROOT / "reports" / "core_qa.md"
 BIN = ROOT / "build" / "venv" / "bin"
-CELLS = ["plaq_buf_x1", "plaq_and2_x1", "plaq_xor2_x1", "plaq_rombit0", "plaq_rombit1", "plaq_tap", "plaq_fill_1", "plaq_fill_2"]
+CELLS = LIBRARY
 
 
 def counts(found):

@@ -8,14 +8,14 @@ import klayout.db as db
 
 from .. import rules as rule_table
 from .. import tech as kit
+from ..cells import LIBRARY, MODELLED
 from ..tech import LAYERS
 from ..tiler import Array, Place, TilerError
-from .abutment import LIBRARY
 from .grid import labels
 from .verdict import ROOT, CannotRun, kit_deck, load_rules, print_table, read_slice, region, run
 
 CHECK = "plaq-pins"
-CELLS = ["plaq_buf_x1", "plaq_and2_x1", "plaq_xor2_x1", "plaq_rombit0", "plaq_rombit1"]
+CELLS = MODELLED
 NOT_SIGNAL = ("VGND", "VPWR", "VPB", "VNB")
 HALF = kit.CONTACT // 2
 MCON_PADS = ((HALF + kit.MCON_MET1_SIDE, HALF + kit.MCON_MET1_END), (HALF + kit.MCON_MET1_END, HALF + kit.MCON_MET1_SIDE))

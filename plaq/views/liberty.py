@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from .cells import BITS, MODELLED, SLICES
+from ..cells import BITS, MODELLED, SLICES
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -150,13 +150,13 @@ def cell_lines(name, data, area, heaviest):
             lines += groups(data, name, pin, ("setup_rising", "hold_rising")) + ["    }"]
         lines += ["    pin (PC) {", "      direction : input;", "      clock : true;", "      related_ground_pin : VGND;",
                   "      related_power_pin : VPWR;", capacitance(name, data, "PC"), "    }"]
-        outputs = (("Y", "IQ"), ("Y_N", "IQN"))
+        outputs = tuple(zip(model.outputs, ("IQ", "IQN")))
         enable = "!PC"
     else:
         bit = BITS[name]
         lines += ["    pin (WL) {", "      direction : input;", "      related_ground_pin : VGND;",
                   "      related_power_pin : VPWR;", capacitance(name, data, "WL"), "    }"]
-        outputs = tuple((line, "0" if line == bit.driven else None) for line in ("BL", "BL_N"))
+        outputs = tuple((line, "0" if line == bit.driven else None) for line in bit.bitlines)
         enable = "!WL"
     for pin, function in outputs:
         lines += [f"    pin ({pin}) {{", "      direction : output;", "      related_ground_pin : VGND;",

@@ -1,9 +1,8 @@
 import argparse
-import itertools
 import sys
 from pathlib import Path
 
-from .cells import SLICES
+from ..cells import SLICES
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -36,8 +35,7 @@ def steps(pairs, datum):
 
 
 def cell_vectors(model):
-    data = list(itertools.product((0, 1), repeat=len(model.pairs)))
-    return [step for datum in de_bruijn(data) for step in steps(model.pairs, datum)]
+    return [step for datum in de_bruijn(list(model.data)) for step in steps(model.pairs, datum)]
 
 
 def text():

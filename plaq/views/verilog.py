@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from .cells import BITS, MODELLED, SLICES
+from ..cells import BITS, MODELLED, SLICES
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -66,8 +66,7 @@ def ns(value):
 
 def slice_module(name, cell_body):
     model = SLICES[name]
-    ports = [*model.inputs, "PC", "Y", "Y_N", "VGND", "VPWR", "VPB", "VNB"]
-    lines = [f"module {name} ({', '.join(ports)});", f"  input {', '.join(model.inputs)}, PC;", "  output Y, Y_N;",
+    lines = [f"module {name} ({', '.join(model.ports)});", f"  input {', '.join(model.inputs)}, PC;", "  output Y, Y_N;",
              "  inout VGND, VPWR, VPB, VNB;", "", "  reg held;", "", "  always @(posedge PC)", f"    held = {model.function};",
              "", "  bufif1 (Y, held, PC);", "  notif1 (Y_N, held, PC);", "", "  specify"]
     for pin in ("Y", "Y_N"):
