@@ -84,7 +84,7 @@ def write(table=TABLE, limits=LIMITS, pending=PENDING, report=REPORT, command="p
     for spec, cells in zip(specs, rows):
         lines.append(f"| {spec['name']} | " + " | ".join(cells) + " |")
 
-    notes = []
+    notes = {}
     stretch_missed = {}
     for spec, cells in zip(specs, rows):
         status = cells[7]
@@ -95,10 +95,10 @@ def write(table=TABLE, limits=LIMITS, pending=PENDING, report=REPORT, command="p
             reason = pending_reason(spec["name"], open_rows)
             if reason is None:
                 raise ReportError(f"{spec['name']} is not measured and has no row in {pending}")
-            notes.append(f"- {spec['name']}: {reason}.")
+            notes.setdefault(reason, []).append(spec["name"])
         elif status.startswith("missed"):
             reason = pending_reason(spec["name"], open_rows)
-            notes.append(f"- {spec['name']} misses at {cells[4]} ({cells[2]} {cells[3]}): {reason or 'no pending row'}.")
+            notes.setdefault(reason or "no pending row", []).append(f"{spec['name']} ({cells[2]} {cells[3]} at {cells[4]})")
 
     if stretch_missed:
         lines += ["", "## Stretch rows missed", ""]
@@ -106,7 +106,7 @@ def write(table=TABLE, limits=LIMITS, pending=PENDING, report=REPORT, command="p
             lines += [f"Missed: {', '.join(names)}. {STRETCH.get(figure, '')}".rstrip(), ""]
         lines.pop()
     if notes:
-        lines += ["", "## Open rows", ""] + notes
+        lines += ["", "## Open rows", ""] + [f"- {', '.join(names)}: {reason}." for reason, names in notes.items()]
     lines += [
         "",
         "Rows marked not measured (stretch) belong to benches that are not written yet and gate nothing.",

@@ -22,6 +22,16 @@ def test_rows_are_named_and_open_ones_explained(tmp_path):
     assert "- or2_errors: not built yet: plaq_or2_x1 is not drawn." in text
 
 
+def test_rows_of_one_reason_are_listed_together(tmp_path):
+    limits = (CASES / "limits.toml").read_text() + '\n[[spec]]\nname = "or2_low"\nfigure = "phase_or2.low_max"\nmax = 0.05\n'
+    table = (CASES / "table.md").read_text() + "| highest low rail at the middle of hold | at most 0.05 |  | of vdd |  |  |  | not measured |\n"
+    (tmp_path / "limits.toml").write_text(limits)
+    (tmp_path / "table.md").write_text(table)
+    report = tmp_path / "spec.md"
+    spec_report.write(table=tmp_path / "table.md", limits=tmp_path / "limits.toml", pending=CASES / "pending", report=report)
+    assert "- or2_errors, or2_low: not built yet" in report.read_text()
+
+
 def test_missing_table(tmp_path):
     with pytest.raises(ReportError, match="is missing"):
         write(tmp_path, table=tmp_path / "table.md")
