@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from plaq import rules
+from plaq.benches import commit
 
 import access
 
@@ -172,12 +173,6 @@ def in_cells(pins, masters, net):
             raise ReportError(f"{netlist} is missing (make extract writes it)")
         total += capacitances(netlist.read_text()).get(pin, 0.0)
     return total
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout
-    return head + (" with uncommitted changes" if dirty.strip() else "")
 
 
 def main():

@@ -207,23 +207,61 @@ def _read_lines(path, what):
 
 # klayout deck
 
-def _drc_value(path, lines, rule, check, grid):
+def call_arguments(line, check):
+    """The top-level arguments of the first .check( call on a deck line, or None."""
+    start = line.find(f".{check}(")
+    if start < 0:
+        return None
+    depth, current, found = 0, "", []
+    for char in line[start + len(check) + 2:]:
+        if char == "(":
+            depth += 1
+        elif char == ")":
+            if depth == 0:
+                found.append(current.strip())
+                return found
+            depth -= 1
+        elif char == "," and depth == 0:
+            found.append(current.strip())
+            current = ""
+            continue
+        current += char
+    return None
+
+
+def drc_value(path, lines, rule, check, grid):
+    """A value of a rule of the KLayout deck in nm, and the number of the line it was read from.
+
+    With a check (space, width, enclosing), the value is the one number among the call's top-level
+    arguments. Rules checked through a chain of derived layers hold no value on their output line, so
+    with no check the value is read from the rule's message, which states it in um. A rule may be output
+    on more than one line (the two branches of SRAM_EXCLUDE), and is read only if every line agrees.
+    """
     output = re.compile(r"\.output\(\s*[\"']" + re.escape(rule) + r"[\"']")
-    hits = [number for number, line in enumerate(lines, 1)
-            if output.search(line) and not line.lstrip().startswith("#")]
+    hits = [number for number, line in enumerate(lines, 1) if output.search(line) and not line.lstrip().startswith("#")]
     if not hits:
         raise RuleError(f"{path}: rule {rule} not found")
-    if len(hits) > 1:
-        raise RuleError(f"{path}: rule {rule} is output on more than one line ({', '.join(map(str, hits))})")
 
-    number = hits[0]
-    where = f"{path}:{number}"
-    arguments = re.findall(r"\." + check + r"\(\s*([^,()]*?)\s*[,)]", lines[number - 1])
-    if len(arguments) != 1:
-        raise RuleError(f"{where}: cannot parse the {check} of rule {rule}: {lines[number - 1].strip()}")
-    if not re.fullmatch(NUMBER, arguments[0]):
-        raise RuleError(f"{where}: cannot parse the {check} of rule {rule}: {arguments[0]!r} is not a number")
-    return _nanometres(arguments[0], grid, f"{where} ({rule})")
+    values = {}
+    for number in hits:
+        line = lines[number - 1]
+        where = f"{path}:{number}"
+        if check:
+            numbers = [item for item in call_arguments(line, check) or [] if re.fullmatch(NUMBER, item)]
+            if len(numbers) != 1:
+                raise RuleError(f"{where}: cannot parse the {check} of rule {rule}: {line.strip()}")
+            text = numbers[0]
+        else:
+            found = re.findall(r":\s*(" + NUMBER + r")\s*um\s*[\"']", line)
+            if len(found) != 1:
+                raise RuleError(f"{where}: cannot parse the value in the message of rule {rule}: {line.strip()}")
+            text = found[0]
+        values[number] = _nanometres(text, grid, f"{where} ({rule})")
+
+    if len(set(values.values())) > 1:
+        listed = ", ".join(f"{value} nm on line {number}" for number, value in values.items())
+        raise RuleError(f"{path}: rule {rule} is output with different values ({listed})")
+    return values[hits[0]], hits[0]
 
 
 # magic tech file
@@ -506,9 +544,9 @@ def load(table=None, pdk_root=None):
 
     kit_values = dict(
         kit=kit,
-        nwell_min_width=_drc_value(drc_path, drc_lines, "nwell.1", "width", grid),
-        nwell_min_space=_drc_value(drc_path, drc_lines, "nwell.2a", "space", grid),
-        met1_min_space=_drc_value(drc_path, drc_lines, "m1.2", "space", grid),
+        nwell_min_width=drc_value(drc_path, drc_lines, "nwell.1", "width", grid)[0],
+        nwell_min_space=drc_value(drc_path, drc_lines, "nwell.2a", "space", grid)[0],
+        met1_min_space=drc_value(drc_path, drc_lines, "m1.2", "space", grid)[0],
     )
     for key, (reach, missing, rule) in REACHES.items():
         kit_values[f"{key}_steps"] = _reach_steps(tech_path, tech_lines, reach)

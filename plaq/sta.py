@@ -9,6 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import report
 from .benches import BenchError, commit
 from .views.verilog import VerilogError, blocks, timings
 
@@ -281,14 +282,12 @@ def measured_edge_only(library_text, reading):
 # report
 
 def slack_table(results):
-    lines = [
-        "| netlist | corner | worst setup slack (ns) | worst hold slack (ns) | OpenSTA exit | expected | as expected |",
-        "|---|---|---|---|---|---|---|",
-    ]
-    for result, must_pass in results:
-        lines.append(f"| {result.name} | {result.corner} | {result.setup:.3f} | {result.hold:.3f} | {result.code} | "
-                     f"{'pass' if must_pass else 'fail hold'} | {'yes' if as_expected(result, must_pass) else 'no'} |")
-    return lines
+    header = ("netlist", "corner", "worst setup slack (ns)", "worst hold slack (ns)", "OpenSTA exit", "expected", "as expected")
+    return report.table(header, [
+        (result.name, result.corner, f"{result.setup:.3f}", f"{result.hold:.3f}", result.code,
+         "pass" if must_pass else "fail hold", "yes" if as_expected(result, must_pass) else "no")
+        for result, must_pass in results
+    ])
 
 
 def report_text(results, reading, checks, variants, command):
@@ -337,11 +336,11 @@ def report_text(results, reading, checks, variants, command):
         "bitline that it pulled low (0 to Z), so each is checked in the table that OpenSTA reads for that edge "
         "against build/charz/CORNER.json.",
         "",
-        "| corner | disable arcs | measurement in the table OpenSTA reads | other edge's table also present |",
-        "|---|---|---|---|",
+        *report.table(
+            ("corner", "disable arcs", "measurement in the table OpenSTA reads", "other edge's table also present"),
+            [(corner, len(rows), sum(row[5] for row in rows), sum(row[6] for row in rows)) for corner, rows in checks],
+        ),
     ]
-    for corner, rows in checks:
-        lines.append(f"| {corner} | {len(rows)} | {sum(row[5] for row in rows)} | {sum(row[6] for row in rows)} |")
     lines += [
         "",
         "Both tables of every disable arc hold the same numbers today, so this check passes whatever OpenSTA reads. "

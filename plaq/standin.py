@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches
+from . import benches, report
 from .cells import BITS, SLICES
 from .views.verilog import VerilogError, blocks
 
@@ -830,12 +830,12 @@ def simulated(row):
 
 
 def table_lines(rows):
-    lines = ["| cell | pin | table | point | Liberty | stand-in | difference | within | from | side state |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    for row in rows:
-        lines.append(f"| {row.cell} | {row.pin} | {row.timing} {row.table} | {row.point} | {number(row.reference)} | "
-                     f"{simulated(row)} | {number(row.difference)} | {'yes' if row.within else 'no'} | {row.source} | {row.side} |")
-    return lines
+    header = ("cell", "pin", "table", "point", "Liberty", "stand-in", "difference", "within", "from", "side state")
+    return report.table(header, [
+        (row.cell, row.pin, f"{row.timing} {row.table}", row.point, number(row.reference), simulated(row),
+         number(row.difference), "yes" if row.within else "no", row.source, row.side)
+        for row in rows
+    ])
 
 
 def write_report(path, command, simulations, results, seconds):

@@ -12,6 +12,7 @@ from plaq import rules
 from plaq.build import main as build
 from plaq.qa import abutment
 from plaq.qa.abutment import LIBRARY, Least, main, nearest
+from plaq.rules import RuleError, drc_value
 from plaq.tech import LAYERS
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "abutment" / "cases.toml").read_text())["case"]
@@ -228,8 +229,8 @@ def test_kit_nokit(library, tmp_path):
 def test_deck_rule_on_two_lines(tmp_path):
     line = 'x.space({}, euclidian).output("x.1", "x.1 : spacing")'
     same = [line.format("0.5"), "else", line.format("0.5")]
-    assert abutment.deck_spacing(tmp_path, same, "x.1", 5) == (500, 1)
-    with pytest.raises(abutment.CannotRun, match="different spaces"):
-        abutment.deck_spacing(tmp_path, [line.format("0.5"), line.format("0.6")], "x.1", 5)
-    with pytest.raises(abutment.CannotRun, match="cannot parse"):
-        abutment.deck_spacing(tmp_path, [line.format("O.5")], "x.1", 5)
+    assert drc_value(tmp_path, same, "x.1", "space", 5) == (500, 1)
+    with pytest.raises(RuleError, match="different values"):
+        drc_value(tmp_path, [line.format("0.5"), line.format("0.6")], "x.1", "space", 5)
+    with pytest.raises(RuleError, match="cannot parse"):
+        drc_value(tmp_path, [line.format("O.5")], "x.1", "space", 5)

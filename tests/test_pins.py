@@ -13,6 +13,7 @@ import pytest
 from plaq import build, rules as rule_table
 from plaq.qa import pins
 from plaq.qa.pins import Point, best, main
+from plaq.rules import RuleError, drc_value
 from plaq.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -203,11 +204,12 @@ def test_deck_values():
     lines = ['m1.edges.enclosing(rectVIA.drc(width == 0.15), 0.055, euclidian).output("via.4a", "via.4a : x")',
              'via2_interact.output("via.5a", "via.5a : min. m1 enclosure of 0.15um via of 2 adjacent edges : 0.085um")',
              'via_not_mt.width(0.15, euclidian).output("via.1a_a", "via.1a_a : min. width : 0.15um")']
-    assert pins.deck_value("deck", lines, "via.4a", "enclosing", 5)[0] == 55
-    assert pins.deck_value("deck", lines, "via.5a", None, 5)[0] == 85
-    assert pins.deck_value("deck", lines, "via.1a_a", "width", 5)[0] == 150
-    with pytest.raises(pins.CannotRun, match="not one"):
-        pins.deck_value("deck", lines + lines[:1], "via.4a", "enclosing", 5)
+    assert drc_value("deck", lines, "via.4a", "enclosing", 5) == (55, 1)
+    assert drc_value("deck", lines, "via.5a", None, 5) == (85, 2)
+    assert drc_value("deck", lines, "via.1a_a", "width", 5) == (150, 3)
+    assert drc_value("deck", lines + lines[:1], "via.4a", "enclosing", 5) == (55, 1)
+    with pytest.raises(RuleError, match="different values"):
+        drc_value("deck", lines + [lines[0].replace("0.055", "0.06")], "via.4a", "enclosing", 5)
 
 
 def test_limits_come_from_the_deck(rules):

@@ -57,38 +57,14 @@ class Spacing:
         return 2 * distance < self.space
 
 
-def deck_spacing(path, lines, rule, grid):
-    """The space of `rule` in nm and the line it was read from.
-
-    A rule may be output on more than one line (the two branches of SRAM_EXCLUDE), and is read only if
-    every line gives the same value.
-    """
-    output = re.compile(r"\.output\(\s*[\"']" + re.escape(rule) + r"[\"']")
-    values = {}
-    for number, line in enumerate(lines, 1):
-        if line.lstrip().startswith("#") or not output.search(line):
-            continue
-        found = re.findall(r"\.space\(\s*([^,()]*?)\s*[,)]", line)
-        if len(found) != 1 or not re.fullmatch(rule_table.NUMBER, found[0]):
-            raise CannotRun(f"{path}:{number}: cannot parse the space of rule {rule}: {line.strip()}")
-        try:
-            values[number] = rule_table._nanometres(found[0], grid, f"{path}:{number} ({rule})")
-        except rule_table.RuleError as error:
-            raise CannotRun(str(error)) from None
-    if not values:
-        raise CannotRun(f"{path}: rule {rule} not found")
-    if len(set(values.values())) > 1:
-        listed = ", ".join(f"{value} nm on line {number}" for number, value in values.items())
-        raise CannotRun(f"{path}: rule {rule} is output with different spaces ({listed})")
-    first = min(values)
-    return values[first], first
-
-
 def spacings(rules):
     path, lines = kit_deck(rules)
     found = {}
     for layer, rule in SPACINGS.items():
-        space, line = deck_spacing(path, lines, rule, rules.grid)
+        try:
+            space, line = rule_table.drc_value(path, lines, rule, "space", rules.grid)
+        except rule_table.RuleError as error:
+            raise CannotRun(str(error)) from None
         found[layer] = Spacing(layer, rule, space, f"{path}:{line}")
     return found
 

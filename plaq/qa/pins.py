@@ -36,58 +36,6 @@ DECK = {
 
 # kit deck
 
-def arguments(line, check):
-    """The top-level arguments of the first .check( call on a deck line."""
-    start = line.find(f".{check}(")
-    if start < 0:
-        return None
-    depth, current, found = 0, "", []
-    for char in line[start + len(check) + 2:]:
-        if char == "(":
-            depth += 1
-        elif char == ")":
-            if depth == 0:
-                found.append(current.strip())
-                return found
-            depth -= 1
-        elif char == "," and depth == 0:
-            found.append(current.strip())
-            current = ""
-            continue
-        current += char
-    return None
-
-
-def deck_value(path, lines, rule, check, grid):
-    """A value of a deck rule in nm, and the line it came from.
-
-    Rules checked through a chain of derived layers (the two-edge enclosures) hold no value on their
-    output line, so their value is read from the rule's own message there, which the deck states in um.
-    """
-    output = re.compile(r"\.output\(\s*[\"']" + re.escape(rule) + r"[\"']")
-    hits = [number for number, line in enumerate(lines, 1) if output.search(line) and not line.lstrip().startswith("#")]
-    if len(hits) != 1:
-        raise CannotRun(f"{path}: rule {rule} is output on {len(hits)} lines, not one")
-    number = hits[0]
-    line = lines[number - 1]
-    where = f"{path}:{number}"
-    if check:
-        found = arguments(line, check)
-        numbers = [item for item in found or [] if re.fullmatch(rule_table.NUMBER, item)]
-        if len(numbers) != 1:
-            raise CannotRun(f"{where}: cannot parse the {check} of rule {rule}: {line.strip()}")
-        text = numbers[0]
-    else:
-        found = re.findall(r":\s*(" + rule_table.NUMBER + r")\s*um\s*[\"']", line)
-        if len(found) != 1:
-            raise CannotRun(f"{where}: cannot parse the value in the message of rule {rule}: {line.strip()}")
-        text = found[0]
-    try:
-        return rule_table._nanometres(text, grid, f"{where} ({rule})"), where
-    except rule_table.RuleError as error:
-        raise CannotRun(str(error)) from None
-
-
 @dataclass(frozen=True)
 class Limits:
     met1_space: int
@@ -116,8 +64,11 @@ def deck_limits(rules):
     path, lines = kit_deck(rules)
     values, sources = {}, {"met1_space": ("m1.2", "plaq.rules")}
     for name, (rule, check, _) in DECK.items():
-        values[name], sources[name] = deck_value(path, lines, rule, check, rules.grid)
-        sources[name] = (rule, sources[name])
+        try:
+            values[name], line = rule_table.drc_value(path, lines, rule, check, rules.grid)
+        except rule_table.RuleError as error:
+            raise CannotRun(str(error)) from None
+        sources[name] = (rule, f"{path}:{line}")
     if values["via_size"] % 2 or values["met1_width"] % 2:
         raise CannotRun(f"{path}: via.1a_a and m1.1 must be an even number of nm to centre on a crossing")
     return Limits(met1_space=rules.met1_min_space, sources=sources, **values)
