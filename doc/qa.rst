@@ -368,7 +368,7 @@ plaq-balance
 ------------
 
 ``plaq-balance`` judges the capacitance of every true and false pair of a slice, which the dual-rail hiding rests on.
-The pairs are the nets X and X_N of the cell's schematic (cells/CELL/CELL.cdl), inputs, outputs and internal nodes alike, and the internal pairs that ``balance.internal_pairs`` of the rule table names (p and q of plaq_xor2_x1).
+The pairs are the rail pairs of the cell's description in plaq/cells (the data pairs and the outputs of a slice, BL and BL_N of a ROM bit), which must be nets of its schematic, and the internal pairs that ``balance.internal_pairs`` of the rule table names (p and q of plaq_xor2_x1). A cell with no description pairs every net X with a net X_N of its schematic.
 
 .. code-block:: text
 

@@ -4,6 +4,44 @@ Views and their measurement rules
 The layout, the CDL schematic, the LEF abstract, the Liberty tables at tt, ss and ff and the Verilog model of each cell are built, and so is the routed block.
 The ROM slice is not built yet and stands in signoff/pending.
 
+Cell descriptions
+-----------------
+
+Each generator module under plaq/cells states its cell once, beside the drawing, and plaq.cells collects the descriptions in library order.
+The characteriser, the Liberty, Verilog and vectors writers, the stand-in, the chain bench, the four-phase benches and the QA commands read them, and none keeps a list of its own.
+A new cell is therefore one generator module, one CDL and its committed views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 50
+
+   * - field
+     - held by
+     - meaning
+   * - name, ports
+     - every cell
+     - the cell name and its ports in the order of the CDL and the LEF
+   * - prefix
+     - slices and ROM bits
+     - a short name for decks and benches (phase_and2, lanes and2N)
+   * - pairs
+     - slices
+     - the data pairs, each a true rail and its _N rail (A and A_N)
+   * - function
+     - slices
+     - the true output as a Liberty expression of the true rails (``A & B``), evaluated for every datum
+   * - outputs
+     - slices
+     - the true and false outputs, three-state while PC is low
+   * - driven, bitlines
+     - ROM bits
+     - the bitline that WL pulls low, and the pair, both three-state
+   * - lef_class
+     - taps and fills
+     - the LEF class (CORE WELLTAP, CORE SPACER)
+
+The legal inputs are derived from the pairs, one rail of each pair high, and the data from every combination of the true rails.
+
 Register model
 --------------
 

@@ -35,6 +35,10 @@ class Slice:
         return self.outputs
 
     @property
+    def rail_pairs(self):
+        return tuple((pair, f"{pair}_N") for pair in self.pairs) + (self.outputs,)
+
+    @property
     def legal(self):
         return " & ".join(f"({pair} ^ {pair}_N)" for pair in self.pairs)
 
@@ -77,6 +81,10 @@ class RomBit:
         return self.bitlines
 
     @property
+    def rail_pairs(self):
+        return (self.bitlines,)
+
+    @property
     def undriven(self):
         return next(bitline for bitline in self.bitlines if bitline != self.driven)
 
@@ -88,3 +96,7 @@ class Passive:
     name: str
     ports: tuple
     lef_class: str
+
+    @property
+    def rail_pairs(self):
+        return ()

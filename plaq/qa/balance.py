@@ -17,7 +17,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..benches import commit
-from ..cells import LIBRARY
+from ..cells import DESCRIPTIONS, LIBRARY
 from ..tech import LAYERS
 from .verdict import ROOT, CannotRun, load_rules, print_table, read_gds, run, top_cell
 
@@ -133,9 +133,19 @@ def wiring(path, cell):
 
 
 def pairs(cell, nets, internal):
-    """(true, false) of every net X with a net X_N, and the rule table's internal pairs of the cell."""
-    found = [(net[:-len(SUFFIX)], net) for net in sorted(nets)
-             if net.endswith(SUFFIX) and net[:-len(SUFFIX)] in nets]
+    """The rail pairs of the cell's description, and the rule table's internal pairs of the cell.
+
+    A cell with no description (an array or a block) pairs every net X with a net X_N.
+    """
+    if cell in DESCRIPTIONS:
+        found = list(DESCRIPTIONS[cell].rail_pairs)
+        for true, false in found:
+            for net in (true, false):
+                if net not in nets:
+                    raise CannotRun(f"the description of {cell} pairs {true} and {false}, but its schematic has no net {net}")
+    else:
+        found = [(net[:-len(SUFFIX)], net) for net in sorted(nets)
+                 if net.endswith(SUFFIX) and net[:-len(SUFFIX)] in nets]
     for name, true, false in internal:
         if name == cell:
             for net in (true, false):
