@@ -9,9 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import report
+from . import liberty, report
 from .benches import BenchError, commit
-from .views.verilog import VerilogError, blocks, timings
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "phases.tcl"
@@ -149,14 +148,11 @@ def as_expected(result, must_pass):
 
 def disable_reading(case=CASES):
     """{edge: table} for a three_state_disable arc, read from an OpenSTA run on a small Liberty."""
-    library_text = (case / "disable_edges.lib").read_text()
     try:
-        cell = dict(blocks(library_text, "cell"))["edge_register"]
-        body = timings(cell, "Y")["three_state_disable"]
-        numbers = {kind: float(re.search(r'values\s*\(\s*"([^"]*)"', blocks(body, kind)[0][1])[1])
-                   for kind in ("cell_rise", "cell_fall")}
-    except (VerilogError, KeyError, IndexError, TypeError, ValueError) as error:
-        raise StaError(f"disable_edges.lib cannot be read: {error}") from None
+        timing = liberty.read(case / "disable_edges.lib").group("cell", "edge_register").group("pin", "Y").timing("three_state_disable")
+        numbers = {kind: timing.table(kind).values[0][0] for kind in ("cell_rise", "cell_fall")}
+    except liberty.ReadError as error:
+        raise StaError(str(error)) from None
     if numbers["cell_rise"] == numbers["cell_fall"]:
         raise StaError("disable_edges.lib has the same number in both tables")
     try:
@@ -190,18 +186,8 @@ def edge_tables(text, numbers):
     return reading
 
 
-def full_table(body, kind):
-    found = blocks(body, kind)
-    if not found:
-        return None
-    if len(found) != 1:
-        raise StaError(f"{len(found)} {kind} tables")
-    text = found[0][1]
-    try:
-        values = text.split("values", 1)[1]
-        return [[float(value) for value in line.split(",")] for line in re.findall(r'"([^"]*)"', values)]
-    except (IndexError, ValueError) as error:
-        raise StaError(f"{kind} cannot be read: {error}") from None
+def full_table(timing, kind):
+    return timing.table(kind).values if timing.groups(kind) else None
 
 
 def measured_table(group, where):
@@ -220,35 +206,27 @@ def same(first, second):
 
 def disable_check(library_text, charz, reading):
     """[(cell, pin, related, measured edge, table read, holds the measurement, other edge timed too)]."""
-    try:
-        cells = blocks(library_text, "cell")
-    except VerilogError as error:
-        raise StaError(f"the Liberty file cannot be read: {error}") from None
     rows = []
-    for cell, body in cells:
-        try:
-            pins = [pin for pin, _ in blocks(body, "pin")]
-            for pin in pins:
-                for kind, group in timings(body, pin).items():
-                    if kind != "three_state_disable":
-                        continue
-                    related = re.search(r'related_pin\s*:\s*"?(\w+)"?', group)
-                    where = f"{cell} {pin}"
-                    if not related or related[1] not in MEASURED_EDGE:
-                        raise StaError(f"{where}: disable arc from {related[1] if related else 'no pin'} has no known measured edge")
-                    edge = MEASURED_EDGE[related[1]]
+    try:
+        for cell in liberty.parse(library_text).groups("cell"):
+            for pin in cell.groups("pin"):
+                for group in pin.timings("three_state_disable"):
+                    related, where = group.value("related_pin"), f"{cell.name} {pin.name}"
+                    if related not in MEASURED_EDGE:
+                        raise StaError(f"{where}: disable arc from {related} has no known measured edge")
+                    edge = MEASURED_EDGE[related]
                     table = reading[edge]
                     other = reading["0Z" if edge == "1Z" else "1Z"]
-                    source = [arc for arc in charz.get("cells", {}).get(cell, {}).get("arcs", [])
-                              if arc.get("pin") == pin and arc.get("type") == "three_state_disable"]
+                    source = [arc for arc in charz.get("cells", {}).get(cell.name, {}).get("arcs", [])
+                              if arc.get("pin") == pin.name and arc.get("type") == "three_state_disable"]
                     if len(source) != 1:
                         raise StaError(f"{where}: the characterisation has {len(source)} disable arcs")
                     read = full_table(group, table)
-                    rows.append((cell, pin, related[1], edge, table,
+                    rows.append((cell.name, pin.name, related, edge, table,
                                  read is not None and same(read, measured_table(source[0], where)),
                                  full_table(group, other) is not None))
-        except VerilogError as error:
-            raise StaError(f"{cell}: {error}") from None
+    except liberty.ReadError as error:
+        raise StaError(f"the Liberty file cannot be read: {error}") from None
     if not rows:
         raise StaError("the Liberty file has no three_state_disable arc")
     return rows
@@ -257,26 +235,18 @@ def disable_check(library_text, charz, reading):
 def measured_edge_only(library_text, reading):
     """The Liberty text with each disable arc's table and transition for the unmeasured edge left out."""
     companion = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
-    lines, kept, skip = library_text.splitlines(), [], 0
-    related = kind = None
-    for line in lines:
-        if skip:
-            skip += line.count("{") - line.count("}")
-            continue
-        if re.match(r"\s*timing\s*\(", line):
-            related = kind = None
-        found = re.search(r'related_pin\s*:\s*"?(\w+)"?', line)
-        related = found[1] if found else related
-        found = re.search(r"timing_type\s*:\s*(\w+)", line)
-        kind = found[1] if found else kind
-        if kind == "three_state_disable" and related in MEASURED_EDGE:
-            other = reading["0Z" if MEASURED_EDGE[related] == "1Z" else "1Z"]
-            table = re.match(r"\s*(\w+)\s*\(", line)
-            if table and table[1] in (other, companion[other]):
-                skip = line.count("{") - line.count("}")
-                continue
-        kept.append(line)
-    return "\n".join(kept) + "\n"
+    try:
+        library = liberty.parse(library_text)
+        for cell in library.groups("cell"):
+            for pin in cell.groups("pin"):
+                for timing in pin.timings("three_state_disable"):
+                    related = timing.value("related_pin")
+                    if related in MEASURED_EDGE:
+                        other = reading["0Z" if MEASURED_EDGE[related] == "1Z" else "1Z"]
+                        timing.drop(other, companion[other])
+    except liberty.ReadError as error:
+        raise StaError(f"the Liberty file cannot be read: {error}") from None
+    return library.text()
 
 
 # report

@@ -8,9 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, report
+from . import benches, liberty, report
 from .cells import BITS, SLICES
-from .views.verilog import VerilogError, blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -56,7 +55,6 @@ THRESHOLDS = (
 FAILURE = re.compile(r"\berror\b|\bfailed\b|\babort|timestep too small|singular matrix|no such vector|not available",
                      re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class StandinError(RuntimeError):
@@ -509,65 +507,26 @@ class Table:
         return self.values[row][column]
 
 
-def numbers(text, where):
-    try:
-        return [float(word) for word in text.split(",")]
-    except ValueError:
-        raise StandinError(f"{where}: {text!r} is not a list of numbers") from None
-
-
-def read_table(body, where):
-    axes = []
-    for name in ("index_1", "index_2"):
-        found = re.findall(rf'\b{name}\s*\(\s*"([^"]*)"\s*\)', body)
-        if len(found) != 1:
-            raise StandinError(f"{where}: expected one {name}, found {len(found)}")
-        axes.append(numbers(found[0], f"{where} {name}"))
-    found = re.search(r'\bvalues\s*\((.*?)\)\s*;', body, re.DOTALL)
-    if not found:
-        raise StandinError(f"{where}: no values")
-    rows = [numbers(row, f"{where} values") for row in re.findall(r'"([^"]*)"', found.group(1))]
-    if len(rows) != len(axes[0]) or any(len(row) != len(axes[1]) for row in rows):
-        raise StandinError(f"{where}: values are not {len(axes[0])} by {len(axes[1])}")
-    if any(not math.isfinite(value) for row in rows for value in row):
-        raise StandinError(f"{where}: a value is not finite")
-    return Table(axes[0], axes[1], rows)
-
-
 def read_liberty(text, where="Liberty"):
     """({(cell, pin, timing_type, table): Table}, {threshold: value})."""
-    if text.count("{") != text.count("}"):
-        raise StandinError(f"{where}: braces do not balance")
+    tables = {}
     try:
-        libraries = blocks(text, "library")
-        if len(libraries) != 1:
-            raise StandinError(f"{where}: expected one library group, found {len(libraries)}")
-        body = libraries[0][1]
-        tables = {}
-        for cell, cell_body in blocks(body, "cell"):
-            for pin, pin_body in blocks(cell_body, "pin"):
-                for _, timing in blocks(pin_body, "timing"):
-                    kind = re.search(r"\btiming_type\s*:\s*(\w+)\s*;", timing)
-                    if not kind:
-                        raise StandinError(f"{where}: {cell} {pin}: a timing group has no timing_type")
+        library = liberty.parse(text, where)
+        for cell in library.groups("cell"):
+            for pin in cell.groups("pin"):
+                for timing in pin.timings():
+                    kind = timing.value("timing_type")
                     for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"):
-                        found = blocks(timing, table)
-                        if len(found) > 1:
-                            raise StandinError(f"{where}: {cell} {pin} {kind[1]} has {len(found)} {table} tables")
-                        if found:
-                            key = (cell, pin, kind[1], table)
-                            if key in tables:
-                                raise StandinError(f"{where}: {cell} {pin} has two {kind[1]} groups")
-                            tables[key] = read_table(found[0][1], f"{where}: {cell} {pin} {kind[1]} {table}")
-    except VerilogError as error:
-        raise StandinError(f"{where}: {error}") from None
-
-    thresholds = {}
-    for name in THRESHOLDS:
-        found = re.findall(rf"^\s*{name}\s*:\s*({NUMBER})\s*;", body, re.MULTILINE)
-        if len(found) != 1:
-            raise StandinError(f"{where}: expected one {name}, found {len(found)}")
-        thresholds[name] = float(found[0])
+                        if not timing.groups(table):
+                            continue
+                        key = (cell.name, pin.name, kind, table)
+                        if key in tables:
+                            raise StandinError(f"{where}: {cell.name} {pin.name} has two {kind} groups")
+                        found = timing.table(table)
+                        tables[key] = Table(found.index_1, found.index_2, found.values)
+        thresholds = {name: library.number(name) for name in THRESHOLDS}
+    except liberty.ReadError as error:
+        raise StandinError(str(error)) from None
     return tables, thresholds
 
 

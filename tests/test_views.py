@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from plaq import liberty as reader
 from plaq.views import liberty, vectors, verilog
 from plaq.cells import SLICES
 
@@ -24,6 +25,10 @@ def test_library_names_every_cell_and_threshold():
     assert "output_threshold_pct_fall : 20;" in text and "slew_upper_threshold_pct_fall : 30;" in text
 
 
+def read_cell(text, name):
+    return reader.parse(text).group("cell", name)
+
+
 def constraint(data, cell, pin, kind):
     return next(group for group in data["cells"][cell]["constraints"] if group["pin"] == pin and group["type"] == kind)
 
@@ -32,8 +37,7 @@ def test_setup_is_published_as_at_least_zero():
     data = copy.deepcopy(CASE)
     group = constraint(data, "plaq_buf_x1", "A", "setup_rising")
     group["rise_constraint"] = [[-0.001, 0.0, 0.001]] * 3
-    cell = dict(verilog.blocks(write(data), "cell"))["plaq_buf_x1"]
-    setup = verilog.timings(cell, "A")["setup_rising"]
+    setup = verilog.pin_arcs(read_cell(write(data), "plaq_buf_x1"), "A")["setup_rising"]
     assert verilog.value_at(setup, "rise_constraint", (0.1, 0.1)) == 0
     assert verilog.value_at(setup, "rise_constraint", (0.1, 5)) == pytest.approx(0.001)
 
@@ -42,16 +46,15 @@ def test_hold_keeps_negative_values():
     data = copy.deepcopy(CASE)
     group = constraint(data, "plaq_buf_x1", "A", "hold_rising")
     group["fall_constraint"] = [[-0.5, -0.5, -0.5]] * 3
-    cell = dict(verilog.blocks(write(data), "cell"))["plaq_buf_x1"]
-    assert verilog.value_at(verilog.timings(cell, "A")["hold_rising"], "fall_constraint", (2, 1)) == -0.5
+    hold = verilog.pin_arcs(read_cell(write(data), "plaq_buf_x1"), "A")["hold_rising"]
+    assert verilog.value_at(hold, "fall_constraint", (2, 1)) == -0.5
 
 
 def test_setup_fall_without_any_limit_is_left_out():
     data = copy.deepcopy(CASE)
     constraint(data, "plaq_buf_x1", "A", "setup_rising")["fall_constraint"] = [[None] * 3 for _ in range(3)]
-    cell = dict(verilog.blocks(write(data), "cell"))["plaq_buf_x1"]
-    setup = verilog.timings(cell, "A")["setup_rising"]
-    assert "rise_constraint" in setup and "fall_constraint" not in setup
+    setup = verilog.pin_arcs(read_cell(write(data), "plaq_buf_x1"), "A")["setup_rising"]
+    assert setup.groups("rise_constraint") and not setup.groups("fall_constraint")
 
 
 def test_setup_fall_with_some_limits_missing_is_refused():
@@ -69,13 +72,13 @@ def test_hold_without_a_table_is_refused():
 
 
 def test_disable_arc_holds_its_measured_edge_alone():
-    cells = dict(verilog.blocks(write(CASE), "cell"))
-    disable = verilog.timings(cells["plaq_buf_x1"], "Y")["three_state_disable"]
+    text = write(CASE)
+    disable = verilog.pin_arcs(read_cell(text, "plaq_buf_x1"), "Y")["three_state_disable"]
     assert verilog.value_at(disable, "fall_transition", (10, 0.03)) == 10
-    assert not verilog.blocks(disable, "cell_rise") and not verilog.blocks(disable, "rise_transition")
-    bit = verilog.timings(cells["plaq_rombit0"], "BL")["three_state_disable"]
+    assert not disable.groups("cell_rise") and not disable.groups("rise_transition")
+    bit = verilog.pin_arcs(read_cell(text, "plaq_rombit0"), "BL")["three_state_disable"]
     assert verilog.value_at(bit, "rise_transition", (0.1, 0.001)) == 0.1
-    assert not verilog.blocks(bit, "cell_fall")
+    assert not bit.groups("cell_fall")
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -107,8 +110,7 @@ def test_missing_and_garbled_json_exit_2(tmp_path, capsys):
 def test_verilog_takes_the_four_phase_point():
     text = write(CASE)
     body = verilog.module("plaq_buf_x1", text, "case")
-    cell = dict(verilog.blocks(text, "cell"))["plaq_buf_x1"]
-    rise = verilog.value_at(verilog.timings(cell, "Y")["three_state_enable"], "cell_rise", verilog.DELAY_POINT)
+    rise = verilog.value_at(verilog.pin_arcs(read_cell(text, "plaq_buf_x1"), "Y")["three_state_enable"], "cell_rise", verilog.DELAY_POINT)
     assert f"(PC => Y) = ({rise:.3f}," in body
     assert "always @(posedge PC)" in body and "bufif1 (Y, held, PC);" in body
 

@@ -4,8 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from .. import benches
-from .verilog import VerilogError, blocks, timings, value_at
+from .. import benches, liberty
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 REPORT = ROOT / "reports" / "models_check.md"
@@ -25,25 +24,14 @@ class CheckError(Exception):
     pass
 
 
-def model_figures(library_text, charz):
+def model_figures(library_text, charz, source="Liberty"):
     """The three figures as the tt Liberty file and the characterisation give them."""
     try:
-        cells = dict(blocks(library_text, "cell"))
-    except VerilogError as error:
-        raise CheckError(f"the Liberty file cannot be read: {error}") from None
-    if "plaq_buf_x1" not in cells:
-        raise CheckError("the Liberty file has no plaq_buf_x1")
-    cell = cells["plaq_buf_x1"]
-    try:
-        delay = value_at(timings(cell, "Y")["three_state_enable"], "cell_rise", (2.0, 0.01))
-        pins = dict(blocks(cell, "pin"))
-        found = [line.split(":")[1].strip(" ;") for line in pins["Y"].splitlines() if line.strip().startswith("capacitance")]
-        capacitance = float(found[0]) * 1e3
-        powers = blocks(pins["Y"], "internal_power")
-        if len(powers) != 1:
-            raise CheckError(f"Y of plaq_buf_x1 has {len(powers)} internal_power groups")
-        energy = value_at(powers[0][1], "rise_power", (6.0, 0.003)) * 1e3
-    except (VerilogError, KeyError, IndexError, ValueError) as error:
+        pin = liberty.parse(library_text, source).group("cell", "plaq_buf_x1").group("pin", "Y")
+        delay = pin.timing("three_state_enable").table("cell_rise").nearest(2.0, 0.01)
+        capacitance = pin.number("capacitance") * 1e3
+        energy = pin.group("internal_power").table("rise_power").nearest(6.0, 0.003) * 1e3
+    except liberty.ReadError as error:
         raise CheckError(f"the Liberty file cannot be read: {error}") from None
     try:
         group = next(group for group in charz["cells"]["plaq_buf_x1"]["constraints"]
@@ -82,7 +70,7 @@ def main(argv=None):
         charz = json.loads(options.charz.read_text())
         bench = benches.models_check()
         residual = benches.residual("tt")
-        rows = compare(model_figures(library_text, charz), bench.results | {"energy_toggle": residual.results["energy_toggle"]})
+        rows = compare(model_figures(library_text, charz, options.lib.name), bench.results | {"energy_toggle": residual.results["energy_toggle"]})
     except (OSError, json.JSONDecodeError, CheckError, benches.BenchError) as error:
         print(f"plaq.views.check: error: {error}", file=sys.stderr)
         return 2

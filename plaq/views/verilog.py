@@ -1,8 +1,8 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
+from .. import liberty
 from ..cells import BITS, MODELLED, SLICES
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -18,59 +18,26 @@ class VerilogError(Exception):
     pass
 
 
-def blocks(text, keyword):
-    """(argument, body) of each top-level `keyword (argument) { body }` in text."""
-    found = []
-    for match in re.finditer(rf"\b{keyword}\s*\(([^)]*)\)\s*{{", text):
-        depth, at = 1, match.end()
-        while depth and at < len(text):
-            depth += {"{": 1, "}": -1}.get(text[at], 0)
-            at += 1
-        if depth:
-            raise VerilogError(f"{keyword} ({match[1]}) is not closed")
-        found.append((match[1].strip().strip('"'), text[match.end():at - 1]))
-    return found
+def pin_arcs(cell, pin):
+    """{timing_type: timing group} of a pin."""
+    return {timing.value("timing_type"): timing for timing in cell.group("pin", pin).timings()}
 
 
-def value_at(body, kind, point):
-    """The entry of table `kind` nearest to point, by its own indices."""
-    found = blocks(body, kind)
-    if len(found) != 1:
-        raise VerilogError(f"expected one {kind} table, found {len(found)}")
-    text = found[0][1]
-    axes = [[float(value) for value in re.search(rf'index_{n}\s*\(\s*"([^"]*)"', text)[1].split(",")] for n in (1, 2)]
-    rows = [[float(value) for value in line.split(",")] for line in re.findall(r'"([^"]*)"', text.split("values", 1)[1])]
-    if len(rows) != len(axes[0]) or any(len(line) != len(axes[1]) for line in rows):
-        raise VerilogError(f"{kind} table is not {len(axes[0])} by {len(axes[1])}")
-    first = min(range(len(axes[0])), key=lambda n: abs(axes[0][n] - point[0]))
-    second = min(range(len(axes[1])), key=lambda n: abs(axes[1][n] - point[1]))
-    return rows[first][second]
-
-
-def timings(cell_body, pin):
-    pins = dict(blocks(cell_body, "pin"))
-    if pin not in pins:
-        raise VerilogError(f"no pin {pin}")
-    found = {}
-    for _, body in blocks(pins[pin], "timing"):
-        kind = re.search(r"timing_type\s*:\s*(\w+)", body)
-        if not kind:
-            raise VerilogError(f"a timing group of {pin} has no timing_type")
-        found[kind[1]] = body
-    return found
+def value_at(timing, kind, point):
+    return timing.table(kind).nearest(*point)
 
 
 def ns(value):
     return f"{max(value, 0.0):.3f}"
 
 
-def slice_module(name, cell_body):
+def slice_module(name, cell):
     model = SLICES[name]
     lines = [f"module {name} ({', '.join(model.ports)});", f"  input {', '.join(model.inputs)}, PC;", "  output Y, Y_N;",
              "  inout VGND, VPWR, VPB, VNB;", "", "  reg held;", "", "  always @(posedge PC)", f"    held = {model.function};",
              "", "  bufif1 (Y, held, PC);", "  notif1 (Y_N, held, PC);", "", "  specify"]
     for pin in ("Y", "Y_N"):
-        arcs = timings(cell_body, pin)
+        arcs = pin_arcs(cell, pin)
         if "three_state_enable" not in arcs or "three_state_disable" not in arcs:
             raise VerilogError(f"{name} {pin} lacks an enable or disable arc")
         rise = value_at(arcs["three_state_enable"], "cell_rise", DELAY_POINT)
@@ -79,22 +46,22 @@ def slice_module(name, cell_body):
         # (01, 10, 0z, z1, 1z, z0); a negative release is written as 0
         lines.append(f"    (PC => {pin}) = ({ns(rise)}, {ns(fall)}, {ns(release)}, {ns(rise)}, {ns(release)}, {ns(fall)});")
     for pin in model.inputs:
-        arcs = timings(cell_body, pin)
+        arcs = pin_arcs(cell, pin)
         if "setup_rising" not in arcs or "hold_rising" not in arcs:
             raise VerilogError(f"{name} {pin} lacks a setup or hold")
         setup, hold = arcs["setup_rising"], arcs["hold_rising"]
         lines.append(f"    $setup(posedge {pin}, posedge PC, {ns(value_at(setup, 'rise_constraint', CONSTRAINT_POINT))});")
-        if blocks(setup, "fall_constraint"):
+        if setup.groups("fall_constraint"):
             lines.append(f"    $setup(negedge {pin}, posedge PC, {ns(value_at(setup, 'fall_constraint', CONSTRAINT_POINT))});")
         lines += [f"    $hold(posedge PC, posedge {pin}, {ns(value_at(hold, 'rise_constraint', CONSTRAINT_POINT))});",
                   f"    $hold(posedge PC, negedge {pin}, {ns(value_at(hold, 'fall_constraint', CONSTRAINT_POINT))});"]
     return lines + ["  endspecify", "endmodule"]
 
 
-def bit_module(name, cell_body):
+def bit_module(name, cell):
     driven = BITS[name].driven
     idle = "BL_N" if driven == "BL" else "BL"
-    arcs = timings(cell_body, driven)
+    arcs = pin_arcs(cell, driven)
     if "three_state_enable" not in arcs or "three_state_disable" not in arcs:
         raise VerilogError(f"{name} {driven} lacks an enable or disable arc")
     fall = value_at(arcs["three_state_enable"], "cell_fall", DELAY_POINT)
@@ -106,11 +73,11 @@ def bit_module(name, cell_body):
 
 
 def module(name, library_text, source):
-    cells = dict(blocks(library_text, "cell"))
-    if name not in cells:
-        raise VerilogError(f"{source} has no cell {name}")
     try:
-        body = slice_module(name, cells[name]) if name in SLICES else bit_module(name, cells[name])
+        cell = liberty.parse(library_text, source).group("cell", name)
+        body = slice_module(name, cell) if name in SLICES else bit_module(name, cell)
+    except liberty.ReadError as error:
+        raise VerilogError(str(error)) from None
     except (VerilogError, TypeError, ValueError) as error:
         raise VerilogError(f"{source}: {name}: {error}") from None
     return "\n".join([f"// {name}: written by plaq.views.verilog from {source}", "`timescale 1ns/1ps", "", *body, ""])
