@@ -30,7 +30,7 @@ The kit's QA commands (`plaq-grid`, `plaq-pins`, `plaq-abutment`, `plaq-wells`, 
 | `signoff` | the project's sign-off of every cell: DRC (the kit's KLayout deck and Magic's full rules), abutment, LVS, parasitic extraction, LEF, originality, models and the routed block. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending |
 | OpenROAD | places and routes the block |
 | Magic, Netgen, KLayout, ngspice | run by `signoff` and by the benches |
-| Python 3.11 | the kit, with laygo2, gdstk, klayout, numpy and pytest from PyPI, pinned in pyproject.toml. laygo2 imports PyYAML and matplotlib without declaring them, so those are pinned too |
+| Python 3.11 | the kit, with laygo2, gdstk, klayout, numpy, liberty-parser and pytest from PyPI, pinned in pyproject.toml. laygo2 imports PyYAML and matplotlib without declaring them, and liberty-parser declares lark and sympy without a version, so those are pinned too |
 
 The kit's models and decks are read in place from `$PDK_ROOT` (sky130A).
 
@@ -48,6 +48,8 @@ The generators build each cell in a laygo2 design: the placement grid is the sit
 | plaq/standin.py, plaq/chain.py, plaq/sta.py, sta/ | the stand-in for signoff arcs, the four-phase chain bench and phase timing in OpenSTA |
 | plaq/tiler.py, plaq/qa/ | the tiler and the QA commands with their common verdict format |
 | plaq/charz/, plaq/views/ | the characteriser and the writers of the Liberty files, Verilog models and vectors |
+| plaq/liberty.py | every reading of a Liberty file, through liberty-parser |
+| plaq/phase.py, plaq/spec_report.py | the writer of the four-phase benches and the report of signoff's spec table |
 | lib/ | the committed Liberty files, plaq_tt.lib, plaq_ss.lib and plaq_ff.lib |
 | block/ | the routed block's netlist, its OpenROAD flow, the KLayout merge and the report |
 | lef/ | committed abstracts and the site |
