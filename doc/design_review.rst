@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), and the balance redraw and band model that plaq-balance brought (rows 30 and 31). Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), and the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +199,15 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - None in the model. The AND2's Y_N bar runs 80 nm past its strap so that the pair is within 0.6% by both methods, and reports/balance.md gives every pair again with Magic's coupling in place of the model's.
      - python -m plaq.qa.balance_magic, and the test that the coupling of Y of plaq_and2_x1 lies within 0.8 to 1.6 times Magic's
      - with Magic's coupling every pair of the library is within 0.96% (reports/balance.md)
+   * - 32
+     - Stopping the characteriser wherever a side state finds no limit stops it on the present core. In plaq_and2_x1 at A = 1 and B = 0 the rail A sets no setup or hold, at tt every side state of the XOR2's A and A_N hold holds at 2 ns and 1 ns, and one side state a datum published the end of its window as the XOR2's A_N hold at ss (-5.25 ns against the 1.16 ns that the slice needs).
+     - serious
+     - Each slice's description names the rails that each datum needs, read from its CDL as the rails without which the falling output has no path to VGND. A side state whose rail is not needed is skipped and recorded in the method of its table. Every needed side state is screened, the most restrictive one is published, a search that holds at the permissive end of its window publishes that end with a note naming the side state, and a search that fails at its restrictive end stops the characteriser with the cell, pin, corner and side state.
+     - the unit tests of the table pick and of the search in tests/test_charz.py, the skipped AND2 rail, and the stand-in at tt and ss
+     - the tests pass; the XOR2's A_N hold at ss is now 1.27 ns, on the safe side of the stand-in's 1.16 ns, and rail A of the AND2 at A = 1 and B = 0 is listed as not needed; the stand-in finds the AND2's B_N hold short by 0.18 ns at tt and 0.46 ns at ss on a side state that the screening point did not pick, listed in signoff/pending
+   * - 33
+     - Screening every side state at every table point, in one deck a corner that holds every cell, multiplies the characterisation time, because each transient simulates every lane of every cell (146 copies of the AND2 took 9.12 s against 0.73 s for 21).
+     - serious
+     - Each corner runs one deck a cell and job kind. A screening deck holds a lane for every needed side state and runs one table point (the slowest ramp and the largest load, or for constraints the slowest PC and data transitions), and a table deck holds only the side states chosen there, one for each figure on its own (the slowest delay, the largest transition, the most energy, the latest release, the most restrictive constraint).
+     - the characterisation time of CI on 8 cores and under two (reports/ci_times.md)
+     - the whole characterisation ran in 1382 s on 8 cores while another characterisation shared them, with 131 model loads; CI's times are in reports/ci_times.md

@@ -162,10 +162,31 @@ reports/spec.md gives signoff's table of every row.
 Characterisation
 ----------------
 
-``python -m plaq.charz`` characterises the netlists that ``signoff extract`` writes, at tt, ss and ff, with a pool of ngspice sessions (one a core, one thread a session, each loading a corner once).
+``python -m plaq.charz`` characterises the netlists that ``signoff extract`` writes, at tt, ss and ff, with a pool of ngspice sessions (one a core, one thread a session).
 Delay and slew tables are indexed by the PC transition (0.1 to 10 ns) and the output load (1 to 30 fF).
 Constraint tables are indexed by the PC transition and the data transition.
-Where several data give the same output edge, a table takes the slowest at each point, and a setup or hold the most restrictive.
+
+A side state is a datum and the previous datum, which gave the other output, so that the rising output starts from 0 V and the falling one from its residual.
+A setup or hold of a rail is set only by the side states whose datum needs that rail, which the cell's description reads from its CDL: a rail is needed when, without it, the falling output has no path through the tree to VGND.
+The other side states set no constraint on that rail and are listed under ``not_needed`` in the method of the table (in plaq_and2_x1, rail A at A = 1 and B = 0).
+Every needed side state is screened at one table point, the slowest PC ramp and the largest load (PC 10 ns and 30 fF, or PC 10 ns and data 5 ns for a constraint), and each table is then swept on the side state that is worst there for its own figure.
+A delay, a transition, an energy and a release may therefore come from different side states, and build/charz/CORNER.json names the side state behind every entry.
+
+A constraint search brackets the limit between the restrictive end of its window, where the datum must hold, and the permissive end.
+A side state that still holds at the permissive end publishes that end, which is safe, and the table's notes name it.
+One that fails at the restrictive end has no limit inside the window, so the characteriser stops with the cell, pin, corner and side state.
+A rail whose absence leaves the datum latched sets no setup, and its hold is the earliest return tried.
+
+Each corner runs one deck a cell and job kind, so that a transient simulates only the lanes that its job measures.
+A screening deck has a lane for every needed side state, and a table deck has one for each side state chosen at the screening point.
+The pool starts the screening and the long constraint searches first, and a session keeps its deck while that deck has work of the same rank, because each load of the models takes several seconds.
+
+The rise_power of an output is the energy that PC gives, less what it takes back, from the start of the wait in which that output rises from the opposite datum until PC is back at 0 V, its load included.
+The characteriser gives the last falling edge of PC the table's transition between 10% and 30% of the supply, a ramp three times as long as the rise, and the integral runs to the end of that ramp.
+An integral that stopped at the end of the 40 ns cycle missed the energy that PC takes back in the rest of the fall, 3.13 fJ at tt, 6 ns and 3 fF, which was the gap to the residual bench.
+The energy_toggle of benches/residual.sp and the energy_fj of the four-phase benches are whole 40 ns cycles in a run of data with 10 ns ramps on both edges, so PC is at 0 V at both ends of each cycle.
+Every figure counts the charge that PC drives through the latch pfet and the input nfet into VGND while it rises, and the charge left on the old high rail at its residual, which goes to VGND in the next wait.
+An input rail at the residual draws no charge from PC in plaq_buf_x1, because the nfet that it gates ties a rail that is already at 0 V.
 
 Input-pin capacitance is the charge over the swing with PC held low.
 The capacitance of a three-state output comes from an AC analysis at the held state with the latch pfet off, because a charge over the full swing with PC low is mostly current into PC through that pfet.

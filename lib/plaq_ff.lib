@@ -5,8 +5,8 @@
 /* is the falling PC's, which the released rail follows until it floats, and it holds the measured edge alone: */
 /* 1 to Z for a slice's old high rail, 0 to Z for a ROM bit's bitline. A setup with no fall_constraint */
 /* has no side state in which a late-falling old rail changes the datum. The rise_power of an output is the */
-/* net energy that PC gives over the cycle in which that output rises from the opposite datum, in pJ, its */
-/* load included. No fall_power is given, so a toggle counts once. */
+/* net energy that PC gives from the wait in which that output rises from the opposite datum until PC is */
+/* back at 0 V, in pJ, its load included. No fall_power is given, so a toggle counts once. */
 library (plaq_ff) {
   technology (cmos);
   delay_model : table_lookup;
@@ -87,7 +87,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000827419;
+      capacitance : 0.000827421;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -112,7 +112,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.2169, 1.2381, 5.2524", \
+          values ("0.21087, 1.2381, 5.2524", \
                   "0.2721, 1.36, 5.4294", \
                   "-0.33021, 0.83171, 4.7816");
         }
@@ -122,7 +122,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000829792;
+      capacitance : 0.000829796;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -147,7 +147,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.2169, 1.2296, 5.1969", \
+          values ("0.20484, 1.2296, 5.1913", \
                   "0.2418, 1.3368, 5.4041", \
                   "-0.48197, 0.69401, 4.7816");
         }
@@ -158,7 +158,7 @@ library (plaq_ff) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00479167;
+      capacitance : 0.00479497;
     }
     pin (Y) {
       direction : output;
@@ -176,36 +176,36 @@ library (plaq_ff) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.09238, 0.11433, 0.19066, 0.40744", \
                   "0.24791, 0.2955, 0.41175, 0.63579", \
-                  "0.45673, 0.55867, 0.80035, 1.208", \
-                  "0.70831, 0.91844, 1.4086, 2.2092", \
-                  "0.79512, 1.0916, 1.7782, 2.8877");
+                  "0.45672, 0.55867, 0.80034, 1.208", \
+                  "0.7083, 0.91845, 1.4086, 2.2092", \
+                  "0.79511, 1.0916, 1.7782, 2.8877");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.06582, 0.09476, 0.20287, 0.51173", \
                   "0.19706, 0.21127, 0.26606, 0.51784", \
-                  "0.78145, 0.733, 0.68955, 0.82145", \
-                  "2.7911, 2.661, 2.3812, 2.0989", \
-                  "4.9436, 4.7447, 4.3135, 3.7189");
+                  "0.78146, 0.73301, 0.68956, 0.82145", \
+                  "2.7912, 2.661, 2.3813, 2.0989", \
+                  "4.9436, 4.7446, 4.3135, 3.7189");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("-0.05294, -0.01488, 0.30622, 0.5207", \
-                  "-0.05076, -0.0131, 0.08046, 0.27855", \
-                  "-0.04376, -0.00967, 0.07442, 0.22456", \
-                  "-0.03263, -0.00135, 0.07587, 0.21682", \
-                  "-0.0249, 0.00361, 0.07566, 0.21054");
+          values ("-0.0533, -0.01515, 0.30603, 0.52061", \
+                  "-0.05099, -0.01318, 0.08019, 0.27821", \
+                  "-0.04449, -0.00911, 0.07424, 0.22445", \
+                  "-0.03321, -0.00163, 0.07576, 0.21659", \
+                  "-0.02523, 0.00292, 0.07555, 0.21021");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.14925, 0.26008, 0.35826, 0.18115", \
-                  "0.11171, 0.12735, 0.18267, 0.36189", \
-                  "0.11397, 0.12436, 0.15332, 0.2146", \
-                  "0.10868, 0.11687, 0.1466, 0.20455", \
-                  "0.10355, 0.11209, 0.1459, 0.20613");
+          values ("0.14492, 0.2604, 0.35864, 0.18114", \
+                  "0.11264, 0.12826, 0.18191, 0.36153", \
+                  "0.11503, 0.12534, 0.15224, 0.2145", \
+                  "0.10972, 0.11812, 0.14603, 0.20542", \
+                  "0.1029, 0.11303, 0.14519, 0.20754");
         }
       }
       timing () {
@@ -215,10 +215,10 @@ library (plaq_ff) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.1737, 1.2713, 1.6195, 2.4598", \
-                  "0.8839, 0.97946, 1.228, 1.8794", \
-                  "0.48589, 0.5275, 0.66327, 1.1024", \
-                  "-1.5868, -1.7713, -1.987, -1.8359", \
-                  "-2.2898, -2.6203, -3.1258, -3.316");
+                  "0.88396, 0.97946, 1.228, 1.8794", \
+                  "0.48587, 0.52746, 0.66322, 1.1024", \
+                  "-1.5868, -1.7713, -1.987, -1.836", \
+                  "-2.2899, -2.6205, -3.1259, -3.316");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -235,11 +235,11 @@ library (plaq_ff) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.015729, 0.024609, 0.057315, 0.15442", \
-                  "0.010119, 0.015434, 0.039104, 0.12527", \
-                  "0.0086154, 0.012232, 0.027889, 0.088003", \
-                  "0.0080107, 0.010842, 0.022961, 0.065328", \
-                  "0.0078115, 0.010416, 0.021585, 0.059239");
+          values ("0.013371, 0.021354, 0.051248, 0.14354", \
+                  "0.0076779, 0.012094, 0.032646, 0.10984", \
+                  "0.0060456, 0.0087127, 0.021156, 0.072339", \
+                  "0.0053099, 0.0071275, 0.015831, 0.048922", \
+                  "0.0050494, 0.0066068, 0.014252, 0.042369");
         }
       }
     }
@@ -259,36 +259,36 @@ library (plaq_ff) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.09228, 0.11422, 0.19054, 0.4073", \
                   "0.24787, 0.29543, 0.41166, 0.63567", \
-                  "0.45679, 0.55868, 0.80031, 1.2079", \
-                  "0.70854, 0.91858, 1.4087, 2.2092", \
-                  "0.79547, 1.0919, 1.7784, 2.8878");
+                  "0.45679, 0.55867, 0.8003, 1.2079", \
+                  "0.70854, 0.9186, 1.4087, 2.2092", \
+                  "0.79548, 1.0919, 1.7784, 2.8878");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.06572, 0.09467, 0.2028, 0.51166", \
+          values ("0.06572, 0.09467, 0.20279, 0.51166", \
                   "0.1967, 0.21102, 0.2659, 0.51776", \
-                  "0.78064, 0.73237, 0.68915, 0.82125", \
-                  "2.7892, 2.6596, 2.3803, 2.0984", \
+                  "0.78064, 0.73238, 0.68916, 0.82125", \
+                  "2.7892, 2.6595, 2.3803, 2.0984", \
                   "4.9407, 4.7424, 4.3121, 3.7181");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("-0.05367, -0.01525, 0.30646, 0.5206", \
-                  "-0.05119, -0.01347, 0.08014, 0.27824", \
-                  "-0.04428, -0.01017, 0.07406, 0.2243", \
-                  "-0.03328, -0.002, 0.07546, 0.21655", \
-                  "-0.02551, 0.00301, 0.0752, 0.21024");
+          values ("-0.05403, -0.01553, 0.30627, 0.5205", \
+                  "-0.05141, -0.01355, 0.07987, 0.2779", \
+                  "-0.04502, -0.00963, 0.07388, 0.22418", \
+                  "-0.03388, -0.00219, 0.07534, 0.21631", \
+                  "-0.02587, 0.00231, 0.07507, 0.20992");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.15285, 0.262, 0.35917, 0.18107", \
-                  "0.11184, 0.12735, 0.18249, 0.36169", \
-                  "0.11374, 0.12434, 0.15339, 0.21458", \
-                  "0.10847, 0.11698, 0.14672, 0.2045", \
-                  "0.10352, 0.11207, 0.14609, 0.20615");
+          values ("0.14786, 0.26237, 0.35945, 0.18106", \
+                  "0.1127, 0.12842, 0.18188, 0.36132", \
+                  "0.11476, 0.12517, 0.1521, 0.21449", \
+                  "0.10967, 0.11814, 0.14591, 0.20541", \
+                  "0.10298, 0.11292, 0.14524, 0.20753");
         }
       }
       timing () {
@@ -298,10 +298,10 @@ library (plaq_ff) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.1704, 1.2694, 1.6187, 2.4593", \
-                  "0.85849, 0.96522, 1.2228, 1.8778", \
-                  "0.46076, 0.50944, 0.65406, 1.0982", \
-                  "-1.5856, -1.7726, -1.989, -1.8377", \
-                  "-2.2898, -2.6236, -3.129, -3.3181");
+                  "0.85852, 0.96524, 1.2228, 1.8778", \
+                  "0.46075, 0.50941, 0.654, 1.0982", \
+                  "-1.5856, -1.7727, -1.9891, -1.8377", \
+                  "-2.2899, -2.6237, -3.1291, -3.3181");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -318,11 +318,11 @@ library (plaq_ff) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.01561, 0.02448, 0.057171, 0.15426", \
-                  "0.010054, 0.015355, 0.039004, 0.12514", \
-                  "0.0085818, 0.012177, 0.027817, 0.087914", \
-                  "0.008017, 0.010807, 0.022902, 0.06526", \
-                  "0.0078402, 0.010391, 0.021531, 0.059177");
+          values ("0.01327, 0.021243, 0.051121, 0.14339", \
+                  "0.0076305, 0.012033, 0.032563, 0.10973", \
+                  "0.0060307, 0.0086756, 0.021101, 0.072268", \
+                  "0.005336, 0.0071121, 0.015791, 0.048872", \
+                  "0.0050984, 0.0066018, 0.014217, 0.042325");
         }
       }
     }
@@ -378,7 +378,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.2169, 1.2638, 5.3413", \
+          values ("0.22293, 1.2638, 5.3413", \
                   "0.2418, 1.36, 5.4547", \
                   "-0.48197, 0.83171, 4.7816");
         }
@@ -423,7 +423,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000844176;
+      capacitance : 0.000844178;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -448,7 +448,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.12042, 0.99032, 4.2471", \
+          values ("0.12645, 0.99032, 4.1971", \
                   "0.21149, 1.2437, 5.1003", \
                   "-0.48197, 0.69401, 4.6283");
         }
@@ -458,7 +458,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000847961;
+      capacitance : 0.000847962;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -483,7 +483,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.2169, 1.221, 5.1358", \
+          values ("-7.2667, -3.6667, -7.6667", \
                   "0.029655, 1.1273, 4.7713", \
                   "-0.78548, 0.41862, 4.3216");
         }
@@ -510,20 +510,20 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10552, 0.12925, 0.21181, 0.44587", \
-                  "0.27247, 0.31694, 0.43154, 0.66941", \
-                  "0.50271, 0.59609, 0.82859, 1.2396", \
-                  "0.79599, 0.98782, 1.4547, 2.2453", \
-                  "0.91587, 1.1859, 1.8386, 2.9299");
+          values ("0.10523, 0.12905, 0.21166, 0.44568", \
+                  "0.27201, 0.31667, 0.43142, 0.66926", \
+                  "0.50215, 0.59579, 0.82848, 1.2395", \
+                  "0.79559, 0.98771, 1.4547, 2.2453", \
+                  "0.91579, 1.1861, 1.8388, 2.9299");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.07969, 0.11147, 0.22582, 0.55007", \
-                  "0.19608, 0.21246, 0.27184, 0.54528", \
-                  "0.75167, 0.70986, 0.68201, 0.81668", \
-                  "2.7281, 2.6121, 2.3481, 2.0773", \
-                  "4.8529, 4.6752, 4.2691, 3.6838");
+          values ("0.0797, 0.11129, 0.22567, 0.54996", \
+                  "0.19885, 0.21446, 0.27271, 0.54535", \
+                  "0.75864, 0.71528, 0.6849, 0.81806", \
+                  "2.7411, 2.6223, 2.3544, 2.0807", \
+                  "4.8702, 4.6887, 4.2776, 3.6889");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -531,8 +531,8 @@ library (plaq_ff) {
           values ("0.61823, 0.66718, 0.79107, 1.0101", \
                   "0.06861, 0.13225, 0.39302, 0.7478", \
                   "0.06335, 0.10335, 0.2058, 0.39776", \
-                  "0.07297, 0.10801, 0.19921, 0.37068", \
-                  "0.08068, 0.11231, 0.19724, 0.36016");
+                  "0.07296, 0.10801, 0.19921, 0.37068", \
+                  "0.08067, 0.11231, 0.19724, 0.36016");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -540,8 +540,8 @@ library (plaq_ff) {
           values ("0.66713, 0.07519, 0.13698, 0.32377", \
                   "0.23891, 0.2923, 0.42097, 0.33955", \
                   "0.14749, 0.16247, 0.20539, 0.32166", \
-                  "0.12797, 0.14395, 0.18338, 0.26965", \
-                  "0.12101, 0.13734, 0.18101, 0.26943");
+                  "0.12796, 0.14395, 0.18338, 0.26965", \
+                  "0.12101, 0.13735, 0.18101, 0.26944");
         }
       }
       timing () {
@@ -551,8 +551,8 @@ library (plaq_ff) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.2069, 1.3051, 1.6508, 2.4836", \
-                  "0.95158, 1.0247, 1.2574, 1.9018", \
-                  "0.54018, 0.56855, 0.69213, 1.1237", \
+                  "0.95159, 1.0247, 1.2574, 1.9018", \
+                  "0.5402, 0.56857, 0.69213, 1.1237", \
                   "-1.6594, -1.8079, -1.9888, -1.8227", \
                   "-2.415, -2.6917, -3.1447, -3.308");
         }
@@ -571,11 +571,11 @@ library (plaq_ff) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.019894, 0.028965, 0.062182, 0.16055", \
-                  "0.012649, 0.018371, 0.043353, 0.13162", \
-                  "0.010415, 0.014241, 0.030434, 0.092494", \
-                  "0.0094712, 0.012484, 0.024848, 0.067888", \
-                  "0.0091704, 0.01196, 0.023317, 0.061387");
+          values ("0.016769, 0.024981, 0.055469, 0.14914", \
+                  "0.0094593, 0.014312, 0.036192, 0.11548", \
+                  "0.0070984, 0.010011, 0.023016, 0.076139", \
+                  "0.0060306, 0.0080575, 0.017032, 0.050803", \
+                  "0.0056802, 0.0074433, 0.015296, 0.043842");
         }
       }
     }
@@ -593,38 +593,38 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10615, 0.12842, 0.20996, 0.44396", \
-                  "0.28278, 0.32351, 0.43011, 0.66773", \
-                  "0.53865, 0.62333, 0.84085, 1.238", \
+          values ("0.10615, 0.12842, 0.20536, 0.42298", \
+                  "0.28278, 0.32351, 0.43011, 0.65118", \
+                  "0.53865, 0.62333, 0.84085, 1.2312", \
                   "0.88977, 1.0606, 1.4956, 2.2567", \
                   "1.0587, 1.297, 1.9029, 2.9551");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.08788, 0.11721, 0.22541, 0.54968", \
-                  "0.21861, 0.2326, 0.28623, 0.54509", \
-                  "0.77191, 0.73063, 0.70892, 0.81751", \
+          values ("0.08788, 0.11721, 0.22581, 0.53513", \
+                  "0.21861, 0.2326, 0.28623, 0.54081", \
+                  "0.77191, 0.73063, 0.70892, 0.83971", \
                   "2.7466, 2.6303, 2.3687, 2.113", \
                   "4.8673, 4.6911, 4.2883, 3.7146");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.617, 0.66584, 0.79011, 1.0099", \
-                  "0.07544, 0.13792, 0.397, 0.74811", \
-                  "0.0659, 0.10499, 0.20646, 0.39782", \
-                  "0.07364, 0.10824, 0.1992, 0.37052", \
-                  "0.08153, 0.11251, 0.19708, 0.35997");
+          values ("0.617, 0.66593, 0.79094, 1.0138", \
+                  "0.10949, 0.17371, 0.4309, 0.75636", \
+                  "0.08736, 0.1226, 0.21816, 0.40492", \
+                  "0.09327, 0.12426, 0.21011, 0.37676", \
+                  "0.10012, 0.12797, 0.20816, 0.36633");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.65784, 0.07477, 0.13654, 0.32346", \
-                  "0.2366, 0.28953, 0.417, 0.33732", \
-                  "0.1407, 0.15789, 0.20261, 0.31966", \
-                  "0.12469, 0.14075, 0.18151, 0.26823", \
-                  "0.11807, 0.13454, 0.17924, 0.26821");
+          values ("0.66528, 0.07477, 0.13653, 0.32341", \
+                  "0.24187, 0.29439, 0.42038, 0.33793", \
+                  "0.14486, 0.16058, 0.20391, 0.32043", \
+                  "0.12604, 0.14229, 0.18242, 0.26881", \
+                  "0.11929, 0.13588, 0.18008, 0.26883");
         }
       }
       timing () {
@@ -633,11 +633,11 @@ library (plaq_ff) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1959, 1.2986, 1.6481, 2.4822", \
-                  "0.85715, 0.96785, 1.2356, 1.8949", \
-                  "0.43648, 0.49163, 0.65103, 1.1044", \
+          values ("1.195, 1.2978, 1.6475, 2.4819", \
+                  "0.85657, 0.96732, 1.2352, 1.8947", \
+                  "0.43646, 0.49165, 0.65104, 1.1044", \
                   "-1.6612, -1.8165, -1.9986, -1.8307", \
-                  "-2.4255, -2.7094, -3.1596, -3.3181");
+                  "-2.4255, -2.7093, -3.1596, -3.3181");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -654,11 +654,11 @@ library (plaq_ff) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.020783, 0.029863, 0.062893, 0.16034", \
-                  "0.013073, 0.018895, 0.043655, 0.13073", \
-                  "0.010592, 0.014613, 0.03091, 0.092158", \
-                  "0.0094733, 0.012761, 0.02532, 0.068225", \
-                  "0.0091584, 0.012247, 0.02382, 0.061859");
+          values ("0.017844, 0.026034, 0.056309, 0.14905", \
+                  "0.010047, 0.014973, 0.036617, 0.1147", \
+                  "0.0074203, 0.010499, 0.023592, 0.075915", \
+                  "0.0061511, 0.0084311, 0.017591, 0.051232", \
+                  "0.0057657, 0.0078137, 0.015878, 0.044396");
         }
       }
     }
@@ -689,7 +689,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000979117;
+      capacitance : 0.000979114;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -714,7 +714,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-7.1219, -3.6667, 4.186", \
+          values ("-7.1159, -3.6667, 4.186", \
                   "-8.7591, -5.25, -9.25", \
                   "-22.032, -18.583, -15.917");
         }
@@ -724,7 +724,7 @@ library (plaq_ff) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00098119;
+      capacitance : 0.000981188;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -749,9 +749,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-7.2667, -3.6667, -7.6667", \
-                  "-8.85, -5.25, -9.25", \
-                  "-22.183, -18.583, -15.917");
+          values ("-7.0556, 0.76815, 3.5306", \
+                  "-8.7288, -5.25, -9.25", \
+                  "-22.032, -18.583, -15.917");
         }
       }
     }
@@ -784,9 +784,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.20484, 1.2381, 5.2413", \
-                  "0.12057, 1.3135, 5.3534", \
-                  "-1.089, 0.55632, -15.917");
+          values ("0.2169, 1.2808, 5.4412", \
+                  "0.21149, 1.36, 5.48", \
+                  "-0.78548, 0.69401, -15.917");
         }
       }
     }
@@ -848,36 +848,36 @@ library (plaq_ff) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.11177, 0.13594, 0.21936, 0.4546", \
                   "0.28751, 0.32912, 0.43974, 0.67734", \
-                  "0.54311, 0.62819, 0.84841, 1.2508", \
+                  "0.5431, 0.62819, 0.84841, 1.2508", \
                   "0.89382, 1.0649, 1.5015, 2.2699", \
                   "1.0622, 1.3012, 1.9085, 2.9663");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.09192, 0.12349, 0.23829, 0.56321", \
-                  "0.21512, 0.22932, 0.28606, 0.55867", \
-                  "0.76384, 0.72272, 0.70041, 0.83108", \
-                  "2.735, 2.6199, 2.3571, 2.0941", \
-                  "4.8518, 4.6775, 4.2758, 3.6937");
+          values ("0.1004, 0.12478, 0.23535, 0.56159", \
+                  "0.28488, 0.27718, 0.30722, 0.56053", \
+                  "0.94855, 0.85219, 0.76779, 0.85994", \
+                  "3.158, 2.8993, 2.5119, 2.1719", \
+                  "5.5216, 5.0968, 4.4968, 3.8133");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.62571, 0.6727, 0.79364, 1.0121", \
-                  "0.09205, 0.14688, 0.37949, 0.74488", \
-                  "0.08018, 0.11716, 0.21455, 0.40258", \
-                  "0.08665, 0.1199, 0.20802, 0.37614", \
-                  "0.0945, 0.12397, 0.2063, 0.36594");
+          values ("0.62632, 0.67334, 0.79468, 1.0147", \
+                  "0.10328, 0.15974, 0.40414, 0.75152", \
+                  "0.08763, 0.12291, 0.21848, 0.40522", \
+                  "0.09464, 0.12563, 0.21167, 0.37823", \
+                  "0.10179, 0.12949, 0.20992, 0.368");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.06545, 0.08511, 0.14283, 0.32954", \
-                  "0.17418, 0.24604, 0.39677, 0.34091", \
-                  "0.11561, 0.13722, 0.19137, 0.31085", \
-                  "0.1061, 0.12521, 0.17282, 0.26296", \
-                  "0.10045, 0.1215, 0.17103, 0.26272");
+          values ("0.66044, 0.0852, 0.14307, 0.32782", \
+                  "0.1272, 0.16006, 0.36244, 0.39751", \
+                  "0.11969, 0.13543, 0.18828, 0.30317", \
+                  "0.1134, 0.1301, 0.177, 0.26462", \
+                  "0.10778, 0.12665, 0.17607, 0.26615");
         }
       }
       timing () {
@@ -886,11 +886,11 @@ library (plaq_ff) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.2036, 1.3033, 1.6505, 2.4837", \
-                  "0.92289, 1.0066, 1.25, 1.8995", \
-                  "0.50621, 0.54348, 0.67865, 1.1172", \
-                  "-1.6628, -1.812, -1.9922, -1.8252", \
-                  "-2.4223, -2.6993, -3.1498, -3.3112");
+          values ("1.2035, 1.3033, 1.6505, 2.4836", \
+                  "0.92293, 1.0066, 1.25, 1.8995", \
+                  "0.50631, 0.54355, 0.67867, 1.1172", \
+                  "-1.6627, -1.8119, -1.9922, -1.8252", \
+                  "-2.4225, -2.6992, -3.1498, -3.3112");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -907,11 +907,11 @@ library (plaq_ff) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.021935, 0.031143, 0.064605, 0.16329", \
-                  "0.013708, 0.019675, 0.045187, 0.13397", \
-                  "0.011034, 0.015101, 0.031613, 0.094193", \
-                  "0.0098312, 0.013141, 0.025779, 0.069049", \
-                  "0.0095047, 0.012611, 0.024239, 0.062485");
+          values ("0.018805, 0.027123, 0.057833, 0.15182", \
+                  "0.010493, 0.015564, 0.03796, 0.11777", \
+                  "0.007672, 0.010797, 0.024105, 0.07776", \
+                  "0.0063153, 0.0086188, 0.017858, 0.051866", \
+                  "0.0059169, 0.0079835, 0.016105, 0.044831");
         }
       }
     }
@@ -929,38 +929,38 @@ library (plaq_ff) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10595, 0.1301, 0.2136, 0.44911", \
-                  "0.27879, 0.3214, 0.43375, 0.67171", \
-                  "0.52858, 0.61558, 0.83869, 1.2437", \
-                  "0.8681, 1.0436, 1.4857, 2.2588", \
-                  "1.0289, 1.2734, 1.8881, 2.9523");
+          values ("0.11116, 0.13527, 0.21858, 0.45366", \
+                  "0.28722, 0.32876, 0.43923, 0.67663", \
+                  "0.54323, 0.62816, 0.84815, 1.2503", \
+                  "0.89474, 1.0655, 1.5017, 2.2698", \
+                  "1.0637, 1.3023, 1.9089, 2.9663");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.09256, 0.12305, 0.23761, 0.56274", \
-                  "0.22805, 0.23934, 0.29088, 0.5591", \
-                  "0.79686, 0.74938, 0.71618, 0.83878", \
-                  "2.8031, 2.6732, 2.3922, 2.1136", \
-                  "4.9503, 4.7535, 4.3238, 3.723");
+          values ("0.10118, 0.1249, 0.23499, 0.56131", \
+                  "0.28924, 0.27974, 0.30838, 0.56057", \
+                  "0.95859, 0.85849, 0.77072, 0.86137", \
+                  "3.1799, 2.9115, 2.5181, 2.1752", \
+                  "5.5564, 5.114, 4.5051, 3.8179");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.62563, 0.6727, 0.79422, 1.0149", \
-                  "0.10756, 0.16441, 0.41179, 0.75283", \
-                  "0.08955, 0.12427, 0.2192, 0.40548", \
-                  "0.09592, 0.12645, 0.21201, 0.37824", \
+                  "0.10755, 0.16441, 0.41178, 0.75283", \
+                  "0.08954, 0.12427, 0.21921, 0.40548", \
+                  "0.09591, 0.12645, 0.21201, 0.37824", \
                   "0.10287, 0.13026, 0.21024, 0.368");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.06547, 0.08515, 0.14312, 0.33037", \
-                  "0.20346, 0.26783, 0.3988, 0.33727", \
-                  "0.11412, 0.13584, 0.192, 0.31213", \
-                  "0.10205, 0.1231, 0.1709, 0.26228", \
-                  "0.09636, 0.119, 0.16902, 0.26155");
+          values ("0.66039, 0.08496, 0.14284, 0.32768", \
+                  "0.12752, 0.16048, 0.36331, 0.39547", \
+                  "0.11967, 0.13546, 0.18813, 0.30287", \
+                  "0.1137, 0.13033, 0.17705, 0.26455", \
+                  "0.10771, 0.12677, 0.17621, 0.26607");
         }
       }
       timing () {
@@ -970,10 +970,10 @@ library (plaq_ff) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.1933, 1.2974, 1.6481, 2.4826", \
-                  "0.83517, 0.95455, 1.2305, 1.8935", \
-                  "0.41698, 0.47662, 0.64262, 1.1003", \
-                  "-1.6608, -1.8179, -2.0005, -1.832", \
-                  "-2.4261, -2.7124, -3.1627, -3.3198");
+                  "0.83522, 0.95458, 1.2305, 1.8935", \
+                  "0.41709, 0.47671, 0.64264, 1.1003", \
+                  "-1.6606, -1.8178, -2.0004, -1.832", \
+                  "-2.426, -2.7124, -3.1627, -3.3198");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -990,11 +990,11 @@ library (plaq_ff) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.02057, 0.029741, 0.063184, 0.16192", \
-                  "0.013077, 0.018838, 0.043884, 0.13248", \
-                  "0.010783, 0.014719, 0.030913, 0.093003", \
-                  "0.00973, 0.012959, 0.025377, 0.06831", \
-                  "0.0094391, 0.012479, 0.023924, 0.061884");
+          values ("0.018448, 0.026735, 0.057385, 0.15129", \
+                  "0.010299, 0.015349, 0.037672, 0.11737", \
+                  "0.0075151, 0.010635, 0.023923, 0.077509", \
+                  "0.0061691, 0.0084722, 0.017708, 0.051695", \
+                  "0.0057736, 0.0078402, 0.01596, 0.044677");
         }
       }
     }
@@ -1038,19 +1038,19 @@ library (plaq_ff) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.026394, 0.048969, 0.096887, 0.2164", \
-                  "0.002008, 0.062399, 0.18041, 0.37106", \
-                  "-0.18268, -0.05239, 0.1826, 0.54143", \
-                  "-0.92225, -0.62984, -0.15, 0.52497", \
-                  "-1.7812, -1.3427, -0.65026, 0.27935");
+                  "0.002008, 0.062399, 0.18041, 0.37104", \
+                  "-0.18278, -0.052461, 0.18255, 0.54137", \
+                  "-0.92225, -0.62996, -0.14998, 0.52502", \
+                  "-1.7812, -1.3426, -0.65022, 0.27927");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.007372, 0.011192, 0.023018, 0.066638", \
-                  "0.023041, 0.030162, 0.04703, 0.080904", \
-                  "0.059661, 0.070865, 0.096689, 0.14745", \
-                  "0.15075, 0.16888, 0.20954, 0.28633", \
-                  "0.23658, 0.26154, 0.31118, 0.40474");
+                  "0.023041, 0.030264, 0.046818, 0.080815", \
+                  "0.058351, 0.069627, 0.097717, 0.14667", \
+                  "0.15076, 0.16875, 0.20947, 0.28583", \
+                  "0.23658, 0.26127, 0.31144, 0.40455");
         }
       }
       timing () {
@@ -1080,7 +1080,7 @@ library (plaq_ff) {
       direction : output;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000363272;
+      capacitance : 0.000363271;
       max_capacitance : 0.03;
       function : "0";
       three_state : "1";
@@ -1134,19 +1134,19 @@ library (plaq_ff) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.026394, 0.048969, 0.096887, 0.2164", \
-                  "0.002008, 0.062399, 0.18041, 0.37106", \
-                  "-0.18268, -0.05239, 0.1826, 0.54143", \
-                  "-0.92225, -0.62984, -0.15, 0.52497", \
-                  "-1.7812, -1.3427, -0.65026, 0.27935");
+                  "0.002008, 0.062399, 0.18041, 0.37104", \
+                  "-0.18278, -0.052461, 0.18255, 0.54137", \
+                  "-0.92225, -0.62996, -0.14998, 0.52502", \
+                  "-1.7812, -1.3426, -0.65022, 0.27927");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.007372, 0.011192, 0.023018, 0.066638", \
-                  "0.023041, 0.030162, 0.04703, 0.080904", \
-                  "0.059661, 0.070865, 0.096689, 0.14745", \
-                  "0.15075, 0.16888, 0.20954, 0.28633", \
-                  "0.23658, 0.26154, 0.31118, 0.40474");
+                  "0.023041, 0.030264, 0.046818, 0.080815", \
+                  "0.058351, 0.069627, 0.097717, 0.14667", \
+                  "0.15076, 0.16875, 0.20947, 0.28583", \
+                  "0.23658, 0.26127, 0.31144, 0.40455");
         }
       }
       timing () {

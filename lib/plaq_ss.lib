@@ -5,8 +5,8 @@
 /* is the falling PC's, which the released rail follows until it floats, and it holds the measured edge alone: */
 /* 1 to Z for a slice's old high rail, 0 to Z for a ROM bit's bitline. A setup with no fall_constraint */
 /* has no side state in which a late-falling old rail changes the datum. The rise_power of an output is the */
-/* net energy that PC gives over the cycle in which that output rises from the opposite datum, in pJ, its */
-/* load included. No fall_power is given, so a toggle counts once. */
+/* net energy that PC gives from the wait in which that output rises from the opposite datum until PC is */
+/* back at 0 V, in pJ, its load included. No fall_power is given, so a toggle counts once. */
 library (plaq_ss) {
   technology (cmos);
   delay_model : table_lookup;
@@ -87,7 +87,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000784227;
+      capacitance : 0.000784223;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -112,7 +112,7 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.33751, 1.8875, 7.7962", \
+          values ("0.33148, 1.8875, 7.7962", \
                   "0.57516, 2.1746, 8.0362", \
                   "0.27682, 1.9333, 7.5413");
         }
@@ -122,7 +122,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000786497;
+      capacitance : 0.000786494;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -147,7 +147,7 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.33148, 1.8704, 7.7351", \
+          values ("0.31942, 1.8704, 7.7296", \
                   "0.54486, 2.1514, 7.9856", \
                   "0.12507, 1.9333, 7.5413");
         }
@@ -158,7 +158,7 @@ library (plaq_ss) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00466572;
+      capacitance : 0.00466562;
     }
     pin (Y) {
       direction : output;
@@ -174,7 +174,7 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.14495, 0.188, 0.33644, 0.7562", \
+          values ("0.14495, 0.188, 0.33643, 0.7562", \
                   "0.36832, 0.42696, 0.57999, 1.0021", \
                   "0.7509, 0.87828, 1.1795, 1.6889", \
                   "1.3758, 1.6499, 2.2742, 3.28", \
@@ -183,29 +183,29 @@ library (plaq_ss) {
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12235, 0.1792, 0.3776, 0.94407", \
+          values ("0.12235, 0.1792, 0.37759, 0.94407", \
                   "0.19588, 0.22538, 0.38178, 0.93974", \
-                  "0.58041, 0.58675, 0.68031, 1.0218", \
+                  "0.5804, 0.58675, 0.68031, 1.0218", \
                   "2.2407, 2.0773, 1.8234, 2.0038", \
-                  "4.137, 3.8704, 3.3339, 3.0979");
+                  "4.1369, 3.8704, 3.3339, 3.0979");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.67452, 0.72695, 0.84731, 1.1037", \
-                  "0.3068, 0.43064, 0.64837, 0.93356", \
-                  "0.18593, 0.24093, 0.37464, 0.61791", \
-                  "0.17942, 0.23055, 0.35336, 0.57481", \
-                  "0.17549, 0.22382, 0.34081, 0.55259");
+          values ("0.67452, 0.72696, 0.84731, 1.1037", \
+                  "0.30683, 0.43035, 0.64835, 0.93355", \
+                  "0.18575, 0.24128, 0.37443, 0.61808", \
+                  "0.17848, 0.22987, 0.3536, 0.57484", \
+                  "0.17441, 0.22302, 0.3411, 0.55265");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.08458, 0.10666, 0.17632, 0.41182", \
-                  "0.29556, 0.31986, 0.22325, 0.39826", \
-                  "0.15494, 0.17044, 0.21391, 0.3213", \
-                  "0.14438, 0.16123, 0.20196, 0.28384", \
-                  "0.14495, 0.16426, 0.20784, 0.29332");
+          values ("0.08458, 0.10666, 0.17631, 0.41181", \
+                  "0.29575, 0.31996, 0.22326, 0.39826", \
+                  "0.15436, 0.171, 0.21514, 0.32048", \
+                  "0.14122, 0.15944, 0.20038, 0.2843", \
+                  "0.14202, 0.16346, 0.20799, 0.29269");
         }
       }
       timing () {
@@ -216,9 +216,9 @@ library (plaq_ss) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("2.8676, 2.9656, 3.2944, 4.0764", \
                   "2.49, 2.5853, 2.8423, 3.5288", \
-                  "1.8429, 1.9549, 2.1327, 2.5757", \
-                  "0.96914, 0.81761, 0.49067, 0.39551", \
-                  "2.0251, 1.7789, 1.1762, 0.6289");
+                  "1.8429, 1.9549, 2.1326, 2.5757", \
+                  "0.96915, 0.81768, 0.49064, 0.39551", \
+                  "2.025, 1.7787, 1.1761, 0.6289");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -235,11 +235,11 @@ library (plaq_ss) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.012252, 0.01849, 0.040971, 0.10634", \
-                  "0.0085813, 0.013406, 0.032952, 0.093782", \
-                  "0.0066491, 0.0099246, 0.023888, 0.075591", \
-                  "0.0056816, 0.0082271, 0.018441, 0.055303", \
-                  "0.0053506, 0.0077023, 0.016899, 0.048682");
+          values ("0.010745, 0.016491, 0.037666, 0.1013", \
+                  "0.0070047, 0.01129, 0.028963, 0.084654", \
+                  "0.0049484, 0.007645, 0.019681, 0.066041", \
+                  "0.0038418, 0.0057411, 0.013844, 0.045128", \
+                  "0.0034446, 0.005114, 0.012086, 0.038056");
         }
       }
     }
@@ -266,29 +266,29 @@ library (plaq_ss) {
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12222, 0.17906, 0.37746, 0.94393", \
+          values ("0.12222, 0.17906, 0.37745, 0.94391", \
                   "0.19538, 0.22503, 0.38158, 0.9396", \
                   "0.57881, 0.58559, 0.67974, 1.0216", \
-                  "2.2367, 2.0743, 1.8217, 2.003", \
+                  "2.2367, 2.0743, 1.8216, 2.003", \
                   "4.1307, 3.8658, 3.3312, 3.0966");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.67395, 0.7264, 0.84674, 1.103", \
-                  "0.30188, 0.42776, 0.64715, 0.93276", \
-                  "0.18461, 0.23978, 0.37377, 0.61731", \
-                  "0.17821, 0.22948, 0.35257, 0.57426", \
-                  "0.17415, 0.22263, 0.34001, 0.55203");
+          values ("0.67395, 0.72641, 0.84674, 1.103", \
+                  "0.30186, 0.42744, 0.64714, 0.93275", \
+                  "0.18429, 0.24002, 0.37359, 0.61748", \
+                  "0.17716, 0.22871, 0.35281, 0.57429", \
+                  "0.17317, 0.22191, 0.34023, 0.55208");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.08433, 0.10651, 0.17617, 0.41152", \
-                  "0.29489, 0.32077, 0.22433, 0.39791", \
-                  "0.15503, 0.17062, 0.21373, 0.32107", \
-                  "0.14454, 0.16146, 0.20209, 0.28385", \
-                  "0.14503, 0.16443, 0.20791, 0.29337");
+          values ("0.08433, 0.10652, 0.17617, 0.41151", \
+                  "0.29497, 0.32087, 0.22435, 0.39791", \
+                  "0.15408, 0.17097, 0.21517, 0.32019", \
+                  "0.14145, 0.15942, 0.20036, 0.28434", \
+                  "0.1422, 0.16383, 0.20836, 0.29268");
         }
       }
       timing () {
@@ -297,11 +297,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.8651, 2.9642, 3.2937, 4.076", \
-                  "2.4725, 2.5756, 2.8389, 3.5277", \
-                  "1.8061, 1.928, 2.1183, 2.5708", \
-                  "0.95707, 0.80712, 0.48373, 0.39168", \
-                  "2.0032, 1.7611, 1.1652, 0.6233");
+          values ("2.8652, 2.9642, 3.2937, 4.076", \
+                  "2.4725, 2.5757, 2.8389, 3.5277", \
+                  "1.8061, 1.928, 2.1182, 2.5707", \
+                  "0.95708, 0.80708, 0.48369, 0.39168", \
+                  "2.0032, 1.761, 1.1651, 0.6234");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -318,11 +318,11 @@ library (plaq_ss) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.012174, 0.018406, 0.040875, 0.10623", \
-                  "0.0085394, 0.013354, 0.032883, 0.093694", \
-                  "0.0066267, 0.0098915, 0.023843, 0.075529", \
-                  "0.0056703, 0.0082034, 0.018407, 0.055261", \
-                  "0.005341, 0.0076805, 0.016868, 0.048646");
+          values ("0.010678, 0.016417, 0.03758, 0.1012", \
+                  "0.006974, 0.011249, 0.028906, 0.084578", \
+                  "0.0049378, 0.0076235, 0.019647, 0.06599", \
+                  "0.0038431, 0.0057296, 0.013822, 0.045098", \
+                  "0.0034481, 0.0051048, 0.012066, 0.038031");
         }
       }
     }
@@ -353,7 +353,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000743111;
+      capacitance : 0.000743109;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -378,7 +378,7 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.3556, 1.9388, 7.9295", \
+          values ("0.3556, 1.9388, 7.9351", \
                   "0.60547, 2.2212, 8.1375", \
                   "-0.026693, 1.9333, 7.5413");
         }
@@ -388,7 +388,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000790968;
+      capacitance : 0.000790967;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -413,7 +413,7 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.32545, 1.8534, 7.6185", \
+          values ("0.31942, 1.8534, 7.6185", \
                   "0.51455, 2.1281, 7.9097", \
                   "-0.33021, 1.7956, 7.388");
         }
@@ -448,8 +448,8 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.27721, 1.6226, 6.5354", \
-                  "0.45394, 1.9419, 7.3276", \
+          values ("0.27118, 1.6226, 6.541", \
+                  "0.42363, 1.9419, 7.3529", \
                   "-0.17845, 1.6579, 7.0814");
         }
       }
@@ -483,8 +483,8 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.34957, 1.9132, 7.8407", \
-                  "0.48424, 2.0583, 7.6313", \
+          values ("-6.736, -3.6667, -7.6667", \
+                  "-7.6984, 1.6393, 6.6189", \
                   "-1.5443, 1.1071, 6.4681");
         }
       }
@@ -519,29 +519,29 @@ library (plaq_ss) {
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.16473, 0.22675, 0.44281, 1.0587", \
-                  "0.20466, 0.24346, 0.42833, 1.047", \
-                  "0.56221, 0.58195, 0.68056, 1.0719", \
-                  "2.1458, 2.0024, 1.7911, 1.9859", \
-                  "3.9958, 3.7622, 3.2628, 3.0641");
+          values ("0.16393, 0.22607, 0.44228, 1.0583", \
+                  "0.20689, 0.24465, 0.42818, 1.0465", \
+                  "0.56917, 0.58684, 0.68346, 1.0725", \
+                  "2.1601, 2.0145, 1.7984, 1.9894", \
+                  "4.0154, 3.7781, 3.2734, 3.0692");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.1069, 1.2394, 1.7008, 2.8046", \
-                  "1.0671, 1.1634, 1.4284, 2.2272", \
+                  "1.0672, 1.1634, 1.4284, 2.2272", \
                   "0.35388, 0.41999, 0.59589, 0.97383", \
-                  "0.32562, 0.38262, 0.53032, 0.81586", \
+                  "0.32561, 0.38262, 0.53032, 0.81586", \
                   "0.31694, 0.37058, 0.51023, 0.78064");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.13567, 0.17699, 0.32514, 0.74802", \
-                  "0.13442, 0.17622, 0.3211, 0.74146", \
+                  "0.13442, 0.17623, 0.3211, 0.74146", \
                   "0.22633, 0.26471, 0.38733, 1.2641", \
-                  "0.18239, 0.20797, 0.27653, 0.44502", \
-                  "0.18241, 0.21048, 0.28083, 0.43416");
+                  "0.18239, 0.20795, 0.27653, 0.44502", \
+                  "0.18241, 0.21047, 0.28083, 0.43416");
         }
       }
       timing () {
@@ -552,9 +552,9 @@ library (plaq_ss) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("2.9134, 3.0039, 3.3269, 4.0999", \
                   "2.5625, 2.6324, 2.8736, 3.5525", \
-                  "1.9768, 2.043, 2.1753, 2.6005", \
-                  "1.0057, 0.83804, 0.50024, 0.41012", \
-                  "2.049, 1.8096, 1.1895, 0.641");
+                  "1.9768, 2.043, 2.1754, 2.6006", \
+                  "1.0058, 0.83809, 0.50024, 0.41013", \
+                  "2.0493, 1.8097, 1.1895, 0.641");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -571,11 +571,11 @@ library (plaq_ss) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.015465, 0.021863, 0.044785, 0.11127", \
-                  "0.011172, 0.016392, 0.036677, 0.09869", \
-                  "0.0083707, 0.01186, 0.026573, 0.080404", \
-                  "0.0070405, 0.0096843, 0.020188, 0.058139", \
-                  "0.0066205, 0.0090424, 0.018429, 0.050858");
+          values ("0.013509, 0.019433, 0.041112, 0.10593", \
+                  "0.0091302, 0.013814, 0.032227, 0.089124", \
+                  "0.006187, 0.0091059, 0.021901, 0.070392", \
+                  "0.0046902, 0.0066986, 0.01511, 0.047498", \
+                  "0.0041899, 0.0059409, 0.013123, 0.039758");
         }
       }
     }
@@ -593,38 +593,38 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.17548, 0.22337, 0.38855, 0.85562", \
-                  "0.41094, 0.46171, 0.62507, 1.0979", \
-                  "0.85443, 0.96044, 1.232, 1.7596", \
-                  "1.6168, 1.8374, 2.3892, 3.357", \
+          values ("0.17303, 0.21706, 0.36767, 0.79034", \
+                  "0.41094, 0.46171, 0.61101, 1.0356", \
+                  "0.85443, 0.96044, 1.232, 1.7213", \
+                  "1.6168, 1.8374, 2.3892, 3.3439", \
                   "2.1237, 2.4397, 3.2224, 4.5528");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.16313, 0.22521, 0.44129, 1.0571", \
-                  "0.2244, 0.25794, 0.42757, 1.0456", \
-                  "0.5977, 0.6177, 0.70934, 1.0719", \
-                  "2.1559, 2.0202, 1.8331, 1.9874", \
+          values ("0.16223, 0.2195, 0.41885, 0.98658", \
+                  "0.2244, 0.25794, 0.42107, 0.98231", \
+                  "0.5977, 0.6177, 0.70935, 1.0594", \
+                  "2.1559, 2.0202, 1.8331, 2.0348", \
                   "3.9901, 3.7672, 3.2898, 3.1266");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1033, 1.236, 1.6975, 2.7993", \
-                  "1.0515, 1.1509, 1.4159, 2.2167", \
-                  "0.34596, 0.41312, 0.59046, 0.96831", \
-                  "0.31929, 0.37715, 0.52619, 0.81287", \
-                  "0.31214, 0.3659, 0.50653, 0.77773");
+          values ("1.1034, 1.2363, 1.7009, 2.82", \
+                  "1.0851, 1.187, 1.4707, 2.2662", \
+                  "0.38911, 0.44901, 0.61419, 0.98859", \
+                  "0.35702, 0.40754, 0.54597, 0.82391", \
+                  "0.35048, 0.39734, 0.52663, 0.78951");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.13541, 0.17683, 0.32473, 0.74753", \
-                  "0.13478, 0.17545, 0.32007, 0.74075", \
-                  "0.22246, 0.25968, 0.3803, 1.2597", \
-                  "0.1817, 0.20702, 0.27605, 0.44347", \
-                  "0.18215, 0.21078, 0.2806, 0.43309");
+          values ("0.13542, 0.17683, 0.32474, 0.74762", \
+                  "0.13387, 0.17594, 0.32081, 0.74107", \
+                  "0.22345, 0.26153, 0.38274, 1.2629", \
+                  "0.18037, 0.20575, 0.27543, 0.44377", \
+                  "0.17967, 0.20873, 0.27972, 0.43317");
         }
       }
       timing () {
@@ -633,11 +633,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.9047, 2.9985, 3.3243, 4.0987", \
-                  "2.5006, 2.5952, 2.8595, 3.5479", \
+          values ("2.9047, 2.9985, 3.3241, 4.0983", \
+                  "2.5006, 2.5952, 2.8595, 3.5478", \
                   "1.8249, 1.9223, 2.1119, 2.5781", \
-                  "0.93985, 0.78222, 0.46567, 0.39204", \
-                  "1.9398, 1.7171, 1.133, 0.6137");
+                  "0.93983, 0.78217, 0.46567, 0.39205", \
+                  "1.9401, 1.7172, 1.133, 0.6136");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -654,11 +654,11 @@ library (plaq_ss) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.016226, 0.022577, 0.045255, 0.11086", \
-                  "0.011694, 0.016864, 0.036863, 0.098048", \
-                  "0.0088653, 0.012396, 0.02696, 0.07986", \
-                  "0.0075136, 0.010212, 0.020734, 0.058189", \
-                  "0.0071419, 0.0096149, 0.019043, 0.051244");
+          values ("0.014322, 0.020199, 0.041629, 0.10555", \
+                  "0.0097059, 0.01434, 0.032468, 0.088536", \
+                  "0.0067372, 0.0096961, 0.022342, 0.069522", \
+                  "0.0052226, 0.0072842, 0.015712, 0.047602", \
+                  "0.0047726, 0.0065734, 0.013794, 0.0402");
         }
       }
     }
@@ -689,7 +689,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000932012;
+      capacitance : 0.000932013;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -715,8 +715,8 @@ library (plaq_ss) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
           values ("0.27721, 1.6995, 6.9798", \
-                  "-7.4559, 1.5462, 6.7201", \
-                  "-20.969, -18.583, -15.917");
+                  "-7.4862, 1.5462, 6.7201", \
+                  "-21.121, -18.583, -15.917");
         }
       }
     }
@@ -724,7 +724,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00093407;
+      capacitance : 0.000934071;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -749,9 +749,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-6.3802, -3.6667, -7.6667", \
-                  "-8.1227, -5.25, -9.25", \
-                  "-21.576, -18.583, -15.917");
+          values ("0.28324, 1.6397, 6.6243", \
+                  "-7.3044, 1.2669, 6.3911", \
+                  "-20.969, -18.583, -15.917");
         }
       }
     }
@@ -784,9 +784,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.31942, 1.8875, 7.7796", \
-                  "0.21149, 2.0583, 7.8337", \
-                  "-20.514, 1.3825, 7.0814");
+          values ("0.34957, 1.9559, 8.0462", \
+                  "0.45394, 2.1514, 8.0362", \
+                  "-1.3925, 1.6579, 7.2347");
         }
       }
     }
@@ -794,7 +794,7 @@ library (plaq_ss) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00194625;
+      capacitance : 0.00194626;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -846,7 +846,7 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.19297, 0.24244, 0.41088, 0.8822", \
+          values ("0.19297, 0.24244, 0.41089, 0.88221", \
                   "0.42449, 0.47768, 0.64406, 1.1215", \
                   "0.8678, 0.97595, 1.2574, 1.7794", \
                   "1.631, 1.8522, 2.4098, 3.3917", \
@@ -855,29 +855,29 @@ library (plaq_ss) {
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.1826, 0.24554, 0.46337, 1.0813", \
-                  "0.22419, 0.26355, 0.44878, 1.069", \
-                  "0.58731, 0.60822, 0.70177, 1.0937", \
-                  "2.1323, 1.9973, 1.81, 2.009", \
-                  "3.9597, 3.7388, 3.2596, 3.0888");
+          values ("0.17052, 0.22908, 0.4498, 1.0709", \
+                  "0.31446, 0.31463, 0.45329, 1.0557", \
+                  "0.85114, 0.77918, 0.78981, 1.1127", \
+                  "2.8299, 2.4524, 2.0384, 2.1102", \
+                  "5.0981, 4.4409, 3.6239, 3.2498");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.1296, 1.2637, 1.7267, 2.8188", \
-                  "0.96851, 1.0955, 1.3751, 2.1918", \
-                  "0.37835, 0.43708, 0.6026, 0.97065", \
-                  "0.35859, 0.40806, 0.54633, 0.82471", \
-                  "0.35372, 0.39926, 0.52831, 0.79156");
+          values ("1.1297, 1.2645, 1.7299, 2.8337", \
+                  "1.0903, 1.1779, 1.4363, 2.2362", \
+                  "0.39148, 0.44883, 0.61188, 0.98125", \
+                  "0.36682, 0.41519, 0.55126, 0.82768", \
+                  "0.36131, 0.40589, 0.53294, 0.79425");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.15806, 0.20029, 0.34919, 0.77105", \
-                  "0.14796, 0.19441, 0.33756, 0.75811", \
-                  "0.17293, 0.21467, 0.33748, 1.2296", \
-                  "0.151, 0.18309, 0.25874, 0.43351", \
-                  "0.14928, 0.18492, 0.26398, 0.42494");
+          values ("0.15803, 0.20033, 0.34856, 0.77087", \
+                  "0.15743, 0.19901, 0.34142, 0.76071", \
+                  "0.18006, 0.22086, 0.34902, 1.2514", \
+                  "0.15084, 0.18114, 0.25909, 0.43602", \
+                  "0.14887, 0.18258, 0.2626, 0.42576");
         }
       }
       timing () {
@@ -888,9 +888,9 @@ library (plaq_ss) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("2.9113, 3.0031, 3.3273, 4.1001", \
                   "2.5344, 2.6139, 2.8661, 3.5503", \
-                  "1.9165, 1.9914, 2.1501, 2.591", \
-                  "0.98477, 0.82163, 0.49151, 0.40578", \
-                  "2.0133, 1.7812, 1.1745, 0.6345");
+                  "1.9165, 1.9914, 2.15, 2.591", \
+                  "0.98494, 0.82162, 0.49138, 0.40572", \
+                  "2.0136, 1.7813, 1.1742, 0.6345");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -907,11 +907,11 @@ library (plaq_ss) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.01718, 0.023654, 0.046736, 0.11345", \
-                  "0.012429, 0.017812, 0.038344, 0.10067", \
-                  "0.0092829, 0.012891, 0.027867, 0.082094", \
-                  "0.0078197, 0.010544, 0.021182, 0.059349", \
-                  "0.0074255, 0.0099155, 0.019411, 0.05199");
+          values ("0.015151, 0.021152, 0.042989, 0.10803", \
+                  "0.010316, 0.015162, 0.033823, 0.091028", \
+                  "0.0070281, 0.010065, 0.023124, 0.072012", \
+                  "0.0053988, 0.0074871, 0.016032, 0.048637", \
+                  "0.0049249, 0.0067438, 0.014034, 0.040819");
         }
       }
     }
@@ -929,38 +929,38 @@ library (plaq_ss) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.17689, 0.22641, 0.39534, 0.86787", \
-                  "0.40867, 0.46366, 0.62913, 1.1066", \
-                  "0.84165, 0.9531, 1.2395, 1.7655", \
-                  "1.5842, 1.8128, 2.3813, 3.3717", \
-                  "2.0748, 2.4021, 3.2048, 4.569");
+          values ("0.19109, 0.24034, 0.40838, 0.87919", \
+                  "0.42355, 0.47661, 0.64249, 1.1193", \
+                  "0.86758, 0.97547, 1.2565, 1.7781", \
+                  "1.6322, 1.8528, 2.4097, 3.3911", \
+                  "2.1409, 2.4566, 3.2422, 4.5936");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.17797, 0.24139, 0.45984, 1.0783", \
-                  "0.23836, 0.27187, 0.44849, 1.0655", \
-                  "0.62989, 0.64042, 0.72087, 1.0977", \
-                  "2.2398, 2.0831, 1.8601, 2.0334", \
-                  "4.1179, 3.8629, 3.3371, 3.1259");
+          values ("0.17024, 0.22765, 0.4483, 1.0695", \
+                  "0.32057, 0.31758, 0.45348, 1.0544", \
+                  "0.8676, 0.78778, 0.79365, 1.1135", \
+                  "2.8702, 2.4725, 2.0473, 2.1143", \
+                  "5.1662, 4.4711, 3.6366, 3.2555");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.128, 1.2629, 1.7289, 2.8348", \
-                  "1.0949, 1.1845, 1.4441, 2.2413", \
-                  "0.39357, 0.45036, 0.61246, 0.98132", \
-                  "0.3678, 0.41574, 0.55111, 0.82702", \
-                  "0.36263, 0.40668, 0.53289, 0.79361");
+                  "1.0949, 1.1845, 1.4441, 2.2414", \
+                  "0.39356, 0.45036, 0.61246, 0.98132", \
+                  "0.3678, 0.41573, 0.5511, 0.82702", \
+                  "0.36262, 0.40668, 0.53288, 0.79361");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.15811, 0.20019, 0.34856, 0.77085", \
-                  "0.15766, 0.19928, 0.34199, 0.76094", \
-                  "0.17944, 0.21983, 0.34774, 1.2527", \
-                  "0.14979, 0.18018, 0.25822, 0.43563", \
-                  "0.14769, 0.18118, 0.26169, 0.42537");
+          values ("0.15809, 0.20017, 0.34856, 0.77085", \
+                  "0.15765, 0.19927, 0.342, 0.76095", \
+                  "0.17943, 0.21982, 0.34774, 1.2527", \
+                  "0.14977, 0.18017, 0.25821, 0.43563", \
+                  "0.14767, 0.18116, 0.26168, 0.42537");
         }
       }
       timing () {
@@ -969,11 +969,11 @@ library (plaq_ss) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("2.9045, 2.9992, 3.3256, 4.0992", \
-                  "2.4781, 2.5805, 2.854, 3.5466", \
-                  "1.7852, 1.8907, 2.0929, 2.5712", \
-                  "0.9272, 0.77168, 0.46024, 0.38966", \
-                  "1.919, 1.6989, 1.1231, 0.6099");
+          values ("2.9041, 2.9989, 3.3255, 4.0991", \
+                  "2.478, 2.5804, 2.8539, 3.5465", \
+                  "1.7852, 1.8908, 2.0929, 2.5712", \
+                  "0.92727, 0.77176, 0.46026, 0.3896", \
+                  "1.9188, 1.6991, 1.1231, 0.6099");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -990,11 +990,11 @@ library (plaq_ss) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.016019, 0.022473, 0.045562, 0.11237", \
-                  "0.011509, 0.016727, 0.037119, 0.099502", \
-                  "0.0087971, 0.012284, 0.026961, 0.080854", \
-                  "0.0075328, 0.010183, 0.02064, 0.05849", \
-                  "0.007195, 0.0096249, 0.018975, 0.051309");
+          values ("0.014858, 0.020836, 0.042627, 0.10761", \
+                  "0.010138, 0.014956, 0.033559, 0.090695", \
+                  "0.006913, 0.0099398, 0.022963, 0.071771", \
+                  "0.0053053, 0.0073901, 0.015925, 0.048499", \
+                  "0.0048371, 0.006654, 0.013938, 0.040707");
         }
       }
     }
@@ -1038,19 +1038,19 @@ library (plaq_ss) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.065944, 0.097806, 0.2002, 0.49357", \
-                  "0.16178, 0.24766, 0.4145, 0.71552", \
-                  "0.25, 0.43932, 0.78056, 1.2916", \
-                  "0.17909, 0.6051, 1.3144, 2.3007", \
-                  "-0.073614, 0.5659, 1.593, 2.9653");
+                  "0.16173, 0.24772, 0.4144, 0.71551", \
+                  "0.24994, 0.43923, 0.7804, 1.2916", \
+                  "0.17908, 0.60518, 1.3145, 2.3007", \
+                  "-0.073631, 0.56604, 1.593, 2.9654");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.011662, 0.020253, 0.059357, 0.17111", \
-                  "0.030213, 0.041699, 0.070824, 0.17116", \
-                  "0.07349, 0.090339, 0.13219, 0.21724", \
-                  "0.1797, 0.20487, 0.26533, 0.38625", \
-                  "0.28241, 0.31236, 0.38467, 0.52799");
+                  "0.030521, 0.041833, 0.0707, 0.17116", \
+                  "0.072792, 0.089474, 0.13107, 0.21689", \
+                  "0.1797, 0.2047, 0.26572, 0.38636", \
+                  "0.28242, 0.31236, 0.38436, 0.52765");
         }
       }
       timing () {
@@ -1134,19 +1134,19 @@ library (plaq_ss) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.065944, 0.097806, 0.2002, 0.49357", \
-                  "0.16178, 0.24766, 0.4145, 0.71552", \
-                  "0.25, 0.43932, 0.78056, 1.2916", \
-                  "0.17909, 0.6051, 1.3144, 2.3007", \
-                  "-0.073614, 0.5659, 1.593, 2.9653");
+                  "0.16173, 0.24772, 0.4144, 0.71551", \
+                  "0.24994, 0.43923, 0.7804, 1.2916", \
+                  "0.17908, 0.60518, 1.3145, 2.3007", \
+                  "-0.073631, 0.56604, 1.593, 2.9654");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.011662, 0.020253, 0.059357, 0.17111", \
-                  "0.030213, 0.041699, 0.070824, 0.17116", \
-                  "0.07349, 0.090339, 0.13219, 0.21724", \
-                  "0.1797, 0.20487, 0.26533, 0.38625", \
-                  "0.28241, 0.31236, 0.38467, 0.52799");
+                  "0.030521, 0.041833, 0.0707, 0.17116", \
+                  "0.072792, 0.089474, 0.13107, 0.21689", \
+                  "0.1797, 0.2047, 0.26572, 0.38636", \
+                  "0.28242, 0.31236, 0.38436, 0.52765");
         }
       }
       timing () {

@@ -5,8 +5,8 @@
 /* is the falling PC's, which the released rail follows until it floats, and it holds the measured edge alone: */
 /* 1 to Z for a slice's old high rail, 0 to Z for a ROM bit's bitline. A setup with no fall_constraint */
 /* has no side state in which a late-falling old rail changes the datum. The rise_power of an output is the */
-/* net energy that PC gives over the cycle in which that output rises from the opposite datum, in pJ, its */
-/* load included. No fall_power is given, so a toggle counts once. */
+/* net energy that PC gives from the wait in which that output rises from the opposite datum until PC is */
+/* back at 0 V, in pJ, its load included. No fall_power is given, so a toggle counts once. */
 library (plaq_tt) {
   technology (cmos);
   delay_model : table_lookup;
@@ -87,7 +87,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000811247;
+      capacitance : 0.000811242;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -112,8 +112,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25308, 1.4688, 6.1911", \
-                  "0.42363, 1.6859, 6.3658", \
+          values ("0.25308, 1.4688, 6.1744", \
+                  "0.39333, 1.6859, 6.3658", \
                   "-0.026693, 1.3825, 5.8548");
         }
       }
@@ -122,7 +122,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000813742;
+      capacitance : 0.000813735;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -147,7 +147,7 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.24705, 1.4517, 6.1244", \
+          values ("0.24705, 1.4517, 6.1133", \
                   "0.39333, 1.6626, 6.3405", \
                   "-0.17845, 1.2448, 5.8548");
         }
@@ -158,7 +158,7 @@ library (plaq_tt) {
       clock : true;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.00473827;
+      capacitance : 0.00473647;
     }
     pin (Y) {
       direction : output;
@@ -176,36 +176,36 @@ library (plaq_tt) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.11207, 0.14168, 0.2443, 0.53531", \
                   "0.30334, 0.35532, 0.4828, 0.77368", \
-                  "0.597, 0.7091, 0.9751, 1.4245", \
-                  "1.0385, 1.2749, 1.8207, 2.706", \
-                  "1.2831, 1.6232, 2.3959, 3.629");
+                  "0.59699, 0.70909, 0.97509, 1.4245", \
+                  "1.0384, 1.2749, 1.8207, 2.706", \
+                  "1.283, 1.6232, 2.3958, 3.629");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.08473, 0.12525, 0.26687, 0.67061", \
                   "0.18988, 0.21186, 0.29883, 0.66652", \
-                  "0.66739, 0.63037, 0.66332, 0.86048", \
-                  "2.4972, 2.3531, 2.0572, 1.9775", \
-                  "4.5007, 4.2744, 3.7968, 3.2585");
+                  "0.66742, 0.63039, 0.66332, 0.86048", \
+                  "2.4972, 2.3532, 2.0572, 1.9775", \
+                  "4.5008, 4.2745, 3.7968, 3.2585");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.46821, 0.50926, 0.5923, 0.75467", \
-                  "0.04693, 0.09825, 0.24272, 0.57648", \
-                  "0.04332, 0.08693, 0.19105, 0.37772", \
-                  "0.04586, 0.08683, 0.18459, 0.35817", \
-                  "0.04651, 0.0855, 0.17871, 0.34521");
+          values ("0.46799, 0.50918, 0.59222, 0.75463", \
+                  "0.0466, 0.098, 0.24263, 0.57641", \
+                  "0.04376, 0.0867, 0.19125, 0.37757", \
+                  "0.0464, 0.08661, 0.18422, 0.35824", \
+                  "0.04706, 0.08508, 0.17791, 0.34533");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.52382, 0.07464, 0.11926, 0.22515", \
-                  "0.14533, 0.18198, 0.29697, 0.40631", \
-                  "0.12413, 0.13898, 0.17157, 0.24537", \
-                  "0.11831, 0.13257, 0.16552, 0.22979", \
-                  "0.11672, 0.13261, 0.16855, 0.23578");
+          values ("0.52404, 0.07464, 0.11928, 0.22515", \
+                  "0.14446, 0.18222, 0.29688, 0.40638", \
+                  "0.12513, 0.13815, 0.17198, 0.2446", \
+                  "0.11827, 0.13148, 0.16493, 0.22978", \
+                  "0.11608, 0.13104, 0.16814, 0.23634");
         }
       }
       timing () {
@@ -216,9 +216,9 @@ library (plaq_tt) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.9663, 2.0514, 2.3818, 3.1989", \
                   "1.6073, 1.6884, 1.9326, 2.6068", \
-                  "1.1112, 1.1595, 1.2839, 1.6986", \
-                  "-0.45101, -0.67073, -0.98891, -0.98696", \
-                  "-0.3112, -0.6876, -1.3388, -1.7639");
+                  "1.1112, 1.1595, 1.2839, 1.6985", \
+                  "-0.45097, -0.67077, -0.98897, -0.98698", \
+                  "-0.3112, -0.6875, -1.3389, -1.7639");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -235,11 +235,11 @@ library (plaq_tt) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.014485, 0.022167, 0.050214, 0.13273", \
-                  "0.0095945, 0.014828, 0.037404, 0.11271", \
-                  "0.0078181, 0.011353, 0.026518, 0.084415", \
-                  "0.0069637, 0.0097621, 0.021221, 0.061754", \
-                  "0.0066566, 0.0092629, 0.019735, 0.055281");
+          values ("0.012534, 0.019513, 0.045504, 0.12487", \
+                  "0.0075712, 0.012088, 0.032171, 0.10036", \
+                  "0.0056598, 0.0084318, 0.021032, 0.071809", \
+                  "0.0046611, 0.0066267, 0.01532, 0.048438", \
+                  "0.0042866, 0.0060234, 0.013612, 0.041483");
         }
       }
     }
@@ -259,36 +259,36 @@ library (plaq_tt) {
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.11193, 0.14153, 0.24412, 0.53509", \
                   "0.30329, 0.35524, 0.48267, 0.77352", \
-                  "0.59715, 0.70915, 0.97505, 1.4244", \
-                  "1.0391, 1.2753, 1.8209, 2.7061", \
+                  "0.59714, 0.70914, 0.97505, 1.4244", \
+                  "1.039, 1.2752, 1.8209, 2.706", \
                   "1.2839, 1.6238, 2.3962, 3.6291");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.08461, 0.12515, 0.26677, 0.67052", \
-                  "0.1895, 0.21161, 0.29867, 0.66642", \
-                  "0.66633, 0.62958, 0.6629, 0.86028", \
-                  "2.4944, 2.3512, 2.056, 1.9769", \
-                  "4.4965, 4.2714, 3.795, 3.2575");
+          values ("0.08461, 0.12515, 0.26678, 0.67052", \
+                  "0.1895, 0.2116, 0.29867, 0.66642", \
+                  "0.66636, 0.62959, 0.6629, 0.86028", \
+                  "2.4945, 2.3512, 2.056, 1.9769", \
+                  "4.4966, 4.2714, 3.795, 3.2575");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.46852, 0.50908, 0.59204, 0.75437", \
-                  "0.0462, 0.09754, 0.24201, 0.57601", \
-                  "0.04258, 0.08629, 0.19057, 0.37735", \
-                  "0.04502, 0.08612, 0.18407, 0.35781", \
-                  "0.04567, 0.08474, 0.17809, 0.34483");
+          values ("0.46832, 0.509, 0.59196, 0.75432", \
+                  "0.04586, 0.09729, 0.24192, 0.57595", \
+                  "0.04301, 0.08597, 0.19072, 0.3772", \
+                  "0.04557, 0.08578, 0.18366, 0.35788", \
+                  "0.04624, 0.0842, 0.17732, 0.34495");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.52521, 0.07461, 0.11923, 0.225", \
-                  "0.14514, 0.18131, 0.29657, 0.40636", \
-                  "0.1242, 0.13898, 0.1716, 0.24531", \
-                  "0.11811, 0.13266, 0.16558, 0.22981", \
-                  "0.11655, 0.13274, 0.16861, 0.23584");
+          values ("0.52544, 0.0746, 0.11925, 0.225", \
+                  "0.14405, 0.18164, 0.29649, 0.40643", \
+                  "0.12489, 0.13795, 0.17196, 0.24448", \
+                  "0.11815, 0.13134, 0.16491, 0.22983", \
+                  "0.11601, 0.13091, 0.1683, 0.23636");
         }
       }
       timing () {
@@ -298,10 +298,10 @@ library (plaq_tt) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.9632, 2.0497, 2.381, 3.1985", \
-                  "1.5838, 1.675, 1.9277, 2.6053", \
+                  "1.5839, 1.675, 1.9277, 2.6053", \
                   "1.0782, 1.1359, 1.272, 1.6932", \
-                  "-0.45456, -0.67455, -0.99172, -0.9889", \
-                  "-0.3199, -0.6955, -1.3436, -1.7664");
+                  "-0.45452, -0.6746, -0.99178, -0.98892", \
+                  "-0.32, -0.6956, -1.3437, -1.7664");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -318,11 +318,11 @@ library (plaq_tt) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.014379, 0.022053, 0.050088, 0.13259", \
-                  "0.0095354, 0.014757, 0.037312, 0.1126", \
-                  "0.0077861, 0.011305, 0.026454, 0.084334", \
-                  "0.0069566, 0.0097296, 0.021171, 0.061696", \
-                  "0.006659, 0.009236, 0.01969, 0.055229");
+          values ("0.012443, 0.019414, 0.045392, 0.12474", \
+                  "0.0075266, 0.012031, 0.032093, 0.10027", \
+                  "0.005643, 0.0083984, 0.020983, 0.071742", \
+                  "0.0046702, 0.00661, 0.015286, 0.048395", \
+                  "0.0043056, 0.0060127, 0.013582, 0.041445");
         }
       }
     }
@@ -378,7 +378,7 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25308, 1.4945, 6.2799", \
+          values ("0.25911, 1.4945, 6.2799", \
                   "0.39333, 1.7091, 6.4164", \
                   "-0.17845, 1.3825, 5.8548");
         }
@@ -388,7 +388,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000836945;
+      capacitance : 0.000836947;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -413,7 +413,7 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.22896, 1.4176, 5.9911", \
+          values ("0.23499, 1.4176, 6.0022", \
                   "0.30241, 1.6393, 6.2393", \
                   "-0.48197, 1.2448, 5.7015");
         }
@@ -448,7 +448,7 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.16866, 1.1783, 4.9914", \
+          values ("0.16263, 1.1783, 4.9914", \
                   "0.30241, 1.5229, 5.9102", \
                   "-0.17845, 1.1071, 5.5482");
         }
@@ -483,8 +483,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25308, 1.4688, 6.1466", \
-                  "0.21149, 1.4764, 5.7837", \
+          values ("-7.2124, -3.6667, -7.6667", \
+                  "-0.21279, 1.3135, 5.4294", \
                   "-0.78548, 0.83171, 5.0882");
         }
       }
@@ -510,38 +510,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.13233, 0.16474, 0.27702, 0.59502", \
-                  "0.33357, 0.38246, 0.50891, 0.82862", \
-                  "0.65207, 0.75494, 1.0121, 1.4696", \
-                  "1.1445, 1.359, 1.878, 2.7562", \
-                  "1.431, 1.738, 2.4707, 3.6852");
+          values ("0.13218, 0.16467, 0.27698, 0.59489", \
+                  "0.3334, 0.38241, 0.50889, 0.82852", \
+                  "0.65189, 0.75492, 1.0121, 1.4695", \
+                  "1.1445, 1.3591, 1.8781, 2.7562", \
+                  "1.4312, 1.7384, 2.4709, 3.6852");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.10855, 0.1521, 0.30282, 0.73177", \
-                  "0.19352, 0.21587, 0.31633, 0.71981", \
-                  "0.63531, 0.61299, 0.65953, 0.86856", \
-                  "2.422, 2.2944, 2.0178, 1.958", \
-                  "4.3904, 4.1895, 3.741, 3.222");
+          values ("0.10809, 0.15174, 0.30258, 0.73159", \
+                  "0.19605, 0.2177, 0.31688, 0.71954", \
+                  "0.64266, 0.61848, 0.66252, 0.86968", \
+                  "2.4358, 2.3055, 2.0252, 1.9615", \
+                  "4.4095, 4.2049, 3.751, 3.2274");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.78938, 0.84694, 1.0263, 1.4458", \
-                  "0.38627, 0.51489, 0.74306, 1.1159", \
+          values ("0.78938, 0.84695, 1.0264, 1.4458", \
+                  "0.38626, 0.51489, 0.74306, 1.1159", \
                   "0.16802, 0.21832, 0.34857, 0.59922", \
                   "0.16337, 0.20842, 0.32433, 0.54156", \
-                  "0.16194, 0.20451, 0.31425, 0.52129");
+                  "0.16194, 0.20451, 0.31425, 0.5213");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.08307, 0.1093, 0.21307, 0.49185", \
-                  "0.35617, 0.37738, 0.17974, 0.45521", \
-                  "0.16921, 0.18958, 0.25192, 0.44073", \
-                  "0.14647, 0.1655, 0.21509, 0.32418", \
-                  "0.14266, 0.16373, 0.21788, 0.32477");
+                  "0.35617, 0.37739, 0.17974, 0.45521", \
+                  "0.1692, 0.18958, 0.25191, 0.44073", \
+                  "0.14647, 0.1655, 0.21508, 0.32418", \
+                  "0.14266, 0.16374, 0.21788, 0.32477");
         }
       }
       timing () {
@@ -553,8 +553,8 @@ library (plaq_tt) {
           values ("1.9953, 2.0835, 2.4134, 3.223", \
                   "1.6672, 1.7313, 1.9632, 2.6303", \
                   "1.1824, 1.2102, 1.3167, 1.7219", \
-                  "-0.53017, -0.71545, -0.9966, -0.97592", \
-                  "-0.4448, -0.7693, -1.366, -1.76");
+                  "-0.53022, -0.71541, -0.99659, -0.97592", \
+                  "-0.4447, -0.7693, -1.366, -1.76");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -571,11 +571,11 @@ library (plaq_tt) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.018232, 0.026092, 0.054635, 0.13836", \
-                  "0.012202, 0.017866, 0.041654, 0.11839", \
-                  "0.0096104, 0.013356, 0.029157, 0.089299", \
-                  "0.0084232, 0.011354, 0.023075, 0.064449", \
-                  "0.0080365, 0.010754, 0.02141, 0.057463");
+          values ("0.015679, 0.022866, 0.049424, 0.13009", \
+                  "0.0095789, 0.014544, 0.035842, 0.10546", \
+                  "0.0068446, 0.0098453, 0.023096, 0.076109", \
+                  "0.0054987, 0.0076111, 0.016583, 0.050549", \
+                  "0.0050402, 0.0068999, 0.014689, 0.04308");
         }
       }
     }
@@ -593,38 +593,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.13168, 0.16201, 0.27422, 0.59206", \
-                  "0.34237, 0.38702, 0.50674, 0.82606", \
-                  "0.68956, 0.78275, 1.0218, 1.4674", \
+          values ("0.13168, 0.16185, 0.2656, 0.55817", \
+                  "0.34237, 0.38702, 0.50404, 0.79624", \
+                  "0.68956, 0.78275, 1.0218, 1.4518", \
                   "1.2475, 1.4386, 1.9213, 2.7616", \
                   "1.5908, 1.8619, 2.5407, 3.7077");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.11391, 0.15132, 0.30214, 0.73109", \
-                  "0.21643, 0.23517, 0.31647, 0.71911", \
-                  "0.65898, 0.64167, 0.68961, 0.86927", \
+          values ("0.11391, 0.15496, 0.2971, 0.70157", \
+                  "0.21643, 0.23517, 0.32641, 0.69734", \
+                  "0.65898, 0.64166, 0.68961, 0.88579", \
                   "2.4366, 2.3111, 2.0434, 2.0025", \
                   "4.3991, 4.2019, 3.7618, 3.2673");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.78739, 0.84498, 1.0246, 1.4446", \
-                  "0.38527, 0.51421, 0.74232, 1.1147", \
-                  "0.16754, 0.21753, 0.3476, 0.59808", \
-                  "0.16148, 0.20678, 0.32305, 0.54049", \
-                  "0.16026, 0.20295, 0.31303, 0.52031");
+          values ("0.7874, 0.84506, 1.0257, 1.4509", \
+                  "0.4575, 0.56215, 0.76884, 1.1317", \
+                  "0.19911, 0.24356, 0.36424, 0.6083", \
+                  "0.19104, 0.23064, 0.33827, 0.54921", \
+                  "0.18995, 0.22691, 0.32856, 0.52907");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.0826, 0.10878, 0.21262, 0.49144", \
-                  "0.34951, 0.36981, 0.17898, 0.45454", \
-                  "0.16366, 0.18512, 0.2482, 0.43688", \
-                  "0.14196, 0.16236, 0.21337, 0.32294", \
-                  "0.13961, 0.16074, 0.21638, 0.32349");
+          values ("0.0826, 0.10878, 0.21263, 0.49145", \
+                  "0.35843, 0.37138, 0.17871, 0.45499", \
+                  "0.16694, 0.18747, 0.24972, 0.43804", \
+                  "0.14384, 0.16347, 0.21389, 0.32327", \
+                  "0.14039, 0.16154, 0.2169, 0.32385");
         }
       }
       timing () {
@@ -633,11 +633,11 @@ library (plaq_tt) {
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("1.9846, 2.0773, 2.4109, 3.2217", \
-                  "1.5797, 1.6773, 1.9425, 2.624", \
+          values ("1.9845, 2.0766, 2.4101, 3.2212", \
+                  "1.5797, 1.6773, 1.9422, 2.6237", \
                   "1.0476, 1.1103, 1.2637, 1.6977", \
-                  "-0.55003, -0.73436, -1.01, -0.98502", \
-                  "-0.4889, -0.8071, -1.3883, -1.772");
+                  "-0.55007, -0.73432, -1.01, -0.98501", \
+                  "-0.4888, -0.807, -1.3883, -1.772");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -654,11 +654,11 @@ library (plaq_tt) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.019198, 0.027049, 0.05537, 0.13818", \
-                  "0.012784, 0.018491, 0.041981, 0.11779", \
-                  "0.010025, 0.013892, 0.029713, 0.088736", \
-                  "0.0087576, 0.01183, 0.023659, 0.06478", \
-                  "0.0084013, 0.011259, 0.022033, 0.05799");
+          values ("0.016745, 0.023905, 0.050231, 0.12998", \
+                  "0.010253, 0.015246, 0.036243, 0.10495", \
+                  "0.0073424, 0.010454, 0.02372, 0.075626", \
+                  "0.0059086, 0.0081566, 0.017235, 0.050955", \
+                  "0.0054733, 0.0074697, 0.015377, 0.043675");
         }
       }
     }
@@ -689,7 +689,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000956966;
+      capacitance : 0.000956969;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -714,7 +714,7 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-6.6154, 1.2296, 5.2635", \
+          values ("-6.6094, 1.2296, 5.2635", \
                   "-8.3651, -5.25, 4.8979", \
                   "-21.728, -18.583, -15.917");
         }
@@ -724,7 +724,7 @@ library (plaq_tt) {
       direction : input;
       related_ground_pin : VGND;
       related_power_pin : VPWR;
-      capacitance : 0.000959041;
+      capacitance : 0.000959044;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
@@ -749,9 +749,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-6.9893, -3.6667, -7.6667", \
-                  "-8.6379, -5.25, -9.25", \
-                  "-22.032, -18.583, -15.917");
+          values ("0.14454, 1.1527, 4.9025", \
+                  "-8.3045, -5.25, 3.1262", \
+                  "-21.728, -18.583, -15.917");
         }
       }
     }
@@ -784,9 +784,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.23499, 1.4688, 6.2133", \
-                  "0.21149, 1.616, 6.2899", \
-                  "-1.8478, 1.1071, 5.5482");
+          values ("0.25911, 1.5286, 6.4188", \
+                  "0.33271, 1.6859, 6.4417", \
+                  "-0.63372, 1.2448, 5.7015");
         }
       }
     }
@@ -819,7 +819,7 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.27721, 1.5714, 6.5743", \
+          values ("0.28324, 1.5714, 6.5743", \
                   "0.45394, 1.779, 6.6695", \
                   "0.12507, 1.5202, 6.1615");
         }
@@ -846,7 +846,7 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.14178, 0.17494, 0.28876, 0.60881", \
+          values ("0.14178, 0.17494, 0.28877, 0.60881", \
                   "0.35008, 0.39624, 0.51923, 0.84116", \
                   "0.69701, 0.79094, 1.0348, 1.4831", \
                   "1.2552, 1.4466, 1.9318, 2.785", \
@@ -855,29 +855,29 @@ library (plaq_tt) {
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12309, 0.16716, 0.31881, 0.74883", \
-                  "0.21313, 0.23254, 0.33316, 0.73659", \
-                  "0.64864, 0.6327, 0.68051, 0.88553", \
-                  "2.4202, 2.2957, 2.0259, 1.9796", \
-                  "4.3764, 4.1822, 3.7421, 3.238");
+          values ("0.12481, 0.16157, 0.31338, 0.74535", \
+                  "0.29094, 0.2862, 0.35063, 0.73209", \
+                  "0.87494, 0.7832, 0.75561, 0.91337", \
+                  "2.9748, 2.6562, 2.2216, 2.0665", \
+                  "5.2835, 4.7353, 4.0287, 3.38");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.797, 0.85252, 1.0307, 1.4511", \
-                  "0.34698, 0.49493, 0.73249, 1.108", \
-                  "0.19279, 0.23729, 0.35935, 0.60454", \
-                  "0.18822, 0.22829, 0.33737, 0.54932", \
-                  "0.18762, 0.22512, 0.3282, 0.52974");
+          values ("0.79704, 0.85283, 1.0324, 1.4551", \
+                  "0.41613, 0.53707, 0.75314, 1.1215", \
+                  "0.20124, 0.24474, 0.36464, 0.60824", \
+                  "0.19607, 0.23492, 0.34153, 0.55173", \
+                  "0.19537, 0.23173, 0.33232, 0.53208");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.09479, 0.12166, 0.22648, 0.50485", \
-                  "0.28434, 0.31418, 0.1858, 0.45726", \
-                  "0.13135, 0.1593, 0.23059, 0.41784", \
-                  "0.12044, 0.14568, 0.20201, 0.31621", \
-                  "0.11862, 0.14477, 0.20216, 0.31678");
+          values ("0.09479, 0.12166, 0.22648, 0.50351", \
+                  "0.18688, 0.27172, 0.31691, 0.43963", \
+                  "0.13746, 0.15647, 0.22385, 0.40232", \
+                  "0.13566, 0.15423, 0.208, 0.31743", \
+                  "0.13562, 0.15615, 0.21212, 0.3196");
         }
       }
       timing () {
@@ -887,10 +887,10 @@ library (plaq_tt) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.9923, 2.082, 2.4133, 3.2232", \
-                  "1.6393, 1.7134, 1.9559, 2.6281", \
-                  "1.1366, 1.1763, 1.2986, 1.7134", \
-                  "-0.53955, -0.7231, -1.0012, -0.97869", \
-                  "-0.4631, -0.7837, -1.3736, -1.7638");
+                  "1.6393, 1.7134, 1.9558, 2.6281", \
+                  "1.1367, 1.1763, 1.2986, 1.7134", \
+                  "-0.53948, -0.72304, -1.0012, -0.97869", \
+                  "-0.4632, -0.7837, -1.3737, -1.7638");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -907,11 +907,11 @@ library (plaq_tt) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.02028, 0.02825, 0.056994, 0.141", \
-                  "0.01348, 0.019374, 0.043613, 0.12074", \
-                  "0.010466, 0.014389, 0.0305, 0.091202", \
-                  "0.0091013, 0.012198, 0.024118, 0.06573", \
-                  "0.0087284, 0.011603, 0.022436, 0.05866");
+          values ("0.017666, 0.024947, 0.051702, 0.13266", \
+                  "0.01079, 0.015969, 0.037715, 0.10773", \
+                  "0.0076225, 0.01079, 0.024347, 0.077932", \
+                  "0.0060885, 0.0083611, 0.017532, 0.051745", \
+                  "0.0056353, 0.0076503, 0.015618, 0.044185");
         }
       }
     }
@@ -929,38 +929,38 @@ library (plaq_tt) {
         cell_rise (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.133, 0.16622, 0.28025, 0.60078", \
-                  "0.3391, 0.38652, 0.51137, 0.83286", \
-                  "0.67843, 0.77483, 1.0225, 1.4742", \
-                  "1.2209, 1.418, 1.9113, 2.7708", \
-                  "1.5522, 1.8314, 2.5239, 3.7095");
+          values ("0.14076, 0.17382, 0.28745, 0.60721", \
+                  "0.34953, 0.3956, 0.51838, 0.83995", \
+                  "0.69695, 0.79068, 1.0343, 1.4823", \
+                  "1.2561, 1.4471, 1.9317, 2.7846", \
+                  "1.6006, 1.8711, 2.5511, 3.7273");
         }
         rise_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.12148, 0.16538, 0.31752, 0.74781", \
-                  "0.22633, 0.24283, 0.33656, 0.73524", \
-                  "0.68646, 0.66129, 0.69667, 0.89229", \
-                  "2.5038, 2.3613, 2.0681, 2.0003", \
-                  "4.5004, 4.2779, 3.8022, 3.271");
+          values ("0.1253, 0.16126, 0.31274, 0.74478", \
+                  "0.29598, 0.28913, 0.35154, 0.73164", \
+                  "0.88723, 0.79017, 0.75901, 0.91477", \
+                  "3.0051, 2.6716, 2.2292, 2.07", \
+                  "5.3361, 4.7587, 4.039, 3.3853");
         }
         cell_fall (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.79605, 0.85181, 1.0317, 1.4551", \
-                  "0.43487, 0.54653, 0.75757, 1.1235", \
-                  "0.20319, 0.24622, 0.36534, 0.60835", \
+                  "0.43488, 0.54653, 0.75757, 1.1235", \
+                  "0.20319, 0.24622, 0.36534, 0.60834", \
                   "0.1973, 0.23574, 0.34174, 0.55154", \
                   "0.19685, 0.23269, 0.33257, 0.53189");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.09458, 0.12146, 0.22654, 0.50519", \
-                  "0.29631, 0.18569, 0.18344, 0.46286", \
-                  "0.13199, 0.158, 0.23359, 0.42303", \
-                  "0.11899, 0.14293, 0.20121, 0.31571", \
-                  "0.11684, 0.14184, 0.20035, 0.31618");
+          values ("0.09458, 0.12142, 0.22632, 0.50335", \
+                  "0.18755, 0.27253, 0.31312, 0.43954", \
+                  "0.13771, 0.15685, 0.22345, 0.40125", \
+                  "0.13609, 0.155, 0.20819, 0.31709", \
+                  "0.13586, 0.15688, 0.21229, 0.31935");
         }
       }
       timing () {
@@ -970,10 +970,10 @@ library (plaq_tt) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("1.9829, 2.0766, 2.4111, 3.222", \
-                  "1.5591, 1.6647, 1.9374, 2.6226", \
-                  "1.0206, 1.0894, 1.252, 1.6922", \
-                  "-0.55432, -0.73868, -1.0128, -0.98659", \
-                  "-0.4979, -0.8154, -1.3934, -1.7744");
+                  "1.5592, 1.6647, 1.9374, 2.6226", \
+                  "1.0207, 1.0895, 1.252, 1.6922", \
+                  "-0.55419, -0.73857, -1.0128, -0.98659", \
+                  "-0.4976, -0.8153, -1.3934, -1.7744");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
@@ -990,11 +990,11 @@ library (plaq_tt) {
         rise_power (plaq_power) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
-          values ("0.019038, 0.026991, 0.055733, 0.13981", \
-                  "0.012703, 0.018411, 0.042319, 0.11944", \
-                  "0.010089, 0.013894, 0.029708, 0.089956", \
-                  "0.0088888, 0.011909, 0.023636, 0.064931", \
-                  "0.0085588, 0.01137, 0.022043, 0.058009");
+          values ("0.017326, 0.02458, 0.051282, 0.13217", \
+                  "0.010597, 0.015748, 0.037418, 0.10735", \
+                  "0.0074822, 0.010641, 0.024167, 0.077666", \
+                  "0.0059653, 0.0082341, 0.017395, 0.051578", \
+                  "0.0055162, 0.0075287, 0.01549, 0.04404");
         }
       }
     }
@@ -1038,19 +1038,19 @@ library (plaq_tt) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.042613, 0.068757, 0.13118, 0.30589", \
-                  "0.066308, 0.13789, 0.27664, 0.49899", \
-                  "-0.012219, 0.14436, 0.42599, 0.84985", \
-                  "-0.49616, -0.14502, 0.43622, 1.2478", \
-                  "-1.1265, -0.59983, 0.23986, 1.3647");
+                  "0.066308, 0.13794, 0.27664, 0.49899", \
+                  "-0.012156, 0.14427, 0.42606, 0.84964", \
+                  "-0.49616, -0.14501, 0.43632, 1.2478", \
+                  "-1.1265, -0.59976, 0.23989, 1.3647");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.008706, 0.013741, 0.03443, 0.09945", \
-                  "0.024993, 0.033638, 0.054662, 0.10133", \
-                  "0.062482, 0.075919, 0.10779, 0.16954", \
-                  "0.15526, 0.17461, 0.22273, 0.31492", \
-                  "0.24437, 0.26919, 0.32621, 0.4372");
+                  "0.024993, 0.033418, 0.054625, 0.10132", \
+                  "0.061611, 0.074612, 0.10689, 0.16964", \
+                  "0.15527, 0.17527, 0.22301, 0.31486", \
+                  "0.24437, 0.26901, 0.32645, 0.43686");
         }
       }
       timing () {
@@ -1134,19 +1134,19 @@ library (plaq_tt) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.042613, 0.068757, 0.13118, 0.30589", \
-                  "0.066308, 0.13789, 0.27664, 0.49899", \
-                  "-0.012219, 0.14436, 0.42599, 0.84985", \
-                  "-0.49616, -0.14502, 0.43622, 1.2478", \
-                  "-1.1265, -0.59983, 0.23986, 1.3647");
+                  "0.066308, 0.13794, 0.27664, 0.49899", \
+                  "-0.012156, 0.14427, 0.42606, 0.84964", \
+                  "-0.49616, -0.14501, 0.43632, 1.2478", \
+                  "-1.1265, -0.59976, 0.23989, 1.3647");
         }
         fall_transition (plaq_delay) {
           index_1 ("0.1, 0.6, 2, 6, 10");
           index_2 ("0.001, 0.003, 0.01, 0.03");
           values ("0.008706, 0.013741, 0.03443, 0.09945", \
-                  "0.024993, 0.033638, 0.054662, 0.10133", \
-                  "0.062482, 0.075919, 0.10779, 0.16954", \
-                  "0.15526, 0.17461, 0.22273, 0.31492", \
-                  "0.24437, 0.26919, 0.32621, 0.4372");
+                  "0.024993, 0.033418, 0.054625, 0.10132", \
+                  "0.061611, 0.074612, 0.10689, 0.16964", \
+                  "0.15527, 0.17527, 0.22301, 0.31486", \
+                  "0.24437, 0.26901, 0.32645, 0.43686");
         }
       }
       timing () {

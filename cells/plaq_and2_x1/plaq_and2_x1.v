@@ -16,7 +16,7 @@ module plaq_and2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
 
   specify
     (PC => Y) = (1.878, 0.324, 0.000, 1.878, 0.000, 0.324);
-    (PC => Y_N) = (1.921, 0.323, 0.000, 1.921, 0.000, 0.323);
+    (PC => Y_N) = (1.921, 0.338, 0.000, 1.921, 0.000, 0.338);
     $setup(posedge A, posedge PC, 0.000);
     $hold(posedge PC, posedge A, 14.333);
     $hold(posedge PC, negedge A, 1.709);
@@ -28,6 +28,6 @@ module plaq_and2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
     $hold(posedge PC, negedge B, 1.523);
     $setup(posedge B_N, posedge PC, 0.000);
     $hold(posedge PC, posedge B_N, 14.333);
-    $hold(posedge PC, negedge B_N, 1.476);
+    $hold(posedge PC, negedge B_N, 1.313);
   endspecify
 endmodule

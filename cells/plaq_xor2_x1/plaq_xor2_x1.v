@@ -15,8 +15,8 @@ module plaq_xor2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
   notif1 (Y_N, held, PC);
 
   specify
-    (PC => Y) = (1.932, 0.337, 0.000, 1.932, 0.000, 0.337);
-    (PC => Y_N) = (1.911, 0.342, 0.000, 1.911, 0.000, 0.342);
+    (PC => Y) = (1.932, 0.342, 0.000, 1.932, 0.000, 0.342);
+    (PC => Y_N) = (1.932, 0.342, 0.000, 1.932, 0.000, 0.342);
     $setup(posedge A, posedge PC, 0.000);
     $hold(posedge PC, posedge A, 14.333);
     $hold(posedge PC, negedge A, 0.000);
@@ -25,7 +25,7 @@ module plaq_xor2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
     $hold(posedge PC, negedge A_N, 0.000);
     $setup(posedge B, posedge PC, 0.000);
     $hold(posedge PC, posedge B, 14.333);
-    $hold(posedge PC, negedge B, 1.616);
+    $hold(posedge PC, negedge B, 1.686);
     $setup(posedge B_N, posedge PC, 0.000);
     $hold(posedge PC, posedge B_N, 14.333);
     $hold(posedge PC, negedge B_N, 1.779);

@@ -1,8 +1,39 @@
+import functools
 import itertools
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 NEGATION = re.compile(r"!\s*([A-Za-z_]\w*)")
+SCHEMATICS = Path(__file__).resolve().parents[2] / "cells"
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+class DescriptionError(RuntimeError):
+    pass
+
+
+@functools.cache
+def pull_down(name, folder=SCHEMATICS):
+    """(drain, gate, source) of every nfet in the cell's CDL."""
+    path = Path(folder) / name / f"{name}.cdl"
+    if not path.is_file():
+        raise DescriptionError(f"{path} is missing")
+    devices, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].upper()
+        if keyword == ".SUBCKT":
+            inside = len(words) > 1 and words[1] == name
+        elif keyword == ".ENDS":
+            inside = False
+        elif inside and keyword.startswith("M") and len(words) > 5 and words[5] == NFET:
+            devices.append((words[1], words[2], words[3]))
+    if not devices:
+        raise DescriptionError(f"{path} has no nfet in .SUBCKT {name}")
+    return tuple(devices)
 
 
 def evaluate(expression, values):
@@ -63,6 +94,27 @@ class Slice:
 
     def label(self, datum):
         return "".join(f"{pair}={bit}" for pair, bit in zip(self.pairs, datum))
+
+    def reaches_ground(self, datum, rails, folder=SCHEMATICS):
+        """Whether the tree joins the falling output to VGND through devices gated by `rails`, not through the rising output."""
+        falling, rising = self.falling(datum), self.rising(datum)
+        edges = [(drain, source) for drain, gate, source in pull_down(self.name, folder) if gate in rails]
+        reached, frontier = {falling}, [falling]
+        while frontier:
+            net = frontier.pop()
+            for first, second in edges:
+                for here, there in ((first, second), (second, first)):
+                    if here == net and there not in reached and there != rising:
+                        reached.add(there)
+                        frontier.append(there)
+        return "VGND" in reached
+
+    def needed(self, datum, folder=SCHEMATICS):
+        """The rails of the datum without which the falling output has no path to VGND."""
+        high = self.high(datum)
+        if not self.reaches_ground(datum, high, folder):
+            raise DescriptionError(f"{self.name} at {self.label(datum)}: the tree does not pull {self.falling(datum)} down")
+        return {rail for rail in high if not self.reaches_ground(datum, high - {rail}, folder)}
 
 
 @dataclass(frozen=True)

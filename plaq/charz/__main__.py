@@ -6,80 +6,176 @@ from pathlib import Path
 
 from plaq.charz import jobs, tables
 from plaq.charz.cells import CELLS, LOGIC, ROM, deck, device_current
-from plaq.charz.pool import Corner, Job, Pool, cores
+from plaq.charz.pool import Deck, Job, Pool, cores
 from plaq.charz.session import CharzError
+from plaq.charz.tables import SCREEN_ARC, SCREEN_CONSTRAINT
+
+CONSTRAINTS = ("setup_rise", "setup_fall", "hold_fall")
 
 
-def corner_jobs(name):
+class Plan:
+    """The decks and jobs of one corner: one deck a cell and job kind, screening decks with a lane for
+    every needed side state, and table decks with a lane for each side state chosen at the screening point."""
+
+    def __init__(self, corner, run):
+        self.corner = corner
+        self.run = run
+        self.supply, self.temperature = jobs.CORNERS[corner]
+        self.decks, self.jobs = [], []
+        self.pool = None
+
+    def deck(self, name, cells, lanes, held=False, saved=()):
+        deck_name = f"{self.corner} {name}"
+        path = self.run / f"{deck_name.replace(' ', '_')}.sp"
+        entry = Deck(deck_name, self.corner, None, None)
+
+        def write():
+            count = lanes() if callable(lanes) else lanes
+            entry.lanes = count
+            counts = {cell: count for cell in cells if cell in LOGIC}
+            path.write_text(deck(self.corner, f"{self.supply:.2f}", f"{self.temperature}", cells, counts, held))
+            return path
+
+        def prepare(session):
+            if saved:
+                session.command("save all " + " ".join(saved))
+            return jobs.Bench(session, self.corner, cells, {cell: entry.lanes for cell in cells if cell in LOGIC}, held=held)
+
+        entry.write, entry.prepare = write, prepare
+        self.decks.append(entry)
+        return deck_name
+
+    def job(self, key, work, deck_name, needs=(), rank=3):
+        self.jobs.append(Job(self.corner, key, work, deck_name, tuple(needs), rank))
+
+    def done(self, key):
+        return self.pool.done(self.corner, key)
+
+
+def logic_jobs(plan, name):
+    cell = LOGIC[name]
     residual = ("residual",)
-    work = [Job(name, residual, lambda bench, pool: jobs.residual(bench))]
+    every = [(name, datum, previous) for datum, previous in jobs.side_states(cell)]
 
-    def constraint(kind, slew, data):
-        return Job(name, (kind, slew, data), lambda bench, pool: jobs.constraint(bench, kind, slew, data), (residual,))
-
-    # the longest bisections go first, and the setups that the enable falls need before them
+    # constraints, the longest bisections first
     points = [(slew, data) for slew in reversed(jobs.CONSTRAINT_PC) for data in reversed(jobs.CONSTRAINT_DATA)]
     enable_setups = [(slew, jobs.ENABLE_FALL_SLEW) for slew in reversed(jobs.PC_INDEX)]
-    work += [constraint("setup_rise", slew, data) for slew, data in enable_setups]
-    work += [constraint("setup_rise", slew, data) for slew, data in points if (slew, data) not in enable_setups]
-    for kind in ("setup_fall", "hold_fall"):
-        work += [constraint(kind, slew, data) for slew, data in points]
+    for kind in CONSTRAINTS:
+        problems = [(name, *problem) for problem in jobs.constraint_problems(cell, kind)[0]]
+        screen_key = (kind, name, *SCREEN_CONSTRAINT)
 
+        def chosen(kind=kind, problems=problems, screen_key=screen_key):
+            picked = tables.chosen_constraints(plan.done(screen_key), name)
+            return [(name, rail, *state) for rail, labels in picked.items()
+                    for state in tables.states_of(plan.done(screen_key)["cells"][name][rail], labels)]
+
+        screen = plan.deck(f"{name} {kind} screen", [name], len(problems))
+        table = plan.deck(f"{name} {kind} table", [name], lambda chosen=chosen: max(1, len(chosen())))
+        plan.job(screen_key, lambda bench, pool, kind=kind, problems=problems: jobs.constraint(bench, kind, *SCREEN_CONSTRAINT, problems),
+                 screen, (residual,), rank=0)
+        extra = enable_setups if kind == "setup_rise" else []
+        for slew, data in extra + [point for point in points if point not in extra]:
+            if (slew, data) == SCREEN_CONSTRAINT:
+                continue
+            plan.job((kind, name, slew, data),
+                     lambda bench, pool, kind=kind, slew=slew, data=data, chosen=chosen: jobs.constraint(bench, kind, slew, data, chosen()),
+                     table, (residual, screen_key), rank=1 if (slew, data) in extra else 2)
+
+    # rising enable, disable and energy
+    screen_key = ("enable", name, *SCREEN_ARC)
+
+    def rise_states():
+        screen = plan.done(screen_key)
+        labels = tables.chosen_arcs(screen, "enable", name).values()
+        return [(name, *state) for state in tables.states_of(tables.arc_entries(screen, "enable", name), labels)]
+
+    screen = plan.deck(f"{name} enable screen", [name], len(every))
+    table = plan.deck(f"{name} enable table", [name], lambda: len(rise_states()))
+    plan.job(screen_key, lambda bench, pool: jobs.enable(bench, *SCREEN_ARC, every), screen, (residual,), rank=2)
+    plan.job(("pc_charge", name), lambda bench, pool: jobs.pc_charge(bench, every), screen, (residual,), rank=2)
     for slew in reversed(jobs.PC_INDEX):
         for load in jobs.LOADS:
-            work.append(Job(name, ("enable", slew, load), lambda bench, pool, slew=slew, load=load: jobs.enable(bench, slew, load), (residual,)))
+            if (slew, load) != SCREEN_ARC:
+                plan.job(("enable", name, slew, load), lambda bench, pool, slew=slew, load=load: jobs.enable(bench, slew, load, rise_states()),
+                         table, (residual, screen_key))
+
+    # falling enable, with the data at their published setups
+    fall_key = ("enable_fall", name, *SCREEN_ARC)
+
+    def fall_states():
+        screen = plan.done(fall_key)
+        labels = tables.chosen_arcs(screen, "enable_fall", name).values()
+        return [(name, *state) for state in tables.states_of(tables.arc_entries(screen, "enable_fall", name), labels)]
+
+    def fall(bench, pool, slew, load, states):
+        setups = plan.done(("setup_rise", name, slew, jobs.ENABLE_FALL_SLEW))
+        return jobs.enable_fall(bench, slew, load, {name: tables.published_setups(setups, name)}, states)
+
+    screen = plan.deck(f"{name} enable_fall screen", [name], len(every))
+    table = plan.deck(f"{name} enable_fall table", [name], lambda: len(fall_states()))
+    plan.job(fall_key, lambda bench, pool: fall(bench, pool, *SCREEN_ARC, every), screen,
+             (residual, ("setup_rise", name, SCREEN_ARC[0], jobs.ENABLE_FALL_SLEW)), rank=2)
     for slew in reversed(jobs.PC_INDEX):
         for load in jobs.LOADS:
-            def fall(bench, pool, slew=slew, load=load):
-                setups = pool.done(name, ("setup_rise", slew, jobs.ENABLE_FALL_SLEW))
-                arrivals = {cell: tables.published_setups(setups, cell) for cell in bench.cells if cell in LOGIC}
-                return jobs.enable_fall(bench, slew, load, arrivals)
-            work.append(Job(name, ("enable_fall", slew, load), fall, (residual, ("setup_rise", slew, jobs.ENABLE_FALL_SLEW))))
+            if (slew, load) != SCREEN_ARC:
+                plan.job(("enable_fall", name, slew, load),
+                         lambda bench, pool, slew=slew, load=load: fall(bench, pool, slew, load, fall_states()),
+                         table, (residual, fall_key, ("setup_rise", name, slew, jobs.ENABLE_FALL_SLEW)))
 
-    work += [
-        Job(name, ("pc_charge",), lambda bench, pool: jobs.pc_charge(bench), (residual,)),
-        Job(name, ("input_capacitance",), lambda bench, pool: jobs.input_capacitance(bench), (residual,)),
-        Job(name, ("output_capacitance",), lambda bench, pool: jobs.output_capacitance(bench), (residual,)),
-    ]
-    return work
+    # capacitances, with a held copy for the outputs' AC analysis
+    pins = len(cell.rails) * len(cell.data)
+    held = plan.deck(f"{name} capacitance", [name], pins, held=True)
+    plan.job(("input_capacitance", name), lambda bench, pool: jobs.input_capacitance(bench), held, (residual,))
+    plan.job(("output_capacitance", name), lambda bench, pool: jobs.output_capacitance(bench), held, (residual,))
+
+
+def rom_jobs(plan, name):
+    deck_name = plan.deck(name, [name], 0, saved=(device_current(name),))
+    for slew in reversed(jobs.PC_INDEX):
+        for load in jobs.LOADS:
+            plan.job(("enable", name, slew, load), lambda bench, pool, slew=slew, load=load: jobs.enable(bench, slew, load), deck_name)
+    plan.job(("input_capacitance", name), lambda bench, pool: jobs.input_capacitance(bench), deck_name)
+
+
+def corner_plan(corner, cells, run):
+    plan = Plan(corner, run)
+
+    # every logic slice is driven at the residual of the buffer
+    residual = plan.deck("residual", ["plaq_buf_x1"], 2)
+    plan.job(("residual",), lambda bench, pool: jobs.residual(bench), residual, rank=0)
+    for name in cells:
+        if name in LOGIC:
+            logic_jobs(plan, name)
+        else:
+            rom_jobs(plan, name)
+    return plan
 
 
 def characterise(out, corners, cells, sessions, executable="ngspice"):
-    # plaq_buf_x1 is always in the deck, because every logic slice is driven at its residual
-    simulated = list(dict.fromkeys(["plaq_buf_x1"] + list(cells)))
-    lanes = jobs.lane_counts(simulated)
     run = out / "run"
     run.mkdir(parents=True, exist_ok=True)
+    plans = [corner_plan(corner, cells, run) for corner in corners]
+    pool = Pool([deck for plan in plans for deck in plan.decks], [job for plan in plans for job in plan.jobs],
+                run, sessions, executable)
+    for plan in plans:
+        plan.pool = pool
 
-    queues = []
-    for name in corners:
-        supply, temperature = jobs.CORNERS[name]
-        path = run / f"deck_{name}.sp"
-        path.write_text(deck(name, f"{supply:.2f}", f"{temperature}", simulated, lanes))
-        roms = [cell for cell in simulated if cell in ROM]
-
-        def prepare(session, name=name, roms=roms):
-            if roms:
-                session.command("save all " + " ".join(device_current(cell) for cell in roms))
-            return jobs.Bench(session, name, simulated, lanes)
-        queue = Corner(name, path, prepare)
-        queue.jobs = corner_jobs(name)
-        queues.append(queue)
-
-    pool = Pool(queues, run, sessions, executable)
     started = time.monotonic()
     pool.run()
     seconds = time.monotonic() - started
 
     written = []
-    for queue in queues:
-        supply, temperature = jobs.CORNERS[queue.name]
-        results = {job.key: job.result for job in queue.jobs}
-        document = tables.corner_json(queue.name, supply, temperature, cells, results)
-        path = out / f"{queue.name}.json"
+    for plan in plans:
+        results = {job.key: job.result for job in plan.jobs}
+        document = tables.corner_json(plan.corner, plan.supply, plan.temperature, cells, results)
+        path = out / f"{plan.corner}.json"
         path.write_text(json.dumps(document, indent=1) + "\n")
         written.append(path)
     return written, seconds, pool
+
+
+def job_kind(key):
+    return key[0]
 
 
 def main(argv=None):
@@ -100,10 +196,15 @@ def main(argv=None):
         print(f"plaq.charz: error: {error}", file=sys.stderr)
         return 2
 
-    busy = sum(job.seconds for corner in pool.corners.values() for job in corner.jobs)
+    busy = sum(job.seconds for job in pool.jobs.values())
     loads = sum(item[2] for item in pool.loads)
     print(f"{len(corners)} corners, {len(cells)} cells, {options.sessions} sessions: {seconds:.1f} s wall, "
           f"{busy:.0f} s in jobs, {len(pool.loads)} deck loads ({loads:.0f} s)")
+    kinds = {}
+    for job in pool.jobs.values():
+        kinds[job_kind(job.key)] = kinds.get(job_kind(job.key), 0.0) + job.seconds
+    print("seconds in jobs by kind: " + ", ".join(f"{kind} {total:.0f}" for kind, total in kinds.items()))
+    (out / "times.json").write_text(json.dumps({"wall": seconds, "loads": loads, "deck_loads": len(pool.loads), "kinds": kinds}, indent=1) + "\n")
     for path in written:
         print(f"wrote {path}")
     return 0

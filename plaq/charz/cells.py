@@ -79,7 +79,7 @@ def lane(cell, index):
     return f"{cell.prefix}{index}"
 
 
-def deck(corner, supply, temperature, cells, lanes):
+def deck(corner, supply, temperature, cells, lanes, held=False):
     lines = [
         f"* plaq characterisation, corner {corner}",
         f".param vdd={supply}",
@@ -104,11 +104,12 @@ def deck(corner, supply, temperature, cells, lanes):
                 lines += [f"{load(prefix, rail)} {node(prefix, rail)} 0 1f" for rail in ("Y", "Y_N")]
 
             # held copy for the output AC analysis
-            prefix = cell.prefix + "ac"
-            lines += [quiet(prefix, rail) for rail in cell.rails + ("PC",)]
-            lines += [f"{source(prefix, rail)} {node(prefix, rail)} 0 DC 0 AC 0" for rail in ("Y", "Y_N")]
-            nets = {rail: node(prefix, rail) for rail in cell.rails + ("PC", "Y", "Y_N")}
-            lines.append(instance(name, prefix, nets))
+            if held:
+                prefix = cell.prefix + "ac"
+                lines += [quiet(prefix, rail) for rail in cell.rails + ("PC",)]
+                lines += [f"{source(prefix, rail)} {node(prefix, rail)} 0 DC 0 AC 0" for rail in ("Y", "Y_N")]
+                nets = {rail: node(prefix, rail) for rail in cell.rails + ("PC", "Y", "Y_N")}
+                lines.append(instance(name, prefix, nets))
         else:
             cell = ROM[name]
             lines.append(f"* {name}")
@@ -133,14 +134,15 @@ def deck(corner, supply, temperature, cells, lanes):
     return "\n".join(lines) + "\n"
 
 
-def sources(cells, lanes):
+def sources(cells, lanes, held=False):
     names = []
     for name in cells:
         if name in LOGIC:
             cell = LOGIC[name]
             for index in range(lanes[name]):
                 names += [source(lane(cell, index), rail) for rail in cell.rails + ("PC",)]
-            names += [source(cell.prefix + "ac", rail) for rail in cell.rails + ("PC",)]
+            if held:
+                names += [source(cell.prefix + "ac", rail) for rail in cell.rails + ("PC",)]
         else:
             cell = ROM[name]
             names.append(source(cell.prefix, "WL"))

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from plaq.charz import cells as netlists
 from plaq.charz.cells import LOGIC, ROM, lane, load, node, previous as opposite, source
-from plaq.charz.search import bisect_many, steps_for
+from plaq.charz.search import decide, steps_for
 from plaq.charz.session import CharzError, FAILURE
 from plaq.charz.waves import ARRIVAL, Clock, Wave, fall_ramp, rise_ramp
 
@@ -25,8 +25,6 @@ CONSTRAINT_STEP = 0.1
 AC_FREQUENCIES = (1e6, 1e7, 1e8)
 AC_FLATNESS = 0.02
 WAIT_MARGIN = 0.5
-
-ABSENT = "no limit: the slice holds the datum with this rail absent"
 
 QUIET = "[ 0n 0 1n 0 ]"
 
@@ -114,34 +112,37 @@ def falling_output(cell, datum):
     return "Y_N" if cell.output(datum) else "Y"
 
 
-# problems of each constrained edge
+# side states
+
+def side_states(cell):
+    """(datum, previous) of every datum after every datum that gives the other output."""
+    return [(datum, previous) for datum in cell.data for previous in cell.opposites(datum)]
+
 
 def constraint_problems(cell, kind):
-    problems = []
+    """(rail, datum, previous) of every side state that sets the constraint, and those that set none.
+
+    A setup or hold of a new rail is set only where the datum needs that rail, so that taking it away
+    leaves the falling output with no path to VGND. A setup_fall is that of an old rail, which every
+    opposite previous datum leaves, so each is judged.
+    """
+    problems, skipped = [], []
     for datum in cell.data:
         after = cell.high(datum)
-        if kind == "setup_fall":
-            # every opposite previous datum, so that each rail is an old rail somewhere
-            for previous in cell.data:
-                if cell.output(previous) != cell.output(datum):
-                    before = cell.high(previous)
-                    problems += [(rail, datum, previous) for rail in cell.rails if rail in before and rail not in after]
-        else:
-            problems += [(rail, datum, opposite(cell, datum)) for rail in cell.rails if rail in after]
-    return problems
+        needed = cell.needed(datum)
+        for previous in cell.opposites(datum):
+            before = cell.high(previous)
+            if kind == "setup_fall":
+                problems += [(rail, datum, previous) for rail in cell.rails if rail in before and rail not in after]
+                continue
+            for rail in cell.rails:
+                if rail in after:
+                    (problems if rail in needed else skipped).append((rail, datum, previous))
+    return problems, skipped
 
 
 def side_label(cell, datum, previous):
     return f"{cell.label(datum)} after {cell.label(previous)}"
-
-
-def lane_counts(cells):
-    counts = {}
-    for name in cells:
-        if name in LOGIC:
-            cell = LOGIC[name]
-            counts[name] = max([len(cell.data)] + [len(constraint_problems(cell, kind)) for kind in ("setup_rise", "setup_fall", "hold_fall")])
-    return counts
 
 
 def constraint_clock(kind, pc_slew, data_slew):
@@ -166,14 +167,14 @@ def constraint_bounds(kind, clock, data_slew):
 
 
 class Bench:
-    def __init__(self, session, corner, cells, lanes, residual=None):
+    def __init__(self, session, corner, cells, lanes, residual=None, held=False):
         self.session = session
         self.corner = corner
         self.cells = cells
         self.lanes = lanes
         self.supply, self.temperature = CORNERS[corner]
         self.residual = residual
-        self.sources = netlists.sources(cells, lanes)
+        self.sources = netlists.sources(cells, lanes, held)
         self.loads = netlists.loads(cells, lanes)
         self.current = {}
 
@@ -240,6 +241,13 @@ def logic_lanes(bench, problems):
     return batches
 
 
+def one_batch(bench, states, what):
+    batches = logic_lanes(bench, states)
+    if len(batches) > 1:
+        raise CharzError(f"{what} jobs need one lane a side state")
+    return batches[0] if batches else []
+
+
 def lane_waves(prefix, waves):
     return {source(prefix, rail): wave for rail, wave in waves.items()}
 
@@ -275,24 +283,20 @@ def residual(bench):
 
 # enable rise, disable and the ROM bits
 
-def enable(bench, pc_slew, load_ff):
+def enable(bench, pc_slew, load_ff, states=()):
     supply, residual_level = bench.supply, bench.residual
     clock = Clock(pc_slew, fall_slew=pc_slew)
     period = clock.period
     waves, loads, first, labels = {}, {}, {}, {}
     stop = clock.low() + clock.quarter + 0.5
 
-    problems = [(name, datum) for name in bench.cells if name in LOGIC for datum in LOGIC[name].data]
-    batches = logic_lanes(bench, problems)
-    if len(batches) > 1:
-        raise CharzError("enable jobs need one lane a datum")
-    for prefix, (name, datum) in batches[0] if batches else []:
+    for prefix, (name, datum, previous) in one_batch(bench, states, "enable"):
         cell = LOGIC[name]
         output = node(prefix, rising_output(cell, datum))
         pc = node(prefix, "PC")
-        waves.update(lane_waves(prefix, logic_waves(cell, clock, supply, residual_level, datum)))
+        waves.update(lane_waves(prefix, logic_waves(cell, clock, supply, residual_level, datum, previous=previous)))
         loads.update({load(prefix, rail): load_ff for rail in ("Y", "Y_N")})
-        labels[prefix] = (name, datum)
+        labels[prefix] = (name, datum, previous)
         first[f"{prefix}_pc50"] = bench.when(pc, 0.5 * supply, "rise", period)
         first[f"{prefix}_o50"] = bench.when(output, 0.5 * supply, "rise", period)
         first[f"{prefix}_o20"] = bench.when(output, 0.2 * supply, "rise", period)
@@ -326,15 +330,16 @@ def enable(bench, pc_slew, load_ff):
     # the step follows the edge, because a bitline on 1 fF falls in about 10 ps
     bench.set(waves, loads)
     bench.transient(stop, min(ENABLE_STEP, rise_ramp(pc_slew) / 100))
-    legend = {prefix: f"{name} {LOGIC[name].label(datum)}" for prefix, (name, datum) in labels.items()}
-    # the energy that each lane's PC source gives over the whole cycle of the test datum
+    legend = {prefix: f"{name} {side_label(LOGIC[name], datum, previous)}" for prefix, (name, datum, previous) in labels.items()}
+    # the energy that each lane's PC source gives from the wait of the test datum until PC is back at 0 V;
+    # the last fall takes the table's 10-30% transition, three times the rise ramp, so it runs past 2 periods
     for prefix in labels:
         bench.session.command(f"let {prefix}_power = -v({node(prefix, 'PC')}) * i({source(prefix, 'PC')})")
-        first[f"{prefix}_energy"] = ("tran", f"integ {prefix}_power from={period:.6f}n to={2 * period:.6f}n")
+        first[f"{prefix}_energy"] = ("tran", f"integ {prefix}_power from={period:.6f}n to={clock.low():.6f}n")
     values = bench.measure(first, f"enable {pc_slew} ns {load_ff} fF", legend)
 
     second = {}
-    for prefix, (name, datum) in labels.items():
+    for prefix, (name, datum, previous) in labels.items():
         output = node(prefix, rising_output(LOGIC[name], datum))
         second[f"{prefix}_off"] = bench.when(output, values[f"{prefix}_rest"] + 0.05 * supply, "fall", clock.fall(1))
     for name in roms:
@@ -347,9 +352,10 @@ def enable(bench, pc_slew, load_ff):
     values.update(bench.measure(second, f"disable {pc_slew} ns {load_ff} fF", legend))
 
     results = {"logic": {}, "rom": {}}
-    for prefix, (name, datum) in labels.items():
+    for prefix, (name, datum, previous) in labels.items():
         get = lambda key: values[f"{prefix}_{key}"] * 1e9
-        results["logic"].setdefault(name, {})[LOGIC[name].label(datum)] = {
+        results["logic"].setdefault(name, {})[side_label(LOGIC[name], datum, previous)] = {
+            "datum": list(datum), "previous": list(previous),
             "output": rising_output(LOGIC[name], datum),
             "delay": get("o50") - get("pc50"),
             "transition": get("o80") - get("o20"),
@@ -370,17 +376,16 @@ def enable(bench, pc_slew, load_ff):
 
 # enable fall, with the datum at its published setup
 
-def enable_fall(bench, pc_slew, load_ff, arrivals):
+def enable_fall(bench, pc_slew, load_ff, arrivals, states=()):
     supply = bench.supply
     clock = Clock(pc_slew)
     waves, loads, measures, labels = {}, {}, {}, {}
-    problems = [(name, datum) for name in bench.cells if name in LOGIC for datum in LOGIC[name].data]
-    for prefix, (name, datum) in (logic_lanes(bench, problems) or [[]])[0]:
+    for prefix, (name, datum, previous) in one_batch(bench, states, "enable fall"):
         cell = LOGIC[name]
         output = node(prefix, falling_output(cell, datum))
-        waves.update(lane_waves(prefix, logic_waves(cell, clock, supply, bench.residual, datum, arrivals=arrivals[name])))
+        waves.update(lane_waves(prefix, logic_waves(cell, clock, supply, bench.residual, datum, arrivals=arrivals[name], previous=previous)))
         loads.update({load(prefix, rail): load_ff for rail in ("Y", "Y_N")})
-        labels[prefix] = (name, datum)
+        labels[prefix] = (name, datum, previous)
         measures[f"{prefix}_pc50"] = bench.when(node(prefix, "PC"), 0.5 * supply, "rise", clock.period)
         for percent in (30, 20, 10):
             measures[f"{prefix}_o{percent}"] = bench.when(output, percent / 100 * supply, "fall", clock.period)
@@ -388,13 +393,15 @@ def enable_fall(bench, pc_slew, load_ff, arrivals):
         return {}
     bench.set(waves, loads)
     bench.transient(clock.mid_hold(1), ENABLE_STEP)
-    legend = {prefix: f"{name} {LOGIC[name].label(datum)}, {falling_output(LOGIC[name], datum)} falling" for prefix, (name, datum) in labels.items()}
+    legend = {prefix: f"{name} {side_label(LOGIC[name], datum, previous)}, {falling_output(LOGIC[name], datum)} falling"
+              for prefix, (name, datum, previous) in labels.items()}
     values = bench.measure(measures, f"enable fall {pc_slew} ns {load_ff} fF", legend)
 
     results = {}
-    for prefix, (name, datum) in labels.items():
+    for prefix, (name, datum, previous) in labels.items():
         get = lambda key: values[f"{prefix}_{key}"] * 1e9
-        results.setdefault(name, {})[LOGIC[name].label(datum)] = {
+        results.setdefault(name, {})[side_label(LOGIC[name], datum, previous)] = {
+            "datum": list(datum), "previous": list(previous),
             "output": falling_output(LOGIC[name], datum),
             "delay": get("o20") - get("pc50"),
             "transition": get("o10") - get("o30"),
@@ -404,15 +411,14 @@ def enable_fall(bench, pc_slew, load_ff, arrivals):
 
 # PC charge of one unloaded rising edge
 
-def pc_charge(bench):
+def pc_charge(bench, states=()):
     supply = bench.supply
     clock = Clock(PC_CHARGE_SLEW)
     waves, loads, measures, labels = {}, {}, {}, {}
-    problems = [(name, datum) for name in bench.cells if name in LOGIC for datum in LOGIC[name].data]
-    for prefix, (name, datum) in (logic_lanes(bench, problems) or [[]])[0]:
-        waves.update(lane_waves(prefix, logic_waves(LOGIC[name], clock, supply, bench.residual, datum)))
+    for prefix, (name, datum, previous) in one_batch(bench, states, "PC charge"):
+        waves.update(lane_waves(prefix, logic_waves(LOGIC[name], clock, supply, bench.residual, datum, previous=previous)))
         loads.update({load(prefix, rail): 0.0 for rail in ("Y", "Y_N")})
-        labels[prefix] = (name, datum)
+        labels[prefix] = (name, datum, previous)
         measures[f"{prefix}_q"] = ("tran", f"integ i({source(prefix, 'PC')}) from={clock.rise(1):.6f}n to={clock.hold(1):.6f}n")
     if not labels:
         return {}
@@ -420,82 +426,46 @@ def pc_charge(bench):
     bench.transient(clock.hold(1) + 0.5, ENABLE_STEP)
     values = bench.measure(measures, "PC charge")
     results = {}
-    for prefix, (name, datum) in labels.items():
-        results.setdefault(name, {})[LOGIC[name].label(datum)] = -values[f"{prefix}_q"] / supply * 1e15
+    for prefix, (name, datum, previous) in labels.items():
+        results.setdefault(name, {})[side_label(LOGIC[name], datum, previous)] = -values[f"{prefix}_q"] / supply * 1e15
     return results
 
 
 # setup and hold by bisection at the largest load
 
-def constraint(bench, kind, pc_slew, data_slew):
+def constraint(bench, kind, pc_slew, data_slew, problems=()):
     supply = bench.supply
     clock = constraint_clock(kind, pc_slew, data_slew)
     passing, failing, steps = constraint_bounds(kind, clock, data_slew)
-    problems = [(name, *problem) for name in bench.cells if name in LOGIC for problem in constraint_problems(LOGIC[name], kind)]
     results = {}
 
-    for batch in logic_lanes(bench, problems):
-        def check(times, batch=batch):
-            waves, loads, measures = {}, {}, {}
-            for (prefix, (name, rail, datum, previous)), time in zip(batch, times):
-                cell = LOGIC[name]
-                rule = Constraint(kind, rail, data_slew, time)
-                waves.update(lane_waves(prefix, logic_waves(cell, clock, supply, bench.residual, datum, rule, previous=previous)))
-                loads.update({load(prefix, output): LARGEST_LOAD for output in ("Y", "Y_N")})
-                measures[f"{prefix}_y"] = bench.find(node(prefix, "Y"), clock.mid_hold(1))
-                measures[f"{prefix}_y_n"] = bench.find(node(prefix, "Y_N"), clock.mid_hold(1))
-            bench.set(waves, loads)
-            bench.transient(clock.mid_hold(1) + 0.01, CONSTRAINT_STEP)
-            values = bench.measure(measures, f"{kind} {pc_slew} ns {data_slew} ns")
-            verdicts = []
-            for prefix, (name, rail, datum, previous) in batch:
-                high, low = ("y", "y_n") if LOGIC[name].output(datum) else ("y_n", "y")
-                verdicts.append(values[f"{prefix}_{high}"] >= 0.9 * supply and values[f"{prefix}_{low}"] <= 0.1 * supply)
-            return verdicts
+    def check(items, times):
+        waves, loads, measures = {}, {}, {}
+        for (prefix, (name, rail, datum, previous)), time in zip(items, times):
+            cell = LOGIC[name]
+            rule = Constraint(kind, rail, data_slew, time)
+            waves.update(lane_waves(prefix, logic_waves(cell, clock, supply, bench.residual, datum, rule, previous=previous)))
+            loads.update({load(prefix, output): LARGEST_LOAD for output in ("Y", "Y_N")})
+            measures[f"{prefix}_y"] = bench.find(node(prefix, "Y"), clock.mid_hold(1))
+            measures[f"{prefix}_y_n"] = bench.find(node(prefix, "Y_N"), clock.mid_hold(1))
+        bench.set(waves, loads)
+        bench.transient(clock.mid_hold(1) + 0.01, CONSTRAINT_STEP)
+        values = bench.measure(measures, f"{kind} {pc_slew} ns {data_slew} ns")
+        verdicts = []
+        for prefix, (name, rail, datum, previous) in items:
+            high, low = ("y", "y_n") if LOGIC[name].output(datum) else ("y_n", "y")
+            verdicts.append(values[f"{prefix}_{high}"] >= 0.9 * supply and values[f"{prefix}_{low}"] <= 0.1 * supply)
+        return verdicts
 
-        # a rail whose absence leaves the datum latched does not decide it
-        def record(item, value):
-            prefix, (name, rail, datum, previous) = item
-            results.setdefault(name, {}).setdefault(rail, {})[side_label(LOGIC[name], datum, previous)] = value
+    def title(item):
+        prefix, (name, rail, datum, previous) = item
+        return f"{name} {rail} at {side_label(LOGIC[name], datum, previous)} ({kind}, PC {pc_slew} ns, data {data_slew} ns, {bench.corner})"
 
-        def title(item):
-            prefix, (name, rail, datum, previous) = item
-            return f"{name} {rail} at {side_label(LOGIC[name], datum, previous)} ({kind}, PC {pc_slew} ns, data {data_slew} ns, {bench.corner})"
-
-        # A hold rail whose absence leaves the datum latched may return at any time, so the earliest
-        # return tried stands as its limit, as it does for a rail that may return as soon as it arrives.
-        deciding = []
-        for item, passed in zip(batch, check([None] * len(batch))):
-            if passed:
-                record(item, failing if kind == "hold_fall" else ABSENT)
-            else:
-                deciding.append(item)
-        if not deciding:
-            continue
-
-        for item, passed in zip(deciding, check([passing] * len(deciding), batch=deciding)):
-            if not passed:
-                raise CharzError(f"{title(item)}: the slice loses the datum even at the earliest arrival, {passing:.4g} ns")
-
-        # A datum rail that may return as soon as it has arrived sets no hold limit inside the window,
-        # so the earliest return tried, which held, stands as the limit.
-        bounded = []
-        for item, passed in zip(deciding, check([failing] * len(deciding), batch=deciding)):
-            if not passed:
-                bounded.append(item)
-            elif kind == "hold_fall":
-                record(item, failing)
-            else:
-                raise CharzError(f"{title(item)}: the slice takes the datum even when the rail arrives at mid-hold ({failing:.4g} ns)")
-        if not bounded:
-            continue
-
-        limits = bisect_many(
-            lambda times: check(times, batch=bounded), [passing] * len(bounded), [failing] * len(bounded), steps,
-            [title(item) for item in bounded], bracketed=True,
-        )
-        for item, limit in zip(bounded, limits):
-            record(item, limit)
+    for batch in logic_lanes(bench, list(problems)):
+        for (prefix, (name, rail, datum, previous)), entry in decide(check, batch, passing, failing, steps, title, kind == "hold_fall").items():
+            cell = LOGIC[name]
+            entry |= {"datum": list(datum), "previous": list(previous)}
+            results.setdefault(name, {}).setdefault(rail, {})[side_label(cell, datum, previous)] = entry
 
     return {"cells": results, "steps": steps, "passing": passing, "failing": failing, "quarter": clock.quarter}
 

@@ -25,6 +25,56 @@ def bisect_many(check, passing, failing, steps, names=None, bracketed=False):
     return passing
 
 
+def decide(check, items, passing, failing, steps, title, absent_is_limit=False):
+    """{item: {"limit": value, "end": bool}} of a batch, by check(items, times) -> verdicts.
+
+    The passing end is the most restrictive time of the window and the failing end the most permissive.
+    A needed rail that fails at the passing end never brackets a limit, which stops the search. A rail
+    that holds at the permissive end publishes that end, which is safe. A rail whose absence leaves the
+    datum latched sets no limit, except a hold rail, which may then return at any time, so the earliest
+    return tried stands as its limit.
+    """
+    entries = {}
+    deciding = []
+    for item, passed in zip(items, check(items, [None] * len(items))):
+        if passed and absent_is_limit:
+            entries[item] = {"limit": failing, "end": True}
+        elif passed:
+            entries[item] = {"absent": "the slice holds the datum with this rail absent"}
+        else:
+            deciding.append(item)
+    if not deciding:
+        return entries
+
+    for item, passed in zip(deciding, check(deciding, [passing] * len(deciding))):
+        if not passed:
+            raise CharzError(f"{title(item)}: the slice loses the datum even at the restrictive end of the window, {passing:.4g} ns")
+
+    bounded = []
+    for item, passed in zip(deciding, check(deciding, [failing] * len(deciding))):
+        if passed:
+            entries[item] = {"limit": failing, "end": True}
+        else:
+            bounded.append(item)
+    if bounded:
+        limits = bisect_many(lambda times: check(bounded, times), [passing] * len(bounded), [failing] * len(bounded), steps,
+                             [title(item) for item in bounded], bracketed=True)
+        entries.update({item: {"limit": limit, "end": False} for item, limit in zip(bounded, limits)})
+    return {item: entries[item] for item in items}
+
+
+def pick_constraint(entries):
+    """(value, side state, note) of the most restrictive needed side state, or (None, None, note) where none sets one."""
+    candidates = [(label, entry["limit"], entry) for label, entry in entries.items() if "limit" in entry]
+    chosen = worst(candidates)
+    if chosen is None:
+        return None, None, "no side state sets this constraint" if not entries else "every side state holds with this rail absent"
+    label, value, entry = chosen
+    if entry["end"]:
+        return value, label, f"{label} holds at the permissive end of the window, which is published"
+    return value, label, None
+
+
 def bracket(check, passing, failing, names):
     ends = check(passing)
     for name, passed, point in zip(names, ends, passing):

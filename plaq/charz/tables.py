@@ -1,9 +1,9 @@
 from plaq.charz.cells import LOGIC, ROM
 from plaq.charz.jobs import (
-    AC_FREQUENCIES, CONSTRAINT_DATA, CONSTRAINT_PC, EARLY_SLEW, ENABLE_FALL_SLEW, LARGEST_LOAD, LOADS, PC_CHARGE_SLEW,
+    constraint_problems, side_label, AC_FREQUENCIES, CONSTRAINT_DATA, CONSTRAINT_PC, EARLY_SLEW, ENABLE_FALL_SLEW, LARGEST_LOAD, LOADS, PC_CHARGE_SLEW,
     PC_INDEX, PIN_RAMP, RESIDUAL_LOAD,
 )
-from plaq.charz.search import worst
+from plaq.charz.search import pick_constraint, worst
 from plaq.charz.session import CharzError
 from plaq.charz.waves import MIN_QUARTER, rise_ramp
 
@@ -28,13 +28,58 @@ def finite(value, where):
     return value
 
 
+# the one table point at which every needed side state is simulated
+SCREEN_ARC = (PC_INDEX[-1], LOADS[-1])
+SCREEN_CONSTRAINT = (CONSTRAINT_PC[-1], CONSTRAINT_DATA[-1])
+ARC_FIGURES = {"enable": ("delay", "transition", "disable", "energy"), "enable_fall": ("delay", "transition")}
+
+
 def published_setups(result, name):
     arrivals = {}
     for rail in LOGIC[name].rails:
-        values = result["cells"].get(name, {}).get(rail, {})
-        chosen = worst((label, value) for label, value in values.items() if not isinstance(value, str))
-        arrivals[rail] = max(chosen[1], 0.0) if chosen else 0.0
+        value, _, _ = pick_constraint(result["cells"].get(name, {}).get(rail, {}))
+        arrivals[rail] = max(value, 0.0) if value is not None else 0.0
     return arrivals
+
+
+def arc_entries(result, kind, name):
+    return result["logic"].get(name, {}) if kind == "enable" else result.get(name, {})
+
+
+def chosen_arcs(screen, kind, name):
+    """{(output, figure): side state} of the worst side state at the screening point, each figure on its own."""
+    entries = arc_entries(screen, kind, name)
+    chosen = {}
+    for output in ("Y", "Y_N"):
+        for figure in ARC_FIGURES[kind]:
+            pick = worst((label, entry[figure]) for label, entry in entries.items() if entry["output"] == output)
+            if pick is None:
+                raise CharzError(f"{name}: no side state gives {output} its {kind} {figure}")
+            chosen[(output, figure)] = pick[0]
+    return chosen
+
+
+def chosen_constraints(screen, name):
+    """{rail: side states} of the most restrictive needed side state of each rail at the screening point.
+
+    Side states that tie with it are all kept, because a tie tells nothing of which is worst elsewhere:
+    where every one holds at the permissive end, the table is swept on every one.
+    """
+    chosen = {}
+    for rail, entries in screen["cells"].get(name, {}).items():
+        value, label, _ = pick_constraint(entries)
+        if label is not None:
+            chosen[rail] = [other for other, entry in entries.items() if entry.get("limit") == value]
+    return chosen
+
+
+def states_of(entries, labels):
+    """(datum, previous) of side states by their labels, in the order first named."""
+    found = []
+    for label in dict.fromkeys(labels):
+        entry = entries[label]
+        found.append((tuple(entry["datum"]), tuple(entry["previous"])))
+    return found
 
 
 def grid_table(rows, columns, pick):
@@ -51,53 +96,41 @@ def grid_table(rows, columns, pick):
 
 
 def logic_arcs(name, results):
-    cell = LOGIC[name]
+    rises = chosen_arcs(results[("enable", name, *SCREEN_ARC)], "enable", name)
+    falls = chosen_arcs(results[("enable_fall", name, *SCREEN_ARC)], "enable_fall", name)
     arcs = []
     for output in ("Y", "Y_N"):
-        def rise(slew, load, field):
-            entries = results[("enable", slew, load)]["logic"][name]
-            chosen = worst((label, entry["delay"], entry) for label, entry in entries.items() if entry["output"] == output)
-            if chosen is None:
-                raise CharzError(f"{name}: no datum raises {output}")
-            return finite(chosen[2][field], f"{name} {output} {field}"), chosen[0]
+        def figure(kind, chosen, field):
+            label = chosen[(output, field)]
 
-        def fall(slew, load, field):
-            entries = results[("enable_fall", slew, load)][name]
-            chosen = worst((label, entry["delay"], entry) for label, entry in entries.items() if entry["output"] == output)
-            if chosen is None:
-                raise CharzError(f"{name}: no datum lowers {output}")
-            return finite(chosen[2][field], f"{name} {output} {field}"), chosen[0]
+            def pick(slew, load):
+                entries = arc_entries(results[(kind, name, slew, load)], kind, name)
+                if label not in entries:
+                    raise CharzError(f"{name} {output}: the {kind} run at {slew} ns and {load} fF lacks side state {label}")
+                return finite(entries[label][field], f"{name} {output} {field}"), label
+            return grid_table(PC_INDEX, LOADS, pick)
 
-        def release(slew, load):
-            entries = results[("enable", slew, load)]["logic"][name]
-            chosen = worst((label, entry["disable"]) for label, entry in entries.items() if entry["output"] == output)
-            return finite(chosen[1], f"{name} {output} disable"), chosen[0]
-
-        def energy(slew, load):
-            entries = results[("enable", slew, load)]["logic"][name]
-            chosen = worst((label, entry["energy"]) for label, entry in entries.items() if entry["output"] == output)
-            return finite(chosen[1], f"{name} {output} energy"), chosen[0]
-
-        cell_rise, rise_sides = grid_table(PC_INDEX, LOADS, lambda s, c: rise(s, c, "delay"))
-        rise_energy, energy_sides = grid_table(PC_INDEX, LOADS, energy)
-        rise_transition, _ = grid_table(PC_INDEX, LOADS, lambda s, c: rise(s, c, "transition"))
-        cell_fall, fall_sides = grid_table(PC_INDEX, LOADS, lambda s, c: fall(s, c, "delay"))
-        fall_transition, _ = grid_table(PC_INDEX, LOADS, lambda s, c: fall(s, c, "transition"))
+        cell_rise, rise_sides = figure("enable", rises, "delay")
+        rise_transition, rise_transition_sides = figure("enable", rises, "transition")
+        rise_energy, energy_sides = figure("enable", rises, "energy")
+        cell_fall, fall_sides = figure("enable_fall", falls, "delay")
+        fall_transition, fall_transition_sides = figure("enable_fall", falls, "transition")
         arcs.append({
             "pin": output, "related": "PC", "type": "three_state_enable",
             "index_1": list(PC_INDEX), "index_2": list(LOADS),
             "cell_rise": cell_rise, "rise_transition": rise_transition, "rise_energy": rise_energy,
             "cell_fall": cell_fall, "fall_transition": fall_transition,
-            "side_states": {"cell_rise": rise_sides, "rise_transition": rise_sides, "cell_fall": fall_sides, "fall_transition": fall_sides,
-                            "rise_energy": energy_sides},
+            "side_states": {"cell_rise": rise_sides, "rise_transition": rise_transition_sides, "cell_fall": fall_sides,
+                            "fall_transition": fall_transition_sides, "rise_energy": energy_sides},
             "method": {
-                "rise_energy": "fJ the PC source gives over the whole cycle in which this output rises from the recovered opposite state (a toggle), the largest over the side states",
+                "rise_energy": "fJ the PC source gives, less what it takes back, from the start of the wait in which this output rises from the recovered opposite state (a toggle) until PC is back at 0 V after its fall, on the side state with the most energy at the screening point",
                 "cell_rise": f"from the recovered opposite state, so the rising output starts at 0 V; the datum arrives {EARLY_SLEW} ns (20-80) early in the wait; delay from PC 50% to output 50%, transition 20-80",
                 "cell_fall": f"the falling output is the old high rail at its residual; the rising data rails arrive with a {ENABLE_FALL_SLEW} ns (20-80) edge whose 50% point leads the PC 50% point by the published setup of their pin; delay from PC 50% to output 20%, transition 30-10",
+                "side_states": f"every datum after every datum of the other output is simulated at PC {SCREEN_ARC[0]} ns and {SCREEN_ARC[1]} fF, and each table is swept on the side state that is worst there for its own figure",
             },
         })
 
-        disable, disable_sides = grid_table(PC_INDEX, LOADS, release)
+        disable, disable_sides = figure("enable", rises, "disable")
         arcs.append({
             "pin": output, "related": "PC", "type": "three_state_disable",
             "index_1": list(PC_INDEX), "index_2": list(LOADS),
@@ -108,24 +141,29 @@ def logic_arcs(name, results):
     return arcs
 
 
-def constraint_table(name, rail, results, kind):
+def constraint_table(name, rail, results, kind, notes):
     def pick(slew, data):
-        values = results[(kind, slew, data)]["cells"].get(name, {}).get(rail, {})
-        chosen = worst((label, value) for label, value in values.items() if not isinstance(value, str))
-        if chosen is None:
-            reasons = sorted({f"{label}: {value}" for label, value in values.items()})
-            return None, "no side state gives a limit; " + "; ".join(reasons) if reasons else "no side state has this edge"
-        return chosen[1], chosen[0]
+        entries = results[(kind, name, slew, data)]["cells"].get(name, {}).get(rail, {})
+        value, label, note = pick_constraint(entries)
+        if note and value is not None:
+            notes.append(f"{kind} of {rail} at PC {slew} ns and data {data} ns: {note}")
+        return value, label
     return grid_table(CONSTRAINT_PC, CONSTRAINT_DATA, pick)
+
+
+def skipped_states(name, kind):
+    cell = LOGIC[name]
+    return [f"{rail} at {side_label(cell, datum, previous)}" for rail, datum, previous in constraint_problems(cell, kind)[1]]
 
 
 def logic_constraints(name, results):
     cell = LOGIC[name]
     entries = []
     for rail in cell.rails:
-        rise, rise_sides = constraint_table(name, rail, results, "setup_rise")
-        fall, fall_sides = constraint_table(name, rail, results, "setup_fall")
-        steps = {str((slew, data)): results[("setup_rise", slew, data)]["steps"] for slew in CONSTRAINT_PC for data in CONSTRAINT_DATA}
+        notes = []
+        rise, rise_sides = constraint_table(name, rail, results, "setup_rise", notes)
+        fall, fall_sides = constraint_table(name, rail, results, "setup_fall", notes)
+        steps = {str((slew, data)): results[("setup_rise", name, slew, data)]["steps"] for slew in CONSTRAINT_PC for data in CONSTRAINT_DATA}
         entries.append({
             "pin": rail, "related": "PC", "type": "setup_rising",
             "index_1": list(CONSTRAINT_PC), "index_2": list(CONSTRAINT_DATA),
@@ -137,10 +175,13 @@ def logic_constraints(name, results):
                 "fall_constraint": "the rail is an old rail falling from the residual with its 20% point at the PC 50% point minus t; the least t that still holds the new datum at mid-hold; measured value",
                 "bisection": "resolution 10 ps or 1% of the PC ramp, whichever is larger, fixed step count a grid point",
                 "steps": steps,
+                "not_needed": [state for state in skipped_states(name, "setup_rise") if state.startswith(f"{rail} at ")],
             },
+            "notes": notes,
         })
 
-        hold, hold_sides = constraint_table(name, rail, results, "hold_fall")
+        notes = []
+        hold, hold_sides = constraint_table(name, rail, results, "hold_fall", notes)
         whole = [[high_time(slew) for _ in CONSTRAINT_DATA] for slew in CONSTRAINT_PC]
         entries.append({
             "pin": rail, "related": "PC", "type": "hold_rising",
@@ -151,14 +192,16 @@ def logic_constraints(name, results):
                 "load": LARGEST_LOAD,
                 "fall_constraint": "the datum rail arrives early and falls with its 20% point at the PC 50% point plus t; the least t that still holds the datum at mid-hold, or the earliest return tried where the slice holds even then or with the rail absent",
                 "rise_constraint": "not simulated: the whole time PC is high, 0.5 R + Q + 0.8 R with R = index_1 / 0.6 and the hold quarter Q = max(R, 10 ns), from the PC rise 50% point to the PC fall 20% point, because a rail that rises while PC is high flips the slice",
+                "not_needed": [state for state in skipped_states(name, "hold_fall") if state.startswith(f"{rail} at ")],
             },
+            "notes": notes,
         })
     return entries
 
 
 def logic_capacitance(name, results):
     cell = LOGIC[name]
-    pins = results[("input_capacitance",)][name]
+    pins = results[("input_capacitance", name)][name]
     capacitance = {}
     for rail in cell.rails:
         states = pins[rail]
@@ -169,14 +212,14 @@ def logic_capacitance(name, results):
             "method": f"charge drawn from the pin's source over a {PIN_RAMP} ns 0 to supply ramp (and returned on the fall), over the supply, PC held low, other rails at 0 V, mean over the recovered states after each legal datum",
         }
 
-    charges = results[("pc_charge",)][name]
+    charges = results[("pc_charge", name)][name]
     chosen = worst(charges.items())
     capacitance["PC"] = {
         "value": chosen[1], "side_state": chosen[0],
         "method": f"charge of one unloaded PC rising edge (index {PC_CHARGE_SLEW} ns) from the recovered opposite state, over the supply, largest over the side states",
     }
 
-    outputs = results[("output_capacitance",)][name]
+    outputs = results[("output_capacitance", name)][name]
     for output in ("Y", "Y_N"):
         chosen = worst((label, entry["value"], entry) for label, entry in outputs[output].items())
         capacitance[output] = {
@@ -188,9 +231,9 @@ def logic_capacitance(name, results):
 
 def rom_cell(name, results):
     cell = ROM[name]
-    table = lambda field: grid_table(PC_INDEX, LOADS, lambda s, c: (finite(results[("enable", s, c)]["rom"][name][field], f"{name} {field}"), "WL=1"))[0]
-    disable = [[finite(results[("enable", s, LOADS[0])]["rom"][name]["disable"], f"{name} disable") for _ in LOADS] for s in PC_INDEX]
-    pins = results[("input_capacitance",)][name]
+    table = lambda field: grid_table(PC_INDEX, LOADS, lambda s, c: (finite(results[("enable", name, s, c)]["rom"][name][field], f"{name} {field}"), "WL=1"))[0]
+    disable = [[finite(results[("enable", name, s, LOADS[0])]["rom"][name]["disable"], f"{name} disable") for _ in LOADS] for s in PC_INDEX]
+    pins = results[("input_capacitance", name)][name]
     capacitance = {
         rail: {
             "rise": pins[rail]["rise"], "fall": pins[rail]["fall"], "value": (pins[rail]["rise"] + pins[rail]["fall"]) / 2,
