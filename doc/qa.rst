@@ -272,17 +272,27 @@ A pin with no access point in one of the four contexts is a ``pins.access`` find
 Its message names the contexts and, for the first crossings, why each was refused.
 A crossing outside the pin rows is reported with the ways out it would have, so the j = 10 case of the design review (y = 3570 nm) is shown with its via1 refused by the band.
 
+PC stub
+~~~~~~~
+
+A slice takes its phase where it is placed, from one via1 that the tiler or the router drops from its PC stub onto one of the four band tracks, so the stub must be able to take that via on every track.
+The stub is the met1 shape under the met1 label PC, and the via lies at the centre x of its met1 pin shape, as the tiler places it.
+On each band track the stub must hold the via1's met1 pad, 150 nm plus via.4a on two opposite sides and via.5a on the other two, in either turn.
+With the 260 nm stub of the rule table the pad onto pc3 (centre 4830 nm) reaches 4990 nm and the pad onto pc0 (3450 nm) starts at 3290 nm.
+A track whose pad does not fit is a ``pins.pc_stub`` finding naming the track and its phase, and a slice whose description has a PC port but which has no met1 pin labelled PC is one too.
+The cases in tests/cases/pins/stubs.toml cut the stub of plaq_buf_x1 one grid step short of the pc3 pad (fails), exactly at it (passes), above the pc0 track (fails), and remove the PC pin (fails).
+
 Verdict and exit codes
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``counts.access`` lists, for every cell and pin, the access points common to the four contexts with their pad turn, clearance and ways out, their number in each context, and the best point.
+``counts.pc_stubs`` is the number of stubs judged, and ``counts.access`` lists, for every cell and pin, the access points common to the four contexts with their pad turn, clearance and ways out, their number in each context, and the best point.
 The best point has the most ways out, then the widest pad clearance, then the lowest y and x.
 
 ====  ==============================================================================================
 code  meaning
 ====  ==============================================================================================
-0     every signal pin has an access point in every context
-1     at least one pin without one
+0     every signal pin has an access point in every context, and every PC stub holds a via on every track
+1     at least one pin without one, or a PC stub that misses a track
 2     the check could not run: a GDS that is missing, unreadable or without the cell, a missing met1
       layer, a li1 label with no pin shape under it, a tiler error, a deck rule that cannot be read,
       or a rule table that cannot be read (an unparsed line, a kit that is not installed)

@@ -12,6 +12,7 @@ import pytest
 
 from plaq import build, rules as rule_table
 from plaq.qa import pins
+from plaq.cells import DESCRIPTIONS
 from plaq.qa.pins import Point, best, main
 from plaq.rules import RuleError, drc_value
 from plaq.tech import LAYERS
@@ -263,3 +264,56 @@ def test_kit_nokit(library, tmp_path):
     table.write_text(rule_table.TABLE.read_text().replace(f'name = "{kit}"', 'name = "nokit"', 1))
     code, verdict = judge(library, tmp_path, "plaq_and2_x1", table=table)
     assert code == 2 and "nokit does not exist" in verdict["error"]
+
+
+# the PC stub
+
+STUBS = tomllib.loads((CASES / "stubs.toml").read_text())["case"]
+
+
+def cut_stub(folder, rules, case):
+    """plaq_buf_x1 with its PC stub cut as the case says, written over the copy in folder."""
+    path = Path(folder) / "plaq_buf_x1.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("plaq_buf_x1")
+    labels = cell.shapes(layer(layout, "met1", "label"))
+    pins_ = cell.shapes(layer(layout, "met1", "pin"))
+    texts = [shape for shape in labels.each() if shape.is_text() and shape.text.string == "PC"]
+    assert len(texts) == 1
+    stub = next(shape.bbox() for shape in pins_.each() if shape.bbox().contains(texts[0].text.position()))
+    if case.get("remove"):
+        labels.erase(texts[0])
+        pins_.erase(next(shape for shape in pins_.each() if shape.bbox() == stub))
+    else:
+        cut = db.Box(stub.left, case.get("top", stub.top), stub.right, stub.top) if "top" in case else \
+            db.Box(stub.left, stub.bottom, stub.right, case["bottom"])
+        for purpose in ("drawing", "pin"):
+            index = layer(layout, "met1", purpose)
+            kept = (db.Region(cell.shapes(index)) - db.Region(cut)).merged()
+            cell.shapes(index).clear()
+            cell.shapes(index).insert(kept)
+        labels.erase(texts[0])
+        remaining = stub & db.Box(cut.left, stub.bottom, cut.right, cut.bottom) if "top" in case else \
+            stub & db.Box(cut.left, cut.top, cut.right, stub.top)
+        labels.insert(db.Text("PC", remaining.center().x, remaining.center().y))
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("case", STUBS, ids=[case["name"] for case in STUBS])
+def test_stub_case(case, library, rules, tmp_path):
+    gds = copy(library, tmp_path)
+    cut_stub(gds, rules, case)
+    code, verdict = judge(gds, tmp_path, "plaq_buf_x1")
+    assert code == case["code"], verdict["findings"][:3]
+    stubs = [finding for finding in verdict["findings"] if finding["rule"] == "pins.pc_stub"]
+    if case["code"]:
+        assert len(stubs) == 1 and case["message"] in stubs[0]["message"]
+    else:
+        assert not stubs and verdict["counts"]["pc_stubs"] == 1
+
+
+def test_library_stubs_are_judged(library, tmp_path):
+    code, verdict = judge(library, tmp_path)
+    assert code == 0
+    assert verdict["counts"]["pc_stubs"] == len([name for name in pins.CELLS if "PC" in DESCRIPTIONS[name].ports])

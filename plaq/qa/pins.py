@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import rules as rule_table
 from .. import tech as kit
-from ..cells import LIBRARY, MODELLED
+from ..cells import DESCRIPTIONS, LIBRARY, MODELLED
 from ..tech import LAYERS
 from ..tiler import Array, Place, TilerError
 from .grid import labels
@@ -313,9 +313,48 @@ def crossings(rules, width, shape):
     return found
 
 
+def pc_stub(layout, cell, path):
+    """The merged met1 under the PC label, and the centre x of its pin shape, where the tiler drops the via."""
+    found = [(x, y) for text, x, y in labels(layout, cell, "met1") if text == "PC"]
+    if not found:
+        return None, None
+    if len(found) > 1:
+        raise CannotRun(f"{path}: {len(found)} met1 labels PC, not one")
+    point = db.Point(*found[0])
+    metal = [polygon for polygon in region(layout, cell, "met1").each() if polygon.inside(point)]
+    pins = [polygon for polygon in region(layout, cell, "met1", "pin", required=False).each() if polygon.inside(point)]
+    if not metal or len(pins) != 1:
+        raise CannotRun(f"{path}: the PC label at {tuple(found[0])} nm lies on {len(pins)} met1 pin shapes and "
+                        f"{len(metal)} met1 shapes, not one of each")
+    return db.Region(metal[0]), pins[0].bbox().center().x
+
+
+def judge_stub(verdict, name, layout, cell, path, outline, rules, limits):
+    """The PC stub must hold the met1 pad of a via1 on every band track, so that any phase can be strapped."""
+    metal, x = pc_stub(layout, cell, path)
+    needs = name in DESCRIPTIONS and "PC" in DESCRIPTIONS[name].ports
+    if metal is None:
+        if needs:
+            verdict.find("pins.pc_stub", name, "met1", (outline.left, outline.bottom, outline.right, outline.top),
+                         "the slice has no met1 pin labelled PC, so no phase can be strapped")
+        return 0
+    half = limits.via_size // 2
+    for phase, (net, y) in enumerate(zip(rules.band_nets, rules.band_centres)):
+        pads = [centred(x, y, half_x, half_y) for half_x, half_y in limits.via_met1_pads]
+        if not any((db.Region(pad) - metal).is_empty() for pad in pads):
+            box = pads[0]
+            verdict.find("pins.pc_stub", name, "met1", (box.left, box.bottom, box.right, box.top),
+                         f"the PC stub does not hold the met1 pad of the via1 onto track {net} (phase {phase}) at "
+                         f"({x}, {y}) nm, which needs met1 over {pads[0].width()} x {pads[0].height()} nm "
+                         f"or {pads[1].width()} x {pads[1].height()} nm centred there")
+    verdict.count("pc_stubs")
+    return len(rules.band_nets)
+
+
 def judge_cell(verdict, name, options, rules, limits, neighbours, clocked):
     path = Path(options.gds) / f"{name}.gds"
     layout, cell, outline = read_slice(path, name, rules)
+    judge_stub(verdict, name, layout, cell, path, outline, rules, limits)
     pins = signal_pins(layout, cell, path)
     if not pins:
         verdict.notes.append(f"{name} has no signal pin")
@@ -403,6 +442,8 @@ def rules_text(rules, limits):
                          f"either turn (plaq.tech)",
         "band": f"met2 stripes of {rules.band_width} nm at {', '.join(map(str, rules.band_centres))} "
                 f"(from the top edge in flipped rows); a via1's met2 pad must lie outside them",
+        "pc stub": "the met1 under the PC label holds the met1 pad of a via1 centred on each band track at the "
+                   "centre x of the PC pin shape, in either turn; every slice whose description has a PC port needs one",
     }
     for name, (rule, source) in limits.sources.items():
         found[rule] = {"value": getattr(limits, name), "source": source}
