@@ -17,6 +17,8 @@ The benches of the buffer slice (the residual of the old high rail at tt, ss and
 
 The routed block (block/plaq_block.v) is placed and routed by block/flow.tcl in OpenROAD and merged with the cells' GDS by block/merge.py. `build/venv/bin/python block/report.py` extracts it with Magic and rewrites reports/routed_block.md.
 
+`make` redoes only the stages whose inputs changed in content. Each stage writes into build/stage and copies over only the files that differ, so a change to a Liberty or Verilog writer rewrites the views alone, a change to a QA command redraws nothing, and a generator change that leaves a cell's extraction as it was characterises nothing again. A changed extraction of one cell characterises that cell alone (`python -m plaq.update merge` puts it into build/charz/CORNER.json), and a change to the characteriser, the buffer or anything the cells share characterises all of them.
+
 `make lef` copies the rebuilt abstracts over the committed ones in lef/ after a generator change, and `make commit-models` copies the rebuilt Liberty files, Verilog models and vectors over lib/, cells/CELL/CELL.v and signoff/vectors.toml. The committed views must equal the rebuilt ones, and signoff's check `rebuilt` compares them.
 
 The kit's QA commands (`plaq-grid`, `plaq-pins`, `plaq-abutment`, `plaq-wells`, `plaq-balance`) are described in doc/qa.rst, and `build/venv/bin/python -m plaq.qa.core_report` runs them over the library beside signoff's DRC and rewrites reports/core_qa.md. `build/venv/bin/plaq-balance --report reports/balance.md && build/venv/bin/python -m plaq.qa.balance_magic --cells plaq_buf_x1 plaq_and2_x1 plaq_xor2_x1 --report reports/balance.md` rewrites reports/balance.md. `plaq-tile` abuts slices into rows and writes the array with its phase band.
@@ -49,6 +51,7 @@ The generators build each cell in a laygo2 design: the placement grid is the sit
 | plaq/tiler.py, plaq/qa/ | the tiler and the QA commands with their common verdict format |
 | plaq/charz/, plaq/views/ | the characteriser and the writers of the Liberty files, Verilog models and vectors |
 | plaq/liberty.py | every reading of a Liberty file, through liberty-parser |
+| plaq/update.py | the Makefile's helper that copies build files only where their content changed, writes the cell descriptions it tracks, and merges a partial characterisation |
 | plaq/phase.py, plaq/spec_report.py | the writer of the four-phase benches and the report of signoff's spec table |
 | lib/ | the committed Liberty files, plaq_tt.lib, plaq_ss.lib and plaq_ff.lib |
 | block/ | the routed block's netlist, its OpenROAD flow, the KLayout merge and the report |
