@@ -200,11 +200,15 @@ def main(argv=None):
     loads = sum(item[2] for item in pool.loads)
     print(f"{len(corners)} corners, {len(cells)} cells, {options.sessions} sessions: {seconds:.1f} s wall, "
           f"{busy:.0f} s in jobs, {len(pool.loads)} deck loads ({loads:.0f} s)")
-    kinds = {}
+    kinds, by_cell = {}, {}
     for job in pool.jobs.values():
         kinds[job_kind(job.key)] = kinds.get(job_kind(job.key), 0.0) + job.seconds
+        cell = job.key[1] if len(job.key) > 1 else "shared"
+        by_cell[cell] = by_cell.get(cell, 0.0) + job.seconds
     print("seconds in jobs by kind: " + ", ".join(f"{kind} {total:.0f}" for kind, total in kinds.items()))
-    (out / "times.json").write_text(json.dumps({"wall": seconds, "loads": loads, "deck_loads": len(pool.loads), "kinds": kinds}, indent=1) + "\n")
+    print("seconds in jobs by cell: " + ", ".join(f"{cell} {total:.0f}" for cell, total in by_cell.items()))
+    times = {"wall": seconds, "loads": loads, "deck_loads": len(pool.loads), "kinds": kinds, "cells": by_cell}
+    (out / "times.json").write_text(json.dumps(times, indent=1) + "\n")
     for path in written:
         print(f"wrote {path}")
     return 0
