@@ -7,7 +7,7 @@ STAGE := build/stage
 # runs a recipe line and prints its wall time, so CI shows each step
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: library check install layouts lef extract block characterise models commit-models test qa proofs signoff pending clean
+.PHONY: library check install layouts lef extract block characterise models datasheets commit-models test qa proofs signoff pending clean
 
 # every cell has a folder under cells/, and a modelled cell keeps its Verilog model there
 CELLS := $(notdir $(wildcard cells/*))
@@ -27,7 +27,7 @@ CHARZ := $(CORNERS:%=build/charz/%.json)
 RULES := plaq/rules.py rules/plaq_slice.toml $(wildcard $(KIT)/klayout/drc/sky130A_mr.drc $(KIT)/magic/sky130A.tech)
 GENERATORS := plaq/build.py plaq/layout.py plaq/tech.py plaq/lef.py $(wildcard plaq/cells/*.py) $(RULES)
 
-library: build/.extracted build/.block build/.models
+library: build/.extracted build/.block build/.models build/.datasheets
 
 install: $(BIN)/plaq-build
 
@@ -115,11 +115,26 @@ build/.models: $(CHARZ) $(VIEWS) $(wildcard lef/*.lef) $(BIN)/plaq-build
 		&& $(BIN)/python -m plaq.views.verilog --lib build/lib/plaq_tt.lib --out build/verilog \
 		&& $(BIN)/python -m plaq.views.vectors --out build/vectors/vectors.toml && touch $@)
 
-# copies the rebuilt models over the committed ones, after a change to a cell or the characteriser
+# datasheets, from the committed Liberty files, abstracts and reports, the measured setup of the
+# characterisation and the layouts
+DATASHEET_SOURCES := plaq/views/datasheet.py plaq/views/verilog.py plaq/liberty.py plaq/phase.py plaq/report.py \
+	$(GENERATORS) $(wildcard lib/*.lib lef/*.lef) reports/spec_values.csv reports/phase_energy.md \
+	reports/balance.md signoff/plaq.limits.toml
+
+datasheets: build/.datasheets
+
+build/.datasheets: $(GDS) $(CHARZ) $(DATASHEET_SOURCES) $(BIN)/plaq-build
+	$(call timed,datasheets,$(BIN)/python -m plaq.views.datasheet --out build/datasheets && touch $@)
+
+# copies the rebuilt models over the committed ones, after a change to a cell or the characteriser.
+# The datasheets read the committed Liberty files, so they are written again after the copy
 commit-models: build/.models
 	$(BIN)/python -m plaq.update copy build/lib lib
 	for model in build/verilog/*.v; do $(BIN)/python -m plaq.update copy $$model cells/$$(basename $$model .v) || exit; done
 	$(BIN)/python -m plaq.update copy build/vectors/vectors.toml signoff
+	$(MAKE) --no-print-directory build/.datasheets
+	for page in build/datasheets/*.md build/datasheets/*.svg; do name=$$(basename $$page); \
+		$(BIN)/python -m plaq.update copy $$page cells/$${name%.*} || exit; done
 
 check: test qa proofs signoff pending
 

@@ -87,6 +87,8 @@ let high_min = 2
 let low_max = -1
 let residual_max = -1
 let energy_sum = 0
+let toggle_sum = 0
+let repeat_sum = 0
 let counted = 0
 let high = 0
 let low = 0
@@ -123,19 +125,25 @@ repeat 16
 
   let step = drawn[(cycle + 1) * 4000] - drawn[cycle * 4000]
   let energy_sum = energy_sum + step
+  * a toggle gives the other output than the cycle before
+  let changed = abs(expected[cycle] - before)
+  let toggle_sum = toggle_sum + changed * step
+  let repeat_sum = repeat_sum + (1 - changed) * step
 
   * a cycle counts only when every figure of it was computed
   let counted = counted + 1 + 0 * (high + low + old + step)
   let cycle = cycle + 1
 end
 let energy_fj = energy_sum / 16 * 1e15
+let energy_toggle_fj = toggle_sum / 8 * 1e15
+let energy_repeat_fj = repeat_sum / 8 * 1e15
 
 * figures
 if counted < 16
   echo "phase_xor2: $&counted of 16 cycles were judged"
   quit 1
 end
-set figures = ( errors high_min low_max residual_max energy_fj )
+set figures = ( errors high_min low_max residual_max energy_fj energy_toggle_fj energy_repeat_fj )
 print $figures
 print $figures > results.txt
 .endc

@@ -153,11 +153,24 @@ signoff runs each bench on the netlists of ``signoff extract`` at tt, ss and ff,
    * - energy_fj
      - mean over the judged cycles of the integral of v(PC) i(PC) over a whole cycle
      - fJ
+   * - energy_toggle_fj, energy_repeat_fj
+     - the same mean over the cycles whose output changed, and over those whose output repeated (no spec row)
+     - fJ
 
 A bench exits 1 when the transient stops short, a probed waveform is missing, or any cycle leaves a figure uncomputed, so a broken deck never prints a figure.
 The residual is the lower of the two readings of the buffer's residual, because the bench takes it 6 ns later in wait than benches/residual.sp does.
 tests/test_phase.py checks each kind of figure once against a second method at tt: residual_max against reports/residual.md within 10%, the net charge of a toggling cycle against the charge left on the new high rail (its extracted capacitance and load times the residual it keeps), errors against a copy of the bench with one datum forced wrong, and the hold levels against the rails that a conducting pfet and nfet give with no DC load.
-reports/spec.md gives signoff's table of every row.
+reports/spec.md gives signoff's table of every row, and ``python -m plaq.spec_report`` also copies signoff's values into reports/spec_values.csv.
+``python -m plaq.phase --report reports/phase_energy.md`` runs the three benches outside signoff at tt, ss and ff and writes every figure, the toggle and repeat energies among them.
+
+Datasheets
+----------
+
+``python -m plaq.views.datasheet`` writes one page a cell, cells/CELL/CELL.md, and a picture of its layout, cells/CELL/CELL.svg, drawn by gdstk from the built GDS.
+A page gives the function of the true rails, the ports, the layout, the four-phase timing, the figures of every corner, the area beside the kit's function-plus-complement pair and the imbalance of every pair, and names the file that each figure was read from.
+The figures come from the committed Liberty files, reports/spec_values.csv, reports/phase_energy.md and reports/balance.md, and the measured setup from build/charz/CORNER.json, because the Liberty file publishes the larger of it and zero.
+A missing or garbled source stops the writer before it writes any page.
+``make library`` writes the pages into build/datasheets, ``make commit-models`` copies them beside the cells, and signoff's check ``rebuilt`` compares them.
 
 Characterisation
 ----------------

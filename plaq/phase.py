@@ -1,17 +1,20 @@
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import benches
 from .cells import SLICES
+from .report import table
 from .views.vectors import de_bruijn
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
+REPORT = ROOT / "reports" / "phase_energy.md"
 
 # bench of each slice, as the specification names them
 NAMES = {name: f"phase_{cell.prefix}" for name, cell in SLICES.items()}
-FIGURES = ("errors", "high_min", "low_max", "residual_max", "energy_fj")
+FIGURES = ("errors", "high_min", "low_max", "residual_max", "energy_fj", "energy_toggle_fj", "energy_repeat_fj")
 
 # ns; the linearised waveforms hold one point every STEP_PS
 PERIOD = 40
@@ -42,6 +45,16 @@ def bit_source(pair, column):
     return lines
 
 
+def transitions(cell):
+    """Judged cycles whose true output differs from the cycle before, and those that repeat it."""
+    outputs = [cell.output(datum) for datum in de_bruijn(list(cell.data))]
+    toggles = sum(outputs[cycle] != outputs[cycle - 1] for cycle in range(1, len(outputs)))
+    repeats = len(outputs) - 1 - toggles
+    if not toggles or not repeats:
+        raise ValueError(f"{cell.name}: the sequence has {toggles} toggles and {repeats} repeats, so one energy is undefined")
+    return toggles, repeats
+
+
 def deck(cell):
     name = NAMES[cell.name]
     data = de_bruijn(list(cell.data))
@@ -49,6 +62,7 @@ def deck(cell):
     stop = len(data) * PERIOD
     points = stop * POINTS_PER_NS + 1
     outputs = [cell.output(datum) for datum in data]
+    toggles, repeats = transitions(cell)
 
     ports = " ".join(rail.lower() for rail in cell.inputs)
     described = " ".join("".join(str(value) for value in datum) for datum in data)
@@ -113,6 +127,8 @@ def deck(cell):
         "let low_max = -1",
         "let residual_max = -1",
         "let energy_sum = 0",
+        "let toggle_sum = 0",
+        "let repeat_sum = 0",
         "let counted = 0",
         "let high = 0",
         "let low = 0",
@@ -149,12 +165,18 @@ def deck(cell):
         "",
         f"  let step = drawn[(cycle + 1) * {PERIOD * POINTS_PER_NS}] - drawn[cycle * {PERIOD * POINTS_PER_NS}]",
         "  let energy_sum = energy_sum + step",
+        "  * a toggle gives the other output than the cycle before",
+        "  let changed = abs(expected[cycle] - before)",
+        "  let toggle_sum = toggle_sum + changed * step",
+        "  let repeat_sum = repeat_sum + (1 - changed) * step",
         "",
         "  * a cycle counts only when every figure of it was computed",
         "  let counted = counted + 1 + 0 * (high + low + old + step)",
         "  let cycle = cycle + 1",
         "end",
         f"let energy_fj = energy_sum / {judged} * 1e15",
+        f"let energy_toggle_fj = toggle_sum / {toggles} * 1e15",
+        f"let energy_repeat_fj = repeat_sum / {repeats} * 1e15",
         "",
         "* figures",
         f"if counted < {judged}",
@@ -184,9 +206,55 @@ def run(cell_name, corner="tt", deck=None, expected=FIGURES, runs=benches.RUNS, 
     )
 
 
+# report of every figure at every corner
+
+def run_all(cells, corners=tuple(benches.CORNERS), runs=benches.RUNS, executable="ngspice"):
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        futures = {(name, corner): pool.submit(run, name, corner, runs=runs, executable=executable)
+                   for name in cells for corner in corners}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def write_report(report, command, results):
+    lines = [
+        "# Energy and levels of the four-phase benches",
+        "",
+        f"Made by `{command}` on commit {benches.commit()}, with ngspice in batch mode on one thread and the "
+        "netlists of `signoff extract` in build/extracted. Each slice runs its own bench at the corner's supply and "
+        "temperature, as signoff spec runs it.",
+        "",
+        "energy_fj is the mean energy that PC gives a cycle over every judged cycle, energy_toggle_fj the mean over "
+        "the cycles whose output differs from that of the cycle before, and energy_repeat_fj the mean over those "
+        "that repeat it, all in fJ. high_min, low_max and residual_max are shares of the supply.",
+    ]
+    for name in dict.fromkeys(name for name, _ in results):
+        toggles, repeats = transitions(SLICES[name])
+        lines += [
+            "",
+            f"## {name}",
+            "",
+            f"{benches.relative(path(name))}, {toggles} toggles and {repeats} repeats among the judged cycles.",
+            "",
+        ]
+        rows = []
+        for (cell, corner), bench in results.items():
+            if cell != name:
+                continue
+            figures = bench.results
+            rows.append([corner, *benches.CORNERS[corner], f"{figures['errors']:.0f}",
+                         *(f"{figures[figure]:.5f}" for figure in ("high_min", "low_max", "residual_max")),
+                         *(f"{figures[figure]:.3f}" for figure in FIGURES[4:]), benches.relative(bench.folder)])
+        lines += table(["corner", "supply (V)", "temperature (C)", *FIGURES, "run"], rows)
+    report = Path(report)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines) + "\n")
+    return report
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plaq.phase", description="write the four-phase benches of the slices")
     parser.add_argument("--out", default=str(BENCHES), help="folder of the decks (default: benches)")
+    parser.add_argument("--report", help="run the committed benches at tt, ss and ff and write this report instead")
     parser.add_argument("cells", nargs="*", default=list(NAMES), help="slices (default: every slice with a bench)")
     options = parser.parse_args(argv)
 
@@ -194,6 +262,21 @@ def main(argv=None):
         if name not in NAMES:
             print(f"plaq.phase: error: {name} has no four-phase bench", file=sys.stderr)
             return 2
+
+    if options.report:
+        try:
+            results = run_all(options.cells)
+            for (name, corner), bench in results.items():
+                print(f"{bench.deck:16} {corner}  {bench.seconds:6.1f} s  {benches.relative(bench.folder)}")
+            command = "python -m plaq.phase " + " ".join(argv if argv is not None else sys.argv[1:])
+            report = write_report(options.report, command, results)
+        except benches.BenchError as error:
+            print(f"plaq.phase: error: {error}", file=sys.stderr)
+            return 2
+        print(f"wrote {benches.relative(report)}")
+        return 0
+
+    for name in options.cells:
         target = path(name, options.out)
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(deck(SLICES[name]))

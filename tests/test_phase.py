@@ -143,3 +143,20 @@ def test_missing_extraction_fails_in_ngspice(tmp_path):
     process = subprocess.run(["ngspice", "-b", copy.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert process.returncode != 0
     assert not (tmp_path / benches.RESULTS_FILE).exists()
+
+
+# the report of every bench at every corner
+
+def test_toggles_and_repeats_of_the_buffer():
+    # outputs 0 0 1 1 0 after the settling cycle: repeat, toggle, repeat, toggle
+    assert phase.transitions(SLICES["plaq_buf_x1"]) == (2, 2)
+
+
+def test_report_holds_the_seven_figures(tmp_path):
+    values = dict(zip(phase.FIGURES, (0, 0.99993, -0.00006, 0.37629, 3.959, 6.684, 1.234)))
+    results = {("plaq_buf_x1", corner): benches.Run("phase_buf.sp", corner, tmp_path, 1.0, values, {})
+               for corner in ("tt", "ss", "ff")}
+    text = phase.write_report(tmp_path / "phase_energy.md", "python -m plaq.phase --report x", results).read_text()
+    assert "Made by `python -m plaq.phase --report x` on commit " in text
+    assert "| corner | supply (V) | temperature (C) | " + " | ".join(phase.FIGURES) + " | run |" in text
+    assert "| ss | 1.60 | 100 | 0 | 0.99993 | -0.00006 | 0.37629 | 3.959 | 6.684 | 1.234 |" in text

@@ -2,16 +2,31 @@
 
 PLAQ is a library of dual-rail 2N-2N2P charge-recovery slices for SKY130 (sky130A, devices from sky130_fd_pr) and the Python kit that draws, abstracts and checks them. Every slice is 16 tracks (5.44 um) high on the site `plaq_slice` (0.46 um), tiles by abutment, and carries a PC stub across a band of four met2 power-clock tracks, so one layout serves every phase.
 
+## Cells
+
+| cell | function | size (um) | datasheet |
+|---|---|---|---|
+| plaq_buf_x1 | buffer slice, Y = A | 2.76 by 5.44 | [plaq_buf_x1.md](cells/plaq_buf_x1/plaq_buf_x1.md) |
+| plaq_and2_x1 | AND2 slice, Y = A & B | 4.14 by 5.44 | [plaq_and2_x1.md](cells/plaq_and2_x1/plaq_and2_x1.md) |
+| plaq_xor2_x1 | XOR2 slice, Y = A ^ B | 5.52 by 5.44 | [plaq_xor2_x1.md](cells/plaq_xor2_x1/plaq_xor2_x1.md) |
+| plaq_rombit0 | ROM bit, WL pulls BL low | 1.84 by 5.44 | [plaq_rombit0.md](cells/plaq_rombit0/plaq_rombit0.md) |
+| plaq_rombit1 | ROM bit, WL pulls BL_N low | 1.84 by 5.44 | [plaq_rombit1.md](cells/plaq_rombit1/plaq_rombit1.md) |
+| plaq_tap | well tap | 0.92 by 5.44 | [plaq_tap.md](cells/plaq_tap/plaq_tap.md) |
+| plaq_fill_1 | fill of one site | 0.46 by 5.44 | [plaq_fill_1.md](cells/plaq_fill_1/plaq_fill_1.md) |
+| plaq_fill_2 | fill of two sites | 0.92 by 5.44 | [plaq_fill_2.md](cells/plaq_fill_2/plaq_fill_2.md) |
+
+Each datasheet and its layout picture (cells/CELL/CELL.md and CELL.svg) are written by `build/venv/bin/python -m plaq.views.datasheet` from the cell's description, the committed Liberty files and abstracts, the measured setup in build/charz, the layout in build/gds, and reports/spec_values.csv, phase_energy.md and balance.md.
+
 ## Commands
 
 On a fresh machine these two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make library` | makes a virtual environment in build/venv, installs the kit with its pinned packages, draws every cell into build/gds, writes the abstracts into build/lef, extracts every cell into build/extracted with `signoff extract`, characterises the extracted netlists at tt, ss and ff into build/charz, writes the Liberty files, the Verilog models and the slices' vectors from them into build/lib, build/verilog and build/vectors, and places and routes the block into build/block |
+| `make library` | makes a virtual environment in build/venv, installs the kit with its pinned packages, draws every cell into build/gds, writes the abstracts into build/lef, extracts every cell into build/extracted with `signoff extract`, characterises the extracted netlists at tt, ss and ff into build/charz, writes the Liberty files, the Verilog models and the slices' vectors from them into build/lib, build/verilog and build/vectors, writes the datasheets into build/datasheets, and places and routes the block into build/block |
 | `make check` | runs pytest, then the kit's QA commands on the library (plaq-grid, plaq-pins, plaq-abutment, plaq-wells, plaq-balance and signoff's DRC on the arrays that plaq-abutment and plaq-wells write), then the stand-in for signoff arcs, the four-phase chain bench and phase timing in OpenSTA (`python -m plaq.standin`, `plaq.chain`, `plaq.sta`, with their reports under build/reports), then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
 
-Each logic slice has a four-phase bench under signoff spec (benches/phase_buf.sp, phase_and2.sp and phase_xor2.sp, written by `build/venv/bin/python -m plaq.phase` from the slices' descriptions). `signoff sim signoff/plaq.toml phase_and2 --corner ss` runs one while designing, and `build/venv/bin/python -m plaq.spec_report` rewrites reports/spec.md from the table of the last `signoff run`.
+Each logic slice has a four-phase bench under signoff spec (benches/phase_buf.sp, phase_and2.sp and phase_xor2.sp, written by `build/venv/bin/python -m plaq.phase` from the slices' descriptions). `signoff sim signoff/plaq.toml phase_and2 --corner ss` runs one while designing, and `build/venv/bin/python -m plaq.spec_report` rewrites reports/spec.md and reports/spec_values.csv from the table and the values of the last `signoff run`. `build/venv/bin/python -m plaq.phase --report reports/phase_energy.md` runs the three benches at tt, ss and ff outside signoff and writes their figures, among them the mean energy of a cycle whose output toggles and of one whose output repeats.
 
 The benches of the buffer slice (the residual of the old high rail at tt, ss and ff, and setup measured from that residual) are run by `build/venv/bin/python -m plaq.benches residual setup`, which rewrites reports/residual.md. pytest runs the residual bench at tt.
 
@@ -19,7 +34,7 @@ The routed block (block/plaq_block.v) is placed and routed by block/flow.tcl in 
 
 `make` redoes only the stages whose inputs changed in content. Each stage writes into build/stage and copies over only the files that differ, so a change to a Liberty or Verilog writer rewrites the views alone, a change to a QA command redraws nothing, and a generator change that leaves a cell's extraction as it was characterises nothing again. A changed extraction of one cell characterises that cell alone (`python -m plaq.update merge` puts it into build/charz/CORNER.json), and a change to the characteriser, the buffer or anything the cells share characterises all of them.
 
-`make lef` copies the rebuilt abstracts over the committed ones in lef/ after a generator change, and `make commit-models` copies the rebuilt Liberty files, Verilog models and vectors over lib/, cells/CELL/CELL.v and signoff/vectors.toml. The committed views must equal the rebuilt ones, and signoff's check `rebuilt` compares them.
+`make lef` copies the rebuilt abstracts over the committed ones in lef/ after a generator change, and `make commit-models` copies the rebuilt Liberty files, Verilog models and vectors over lib/, cells/CELL/CELL.v and signoff/vectors.toml, then writes the datasheets again from the new Liberty files and copies them over cells/CELL/CELL.md and CELL.svg. The committed views must equal the rebuilt ones, and signoff's check `rebuilt` compares them.
 
 The kit's QA commands (`plaq-grid`, `plaq-pins`, `plaq-abutment`, `plaq-wells`, `plaq-balance`) are described in doc/qa.rst, and `build/venv/bin/python -m plaq.qa.core_report` runs them over the library beside signoff's DRC and rewrites reports/core_qa.md. `build/venv/bin/plaq-balance --report reports/balance.md && build/venv/bin/python -m plaq.qa.balance_magic --cells plaq_buf_x1 plaq_and2_x1 plaq_xor2_x1 --report reports/balance.md` rewrites reports/balance.md. `plaq-tile` abuts slices into rows and writes the array with its phase band.
 
@@ -46,10 +61,10 @@ The generators build each cell in a laygo2 design: the placement grid is the sit
 | plaq/tech.py | the laygo2 technology: layers, grids and the diffusion strip template |
 | plaq/layout.py, plaq/cells/ | the slice template and one generator a cell |
 | plaq/lef.py | abstracts written from the built layout |
-| cells/CELL/ | the hand-written CDL of each cell and its generated Verilog model |
+| cells/CELL/ | the hand-written CDL of each cell, its generated Verilog model, datasheet and layout picture |
 | plaq/standin.py, plaq/chain.py, plaq/sta.py, sta/ | the stand-in for signoff arcs, the four-phase chain bench and phase timing in OpenSTA |
 | plaq/tiler.py, plaq/qa/ | the tiler and the QA commands with their common verdict format |
-| plaq/charz/, plaq/views/ | the characteriser and the writers of the Liberty files, Verilog models and vectors |
+| plaq/charz/, plaq/views/ | the characteriser and the writers of the Liberty files, Verilog models, vectors and datasheets |
 | plaq/liberty.py | every reading of a Liberty file, through liberty-parser |
 | plaq/update.py | the Makefile's helper that copies build files only where their content changed, writes the cell descriptions it tracks, and merges a partial characterisation |
 | plaq/phase.py, plaq/spec_report.py | the writer of the four-phase benches and the report of signoff's spec table |

@@ -1,6 +1,6 @@
 # Specification rows
 
-Made by `python -m plaq.spec_report` from build/signoff/plaq/spec/table.md, which `signoff run signoff/plaq.toml` wrote on commit 664c1bc. Each row holds at tt, ss and ff on the netlists of `signoff extract`, and and2_errors_mismatch in each of 30 mismatch samples at tt.
+Made by `python -m plaq.spec_report` from build/signoff/plaq/spec/table.md, which `signoff run signoff/plaq.toml` wrote on commit 395a61c with uncommitted changes in the tree. Each row holds at tt, ss and ff on the netlists of `signoff extract`, and and2_errors_mismatch in each of 30 mismatch samples at tt.
 
 | name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
