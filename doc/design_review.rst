@@ -210,4 +210,4 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - serious
      - Each corner runs one deck a cell and job kind. A screening deck holds a lane for every needed side state and runs one table point (the slowest ramp and the largest load, or for constraints the slowest PC and data transitions), and a table deck holds only the side states chosen there, one for each figure on its own (the slowest delay, the largest transition, the most energy, the latest release, the most restrictive constraint).
      - the characterisation time of CI on 8 cores and under two (reports/ci_times.md)
-     - the whole characterisation ran in 1382 s on 8 cores while another characterisation shared them, with 131 model loads; CI's times are in reports/ci_times.md
+     - the whole core took 615 s on 8 cores against 818 s for the earlier deck a corner, with 3535 s in jobs against 6025 s, and 131 model loads; with the four cells to come it is estimated past the 15-minute share on this machine (reports/ci_times.md, plan:budget:charz in signoff/pending)
