@@ -1,7 +1,18 @@
+import re
+
 import gdstk
 
 HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 METALS = ("li1", "met1")
+
+
+SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
+
+
+def size(text):
+    """(width, height) in um of the first SIZE statement of a LEF text, or None."""
+    found = SIZE.search(text)
+    return (float(found[1]), float(found[2])) if found else None
 
 
 def um(value):

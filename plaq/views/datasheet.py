@@ -13,7 +13,7 @@ from pathlib import Path
 
 import gdstk
 
-from .. import liberty
+from .. import lef, liberty
 from ..cells import BITS, DESCRIPTIONS, SLICES
 from ..phase import NAMES as BENCHES
 from ..report import table
@@ -186,7 +186,7 @@ class Sources:
 def lef_cell(sources, name):
     path = Path(sources.lef) / f"{name}.lef"
     text = read_text(path)
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    size = lef.size(text)
     if not size:
         raise DatasheetError(f"{shown(path)} has no SIZE")
     pins = {}
@@ -196,16 +196,16 @@ def lef_cell(sources, name):
         if missing:
             raise DatasheetError(f"{shown(path)}: pin {pin} has no {', '.join(missing)}")
         pins[pin] = {key.lower(): found.group(1).lower() for key, found in fields.items()}
-    return float(size.group(1)), float(size.group(2)), pins
+    return size[0], size[1], pins
 
 
 def kit_size(sources, cell):
     name = f"{KIT}__{cell}"
     macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$", sources.kit_lef, re.M | re.S)
-    size = macro and re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.M)
+    size = macro and lef.size(macro.group(1))
     if not size:
         raise DatasheetError(f"the kit's {KIT} LEF has no SIZE for {name}")
-    return name, float(size.group(1)), float(size.group(2))
+    return name, *size
 
 
 def measured_setup(sources, name, pin, corner):

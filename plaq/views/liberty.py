@@ -1,10 +1,10 @@
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
+from .. import lef
 from ..cells import BITS, MODELLED, SLICES
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -33,10 +33,10 @@ def lef_area(name, folder):
     path = Path(folder) / f"{name}.lef"
     if not path.is_file():
         raise LibertyError(f"{path} is missing")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
-    if not size:
+    found = lef.size(path.read_text())
+    if not found:
         raise LibertyError(f"{path} has no SIZE")
-    return float(size[1]) * float(size[2])
+    return found[0] * found[1]
 
 
 def numbers(values, where):
