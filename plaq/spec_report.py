@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from .benches import commit
+from .report import rows
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "build" / "signoff" / "plaq" / "spec" / "table.md"
@@ -37,16 +38,16 @@ class ReportError(RuntimeError):
 def read_table(path):
     if not path.is_file():
         raise ReportError(f"{path} is missing (run `signoff run signoff/plaq.toml` first)")
-    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    if len(lines) < 3 or not lines[0].startswith("| Row |"):
+    text = path.read_text()
+    found = rows(text, "Row")
+    if found is None or not text.lstrip().startswith("| Row |"):
         raise ReportError(f"{path}: no table of spec rows")
-    rows = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+    header, body = found
+    for cells in body:
         if len(cells) != 8:
-            raise ReportError(f"{path}: cannot read {line!r}")
-        rows.append(cells)
-    return lines[0], lines[1], rows
+            raise ReportError(f"{path}: cannot read the row {' | '.join(cells)!r}")
+    lines = text.splitlines()
+    return lines[0], lines[1], body
 
 
 def read_values(path):

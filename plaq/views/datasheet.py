@@ -16,7 +16,7 @@ import gdstk
 from .. import lef, liberty
 from ..cells import BITS, DESCRIPTIONS, SLICES
 from ..phase import NAMES as BENCHES
-from ..report import table
+from ..report import rows as table_rows, table
 from ..tech import LAYERS
 from ..update import write
 from .verilog import CONSTRAINT_POINT, DELAY_POINT
@@ -88,19 +88,10 @@ def number(value, digits, where):
 
 
 def markdown_rows(text, first, where):
-    """Rows of the first Markdown table whose header starts with `first`."""
-    lines = text.splitlines()
-    for start, line in enumerate(lines):
-        if line.startswith(f"| {first} |"):
-            break
-    else:
+    found = table_rows(text, first)
+    if found is None:
         raise DatasheetError(f"{where} has no table headed {first}")
-    rows = []
-    for line in lines[start:]:
-        if not line.startswith("|"):
-            break
-        rows.append([cell.strip() for cell in line.strip().strip("|").split("|")])
-    return rows[0], rows[2:]
+    return found
 
 
 # sources
