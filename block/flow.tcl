@@ -13,7 +13,7 @@ if {![file exists $out/values.tcl]} {
 }
 source $out/values.tcl
 
-set_thread_count [cpu_count]
+set_thread_count $threads
 
 # libraries
 set tech_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef

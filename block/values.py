@@ -2,6 +2,7 @@ import argparse
 from pathlib import Path
 
 from plaq import rules
+from plaq.cpus import cores
 
 
 def microns(nm):
@@ -28,6 +29,7 @@ def main():
         "band_centres": " ".join(microns(centre) for centre in table.band_centres),
         "band_nets": " ".join(table.band_nets),
         "tap_reach": microns(reach),
+        "threads": cores(),
     }
     options.output.parent.mkdir(parents=True, exist_ok=True)
     options.output.write_text("".join(f"set {name} {{{value}}}\n" for name, value in values.items()))

@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from plaq.cpus import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 RUNS = ROOT / "build" / "benches"
@@ -88,7 +90,7 @@ def parse(text, expected, where="results"):
 
 # run folder
 
-def prepare(deck, folder, corner, params, temperature=None):
+def prepare(deck, folder, corner, params, temperature=None, narrowed=False):
     text = deck.read_text()
 
     # decks that signoff also runs leave the temperature to the runner
@@ -98,8 +100,12 @@ def prepare(deck, folder, corner, params, temperature=None):
         title, _, rest = text.partition("\n")
         text = f"{title}\n.temp {temperature}\n{rest}"
 
+    # a deck of the project's own runs may include the corner's FET models in place of its section
     libraries = LIB.findall(text)
-    if len(libraries) != 1:
+    if narrowed:
+        if libraries or f"/parameters_fet_{corner}.spice" not in text:
+            raise BenchError(f"{deck}: expected the FET models of corner {corner} in place of a .lib section")
+    elif len(libraries) != 1:
         raise BenchError(f"{deck}: expected one .lib line with a corner section, found {len(libraries)}")
     text = LIB.sub(lambda match: match.group(1) + corner, text)
 
@@ -110,6 +116,8 @@ def prepare(deck, folder, corner, params, temperature=None):
         text = pattern.sub(lambda match: f"{match.group(1)}{name}={value}", text)
 
     def absolute(match):
+        if match.group(2).startswith("$PDK_ROOT/"):
+            return match.group(0)
         path = (deck.parent / match.group(2)).resolve()
         if not path.is_file():
             raise BenchError(f"{deck}: included file {path} is missing (run `signoff extract signoff/plaq.toml`)")
@@ -123,14 +131,14 @@ def prepare(deck, folder, corner, params, temperature=None):
     return copy
 
 
-def run(deck, expected, corner="tt", params=None, executable="ngspice", timeout=900, runs=RUNS, temperature=None):
+def run(deck, expected, corner="tt", params=None, executable="ngspice", timeout=900, runs=RUNS, temperature=None, narrowed=False):
     deck = Path(deck)
     if shutil.which(executable) is None:
         raise BenchError(f"{executable} is not on PATH")
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{deck.stem}_{corner}_", dir=runs))
-    copy = prepare(deck, folder, corner, params or {}, temperature)
+    copy = prepare(deck, folder, corner, params or {}, temperature, narrowed)
 
     start = time.monotonic()
     try:
@@ -430,7 +438,7 @@ def main(argv=None):
     chosen = list(dict.fromkeys(options.benches))
 
     try:
-        with ThreadPoolExecutor(max_workers=4) as pool:
+        with ThreadPoolExecutor(max_workers=cores()) as pool:
             corners = [pool.submit(residual, corner, executable=options.ngspice) for corner in CORNERS] if "residual" in chosen else []
             timing = pool.submit(setup, executable=options.ngspice, slew=options.slew) if "setup" in chosen else None
             residuals = [future.result() for future in corners]

@@ -12,6 +12,8 @@ from pathlib import Path
 
 from . import benches
 from .cells import SLICES
+from .cpus import cores
+from .models import model_lines
 from .charz.waves import RISE_SPAN, rise_ramp
 
 ROOT = benches.ROOT
@@ -20,7 +22,6 @@ RUNS = FOLDER / "runs"
 EXTRACTED = ROOT / "build" / "extracted"
 CELLS = ROOT / "cells"
 REPORT = ROOT / "reports" / "four_phase_chain.md"
-LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 # ns
 PERIOD = 40.0
@@ -222,7 +223,7 @@ def pwl(points):
     return "PWL(" + "\n+ ".join(lines) + ")"
 
 
-def spice_deck(waves, cycles, title, extracted=EXTRACTED):
+def spice_deck(waves, cycles, title, extracted=EXTRACTED, corner="tt"):
     cells = sorted({stage.cell for stage in STAGES})
     pins = {cell: subcircuit_pins(cell, extracted) for cell in cells}
     lines = [
@@ -230,7 +231,7 @@ def spice_deck(waves, cycles, title, extracted=EXTRACTED):
         "",
         f".param vdd=1.80 tc=25 cload={LOAD}",
         ".temp {tc}",
-        f".lib {LIBRARY} tt",
+        *model_lines(corner),
         *(f".include {pins[cell][0]}" for cell in cells),
         "",
         "Vpwr vpwr 0 {vdd}",
@@ -402,7 +403,7 @@ def run_verilog(source, cycles, executable="iverilog"):
 def run_spice(deck, corner, cycles, executable="ngspice"):
     supply, temperature = benches.CORNERS[corner]
     bench = benches.run(deck, measures(cycles), corner, {"vdd": supply, "tc": temperature},
-                        executable=executable, runs=RUNS)
+                        executable=executable, runs=RUNS, narrowed=True)
     table, shown = spice_levels(bench.results, float(supply), cycles)
     return table, shown, bench
 
@@ -430,24 +431,26 @@ def late_limit(corner):
     return limit, group["index_1"][first], column, group["index_1"]
 
 
-def prepare(data, late, name):
+def prepare(data, late, name, corners=("tt",)):
     cycles = len(data["a"])
     waves = stimulus(data, late)
     FOLDER.mkdir(parents=True, exist_ok=True)
     kind = f"late datum {LATE} ns after the PC midpoint" if late else "random data"
     title = f"four-phase chain of plaq_buf_x1, plaq_and2_x1, plaq_xor2_x1 and plaq_buf_x1, {cycles} cycles of {kind}"
-    deck = FOLDER / f"{name}.sp"
-    deck.write_text(spice_deck(waves, cycles, title))
+    decks = {}
+    for corner in corners:
+        decks[corner] = FOLDER / f"{name}_{corner}.sp"
+        decks[corner].write_text(spice_deck(waves, cycles, title, corner=corner))
     testbench = FOLDER / f"{name}_tb.v"
     testbench.write_text(verilog_testbench(waves, cycles, title))
-    return deck, testbench
+    return decks, testbench
 
 
 def simulate(data, corners, late, name, pool):
     cycles = len(data["a"])
-    deck, testbench = prepare(data, late, name)
+    decks, testbench = prepare(data, late, name, corners)
     verilog = pool.submit(run_verilog, testbench, cycles)
-    spice = {corner: pool.submit(run_spice, deck, corner, cycles) for corner in corners}
+    spice = {corner: pool.submit(run_spice, decks[corner], corner, cycles) for corner in corners}
     (verilog_table, verilog_shown), verilog_seconds, warnings = verilog.result()
     expected = expected_levels(data)
     results = []
@@ -614,9 +617,10 @@ def main(argv=None):
         for corner, (limit, index, *_) in limits.items():
             if LATE >= -limit:
                 raise ChainError(f"a datum {LATE} ns after the midpoint is outside the measured setup of {limit:.2f} ns at {corner}")
-        with ThreadPoolExecutor(max_workers=2 * len(corners) + 4) as pool:
-            running = pool.submit(simulate, data, corners, False, "chain", pool)
-            late = None if options.no_late else pool.submit(simulate, late_data(), corners, True, "chain_late", pool)
+        # the two runs only wait on their simulations, which share one pool
+        with ThreadPoolExecutor(max_workers=cores()) as pool, ThreadPoolExecutor(max_workers=2) as outer:
+            running = outer.submit(simulate, data, corners, False, "chain", pool)
+            late = None if options.no_late else outer.submit(simulate, late_data(), corners, True, "chain_late", pool)
             results, warnings = running.result()
             lates = late.result()[0] if late else []
     except (ChainError, benches.BenchError, OSError, subprocess.SubprocessError) as error:

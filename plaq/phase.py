@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import benches
 from .cells import SLICES
+from .cpus import cores
 from .report import table
 from .views.vectors import de_bruijn
 
@@ -209,7 +210,7 @@ def run(cell_name, corner="tt", deck=None, expected=FIGURES, runs=benches.RUNS, 
 # report of every figure at every corner
 
 def run_all(cells, corners=tuple(benches.CORNERS), runs=benches.RUNS, executable="ngspice"):
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=cores()) as pool:
         futures = {(name, corner): pool.submit(run, name, corner, runs=runs, executable=executable)
                    for name in cells for corner in corners}
         return {key: future.result() for key, future in futures.items()}

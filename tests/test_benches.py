@@ -4,6 +4,7 @@ import pytest
 
 from plaq import benches
 from plaq.benches import BenchError, parse, prepare, run
+from plaq.models import model_lines
 
 EXPECTED = ("residual_y", "energy_toggle")
 
@@ -88,6 +89,30 @@ def test_prepare_refuses_a_missing_include(deck, tmp_path):
     (tmp_path / "part.spice").unlink()
     with pytest.raises(BenchError, match="part.spice is missing"):
         prepare(deck, tmp_path / "run", "tt", {})
+
+
+def narrow_deck(tmp_path, corner):
+    (tmp_path / "part.spice").write_text("* part\n")
+    path = tmp_path / "narrow.sp"
+    path.write_text("* narrow\n.param vdd=1.8\n" + "\n".join(model_lines(corner)) + "\n.include part.spice\n.end\n")
+    return path
+
+
+def test_prepare_keeps_the_narrow_include_of_its_corner(tmp_path):
+    copy = prepare(narrow_deck(tmp_path, "ss"), tmp_path / "run", "ss", {}, narrowed=True)
+    text = copy.read_text()
+    assert ".include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice\n" in text
+    assert f".include {tmp_path / 'part.spice'}\n" in text
+
+
+def test_prepare_refuses_the_narrow_include_of_another_corner(tmp_path):
+    with pytest.raises(BenchError, match="FET models of corner ff"):
+        prepare(narrow_deck(tmp_path, "ss"), tmp_path / "run", "ff", {}, narrowed=True)
+
+
+def test_prepare_refuses_a_section_where_the_narrow_include_is_expected(deck, tmp_path):
+    with pytest.raises(BenchError, match="in place of a .lib section"):
+        prepare(deck, tmp_path / "run", "tt", {}, narrowed=True)
 
 
 # failures of ngspice

@@ -3,10 +3,10 @@ from pathlib import Path
 
 from plaq.cells import BITS, SLICES
 from plaq.charz.session import CharzError
+from plaq.models import ModelError, model_lines
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
-MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 LOGIC = SLICES
@@ -79,12 +79,16 @@ def lane(cell, index):
     return f"{cell.prefix}{index}"
 
 
-def deck(corner, supply, temperature, cells, lanes, held=False):
+def deck(corner, supply, temperature, cells, lanes, held=False, narrowed=True, models=None):
+    try:
+        models = models or model_lines(corner, narrowed)
+    except ModelError as error:
+        raise CharzError(str(error)) from None
     lines = [
         f"* plaq characterisation, corner {corner}",
         f".param vdd={supply}",
         f".temp {temperature}",
-        f".lib {MODELS} {corner}",
+        *models,
     ]
     lines += [f".include {netlist(name)}" for name in cells]
     lines += ["vpwr vpwr 0 {vdd}"]

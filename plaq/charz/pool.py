@@ -1,19 +1,12 @@
-import os
 import threading
 import time
 from dataclasses import dataclass
 
 from plaq.charz.session import CharzError, Session
+from plaq.cpus import cores  # noqa: F401, the characteriser's default session count
 
 # ready jobs of one rank that make a held deck worth a second model load, for each session on it
 SHARE = 3
-
-
-def cores():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
 
 
 @dataclass

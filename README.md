@@ -65,6 +65,7 @@ The generators build each cell in a laygo2 design: the placement grid is the sit
 | plaq/standin.py, plaq/chain.py, plaq/sta.py, sta/ | the stand-in for signoff arcs, the four-phase chain bench and phase timing in OpenSTA |
 | plaq/tiler.py, plaq/qa/ | the tiler and the QA commands with their common verdict format |
 | plaq/charz/, plaq/views/ | the characteriser and the writers of the Liberty files, Verilog models, vectors and datasheets |
+| plaq/models.py, plaq/cpus.py | the kit's FET models of a corner for the project's own decks, and the CPU count that sizes every pool |
 | plaq/liberty.py | every reading of a Liberty file, through liberty-parser |
 | plaq/update.py | the Makefile's helper that copies build files only where their content changed, writes the cell descriptions it tracks, and merges a partial characterisation |
 | plaq/phase.py, plaq/spec_report.py | the writer of the four-phase benches and the report of signoff's spec table |
