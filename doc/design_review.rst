@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), and the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells). Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), and the constraint tables, model includes and pools of the review of characterisation on two cores (rows 39, 42 to 44 and 46). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +211,33 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - Each corner runs one deck a cell and job kind. A screening deck holds a lane for every needed side state and runs one table point (the slowest ramp and the largest load, or for constraints the slowest PC and data transitions), and a table deck holds only the side states chosen there, one for each figure on its own (the slowest delay, the largest transition, the most energy, the latest release, the most restrictive constraint).
      - the characterisation time of CI on 8 cores and under two (reports/ci_times.md)
      - the whole core took 615 s on 8 cores against 818 s for the earlier deck a corner, with 3535 s in jobs against 6025 s, and 131 model loads; with the four cells to come it is estimated past the 15-minute share on this machine (reports/ci_times.md, plan:budget:charz in signoff/pending)
+   * - 39
+     - Screening the side states of a constraint at one point and sweeping the worst does not make a table safe. In plaq_and2_x1 the hold of B_N at PC 2 ns and data 1 ns comes from the side state that is second at PC 10 ns and data 5 ns, and the published hold was 0.18 ns short at tt and 0.46 ns at ss.
+     - serious
+     - Every needed side state of a constraint is searched at both corner points of its table (PC 0.1 ns and data 0.1 ns, PC 10 ns and data 5 ns), the table is searched on the states most restrictive at either, and at every other point every other needed state runs once with its data at the published value. A state that loses the datum there is searched at that point, and the most restrictive value is published.
+     - the unit tests of the pick in tests/test_charz.py (unequal values in both orders, a tie, a state worst only off the diagonal), and the stand-in's B_N holds of plaq_and2_x1
+     - the tests pass; the B_N hold at PC 2 ns and data 1 ns is now 1.479 ns at tt and 2.063 ns at ss, within 1.1% and 1.6% of the stand-in's 1.496 and 2.096 ns, and its two rows left signoff/pending
+   * - 42
+     - Including only the kit's continuous FET files leaves out the five switch parameters that the corner section sets before its includes, and ngspice stops with "Undefined parameter [corner_factor]". The kit has no parameter file for tt_mm.
+     - minor
+     - plaq.models reads the corner's section of sky130.lib.spice at run time and keeps its parameter lines and its FET, resistor and capacitor parameter files, models_global.spice and models_fet.spice. Mismatch runs and the benches under signoff keep the whole section.
+     - tests/test_models.py, one job of each kind at tt, ss and ff with both includes, and a netlist with a diode that the narrow include lacks
+     - the figures agree within 1e-6 at every corner, and the diode stops the characteriser with an error that names it; the whole core's 246 deck loads took 56 s on 8 cores against 620 s for 130 loads of the whole section (reports/ci_times.md)
+   * - 43
+     - Under ``taskset -c 2,3`` os.cpu_count() returns the host's count, so a pool sized from it starts a session for every core of the host on two CPUs.
+     - minor
+     - Every pool of sessions or threads is sized from os.sched_getaffinity (plaq.cpus), and .ci/run prints the count.
+     - CI's printed CPU count and step times under ``taskset -c 0,1`` (reports/ci_times.md)
+     - the characteriser, the stand-in, the chain bench, the phase and residual benches and the routed block's OpenROAD threads take plaq.cpus.cores()
+   * - 44
+     - build/charz/CORNER.json kept one side state a table, while a constraint entry may now come from any side state.
+     - minor
+     - The side state is kept for each entry of each table.
+     - the side-state columns of the stand-in's report
+     - CORNER.json names the side state of every entry, and the stand-in's report prints the side state of its own search beside it (reports/standin.md)
+   * - 46
+     - A hold search that holds at the permissive end of its window published that end, down to -21 ns at ss. A datum that leaves before PC has risen leaves the latch to resolve with no tree conducting, from the charge on the internal nodes, and mismatch flips it: plaq_xor2_x1 at ss (A = 0 and B = 0 after A = 1 and B = 0, PC 10 ns, data 1 ns) lost the datum in 18 of 30 samples with A_N returning at the published -18.58 ns.
+     - serious
+     - A falling datum's 20% point is never published earlier than the PC's 90% point, 0.4 of the PC ramp after its midpoint, which is the permissive end of every hold search. The stand-in judges its own hold at the same point, and the datasheets state the rule.
+     - the unit test of the pick with a hold held at the window's end, and tests/test_hold_floor.py, 30 samples of ss_mm in one session at seed 20261221 with A_N returning at the published hold
+     - no sample loses the datum at the published 6.667 ns; 140 hold entries of the three slices moved, 122 of them to the PC's 90% point, and a correct four-phase chain still passes phase timing

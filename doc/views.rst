@@ -101,6 +101,7 @@ Its testbenches are generated apart from the characteriser, and every datum is t
 A figure must lie within 5% or 2 ps of the stand-in, whichever is larger.
 The measured setup is compared with the characterisation, and the published setup must be the larger of that and zero.
 The hold rise_constraint and the disable transitions are checked against their formulas.
+A hold fall_constraint that the stand-in finds before the PC's 90% point is judged at that point, which the Liberty file publishes in its place.
 The command writes reports/standin.md and exits 1 when a figure is outside tolerance and not listed under ``plan:standin`` in signoff/pending, or when such a row lists a figure that is within tolerance.
 
 Phase timing
@@ -182,16 +183,34 @@ Constraint tables are indexed by the PC transition and the data transition.
 A side state is a datum and the previous datum, which gave the other output, so that the rising output starts from 0 V and the falling one from its residual.
 A setup or hold of a rail is set only by the side states whose datum needs that rail, which the cell's description reads from its CDL: a rail is needed when, without it, the falling output has no path through the tree to VGND.
 The other side states set no constraint on that rail and are listed under ``not_needed`` in the method of the table (in plaq_and2_x1, rail A at A = 1 and B = 0).
-Every needed side state is screened at one table point, the slowest PC ramp and the largest load (PC 10 ns and 30 fF, or PC 10 ns and data 5 ns for a constraint), and each table is then swept on the side state that is worst there for its own figure.
+Every needed side state of a delay or transition table is screened at one table point, the slowest PC ramp and the largest load (PC 10 ns and 30 fF), and each table is then swept on the side state that is worst there for its own figure.
 A delay, a transition, an energy and a release may therefore come from different side states, and build/charz/CORNER.json names the side state behind every entry.
+
+The worst side state of a constraint changes across its table, so every needed side state of a constraint is searched at both corner points of the table (PC 0.1 ns and data 0.1 ns, PC 10 ns and data 5 ns).
+The table is searched at its other points on the side states that are most restrictive at either corner point.
+Then, at each of those points, every other needed side state runs once with its data at the published value of its rail, and a state that loses the datum there is searched at that point.
+Each entry is therefore the most restrictive value of every needed side state, at the cost of one transient a point for the states that hold, and CORNER.json names the side state behind each entry.
 
 A constraint search brackets the limit between the restrictive end of its window, where the datum must hold, and the permissive end.
 A side state that still holds at the permissive end publishes that end, which is safe, and the table's notes name it.
 One that fails at the restrictive end has no limit inside the window, so the characteriser stops with the cell, pin, corner and side state.
-A rail whose absence leaves the datum latched sets no setup, and its hold is the earliest return tried.
+A rail whose absence leaves the datum latched sets no setup.
+
+The permissive end of a hold is the PC's 90% point, the end of its rise (0.4 of the full ramp after the PC midpoint, 6.67 ns at a 10 ns PC transition).
+A datum that returns before that point leaves the latch to resolve with no tree conducting, from the charge that the datum and the one before it left on the internal nodes.
+A nominal run then decides by the small asymmetries of the layout, and mismatch decides against it.
+In 30 samples of the kit's ss_mm section in one session (seed 20261221, plaq_xor2_x1 at A = 0 and B = 0 after A = 1 and B = 0, PC 10 ns, data 1 ns, 30 fF a rail), A_N returning at the hold published before this rule (-18.58 ns) lost the datum in 18 samples, returning at the PC midpoint in 16, and returning at the 90% point in none.
+tests/test_hold_floor.py runs the last case against the committed ss Liberty file.
+A correct four-phase chain keeps its inputs about 9 ns past that point, so it still meets every hold.
 
 Each corner runs one deck a cell and job kind, so that a transient simulates only the lanes that its job measures.
-A screening deck has a lane for every needed side state, and a table deck has one for each side state chosen at the screening point.
+A screening deck has a lane for every needed side state, and a table deck has one for each side state chosen at the screening points.
+The one transient of the other side states at a table point runs on the screening deck.
+
+The decks include only the kit's continuous FET models of the corner, read at run time from the corner's section of libs.tech/combined/sky130.lib.spice: the switch parameters that the section sets first, its FET, resistor and capacitor parameter files, models_global.spice and models_fet.spice.
+The whole section also loads the BJT, diode, resistor, capacitor and legacy discrete models, and a load of it takes about 20 times as long.
+tests/test_models.py runs one job of each kind at tt, ss and ff with both includes and requires the same figures within 1e-6, and a netlist that names a device outside the narrow include (sky130_fd_pr__diode_pw2nd_05v5) stops the characteriser with an error that names it.
+The stand-in and the chain bench include the models in the same way, and mismatch runs and the benches under signoff keep the whole section.
 The pool starts the screening and the long constraint searches first, and a session keeps its deck while that deck has work of the same rank, because each load of the models takes several seconds.
 
 The rise_power of an output is the energy that PC gives, less what it takes back, from the start of the wait in which that output rises from the opposite datum until PC is back at 0 V, its load included.

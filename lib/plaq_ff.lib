@@ -112,9 +112,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.21087, 1.2381, 5.2524", \
-                  "0.2721, 1.36, 5.4294", \
-                  "-0.33021, 0.83171, 4.7816");
+          values ("0.21364, 1.2424, 5.2506", \
+                  "1.3333, 1.3542, 5.4362", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -147,9 +147,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.20484, 1.2296, 5.1913", \
-                  "0.2418, 1.3368, 5.4041", \
-                  "-0.48197, 0.69401, 4.7816");
+          values ("0.20384, 1.2229, 5.192", \
+                  "1.3333, 1.3333, 5.4062", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -378,9 +378,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.22293, 1.2638, 5.3413", \
-                  "0.2418, 1.36, 5.4547", \
-                  "-0.48197, 0.83171, 4.7816");
+          values ("0.21364, 1.2718, 5.3386", \
+                  "1.3333, 1.375, 5.4661", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -413,9 +413,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.20484, 1.2039, 5.0802", \
-                  "0.18118, 1.3135, 5.3028", \
-                  "-0.78548, 0.69401, 4.6283");
+          values ("0.19404, 1.2033, 5.082", \
+                  "1.3333, 1.3333, 5.3164", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -448,9 +448,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.12645, 0.99032, 4.1971", \
-                  "0.21149, 1.2437, 5.1003", \
-                  "-0.48197, 0.69401, 4.6283");
+          values ("0.12546, 0.99749, 4.1948", \
+                  "1.3333, 1.3333, 5.1068", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -483,9 +483,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-7.2667, -3.6667, -7.6667", \
-                  "0.029655, 1.1273, 4.7713", \
-                  "-0.78548, 0.41862, 4.3216");
+          values ("0.20384, 1.2229, 5.1407", \
+                  "1.3333, 1.3333, 4.7773", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -714,9 +714,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-7.1159, -3.6667, 4.186", \
-                  "-8.7591, -5.25, -9.25", \
-                  "-22.032, -18.583, -15.917");
+          values ("0.066667, 0.9681, 4.1875", \
+                  "1.3333, 1.3333, 3.5195", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -749,9 +749,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-7.0556, 0.76815, 3.5306", \
-                  "-8.7288, -5.25, -9.25", \
-                  "-22.032, -18.583, -15.917");
+          values ("0.066667, 0.77214, 3.5275", \
+                  "1.3333, 1.3333, 1.3333", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -784,9 +784,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.2169, 1.2808, 5.4412", \
-                  "0.21149, 1.36, 5.48", \
-                  "-0.78548, 0.69401, -15.917");
+          values ("0.21364, 1.2816, 5.4706", \
+                  "1.3333, 1.3542, 5.4661", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -819,9 +819,9 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.22896, 1.3236, 5.5801", \
-                  "0.30241, 1.4531, 5.6571", \
-                  "-0.33021, 0.9694, -15.917");
+          values ("0.23324, 1.3208, 5.5806", \
+                  "1.3333, 1.4375, 5.6758", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }

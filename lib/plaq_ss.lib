@@ -112,9 +112,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.33148, 1.8875, 7.7962", \
-                  "0.57516, 2.1746, 8.0362", \
-                  "0.27682, 1.9333, 7.5413");
+          values ("0.33122, 1.8891, 7.795", \
+                  "1.3333, 2.1875, 8.0417", \
+                  "6.6667, 6.6667, 7.5781");
         }
       }
     }
@@ -147,9 +147,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.31942, 1.8704, 7.7296", \
-                  "0.54486, 2.1514, 7.9856", \
-                  "0.12507, 1.9333, 7.5413");
+          values ("0.32142, 1.8695, 7.729", \
+                  "1.3333, 2.1458, 8.0117", \
+                  "6.6667, 6.6667, 7.4479");
         }
       }
     }
@@ -378,9 +378,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.3556, 1.9388, 7.9351", \
-                  "0.60547, 2.2212, 8.1375", \
-                  "-0.026693, 1.9333, 7.5413");
+          values ("0.35081, 1.9381, 7.9343", \
+                  "1.3333, 2.2083, 8.1315", \
+                  "6.6667, 6.6667, 7.5781");
         }
       }
     }
@@ -413,9 +413,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.31942, 1.8534, 7.6185", \
-                  "0.51455, 2.1281, 7.9097", \
-                  "-0.33021, 1.7956, 7.388");
+          values ("0.32142, 1.8597, 7.619", \
+                  "1.3333, 2.125, 7.9219", \
+                  "6.6667, 6.6667, 7.4479");
         }
       }
     }
@@ -448,9 +448,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.27118, 1.6226, 6.541", \
-                  "0.42363, 1.9419, 7.3529", \
-                  "-0.17845, 1.6579, 7.0814");
+          values ("0.27243, 1.6246, 6.5411", \
+                  "1.3333, 1.9375, 7.3529", \
+                  "6.6667, 6.6667, 7.0573");
         }
       }
     }
@@ -483,9 +483,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-6.736, -3.6667, -7.6667", \
-                  "-7.6984, 1.6393, 6.6189", \
-                  "-1.5443, 1.1071, 6.4681");
+          values ("0.34102, 1.9087, 7.839", \
+                  "1.3333, 2.0625, 7.6523", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -714,9 +714,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.27721, 1.6995, 6.9798", \
-                  "-7.4862, 1.5462, 6.7201", \
-                  "-21.121, -18.583, -15.917");
+          values ("0.28223, 1.703, 6.9591", \
+                  "1.3333, 1.5625, 6.724", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -749,9 +749,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.28324, 1.6397, 6.6243", \
-                  "-7.3044, 1.2669, 6.3911", \
-                  "-20.969, -18.583, -15.917");
+          values ("0.28223, 1.6442, 6.6071", \
+                  "1.3333, 1.3333, 6.3945", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -784,9 +784,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.34957, 1.9559, 8.0462", \
-                  "0.45394, 2.1514, 8.0362", \
-                  "-1.3925, 1.6579, 7.2347");
+          values ("0.35081, 1.9577, 8.0296", \
+                  "1.3333, 2.1458, 8.0417", \
+                  "6.6667, 6.6667, 7.3177");
         }
       }
     }
@@ -819,9 +819,9 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.38575, 2.0243, 8.2683", \
-                  "0.66608, 2.291, 8.3905", \
-                  "0.27682, 2.2087, 7.848");
+          values ("0.39001, 2.0263, 8.2496", \
+                  "1.3333, 2.2917, 8.401", \
+                  "6.6667, 6.6667, 7.8385");
         }
       }
     }

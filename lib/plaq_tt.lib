@@ -112,9 +112,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25308, 1.4688, 6.1744", \
-                  "0.39333, 1.6859, 6.3658", \
-                  "-0.026693, 1.3825, 5.8548");
+          values ("0.25283, 1.4678, 6.1745", \
+                  "1.3333, 1.6667, 6.3646", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -147,9 +147,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.24705, 1.4517, 6.1133", \
-                  "0.39333, 1.6626, 6.3405", \
-                  "-0.17845, 1.2448, 5.8548");
+          values ("0.25283, 1.4482, 6.1159", \
+                  "1.3333, 1.6667, 6.3346", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -378,9 +378,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25911, 1.4945, 6.2799", \
-                  "0.39333, 1.7091, 6.4164", \
-                  "-0.17845, 1.3825, 5.8548");
+          values ("0.25283, 1.4972, 6.2772", \
+                  "1.3333, 1.6875, 6.4245", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -413,9 +413,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.23499, 1.4176, 6.0022", \
-                  "0.30241, 1.6393, 6.2393", \
-                  "-0.48197, 1.2448, 5.7015");
+          values ("0.23324, 1.4188, 5.9912", \
+                  "1.3333, 1.625, 6.2448", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -448,9 +448,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.16263, 1.1783, 4.9914", \
-                  "0.30241, 1.5229, 5.9102", \
-                  "-0.17845, 1.1071, 5.5482");
+          values ("0.16465, 1.1739, 4.994", \
+                  "1.3333, 1.5208, 5.9154", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -483,9 +483,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-7.2124, -3.6667, -7.6667", \
-                  "-0.21279, 1.3135, 5.4294", \
-                  "-0.78548, 0.83171, 5.0882");
+          values ("0.25283, 1.4678, 6.1452", \
+                  "1.3333, 1.4792, 5.7956", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -714,9 +714,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("-6.6094, 1.2296, 5.2635", \
-                  "-8.3651, -5.25, 4.8979", \
-                  "-21.728, -18.583, -15.917");
+          values ("0.066667, 1.2326, 5.2653", \
+                  "1.3333, 1.3333, 4.8971", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -749,9 +749,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.14454, 1.1527, 4.9025", \
-                  "-8.3045, -5.25, 3.1262", \
-                  "-21.728, -18.583, -15.917");
+          values ("0.15485, 1.1543, 4.8987", \
+                  "1.3333, 1.3333, 4.4779", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -784,9 +784,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25911, 1.5286, 6.4188", \
-                  "0.33271, 1.6859, 6.4417", \
-                  "-0.63372, 1.2448, 5.7015");
+          values ("0.26263, 1.5266, 6.4238", \
+                  "1.3333, 1.6875, 6.4544", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }
@@ -819,9 +819,9 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.28324, 1.5714, 6.5743", \
-                  "0.45394, 1.779, 6.6695", \
-                  "0.12507, 1.5202, 6.1615");
+          values ("0.28223, 1.5756, 6.5778", \
+                  "1.3333, 1.7917, 6.694", \
+                  "6.6667, 6.6667, 6.6667");
         }
       }
     }

@@ -10,6 +10,8 @@ from pathlib import Path
 
 from . import benches, liberty, report
 from .cells import BITS, SLICES
+from .cpus import cores
+from .models import model_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -17,7 +19,6 @@ RUNS = ROOT / "build" / "standin"
 LIBRARIES = ROOT / "lib"
 CHARZ = ROOT / "build" / "charz"
 REPORT = ROOT / "reports" / "standin.md"
-MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 # supply (V) and temperature (C)
 CORNERS = {"tt": (1.80, 25), "ss": (1.60, 100)}
@@ -404,7 +405,7 @@ class Deck:
             "",
             f".param vdd={self.supply:.2f} tc={self.temperature}",
             ".temp {tc}",
-            f".lib {MODELS} {self.corner}",
+            *model_lines(self.corner),
             *[f".include {(self.extracted / f'{name}.spice').resolve()}" for name in [*SLICES, *BITS]],
             "",
             "vpwr vpwr 0 {vdd}",
@@ -677,7 +678,7 @@ def run_part(deck, runs, executable):
     text, expected = deck.text()
     path.write_text(text)
     try:
-        bench = benches.run(path, expected, deck.corner, executable=executable, timeout=1800, runs=runs)
+        bench = benches.run(path, expected, deck.corner, executable=executable, timeout=1800, runs=runs, narrowed=True)
     except benches.BenchError as error:
         raise StandinError(str(error)) from None
     for line in (bench.folder / "ngspice.log").read_text().splitlines():
@@ -686,12 +687,15 @@ def run_part(deck, runs, executable):
     return bench
 
 
-def simulate(corner, levels, setups, runs=RUNS, executable="ngspice", extracted=EXTRACTED):
+def simulate(corner, levels, setups, runs=RUNS, executable="ngspice", extracted=EXTRACTED, pool=None):
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
     decks = [Deck(corner, part, levels, setups, extracted) for part in PARTS]
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs_by_part = list(pool.map(lambda deck: run_part(deck, runs, executable), decks))
+    if pool is None:
+        with ThreadPoolExecutor(max_workers=min(len(decks), cores())) as own:
+            runs_by_part = list(own.map(lambda deck: run_part(deck, runs, executable), decks))
+    else:
+        runs_by_part = [future.result() for future in [pool.submit(run_part, deck, runs, executable) for deck in decks]]
     values = {}
     for bench in runs_by_part:
         values.update(bench.results)
@@ -756,13 +760,23 @@ def compare(tables, setups, figures, sides, levels):
         if timing == "hold_rising" and table == "rise_constraint":
             rows.append(Row(cell, pin, timing, table, constraint_point, liberty, clock.high_time(), "formula"))
         elif timing == "hold_rising":
-            rows.append(limit_row(Row(cell, pin, timing, table, constraint_point, liberty, None, "ngspice", sides.get(key, "")), figures.get(key)))
+            row = Row(cell, pin, timing, table, constraint_point, liberty, None, "ngspice", sides.get(key, ""))
+            rows.append(hold_row(row, figures.get(key), clock.ramp * (0.9 - levels.rise)))
         else:
             measured = setups[(cell, pin)]
             rows.append(limit_row(Row(cell, pin, timing, "rise_constraint (measured, CORNER.json)", constraint_point, measured, None,
                                       "ngspice", sides.get(key, "")), figures.get(key)))
             rows.append(Row(cell, pin, timing, "rise_constraint (published)", constraint_point, liberty, max(measured, 0.0), "formula"))
     return rows
+
+
+def hold_row(row, figure, floor):
+    """A falling datum's hold is never published before the PC's 90% point, so a limit below it is judged as that point."""
+    limit = figure.bound if isinstance(figure, Unbounded) else figure
+    if limit is None or limit >= floor:
+        return limit_row(row, figure)
+    row.value, row.source = floor, "ngspice, PC 90%"
+    return row
 
 
 def limit_row(row, figure):
@@ -887,9 +901,10 @@ def main(argv=None):
     started = time.monotonic()
     try:
         inputs = {corner: load_corner(corner, options.lib, options.charz) for corner in corners}
-        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        # the corners only wait on their decks, which share one pool of ngspice runs
+        with ThreadPoolExecutor(max_workers=cores()) as runs, ThreadPoolExecutor(max_workers=len(corners)) as pool:
             futures = {corner: pool.submit(simulate, corner, inputs[corner][1], published_setups(inputs[corner][0]),
-                                           options.runs, options.ngspice) for corner in corners}
+                                           options.runs, options.ngspice, EXTRACTED, runs) for corner in corners}
             simulations = [futures[corner].result() for corner in corners]
         results = {}
         for simulation in simulations:

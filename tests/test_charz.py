@@ -1,10 +1,12 @@
 import sys
+from types import SimpleNamespace
 
 import pytest
 
 from plaq.charz import jobs, tables
 from plaq.charz.cells import EXTRACTED, LOGIC, deck
 from plaq.charz.pool import Deck, Job, Pool
+from plaq.charz.jobs import side_label
 from plaq.charz.search import bisect, decide, pick_constraint, worst
 from plaq.charz.session import CharzError, Session, parse_measures
 
@@ -215,6 +217,98 @@ def test_screening_keeps_every_side_state_that_ties_at_the_window_end():
         "A=0B=1 after A=1B=1": {"limit": END, "end": True},
         "A=0B=0 after A=1B=0": {"limit": 1.0, "end": False},
     }, "B": {"A=0B=1 after A=0B=0": {"absent": "held"}}}}}
-    assert tables.chosen_constraints(screen, "plaq_xor2_x1") == {"A_N": ["A=0B=0 after A=1B=0"]}
+    assert tables.chosen_constraints([screen], "plaq_xor2_x1") == {"A_N": ["A=0B=0 after A=1B=0"]}
     del screen["cells"]["plaq_xor2_x1"]["A_N"]["A=0B=0 after A=1B=0"]
-    assert tables.chosen_constraints(screen, "plaq_xor2_x1") == {"A_N": ["A=0B=1 after A=0B=0", "A=0B=1 after A=1B=1"]}
+    assert tables.chosen_constraints([screen], "plaq_xor2_x1") == {"A_N": ["A=0B=1 after A=0B=0", "A=0B=1 after A=1B=1"]}
+
+
+# constraint tables safe at every point
+
+AND2 = "plaq_and2_x1"
+FAST, MIDDLE, SLOW = (0.1, 0.1), (2.0, 1.0), (10.0, 5.0)
+
+
+def screen_of(values):
+    return {"cells": {AND2: {"B": {label: {"limit": value, "end": False} for label, value in values}}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_screening_takes_the_larger_limit_in_either_order(order):
+    values = [("A=1B=1 after A=0B=0", 0.81), ("A=1B=1 after A=1B=0", 0.93)][::order]
+    assert tables.chosen_constraints([screen_of(values)], AND2) == {"B": ["A=1B=1 after A=1B=0"]}
+
+
+def test_screening_keeps_the_worst_state_of_each_point():
+    fast = screen_of([("A=1B=1 after A=0B=0", 0.30), ("A=1B=1 after A=1B=0", 0.20)])
+    slow = screen_of([("A=1B=1 after A=0B=0", 1.10), ("A=1B=1 after A=1B=0", 1.40)])
+    assert sorted(tables.chosen_constraints([fast, slow], AND2)["B"]) == ["A=1B=1 after A=0B=0", "A=1B=1 after A=1B=0"]
+
+
+def test_screening_keeps_both_states_of_a_tie():
+    values = [("A=1B=1 after A=0B=0", 0.93), ("A=1B=1 after A=1B=0", 0.93)]
+    assert tables.chosen_constraints([screen_of(values)], AND2)["B"] == ["A=1B=1 after A=0B=0", "A=1B=1 after A=1B=0"]
+
+
+def fake_points(monkeypatch, limits):
+    """Each side state holds from its limit at a table point on, and a rail left absent never holds."""
+    def check(self, items, times):
+        verdicts = []
+        for (prefix, (name, rail, datum, previous)), time in zip(items, times):
+            limit = limits[side_label(LOGIC[name], datum, previous)][(self.pc_slew, self.data_slew)]
+            verdicts.append(time is not None and time >= limit)
+        return verdicts
+    monkeypatch.setattr(jobs.Search, "check", check)
+
+
+def fake_bench(problems):
+    return SimpleNamespace(lanes={AND2: len(problems)}, corner="tt", supply=1.8, residual=0.7)
+
+
+def b_problems(kind):
+    return [(AND2, *problem) for problem in jobs.constraint_problems(LOGIC[AND2], kind)[0] if problem[0] == "B"]
+
+
+def publish(kind, problems, point):
+    bench = fake_bench(problems)
+    screens = [jobs.constraint(bench, kind, *screen, problems) for screen in (FAST, SLOW)]
+    chosen = [(AND2, rail, *state) for rail, labels in tables.chosen_constraints(screens, AND2).items()
+              for state in tables.states_of(screens[0]["cells"][AND2][rail], labels)]
+    swept = jobs.constraint(bench, kind, *point, chosen)
+    return chosen, jobs.constraint_point(bench, kind, *point, swept, problems)
+
+
+def test_a_state_worst_only_off_the_diagonal_is_published_at_its_point(monkeypatch):
+    problems = b_problems("setup_rise")
+    labels = [side_label(LOGIC[AND2], datum, previous) for _, _, datum, previous in problems]
+    assert len(labels) >= 3
+    limits = {label: {FAST: -1.0, MIDDLE: -2.0, SLOW: -3.0} for label in labels}
+    limits[labels[0]] = {FAST: -0.5, MIDDLE: -1.5, SLOW: -2.5}
+    limits[labels[-1]] = {FAST: -0.9, MIDDLE: -1.2, SLOW: -2.9}
+    fake_points(monkeypatch, limits)
+
+    chosen, result = publish("setup_rise", problems, MIDDLE)
+    assert [side_label(LOGIC[AND2], *state[2:]) for state in chosen] == [labels[0]]
+    value, label, _ = pick_constraint(result["cells"][AND2]["B"])
+    assert label == labels[-1]
+    assert -1.2 <= value < -1.2 + 0.05
+    assert result["searched"] == 1 and result["verified"] == len(labels) - 2
+    assert all("verified" in result["cells"][AND2]["B"][other] for other in labels[1:-1])
+
+
+def test_a_hold_is_never_published_before_the_end_of_the_pc_rise(monkeypatch):
+    problems = b_problems("hold_fall")
+    labels = [side_label(LOGIC[AND2], datum, previous) for _, _, datum, previous in problems]
+    floor = jobs.hold_floor(SLOW[0])
+    assert floor == pytest.approx(0.4 * 10.0 / 0.6)
+    limits = {label: {FAST: -1.0, MIDDLE: -3.0, SLOW: -21.0} for label in labels}
+    limits[labels[1]] = {FAST: 0.05, MIDDLE: 1.5, SLOW: floor + 0.3}
+    fake_points(monkeypatch, limits)
+    bench = fake_bench(problems)
+
+    early = jobs.constraint(bench, "hold_fall", *SLOW, [problems[0]])
+    value, label, note = pick_constraint(early["cells"][AND2]["B"])
+    assert value == floor and "end of the PC rise" in note
+
+    late = jobs.constraint(bench, "hold_fall", *SLOW, problems)
+    value, label, note = pick_constraint(late["cells"][AND2]["B"])
+    assert label == labels[1] and floor + 0.3 <= value < floor + 0.3 + 0.2 and note is None

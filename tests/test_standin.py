@@ -145,7 +145,7 @@ def test_published_setup_must_be_the_larger_of_measured_and_zero():
 
 
 def test_main_exits_1_when_a_figure_is_outside(tmp_path, monkeypatch):
-    def fake(corner, levels, setups, runs, executable):
+    def fake(corner, levels, setups, runs, executable, extracted=None, pool=None):
         tables, _ = standin.read_liberty(liberty())
         measured = {(cell, rail): -4.0 for cell, model in standin.SLICES.items() for rail in model.rails}
         figures = agreeing(tables, measured)
@@ -193,7 +193,7 @@ def test_decks_hold_every_lane_once():
     for part, kinds in standin.PARTS.items():
         deck = standin.Deck("tt", part, levels, setups)
         text, expected = deck.text()
-        assert text.count("\n.lib ") == 1 and text.rstrip().endswith(".end")
+        assert text.count("\n.lib ") == 0 and text.count("/parameters_fet_tt.spice") == 1 and text.rstrip().endswith(".end")
         assert {lane.kind for _, lane in deck.lanes} == set(kinds)
         assert len(expected) == len(set(expected))
         for prefix, _ in deck.lanes:
@@ -217,6 +217,26 @@ def test_a_constraint_without_a_limit_passes_only_if_the_slice_held_at_the_liber
     row = standin.limit_row(standin.Row("c", "A", "hold_rising", "fall_constraint", "", -5.4, None, "ngspice"),
                             standin.Unbounded(-5.33))
     assert not row.within
+
+
+def hold(reference):
+    return standin.Row("c", "A_N", "hold_rising", "fall_constraint", "", reference, None, "ngspice")
+
+
+def test_a_hold_below_the_pc_90_point_is_judged_at_that_point():
+    floor = 1.3333
+    row = standin.hold_row(hold(floor), 1.1559, floor)
+    assert row.value == floor and row.within and "90%" in row.source
+    row = standin.hold_row(hold(floor), standin.Unbounded(-5.33), floor)
+    assert row.value == floor and row.within
+    assert not standin.hold_row(hold(1.25), 1.1559, floor).within
+
+
+def test_a_hold_above_the_pc_90_point_keeps_its_limit():
+    floor = 1.3333
+    row = standin.hold_row(hold(1.48), 1.4958, floor)
+    assert row.value == 1.4958 and row.source == "ngspice" and row.within
+    assert not standin.hold_row(hold(1.3334), 1.4958, floor).within
 
 
 def test_pending_rows_are_read_as_listed_misses(tmp_path):

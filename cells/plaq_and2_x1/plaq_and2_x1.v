@@ -19,15 +19,15 @@ module plaq_and2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
     (PC => Y_N) = (1.921, 0.338, 0.000, 1.921, 0.000, 0.338);
     $setup(posedge A, posedge PC, 0.000);
     $hold(posedge PC, posedge A, 14.333);
-    $hold(posedge PC, negedge A, 1.709);
+    $hold(posedge PC, negedge A, 1.688);
     $setup(posedge A_N, posedge PC, 0.000);
     $hold(posedge PC, posedge A_N, 14.333);
-    $hold(posedge PC, negedge A_N, 1.639);
+    $hold(posedge PC, negedge A_N, 1.625);
     $setup(posedge B, posedge PC, 0.000);
     $hold(posedge PC, posedge B, 14.333);
-    $hold(posedge PC, negedge B, 1.523);
+    $hold(posedge PC, negedge B, 1.521);
     $setup(posedge B_N, posedge PC, 0.000);
     $hold(posedge PC, posedge B_N, 14.333);
-    $hold(posedge PC, negedge B_N, 1.313);
+    $hold(posedge PC, negedge B_N, 1.479);
   endspecify
 endmodule

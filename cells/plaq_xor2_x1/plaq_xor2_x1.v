@@ -19,15 +19,15 @@ module plaq_xor2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
     (PC => Y_N) = (1.932, 0.342, 0.000, 1.932, 0.000, 0.342);
     $setup(posedge A, posedge PC, 0.000);
     $hold(posedge PC, posedge A, 14.333);
-    $hold(posedge PC, negedge A, 0.000);
+    $hold(posedge PC, negedge A, 1.333);
     $setup(posedge A_N, posedge PC, 0.000);
     $hold(posedge PC, posedge A_N, 14.333);
-    $hold(posedge PC, negedge A_N, 0.000);
+    $hold(posedge PC, negedge A_N, 1.333);
     $setup(posedge B, posedge PC, 0.000);
     $hold(posedge PC, posedge B, 14.333);
-    $hold(posedge PC, negedge B, 1.686);
+    $hold(posedge PC, negedge B, 1.688);
     $setup(posedge B_N, posedge PC, 0.000);
     $hold(posedge PC, posedge B_N, 14.333);
-    $hold(posedge PC, negedge B_N, 1.779);
+    $hold(posedge PC, negedge B_N, 1.792);
   endspecify
 endmodule

@@ -8,7 +8,7 @@ from plaq.charz import jobs, tables
 from plaq.charz.cells import CELLS, LOGIC, ROM, deck, device_current
 from plaq.charz.pool import Deck, Job, Pool, cores
 from plaq.charz.session import CharzError
-from plaq.charz.tables import SCREEN_ARC, SCREEN_CONSTRAINT
+from plaq.charz.tables import SCREEN_ARC, SCREEN_CONSTRAINTS
 
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_fall")
 
@@ -57,29 +57,38 @@ def logic_jobs(plan, name):
     residual = ("residual",)
     every = [(name, datum, previous) for datum, previous in jobs.side_states(cell)]
 
-    # constraints, the longest bisections first
+    # constraints: every needed side state searched at both screening points, each table swept on the
+    # states worst at either, then every other needed state run once at each published value
     points = [(slew, data) for slew in reversed(jobs.CONSTRAINT_PC) for data in reversed(jobs.CONSTRAINT_DATA)]
     enable_setups = [(slew, jobs.ENABLE_FALL_SLEW) for slew in reversed(jobs.PC_INDEX)]
     for kind in CONSTRAINTS:
         problems = [(name, *problem) for problem in jobs.constraint_problems(cell, kind)[0]]
-        screen_key = (kind, name, *SCREEN_CONSTRAINT)
+        screen_keys = [(kind, name, *point) for point in SCREEN_CONSTRAINTS]
 
-        def chosen(kind=kind, problems=problems, screen_key=screen_key):
-            picked = tables.chosen_constraints(plan.done(screen_key), name)
+        def chosen(kind=kind, screen_keys=screen_keys):
+            screens = [plan.done(key) for key in screen_keys]
+            picked = tables.chosen_constraints(screens, name)
             return [(name, rail, *state) for rail, labels in picked.items()
-                    for state in tables.states_of(plan.done(screen_key)["cells"][name][rail], labels)]
+                    for state in tables.states_of(screens[0]["cells"][name][rail], labels)]
 
         screen = plan.deck(f"{name} {kind} screen", [name], len(problems))
         table = plan.deck(f"{name} {kind} table", [name], lambda chosen=chosen: max(1, len(chosen())))
-        plan.job(screen_key, lambda bench, pool, kind=kind, problems=problems: jobs.constraint(bench, kind, *SCREEN_CONSTRAINT, problems),
-                 screen, (residual,), rank=0)
+        for key in screen_keys:
+            plan.job(key, lambda bench, pool, kind=kind, point=key[2:], problems=problems: jobs.constraint(bench, kind, *point, problems),
+                     screen, (residual,), rank=0)
         extra = enable_setups if kind == "setup_rise" else []
         for slew, data in extra + [point for point in points if point not in extra]:
-            if (slew, data) == SCREEN_CONSTRAINT:
+            if (slew, data) in SCREEN_CONSTRAINTS:
                 continue
-            plan.job((kind, name, slew, data),
+            rank = 1 if (slew, data) in extra else 2
+            sweep_key = (kind, name, slew, data, "sweep")
+            plan.job(sweep_key,
                      lambda bench, pool, kind=kind, slew=slew, data=data, chosen=chosen: jobs.constraint(bench, kind, slew, data, chosen()),
-                     table, (residual, screen_key), rank=1 if (slew, data) in extra else 2)
+                     table, (residual, *screen_keys), rank=rank)
+            plan.job((kind, name, slew, data),
+                     lambda bench, pool, kind=kind, slew=slew, data=data, sweep_key=sweep_key, problems=problems:
+                     jobs.constraint_point(bench, kind, slew, data, plan.done(sweep_key), problems),
+                     screen, (residual, sweep_key), rank=rank)
 
     # rising enable, disable and energy
     screen_key = ("enable", name, *SCREEN_ARC)

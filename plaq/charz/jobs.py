@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from plaq.charz import cells as netlists
 from plaq.charz.cells import LOGIC, ROM, lane, load, node, previous as opposite, source
-from plaq.charz.search import decide, steps_for
+from plaq.charz.search import decide, pick_constraint, steps_for
 from plaq.charz.session import CharzError, FAILURE
 from plaq.charz.waves import ARRIVAL, Clock, Wave, fall_ramp, rise_ramp
 
@@ -162,8 +162,7 @@ def constraint_bounds(kind, clock, data_slew):
     else:
         passing = half + clock.quarter / 2
         failing = clock.period + ARRIVAL + rise_ramp(EARLY_SLEW) / 2 + 0.8 * fall_ramp(data_slew) - clock.middle(1)
-    resolution = max(0.01, 0.01 * clock.ramp)
-    return passing, failing, steps_for(passing - failing, resolution)
+    return passing, failing, steps_for(passing - failing, resolution(clock))
 
 
 class Bench:
@@ -433,41 +432,108 @@ def pc_charge(bench, states=()):
 
 # setup and hold by bisection at the largest load
 
-def constraint(bench, kind, pc_slew, data_slew, problems=()):
-    supply = bench.supply
-    clock = constraint_clock(kind, pc_slew, data_slew)
-    passing, failing, steps = constraint_bounds(kind, clock, data_slew)
-    results = {}
+def hold_floor(pc_slew):
+    """The earliest published hold: the datum's 20% point at the PC's 90% point, the end of its rise.
 
-    def check(items, times):
+    A datum that leaves earlier lets the latch resolve with no tree conducting, from the charge left on
+    the internal nodes, so a nominal run decides by the layout's small asymmetries and mismatch flips it.
+    """
+    return 0.4 * rise_ramp(pc_slew)
+
+
+class Search:
+    """The check of one constraint point: lanes at their data times, verdicts read at mid-hold."""
+
+    def __init__(self, bench, kind, pc_slew, data_slew):
+        self.bench, self.kind, self.pc_slew, self.data_slew = bench, kind, pc_slew, data_slew
+        self.clock = constraint_clock(kind, pc_slew, data_slew)
+        self.passing, self.failing, self.steps = constraint_bounds(kind, self.clock, data_slew)
+        if kind == "hold_fall":
+            self.failing = max(self.failing, hold_floor(pc_slew))
+            self.steps = steps_for(self.passing - self.failing, resolution(self.clock))
+
+    def check(self, items, times):
+        bench, supply, clock = self.bench, self.bench.supply, self.clock
         waves, loads, measures = {}, {}, {}
         for (prefix, (name, rail, datum, previous)), time in zip(items, times):
             cell = LOGIC[name]
-            rule = Constraint(kind, rail, data_slew, time)
+            rule = Constraint(self.kind, rail, self.data_slew, time)
             waves.update(lane_waves(prefix, logic_waves(cell, clock, supply, bench.residual, datum, rule, previous=previous)))
             loads.update({load(prefix, output): LARGEST_LOAD for output in ("Y", "Y_N")})
             measures[f"{prefix}_y"] = bench.find(node(prefix, "Y"), clock.mid_hold(1))
             measures[f"{prefix}_y_n"] = bench.find(node(prefix, "Y_N"), clock.mid_hold(1))
         bench.set(waves, loads)
         bench.transient(clock.mid_hold(1) + 0.01, CONSTRAINT_STEP)
-        values = bench.measure(measures, f"{kind} {pc_slew} ns {data_slew} ns")
+        values = bench.measure(measures, f"{self.kind} {self.pc_slew} ns {self.data_slew} ns")
         verdicts = []
         for prefix, (name, rail, datum, previous) in items:
             high, low = ("y", "y_n") if LOGIC[name].output(datum) else ("y_n", "y")
             verdicts.append(values[f"{prefix}_{high}"] >= 0.9 * supply and values[f"{prefix}_{low}"] <= 0.1 * supply)
         return verdicts
 
-    def title(item):
+    def title(self, item):
         prefix, (name, rail, datum, previous) = item
-        return f"{name} {rail} at {side_label(LOGIC[name], datum, previous)} ({kind}, PC {pc_slew} ns, data {data_slew} ns, {bench.corner})"
+        return (f"{name} {rail} at {side_label(LOGIC[name], datum, previous)} "
+                f"({self.kind}, PC {self.pc_slew} ns, data {self.data_slew} ns, {self.bench.corner})")
 
+    def entry(self, problem, entry):
+        name, rail, datum, previous = problem
+        if self.kind == "hold_fall" and entry.get("end"):
+            entry["floor"] = True
+        return entry | {"datum": list(datum), "previous": list(previous)}
+
+    def result(self, cells):
+        return {"cells": cells, "steps": self.steps, "passing": self.passing, "failing": self.failing, "quarter": self.clock.quarter}
+
+
+def resolution(clock):
+    return max(0.01, 0.01 * clock.ramp)
+
+
+def constraint(bench, kind, pc_slew, data_slew, problems=()):
+    search = Search(bench, kind, pc_slew, data_slew)
+    results = {}
     for batch in logic_lanes(bench, list(problems)):
-        for (prefix, (name, rail, datum, previous)), entry in decide(check, batch, passing, failing, steps, title, kind == "hold_fall").items():
-            cell = LOGIC[name]
-            entry |= {"datum": list(datum), "previous": list(previous)}
-            results.setdefault(name, {}).setdefault(rail, {})[side_label(cell, datum, previous)] = entry
+        decided = decide(search.check, batch, search.passing, search.failing, search.steps, search.title, kind == "hold_fall")
+        for (prefix, problem), entry in decided.items():
+            name, rail, datum, previous = problem
+            results.setdefault(name, {}).setdefault(rail, {})[side_label(LOGIC[name], datum, previous)] = search.entry(problem, entry)
+    return search.result(results)
 
-    return {"cells": results, "steps": steps, "passing": passing, "failing": failing, "quarter": clock.quarter}
+
+def constraint_point(bench, kind, pc_slew, data_slew, swept, problems):
+    """The sweep's result at this point, made safe for every other needed side state.
+
+    Each side state that the sweep left out runs once with its data at the published value of its rail.
+    A state that loses the datum there is searched at this point, so the most restrictive value is published.
+    """
+    search = Search(bench, kind, pc_slew, data_slew)
+    cells = {name: {rail: dict(entries) for rail, entries in rails.items()} for name, rails in swept["cells"].items()}
+    published = {(name, rail): pick_constraint(entries)[0] for name, rails in cells.items() for rail, entries in rails.items()}
+    others = [problem for problem in problems
+              if side_label(LOGIC[problem[0]], problem[2], problem[3]) not in cells.get(problem[0], {}).get(problem[1], {})
+              and published.get((problem[0], problem[1])) is not None]
+
+    failed = []
+    for batch in logic_lanes(bench, others):
+        times = [published[(problem[0], problem[1])] for _, problem in batch]
+        for (prefix, problem), time, passed in zip(batch, times, search.check(batch, times)):
+            name, rail, datum, previous = problem
+            label = side_label(LOGIC[name], datum, previous)
+            if passed:
+                cells[name][rail][label] = {"verified": time, "datum": list(datum), "previous": list(previous)}
+            else:
+                failed.append(problem)
+
+    for batch in logic_lanes(bench, failed):
+        decided = decide(search.check, batch, search.passing, search.failing, search.steps, search.title, kind == "hold_fall")
+        for (prefix, problem), entry in decided.items():
+            name, rail, datum, previous = problem
+            cells[name][rail][side_label(LOGIC[name], datum, previous)] = search.entry(problem, entry) | {"failed_at": published[(name, rail)]}
+    result = search.result(cells)
+    result["verified"] = len(others) - len(failed)
+    result["searched"] = len(failed)
+    return result
 
 
 # capacitances

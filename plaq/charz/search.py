@@ -70,6 +70,8 @@ def pick_constraint(entries):
     if chosen is None:
         return None, None, "no side state sets this constraint" if not entries else "every side state holds with this rail absent"
     label, value, entry = chosen
+    if entry.get("floor"):
+        return value, label, f"{label} holds with its datum leaving at the end of the PC rise, the earliest hold published"
     if entry["end"]:
         return value, label, f"{label} holds at the permissive end of the window, which is published"
     return value, label, None

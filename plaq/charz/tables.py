@@ -17,6 +17,11 @@ THRESHOLDS = {
 
 
 
+SIDE_STATES = ("every needed side state is searched at the fastest and the slowest point of the table, the table is searched on the "
+               "states most restrictive at either, and every other needed state then runs once at each point with its data at the "
+               "published value; a state that loses the datum there is searched at that point, and the most restrictive value is published")
+
+
 def high_time(slew):
     """From the PC rise's 50% point to its fall's 20% point, with a hold quarter of at least 10 ns."""
     ramp = rise_ramp(slew)
@@ -28,9 +33,9 @@ def finite(value, where):
     return value
 
 
-# the one table point at which every needed side state is simulated
+# the table points at which every needed side state is searched: one for arcs, the fastest and slowest for constraints
 SCREEN_ARC = (PC_INDEX[-1], LOADS[-1])
-SCREEN_CONSTRAINT = (CONSTRAINT_PC[-1], CONSTRAINT_DATA[-1])
+SCREEN_CONSTRAINTS = ((CONSTRAINT_PC[0], CONSTRAINT_DATA[0]), (CONSTRAINT_PC[-1], CONSTRAINT_DATA[-1]))
 ARC_FIGURES = {"enable": ("delay", "transition", "disable", "energy"), "enable_fall": ("delay", "transition")}
 
 
@@ -59,17 +64,19 @@ def chosen_arcs(screen, kind, name):
     return chosen
 
 
-def chosen_constraints(screen, name):
-    """{rail: side states} of the most restrictive needed side state of each rail at the screening point.
+def chosen_constraints(screens, name):
+    """{rail: side states} of the most restrictive needed side state of each rail at each screening point.
 
     Side states that tie with it are all kept, because a tie tells nothing of which is worst elsewhere:
     where every one holds at the permissive end, the table is swept on every one.
     """
     chosen = {}
-    for rail, entries in screen["cells"].get(name, {}).items():
-        value, label, _ = pick_constraint(entries)
-        if label is not None:
-            chosen[rail] = [other for other, entry in entries.items() if entry.get("limit") == value]
+    for screen in screens:
+        for rail, entries in screen["cells"].get(name, {}).items():
+            value, label, _ = pick_constraint(entries)
+            if label is not None:
+                states = chosen.setdefault(rail, [])
+                states += [other for other, entry in entries.items() if entry.get("limit") == value and other not in states]
     return chosen
 
 
@@ -174,6 +181,7 @@ def logic_constraints(name, results):
                 "rise_constraint": "the rail rises with its 50% point at the PC 50% point minus t; the least t that still holds the new datum at mid-hold (correct rail >= 90% of the supply, the other <= 10%); measured value, to be published as max(value, 0)",
                 "fall_constraint": "the rail is an old rail falling from the residual with its 20% point at the PC 50% point minus t; the least t that still holds the new datum at mid-hold; measured value",
                 "bisection": "resolution 10 ps or 1% of the PC ramp, whichever is larger, fixed step count a grid point",
+                "side_states": SIDE_STATES,
                 "steps": steps,
                 "not_needed": [state for state in skipped_states(name, "setup_rise") if state.startswith(f"{rail} at ")],
             },
@@ -190,7 +198,8 @@ def logic_constraints(name, results):
             "side_states": {"fall_constraint": hold_sides},
             "method": {
                 "load": LARGEST_LOAD,
-                "fall_constraint": "the datum rail arrives early and falls with its 20% point at the PC 50% point plus t; the least t that still holds the datum at mid-hold, or the earliest return tried where the slice holds even then or with the rail absent",
+                "fall_constraint": "the datum rail arrives early and falls with its 20% point at the PC 50% point plus t; the least t that still holds the datum at mid-hold, and never less than the PC's 90% point (t = 0.4 R), where the latch would resolve with no tree conducting",
+                "side_states": SIDE_STATES,
                 "rise_constraint": "not simulated: the whole time PC is high, 0.5 R + Q + 0.8 R with R = index_1 / 0.6 and the hold quarter Q = max(R, 10 ns), from the PC rise 50% point to the PC fall 20% point, because a rail that rises while PC is high flips the slice",
                 "not_needed": [state for state in skipped_states(name, "hold_fall") if state.startswith(f"{rail} at ")],
             },

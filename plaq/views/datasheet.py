@@ -389,7 +389,8 @@ def layout_section(name, gds, wells_text):
 def four_phase_section():
     rows = [
         ["rises from 00 to its datum", "while PC is low, and by the setup before the PC midpoint at the latest"],
-        ["returns to 00", "while PC is high, and no earlier than the hold of falling data after the PC midpoint"],
+        ["returns to 00", "while PC is high, no earlier than the hold of falling data after the PC midpoint, and never "
+                          "before PC reaches 90% of its swing, where the latch would resolve with no tree conducting"],
         ["takes the opposite datum", "never while PC is high, because the outputs would flip, so the hold of rising data covers the high time"],
     ]
     return ["## Four-phase timing", *table(["each input pair", "relative to PC"], rows)]

@@ -28,7 +28,7 @@ Drawn from build/gds/plaq_and2_x1.gds, with a key of the layer colours. The nwel
 | each input pair | relative to PC |
 |---|---|
 | rises from 00 to its datum | while PC is low, and by the setup before the PC midpoint at the latest |
-| returns to 00 | while PC is high, and no earlier than the hold of falling data after the PC midpoint |
+| returns to 00 | while PC is high, no earlier than the hold of falling data after the PC midpoint, and never before PC reaches 90% of its swing, where the latch would resolve with no tree conducting |
 | takes the opposite datum | never while PC is high, because the outputs would flip, so the hold of rising data covers the high time |
 
 ## Characteristics
@@ -42,7 +42,7 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | fall transition, Y / Y_N (ns) | 0.215 / 0.214 | 0.277 / 0.275 | 0.183 / 0.182 | lib/plaq_CORNER.lib |
 | setup, measured (ns) | -4.01 (A) | -2.15 (A) | -4.64 (B) | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
-| hold, falling data (ns) | 1.709 (A) | 2.221 (A) | 1.360 (A) | lib/plaq_CORNER.lib |
+| hold, falling data (ns) | 1.688 (A) | 2.208 (A) | 1.375 (A) | lib/plaq_CORNER.lib |
 | hold, rising data (ns) | 14.333 | 14.333 | 14.333 | lib/plaq_CORNER.lib |
 | capacitance, A / A_N, B / B_N (fF) | 0.764 / 0.837, 0.825 / 0.831 | 0.743 / 0.791, 0.800 / 0.805 | 0.782 / 0.862, 0.844 / 0.848 | lib/plaq_CORNER.lib |
 | capacitance, PC (fF) | 5.868 | 5.941 | 5.839 | lib/plaq_CORNER.lib |

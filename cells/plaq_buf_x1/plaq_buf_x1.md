@@ -26,7 +26,7 @@ Drawn from build/gds/plaq_buf_x1.gds, with a key of the layer colours. The nwell
 | each input pair | relative to PC |
 |---|---|
 | rises from 00 to its datum | while PC is low, and by the setup before the PC midpoint at the latest |
-| returns to 00 | while PC is high, and no earlier than the hold of falling data after the PC midpoint |
+| returns to 00 | while PC is high, no earlier than the hold of falling data after the PC midpoint, and never before PC reaches 90% of its swing, where the latch would resolve with no tree conducting |
 | takes the opposite datum | never while PC is high, because the outputs would flip, so the hold of rising data covers the high time |
 
 ## Characteristics
@@ -40,7 +40,7 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | fall transition, Y / Y_N (ns) | 0.165 / 0.165 | 0.200 / 0.200 | 0.146 / 0.146 | lib/plaq_CORNER.lib |
 | setup, measured (ns) | -4.67 | -3.84 | -5.14 | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
-| hold, falling data (ns) | 1.686 (A) | 2.175 (A) | 1.360 (A) | lib/plaq_CORNER.lib |
+| hold, falling data (ns) | 1.667 | 2.188 (A) | 1.354 (A) | lib/plaq_CORNER.lib |
 | hold, rising data (ns) | 14.333 | 14.333 | 14.333 | lib/plaq_CORNER.lib |
 | capacitance, A / A_N (fF) | 0.811 / 0.814 | 0.784 / 0.786 | 0.827 / 0.830 | lib/plaq_CORNER.lib |
 | capacitance, PC (fF) | 4.736 | 4.666 | 4.795 | lib/plaq_CORNER.lib |

@@ -28,7 +28,7 @@ Drawn from build/gds/plaq_xor2_x1.gds, with a key of the layer colours. The nwel
 | each input pair | relative to PC |
 |---|---|
 | rises from 00 to its datum | while PC is low, and by the setup before the PC midpoint at the latest |
-| returns to 00 | while PC is high, and no earlier than the hold of falling data after the PC midpoint |
+| returns to 00 | while PC is high, no earlier than the hold of falling data after the PC midpoint, and never before PC reaches 90% of its swing, where the latch would resolve with no tree conducting |
 | takes the opposite datum | never while PC is high, because the outputs would flip, so the hold of rising data covers the high time |
 
 ## Characteristics
@@ -42,7 +42,7 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | fall transition, Y / Y_N (ns) | 0.208 / 0.208 | 0.259 / 0.258 | 0.177 / 0.177 | lib/plaq_CORNER.lib |
 | setup, measured (ns) | -3.98 (B) | -2.08 (B) | -4.64 (A) | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
-| hold, falling data (ns) | 1.779 (B_N) | 2.291 (B_N) | 1.453 (B_N) | lib/plaq_CORNER.lib |
+| hold, falling data (ns) | 1.792 (B_N) | 2.292 (B_N) | 1.438 (B_N) | lib/plaq_CORNER.lib |
 | hold, rising data (ns) | 14.333 | 14.333 | 14.333 | lib/plaq_CORNER.lib |
 | capacitance, A / A_N, B / B_N (fF) | 0.957 / 0.959, 1.980 / 2.002 | 0.932 / 0.934, 1.906 / 1.946 | 0.979 / 0.981, 2.055 / 2.064 | lib/plaq_CORNER.lib |
 | capacitance, PC (fF) | 5.889 | 6.126 | 5.642 | lib/plaq_CORNER.lib |
