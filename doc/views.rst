@@ -196,6 +196,23 @@ A side state that still holds at the permissive end publishes that end, which is
 One that fails at the restrictive end has no limit inside the window, so the characteriser stops with the cell, pin, corner and side state.
 A rail whose absence leaves the datum latched sets no setup.
 
+Every evaluation starts from the state that the previous datum leaves: the old high rail at its residual and the internal nodes of the tree as that datum's evaluation and release left them.
+A constraint transient therefore runs the previous datum as a preamble, with its data arriving 2 ns into a 4 ns wait and a hold of the PC ramp or 5 ns, whichever is longer, and then the quarters that decide the search: the whole wait in which the new datum arrives, the PC rise and half the hold, where the outputs are read.
+The preamble's PC edges keep the table's ramp, because the old high rail's residual is set where it stops following the falling PC.
+
+The searches at the two corner points run over the whole window, to a resolution of 10 ps or 1% of the PC ramp.
+A search at any other point starts from a window around the side state's limit at the neighbouring point (the previous PC transition at the same data transition, or along the first column the previous data transition).
+The seed is extrapolated along the sum of the PC ramp and the data ramp by the slope of that side state between the two corner points, and the window spans the extrapolated change on each side (a quarter of the change in the ramps at least, or half of it where a corner point gave no slope).
+A window that does not bracket the limit widens toward the side where it failed to, doubling each time, and only the ends of the whole window publish an end or stop the characteriser, as above.
+A seeded search ends within 2% of its value and never finer than 2 ps, inside the stand-in's tolerance of 5% or 2 ps, and the published value is the passing end of the last bracket, on the safe side of the limit.
+A side state that loses the datum at a published value is searched from that value, which is already known to fail.
+The characteriser prints how many seeded searches had to widen their first window.
+
+The step limits stay at 0.1 ns for constraint searches and 0.05 ns for the other runs, because no looser limit held every figure of a trial within 1% or 1 ps (5% or 2 ps for constraints).
+On plaq_xor2_x1 at tt, 0.2 ns moved no constraint and no rising enable figure, but 0.4 ns moved the A_N hold at PC 0.1 ns and data 0.1 ns by 10 ps, and the falling outputs of the enable_fall runs moved by up to 32 ps at 0.1 ns.
+At ff, 0.2 ns moved the A_N hold of plaq_xor2_x1 at PC 0.1 ns and data 1 ns by 77 ps (10%, on the unsafe side) and the rise delay of plaq_buf_x1 at PC 10 ns and 1 fF by 16 ps (2%).
+The preamble was also tried on the enable and enable_fall runs, where it saved 3% of their time and moved the rise transitions of plaq_xor2_x1 at ss by up to 15 ps (1.7%), so those runs keep the whole first cycle.
+
 The permissive end of a hold is the PC's 90% point, the end of its rise (0.4 of the full ramp after the PC midpoint, 6.67 ns at a 10 ns PC transition).
 A datum that returns before that point leaves the latch to resolve with no tree conducting, from the charge that the datum and the one before it left on the internal nodes.
 A nominal run then decides by the small asymmetries of the layout, and mismatch decides against it.

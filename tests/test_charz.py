@@ -3,11 +3,12 @@ from types import SimpleNamespace
 
 import pytest
 
+from plaq.charz import __main__ as charz_main
 from plaq.charz import jobs, tables
 from plaq.charz.cells import EXTRACTED, LOGIC, deck
 from plaq.charz.pool import Deck, Job, Pool
 from plaq.charz.jobs import side_label
-from plaq.charz.search import bisect, decide, pick_constraint, worst
+from plaq.charz.search import bisect, decide, pick_constraint, seeded, worst
 from plaq.charz.session import CharzError, Session, parse_measures
 
 
@@ -312,3 +313,78 @@ def test_a_hold_is_never_published_before_the_end_of_the_pc_rise(monkeypatch):
     late = jobs.constraint(bench, "hold_fall", *SLOW, problems)
     value, label, note = pick_constraint(late["cells"][AND2]["B"])
     assert label == labels[1] and floor + 0.3 <= value < floor + 0.3 + 0.2 and note is None
+
+
+# searches seeded from a neighbouring point
+
+FIXED = lambda value: 0.01
+
+def threshold_check(limits, calls):
+    def check(items, times):
+        calls.append(list(times))
+        return [time >= limits[item] for item, time in zip(items, times)]
+    return check
+
+
+def test_a_window_that_brackets_is_searched_to_its_resolution():
+    calls = []
+    found = seeded(threshold_check({"a": 1.16}, calls), ["a"], {"a": (1.3, 1.0, False)}, (6.0, -6.0), str, FIXED)
+    assert found["a"]["widened"] == 0 and found["a"]["end"] is False
+    assert 1.16 <= found["a"]["limit"] < 1.17
+    assert calls[:2] == [[1.3], [1.0]] and len(calls) == 2 + 5
+
+
+def test_a_window_that_misses_widens_toward_its_failing_side_once():
+    calls = []
+    found = seeded(threshold_check({"late": 1.5, "early": 0.8}, calls), ["late", "early"],
+                   {"late": (1.3, 1.0, False), "early": (1.3, 1.0, False)}, (6.0, -6.0), str, FIXED)
+    assert found["late"]["widened"] == 1 and 1.5 <= found["late"]["limit"] < 1.51
+    assert found["early"]["widened"] == 1 and 0.8 <= found["early"]["limit"] < 0.81
+
+
+def test_a_known_failing_end_is_not_run_again():
+    calls = []
+    found = seeded(threshold_check({"a": 1.16}, calls), ["a"], {"a": (1.3, 1.0, True)}, (6.0, -6.0), str, FIXED)
+    assert [1.0] not in calls and 1.16 <= found["a"]["limit"] < 1.17
+
+
+def test_a_window_that_never_brackets_publishes_the_permissive_end_or_stops():
+    found = seeded(threshold_check({"a": -9.0}, []), ["a"], {"a": (1.3, 1.0, False)}, (6.0, -6.0), str, FIXED)
+    assert found["a"] == {"limit": -6.0, "end": True, "widened": 4}
+    with pytest.raises(CharzError, match="restrictive end"):
+        seeded(threshold_check({"a": 7.0}, []), ["a"], {"a": (1.3, 1.0, False)}, (6.0, -6.0), lambda item: f"plaq_and2_x1 {item}", FIXED)
+
+
+def test_an_empty_window_stops_the_search():
+    with pytest.raises(CharzError, match="cannot be searched"):
+        seeded(threshold_check({"a": 1.0}, []), ["a"], {"a": (1.0, 1.0, False)}, (6.0, -6.0), str, FIXED)
+
+
+def test_a_search_ends_at_the_resolution_of_the_value_it_finds_not_of_its_seed():
+    # a seed far below the limit would set a coarse resolution of its own
+    found = seeded(threshold_check({"a": 0.2583}, []), ["a"], {"a": (-1.0, -1.6, False)}, (8.75, -6.75), str, jobs.search_resolution)
+    assert 0.2583 <= found["a"]["limit"] <= 0.2583 + jobs.search_resolution(0.2583)
+
+
+def test_the_neighbour_of_a_point_is_its_previous_pc_transition_or_data_transition():
+    assert charz_main.neighbour((2.0, 1.0)) == (0.1, 1.0)
+    assert charz_main.neighbour((10.0, 0.1)) == (2.0, 0.1)
+    assert charz_main.neighbour((6.0, 1.0)) == (2.0, 1.0)
+    assert charz_main.neighbour((0.1, 5.0)) == (0.1, 1.0)
+
+
+def test_seeds_follow_the_slope_between_the_screening_points():
+    problem = (AND2, "B", (1, 1), (0, 0))
+    label = side_label(LOGIC[AND2], (1, 1), (0, 0))
+    screens = [screen_of([(label, 0.25)]), screen_of([(label, 6.67)])]
+    near = screen_of([(label, 1.49)])
+    span = lambda slew, data: slew / 0.6 + data / 0.2
+    found = tables.seeds("hold_fall", near, screens, [FAST, SLOW], (0.1, 1.0), MIDDLE, [problem])
+    slope = (6.67 - 0.25) / (span(*SLOW) - span(*FAST))
+    seed, spread = found[problem]
+    assert seed == pytest.approx(1.49 + slope * (span(*MIDDLE) - span(0.1, 1.0)))
+    change = span(*MIDDLE) - span(0.1, 1.0)
+    assert spread == pytest.approx(max(slope * change, 0.25 * change))
+    held = [screen_of([(label, 0.25)]), {"cells": {AND2: {"B": {label: {"limit": 6.67, "end": True, "floor": True}}}}}]
+    assert tables.seeds("hold_fall", near, held, [FAST, SLOW], (0.1, 1.0), MIDDLE, [problem]) == {problem: (1.49, 0.5 * change)}
+    assert tables.seeds("hold_fall", screen_of([]), screens, [FAST, SLOW], (0.1, 1.0), MIDDLE, [problem]) == {problem: None}

@@ -76,6 +76,11 @@ def logic_jobs(plan, name):
         for key in screen_keys:
             plan.job(key, lambda bench, pool, kind=kind, point=key[2:], problems=problems: jobs.constraint(bench, kind, *point, problems),
                      screen, (residual,), rank=0)
+        def seeds(point, kind=kind, chosen=chosen, screen_keys=screen_keys):
+            near = neighbour(point)
+            return tables.seeds(kind, plan.done((kind, name, *near)), [plan.done(key) for key in screen_keys],
+                                [key[2:] for key in screen_keys], near, point, chosen())
+
         extra = enable_setups if kind == "setup_rise" else []
         for slew, data in extra + [point for point in points if point not in extra]:
             if (slew, data) in SCREEN_CONSTRAINTS:
@@ -83,8 +88,8 @@ def logic_jobs(plan, name):
             rank = 1 if (slew, data) in extra else 2
             sweep_key = (kind, name, slew, data, "sweep")
             plan.job(sweep_key,
-                     lambda bench, pool, kind=kind, slew=slew, data=data, chosen=chosen: jobs.constraint(bench, kind, slew, data, chosen()),
-                     table, (residual, *screen_keys), rank=rank)
+                     lambda bench, pool, kind=kind, slew=slew, data=data, seeds=seeds: jobs.constraint_seeded(bench, kind, slew, data, seeds((slew, data))),
+                     table, (residual, *screen_keys, (kind, name, *neighbour((slew, data)))), rank=rank)
             plan.job((kind, name, slew, data),
                      lambda bench, pool, kind=kind, slew=slew, data=data, sweep_key=sweep_key, problems=problems:
                      jobs.constraint_point(bench, kind, slew, data, plan.done(sweep_key), problems),
@@ -136,6 +141,15 @@ def logic_jobs(plan, name):
     held = plan.deck(f"{name} capacitance", [name], pins, held=True)
     plan.job(("input_capacitance", name), lambda bench, pool: jobs.input_capacitance(bench), held, (residual,))
     plan.job(("output_capacitance", name), lambda bench, pool: jobs.output_capacitance(bench), held, (residual,))
+
+
+def neighbour(point):
+    """The table point whose limits seed a search: the previous PC transition at the same data transition,
+    or along the first column, the previous data transition."""
+    slew, data = point
+    if slew == jobs.CONSTRAINT_PC[0]:
+        return slew, jobs.CONSTRAINT_DATA[jobs.CONSTRAINT_DATA.index(data) - 1]
+    return max(pc for pc in jobs.CONSTRAINT_PC if pc < slew), data
 
 
 def rom_jobs(plan, name):
@@ -216,7 +230,12 @@ def main(argv=None):
         by_cell[cell] = by_cell.get(cell, 0.0) + job.seconds
     print("seconds in jobs by kind: " + ", ".join(f"{kind} {total:.0f}" for kind, total in kinds.items()))
     print("seconds in jobs by cell: " + ", ".join(f"{cell} {total:.0f}" for cell, total in by_cell.items()))
-    times = {"wall": seconds, "loads": loads, "deck_loads": len(pool.loads), "kinds": kinds, "cells": by_cell}
+    # the seeded searches of the table points, and how many had to widen their first window
+    finals = [job.result for job in pool.jobs.values() if job.key[0] in CONSTRAINTS and len(job.key) == 4 and "verified" in job.result]
+    searches, widened = sum(result["searches"] for result in finals), sum(result["widened"] for result in finals)
+    print(f"seeded constraint searches: {searches}, of which {widened} widened their first window")
+    times = {"wall": seconds, "loads": loads, "deck_loads": len(pool.loads), "kinds": kinds, "cells": by_cell,
+             "seeded_searches": searches, "widened": widened}
     (out / "times.json").write_text(json.dumps(times, indent=1) + "\n")
     for path in written:
         print(f"wrote {path}")

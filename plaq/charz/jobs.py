@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from plaq.charz import cells as netlists
 from plaq.charz.cells import LOGIC, ROM, lane, load, node, previous as opposite, source
-from plaq.charz.search import decide, pick_constraint, steps_for
+from plaq.charz.search import decide, pick_constraint, seeded, steps_for
 from plaq.charz.session import CharzError, FAILURE
 from plaq.charz.waves import ARRIVAL, Clock, Wave, fall_ramp, rise_ramp
 
@@ -20,11 +20,15 @@ ENABLE_FALL_SLEW = 1.0
 PIN_RAMP = 1.0
 PC_CHARGE_SLEW = 2.0
 RESIDUAL_SLEW = 6.0
+# no looser step held every figure within 1% or 1 ps at all three corners (doc/views.rst)
 ENABLE_STEP = 0.05
 CONSTRAINT_STEP = 0.1
+RESIDUAL_STEP = 0.1
 AC_FREQUENCIES = (1e6, 1e7, 1e8)
 AC_FLATNESS = 0.02
 WAIT_MARGIN = 0.5
+PREAMBLE_WAIT = 4.0
+PREAMBLE_HOLD = 5.0
 
 QUIET = "[ 0n 0 1n 0 ]"
 
@@ -69,14 +73,14 @@ class Constraint:
 def logic_waves(cell, clock, supply, residual, new, constraint=None, arrivals=None, previous=None):
     previous = opposite(cell, new) if previous is None else previous
     before, after = cell.high(previous), cell.high(new)
-    period = clock.period
+    period = clock.begin(1)
     waves = {}
 
     for rail in cell.rails:
         wave = Wave()
         if rail in before:
             edge(wave, ARRIVAL, 0.5, EARLY_SLEW, supply, True)
-            release(wave, clock.rise(0) + clock.period / 4, clock.ramp, supply, residual)
+            release(wave, clock.release(0), clock.ramp, supply, residual)
 
         kind = constraint.kind if constraint and constraint.rail == rail else None
         if kind == "setup_rise":
@@ -95,7 +99,7 @@ def logic_waves(cell, clock, supply, residual, new, constraint=None, arrivals=No
                 edge(wave, clock.middle(1) - arrivals[rail], 0.5, ENABLE_FALL_SLEW, supply, True)
             else:
                 edge(wave, period + ARRIVAL, 0.5, EARLY_SLEW, supply, True)
-                release(wave, clock.rise(1) + clock.period / 4, clock.ramp, supply, residual)
+                release(wave, clock.release(1), clock.ramp, supply, residual)
         elif rail in before:
             edge(wave, period + ARRIVAL, 0.2, EARLY_SLEW, supply, False)
         waves[rail] = wave
@@ -145,14 +149,19 @@ def side_label(cell, datum, previous):
     return f"{cell.label(datum)} after {cell.label(previous)}"
 
 
+def preamble_clock(pc_slew, **options):
+    # the previous datum's cycle is a preamble: its data arrive early, and its hold only has to outlast the PC rise
+    return Clock(pc_slew, first_wait=PREAMBLE_WAIT, first_hold=max(rise_ramp(pc_slew), PREAMBLE_HOLD), **options)
+
+
 def constraint_clock(kind, pc_slew, data_slew):
     span = rise_ramp(data_slew) if kind == "setup_rise" else fall_ramp(data_slew)
-    return Clock(pc_slew, quarter_floor=max(10.0, span + 5.0))
+    return preamble_clock(pc_slew, quarter_floor=max(10.0, span + 5.0))
 
 
 def constraint_bounds(kind, clock, data_slew):
     half = clock.ramp / 2
-    start = clock.period + WAIT_MARGIN
+    start = clock.begin(1) + WAIT_MARGIN
     if kind == "setup_rise":
         passing = clock.middle(1) - start - rise_ramp(data_slew) / 2
         failing = -(half + clock.quarter / 2)
@@ -161,7 +170,7 @@ def constraint_bounds(kind, clock, data_slew):
         failing = -(half + clock.quarter / 2)
     else:
         passing = half + clock.quarter / 2
-        failing = clock.period + ARRIVAL + rise_ramp(EARLY_SLEW) / 2 + 0.8 * fall_ramp(data_slew) - clock.middle(1)
+        failing = clock.begin(1) + ARRIVAL + rise_ramp(EARLY_SLEW) / 2 + 0.8 * fall_ramp(data_slew) - clock.middle(1)
     return passing, failing, steps_for(passing - failing, resolution(clock))
 
 
@@ -272,7 +281,7 @@ def residual(bench):
         loads.update({load(prefix, rail): RESIDUAL_LOAD for rail in ("Y", "Y_N")})
         measures[f"residual_{output.lower()}"] = bench.find(node(prefix, output), clock.period + clock.quarter / 2)
     bench.set(waves, loads)
-    bench.transient(clock.period + clock.quarter, CONSTRAINT_STEP)
+    bench.transient(clock.period + clock.quarter, RESIDUAL_STEP)
     values = bench.measure(measures, "residual")
     for name, value in values.items():
         if not 0.1 * supply < value < 0.9 * supply:
@@ -285,7 +294,7 @@ def residual(bench):
 def enable(bench, pc_slew, load_ff, states=()):
     supply, residual_level = bench.supply, bench.residual
     clock = Clock(pc_slew, fall_slew=pc_slew)
-    period = clock.period
+    period = clock.begin(1)
     waves, loads, first, labels = {}, {}, {}, {}
     stop = clock.low() + clock.quarter + 0.5
 
@@ -385,9 +394,9 @@ def enable_fall(bench, pc_slew, load_ff, arrivals, states=()):
         waves.update(lane_waves(prefix, logic_waves(cell, clock, supply, bench.residual, datum, arrivals=arrivals[name], previous=previous)))
         loads.update({load(prefix, rail): load_ff for rail in ("Y", "Y_N")})
         labels[prefix] = (name, datum, previous)
-        measures[f"{prefix}_pc50"] = bench.when(node(prefix, "PC"), 0.5 * supply, "rise", clock.period)
+        measures[f"{prefix}_pc50"] = bench.when(node(prefix, "PC"), 0.5 * supply, "rise", clock.begin(1))
         for percent in (30, 20, 10):
-            measures[f"{prefix}_o{percent}"] = bench.when(output, percent / 100 * supply, "fall", clock.period)
+            measures[f"{prefix}_o{percent}"] = bench.when(output, percent / 100 * supply, "fall", clock.begin(1))
     if not labels:
         return {}
     bench.set(waves, loads)
@@ -501,6 +510,48 @@ def constraint(bench, kind, pc_slew, data_slew, problems=()):
     return search.result(results)
 
 
+def search_resolution(seed):
+    # the stand-in's tolerance is 5% or 2 ps, so a seeded search ends within 2% of its value and never finer than 2 ps
+    return max(0.002, 0.02 * abs(seed))
+
+
+def seeded_window(seed, spread):
+    half = max(4 * search_resolution(seed), spread)
+    return seed + half, seed - half, False
+
+
+def record(search, results, decided):
+    widened = 0
+    for (prefix, problem), entry in decided.items():
+        name, rail, datum, previous = problem
+        widened += entry.pop("widened", 0) > 0
+        results.setdefault(name, {}).setdefault(rail, {})[side_label(LOGIC[name], datum, previous)] = search.entry(problem, entry)
+    return widened
+
+
+def constraint_seeded(bench, kind, pc_slew, data_slew, seeds):
+    """The limits of side states searched from windows around seeds, {problem: (seed, spread)}.
+
+    A side state without a seed is searched over the whole window.
+    """
+    search = Search(bench, kind, pc_slew, data_slew)
+    results, widened = {}, 0
+    for batch in logic_lanes(bench, list(seeds)):
+        unseeded = [item for item in batch if seeds[item[1]] is None]
+        if unseeded:
+            record(search, results, decide(search.check, unseeded, search.passing, search.failing, search.steps, search.title,
+                                           kind == "hold_fall"))
+        # a seed outside the whole window starts from its nearer end
+        windows = {item: seeded_window(min(max(seeds[item[1]][0], search.failing), search.passing), seeds[item[1]][1])
+                   for item in batch if seeds[item[1]] is not None}
+        if windows:
+            widened += record(search, results, seeded(search.check, list(windows), windows, (search.passing, search.failing), search.title,
+                                                      search_resolution))
+    result = search.result(results)
+    result["widened"], result["searches"] = widened, len(seeds)
+    return result
+
+
 def constraint_point(bench, kind, pc_slew, data_slew, swept, problems):
     """The sweep's result at this point, made safe for every other needed side state.
 
@@ -525,14 +576,22 @@ def constraint_point(bench, kind, pc_slew, data_slew, swept, problems):
             else:
                 failed.append(problem)
 
+    # a state that lost the datum at the published value has its limit on the restrictive side of it
+    widened = 0
     for batch in logic_lanes(bench, failed):
-        decided = decide(search.check, batch, search.passing, search.failing, search.steps, search.title, kind == "hold_fall")
+        windows = {}
+        for item in batch:
+            value = published[(item[1][0], item[1][1])]
+            windows[item] = (value + max(4 * search_resolution(value), 0.05 + 0.1 * abs(value)), value, True)
+        decided = seeded(search.check, batch, windows, (search.passing, search.failing), search.title, search_resolution)
         for (prefix, problem), entry in decided.items():
             name, rail, datum, previous = problem
+            widened += entry.pop("widened") > 0
             cells[name][rail][side_label(LOGIC[name], datum, previous)] = search.entry(problem, entry) | {"failed_at": published[(name, rail)]}
     result = search.result(cells)
-    result["verified"] = len(others) - len(failed)
-    result["searched"] = len(failed)
+    result["verified"], result["searched"] = len(others) - len(failed), len(failed)
+    result["searches"] = swept.get("searches", 0) + len(failed)
+    result["widened"] = swept.get("widened", 0) + widened
     return result
 
 

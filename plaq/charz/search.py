@@ -104,3 +104,72 @@ def worst(candidates, smallest=False):
         if chosen is None or (value < chosen[1] if smallest else value > chosen[1]):
             chosen = candidate
     return chosen
+
+
+def seeded(check, items, windows, full, title, resolution):
+    """{item: {"limit", "end", "widened"}} of a batch whose limits are searched from windows around seeds.
+
+    windows[item] is (passing, failing, known): the ends of the first window and whether its failing end
+    is already known to lose the datum. full is the (passing, failing) pair of the whole window, and a
+    search ends once its bracket is no wider than resolution(passing end). A window that does not bracket
+    its limit widens toward the side where it failed to, doubling each time, and only the ends of the
+    whole window publish an end or stop the search.
+    """
+    top, bottom = full
+    state = {}
+    for item in items:
+        passing, failing, known = windows[item]
+        passing, failing = min(passing, top), max(failing, bottom)
+        if not failing < passing:
+            raise CharzError(f"{title(item)}: the window {failing:.4g} to {passing:.4g} ns cannot be searched")
+        state[item] = {"passing": passing, "failing": failing, "width": passing - failing,
+                       "stage": "passing", "known": known, "widened": 0}
+
+    # bracket: the passing end must hold and the failing end must lose the datum
+    while True:
+        for entry in state.values():
+            if entry["stage"] == "failing" and entry["known"]:
+                entry["stage"] = "bracketed"
+        asking = [item for item in items if state[item]["stage"] in ("passing", "failing")]
+        if not asking:
+            break
+        times = [state[item][state[item]["stage"]] for item in asking]
+        for item, time, passed in zip(asking, times, check(asking, times)):
+            entry = state[item]
+            if entry["stage"] == "passing" and passed:
+                entry["stage"] = "failing"
+            elif entry["stage"] == "passing":
+                if time >= top:
+                    raise CharzError(f"{title(item)}: the slice loses the datum even at the restrictive end of the window, {top:.4g} ns")
+                entry["failing"], entry["known"] = time, True
+                entry["width"] *= 2
+                entry["passing"] = min(time + entry["width"], top)
+                entry["widened"] += 1
+            elif not passed:
+                entry["stage"] = "bracketed"
+            elif time <= bottom:
+                entry["stage"] = "end"
+            else:
+                entry["passing"] = time
+                entry["width"] *= 2
+                entry["failing"] = max(time - entry["width"], bottom)
+                entry["widened"] += 1
+
+    # bisect each bracket to the resolution of its value
+    while True:
+        narrowing = [item for item in items if state[item]["stage"] == "bracketed"
+                     and state[item]["passing"] - state[item]["failing"] > resolution(state[item]["passing"])]
+        if not narrowing:
+            break
+        middles = [(state[item]["passing"] + state[item]["failing"]) / 2 for item in narrowing]
+        for item, middle, passed in zip(narrowing, middles, check(narrowing, middles)):
+            state[item]["passing" if passed else "failing"] = middle
+
+    results = {}
+    for item in items:
+        entry = state[item]
+        if entry["stage"] == "end":
+            results[item] = {"limit": bottom, "end": True, "widened": entry["widened"]}
+        else:
+            results[item] = {"limit": entry["passing"], "end": False, "widened": entry["widened"]}
+    return results

@@ -5,7 +5,7 @@ from plaq.charz.jobs import (
 )
 from plaq.charz.search import pick_constraint, worst
 from plaq.charz.session import CharzError
-from plaq.charz.waves import MIN_QUARTER, rise_ramp
+from plaq.charz.waves import MIN_QUARTER, fall_ramp, rise_ramp
 
 THRESHOLDS = {
     "input_threshold_pct_rise": 50.0, "output_threshold_pct_rise": 50.0,
@@ -78,6 +78,38 @@ def chosen_constraints(screens, name):
                 states = chosen.setdefault(rail, [])
                 states += [other for other, entry in entries.items() if entry.get("limit") == value and other not in states]
     return chosen
+
+
+def seeds(kind, near, screens, screen_points, near_point, point, states):
+    """{problem: (seed, spread)} of the side states searched at a point, from their limits at the neighbouring point.
+
+    Each seed is extrapolated along the sum of the PC ramp and the data ramp, by the slope of its side state
+    between the two screening points.
+    """
+    data_ramp = rise_ramp if kind == "setup_rise" else fall_ramp
+
+    def span(slew, data):
+        return rise_ramp(slew) + data_ramp(data)
+
+    found = {}
+    for problem in states:
+        name, rail, datum, previous = problem
+        label = side_label(LOGIC[name], datum, previous)
+        entries = near["cells"].get(name, {}).get(rail, {})
+        entry = entries.get(label, {})
+        base = entry.get("limit", pick_constraint(entries)[0] if "verified" in entry else None)
+        if base is None:
+            found[problem] = None
+            continue
+        # a screening point at the end of its window gives no slope, and the first window is then wider
+        change = span(*point) - span(*near_point)
+        ends = [screen["cells"][name][rail].get(label, {}) for screen in screens]
+        if all("limit" in end and not end.get("end") for end in ends):
+            slope = (ends[1]["limit"] - ends[0]["limit"]) / (span(*screen_points[1]) - span(*screen_points[0]))
+            found[problem] = (base + slope * change, max(abs(slope * change), 0.25 * abs(change)))
+        else:
+            found[problem] = (base, 0.5 * abs(change))
+    return found
 
 
 def states_of(entries, labels):

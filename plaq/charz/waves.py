@@ -37,9 +37,14 @@ class Wave:
 
 @dataclass(frozen=True)
 class Clock:
+    """Two cycles of a power clock. The first cycle may be a short preamble (its own wait and hold), which
+    only has to leave the previous datum's state: its rails latched, released and the old high rail recovered."""
+
     slew: float
     fall_slew: float = None
     quarter_floor: float = MIN_QUARTER
+    first_wait: float = None
+    first_hold: float = None
 
     @property
     def ramp(self):
@@ -53,8 +58,24 @@ class Clock:
     def period(self):
         return 2 * self.quarter + 2 * self.ramp
 
+    def wait(self, cycle):
+        return self.quarter if cycle or self.first_wait is None else self.first_wait
+
+    def high(self, cycle):
+        return self.quarter if cycle or self.first_hold is None else self.first_hold
+
+    def begin(self, cycle):
+        """The start of the cycle's wait."""
+        if cycle == 0:
+            return 0.0
+        return self.wait(0) + self.high(0) + 2 * self.ramp + (cycle - 1) * self.period
+
+    def release(self, cycle):
+        """Where the previous phase's PC falls, a quarter period after this one rises."""
+        return self.rise(cycle) + (self.ramp + self.high(cycle)) / 2
+
     def rise(self, cycle):
-        return cycle * self.period + self.quarter
+        return self.begin(cycle) + self.wait(cycle)
 
     def middle(self, cycle):
         return self.rise(cycle) + self.ramp / 2
@@ -66,7 +87,7 @@ class Clock:
         return self.hold(cycle) + self.quarter / 2
 
     def fall(self, cycle):
-        return self.hold(cycle) + self.quarter
+        return self.hold(cycle) + self.high(cycle)
 
     @property
     def last_ramp(self):
