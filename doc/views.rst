@@ -202,7 +202,8 @@ The preamble's PC edges keep the table's ramp, because the old high rail's resid
 
 The searches at the two corner points run over the whole window, to a resolution of 10 ps or 1% of the PC ramp.
 A search at any other point starts from a window around the side state's limit at the neighbouring point (the previous PC transition at the same data transition, or along the first column the previous data transition).
-The seed is extrapolated along the sum of the PC ramp and the data ramp by the slope of that side state between the two corner points, and the window spans the extrapolated change on each side (a quarter of the change in the ramps at least, or half of it where a corner point gave no slope).
+Where the row holds a point before the neighbour, the seed is extrapolated along the PC ramp by the slope of that side state between the two, and the window spans half the extrapolated change on each side.
+Elsewhere it is extrapolated along the sum of the PC ramp and the data ramp by the slope between the two corner points, and the window spans the extrapolated change on each side (a quarter of the change in the ramps at least, or half of it where a corner point gave no slope).
 A window that does not bracket the limit widens toward the side where it failed to, doubling each time, and only the ends of the whole window publish an end or stop the characteriser, as above.
 A seeded search ends within 2% of its value and never finer than 2 ps, inside the stand-in's tolerance of 5% or 2 ps, and the published value is the passing end of the last bracket, on the safe side of the limit.
 A side state that loses the datum at a published value is searched from that value, which is already known to fail.

@@ -388,3 +388,22 @@ def test_seeds_follow_the_slope_between_the_screening_points():
     held = [screen_of([(label, 0.25)]), {"cells": {AND2: {"B": {label: {"limit": 6.67, "end": True, "floor": True}}}}}]
     assert tables.seeds("hold_fall", near, held, [FAST, SLOW], (0.1, 1.0), MIDDLE, [problem]) == {problem: (1.49, 0.5 * change)}
     assert tables.seeds("hold_fall", screen_of([]), screens, [FAST, SLOW], (0.1, 1.0), MIDDLE, [problem]) == {problem: None}
+
+
+def test_seeds_along_a_row_follow_the_slope_from_the_point_before():
+    problem = (AND2, "B", (1, 1), (0, 0))
+    label = side_label(LOGIC[AND2], (1, 1), (0, 0))
+    screens = [screen_of([(label, 0.25)]), screen_of([(label, 6.67)])]
+    before, near = screen_of([(label, 1.49)]), screen_of([(label, 1.70)])
+    found = tables.seeds("hold_fall", near, screens, [FAST, SLOW], MIDDLE, (10.0, 1.0), [problem], before, (0.1, 1.0))
+    slope = (1.70 - 1.49) / (2.0 / 0.6 - 0.1 / 0.6)
+    change = slope * (10.0 / 0.6 - 2.0 / 0.6)
+    assert found[problem] == (pytest.approx(1.70 + change), pytest.approx(0.5 * change))
+    verified = {"cells": {AND2: {"B": {label: {"verified": 1.5}, "other": {"limit": 1.5, "end": False}}}}}
+    found = tables.seeds("hold_fall", near, screens, [FAST, SLOW], MIDDLE, (10.0, 1.0), [problem], verified, (0.1, 1.0))
+    assert found[problem][0] == pytest.approx(1.70 + (1.70 - 1.5) / (2.0 / 0.6 - 0.1 / 0.6) * (10.0 / 0.6 - 2.0 / 0.6))
+
+
+def test_the_point_before_along_a_row():
+    assert charz_main.earlier((10.0, 1.0)) == (2.0, 1.0)
+    assert charz_main.earlier((0.1, 1.0)) is None

@@ -1,4 +1,4 @@
-from plaq import liberty
+from plaq import liberty, report
 from plaq.charz import jobs
 from plaq.charz.cells import LOGIC, ROOT, deck, lane
 from plaq.charz.session import Session
@@ -41,3 +41,38 @@ def test_the_published_hold_loses_no_mismatch_sample(tmp_path):
 
     assert len(set(round(value, 9) for value in levels.values())) > 1, "every copy gave the same level: no mismatch was drawn"
     assert sum(not verdict for verdict in verdicts) == 0, f"{verdicts.count(False)} of {SAMPLES} samples lost the datum at {hold:.3f} ns"
+
+
+def residual_bench_level(corner):
+    found = report.rows((ROOT / "reports" / "residual.md").read_text(), "corner")
+    assert found, "reports/residual.md has no table of residuals"
+    header, rows = found
+    row = next(row for row in rows if row[0] == corner)
+    return (float(row[header.index("residual Y (V)")]) + float(row[header.index("residual Y_N (V)")])) / 2
+
+
+def test_a_constraint_search_starts_from_the_residual_that_the_preamble_leaves(tmp_path):
+    # the old high rail just before the PC of the datum under test rises, after the short preamble and after a
+    # whole first cycle, each against the residual bench at tt (3 fF a rail, where the search has 30 fF)
+    buffer = LOGIC["plaq_buf_x1"]
+    cells, lanes = ["plaq_buf_x1"], {"plaq_buf_x1": 2}
+    path = tmp_path / "start.sp"
+    path.write_text(deck("tt", "1.80", "25", cells, lanes))
+    short = jobs.constraint_clock("setup_rise", PC, DATA)
+    whole = jobs.Clock(PC, quarter_floor=short.quarter_floor)
+    assert short.begin(1) < whole.begin(1) == whole.period
+    starts = {}
+    with Session(tmp_path / "s") as session:
+        session.load(path, "tt")
+        bench = jobs.Bench(session, "tt", cells, lanes)
+        bench.residual = jobs.residual(bench)["value"]
+        for name, clock in (("short", short), ("whole", whole)):
+            waves = jobs.logic_waves(buffer, clock, bench.supply, bench.residual, (1,), jobs.Constraint("setup_rise", "A", DATA, None), previous=(0,))
+            prefix = lane(buffer, 0)
+            bench.set(jobs.lane_waves(prefix, waves), {f"c{prefix}_y": jobs.LARGEST_LOAD, f"c{prefix}_y_n": jobs.LARGEST_LOAD})
+            bench.transient(clock.rise(1), jobs.CONSTRAINT_STEP)
+            starts[name] = bench.measure({"start": bench.find(f"{prefix}_y_n", clock.rise(1) - 0.1)}, "start level")["start"]
+
+    print(f"start of the search: {starts}, residual bench {residual_bench_level('tt'):.4f} V")
+    assert abs(starts["short"] - starts["whole"]) <= 0.01 * starts["whole"]
+    assert abs(starts["short"] - residual_bench_level("tt")) <= 0.1 * residual_bench_level("tt")

@@ -78,8 +78,10 @@ def logic_jobs(plan, name):
                      screen, (residual,), rank=0)
         def seeds(point, kind=kind, chosen=chosen, screen_keys=screen_keys):
             near = neighbour(point)
+            before = earlier(near) if near[1] == point[1] else None
             return tables.seeds(kind, plan.done((kind, name, *near)), [plan.done(key) for key in screen_keys],
-                                [key[2:] for key in screen_keys], near, point, chosen())
+                                [key[2:] for key in screen_keys], near, point, chosen(),
+                                plan.done((kind, name, *before)) if before else None, before)
 
         extra = enable_setups if kind == "setup_rise" else []
         for slew, data in extra + [point for point in points if point not in extra]:
@@ -87,9 +89,11 @@ def logic_jobs(plan, name):
                 continue
             rank = 1 if (slew, data) in extra else 2
             sweep_key = (kind, name, slew, data, "sweep")
+            near = neighbour((slew, data))
+            needs = [(kind, name, *point) for point in (near, earlier(near) if near[1] == data else None) if point]
             plan.job(sweep_key,
                      lambda bench, pool, kind=kind, slew=slew, data=data, seeds=seeds: jobs.constraint_seeded(bench, kind, slew, data, seeds((slew, data))),
-                     table, (residual, *screen_keys, (kind, name, *neighbour((slew, data)))), rank=rank)
+                     table, (residual, *screen_keys, *needs), rank=rank)
             plan.job((kind, name, slew, data),
                      lambda bench, pool, kind=kind, slew=slew, data=data, sweep_key=sweep_key, problems=problems:
                      jobs.constraint_point(bench, kind, slew, data, plan.done(sweep_key), problems),
@@ -152,6 +156,13 @@ def neighbour(point):
     return max(pc for pc in jobs.CONSTRAINT_PC if pc < slew), data
 
 
+def earlier(point):
+    """The point before a point along its row of PC transitions, or None at the first."""
+    slew, data = point
+    slews = [pc for pc in jobs.CONSTRAINT_PC if pc < slew]
+    return (slews[-1], data) if slews else None
+
+
 def rom_jobs(plan, name):
     deck_name = plan.deck(name, [name], 0, saved=(device_current(name),))
     for slew in reversed(jobs.PC_INDEX):
@@ -201,6 +212,14 @@ def job_kind(key):
     return key[0]
 
 
+def job_role(key):
+    if key[0] not in CONSTRAINTS:
+        return "enable runs" if key[0] in ("enable", "enable_fall") else "other"
+    if len(key) == 5:
+        return "seeded searches"
+    return "screening searches" if key[2:] in SCREEN_CONSTRAINTS else "checks at the published value"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plaq.charz", description="characterise the PLAQ slices with a pool of ngspice sessions")
     parser.add_argument("--out", default="build/charz", help="output folder (default: build/charz)")
@@ -228,13 +247,17 @@ def main(argv=None):
         kinds[job_kind(job.key)] = kinds.get(job_kind(job.key), 0.0) + job.seconds
         cell = job.key[1] if len(job.key) > 1 else "shared"
         by_cell[cell] = by_cell.get(cell, 0.0) + job.seconds
+    roles = {}
+    for job in pool.jobs.values():
+        roles[job_role(job.key)] = roles.get(job_role(job.key), 0.0) + job.seconds
     print("seconds in jobs by kind: " + ", ".join(f"{kind} {total:.0f}" for kind, total in kinds.items()))
+    print("seconds in jobs by role: " + ", ".join(f"{role} {total:.0f}" for role, total in roles.items()))
     print("seconds in jobs by cell: " + ", ".join(f"{cell} {total:.0f}" for cell, total in by_cell.items()))
     # the seeded searches of the table points, and how many had to widen their first window
     finals = [job.result for job in pool.jobs.values() if job.key[0] in CONSTRAINTS and len(job.key) == 4 and "verified" in job.result]
     searches, widened = sum(result["searches"] for result in finals), sum(result["widened"] for result in finals)
     print(f"seeded constraint searches: {searches}, of which {widened} widened their first window")
-    times = {"wall": seconds, "loads": loads, "deck_loads": len(pool.loads), "kinds": kinds, "cells": by_cell,
+    times = {"wall": seconds, "loads": loads, "deck_loads": len(pool.loads), "kinds": kinds, "cells": by_cell, "roles": roles,
              "seeded_searches": searches, "widened": widened}
     (out / "times.json").write_text(json.dumps(times, indent=1) + "\n")
     for path in written:

@@ -80,11 +80,22 @@ def chosen_constraints(screens, name):
     return chosen
 
 
-def seeds(kind, near, screens, screen_points, near_point, point, states):
+def limit_at(result, problem):
+    """A side state's own limit at a point, or the published value where it was only run at that value."""
+    name, rail, datum, previous = problem
+    entries = result["cells"].get(name, {}).get(rail, {})
+    entry = entries.get(side_label(LOGIC[name], datum, previous), {})
+    if "limit" in entry and not entry.get("end"):
+        return entry["limit"]
+    return pick_constraint(entries)[0] if "verified" in entry else None
+
+
+def seeds(kind, near, screens, screen_points, near_point, point, states, before=None, before_point=None):
     """{problem: (seed, spread)} of the side states searched at a point, from their limits at the neighbouring point.
 
-    Each seed is extrapolated along the sum of the PC ramp and the data ramp, by the slope of its side state
-    between the two screening points.
+    Where the row holds a point before the neighbour, the seed is extrapolated along the PC transition by
+    the slope between the two. Otherwise it is extrapolated along the sum of the PC ramp and the data ramp,
+    by the slope of its side state between the two screening points.
     """
     data_ramp = rise_ramp if kind == "setup_rise" else fall_ramp
 
@@ -100,6 +111,13 @@ def seeds(kind, near, screens, screen_points, near_point, point, states):
         base = entry.get("limit", pick_constraint(entries)[0] if "verified" in entry else None)
         if base is None:
             found[problem] = None
+            continue
+
+        earlier = limit_at(before, problem) if before is not None else None
+        if earlier is not None:
+            slope = (base - earlier) / (rise_ramp(near_point[0]) - rise_ramp(before_point[0]))
+            change = slope * (rise_ramp(point[0]) - rise_ramp(near_point[0]))
+            found[problem] = (base + change, 0.5 * abs(change))
             continue
         # a screening point at the end of its window gives no slope, and the first window is then wider
         change = span(*point) - span(*near_point)
