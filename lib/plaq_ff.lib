@@ -112,8 +112,8 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.21364, 1.2424, 5.2506", \
-                  "1.3333, 1.3542, 5.4362", \
+          values ("0.21364, 1.2464, 5.3072", \
+                  "1.3333, 1.3581, 5.5051", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -147,8 +147,8 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.20384, 1.2229, 5.192", \
-                  "1.3333, 1.3333, 5.4062", \
+          values ("0.20384, 1.223, 5.209", \
+                  "1.3333, 1.3333, 5.4069", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -378,8 +378,8 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.21364, 1.2718, 5.3386", \
-                  "1.3333, 1.375, 5.4661", \
+          values ("0.21364, 1.2652, 5.4034", \
+                  "1.3333, 1.3828, 5.5024", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -413,8 +413,8 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.19404, 1.2033, 5.082", \
-                  "1.3333, 1.3333, 5.3164", \
+          values ("0.19404, 1.1996, 5.1113", \
+                  "1.3333, 1.3333, 5.3092", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -448,8 +448,8 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.12546, 0.99749, 4.1948", \
-                  "1.3333, 1.3333, 5.1068", \
+          values ("0.12546, 1.0046, 4.2111", \
+                  "1.3333, 1.3333, 5.149", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -483,8 +483,8 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.20384, 1.2229, 5.1407", \
-                  "1.3333, 1.3333, 4.7773", \
+          values ("0.20384, 1.223, 5.209", \
+                  "1.3333, 1.3333, 4.7969", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -714,8 +714,8 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.066667, 0.9681, 4.1875", \
-                  "1.3333, 1.3333, 3.5195", \
+          values ("0.066667, 0.98073, 4.2021", \
+                  "1.3333, 1.3333, 3.5094", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -749,7 +749,7 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.066667, 0.77214, 3.5275", \
+          values ("0.066667, 0.76979, 3.5368", \
                   "1.3333, 1.3333, 1.3333", \
                   "6.6667, 6.6667, 6.6667");
         }
@@ -784,8 +784,8 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.21364, 1.2816, 5.4706", \
-                  "1.3333, 1.3542, 5.4661", \
+          values ("0.21364, 1.2839, 5.5", \
+                  "1.3333, 1.3581, 5.5", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -819,8 +819,8 @@ library (plaq_ff) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.23324, 1.3208, 5.5806", \
-                  "1.3333, 1.4375, 5.6758", \
+          values ("0.23324, 1.3316, 5.6111", \
+                  "1.3333, 1.4323, 5.7101", \
                   "6.6667, 6.6667, 6.6667");
         }
       }

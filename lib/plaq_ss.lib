@@ -112,8 +112,8 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.33122, 1.8891, 7.795", \
-                  "1.3333, 2.1875, 8.0417", \
+          values ("0.33122, 1.9102, 7.9453", \
+                  "1.3333, 2.1731, 8.1092", \
                   "6.6667, 6.6667, 7.5781");
         }
       }
@@ -147,8 +147,8 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.32142, 1.8695, 7.729", \
-                  "1.3333, 2.1458, 8.0117", \
+          values ("0.32142, 1.8908, 7.8671", \
+                  "1.3333, 2.1691, 8.0217", \
                   "6.6667, 6.6667, 7.4479");
         }
       }
@@ -360,7 +360,7 @@ library (plaq_ss) {
         rise_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0, 0, 0.2583", \
+          values ("0, 0, 0.25946", \
                   "0, 0, 0", \
                   "0, 0, 0");
         }
@@ -378,8 +378,8 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.35081, 1.9381, 7.9343", \
-                  "1.3333, 2.2083, 8.1315", \
+          values ("0.35081, 1.9593, 7.9849", \
+                  "1.3333, 2.2207, 8.1472", \
                   "6.6667, 6.6667, 7.5781");
         }
       }
@@ -395,7 +395,7 @@ library (plaq_ss) {
         rise_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0, 0, 0.2583", \
+          values ("0, 0, 0.25795", \
                   "0, 0, 0", \
                   "0, 0, 0");
         }
@@ -413,8 +413,8 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.32142, 1.8597, 7.619", \
-                  "1.3333, 2.125, 7.9219", \
+          values ("0.32142, 1.857, 7.6771", \
+                  "1.3333, 2.1353, 7.9306", \
                   "6.6667, 6.6667, 7.4479");
         }
       }
@@ -448,8 +448,8 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.27243, 1.6246, 6.5411", \
-                  "1.3333, 1.9375, 7.3529", \
+          values ("0.27243, 1.6232, 6.5414", \
+                  "1.3333, 1.9494, 7.3623", \
                   "6.6667, 6.6667, 7.0573");
         }
       }
@@ -483,8 +483,8 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.34102, 1.9087, 7.839", \
-                  "1.3333, 2.0625, 7.6523", \
+          values ("0.34102, 1.9205, 7.8457", \
+                  "1.3333, 2.0794, 7.6478", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -714,8 +714,8 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.28223, 1.703, 6.9591", \
-                  "1.3333, 1.5625, 6.724", \
+          values ("0.27243, 1.6974, 6.9724", \
+                  "1.3333, 1.5463, 6.6756", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -749,8 +749,8 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.28223, 1.6442, 6.6071", \
-                  "1.3333, 1.3333, 6.3945", \
+          values ("0.28223, 1.6462, 6.6598", \
+                  "1.3333, 1.3333, 6.363", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -766,7 +766,7 @@ library (plaq_ss) {
         rise_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0, 0, 0.31885", \
+          values ("0, 0, 0.31604", \
                   "0, 0, 0", \
                   "0, 0, 0");
         }
@@ -784,8 +784,8 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.35081, 1.9577, 8.0296", \
-                  "1.3333, 2.1458, 8.0417", \
+          values ("0.35081, 1.9687, 8.0235", \
+                  "1.3333, 2.1357, 8.0668", \
                   "6.6667, 6.6667, 7.3177");
         }
       }
@@ -801,7 +801,7 @@ library (plaq_ss) {
         rise_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0, 0, 0.31128", \
+          values ("0, 0, 0.30802", \
                   "0, 0, 0", \
                   "0, 0, 0");
         }
@@ -819,8 +819,8 @@ library (plaq_ss) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.39001, 2.0263, 8.2496", \
-                  "1.3333, 2.2917, 8.401", \
+          values ("0.39001, 2.0513, 8.341", \
+                  "1.3333, 2.305, 8.4215", \
                   "6.6667, 6.6667, 7.8385");
         }
       }

@@ -112,8 +112,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25283, 1.4678, 6.1745", \
-                  "1.3333, 1.6667, 6.3646", \
+          values ("0.25283, 1.4751, 6.2165", \
+                  "1.3333, 1.6837, 6.4144", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -147,8 +147,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25283, 1.4482, 6.1159", \
-                  "1.3333, 1.6667, 6.3346", \
+          values ("0.25283, 1.456, 6.1173", \
+                  "1.3333, 1.6532, 6.4141", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -378,8 +378,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25283, 1.4972, 6.2772", \
-                  "1.3333, 1.6875, 6.4245", \
+          values ("0.25283, 1.4941, 6.316", \
+                  "1.3333, 1.6876, 6.4247", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -413,8 +413,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.23324, 1.4188, 5.9912", \
-                  "1.3333, 1.625, 6.2448", \
+          values ("0.23324, 1.426, 6.0126", \
+                  "1.3333, 1.6214, 6.3094", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -448,8 +448,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.16465, 1.1739, 4.994", \
-                  "1.3333, 1.5208, 5.9154", \
+          values ("0.16465, 1.1856, 5.0181", \
+                  "1.3333, 1.5065, 5.9087", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -483,8 +483,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.25283, 1.4678, 6.1452", \
-                  "1.3333, 1.4792, 5.7956", \
+          values ("0.25283, 1.4751, 6.2165", \
+                  "1.3333, 1.4951, 5.8207", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -714,8 +714,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.066667, 1.2326, 5.2653", \
-                  "1.3333, 1.3333, 4.8971", \
+          values ("0.066667, 1.2268, 5.298", \
+                  "1.3333, 1.3333, 4.9022", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -749,8 +749,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.15485, 1.1543, 4.8987", \
-                  "1.3333, 1.3333, 4.4779", \
+          values ("0.15485, 1.1627, 4.9212", \
+                  "1.3333, 1.3333, 4.4424", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -784,8 +784,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.26263, 1.5266, 6.4238", \
-                  "1.3333, 1.6875, 6.4544", \
+          values ("0.26263, 1.5381, 6.4297", \
+                  "1.3333, 1.6965, 6.4297", \
                   "6.6667, 6.6667, 6.6667");
         }
       }
@@ -819,8 +819,8 @@ library (plaq_tt) {
         fall_constraint (plaq_constraint) {
           index_1 ("0.1, 2, 10");
           index_2 ("0.1, 1, 5");
-          values ("0.28223, 1.5756, 6.5778", \
-                  "1.3333, 1.7917, 6.694", \
+          values ("0.28223, 1.5691, 6.6267", \
+                  "1.3333, 1.7881, 6.7256", \
                   "6.6667, 6.6667, 6.6667");
         }
       }

@@ -22,12 +22,12 @@ module plaq_and2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
     $hold(posedge PC, negedge A, 1.688);
     $setup(posedge A_N, posedge PC, 0.000);
     $hold(posedge PC, posedge A_N, 14.333);
-    $hold(posedge PC, negedge A_N, 1.625);
+    $hold(posedge PC, negedge A_N, 1.621);
     $setup(posedge B, posedge PC, 0.000);
     $hold(posedge PC, posedge B, 14.333);
-    $hold(posedge PC, negedge B, 1.521);
+    $hold(posedge PC, negedge B, 1.506);
     $setup(posedge B_N, posedge PC, 0.000);
     $hold(posedge PC, posedge B_N, 14.333);
-    $hold(posedge PC, negedge B_N, 1.479);
+    $hold(posedge PC, negedge B_N, 1.495);
   endspecify
 endmodule

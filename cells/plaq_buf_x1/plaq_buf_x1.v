@@ -19,9 +19,9 @@ module plaq_buf_x1 (A, A_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
     (PC => Y_N) = (1.821, 0.184, 0.000, 1.821, 0.000, 0.184);
     $setup(posedge A, posedge PC, 0.000);
     $hold(posedge PC, posedge A, 14.333);
-    $hold(posedge PC, negedge A, 1.667);
+    $hold(posedge PC, negedge A, 1.684);
     $setup(posedge A_N, posedge PC, 0.000);
     $hold(posedge PC, posedge A_N, 14.333);
-    $hold(posedge PC, negedge A_N, 1.667);
+    $hold(posedge PC, negedge A_N, 1.653);
   endspecify
 endmodule

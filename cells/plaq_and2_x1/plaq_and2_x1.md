@@ -40,9 +40,9 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | Z to 0 delay, PC to Y / Y_N (ns) | 0.324 / 0.338 | 0.530 / 0.546 | 0.199 / 0.210 | lib/plaq_CORNER.lib |
 | rise transition, Y / Y_N (ns) | 2.025 / 2.043 | 1.798 / 1.833 | 2.354 / 2.369 | lib/plaq_CORNER.lib |
 | fall transition, Y / Y_N (ns) | 0.215 / 0.214 | 0.277 / 0.275 | 0.183 / 0.182 | lib/plaq_CORNER.lib |
-| setup, measured (ns) | -4.01 (A) | -2.15 (A) | -4.64 (B) | build/charz/CORNER.json |
+| setup, measured (ns) | -3.99 (A) | -2.16 (A) | -4.64 (B) | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
-| hold, falling data (ns) | 1.688 (A) | 2.208 (A) | 1.375 (A) | lib/plaq_CORNER.lib |
+| hold, falling data (ns) | 1.688 (A) | 2.221 (A) | 1.383 (A) | lib/plaq_CORNER.lib |
 | hold, rising data (ns) | 14.333 | 14.333 | 14.333 | lib/plaq_CORNER.lib |
 | capacitance, A / A_N, B / B_N (fF) | 0.764 / 0.837, 0.825 / 0.831 | 0.743 / 0.791, 0.800 / 0.805 | 0.782 / 0.862, 0.844 / 0.848 | lib/plaq_CORNER.lib |
 | capacitance, PC (fF) | 5.868 | 5.941 | 5.839 | lib/plaq_CORNER.lib |

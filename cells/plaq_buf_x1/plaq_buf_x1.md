@@ -38,9 +38,9 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | Z to 0 delay, PC to Y / Y_N (ns) | 0.184 / 0.184 | 0.354 / 0.353 | 0.076 / 0.075 | lib/plaq_CORNER.lib |
 | rise transition, Y / Y_N (ns) | 2.057 / 2.056 | 1.823 / 1.822 | 2.381 / 2.380 | lib/plaq_CORNER.lib |
 | fall transition, Y / Y_N (ns) | 0.165 / 0.165 | 0.200 / 0.200 | 0.146 / 0.146 | lib/plaq_CORNER.lib |
-| setup, measured (ns) | -4.67 | -3.84 | -5.14 | build/charz/CORNER.json |
+| setup, measured (ns) | -4.62 | -3.83 | -5.10 | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
-| hold, falling data (ns) | 1.667 | 2.188 (A) | 1.354 (A) | lib/plaq_CORNER.lib |
+| hold, falling data (ns) | 1.684 (A) | 2.173 (A) | 1.358 (A) | lib/plaq_CORNER.lib |
 | hold, rising data (ns) | 14.333 | 14.333 | 14.333 | lib/plaq_CORNER.lib |
 | capacitance, A / A_N (fF) | 0.811 / 0.814 | 0.784 / 0.786 | 0.827 / 0.830 | lib/plaq_CORNER.lib |
 | capacitance, PC (fF) | 4.736 | 4.666 | 4.795 | lib/plaq_CORNER.lib |

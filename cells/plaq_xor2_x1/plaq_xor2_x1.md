@@ -40,9 +40,9 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | Z to 0 delay, PC to Y / Y_N (ns) | 0.342 / 0.342 | 0.551 / 0.551 | 0.212 / 0.212 | lib/plaq_CORNER.lib |
 | rise transition, Y / Y_N (ns) | 2.222 / 2.229 | 2.038 / 2.047 | 2.512 / 2.518 | lib/plaq_CORNER.lib |
 | fall transition, Y / Y_N (ns) | 0.208 / 0.208 | 0.259 / 0.258 | 0.177 / 0.177 | lib/plaq_CORNER.lib |
-| setup, measured (ns) | -3.98 (B) | -2.08 (B) | -4.64 (A) | build/charz/CORNER.json |
+| setup, measured (ns) | -3.96 (B) | -2.09 (B) | -4.62 (A) | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
-| hold, falling data (ns) | 1.792 (B_N) | 2.292 (B_N) | 1.438 (B_N) | lib/plaq_CORNER.lib |
+| hold, falling data (ns) | 1.788 (B_N) | 2.305 (B_N) | 1.432 (B_N) | lib/plaq_CORNER.lib |
 | hold, rising data (ns) | 14.333 | 14.333 | 14.333 | lib/plaq_CORNER.lib |
 | capacitance, A / A_N, B / B_N (fF) | 0.957 / 0.959, 1.980 / 2.002 | 0.932 / 0.934, 1.906 / 1.946 | 0.979 / 0.981, 2.055 / 2.064 | lib/plaq_CORNER.lib |
 | capacitance, PC (fF) | 5.889 | 6.126 | 5.642 | lib/plaq_CORNER.lib |
