@@ -1,6 +1,6 @@
 # Four-phase chain bench
 
-Made by `python -m plaq.chain --corner tt ss --report reports/four_phase_chain.md` on commit 394a922 with uncommitted changes in the tree, with seed 1 and 32 cycles, in 4 s of wall time.
+Made by `python -m plaq.chain --corner tt ss --report reports/four_phase_chain.md` on commit 2fa88a7 with uncommitted changes in the tree, with seed 1 and 32 cycles, in 6 s of wall time.
 
 Four slices on the four phases are simulated twice from the same stimulus, once as their Verilog models (cells/CELL/CELL.v) in iverilog and once as the extracted netlists (build/extracted/CELL.spice) in ngspice. The datum that each stage holds is read in the middle of its hold quarter in every cycle, and both simulations must give the function of the inputs there.
 
@@ -19,8 +19,8 @@ ngspice runs the generated deck build/chain/chain.sp on one thread. A hold gives
 
 | corner | holds judged | disagreements | ngspice (s) | iverilog (s) | ngspice run |
 |---|---|---|---|---|---|
-| tt | 128 | 0 | 4.4 | 0.0 | build/chain/runs/chain_tt_tt_c0bsngsl |
-| ss | 128 | 0 | 4.2 | 0.0 | build/chain/runs/chain_ss_ss_qm8gsoz9 |
+| tt | 128 | 0 | 5.1 | 0.0 | build/chain/runs/chain_tt_tt_rafj_i9k |
+| ss | 128 | 0 | 5.6 | 0.0 | build/chain/runs/chain_ss_ss_6zgo05r1 |
 
 The expected data exercise every stage as follows.
 
@@ -39,8 +39,8 @@ In a second run the datum on a reaches its 50% point 2 ns after the PC midpoint 
 
 | corner | setup, PC transition 0.1 ns (ns) | setup, PC transition 2 ns (ns) | setup, PC transition 10 ns (ns) | limit taken (ns) | arrival after the midpoint (ns) | ngspice run |
 |---|---|---|---|---|---|---|
-| tt | -3.11 | -4.67 | -14.62 | -4.67 at 2 ns | 2 | build/chain/runs/chain_late_tt_tt_z4w8lvx7 |
-| ss | -2.27 | -3.84 | -13.83 | -3.84 at 2 ns | 2 | build/chain/runs/chain_late_ss_ss_yjuooan2 |
+| tt | -3.10 | -4.62 | -14.57 | -4.62 at 2 ns | 2 | build/chain/runs/chain_late_tt_tt_30xbc0t8 |
+| ss | -2.26 | -3.83 | -13.72 | -3.83 at 2 ns | 2 | build/chain/runs/chain_late_ss_ss_fohqsfsk |
 
 At tt the transistors differ from the expected data at 0 holds and the models at 16 holds (? is undecided).
 
