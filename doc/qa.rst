@@ -32,11 +32,83 @@ The verdict is written as JSON (by default build/qa/COMMAND.json).
    * - error
      - the reason, when the verdict is error
 
+Hierarchy
+---------
+
+A slice may hold child cells at any depth, each placed in any of the eight orientations.
+The tiler and every QA command read drawn shapes and pin shapes through the whole hierarchy, each in its placement, and merge them, so a shape drawn in overlapping pieces or spread over several cells is judged as one shape.
+The ports of a slice are the labels of its top cell, and its outline is the prBoundary of its top cell, since signoff reads every port label from the top cell.
+A label in a child cell names no port, so where its text labels no port of the top cell, plaq-grid and plaq-pins report it (``grid.port`` and ``pins.port``) with the child cell that holds it.
+
+A library cell placed in a slice or an array is judged as a placed cell.
+Its labels and pin shapes are the pins of that cell, never ports or pins of the parent, and they are not findings, but its drawn shapes count for the tracks, spacings and wells of the parent.
+A library cell is a row cell of the library (``plaq.cells``) or a cell of one of the kit's libraries, that is a cell named LIBRARY__NAME that the kit's ``libs.ref/*/lef/LIBRARY.lef`` defines as a macro (such as sky130_fd_sc_hd__nand2_2).
+The verdicts of plaq-grid and plaq-pins list the ports read from each top cell under ``counts.ports``.
+
+The cases in ``tests/cases/*/hierarchy.toml`` are copies of the built slices that tests/test_hierarchy.py makes at test time from build/gds.
+In every case each row cell moves all its drawn shapes into a child cell named body and keeps its labels and prBoundary on top.
+Where a case passes, each command judges its default cells.
+Where it fails, the child of one slice is changed and the command judges that slice, except that plaq-wells judges its own arrays, each of which holds plaq_tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - commands
+     - exit code and finding
+   * - the child placed upright
+     - all five
+     - 0
+   * - the child mirrored (m90), drawn so that the slice is unchanged
+     - all five
+     - 0
+   * - a child in a child, placed m0 and r180
+     - plaq-grid, plaq-pins, plaq-wells
+     - 0
+   * - every shape of li1, li1 pin, met1 or met1 pin in the child cut into two pieces that overlap by 10 nm
+     - all five
+     - 0
+   * - the label A of plaq_buf_x1 moved into its child
+     - plaq-grid, plaq-pins
+     - 1, ``grid.port`` or ``pins.port`` naming A and body
+   * - the VGND strap of plaq_buf_x1 moved 5 nm to the right in the child
+     - plaq-grid
+     - 1, ``grid.li1`` at x = 465 nm
+   * - the PC stub of plaq_buf_x1 cut at 4985 nm in the child
+     - plaq-pins
+     - 1, ``pins.pc_stub`` on track pc3
+   * - the licon of plaq_tap's N-tap removed from the child
+     - plaq-wells
+     - 1, ``nwell.4`` and ``LU.3``
+   * - the li1 of plaq_buf_x1 nearest its left edge drawn on to 20 nm past it
+     - plaq-abutment
+     - 1, ``outline``
+   * - met1 added on the Y latch strap of plaq_and2_x1 in the child, sized from two extractions to put Y/Y_N 0.25 points past the limit
+     - plaq-balance
+     - 1, ``balance`` with Y the larger
+   * - the label Y of plaq_and2_x1 moved into its child
+     - plaq-balance
+     - 2, an unlabelled net couples to the band
+
+plaq-balance judges the copies from netlists that ``signoff extract`` writes for them, except in the last case, which signoff refuses because the port label is not in the top cell.
+
+The kit's sky130_fd_sc_hd__macro_sparecell is read in place from the kit's library GDS:
+
+.. code-block:: text
+
+   plaq-grid $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds --cell sky130_fd_sc_hd__macro_sparecell
+   plaq-pins sky130_fd_sc_hd__macro_sparecell --layout $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+
+The ports that both read are its top-level pins VGND, VNB, VPB, VPWR and LO, and the labels A, B, Y and HI of its placed kit cells are neither ports nor findings.
+The test expects findings from both commands, but both stop with exit 2, because the kit's cells carry their outline on layer 236/0 and have no prBoundary (235/4).
+The case is a listed miss (plan:qa:hd_sparecell in signoff/pending).
+
 Arrays
 ------
 
 ``plaq.tiler`` abuts slices in rows in any order and mirror and stacks the rows, each row above the last and flipped about the rail they share, as the kit's rows are.
 It draws the phase band as four met2 stripes a row at the rule table's band centres (measured from the top edge in a flipped row) and drops one 0.15 um via1 from each slice's PC stub onto the stripe of the phase given to that slice.
+The PC stub is the merged met1 pin shape under the PC label of the slice's top cell, at the centre x of that shape.
 ``plaq-tile`` writes such an array as GDS, and the arrays that plaq-abutment builds pass signoff's DRC (``signoff run signoff/arrays.toml --only drc``).
 
 plaq-grid
@@ -48,9 +120,10 @@ It reads the layout in integer nanometres (database unit 1 nm) and compares ever
 .. code-block:: text
 
    plaq-grid build/gds/*.gds
-   plaq-grid --cells LIST [--table TABLE] [--out build/qa/plaq-grid.json]
+   plaq-grid --cells LIST [--cell NAME] [--table TABLE] [--out build/qa/plaq-grid.json]
 
 ``--cells`` names a text file with one GDS path a line, relative to the current folder.
+``--cell`` judges the cell NAME of each GDS in place of its one top cell, so that a cell can be read from a library's GDS.
 Blank lines and lines starting with ``#`` are skipped.
 
 Outline
@@ -119,6 +192,7 @@ rule                          finding
 ``grid.outline``              a prBoundary that breaks the outline rule, or more than one
 ``grid.pin``                  a signal pin shape covers no crossing of the pin rows
 ``grid.pin_label``            a pin shape with no label or with two
+``grid.port``                 a label in a child cell whose text labels no port of the top cell
 ``grid.li1``                  a li1 wire off its tracks
 ``grid.met1``                 a met1 wire off its tracks
 ``grid.met2``                 a met2 wire off its tracks
@@ -248,9 +322,10 @@ All geometry is judged in the slice's own frame in integer nanometres.
 
 .. code-block:: text
 
-   plaq-pins [CELL ...] [--gds build/gds] [--table TABLE] [--out build/qa/plaq-pins.json]
+   plaq-pins [CELL ...] [--gds build/gds] [--layout GDS] [--table TABLE] [--out build/qa/plaq-pins.json]
 
 The cells default to plaq_buf_x1, plaq_and2_x1, plaq_xor2_x1, plaq_rombit0 and plaq_rombit1, the row cells with signal pins.
+``--layout`` reads the named cells from one GDS, such as a library's, in place of their CELL.gds, and the neighbours still come from ``--gds``.
 
 Access points
 ~~~~~~~~~~~~~
@@ -292,10 +367,12 @@ The best point has the most ways out, then the widest pad clearance, then the lo
 code  meaning
 ====  ==============================================================================================
 0     every signal pin has an access point in every context, and every PC stub holds a via on every track
-1     at least one pin without one, or a PC stub that misses a track
-2     the check could not run: a GDS that is missing, unreadable or without the cell, a missing met1
-      layer, a li1 label with no pin shape under it, a tiler error, a deck rule that cannot be read,
-      or a rule table that cannot be read (an unparsed line, a kit that is not installed)
+1     at least one pin without one, a PC stub that misses a track, or a label that lies only in a
+      child cell (``pins.port``)
+2     the check could not run: a GDS that is missing, unreadable or without the cell, a slice with no
+      prBoundary of the slice height from (0, 0), a missing met1 layer, a li1 label with no pin shape
+      under it, a tiler error, a deck rule that cannot be read, or a rule table that cannot be read
+      (an unparsed line, a kit that is not installed)
 ====  ==============================================================================================
 
 The slices plaq_buf_x1 and plaq_and2_x1 as drawn before the routed block (design review row 28) fail on A, A_N, Y and Y_N, and the test builds them from their own generators at that commit.
@@ -394,7 +471,8 @@ The capacitance of a net is the sum of every capacitor on it in the netlist that
 A capacitor between the two nets of a pair counts on both sides.
 Device junction and gate capacitance are not in the netlist's capacitors and not in the figure.
 
-The band is not in the extracted slice, so its coupling is added from the net's shapes, which are found by connecting poly, diffusion outside the gates, tap, licon1, li1, mcon, met1 and via in the GDS and naming each net by its li1 and met1 labels.
+The band is not in the extracted slice, so its coupling is added from the net's shapes, which are found by connecting poly, diffusion outside the gates, tap, licon1, li1, mcon, met1 and via in the GDS and naming each net by the li1 and met1 labels of the top cell.
+The shapes are connected on the flattened slice, so a net drawn wholly inside a child cell is a net of the slice, and without a label of its own it is an unlabelled net.
 The rails are the rule table's band stripes, run on 2 um past both side edges as they do in a row.
 For each of met1, li1, poly and diffusion, the part of the net that no layer between it and met2 covers (met1 shields li1, li1 and met1 shield poly, and poly, li1 and met1 shield diffusion) adds:
 

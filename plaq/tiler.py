@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import rules as rule_table
+from .hierarchy import placed_cells, shapes
 from .tech import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,9 +43,10 @@ class Array:
     and VGND with the row above, as the kit's rows do.
     """
 
-    def __init__(self, name, rows, gds=GDS, table=None, band=True):
+    def __init__(self, name, rows, gds=GDS, table=None, band=True, sources=None):
         self.name = name
         self.rules = rule_table.load(table)
+        self.sources = dict(sources or {})
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cells = {}
@@ -62,7 +64,7 @@ class Array:
     def _cell(self, name, folder):
         if name in self.cells:
             return self.cells[name]
-        path = folder / f"{name}.gds"
+        path = Path(self.sources.get(name, folder / f"{name}.gds"))
         if not path.is_file():
             raise TilerError(f"{path} does not exist")
         source = db.Layout()
@@ -75,14 +77,20 @@ class Array:
             raise TilerError(f"{path} has no cell {name}")
         target = self.layout.create_cell(name)
         target.copy_tree(found)
-        box = found.bbox_per_layer(source.find_layer(*LAYERS[("prBoundary", "boundary")]))
+        # the slice's own prBoundary; a library cell placed in it has one of its own
+        boundary = source.find_layer(*LAYERS[("prBoundary", "boundary")])
+        box = db.Region(found.shapes(boundary)).bbox() if boundary is not None else db.Box()
         if box.empty() or box.left != 0 or box.bottom != 0:
             raise TilerError(f"{name} has no prBoundary with its origin at (0, 0)")
         self.cells[name] = (target, box.width(), self._stub(source, found, name))
         return self.cells[name]
 
     def _stub(self, source, cell, name):
-        """The centre x of the cell's PC stub, or None if it has no PC pin."""
+        """The centre x of the cell's PC stub, or None if it has no PC pin.
+
+        The label is read from the slice's top cell and the pin shapes through its child cells, leaving out
+        the pins of library cells placed in it.
+        """
         pins = source.find_layer(*LAYERS[("met1", "pin")])
         labels = source.find_layer(*LAYERS[("met1", "label")])
         if pins is None or labels is None:
@@ -90,7 +98,8 @@ class Array:
         texts = [shape.text for shape in cell.shapes(labels).each() if shape.is_text() and shape.text.string == "PC"]
         if not texts:
             return None
-        boxes = [shape.bbox() for shape in cell.shapes(pins).each() if shape.bbox().contains(texts[0].position())]
+        own = db.Region(shapes(source, cell, pins, placed_cells(source, cell, self.rules.kit))).merged()
+        boxes = [polygon.bbox() for polygon in own.each() if polygon.inside(texts[0].position())]
         if len(boxes) != 1:
             raise TilerError(f"{name}: the PC label lies on {len(boxes)} met1 pin shapes")
         return boxes[0].center().x

@@ -13,7 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sta"
 READING = {"0Z": "cell_rise", "1Z": "cell_fall"}
 
-needs_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not on PATH")
+
+@pytest.fixture
+def opensta():
+    # a missing OpenSTA is a failure, never a skip
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) is not on PATH, so this test cannot run")
+
+
+needs_sta = pytest.mark.usefixtures("opensta")
 
 
 def path(kind, slack):

@@ -176,22 +176,24 @@ class Nets:
     STACK = ("poly", "diff", "tap", "licon1", "li1", "mcon", "met1", "via", "met2")
 
     def __init__(self, layout, cell):
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        # a flat extraction, so that a net drawn wholly inside a child cell is a net of the slice; the labels
+        # come from the top cell alone, since those in placed cells name the placed cells' own pins
+        self.l2n = db.LayoutToNetlist(cell.name, layout.dbu)
         made = {}
         for name in self.STACK:
             index = _layer(layout, name)
-            made[name] = self.l2n.make_layer(index, name) if index is not None else self.l2n.make_layer(name)
+            made[name] = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+            self.l2n.register(made[name], name)
         gate = made["diff"] & made["poly"]
         made["sd"] = made["diff"] - made["poly"]
         self.l2n.register(made["sd"], "sd")
         self.l2n.register(gate, "gate")
-        texts = []
         for name in ("li1", "met1"):
             index = _layer(layout, name, "label")
             if index is not None:
-                text = self.l2n.make_text_layer(index, f"{name}_label")
+                text = db.Texts(cell.shapes(index))
+                self.l2n.register(text, f"{name}_label")
                 self.l2n.connect(made[name], text)
-                texts.append(text)
         for name in ("poly", "sd", "tap", "licon1", "li1", "mcon", "met1", "via", "met2"):
             self.l2n.connect(made[name])
         for lower, upper in (("poly", "licon1"), ("sd", "licon1"), ("tap", "licon1"), ("licon1", "li1"),

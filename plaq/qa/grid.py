@@ -5,8 +5,9 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import tech as kit
+from ..hierarchy import top_labels
 from ..tech import LAYERS
-from .verdict import CannotRun, load_rules, print_table, read_gds, region, run, top_cell
+from .verdict import CannotRun, load_rules, pin_region, print_table, read_gds, read_ports, region, run, top_cell
 
 CHECK = "plaq-grid"
 RAILS = ("VGND", "VPWR")
@@ -21,35 +22,14 @@ PAD_LENGTH = 2 * kit.CONTACT
 
 # layout access
 
-def labels(layout, cell, layer):
-    number, datatype = LAYERS[(layer, "label")]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return []
-    found = []
-    shapes = cell.begin_shapes_rec(index)
-    while not shapes.at_end():
-        shape = shapes.shape()
-        if shape.is_text():
-            text = shape.text.transformed(shapes.trans())
-            found.append((text.string, text.x, text.y))
-        shapes.next()
-    return found
-
-
 def boundaries(layout, cell):
+    # the top cell's own prBoundary, since that of a placed cell outlines the placed cell
     number, datatype = LAYERS[("prBoundary", "boundary")]
     index = layout.find_layer(number, datatype)
     if index is None:
         return []
-    found = []
-    shapes = cell.begin_shapes_rec(index)
-    while not shapes.at_end():
-        shape = shapes.shape()
-        if shape.is_box() or shape.is_polygon() or shape.is_path():
-            found.append(shape.polygon.transformed(shapes.trans()))
-        shapes.next()
-    return found
+    shapes = cell.shapes(index).each()
+    return [shape.polygon for shape in shapes if shape.is_box() or shape.is_polygon() or shape.is_path()]
 
 
 def has_layer(layout, cell, name, purpose):
@@ -204,10 +184,10 @@ def judge_outline(verdict, layout, cell, rules):
     return box
 
 
-def pin_shapes(verdict, layout, cell, layer):
+def pin_shapes(verdict, layout, cell, layer, kit):
     """Merged pin shapes of a layer, each with the label it carries."""
-    shapes = region(layout, cell, layer, "pin", required=False)
-    texts = labels(layout, cell, layer)
+    shapes = pin_region(layout, cell, layer, kit)
+    texts = top_labels(layout, cell, layer)
     named = []
     for polygon in shapes.each():
         names = sorted({text for text, x, y in texts if polygon.inside(db.Point(x, y))})
@@ -283,10 +263,11 @@ def judge_wires(verdict, layout, cell, layer, routing, tracks, skipped):
     return judged
 
 
-def judge_cell(verdict, path, rules):
+def judge_cell(verdict, path, rules, name=None):
     layout = read_gds(path)
-    cell = top_cell(layout, path)
+    cell = top_cell(layout, path, name)
     before = len(verdict.findings)
+    read_ports(verdict, "grid.port", layout, cell, rules.kit)
     outline = judge_outline(verdict, layout, cell, rules)
 
     skipped = {"pads": 0, "squares": 0}
@@ -300,19 +281,19 @@ def judge_cell(verdict, path, rules):
 
     if has_li1:
         li1 = region(layout, cell, "li1")
-        named = pin_shapes(verdict, layout, cell, "li1")
+        named = pin_shapes(verdict, layout, cell, "li1", rules.kit)
         pins = judge_pins(verdict, cell, rules, outline, named)
-        pinned = db.Region()
+        pinned = pin_region(layout, cell, "li1", rules.kit, placed=True)
         for _, polygon in named:
             pinned.insert(polygon)
         wires += judge_wires(verdict, layout, cell, "li1", li1 - pinned, tracks, skipped)
     else:
         verdict.notes.append(f"{cell.name} holds no li1, so only its outline and metal were judged")
 
-    # rails and the PC stub leave the metal before it is judged
-    fixed = db.Region()
-    for name, polygon in pin_shapes(verdict, layout, cell, "met1"):
-        if name in RAILS + (STUB,):
+    # rails, the PC stub and the pins of placed library cells leave the metal before it is judged
+    fixed = pin_region(layout, cell, "met1", rules.kit, placed=True)
+    for label, polygon in pin_shapes(verdict, layout, cell, "met1", rules.kit):
+        if label in RAILS + (STUB,):
             fixed.insert(polygon)
     for layer in ("met1", "met2"):
         routing = region(layout, cell, layer, required=False)
@@ -376,6 +357,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=CHECK, description="judge slices against the track grid of the rule table")
     parser.add_argument("gds", nargs="*", help="GDS files, each judged by its top cell")
     parser.add_argument("--cells", help="text file with one GDS path a line")
+    parser.add_argument("--cell", help="judge this cell of each GDS instead of its one top cell")
     parser.add_argument("--table", help="the slice rule table (default: rules/plaq_slice.toml)")
     parser.add_argument("--out", help="verdict JSON (default: build/qa/plaq-grid.json)")
     options = parser.parse_args(argv)
@@ -385,7 +367,7 @@ def main(argv=None):
         verdict.target = paths
         rules = load_rules(options.table)
         verdict.rules = rules_text(rules)
-        rows = [judge_cell(verdict, path, rules) for path in paths]
+        rows = [judge_cell(verdict, path, rules, options.cell) for path in paths]
         verdict.notes += [
             "rails (met1 pin shapes labelled VGND or VPWR) and the PC stub (met1 pin shape labelled PC) "
             "are not judged by centre line, nor are the well labels",
@@ -393,6 +375,8 @@ def main(argv=None):
             f"contact pads (at most {PAD_LENGTH} nm long, holding a licon1, mcon or via) and squares are not "
             "wires, so their centres are not judged; the diffusion strips' li1 falls under these",
             "maximal rectangles that only span the overlap of two others are not judged",
+            "shapes and pin shapes are read through every child cell; port labels and the prBoundary come from "
+            "the top cell, and the pins of library cells placed in it are theirs, not judged as its pins",
         ]
         print_table(rows, ["cell", "pins", "wires", "findings"])
         if verdict.findings:

@@ -9,10 +9,11 @@ import klayout.db as db
 from .. import rules as rule_table
 from .. import tech as kit
 from ..cells import DESCRIPTIONS, LIBRARY, MODELLED
+from ..hierarchy import top_labels
 from ..tech import LAYERS
 from ..tiler import Array, Place, TilerError
-from .grid import labels
-from .verdict import ROOT, CannotRun, kit_deck, load_rules, print_table, read_slice, region, run
+from .verdict import (ROOT, CannotRun, kit_deck, load_rules, pin_region, print_table, read_gds, read_ports,
+                      read_slice, region, run, slice_outline, top_cell)
 
 CHECK = "plaq-pins"
 CELLS = MODELLED
@@ -153,11 +154,11 @@ def neighbour_row(cell, mirror, neighbours, clocked):
     return row
 
 
-def contexts(cell, gds, table, neighbours, clocked, margin):
+def contexts(cell, gds, table, neighbours, clocked, margin, sources=None):
     """The four contexts of a slice, each the union over every neighbour symbol on both sides."""
     rows = [neighbour_row(cell, mirror, neighbours, clocked) for mirror, _ in CONTEXTS]
     try:
-        array = Array(f"plaq_pins_{cell}", rows, gds=gds, table=table)
+        array = Array(f"plaq_pins_{cell}", rows, gds=gds, table=table, sources=sources)
     except (TilerError, rule_table.RuleError, ValueError) as error:
         raise CannotRun(f"tiler: {error}") from None
 
@@ -282,10 +283,10 @@ class Access:
 
 # pins
 
-def signal_pins(layout, cell, path):
-    shapes = region(layout, cell, "li1", "pin", required=False)
+def signal_pins(layout, cell, path, kit):
+    shapes = pin_region(layout, cell, "li1", kit)
     named = {}
-    for text, x, y in labels(layout, cell, "li1"):
+    for text, x, y in top_labels(layout, cell, "li1"):
         if text in NOT_SIGNAL:
             continue
         under = [polygon for polygon in shapes.each() if polygon.inside(db.Point(x, y))]
@@ -313,16 +314,16 @@ def crossings(rules, width, shape):
     return found
 
 
-def pc_stub(layout, cell, path):
+def pc_stub(layout, cell, path, kit):
     """The merged met1 under the PC label, and the centre x of its pin shape, where the tiler drops the via."""
-    found = [(x, y) for text, x, y in labels(layout, cell, "met1") if text == "PC"]
+    found = [(x, y) for text, x, y in top_labels(layout, cell, "met1") if text == "PC"]
     if not found:
         return None, None
     if len(found) > 1:
         raise CannotRun(f"{path}: {len(found)} met1 labels PC, not one")
     point = db.Point(*found[0])
     metal = [polygon for polygon in region(layout, cell, "met1").each() if polygon.inside(point)]
-    pins = [polygon for polygon in region(layout, cell, "met1", "pin", required=False).each() if polygon.inside(point)]
+    pins = [polygon for polygon in pin_region(layout, cell, "met1", kit).each() if polygon.inside(point)]
     if not metal or len(pins) != 1:
         raise CannotRun(f"{path}: the PC label at {tuple(found[0])} nm lies on {len(pins)} met1 pin shapes and "
                         f"{len(metal)} met1 shapes, not one of each")
@@ -331,7 +332,7 @@ def pc_stub(layout, cell, path):
 
 def judge_stub(verdict, name, layout, cell, path, outline, rules, limits):
     """The PC stub must hold the met1 pad of a via1 on every band track, so that any phase can be strapped."""
-    metal, x = pc_stub(layout, cell, path)
+    metal, x = pc_stub(layout, cell, path, rules.kit)
     needs = name in DESCRIPTIONS and "PC" in DESCRIPTIONS[name].ports
     if metal is None:
         if needs:
@@ -352,10 +353,18 @@ def judge_stub(verdict, name, layout, cell, path, outline, rules, limits):
 
 
 def judge_cell(verdict, name, options, rules, limits, neighbours, clocked):
-    path = Path(options.gds) / f"{name}.gds"
-    layout, cell, outline = read_slice(path, name, rules)
+    path = Path(options.layout) if options.layout else Path(options.gds) / f"{name}.gds"
+    layout = read_gds(path)
+    cell = top_cell(layout, path, name)
+    read_ports(verdict, "pins.port", layout, cell, rules.kit)
+    region(layout, cell, "met1")
+    outline = slice_outline(layout, cell, path, rules)
+    if any(text == "PC" for text, _, _ in top_labels(layout, cell, "met1")):
+        clocked.add(name)
+    else:
+        clocked.discard(name)
     judge_stub(verdict, name, layout, cell, path, outline, rules, limits)
-    pins = signal_pins(layout, cell, path)
+    pins = signal_pins(layout, cell, path, rules.kit)
     if not pins:
         verdict.notes.append(f"{name} has no signal pin")
         return {}, []
@@ -363,7 +372,8 @@ def judge_cell(verdict, name, options, rules, limits, neighbours, clocked):
     margin = limits.met1_space + 2 * max(max(pad) for pad in MCON_PADS + limits.via_met1_pads)
     first, last = rules.pin_rows
     judged = {pin: {} for pin in pins}
-    for context in contexts(name, options.gds, options.table, neighbours, clocked, margin):
+    sources = {name: path} if options.layout else None
+    for context in contexts(name, options.gds, options.table, neighbours, clocked, margin, sources):
         access = Access(rules, limits, context)
         for pin, shape in pins.items():
             judged[pin][context.name] = [access.judge(Point(pin, x, y, i, j))
@@ -454,9 +464,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=CHECK, description="judge the access to every signal pin of slices placed in a row")
     parser.add_argument("cells", nargs="*", help="slices to judge (default: the row cells with signal pins)")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"), help="folder of CELL.gds")
+    parser.add_argument("--layout", help="one GDS that holds the slices to judge, read in place of their CELL.gds; "
+                                         "the neighbours still come from --gds")
     parser.add_argument("--table", help="the slice rule table (default: rules/plaq_slice.toml)")
     parser.add_argument("--out", default=str(ROOT / "build" / "qa" / f"{CHECK}.json"), help="JSON verdict")
     options = parser.parse_args(argv)
+    if options.layout and not options.cells:
+        parser.error("--layout needs the cells to judge")
 
     def judge(verdict):
         rules = load_rules(options.table)
@@ -465,15 +479,17 @@ def main(argv=None):
         cells = list(dict.fromkeys(options.cells or CELLS))
 
         # every row cell of the library, in both mirrors, stands on either side
-        names = list(dict.fromkeys(LIBRARY + cells))
         clocked = set()
-        for name in names:
+        for name in LIBRARY if options.layout else list(dict.fromkeys(LIBRARY + cells)):
             path = Path(options.gds) / f"{name}.gds"
             layout, cell, _ = read_slice(path, name, rules)
-            if any(text == "PC" for text, _, _ in labels(layout, cell, "met1")):
+            if any(text == "PC" for text, _, _ in top_labels(layout, cell, "met1")):
                 clocked.add(name)
         neighbours = [(name, mirror) for name in LIBRARY for mirror in (False, True)]
-        verdict.target = [Path(options.gds) / f"{name}.gds" for name in cells]
+        if options.layout:
+            verdict.target = [Path(options.layout)]
+        else:
+            verdict.target = [Path(options.gds) / f"{name}.gds" for name in cells]
 
         rows, access = [], {}
         for name in cells:
@@ -492,6 +508,8 @@ def main(argv=None):
             "a met1 path is searched for the centre of a wire of minimum width on obstructions grown by a square, "
             "which is never looser than the deck's Euclidean spacing; pads are judged with the Euclidean distance",
             "a via1 is judged stacked on the mcon, with its met1 and met2 pads in either turn",
+            "pin shapes are read through every child cell but the library cells placed in the slice, and port "
+            "labels from the top cell alone",
         ]
         print_table(rows, ["cell", "pin", "crossings", "access points", "best (nm)"])
         if verdict.findings:

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import rules as rule_table
+from ..hierarchy import placed_cells, ports, shapes, stray_labels
 from ..tech import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -134,25 +135,57 @@ def read_slice(path, name, rules):
     layout = read_gds(path)
     cell = top_cell(layout, path, name)
     region(layout, cell, "met1")
+    return layout, cell, slice_outline(layout, cell, path, rules)
+
+
+def slice_outline(layout, cell, path, rules):
+    # the outline is the top cell's own prBoundary; a placed cell's prBoundary outlines that cell alone
     index = layout.find_layer(*LAYERS[("prBoundary", "boundary")])
-    outline = cell.bbox_per_layer(index) if index is not None else db.Box()
+    outline = db.Region(cell.shapes(index)).bbox() if index is not None else db.Box()
     if outline.empty() or outline.left != 0 or outline.bottom != 0 or outline.height() != rules.height:
-        raise CannotRun(f"{path}: {name} has no prBoundary of the slice height with its origin at (0, 0)")
-    return layout, cell, outline
+        raise CannotRun(f"{path}: {cell.name} has no prBoundary of the slice height with its origin at (0, 0)")
+    return outline
 
 
-def region(layout, cell, name, purpose="drawing", required=True):
-    """The merged shapes of a kit layer in the cell and everything below it, in nm."""
+def region(layout, cell, name, purpose="drawing", required=True, skip=(), only=None):
+    """The merged shapes of a kit layer in the cell and everything below it, in nm.
+
+    `skip` and `only` leave out the subtrees of some cells or keep nothing else, as in plaq.hierarchy.shapes.
+    """
     number, datatype = LAYERS[(name, purpose)]
     index = layout.find_layer(number, datatype)
     if index is None:
         if required:
             raise CannotRun(f"layer {name} ({number}/{datatype}) is missing from {cell.name}")
         return db.Region()
-    found = db.Region(cell.begin_shapes_rec(index))
+    if only is not None and not only:
+        found = db.Region()
+    else:
+        found = db.Region(shapes(layout, cell, index, skip, only))
     if required and found.is_empty():
         raise CannotRun(f"layer {name} ({number}/{datatype}) holds no shape in {cell.name}")
     return found.merged()
+
+
+def pin_region(layout, cell, name, kit, placed=False):
+    """The merged pin shapes of a layer that belong to the cell, read through every child cell but the library
+    cells placed in it. With `placed`, the pin shapes of those placed cells instead."""
+    inside = placed_cells(layout, cell, kit)
+    if placed:
+        return region(layout, cell, name, "pin", required=False, only=inside)
+    return region(layout, cell, name, "pin", required=False, skip=inside)
+
+
+def read_ports(verdict, rule, layout, cell, kit):
+    """The port names of a cell, read from its top cell alone, and a finding for each label that lies only in a
+    child cell other than a placed library cell."""
+    names = ports(layout, cell)
+    verdict.counts.setdefault("ports", {})[cell.name] = names
+    for text, layer, child, x, y in stray_labels(layout, cell, kit):
+        verdict.find(rule, cell.name, layer, (x, y, x, y),
+                     f"{layer} label {text} lies only in child cell {child}, so it names no port of {cell.name}; "
+                     "port labels are read from the top cell")
+    return names
 
 
 def run(check, judge, out=None):

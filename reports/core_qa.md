@@ -1,13 +1,13 @@
 # Core QA
 
-Made by `python -m plaq.qa.core_report` on commit 395a61c with uncommitted changes in the tree, on the library that `make library` built into build/gds. Each command ran once, with the wall time of its whole process.
+Made by `python -m plaq.qa.core_report` on commit 05bc12c with uncommitted changes in the tree, on the library that `make library` built into build/gds. Each command ran once, with the wall time of its whole process.
 
 | command | judged | verdict | findings | counts | wall time (s) |
 |---|---|---|---|---|---|
-| plaq-grid | the eight row cells | pass | 0 | cells 8, pins 22, skipped pads 18, skipped squares 0, wires 42 | 1.7 |
-| plaq-pins | the five slices with signal pins, each in four contexts | pass | 0 | access_points 42, cells 5, contexts 4, pc_stubs 3, pins 22 | 3.5 |
-| plaq-abutment | the arrays it builds of the eight row cells | pass | 0 | VGND_junctions 870, VGND_pairs 256, VPWR_junctions 870, VPWR_pairs 256, arrays 5, rail_shapes_judged_directly 1288, side_junctions 2148, side_pairs 256, swapped_shapes_judged_directly 1308, vertical_junctions 1740 | 11.0 |
-| plaq-balance | the eight row cells, from their extracted netlists | pass | 0 | cells 8, pairs 11, widest plaq_and2_x1 Y/Y_N 0.535% | 2.2 |
+| plaq-grid | the eight row cells | pass | 0 | cells 8, pins 22, skipped pads 18, skipped squares 0, wires 42 | 1.3 |
+| plaq-pins | the five slices with signal pins, each in four contexts | pass | 0 | access_points 42, cells 5, contexts 4, pc_stubs 3, pins 22 | 1.8 |
+| plaq-abutment | the arrays it builds of the eight row cells | pass | 0 | VGND_junctions 870, VGND_pairs 256, VPWR_junctions 870, VPWR_pairs 256, arrays 5, rail_shapes_judged_directly 1288, side_junctions 2148, side_pairs 256, swapped_shapes_judged_directly 1308, vertical_junctions 1740 | 6.3 |
+| plaq-balance | the eight row cells, from their extracted netlists | pass | 0 | cells 8, pairs 11, widest plaq_and2_x1 Y/Y_N 0.535% | 1.0 |
 
 The least distance from a junction that plaq-abutment found for each layer, in nm (layers with none near an edge are left out): side li1 145, side tap 255, vertical npc 140, vertical nsdm 190, vertical poly 110, vertical psdm 190.
 
@@ -15,8 +15,8 @@ The kit's DRC inside signoff (its KLayout deck and Magic's full rules) on the sa
 
 | signoff run | judged | drc | wall time (s) | QA command over signoff's drc |
 |---|---|---|---|---|
-| signoff/plaq.toml --only drc | the eight row cells | PASS | 9.8 | plaq-grid 0.17, plaq-pins 0.35 |
-| signoff/arrays.toml --only drc | the arrays of plaq-abutment | PASS | 15.2 | plaq-abutment 0.72 |
+| signoff/plaq.toml --only drc | the eight row cells | PASS | 5.3 | plaq-grid 0.25, plaq-pins 0.34 |
+| signoff/arrays.toml --only drc | the arrays of plaq-abutment | PASS | 9.1 | plaq-abutment 0.70 |
 
 Findings, if any, are listed in build/qa/plaq-grid.json, build/qa/plaq-pins.json, build/qa/plaq-abutment.json and build/qa/plaq-balance.json, and every pair of plaq-balance in reports/balance.md.
 
@@ -31,12 +31,12 @@ plaq-wells builds one array a slice: three rows, each with taps 14720 nm apart (
 
 | command | judged | verdict | findings | counts | wall time (s) |
 |---|---|---|---|---|---|
-| plaq-wells | its arrays of the five slices with diffusion | pass | 0 | arrays 5, ndiff 1017, ntaps 30, nwells 10, pdiff 315, ptaps 30 | 2.8 |
-| plaq-wells build/arrays/plaq_abut_*.gds | the arrays of plaq-abutment | pass | 0 | arrays 5, ndiff 3947, ntaps 400, nwells 9, pdiff 1498, ptaps 400 | 3.0 |
+| plaq-wells | its arrays of the five slices with diffusion | pass | 0 | arrays 5, ndiff 1017, ntaps 30, nwells 10, pdiff 315, ptaps 30 | 1.5 |
+| plaq-wells build/arrays/plaq_abut_*.gds | the arrays of plaq-abutment | pass | 0 | arrays 5, ndiff 3947, ntaps 400, nwells 9, pdiff 1498, ptaps 400 | 2.4 |
 
 | signoff run | judged | drc | wall time (s) | plaq-wells over signoff's drc |
 |---|---|---|---|---|
-| signoff/wells.toml --only drc | the arrays of plaq-wells | PASS | 11.2 | 0.25 |
+| signoff/wells.toml --only drc | the arrays of plaq-wells | PASS | 6.0 | 0.26 |
 
 The second method (`python -m plaq.qa.wells_magic`): the array of plaq_and2_x1 with its first slices at the reach, and the same array with them one site further from the tap, each judged by plaq-wells and by Magic's DRC (style drc(full), the kit's startup file). Agree means that every box of one lies in a box of the other of the same rule, both ways.
 
