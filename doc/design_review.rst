@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), and the constraint tables, model includes and pools of the review of characterisation on two cores (rows 39, 42 to 44 and 46). Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), and the constraint tables, searches, model includes, pools and hierarchy of the review of characterisation on two cores and QA through the hierarchy (rows 38 to 46). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -211,12 +211,30 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - Each corner runs one deck a cell and job kind. A screening deck holds a lane for every needed side state and runs one table point (the slowest ramp and the largest load, or for constraints the slowest PC and data transitions), and a table deck holds only the side states chosen there, one for each figure on its own (the slowest delay, the largest transition, the most energy, the latest release, the most restrictive constraint).
      - the characterisation time of CI on 8 cores and under two (reports/ci_times.md)
      - the whole core took 615 s on 8 cores against 818 s for the earlier deck a corner, with 3535 s in jobs against 6025 s, and 131 model loads; with the four cells to come it is estimated past the 15-minute share on this machine (reports/ci_times.md, plan:budget:charz in signoff/pending)
+   * - 38
+     - A search window seeded from the neighbouring table point often misses the limit. The rising hold is the whole PC-high time, about 23 ns at a 10 ns PC transition and 14 ns at 6 ns, so a window of a few nanoseconds around the neighbour's value holds at its permissive end or fails at its restrictive end, and would then publish an end or stop a healthy cell.
+     - serious
+     - A seed is the side state's limit at the neighbouring point, extrapolated along the PC transition from the point before it in the row, or from the two corner points where the row has none. A window that does not bracket widens toward the side where it failed to, doubling each time, and only the ends of the whole window publish an end with a note or stop the characteriser. A seeded search ends within 2% of the value it finds, and the characteriser prints how many searches widened.
+     - the unit tests of the seeded search in tests/test_charz.py (a window that brackets, one that widens once on either side, one that never brackets, the resolution of the value found and not of the seed), and every table against those of the run before seeding (python -m plaq.charz.compare)
+     - 337 of the 1288 seeded searches at tt, ss and ff widened; every delay and transition is within 1% or 1 ps and every constraint within 5% or 2 ps of the tables of commit 394a922; a first version took its resolution from the seed and published six setups at ss up to 24 ps too restrictive, which the resolution test now covers
    * - 39
      - Screening the side states of a constraint at one point and sweeping the worst does not make a table safe. In plaq_and2_x1 the hold of B_N at PC 2 ns and data 1 ns comes from the side state that is second at PC 10 ns and data 5 ns, and the published hold was 0.18 ns short at tt and 0.46 ns at ss.
      - serious
      - Every needed side state of a constraint is searched at both corner points of its table (PC 0.1 ns and data 0.1 ns, PC 10 ns and data 5 ns), the table is searched on the states most restrictive at either, and at every other point every other needed state runs once with its data at the published value. A state that loses the datum there is searched at that point, and the most restrictive value is published.
      - the unit tests of the pick in tests/test_charz.py (unequal values in both orders, a tie, a state worst only off the diagonal), and the stand-in's B_N holds of plaq_and2_x1
      - the tests pass; the B_N hold at PC 2 ns and data 1 ns is now 1.479 ns at tt and 2.063 ns at ss, within 1.1% and 1.6% of the stand-in's 1.496 and 2.096 ns, and its two rows left signoff/pending
+   * - 40
+     - Reading labels through the hierarchy makes child cells' pins into the parent's. The ROM slice would show 40 A labels on 40 nets and 44 PC stubs over four phases, and sky130_fd_sc_hd__macro_sparecell, whose LEF pins are VGND, VNB, VPB, VPWR and LO, would gain A, B, Y and HI. Reading pin shapes from the top cell alone stopped plaq-pins, plaq-abutment and plaq-wells with exit 2 on every logic slice whose shapes lay in a child cell.
+     - serious
+     - Shapes and pin shapes are read through the hierarchy, and port labels and the prBoundary from the top cell only. A port label only in a child cell is a finding (grid.port, pins.port). Library cells placed in a tiled slice or array (row cells of plaq.cells and macros of the kit's libraries) are judged as placed cells, whose labels and pin shapes are their own. plaq-balance connects the flattened slice.
+     - tests/test_hierarchy.py on tests/cases/*/hierarchy.toml: the slices with their shapes in a plain, mirrored or doubly nested child, and with every li1, li1 pin, met1 and met1 pin shape split, which must pass; a port label only in a child, li1 off its track, a PC stub cut short, a tap without its N-tap licon, li1 past a side edge and Y widened past the balance limit, which must fail; and the sparecell read in place
+     - every case gives its stated exit code except the sparecell, whose top-level ports alone plaq-grid and plaq-pins read before stopping with exit 2, because the kit's cells have no prBoundary (plan:qa:hd_sparecell in signoff/pending); the library passes every command (reports/core_qa.md)
+   * - 41
+     - The 22-minute share of the characterisation on two cores was set before the cost of the new screening was counted. With N needed side states, P points and k swept states a table takes 2N + k(P - 2) searches, the screening searches have no neighbour to seed from, and enable runs gain nothing from shorter searches.
+     - serious
+     - Single runs at the published value replace the near-tie sweeps (row 39), searches are seeded (row 38), and the split between screening searches, seeded searches, checks at the published value and enable runs is printed. The share is judged by measuring the present cells under ``taskset -c 0,1`` and projecting the library from them.
+     - reports/ci_times.md, by job kind, role and cell, on 8 cores and under ``taskset -c 0,1``, with the projection for the whole library
+     - the five present cells took 457 s under ``taskset -c 0,1``, past the 390 s that would leave the library inside its share, and the projection with plaq_or2_x1, plaq_mux2_x1, plaq_buf_x2 and plaq_bitline_x2 is about 30 minutes against 22 (plan:budget:charz in signoff/pending)
    * - 42
      - Including only the kit's continuous FET files leaves out the five switch parameters that the corner section sets before its includes, and ngspice stops with "Undefined parameter [corner_factor]". The kit has no parameter file for tt_mm.
      - minor
@@ -235,6 +253,12 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - The side state is kept for each entry of each table.
      - the side-state columns of the stand-in's report
      - CORNER.json names the side state of every entry, and the stand-in's report prints the side state of its own search beside it (reports/standin.md)
+   * - 45
+     - The Views table said every evaluation starts from 0 V while the characteriser starts from the residual that the previous datum leaves, and a search that simulates only the deciding quarters needs that start.
+     - minor
+     - The manual states the residual start. A constraint transient runs the previous datum as a short preamble (a 4 ns wait and a hold of the PC ramp or 5 ns) at the table's PC ramp, and then the quarters that decide the search.
+     - the start level of a constraint search against a whole first cycle and against the residual bench at tt (tests/test_hold_floor.py)
+     - the old high rail before the PC of the datum under test rises is 0.7321 V after the preamble and after a whole first cycle alike, and the residual bench gives 0.6965 V with 3 fF a rail against the search's 30 fF
    * - 46
      - A hold search that holds at the permissive end of its window published that end, down to -21 ns at ss. A datum that leaves before PC has risen leaves the latch to resolve with no tree conducting, from the charge on the internal nodes, and mismatch flips it: plaq_xor2_x1 at ss (A = 0 and B = 0 after A = 1 and B = 0, PC 10 ns, data 1 ns) lost the datum in 18 of 30 samples with A_N returning at the published -18.58 ns.
      - serious

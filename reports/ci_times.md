@@ -21,6 +21,54 @@ The characterisation takes 6.9 minutes on 8 cores, past its share of 6 minutes, 
 
 The run of commit 4062e02 on 8 cores, which adds plaq-wells and plaq-balance to `make qa` and their tests to pytest, printed 3 s for apt, 23 s for install, 2 s for the layouts, 1 s for extraction, 6 s for the routed block, 435 s to characterise, 86 s of pytest, 19 s for the QA commands, 53 s for the proofs and 28 s for signoff, 656 s in all.
 
+## Characterisation on two cores
+
+`python -m plaq.charz` over the present core (plaq_buf_x1, plaq_and2_x1, plaq_xor2_x1 and both ROM bits at tt, ss and ff), run by the code of three commits: c2aa5cf (one screening point, whole-corner model sections), 394a922 (both corner points of every constraint table screened, the other states run once at each published value, holds no earlier than the PC's 90% point, and the narrow FET include) and 22b56a6 (seeded searches from a short preamble of the previous datum). The 8-core runs were made one at a time on this machine with nothing else heavy running. The 2-core runs were pinned with taskset: c2aa5cf to cores 6 and 7 and 394a922 to cores 4 and 5 at the same time, and 22b56a6 to cores 0 and 1 alone. Job seconds are summed over the sessions and leave out deck loads. Each run of a commit wrote the same CORNER.json files on 8 and 2 cores.
+
+| figure | c2aa5cf, 8 cores | c2aa5cf, 2 cores | 394a922, 8 cores | 394a922, 2 cores | 22b56a6, 8 cores | 22b56a6, 2 cores |
+|---|---|---|---|---|---|---|
+| wall time (s) | 268 | 902 | 179 | 652 | 151 | 457 |
+| seconds in jobs | 1485 | 1313 | 1315 | 1267 | 1081 | 865 |
+| deck loads (count, s) | 130, 620 | 119, 491 | 246, 56 | 178, 36 | 340, 80 | 291, 49 |
+| setup_rise | 747 | 624 | 636 | 641 | 486 | 328 |
+| setup_fall | 6 | 5 | 6 | 7 | 5 | 4 |
+| hold_fall | 444 | 400 | 370 | 348 | 244 | 165 |
+| enable | 250 | 248 | 261 | 235 | 302 | 323 |
+| enable_fall | 30 | 28 | 32 | 28 | 33 | 34 |
+| pc_charge, capacitances and residual | 9 | 8 | 10 | 8 | 10 | 10 |
+| plaq_buf_x1 | 69 | 66 | 64 | 62 | 55 | 55 |
+| plaq_and2_x1 | 442 | 389 | 419 | 410 | 343 | 287 |
+| plaq_xor2_x1 | 954 | 840 | 810 | 778 | 661 | 496 |
+| plaq_rombit0 and plaq_rombit1 | 20 | 18 | 21 | 18 | 22 | 27 |
+
+At 22b56a6 the job seconds split by role as screening searches 189 and 161 s (8 and 2 cores), seeded searches 535 and 329 s, single runs at the published value 11 and 7 s, enable and enable_fall runs 335 and 358 s, and the rest 11 and 10 s. The constraint searches are now 57% of the 2-core job time and the enable runs 41%. 337 of the 1288 seeded searches widened their first window. A job takes longer with eight sessions on the machine than with two, so the 8-core job seconds run above the 2-core ones. An earlier run of 05bc12c, whose seeds took no slope from the row, took 118 s on 8 cores with 845 s in jobs, and its 2-core run, made beside the QA work on cores 0 to 3, took 485 s.
+
+Under `taskset -c 0,1` the present core takes 457 s (7.6 minutes), past the 6.5 minutes that would leave room for the rest of the library in the 22-minute share. The tables are those committed at 2fa88a7, and `python -m plaq.charz.compare` finds every delay and transition within 1% or 1 ps and every constraint within 5% or 2 ps of those of 394a922.
+
+The projection for the whole library counts each new cell's lanes (its side states and the needed side states of its three constraint kinds) against a present cell of the same kind, at the 2-core job seconds of 22b56a6:
+
+| cell | lanes | like | projected job seconds, 2 cores |
+|---|---|---|---|
+| plaq_buf_x1, plaq_and2_x1, plaq_xor2_x1, ROM bits | 8, 34, 48 | measured | 865 |
+| plaq_or2_x1 | 34 | plaq_and2_x1, the same network | 287 |
+| plaq_buf_x2 | 8 | plaq_buf_x1 | 55 |
+| plaq_bitline_x2 | 8 | plaq_buf_x1 | 55 |
+| plaq_mux2_x1 | about 216 (32 side states, 64, 56 and 64 constraint lanes) | plaq_xor2_x1 at 10.3 s a lane | 2230 |
+| whole library | | | about 3490, and about 120 in deck loads |
+
+That is about 1800 s of wall time on two cores, 30 minutes against the 22-minute share, so the share does not hold and plan:budget:charz keeps the figure. The present cells are about 25% of the projected work. plaq_mux2_x1 alone is almost two thirds of it, through its 32 side states.
+
+## Proofs step
+
+`make proofs` (the stand-in, the chain bench and phase timing), timed as one shell command after the library was built. The 2-core runs were pinned to cores 6 and 7, each beside one characterisation on two other cores.
+
+| commit | 8 cores (s) | 2 cores (s) | stand-in, chain bench (s, 2 cores) |
+|---|---|---|---|
+| c2aa5cf | 61 | 204 | 182, 19 |
+| 394a922 (the stand-in and chain bench on the narrow include, pools from the CPU affinity), on 8 cores again at 2fa88a7 | 76 | 111 | 102, 6 |
+
+The 8-core figures are single runs on a machine whose speed drifts by tens of percent from run to run, and the stand-in's longest deck sets them. Under two cores the proofs step now stays inside its 2-minute mark.
+
 ## Spec check
 
 The spec check runs the four-phase benches of plaq_buf_x1, plaq_and2_x1 and plaq_xor2_x1 at tt, ss and ff and the AND2's bench in 30 mismatch samples at tt, 40 ngspice runs in all. Medians of three whole-process runs each, on commit 57a47ca with the library built, the 2-core column pinned to cores 0 and 1:
