@@ -187,7 +187,7 @@ Every needed side state of a delay or transition table is screened at one table 
 A delay, a transition, an energy and a release may therefore come from different side states, and build/charz/CORNER.json names the side state behind every entry.
 
 The worst side state of a constraint changes across its table, so every needed side state of a constraint is searched at both corner points of the table (PC 0.1 ns and data 0.1 ns, PC 10 ns and data 5 ns).
-The table is searched at its other points on the side states that are most restrictive at either corner point.
+The table is searched at its other points on the side state that is most restrictive at either corner point (of states that tie there, the first).
 Then, at each of those points, every other needed side state runs once with its data at the published value of its rail, and a state that loses the datum there is searched at that point.
 Each entry is therefore the most restrictive value of every needed side state, at the cost of one transient a point for the states that hold, and CORNER.json names the side state behind each entry.
 

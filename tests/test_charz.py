@@ -212,7 +212,7 @@ def test_pool_takes_any_ready_job_when_nothing_runs():
     assert pool._choose(jobs_, None).deck == "held"
 
 
-def test_screening_keeps_every_side_state_that_ties_at_the_window_end():
+def test_screening_sweeps_the_first_of_the_side_states_that_tie_at_the_window_end():
     screen = {"cells": {"plaq_xor2_x1": {"A_N": {
         "A=0B=1 after A=0B=0": {"limit": END, "end": True},
         "A=0B=1 after A=1B=1": {"limit": END, "end": True},
@@ -220,7 +220,7 @@ def test_screening_keeps_every_side_state_that_ties_at_the_window_end():
     }, "B": {"A=0B=1 after A=0B=0": {"absent": "held"}}}}}
     assert tables.chosen_constraints([screen], "plaq_xor2_x1") == {"A_N": ["A=0B=0 after A=1B=0"]}
     del screen["cells"]["plaq_xor2_x1"]["A_N"]["A=0B=0 after A=1B=0"]
-    assert tables.chosen_constraints([screen], "plaq_xor2_x1") == {"A_N": ["A=0B=1 after A=0B=0", "A=0B=1 after A=1B=1"]}
+    assert tables.chosen_constraints([screen], "plaq_xor2_x1") == {"A_N": ["A=0B=1 after A=0B=0"]}
 
 
 # constraint tables safe at every point
@@ -245,9 +245,21 @@ def test_screening_keeps_the_worst_state_of_each_point():
     assert sorted(tables.chosen_constraints([fast, slow], AND2)["B"]) == ["A=1B=1 after A=0B=0", "A=1B=1 after A=1B=0"]
 
 
-def test_screening_keeps_both_states_of_a_tie():
+def test_screening_sweeps_the_first_state_of_a_tie_and_runs_the_other_at_the_published_value(monkeypatch):
     values = [("A=1B=1 after A=0B=0", 0.93), ("A=1B=1 after A=1B=0", 0.93)]
-    assert tables.chosen_constraints([screen_of(values)], AND2)["B"] == ["A=1B=1 after A=0B=0", "A=1B=1 after A=1B=0"]
+    assert tables.chosen_constraints([screen_of(values)], AND2)["B"] == ["A=1B=1 after A=0B=0"]
+
+    # tied at both screening points, and the second the more restrictive in the middle of the table
+    problems = b_problems("setup_rise")
+    labels = [side_label(LOGIC[AND2], datum, previous) for _, _, datum, previous in problems]
+    limits = {label: {FAST: -2.0, MIDDLE: -3.0, SLOW: -4.0} for label in labels}
+    limits[labels[0]] = {FAST: -1.0, MIDDLE: -1.5, SLOW: -2.0}
+    limits[labels[1]] = {FAST: -1.0, MIDDLE: -1.2, SLOW: -2.0}
+    fake_points(monkeypatch, limits)
+    chosen, result = publish("setup_rise", problems, MIDDLE)
+    assert [side_label(LOGIC[AND2], *state[2:]) for state in chosen] == [labels[0]]
+    value, label, _ = pick_constraint(result["cells"][AND2]["B"])
+    assert label == labels[1] and -1.2 <= value < -1.2 + 0.05
 
 
 def fake_points(monkeypatch, limits):

@@ -67,16 +67,15 @@ def chosen_arcs(screen, kind, name):
 def chosen_constraints(screens, name):
     """{rail: side states} of the most restrictive needed side state of each rail at each screening point.
 
-    Side states that tie with it are all kept, because a tie tells nothing of which is worst elsewhere:
-    where every one holds at the permissive end, the table is swept on every one.
+    Of states that tie, the first is swept. The others run once at every point with their data at the
+    published value and are searched where they lose the datum, so a tie needs no sweep of its own.
     """
     chosen = {}
     for screen in screens:
         for rail, entries in screen["cells"].get(name, {}).items():
             value, label, _ = pick_constraint(entries)
-            if label is not None:
-                states = chosen.setdefault(rail, [])
-                states += [other for other, entry in entries.items() if entry.get("limit") == value and other not in states]
+            if label is not None and label not in chosen.setdefault(rail, []):
+                chosen[rail].append(label)
     return chosen
 
 
