@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), and the constraint tables, searches, model includes, pools and hierarchy of the review of characterisation on two cores and QA through the hierarchy (rows 38 to 46). Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), the constraint tables, searches, model includes, pools and hierarchy of the review of characterisation on two cores and QA through the hierarchy (rows 38 to 46), and the sweep of tied side states that plaq_mux2_x1 changed (row 47). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -265,3 +265,9 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - A falling datum's 20% point is never published earlier than the PC's 90% point, 0.4 of the PC ramp after its midpoint, which is the permissive end of every hold search. The stand-in judges its own hold at the same point, and the datasheets state the rule.
      - the unit test of the pick with a hold held at the window's end, and tests/test_hold_floor.py, 30 samples of ss_mm in one session at seed 20261221 with A_N returning at the published hold
      - no sample loses the datum at the published 6.667 ns; 140 hold entries of the three slices moved, 122 of them to the PC's 90% point, and a correct four-phase chain still passes phase timing
+   * - 47
+     - Sweeping every side state that ties at a screening point gave the table decks of plaq_mux2_x1 most of its 32 side states, because the states that differ only in the unselected pair tie at both corner points, and its constraint jobs took 4428 s on 8 sessions, 2792 s of them in seeded searches.
+     - serious
+     - The sweep takes the first state of a tie. Every other needed state runs once at each point with its data at the published value and is searched where it loses the datum, so each point stays safe for every needed state.
+     - the unit test of a tie in tests/test_charz.py, whose second state is the more restrictive in the middle of the table and must be published there, and the tables of every other cell against those of the sweep of every tied state
+     - the MUX2's jobs took 2682 s, the single runs at the published value and their searches 1076 s of the library's 3594 s, and no figure of the other cells moved past 1% or 1 ps (5% or 2 ps for constraints) (reports/ci_times.md)

@@ -250,7 +250,7 @@ Each column of a stack is evened out with plaq_fill_2 and plaq_fill_1, and a sli
 A plaq_tap is placed at least every LU.2 (or LU.3) reach along each row, so that the arrays pass the latch-up rules.
 A tap splits no pair, because it goes in as "previous slice, tap, previous slice".
 Every junction in the arrays is judged, including those at the taps and the fill.
-The library gives 2148 side and 1740 vertical junctions (run ``plaq-abutment`` on the row cells as built from the current generators).
+The library gives 3665 side and 3008 vertical junctions (run ``plaq-abutment`` on the row cells as built from the current generators).
 
 The arrays are written to ``--arrays`` and signed off as cells by ``signoff run signoff/arrays.toml --only drc``, which runs the kit's KLayout deck and Magic's full rules on them.
 
@@ -324,7 +324,7 @@ All geometry is judged in the slice's own frame in integer nanometres.
 
    plaq-pins [CELL ...] [--gds build/gds] [--layout GDS] [--table TABLE] [--out build/qa/plaq-pins.json]
 
-The cells default to plaq_buf_x1, plaq_and2_x1, plaq_xor2_x1, plaq_rombit0 and plaq_rombit1, the row cells with signal pins.
+The cells default to plaq_buf_x1, plaq_and2_x1, plaq_or2_x1, plaq_xor2_x1, plaq_mux2_x1, plaq_rombit0 and plaq_rombit1, the row cells with signal pins.
 ``--layout`` reads the named cells from one GDS, such as a library's, in place of their CELL.gds, and the neighbours still come from ``--gds``.
 
 Access points
@@ -389,7 +389,7 @@ A logic slice holds no tap, so the slices are judged in arrays that the tiler bu
    plaq-wells [GDS ...] [--cells CELL ...] [--tap plaq_tap] [--gds build/gds] [--arrays build/arrays]
               [--table TABLE] [--pdk-root ROOT] [--out build/qa/plaq-wells.json]
 
-Without GDS files it builds one array for each of plaq_buf_x1, plaq_and2_x1, plaq_xor2_x1, plaq_rombit0 and plaq_rombit1 (or ``--cells``) and writes it to ``--arrays`` as ``plaq_wells_CELL.gds``.
+Without GDS files it builds one array for each of plaq_buf_x1, plaq_and2_x1, plaq_or2_x1, plaq_xor2_x1, plaq_mux2_x1, plaq_rombit0 and plaq_rombit1 (or ``--cells``) and writes it to ``--arrays`` as ``plaq_wells_CELL.gds``.
 An array holds three rows that share VPWR (rows 0 and 1) and VGND (rows 1 and 2).
 Each row is: the slice upright and mirrored in turn from the row's start, filled out with plaq_fill_2 and plaq_fill_1 to a tap whose origin lies one pitch from the row's start, the same again to a second tap one pitch further on, and the same again for one pitch past it.
 The pitch is the deck's reach (the sum of the grow steps of LU.2 and LU.3, the lesser of the two) rounded down to the site grid: 14720 nm, 32 sites, with the kit on this machine.

@@ -42,7 +42,7 @@ FALL_LEVEL = 0.2
 LATE = 2.0
 LATE_SLEW = 1.0
 LATE_PATTERN = (0, 1, 1, 0, 0, 1, 0, 1)
-LATE_SIDES = {"b": 1, "c": 0}
+LATE_SIDES = {"b": 1, "c": 0, "d": 0, "e": 0, "f": 0}
 
 CYCLES = 32
 SEED = 1
@@ -65,13 +65,15 @@ class Stage:
 
 
 # a source drives its rails as an ideal slice whose PC is the clock of depth - 1 would
-SOURCES = {"a": 0, "b": 1, "c": 2}
+SOURCES = {"a": 0, "b": 1, "c": 2, "d": 3, "e": 4, "f": 4}
 
 STAGES = (
     Stage("s0", "plaq_buf_x1", 1, (("A", "a"),)),
     Stage("s1", "plaq_and2_x1", 2, (("A", "s0"), ("B", "b"))),
     Stage("s2", "plaq_xor2_x1", 3, (("A", "s1"), ("B", "c"))),
-    Stage("s3", "plaq_buf_x1", 4, (("A", "s2"),)),
+    Stage("s3", "plaq_or2_x1", 4, (("A", "s2"), ("B", "d"))),
+    Stage("s4", "plaq_mux2_x1", 5, (("A0", "s3"), ("A1", "e"), ("S", "f"))),
+    Stage("s5", "plaq_buf_x1", 6, (("A", "s4"),)),
 )
 
 
@@ -436,7 +438,7 @@ def prepare(data, late, name, corners=("tt",)):
     waves = stimulus(data, late)
     FOLDER.mkdir(parents=True, exist_ok=True)
     kind = f"late datum {LATE} ns after the PC midpoint" if late else "random data"
-    title = f"four-phase chain of plaq_buf_x1, plaq_and2_x1, plaq_xor2_x1 and plaq_buf_x1, {cycles} cycles of {kind}"
+    title = f"four-phase chain of {', '.join(stage.cell for stage in STAGES[:-1])} and {STAGES[-1].cell}, {cycles} cycles of {kind}"
     decks = {}
     for corner in corners:
         decks[corner] = FOLDER / f"{name}_{corner}.sp"
@@ -491,10 +493,11 @@ def late_rows(result):
     def text(value):
         return {None: "?"}.get(value, str(value))
 
-    lines = ["| cycle | datum on a | ngspice s0 s1 s2 s3 | iverilog s0 s1 s2 s3 |", "|---|---|---|---|"]
+    names = " ".join(stage.name for stage in STAGES)
+    lines = [f"| cycle | datum on a | ngspice {names} | iverilog {names} |", "|---|---|---|---|"]
     for cycle in range(cycles):
         row = [text(table[(stage.name, cycle)]) for table in (spice, verilog) for stage in STAGES]
-        lines.append(f"| {cycle} | {expected[('s0', cycle)]} | {' '.join(row[:4])} | {' '.join(row[4:])} |")
+        lines.append(f"| {cycle} | {expected[('s0', cycle)]} | {' '.join(row[:len(STAGES)])} | {' '.join(row[len(STAGES):])} |")
     return lines
 
 
@@ -505,7 +508,7 @@ def write_report(path, command, seed, cycles, data, results, lates, limits, warn
         f"Made by `{command}` on commit {benches.commit()}, with seed {seed} and {cycles} cycles, in {seconds:.0f} s of "
         "wall time.",
         "",
-        "Four slices on the four phases are simulated twice from the same stimulus, once as their Verilog models "
+        f"{len(STAGES)} slices on the four phases are simulated twice from the same stimulus, once as their Verilog models "
         "(cells/CELL/CELL.v) in iverilog and once as the extracted netlists (build/extracted/CELL.spice) in ngspice. "
         "The datum that each stage holds is read in the middle of its hold quarter in every cycle, and both "
         "simulations must give the function of the inputs there.",
@@ -513,9 +516,9 @@ def write_report(path, command, seed, cycles, data, results, lates, limits, warn
         *chain_table(),
         "",
         "The power clocks are trapezoids of 40 ns in quarters of 10 ns (wait, rise, hold, fall), and each phase lags "
-        "the one before by 10 ns. The sources a, b and c behave as ideal slices on pc3, pc0 and pc1. The rail of each "
+        "the one before by 10 ns. The sources a, b, c and d behave as ideal slices on pc3, pc0, pc1 and pc2, and e and f on pc3. The rail of each "
         "datum follows that clock up, holds and returns to 00 with it, so every input rises while its stage's PC is "
-        "low and falls while it is high. The data of a, b and c are drawn from Python's random generator with the "
+        "low and falls while it is high. The data of a to f are drawn from Python's random generator with the "
         "seed above. Both rails of the last stage carry 3 fF.",
         "",
         "ngspice runs the generated deck build/chain/chain.sp on one thread. A hold gives a datum when one rail is at "

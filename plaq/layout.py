@@ -23,8 +23,10 @@ class Pin:
 class Slice:
     """One cell on the plaq_slice template, drawn in integer nanometres into a laygo2 design."""
 
-    def __init__(self, technology, name, sites, ports, well=True):
+    def __init__(self, technology, name, sites, ports, well=True, rename=None):
         self.tech = technology
+        # nets drawn under other names, so that one drawing serves a cell whose rails are swapped
+        self.rename = dict(rename or {})
         self.rules = technology.rules
         self.name = name
         self.sites = sites
@@ -40,6 +42,7 @@ class Slice:
     # shapes
 
     def add(self, layer, box, net=None, purpose="drawing"):
+        net = self.rename.get(net, net)
         (x0, x1), (y0, y1) = sorted([box[0], box[2]]), sorted([box[1], box[3]])
         self.count += 1
         rect = Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose], netname=net, name=f"r{self.count}")
@@ -63,6 +66,8 @@ class Slice:
 
     def strip(self, kind, y, width, contacts, gates):
         """Place a contacted diffusion strip with its bottom edge at y."""
+        contacts = [(x, self.rename.get(net, net)) for x, net in contacts]
+        gates = [self.rename.get(net, net) for net in gates]
         params = {"width": width, "contacts": contacts, "gates": gates}
         self.count += 1
         template = self.tech.templates["nfet_01v8" if kind == "n" else "pfet_01v8"]
@@ -102,6 +107,7 @@ class Slice:
     # pins
 
     def pin(self, name, layer, box, direction="INPUT", use="SIGNAL"):
+        name = self.rename.get(name, name)
         first = name not in self.pins
         if first:
             self.pins[name] = Pin(name, direction, use, layer, [])

@@ -265,8 +265,8 @@ def report_text(results, reading, checks, variants, command):
         "# Phase timing in OpenSTA",
         "",
         f"Made by `{command}` on commit {commit()}, with OpenSTA {version()}. sta/phases.tcl times three netlists "
-        "against lib/plaq_tt.lib and lib/plaq_ss.lib. The correct chain has three buffers on pc0, an and2 and a buffer "
-        "on pc1, an xor2 on pc2 and a buffer on pc3, each reading the phase before. The same-phase netlist adds a pc2 "
+        "against lib/plaq_tt.lib and lib/plaq_ss.lib. The correct chain has three buffers on pc0, an and2 and an or2 "
+        "on pc1, a buffer and an xor2 on pc2 and a mux2 on pc3, each reading the phase before. The same-phase netlist adds a pc2 "
         "buffer that feeds the pc2 xor2, and the backward netlist feeds the pc2 xor2 from a pc3 buffer.",
         "",
         "The clocks have a period of 40 ns. Each PC rises at 10 ns times its phase (the 50% point) and falls 23 ns later "

@@ -113,8 +113,7 @@ def test_library_passes(library, tmp_path):
     assert counts["side_pairs"] == counts["VPWR_pairs"] == counts["VGND_pairs"] == symbols
     assert counts["side_junctions"] >= symbols and counts["vertical_junctions"] >= 2 * symbols
     assert sorted(path.name for path in (tmp_path / "arrays").iterdir()) == [
-        "plaq_abut_side.gds", "plaq_abut_stack0.gds", "plaq_abut_stack1.gds", "plaq_abut_stack2.gds",
-        "plaq_abut_stack3.gds"]
+        "plaq_abut_side.gds", *(f"plaq_abut_stack{number}.gds" for number in range(7))]
 
 
 def test_arrays_match_the_signoff_configuration():

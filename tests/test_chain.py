@@ -130,10 +130,13 @@ def test_late_datum_arrives_after_the_midpoint():
 
 
 def test_expected_levels_follow_the_functions():
-    data = {"a": [1, 1, 0], "b": [1, 0, 1], "c": [0, 1, 1]}
+    data = {"a": [1, 1, 0], "b": [1, 0, 1], "c": [0, 0, 1], "d": [0, 1, 0], "e": [0, 0, 1], "f": [0, 1, 1]}
     levels = chain.expected_levels(data)
     assert [levels[("s1", cycle)] for cycle in range(3)] == [1, 0, 0]
+    assert [levels[("s2", cycle)] for cycle in range(3)] == [1, 0, 1]
     assert [levels[("s3", cycle)] for cycle in range(3)] == [1, 1, 1]
+    assert [levels[("s4", cycle)] for cycle in range(3)] == [1, 0, 1]
+    assert [levels[("s5", cycle)] for cycle in range(3)] == [1, 0, 1]
 
 
 # one short run of both simulations
@@ -143,4 +146,4 @@ def test_four_cycles_at_tt_agree(tmp_path, monkeypatch):
     monkeypatch.setattr(chain, "RUNS", tmp_path / "runs")
     report = tmp_path / "chain.md"
     assert chain.main(["--cycles", "4", "--no-late", "--report", str(report)]) == 0
-    assert "| tt | 16 | 0 |" in report.read_text()
+    assert "| tt | 24 | 0 |" in report.read_text()

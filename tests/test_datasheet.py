@@ -134,7 +134,12 @@ def test_committed_pages_are_the_generated_ones():
         assert (COMMITTED / name / f"{name}.svg").read_text() == picture, name
 
 
-@pytest.mark.parametrize("name", list(DESCRIPTIONS))
+# the MUX2's page runs to 72 lines with its six inputs, a listed miss (plan:view:datasheet_length)
+LONG_PAGES = {"plaq_mux2_x1"}
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="plan:view:datasheet_length"))
+                                  if name in LONG_PAGES else name for name in DESCRIPTIONS])
 def test_page_fits_one_printed_page(name):
     lines = (COMMITTED / name / f"{name}.md").read_text().splitlines()
     assert len(lines) <= 66

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from plaq import sta
+from plaq.cells import BITS, SLICES
 from plaq.sta import StaError, slacks
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -135,7 +136,7 @@ def test_committed_liberty_holds_the_measurements():
     for corner in ("tt", "ss"):
         charz = json.loads((ROOT / "build" / "charz" / f"{corner}.json").read_text())
         rows = sta.disable_check((ROOT / "lib" / f"plaq_{corner}.lib").read_text(), charz, READING)
-        assert len(rows) == 8 and all(row[5] for row in rows)
+        assert len(rows) == 2 * len(SLICES) + len(BITS) and all(row[5] for row in rows)
 
 
 @needs_sta

@@ -14,13 +14,29 @@ ROOT = Path(__file__).resolve().parent.parent
 CASE = json.loads((ROOT / "tests" / "cases" / "views" / "tt.json").read_text())
 
 
+def made_up(source, rails):
+    """A cell's figures copied from another's, its input pins renamed (one pin may serve several)."""
+    entry = CASE["cells"][source]
+    capacitance = {pin: copy.deepcopy(entry["capacitance"][rails.get(pin, pin)]) for pin in ("PC", "Y", "Y_N")}
+    constraints = []
+    for pin, original in rails.items():
+        capacitance[pin] = copy.deepcopy(entry["capacitance"][original])
+        constraints += [dict(copy.deepcopy(group), pin=pin) for group in entry["constraints"] if group["pin"] == original]
+    return {"capacitance": capacitance, "arcs": copy.deepcopy(entry["arcs"]), "constraints": constraints}
+
+
+# the cells added after the case was written take the figures of the cell whose network they share
+CASE["cells"]["plaq_or2_x1"] = made_up("plaq_and2_x1", {rail: rail for rail in ("A", "A_N", "B", "B_N")})
+CASE["cells"]["plaq_mux2_x1"] = made_up("plaq_xor2_x1", {"A0": "B", "A0_N": "B_N", "A1": "B", "A1_N": "B_N", "S": "A", "S_N": "A_N"})
+
+
 def write(data):
     return liberty.library(data, ROOT / "lef", "case")
 
 
 def test_library_names_every_cell_and_threshold():
     text = write(CASE)
-    for name in ("plaq_buf_x1", "plaq_and2_x1", "plaq_xor2_x1", "plaq_rombit0", "plaq_rombit1"):
+    for name in ("plaq_buf_x1", "plaq_and2_x1", "plaq_or2_x1", "plaq_xor2_x1", "plaq_mux2_x1", "plaq_rombit0", "plaq_rombit1"):
         assert f"cell ({name})" in text
     assert "output_threshold_pct_fall : 20;" in text and "slew_upper_threshold_pct_fall : 30;" in text
 

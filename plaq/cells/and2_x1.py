@@ -31,7 +31,7 @@ Y_N_TAIL = 80
 B_CONTACT_SHIFT = 20
 
 
-def build(technology):
+def build(technology, name=NAME, ports=PORTS, rename=None):
     """Y = A & B with a fully connected pull-down, drawn as mirror images about the dummy gate.
 
     Y_N falls through A and B in series over the node m, and Y through A_N into m or through B_N,
@@ -40,7 +40,7 @@ def build(technology):
     B and B_N and the latch gates paired either side of it, so that only the nets of the inner
     contacts break the mirror (Y and m on the left, m and Y_N on the right).
     """
-    cell = latch.Slice(technology, NAME, SITES, PORTS)
+    cell = latch.Slice(technology, name, SITES, ports, rename)
     site = technology.rules.site_width
     middle = cell.width // 2
     half = kit.CONTACT // 2

@@ -17,8 +17,8 @@ MET1_END = kit.CONTACT // 2 + kit.MCON_MET1_END
 class Slice(layout.Slice):
     """A 2N-2N2P slice: one n strip that holds the latch pair and the pull-down trees, and the pfet pair on PC."""
 
-    def __init__(self, technology, name, sites, ports):
-        super().__init__(technology, name, sites, ports)
+    def __init__(self, technology, name, sites, ports, rename=None):
+        super().__init__(technology, name, sites, ports, rename=rename)
         self.gate_x = {}
         self.contact_y = CONTACT_ROW_N
 

@@ -58,6 +58,16 @@ The projection for the whole library counts each new cell's lanes (its side stat
 
 That is about 1800 s of wall time on two cores, 30 minutes against the 22-minute share, so the share does not hold and plan:budget:charz keeps the figure. The present cells are about 25% of the projected work. plaq_mux2_x1 alone is almost two thirds of it, through its 32 side states.
 
+## With plaq_or2_x1 and plaq_mux2_x1
+
+The seven logic slices and ROM bits took 498 s on 8 cores (3594 s in jobs, 495 deck loads in 118 s), run by the tree that added the two cells, in which the sweep of a constraint table takes the first of the side states that tie at a screening point and leaves the rest to the single runs at the published value. By cell the jobs took plaq_buf_x1 48 s, plaq_and2_x1 235 s, plaq_or2_x1 225 s, plaq_xor2_x1 386 s, plaq_mux2_x1 2682 s and the ROM bits 19 s, and by role screening searches 1617 s, seeded searches 302 s, single runs at the published value and the searches behind them 1076 s and enable runs 556 s. The same run with every tied state swept took 4428 s in jobs for plaq_mux2_x1 alone (996 s of wall time for it and the buffer), 2792 s of them in seeded searches. No figure of the other cells moved past 1% or 1 ps (5% or 2 ps for constraints) between the two rules.
+
+From those job seconds the characterisation would take about 1860 s (31 minutes) on two cores, against the 22-minute share. The stand-in now takes 477 s on 8 cores, because its setup and hold decks hold every side state of plaq_mux2_x1, about 2100 s of ngspice time in all. Together that is about 50 minutes of a 2-core run, inside the 60 minutes that CI may take but past the plan's 51-minute budget once the rest of CI is added. This run was not made under `taskset -c 0,1`.
+
+## Whole run under two cores
+
+`bash .ci/run` on a fresh clone of d871d3f with an empty HOME and CI=true, pinned with `taskset -c 0,1` (it printed "cpus: 2 of 8 on this host"), took 13 minutes 35 seconds. Its steps printed apt 2 s, install 23 s, layouts 1 s, extraction 2 s, routed block 4 s, characterisation 436 s, models 3 s, datasheets 2 s, pytest 176 s (659 passed, 2 expected failures), QA commands 19 s, proofs 87 s and signoff 59 s (SIGNOFF OPEN). Another clone of the same commit ran at the same time pinned to cores 2 to 7 ("cpus: 6 of 8") and took 10 minutes, with characterisation then pytest sharing those cores with other work. The 2-core run is inside the 25 minutes that the present core may take.
+
 ## Proofs step
 
 `make proofs` (the stand-in, the chain bench and phase timing), timed as one shell command after the library was built. The 2-core runs were pinned to cores 6 and 7, each beside one characterisation on two other cores.
