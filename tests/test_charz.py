@@ -304,8 +304,8 @@ def test_a_state_worst_only_off_the_diagonal_is_published_at_its_point(monkeypat
     value, label, _ = pick_constraint(result["cells"][AND2]["B"])
     assert label == labels[-1]
     assert -1.2 <= value < -1.2 + 0.05
-    assert result["searched"] == 1 and result["verified"] == len(labels) - 2
-    assert all("verified" in result["cells"][AND2]["B"][other] for other in labels[1:-1])
+    assert result["searched"] == 1 and result["held"] == len(labels) - 2
+    assert all("held_at" in result["cells"][AND2]["B"][other] for other in labels[1:-1])
 
 
 def test_a_hold_is_never_published_before_the_end_of_the_pc_rise(monkeypatch):
@@ -411,8 +411,8 @@ def test_seeds_along_a_row_follow_the_slope_from_the_point_before():
     slope = (1.70 - 1.49) / (2.0 / 0.6 - 0.1 / 0.6)
     change = slope * (10.0 / 0.6 - 2.0 / 0.6)
     assert found[problem] == (pytest.approx(1.70 + change), pytest.approx(0.5 * change))
-    verified = {"cells": {AND2: {"B": {label: {"verified": 1.5}, "other": {"limit": 1.5, "end": False}}}}}
-    found = tables.seeds("hold_fall", near, screens, [FAST, SLOW], MIDDLE, (10.0, 1.0), [problem], verified, (0.1, 1.0))
+    held = {"cells": {AND2: {"B": {label: {"held_at": 1.5}, "other": {"limit": 1.5, "end": False}}}}}
+    found = tables.seeds("hold_fall", near, screens, [FAST, SLOW], MIDDLE, (10.0, 1.0), [problem], held, (0.1, 1.0))
     assert found[problem][0] == pytest.approx(1.70 + (1.70 - 1.5) / (2.0 / 0.6 - 0.1 / 0.6) * (10.0 / 0.6 - 2.0 / 0.6))
 
 

@@ -254,7 +254,7 @@ def main(argv=None):
     print("seconds in jobs by role: " + ", ".join(f"{role} {total:.0f}" for role, total in roles.items()))
     print("seconds in jobs by cell: " + ", ".join(f"{cell} {total:.0f}" for cell, total in by_cell.items()))
     # the seeded searches of the table points, and how many had to widen their first window
-    finals = [job.result for job in pool.jobs.values() if job.key[0] in CONSTRAINTS and len(job.key) == 4 and "verified" in job.result]
+    finals = [job.result for job in pool.jobs.values() if job.key[0] in CONSTRAINTS and len(job.key) == 4 and "held" in job.result]
     searches, widened = sum(result["searches"] for result in finals), sum(result["widened"] for result in finals)
     print(f"seeded constraint searches: {searches}, of which {widened} widened their first window")
     times = {"wall": seconds, "loads": loads, "deck_loads": len(pool.loads), "kinds": kinds, "cells": by_cell, "roles": roles,

@@ -572,7 +572,7 @@ def constraint_point(bench, kind, pc_slew, data_slew, swept, problems):
             name, rail, datum, previous = problem
             label = side_label(LOGIC[name], datum, previous)
             if passed:
-                cells[name][rail][label] = {"verified": time, "datum": list(datum), "previous": list(previous)}
+                cells[name][rail][label] = {"held_at": time, "datum": list(datum), "previous": list(previous)}
             else:
                 failed.append(problem)
 
@@ -589,7 +589,7 @@ def constraint_point(bench, kind, pc_slew, data_slew, swept, problems):
             widened += entry.pop("widened") > 0
             cells[name][rail][side_label(LOGIC[name], datum, previous)] = search.entry(problem, entry) | {"failed_at": published[(name, rail)]}
     result = search.result(cells)
-    result["verified"], result["searched"] = len(others) - len(failed), len(failed)
+    result["held"], result["searched"] = len(others) - len(failed), len(failed)
     result["searches"] = swept.get("searches", 0) + len(failed)
     result["widened"] = swept.get("widened", 0) + widened
     return result

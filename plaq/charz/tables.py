@@ -86,7 +86,7 @@ def limit_at(result, problem):
     entry = entries.get(side_label(LOGIC[name], datum, previous), {})
     if "limit" in entry and not entry.get("end"):
         return entry["limit"]
-    return pick_constraint(entries)[0] if "verified" in entry else None
+    return pick_constraint(entries)[0] if "held_at" in entry else None
 
 
 def seeds(kind, near, screens, screen_points, near_point, point, states, before=None, before_point=None):
@@ -107,7 +107,7 @@ def seeds(kind, near, screens, screen_points, near_point, point, states, before=
         label = side_label(LOGIC[name], datum, previous)
         entries = near["cells"].get(name, {}).get(rail, {})
         entry = entries.get(label, {})
-        base = entry.get("limit", pick_constraint(entries)[0] if "verified" in entry else None)
+        base = entry.get("limit", pick_constraint(entries)[0] if "held_at" in entry else None)
         if base is None:
             found[problem] = None
             continue
