@@ -62,7 +62,16 @@ That is about 1800 s of wall time on two cores, 30 minutes against the 22-minute
 
 The seven logic slices and ROM bits took 498 s on 8 cores (3594 s in jobs, 495 deck loads in 118 s), run by the tree that added the two cells, in which the sweep of a constraint table takes the first of the side states that tie at a screening point and leaves the rest to the single runs at the published value. By cell the jobs took plaq_buf_x1 48 s, plaq_and2_x1 235 s, plaq_or2_x1 225 s, plaq_xor2_x1 386 s, plaq_mux2_x1 2682 s and the ROM bits 19 s, and by role screening searches 1617 s, seeded searches 302 s, single runs at the published value and the searches behind them 1076 s and enable runs 556 s. The same run with every tied state swept took 4428 s in jobs for plaq_mux2_x1 alone (996 s of wall time for it and the buffer), 2792 s of them in seeded searches. No figure of the other cells moved past 1% or 1 ps (5% or 2 ps for constraints) between the two rules.
 
-From those job seconds the characterisation would take about 1860 s (31 minutes) on two cores, against the 22-minute share. The stand-in now takes 477 s on 8 cores, because its setup and hold decks hold every side state of plaq_mux2_x1, about 2100 s of ngspice time in all. Together that is about 50 minutes of a 2-core run, inside the 60 minutes that CI may take but past the plan's 51-minute budget once the rest of CI is added. This run was not made under `taskset -c 0,1`.
+The stand-in now takes 477 s on 8 cores, because its setup and hold decks hold every high rail of every side state of plaq_mux2_x1, about 2100 s of ngspice time in all.
+
+`bash .ci/run` on fresh clones with an empty HOME and CI=true measured the whole library:
+
+| run | cores | total | characterise | pytest | QA | proofs | signoff |
+|---|---|---|---|---|---|---|---|
+| 235c9b3, `taskset -c 0,1` | 2 | 65 min 34 s | 2069 s | 275 s | 38 s | 1377 s | 109 s |
+| 9a3b48b (the same tree with a record renamed), `taskset -c 2-7` beside it | 6 | 27 min 23 s | 712 s | 179 s | 46 s | 602 s | 51 s |
+
+Both passed, with 682 tests passed and 3 expected failures and SIGNOFF OPEN. On two cores the run takes longer than the 60 minutes that CI may take, so a 2-core machine cannot land it as it stands (plan:budget:ci in signoff/pending). The characterisation of plaq_mux2_x1 and the stand-in's decks of its side states are most of the excess. The stand-in simulates the setup and hold of every high rail, including those that the datum does not need, and the single runs at the published value search a failing side state on the screening deck, which holds a lane for every needed side state.
 
 ## Whole run under two cores
 
