@@ -229,7 +229,7 @@ def logic_constraints(name, results):
                 "load": LARGEST_LOAD,
                 "rise_constraint": "the rail rises with its 50% point at the PC 50% point minus t; the least t that still holds the new datum at mid-hold (correct rail >= 90% of the supply, the other <= 10%); measured value, to be published as max(value, 0)",
                 "fall_constraint": "the rail is an old rail falling from the residual with its 20% point at the PC 50% point minus t; the least t that still holds the new datum at mid-hold; measured value",
-                "bisection": "resolution 10 ps or 1% of the PC ramp, whichever is larger, fixed step count a grid point",
+                "bisection": "at the two screening points over the whole window to 10 ps or 1% of the PC ramp, whichever is larger; elsewhere from a window seeded at the neighbouring point, ending within 2% of the value and never finer than 2 ps",
                 "side_states": SIDE_STATES,
                 "steps": steps,
                 "not_needed": [state for state in skipped_states(name, "setup_rise") if state.startswith(f"{rail} at ")],
