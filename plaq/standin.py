@@ -44,8 +44,11 @@ STEPS = 12
 DELAY_STEP = 0.01
 BISECTION_STEP = 0.05
 
-# one deck a part, so that each corner runs its three parts side by side
+# the lanes of a part, split into decks of one cell and at most LANES_A_DECK lanes: ngspice evaluates every
+# device at every time step, so a deck of many lanes costs each lane the time steps of all the others (a
+# plaq_mux2_x1 setup check took 7 s with 64 lanes and 0.4 s with 8, and 7 s with 8 of the 64 driven)
 PARTS = {"delays": ("rise", "fall", "enable", "disable"), "setup": ("setup",), "hold": ("hold",)}
+LANES_A_DECK = 8
 
 THRESHOLDS = (
     "input_threshold_pct_rise", "output_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_fall",
@@ -185,13 +188,33 @@ def lanes():
             for previous in model.opposites(datum):
                 found.append(Lane("rise", name, datum, previous))
                 found.append(Lane("fall", name, datum, previous))
-                for rail in sorted(model.high(datum)):
+                # a rail that the datum does not need sets no constraint (the characteriser skips it too)
+                for rail in sorted(model.needed(datum)):
                     found.append(Lane("setup", name, datum, previous, rail))
                     found.append(Lane("hold", name, datum, previous, rail))
     for name in BITS:
         found.append(Lane("enable", name))
         found.append(Lane("disable", name))
     return found
+
+
+def part_lanes(part):
+    """(prefix, lane) of every lane of a part, numbered over the whole library so that prefixes never repeat."""
+    return [(f"l{number}", lane) for number, lane in enumerate(lanes()) if lane.kind in PARTS[part]]
+
+
+def split_decks(corner, levels, setups, extracted=EXTRACTED, size=LANES_A_DECK):
+    """The decks of one corner: each part's lanes by cell, in runs of at most `size` lanes."""
+    decks = []
+    for part in PARTS:
+        by_cell = {}
+        for prefix, lane in part_lanes(part):
+            by_cell.setdefault(lane.cell, []).append((prefix, lane))
+        for cell, items in by_cell.items():
+            for start in range(0, len(items), size):
+                decks.append(Deck(corner, part, levels, setups, extracted, items[start:start + size],
+                                  f"{part}_{cell}_{start // size}"))
+    return decks
 
 
 def ports(name, extracted=EXTRACTED):
@@ -223,15 +246,20 @@ def clamp(text):
 
 
 class Deck:
-    def __init__(self, corner, part, levels, setups, extracted=EXTRACTED):
+    """One ngspice run: the lanes of one part, by default all of them, else those given as (prefix, lane)."""
+
+    def __init__(self, corner, part, levels, setups, extracted=EXTRACTED, lanes=None, name=None):
         self.corner = corner
         self.part = part
+        self.name = name or part
         self.supply, self.temperature = CORNERS[corner]
         self.levels = levels
         self.clock = Clock(PC_SLEW, levels)
         self.setups = setups
         self.extracted = Path(extracted)
-        self.lanes = [(f"l{number}", lane) for number, lane in enumerate(lanes()) if lane.kind in PARTS[part]]
+        self.lanes = lanes if lanes is not None else part_lanes(part)
+        if not self.lanes:
+            raise StandinError(f"{corner} {self.name}: a deck with no lanes")
         self.circuit, self.initial, self.saved = [], [], ["pc"]
         self.delays, self.followers, self.bounds = {}, [], {}
         self.judges = []
@@ -406,7 +434,7 @@ class Deck:
             f".param vdd={self.supply:.2f} tc={self.temperature}",
             ".temp {tc}",
             *model_lines(self.corner),
-            *[f".include {(self.extracted / f'{name}.spice').resolve()}" for name in [*SLICES, *BITS]],
+            *[f".include {(self.extracted / f'{name}.spice').resolve()}" for name in dict.fromkeys(lane.cell for _, lane in self.lanes)],
             "",
             "vpwr vpwr 0 {vdd}",
             f"vpc pc 0 {pwl(clock.points(self.supply))}",
@@ -611,16 +639,17 @@ def worst(candidates):
     return chosen
 
 
-def figures_from(decks, values):
-    """{(cell, pin, timing_type, table): ns} and the side state of each, from the raw measurements in seconds."""
+def figures_from(runs):
+    """{(cell, pin, timing_type, table): ns} and the side state of each, from the raw measurements in seconds
+    of each deck, given as (deck, {name: value})."""
     figures, sides, notes, starts, unbounded = {}, {}, [], [], {}
-    ns = lambda name: values[name] * 1e9
     candidates = {}
 
     def offer(key, side, value):
         candidates.setdefault(key, []).append((side, value))
 
-    for deck, prefix, lane in ((deck, prefix, lane) for deck in decks for prefix, lane in deck.lanes):
+    for deck, values, prefix, lane in ((deck, values, prefix, lane) for deck, values in runs for prefix, lane in deck.lanes):
+        ns = lambda name, values=values: values[name] * 1e9
         if lane.kind == "rise":
             pin = SLICES[lane.cell].rising(lane.datum)
             offer((lane.cell, pin, "three_state_enable", "cell_rise"), lane.side(), ns(f"{prefix}_o50") - ns("pc50"))
@@ -674,7 +703,7 @@ def figures_from(decks, values):
 
 def run_part(deck, runs, executable):
     Path(runs).mkdir(parents=True, exist_ok=True)
-    path = Path(runs) / f"standin_{deck.part}_{deck.corner}.sp"
+    path = Path(runs) / f"standin_{deck.name}_{deck.corner}.sp"
     text, expected = deck.text()
     path.write_text(text)
     try:
@@ -690,18 +719,15 @@ def run_part(deck, runs, executable):
 def simulate(corner, levels, setups, runs=RUNS, executable="ngspice", extracted=EXTRACTED, pool=None):
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
-    decks = [Deck(corner, part, levels, setups, extracted) for part in PARTS]
+    decks = split_decks(corner, levels, setups, extracted)
     if pool is None:
         with ThreadPoolExecutor(max_workers=min(len(decks), cores())) as own:
-            runs_by_part = list(own.map(lambda deck: run_part(deck, runs, executable), decks))
+            benches_run = list(own.map(lambda deck: run_part(deck, runs, executable), decks))
     else:
-        runs_by_part = [future.result() for future in [pool.submit(run_part, deck, runs, executable) for deck in decks]]
-    values = {}
-    for bench in runs_by_part:
-        values.update(bench.results)
-    figures, sides, notes, starts = figures_from(decks, values)
-    folders = {deck.part: bench.folder for deck, bench in zip(decks, runs_by_part)}
-    seconds = {deck.part: bench.seconds for deck, bench in zip(decks, runs_by_part)}
+        benches_run = [future.result() for future in [pool.submit(run_part, deck, runs, executable) for deck in decks]]
+    figures, sides, notes, starts = figures_from([(deck, bench.results) for deck, bench in zip(decks, benches_run)])
+    folders = {deck.name: bench.folder for deck, bench in zip(decks, benches_run)}
+    seconds = {deck.name: bench.seconds for deck, bench in zip(decks, benches_run)}
     return Simulation(corner, folders, seconds, figures, sides, notes, starts)
 
 
@@ -815,16 +841,18 @@ def write_report(path, command, simulations, results, seconds):
     lines = [
         "# Stand-in for signoff arcs",
         "",
-        f"Made by `{command}` on commit {benches.commit()}, in {seconds:.0f} s of wall time, with three ngspice runs "
-        "a corner (delays, setup and hold) side by side, each on one thread and each loading the models once. signoff arcs cannot re-simulate the slices, so this re-simulation of one grid point "
+        f"Made by `{command}` on commit {benches.commit()}, in {seconds:.0f} s of wall time. The lanes of each part (delays, setup and hold) "
+        f"are split into ngspice runs of one cell and at most {LANES_A_DECK} lanes, run side by side in a pool sized from the CPU affinity, "
+        "each on one thread and each loading the models once. signoff arcs cannot re-simulate the slices, so this re-simulation of one grid point "
         "of every table stands in for it.",
         "",
-        "The testbenches are generated by plaq/standin.py into build/standin/standin_PART_CORNER.sp (delays, setup and hold), apart from the characteriser. "
+        "The testbenches are generated by plaq/standin.py into build/standin/standin_PART_CELL_N_CORNER.sp, apart from the characteriser. "
         "Every slice lane drives the extracted netlist with the characterisation's PC clock (wait Q, rise R, hold Q, fall R, "
         f"with R the transition over the 20-80% span and Q = max(R, {MIN_QUARTER:g} ns)), two cycles long. Cycle 0 evaluates "
         f"an opposite datum, whose rails rise {ARRIVAL:g} ns into the wait and return to 00 at mid-hold. Cycle 1 evaluates the datum "
         "under test. The last PC fall has the index as its 30-10% transition, because the disable arcs are timed from it. "
-        "Every datum and every opposite datum before it is simulated, and each figure is that of the slowest side state, "
+        "Every datum and every opposite datum before it is simulated, a setup or hold on each rail that the datum needs "
+        "(the description's needed rails, as in the characteriser), and each figure is that of the slowest side state, "
         "or the most restrictive for a constraint. Data edges have a transition of "
         f"{DATA_SLEW:g} ns. Thresholds are read from the Liberty header.",
         "",
@@ -851,8 +879,10 @@ def write_report(path, command, simulations, results, seconds):
         lines += [
             f"## {simulation.corner} ({supply:.2f} V, {temperature} C)",
             "",
-            "Runs " + ", ".join(f"{benches.relative(folder)} ({part}, {simulation.seconds[part]:.0f} s)" for part, folder in simulation.folders.items())
-            + f". {len(rows) - len(outside)} of {len(rows)} figures are within tolerance.",
+            "Runs under build/standin: " + ", ".join(
+                f"{part} {sum(1 for name in simulation.seconds if name.startswith(part + '_'))} runs "
+                f"({sum(value for name, value in simulation.seconds.items() if name.startswith(part + '_')):.0f} s of ngspice time)"
+                for part in PARTS) + f". {len(rows) - len(outside)} of {len(rows)} figures are within tolerance.",
             "",
             *table_lines(rows),
             "",
@@ -916,8 +946,8 @@ def main(argv=None):
     seconds = time.monotonic() - started
 
     for simulation in simulations:
-        for part, folder in simulation.folders.items():
-            print(f"{simulation.corner} {part}: {simulation.seconds[part]:.0f} s, {benches.relative(folder)}")
+        for name, folder in simulation.folders.items():
+            print(f"{simulation.corner} {name}: {simulation.seconds[name]:.0f} s, {benches.relative(folder)}")
         print(f"{'cell':14} {'pin':4} {'table':48} {'point':16} {'Liberty':>9} {'ngspice':>9} {'difference':>10}  within")
         for row in results[simulation.corner]:
             print(f"{row.cell:14} {row.pin:4} {row.timing + ' ' + row.table:48} {row.point:16} {number(row.reference):>9} "

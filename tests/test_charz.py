@@ -419,3 +419,17 @@ def test_seeds_along_a_row_follow_the_slope_from_the_point_before():
 def test_the_point_before_along_a_row():
     assert charz_main.earlier((10.0, 1.0)) == (2.0, 1.0)
     assert charz_main.earlier((0.1, 1.0)) is None
+
+
+def test_constraint_screening_decks_hold_at_most_a_batch_of_lanes(tmp_path):
+    # a deck of every needed side state costs each lane the time steps of all the others
+    from plaq.charz import __main__ as charz_main
+
+    plan = charz_main.Plan("tt", tmp_path)
+    sizes = {}
+    plan.deck = lambda name, cells, lanes, held=False, saved=(): sizes.setdefault(name, lanes) and name
+    charz_main.logic_jobs(plan, "plaq_mux2_x1")
+    screens = {name: size for name, size in sizes.items() if name.endswith("screen") and "enable" not in name}
+    assert len(screens) == 3 and all(size == charz_main.LANES_A_DECK for size in screens.values())
+    problems = charz_main.jobs.constraint_problems(charz_main.LOGIC["plaq_mux2_x1"], "setup_rise")[0]
+    assert len(problems) > charz_main.LANES_A_DECK

@@ -150,7 +150,7 @@ def test_main_exits_1_when_a_figure_is_outside(tmp_path, monkeypatch):
         measured = {(cell, rail): -4.0 for cell, model in standin.SLICES.items() for rail in model.rails}
         figures = agreeing(tables, measured)
         figures[("plaq_buf_x1", "A", "hold_rising", "fall_constraint")] *= scale
-        return standin.Simulation(corner, {"delays": tmp_path}, {"delays": 1.0}, figures, {}, [], [0.7])
+        return standin.Simulation(corner, {"delays_plaq_buf_x1_0": tmp_path}, {"delays_plaq_buf_x1_0": 1.0}, figures, {}, [], [0.7])
 
     monkeypatch.setattr(standin, "simulate", fake)
     scale = 1.0
@@ -198,6 +198,45 @@ def test_decks_hold_every_lane_once():
         assert len(expected) == len(set(expected))
         for prefix, _ in deck.lanes:
             assert f"\nx{prefix} " in text
+
+
+def test_split_decks_hold_every_lane_once_in_small_decks_of_one_cell():
+    tables, thresholds = standin.read_liberty(liberty())
+    levels, setups = standin.levels_from(thresholds), standin.published_setups(tables)
+    decks = standin.split_decks("tt", levels, setups)
+    every = [prefix for part in standin.PARTS for prefix, _ in standin.part_lanes(part)]
+    split = [prefix for deck in decks for prefix, _ in deck.lanes]
+    assert sorted(split) == sorted(every) and len(set(split)) == len(split)
+    for deck in decks:
+        assert 1 <= len(deck.lanes) <= standin.LANES_A_DECK
+        assert len({lane.cell for _, lane in deck.lanes}) == 1
+        assert {lane.kind for _, lane in deck.lanes} <= set(standin.PARTS[deck.part])
+    assert len({deck.name for deck in decks}) == len(decks)
+
+
+def test_setup_and_hold_lanes_only_on_needed_rails():
+    # plaq_and2_x1 at A=1 B=0: B_N pulls Y down alone, so A sets no constraint there
+    lanes = [lane for lane in standin.lanes() if lane.cell == "plaq_and2_x1" and lane.kind in ("setup", "hold")]
+    at = [lane.rail for lane in lanes if lane.datum == (1, 0)]
+    assert at and "A" not in at and "B_N" in at
+    model = standin.SLICES["plaq_and2_x1"]
+    assert all(lane.rail in model.needed(lane.datum) for lane in lanes)
+
+
+def delay_run(pc50, output50):
+    deck = standin.Deck.__new__(standin.Deck)
+    lane = standin.Lane("rise", "plaq_buf_x1", (1,), (0,))
+    deck.lanes, deck.corner = [("l0", lane)], "tt"
+    return deck, {"pc50": pc50 * 1e-9, "pc20": 0.0, "l0_o50": output50 * 1e-9, "l0_o20": output50 * 1e-9,
+                  "l0_o80": output50 * 1e-9, "l0_off": 0.0}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_each_deck_times_its_lanes_from_its_own_clock(order):
+    # two decks whose PC crosses 50% at different times: the delay is read against each deck's own crossing
+    runs = [delay_run(10.0, 11.0), delay_run(10.5, 11.2)]
+    figures, sides, _, _ = standin.figures_from([runs[index] for index in order])
+    assert figures[("plaq_buf_x1", "Y", "three_state_enable", "cell_rise")] == pytest.approx(1.0)
 
 
 def test_disable_arc_without_a_delay_table_fails():

@@ -12,6 +12,12 @@ from plaq.charz.tables import SCREEN_ARC, SCREEN_CONSTRAINTS
 
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_fall")
 
+# a constraint's screening deck holds at most this many lanes, and its jobs run the needed side states in
+# batches of that size. ngspice evaluates every device at every time step, so a deck of many lanes costs
+# each lane the time steps of all the others: one check of plaq_mux2_x1 took 7 s on its 64-lane deck,
+# with 64 or only 8 lanes driven, against 0.4 s on a deck of 8
+LANES_A_DECK = 8
+
 
 class Plan:
     """The decks and jobs of one corner: one deck a cell and job kind, screening decks with a lane for
@@ -71,7 +77,7 @@ def logic_jobs(plan, name):
             return [(name, rail, *state) for rail, labels in picked.items()
                     for state in tables.states_of(screens[0]["cells"][name][rail], labels)]
 
-        screen = plan.deck(f"{name} {kind} screen", [name], len(problems))
+        screen = plan.deck(f"{name} {kind} screen", [name], min(len(problems), LANES_A_DECK))
         table = plan.deck(f"{name} {kind} table", [name], lambda chosen=chosen: max(1, len(chosen())))
         for key in screen_keys:
             plan.job(key, lambda bench, pool, kind=kind, point=key[2:], problems=problems: jobs.constraint(bench, kind, *point, problems),
