@@ -1,7 +1,8 @@
 set design plaq_block
 set out build/block
-set masters {plaq_buf_x1 plaq_and2_x1 plaq_or2_x1 plaq_xor2_x1 plaq_mux2_x1 plaq_rombit0 plaq_rombit1 plaq_tap plaq_fill_1 plaq_fill_2}
+set masters {plaq_buf_x1 plaq_and2_x1 plaq_or2_x1 plaq_xor2_x1 plaq_mux2_x1 plaq_buf_x2 plaq_rombit0 plaq_rombit1 plaq_tap plaq_end plaq_fill_1 plaq_fill_2}
 set fillers {plaq_fill_1 plaq_fill_2}
+set end plaq_end
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -84,8 +85,8 @@ initialize_floorplan -site $site_name \
     -core_area [list $core_x $core_y [expr {$core_x + $core_w}] [expr {$core_y + $core_h}]]
 make_tracks
 
-# taps
-tapcell -tapcell_master plaq_tap -distance $tap_reach
+# row ends and taps
+tapcell -tapcell_master plaq_tap -endcap_master $end -distance $tap_reach
 
 # power
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
@@ -132,18 +133,19 @@ check_placement -verbose
 filler_placement $fillers
 check_placement -verbose
 
-# every site of every row must hold a cell, or the nwell breaks
+# every site of every row must hold a cell, or the nwell breaks, and every row starts and ends with an end
 foreach row [$block getRows] {
     set box [$row getBBox]
     set spans {}
     foreach inst [$block getInsts] {
         set cell [$inst getBBox]
         if {[$cell yMin] == [$box yMin] && [$cell xMax] > [$box xMin] && [$cell xMin] < [$box xMax]} {
-            lappend spans [list [$cell xMin] [$cell xMax]]
+            lappend spans [list [$cell xMin] [$cell xMax] [[$inst getMaster] getName]]
         }
     }
+    set spans [lsort -integer -index 0 $spans]
     set edge [$box xMin]
-    foreach span [lsort -integer -index 0 $spans] {
+    foreach span $spans {
         lassign $span left right
         if {$left > $edge} {
             fail "row [$row getName] has an unfilled gap from [microns $edge] to [microns $left] um"
@@ -152,6 +154,12 @@ foreach row [$block getRows] {
     }
     if {$edge < [$box xMax]} {
         fail "row [$row getName] has an unfilled gap from [microns $edge] to [microns [$box xMax]] um"
+    }
+    set ends [list [lindex $spans 0] [lindex [lsort -integer -index 1 $spans] end]]
+    foreach span $ends side {0 1} x [list [$box xMin] [$box xMax]] {
+        if {[lindex $span 2] ne $end || [lindex $span $side] != $x} {
+            fail "row [$row getName] has no $end at its edge x = [microns $x] um"
+        }
     }
 }
 

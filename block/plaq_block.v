@@ -23,8 +23,9 @@ module plaq_block (
     plaq_xor2_x1 half_sum (.A(a0), .A_N(a0_n), .B(b0), .B_N(b0_n), .PC(pc1), .Y(p1), .Y_N(p1_n));
     plaq_and2_x1 half_carry (.A(a0), .A_N(a0_n), .B(b0), .B_N(b0_n), .PC(pc1), .Y(g1), .Y_N(g1_n));
     plaq_or2_x1 half_or (.A(a0), .A_N(a0_n), .B(b0), .B_N(b0_n), .PC(pc1), .Y(o1), .Y_N(o1_n));
-    plaq_buf_x1 pass_c (.A(c0), .A_N(c0_n), .PC(pc1), .Y(c1), .Y_N(c1_n));
-    plaq_buf_x1 word (.A(s0), .A_N(s0_n), .PC(pc1), .Y(wl), .Y_N(wl_n));
+    // c1 drives three slices on pc2, and the wordline pair one bit cell each
+    plaq_buf_x2 pass_c (.A(c0), .A_N(c0_n), .PC(pc1), .Y(c1), .Y_N(c1_n));
+    plaq_buf_x2 word (.A(s0), .A_N(s0_n), .PC(pc1), .Y(wl), .Y_N(wl_n));
 
     // rom column, one word of each programming
     plaq_rombit0 bit_0 (.WL(wl), .BL(bl), .BL_N(bl_n));

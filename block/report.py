@@ -242,7 +242,7 @@ def write(options):
         *(f"| {master} | {count} |" for master, count in sorted(counts.items())),
         "",
         f"The core is {width / units:.2f} um wide and {len(rows)} rows ({len(rows) * height / units:.2f} um) high, {core_area:.1f} um2.",
-        f"Slices and taps cover {used:.1f} um2 of it, a utilisation of {100 * used / core_area:.0f}%, and fill slices the remaining {filled:.1f} um2.",
+        f"Slices, taps and row ends cover {used:.1f} um2 of it, a utilisation of {100 * used / core_area:.0f}%, and fill slices the remaining {filled:.1f} um2.",
         "",
         "## Signal wiring",
         "",

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), the constraint tables, searches, model includes, pools and hierarchy of the review of characterisation on two cores and QA through the hierarchy (rows 38 to 46), and the sweep of tied side states that plaq_mux2_x1 changed (row 47). Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), the constraint tables, searches, model includes, pools and hierarchy of the review of characterisation on two cores and QA through the hierarchy (rows 38 to 46), the sweep of tied side states that plaq_mux2_x1 changed (row 47), and the size of the characteriser's and the stand-in's decks (row 48). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +271,9 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - The sweep takes the first state of a tie. Every other needed state runs once at each point with its data at the published value and is searched where it loses the datum, so each point stays safe for every needed state.
      - the unit test of a tie in tests/test_charz.py, whose second state is the more restrictive in the middle of the table and must be published there, and the tables of every other cell against those of the sweep of every tied state
      - the MUX2's jobs took 2682 s, the single runs at the published value and their searches 1076 s of the library's 3594 s, and no figure of the other cells moved past 1% or 1 ps (5% or 2 ps for constraints) (reports/ci_times.md)
+   * - 48
+     - A deck of every needed side state made each lane pay for the time steps of all the others, because ngspice evaluates every device at every step. One check of plaq_mux2_x1 took 7 s on its 64-lane screening deck, with all 64 lanes or only 8 of them driven, against 0.4 s on a deck of 8, and the stand-in ran every lane of a part, the MUX2's unneeded rails included, in one deck a corner. `bash .ci/run` took 65 min 34 s under `taskset -c 0,1`.
+     - serious
+     - A constraint's screening deck holds at most eight lanes, and its jobs run the needed side states in batches of that size, so the checks at the published value and the searches of the states that fail there run on a small deck. The stand-in splits each part into decks of one cell and at most eight lanes, run in a pool sized from the CPU affinity, and simulates a setup or hold only on the rails that the datum needs.
+     - tests/test_charz.py (the screening decks of plaq_mux2_x1 hold eight lanes), tests/test_standin.py (every lane once in decks of one cell, needed rails only, each deck timed from its own clock), and `python -m plaq.charz.compare` between the library's tables before and after
+     - no entry moved past 1% or 1 ps (5% or 2 ps for constraints); the characterisation of the seven cells took 211 s on 8 cores (from 498 s) and 1102 s under `taskset -c 0,1`, and the stand-in 52 s on 8 cores (from 477 s) with the same 296 figures within 1% or 2 ps of the earlier run (reports/ci_times.md)

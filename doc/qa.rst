@@ -48,7 +48,7 @@ The verdicts of plaq-grid and plaq-pins list the ports read from each top cell u
 The cases in ``tests/cases/*/hierarchy.toml`` are copies of the built slices that tests/test_hierarchy.py makes at test time from build/gds.
 In every case each row cell moves all its drawn shapes into a child cell named body and keeps its labels and prBoundary on top.
 Where a case passes, each command judges its default cells.
-Where it fails, the child of one slice is changed and the command judges that slice, except that plaq-wells judges its own arrays, each of which holds plaq_tap.
+Where it fails, the child of one slice is changed and the command judges that slice, except that plaq-wells judges its own arrays, each of which holds plaq_tap and plaq_end.
 
 .. list-table::
    :header-rows: 1
@@ -77,9 +77,9 @@ Where it fails, the child of one slice is changed and the command judges that sl
    * - the PC stub of plaq_buf_x1 cut at 4985 nm in the child
      - plaq-pins
      - 1, ``pins.pc_stub`` on track pc3
-   * - the licon of plaq_tap's N-tap removed from the child
+   * - the licon of plaq_tap's N-tap, or of plaq_end's, removed from the child
      - plaq-wells
-     - 1, ``nwell.4`` and ``LU.3``
+     - 1, ``LU.3``
    * - the li1 of plaq_buf_x1 nearest its left edge drawn on to 20 nm past it
      - plaq-abutment
      - 1, ``outline``
@@ -247,9 +247,10 @@ Each cell is taken with and without a mirror about its vertical centre line, whi
 ``plaq_abut_side`` is one row in which every ordered pair of these slices abuts once (a de Bruijn order).
 The arrays ``plaq_abut_stack0`` to ``plaq_abut_stack3`` hold three rows, so that every slice sits above every slice across a shared VPWR (rows 0 and 1) and across a shared VGND (rows 1 and 2).
 Each column of a stack is evened out with plaq_fill_2 and plaq_fill_1, and a slice with a PC pin takes the phases 0 to 3 in turn.
+Every row starts with plaq_end and ends with it mirrored, as the block's rows do.
 A plaq_tap is placed at least every LU.2 (or LU.3) reach along each row, so that the arrays pass the latch-up rules.
 A tap splits no pair, because it goes in as "previous slice, tap, previous slice".
-Every junction in the arrays is judged, including those at the taps and the fill.
+Every junction in the arrays is judged, including those at the taps, the row ends and the fill.
 The library gives 3665 side and 3008 vertical junctions (run ``plaq-abutment`` on the row cells as built from the current generators).
 
 The arrays are written to ``--arrays`` and signed off as cells by ``signoff run signoff/arrays.toml --only drc``, which runs the kit's KLayout deck and Magic's full rules on them.
@@ -324,7 +325,7 @@ All geometry is judged in the slice's own frame in integer nanometres.
 
    plaq-pins [CELL ...] [--gds build/gds] [--layout GDS] [--table TABLE] [--out build/qa/plaq-pins.json]
 
-The cells default to plaq_buf_x1, plaq_and2_x1, plaq_or2_x1, plaq_xor2_x1, plaq_mux2_x1, plaq_rombit0 and plaq_rombit1, the row cells with signal pins.
+The cells default to plaq_buf_x1, plaq_and2_x1, plaq_or2_x1, plaq_xor2_x1, plaq_mux2_x1, plaq_buf_x2, plaq_rombit0 and plaq_rombit1, the row cells with signal pins.
 ``--layout`` reads the named cells from one GDS, such as a library's, in place of their CELL.gds, and the neighbours still come from ``--gds``.
 
 Access points
@@ -386,15 +387,15 @@ A logic slice holds no tap, so the slices are judged in arrays that the tiler bu
 
 .. code-block:: text
 
-   plaq-wells [GDS ...] [--cells CELL ...] [--tap plaq_tap] [--gds build/gds] [--arrays build/arrays]
+   plaq-wells [GDS ...] [--cells CELL ...] [--tap plaq_tap] [--end plaq_end] [--gds build/gds] [--arrays build/arrays]
               [--table TABLE] [--pdk-root ROOT] [--out build/qa/plaq-wells.json]
 
-Without GDS files it builds one array for each of plaq_buf_x1, plaq_and2_x1, plaq_or2_x1, plaq_xor2_x1, plaq_mux2_x1, plaq_rombit0 and plaq_rombit1 (or ``--cells``) and writes it to ``--arrays`` as ``plaq_wells_CELL.gds``.
+Without GDS files it builds one array for each of plaq_buf_x1, plaq_and2_x1, plaq_or2_x1, plaq_xor2_x1, plaq_mux2_x1, plaq_buf_x2, plaq_rombit0 and plaq_rombit1 (or ``--cells``) and writes it to ``--arrays`` as ``plaq_wells_CELL.gds``.
 An array holds three rows that share VPWR (rows 0 and 1) and VGND (rows 1 and 2).
-Each row is: the slice upright and mirrored in turn from the row's start, filled out with plaq_fill_2 and plaq_fill_1 to a tap whose origin lies one pitch from the row's start, the same again to a second tap one pitch further on, and the same again for one pitch past it.
+Each row is: plaq_end, the slice upright and mirrored in turn, filled out with plaq_fill_2 and plaq_fill_1 to a tap whose origin lies two pitches from the end's, the same again for one pitch, and plaq_end mirrored.
 The pitch is the deck's reach (the sum of the grow steps of LU.2 and LU.3, the lesser of the two) rounded down to the site grid: 14720 nm, 32 sites, with the kit on this machine.
-So the first slice of each row stands as far from a tap as the block's tapcell places the first slice of a row, and every slice between two taps is within one pitch of each.
-A user tiling by hand keeps every slice within that pitch of a plaq_tap's origin in its row.
+Two pitches is how far the block's tapcell places the first tap of an inner row from its end and each further tap from the last, so every slice between the end and the tap lies up to one pitch from the nearer of the two.
+The tap of plaq_end counts as any other, and a user tiling by hand keeps every slice within one pitch of the origin of a plaq_tap or plaq_end in its row.
 With GDS files, each file's one top cell is judged as it is; the arrays that plaq-abutment writes are judged this way in reports/core_qa.md.
 The arrays of plaq-wells are signed off as cells by the kit's DRC with ``signoff run signoff/wells.toml --only drc``.
 
@@ -438,8 +439,8 @@ The counts give the arrays judged and their contacted P-taps and N-taps, nwells,
 code  meaning
 ====  ==============================================================================================
 0     every nwell tied and every diffusion inside the reach
-1     at least one finding, including an array whose tap cell has no contacted tap (``--tap plaq_fill_2``)
-      and a tap without licon
+1     at least one finding, including an array whose tap cell or row end has no contacted tap (``--tap plaq_fill_2``
+      or ``--end plaq_fill_2``) and a tap without licon
 2     the check could not run: a GDS that is missing, unreadable or without one top cell, a missing nwell
       or diff layer, an array with no n- or p-diffusion or with dnwell, a tiler error, a deck templayer that
       cannot be read or that names a layer plaq-wells does not draw, or a rule table that cannot be read
@@ -449,7 +450,8 @@ code  meaning
 The limit cases are in tests/cases/wells/cases.toml and are drawn at test time: the far side of a diffusion 14910 nm from the licon's edge passes and 14920 nm fails, straight and diagonal, for LU.2 and LU.3.
 The case of design review row 8 (a p-diffusion whose far side is 14950 nm from a tap whose licon sits 120 nm inside it) fails LU.3, and a p-diffusion 4710 nm from an N-tap but in another nwell fails nwell.4 and LU.3.
 Each case is also run through Magic's DRC (``drc(full)`` with the kit's startup file) by ``plaq.qa.wells_magic``, and the test requires the same rules from Magic, each box of one method inside a box of the other.
-The planted fault ``nwell_tie_removed`` (tests/faults/nwell_tie_removed.patch) draws plaq_tap without its ntap, and ``plaq-wells`` fails on it with nwell.4 and LU.3 findings.
+The planted fault ``nwell_tie_removed`` (tests/faults/nwell_tie_removed.patch) draws plaq_tap without its ntap, and ``plaq-wells`` fails on it with LU.3 findings.
+The row ends still tie the nwell, so nwell.4 is not among them.
 
 plaq-balance
 ------------

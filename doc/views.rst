@@ -258,10 +258,10 @@ Routed block
 ------------
 
 The block (block/plaq_block.v) is a four-phase datapath of fourteen slices and a two-word ROM column, and it holds every row cell.
-OpenROAD places it on rows of plaq_slice with taps at the deck's latch-up reach and fills every gap with plaq_fill_1 and plaq_fill_2.
+OpenROAD places it on rows of plaq_slice that start and end with plaq_end, with taps at the deck's latch-up reach, and fills every gap with plaq_fill_1 and plaq_fill_2.
 The phase band, the strap vias and four met4 spines are special wiring of the nets pc0 to pc3, drawn through odb from the rule table's values.
 The router asks for one access point a pin, and block/access.py rejects the block if any mcon on a slice pin misses a li1 crossing of rows 1 to 8.
 The ROM column's bitlines are read by the A and A_N inputs of a slice on the next phase and are not precharged, so the column is there for routing and LVS and does not read a word.
 
-The router treats the two nets of a pair as unrelated, and their wiring capacitances lie 1.4% to 42% apart (reports/routed_block.md) against the 2% that plaq-balance holds the slices to.
+The router treats the two nets of a pair as unrelated, and their wiring capacitances lie 0.8% to 27.6% apart (reports/routed_block.md) against the 2% that plaq-balance holds the slices to.
 Routing each pair as matched parallel wires, and judging the extracted block with plaq-balance, are not built yet and stand in signoff/pending (plan:review:19).

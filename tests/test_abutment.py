@@ -112,8 +112,8 @@ def test_library_passes(library, tmp_path):
     counts = verdict["counts"]
     assert counts["side_pairs"] == counts["VPWR_pairs"] == counts["VGND_pairs"] == symbols
     assert counts["side_junctions"] >= symbols and counts["vertical_junctions"] >= 2 * symbols
-    assert sorted(path.name for path in (tmp_path / "arrays").iterdir()) == [
-        "plaq_abut_side.gds", *(f"plaq_abut_stack{number}.gds" for number in range(7))]
+    names = [name for name, _ in abutment.plans(LIBRARY, {name: 460 for name in LIBRARY}, rules.load())]
+    assert sorted(path.name for path in (tmp_path / "arrays").iterdir()) == sorted(f"{name}.gds" for name in names)
 
 
 def test_arrays_match_the_signoff_configuration():
@@ -122,6 +122,13 @@ def test_arrays_match_the_signoff_configuration():
     assert config["library"]["cells"] == names
     assert [entry["name"] for entry in config["cell"]] == names
     assert all(entry["row"] is False for entry in config["cell"])
+
+
+def test_rows_start_and_end_with_the_row_end():
+    widths = {name: 460 for name in LIBRARY}
+    for name, plan in abutment.plans(LIBRARY, widths, rules.load()):
+        for row in plan:
+            assert row[0] == (abutment.END, False) and row[-1] == (abutment.END, True), name
 
 
 def test_spacings_come_from_the_deck():
@@ -190,6 +197,13 @@ def test_missing_gds(library, tmp_path):
     (gds / f"{CELL}.gds").unlink()
     code, verdict = judge(gds, tmp_path, CELL)
     assert code == 2 and "does not exist" in verdict["error"]
+
+
+def test_missing_row_end(library, tmp_path):
+    gds = copy(library, tmp_path)
+    (gds / f"{abutment.END}.gds").unlink()
+    code, verdict = judge(gds, tmp_path, CELL)
+    assert code == 2 and f"{abutment.END}.gds does not exist" in verdict["error"]
 
 
 def test_garbled_gds(library, tmp_path):

@@ -42,6 +42,17 @@ def test_missing_fill_stops_the_flow(tmp_path):
     assert code == 1 and "has an unfilled gap from" in output
 
 
+def test_rows_without_ends_stop_the_flow(tmp_path):
+    code, output = run_flow(tmp_path, "no_end.patch")
+    assert code == 1 and "has no plaq_end at its edge" in output
+    assert not (tmp_path / "build" / "block" / "plaq_block.odb").exists()
+
+
+def test_missing_end_gds_stops_the_flow(tmp_path):
+    code, output = run_flow(tmp_path, drop_gds="plaq_end.gds")
+    assert code == 1 and "build/gds/plaq_end.gds is missing" in output
+
+
 def test_missing_gds_stops_the_flow(tmp_path):
     code, output = run_flow(tmp_path, drop_gds="plaq_fill_2.gds")
     assert code == 1 and "build/gds/plaq_fill_2.gds is missing" in output

@@ -28,6 +28,7 @@ def made_up(source, rails):
 # the cells added after the case was written take the figures of the cell whose network they share
 CASE["cells"]["plaq_or2_x1"] = made_up("plaq_and2_x1", {rail: rail for rail in ("A", "A_N", "B", "B_N")})
 CASE["cells"]["plaq_mux2_x1"] = made_up("plaq_xor2_x1", {"A0": "B", "A0_N": "B_N", "A1": "B", "A1_N": "B_N", "S": "A", "S_N": "A_N"})
+CASE["cells"]["plaq_buf_x2"] = made_up("plaq_buf_x1", {"A": "A", "A_N": "A_N"})
 
 
 def write(data):
@@ -36,7 +37,7 @@ def write(data):
 
 def test_library_names_every_cell_and_threshold():
     text = write(CASE)
-    for name in ("plaq_buf_x1", "plaq_and2_x1", "plaq_or2_x1", "plaq_xor2_x1", "plaq_mux2_x1", "plaq_rombit0", "plaq_rombit1"):
+    for name in ("plaq_buf_x1", "plaq_and2_x1", "plaq_or2_x1", "plaq_xor2_x1", "plaq_mux2_x1", "plaq_buf_x2", "plaq_rombit0", "plaq_rombit1"):
         assert f"cell ({name})" in text
     assert "output_threshold_pct_fall : 20;" in text and "slew_upper_threshold_pct_fall : 30;" in text
 

@@ -105,17 +105,18 @@ def test_library_passes(library, tmp_path):
 
 def test_arrays_hold_both_orientations_and_taps_at_the_pitch(library):
     rules = rule_table.load()
-    widths = {"plaq_and2_x1": 3680, "plaq_tap": 920, "plaq_fill_1": 460, "plaq_fill_2": 920}
+    widths = {"plaq_and2_x1": 3680, "plaq_tap": 920, "plaq_end": 920, "plaq_fill_1": 460, "plaq_fill_2": 920}
     rows = wells.rows("plaq_and2_x1", widths, {"plaq_and2_x1"}, rules)
     row = rows[0]
     assert len(rows) == 3
     assert {place.mirror for place in row if place.cell == "plaq_and2_x1"} == {False, True}
-    origins, x = [], 0
+    assert (row[0].cell, row[0].mirror, row[-1].cell, row[-1].mirror) == ("plaq_end", False, "plaq_end", True)
+    origins, x = {}, 0
     for place in row:
-        if place.cell == "plaq_tap":
-            origins.append(x)
+        origins.setdefault(place.cell, []).append(x)
         x += widths[place.cell]
-    assert origins == [wells.pitch(rules), 2 * wells.pitch(rules)]
+    assert origins["plaq_tap"] == [2 * wells.pitch(rules)]
+    assert origins["plaq_end"] == [0, 3 * wells.pitch(rules)]
     assert wells.pitch(rules) == 14720  # 32 sites, the deck's reach of 14915 nm on the site grid
 
 
@@ -135,11 +136,13 @@ def test_case_in_magic(case, tmp_path):
     assert wells_magic.covers(ours, theirs)
 
 
-def test_slice_moved_past_the_reach(library, tmp_path):
-    """The reach array of plaq_and2_x1 and the same array with its first slice one site further."""
+def test_tap_moved_past_the_reach(library, tmp_path):
+    """The array of plaq_and2_x1 and the same array with its tap one and two sites further from the row end."""
     rows = wells_magic.study("plaq_and2_x1", tmp_path, library)
-    (_, _, ours_at, magic_at, agree_at), (_, _, ours_past, magic_past, agree_past) = rows
-    assert sum(ours_at.values()) == sum(magic_at.values()) == 0 and agree_at
+    assert [extra for _, extra, _, _, _ in rows] == [0, 1, 2]
+    *inside, (_, _, ours_past, magic_past, agree_past) = rows
+    for _, _, ours, theirs, agree in inside:
+        assert sum(ours.values()) == sum(theirs.values()) == 0 and agree
     assert ours_past["LU.2"] > 0 and ours_past == magic_past and agree_past
 
 
@@ -154,7 +157,8 @@ def test_covers_needs_both_ways():
 # no tap
 
 def test_cell_list_without_a_tap(library, tmp_path):
-    code, verdict = judge(tmp_path, "--gds", str(library), "--cells", "plaq_buf_x1", "--tap", "plaq_fill_2")
+    code, verdict = judge(tmp_path, "--gds", str(library), "--cells", "plaq_buf_x1", "--tap", "plaq_fill_2",
+                          "--end", "plaq_fill_2")
     assert code == 1
     assert rules_of(verdict) == ["LU.2", "LU.3", "nwell.4"]
 
@@ -162,6 +166,19 @@ def test_cell_list_without_a_tap(library, tmp_path):
 def test_tap_cell_missing(library, tmp_path):
     code, verdict = judge(tmp_path, "--gds", str(library), "--cells", "plaq_buf_x1", "--tap", "plaq_notap")
     assert code == 2 and "plaq_notap.gds does not exist" in verdict["error"]
+
+
+def test_row_end_without_a_tap(library, tmp_path):
+    """A fill at the row ends leaves the slices next to them two pitches from the only tap."""
+    code, verdict = judge(tmp_path, "--gds", str(library), "--cells", "plaq_buf_x1", "--end", "plaq_fill_2")
+    assert code == 1
+    assert rules_of(verdict) == ["LU.2", "LU.3"]
+    assert all(finding["box"][0] < wells.pitch(rule_table.load()) for finding in verdict["findings"])
+
+
+def test_end_cell_missing(library, tmp_path):
+    code, verdict = judge(tmp_path, "--gds", str(library), "--cells", "plaq_buf_x1", "--end", "plaq_noend")
+    assert code == 2 and "plaq_noend.gds does not exist" in verdict["error"]
 
 
 def test_tie_removed_fault(library, tmp_path):
@@ -177,8 +194,9 @@ def test_tie_removed_fault(library, tmp_path):
                    cwd=source, env=os.environ | {"PYTHONPATH": str(source)}, check=True, capture_output=True)
     code, verdict = judge(tmp_path, "--gds", str(gds))
     assert code == 1
-    assert "nwell.4" in rules_of(verdict) and "LU.3" in rules_of(verdict)
-    assert verdict["counts"]["ntaps"] == 0 and verdict["counts"]["ptaps"] > 0
+    # the row ends still tie the nwell, so the lost N-tap shows as p-diffusion out of their reach
+    assert rules_of(verdict) == ["LU.3"]
+    assert verdict["counts"]["ntaps"] > 0 and verdict["counts"]["ptaps"] > verdict["counts"]["ntaps"]
 
 
 # could not run

@@ -28,7 +28,7 @@ module plaq_mux2_x1 (A0, A0_N, A1, A1_N, S, S_N, PC, Y, Y_N, VGND, VPWR, VPB, VN
     $hold(posedge PC, negedge A1, 1.614);
     $setup(posedge A1_N, posedge PC, 0.000);
     $hold(posedge PC, posedge A1_N, 14.333);
-    $hold(posedge PC, negedge A1_N, 1.557);
+    $hold(posedge PC, negedge A1_N, 1.577);
     $setup(posedge S, posedge PC, 0.000);
     $hold(posedge PC, posedge S, 14.333);
     $hold(posedge PC, negedge S, 1.333);

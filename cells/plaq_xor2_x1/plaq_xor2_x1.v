@@ -25,7 +25,7 @@ module plaq_xor2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
     $hold(posedge PC, negedge A_N, 1.333);
     $setup(posedge B, posedge PC, 0.000);
     $hold(posedge PC, posedge B, 14.333);
-    $hold(posedge PC, negedge B, 1.696);
+    $hold(posedge PC, negedge B, 1.695);
     $setup(posedge B_N, posedge PC, 0.000);
     $hold(posedge PC, posedge B_N, 14.333);
     $hold(posedge PC, negedge B_N, 1.788);

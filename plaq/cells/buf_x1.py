@@ -8,9 +8,9 @@ SITES = 6
 DESCRIPTION = Slice(NAME, "buf", tuple(PORTS), ("A",), "A")
 
 
-def build(technology):
+def build(technology, name=NAME, strips=latch.Strips()):
     """Y = A. The pull-down of Y_N is gated by A and that of Y by A_N, either side of the latch pair."""
-    cell = latch.Slice(technology, NAME, SITES, PORTS)
+    cell = latch.Slice(technology, name, SITES, PORTS, strips=strips)
     site = technology.rules.site_width
 
     nets = ["VGND", "Y", "VGND", "Y_N", "VGND"]

@@ -14,6 +14,7 @@ from .verdict import ROOT, CannotRun, kit_deck, load_rules, print_table, read_sl
 
 CHECK = "plaq-abutment"
 TAP = "plaq_tap"
+END = "plaq_end"
 FILLS = {2: "plaq_fill_2", 1: "plaq_fill_1"}
 COLUMNS = 64
 SHOWN = 20
@@ -95,14 +96,14 @@ def de_bruijn(count):
 
 
 def side_sequence(cells, widths, interval):
-    """Every ordered pair of (cell, mirror) once, with a tap at least every `interval` nm.
+    """Every ordered pair of (cell, mirror) once, with a tap at least every `interval` nm, between two row ends.
 
     A tap goes in as 'previous, tap, previous', so the pair that it splits still meets once.
     """
     names = symbols(cells)
     order = de_bruijn(len(names))
     linear = [names[index] for index in order + order[:1]]
-    row, run = [(TAP, False)], 0
+    row, run = [(END, False)], 0
     for number, symbol in enumerate(linear):
         width = widths[symbol[0]]
         if run + width > interval and number > 0:
@@ -111,7 +112,7 @@ def side_sequence(cells, widths, interval):
             run = widths[previous[0]]
         row.append(symbol)
         run += width
-    row.append((TAP, False))
+    row.append((END, True))
     return row
 
 
@@ -130,7 +131,7 @@ def padding(sites):
 
 
 def stack_rows(columns, widths, site, interval):
-    rows, run = [[(TAP, False)], [(TAP, False)], [(TAP, False)]], 0
+    rows, run = [[(END, False)], [(END, False)], [(END, False)]], 0
     for column in columns:
         width = max(widths[cell] for cell, _ in column)
         if run + width > interval:
@@ -142,7 +143,7 @@ def stack_rows(columns, widths, site, interval):
             row += padding((width - widths[symbol[0]]) // site)
         run += width
     for row in rows:
-        row.append((TAP, False))
+        row.append((END, True))
     return rows
 
 
@@ -450,7 +451,7 @@ def check(options):
                                                     "source": str(rules.table)}
 
         cells = list(dict.fromkeys(options.cells or LIBRARY))
-        needed = list(dict.fromkeys(cells + [TAP] + list(FILLS.values())))
+        needed = list(dict.fromkeys(cells + [TAP, END] + list(FILLS.values())))
         widths, clocked, targets = read_slices(needed, options.gds, rules)
         verdict.target = targets
 

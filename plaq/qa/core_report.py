@@ -105,8 +105,9 @@ def wells_section():
     return [
         "## Wells",
         "",
-        f"plaq-wells builds one array a slice: three rows, each with taps {wells.pitch(load_rules())} nm apart "
-        "(the deck's reach on the site grid) and the slices upright and mirrored in turn. It also judged the arrays that plaq-abutment wrote.",
+        f"plaq-wells builds one array a slice: three rows, each from plaq_end to a tap {2 * wells.pitch(load_rules())} nm on "
+        "(twice the deck's reach on the site grid) and on to plaq_end again, with the slices upright and mirrored in turn. "
+        "It also judged the arrays that plaq-abutment wrote.",
         "",
         "| command | judged | verdict | findings | counts | wall time (s) |",
         "|---|---|---|---|---|---|",
@@ -117,8 +118,8 @@ def wells_section():
         "|---|---|---|---|---|",
         f"| signoff/wells.toml --only drc | the arrays of plaq-wells | {signoff_line(drc, 'drc of the wells arrays')} | {drc_seconds:.1f} | {own_seconds / drc_seconds:.2f} |",
         "",
-        f"The second method (`python -m plaq.qa.wells_magic`): the array of {cell} with its first slices at the reach, "
-        "and the same array with them one site further from the tap, each judged by plaq-wells and by Magic's DRC "
+        f"The second method (`python -m plaq.qa.wells_magic`): the array of {cell} with its tap where tapcell puts it, "
+        "and the same array with the tap one and two sites further from the row end, each judged by plaq-wells and by Magic's DRC "
         "(style drc(full), the kit's startup file). Agree means that every box of one lies in a box of the other of the same rule, both ways.",
         "",
         "| array | sites further | plaq-wells | Magic | agree |",

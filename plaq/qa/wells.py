@@ -13,12 +13,12 @@ import klayout.db as db
 
 from .. import rules as rule_table
 from ..tiler import Array, Place, TilerError
-from .abutment import FILLS, LIBRARY, TAP, read_slices
+from .abutment import END, FILLS, LIBRARY, TAP, read_slices
 from .verdict import ROOT, CannotRun, load_rules, print_table, read_gds, region, run, top_cell
 
 CHECK = "plaq-wells"
-# the row cells that hold diffusion; the tap and the fills go into every array
-CELLS = [name for name in LIBRARY if name != TAP and name not in FILLS.values()]
+# the row cells that hold diffusion; the tap, the row end and the fills go into every array
+CELLS = [name for name in LIBRARY if name not in (TAP, END) and name not in FILLS.values()]
 SHOWN = 20
 
 
@@ -115,23 +115,25 @@ def pitch(rules):
     return reach // rules.site_width * rules.site_width
 
 
-def rows(cell, widths, clocked, rules, tap=TAP, extra=0):
-    """Three rows that share VPWR and VGND, each: slices from the row's start to a tap whose origin is one
-    pitch away, slices to the next tap one pitch on, and slices one pitch past it to the row's end.
+def rows(cell, widths, clocked, rules, tap=TAP, extra=0, end=END):
+    """Three rows that share VPWR and VGND, each: a row end, slices to a tap whose origin lies two pitches
+    from the end's, slices one pitch on, and the row end again, mirrored.
 
-    `extra` sites are added to the first span, so that its first slice lies further from the tap.
+    Two pitches is how far tapcell puts the first tap of an inner row from its end, and each further tap
+    from the last, so the slices between the end and the tap lie up to one pitch from the nearer of the two.
+    `extra` sites are added to that span.
     """
-    first = pitch(rules) + extra * rules.site_width
-    inner = pitch(rules) - widths[tap]
-    row = (span(cell, first, widths, clocked) + [Place(tap)] + span(cell, inner, widths, clocked, 1)
-           + [Place(tap)] + span(cell, inner, widths, clocked, 2))
+    first = 2 * pitch(rules) - widths[end] + extra * rules.site_width
+    last = pitch(rules) - widths[tap]
+    row = ([Place(end)] + span(cell, first, widths, clocked) + [Place(tap)] + span(cell, last, widths, clocked, 1)
+           + [Place(end, True)])
     return [row, row, row]
 
 
-def build(cell, widths, clocked, rules, gds, table=None, tap=TAP, extra=0, name=None):
+def build(cell, widths, clocked, rules, gds, table=None, tap=TAP, extra=0, name=None, end=END):
     name = name or f"plaq_wells_{cell.removeprefix('plaq_')}"
     try:
-        return Array(name, rows(cell, widths, clocked, rules, tap, extra), gds=gds, table=table)
+        return Array(name, rows(cell, widths, clocked, rules, tap, extra, end), gds=gds, table=table)
     except (TilerError, rule_table.RuleError) as error:
         raise CannotRun(f"tiler: {error}") from None
 
@@ -199,13 +201,13 @@ def check(options):
                 table.append(judge(layout, top, rules, verdict, top.name))
         else:
             cells = list(dict.fromkeys(options.cells or CELLS))
-            needed = list(dict.fromkeys(cells + [options.tap] + list(FILLS.values())))
+            needed = list(dict.fromkeys(cells + [options.tap, options.end] + list(FILLS.values())))
             widths, clocked, targets = read_slices(needed, options.gds, rules)
             verdict.target = targets
-            verdict.notes.append(f"taps {pitch(rules)} nm apart (the deck's reach on the site grid), "
-                                 f"tap cell {options.tap}")
+            verdict.notes.append(f"the end's tap and the next {2 * pitch(rules)} nm apart, twice the deck's reach on "
+                                 f"the site grid, tap cell {options.tap}, row end {options.end}")
             for cell in cells:
-                array = build(cell, widths, clocked, rules, options.gds, options.table, options.tap)
+                array = build(cell, widths, clocked, rules, options.gds, options.table, options.tap, end=options.end)
                 path = array.write_gds(Path(options.arrays) / f"{array.name}.gds")
                 verdict.notes.append(f"array {path}")
                 table.append(judge(array.layout, array.top, rules, verdict, array.name))
@@ -234,6 +236,7 @@ def main(argv=None):
                                                     "(default: the arrays that plaq-wells builds)")
     parser.add_argument("--cells", nargs="+", help="cells to build arrays of (default: the library's slices)")
     parser.add_argument("--tap", default=TAP, help="the cell placed as the tap")
+    parser.add_argument("--end", default=END, help="the cell placed at both ends of every row")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"), help="folder of CELL.gds")
     parser.add_argument("--table", help="the slice rule table (default: rules/plaq_slice.toml)")
     parser.add_argument("--pdk-root", help="PDK root (default: $PDK_ROOT)")

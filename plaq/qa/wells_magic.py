@@ -2,8 +2,8 @@
 
 Magic is run on the GDS with the kit's startup file, and its findings of the rules that plaq-wells
 judges (nwell.4, LU.2, LU.3) are read from `drc listall why`, in nm. The study builds one array of
-the library at the reach and the same array with its first slice moved one site further from the
-tap, and compares the findings of both methods box for box.
+the library with its tap where tapcell puts it, and the same array with the tap one and two sites
+further from the row end, and compares the findings of both methods box for box.
 """
 
 import argparse
@@ -13,10 +13,12 @@ import tempfile
 from pathlib import Path
 
 from . import magic, wells
-from .abutment import FILLS, TAP, read_slices
+from .abutment import END, FILLS, TAP, read_slices
 from .verdict import ROOT, CannotRun, Verdict, load_rules, read_gds, top_cell
 
 RULES = ("nwell.4", "LU.2", "LU.3")
+# one site further still lies inside the reach of both taps, and two leave a strip between them outside it
+EXTRA = (0, 1, 2)
 SCRIPT = """\
 gds read {gds}
 load {top}
@@ -95,9 +97,9 @@ def covers(ours, theirs):
 def study(cell, folder, gds, table=None, pdk_root=None):
     """Rows (array, extra sites, plaq-wells counts, Magic counts, agree) for the reach array of one cell."""
     rules = load_rules(table, pdk_root)
-    widths, clocked, _ = read_slices([cell, TAP, *FILLS.values()], gds, rules)
+    widths, clocked, _ = read_slices([cell, TAP, END, *FILLS.values()], gds, rules)
     rows = []
-    for extra in (0, 1):
+    for extra in EXTRA:
         array = wells.build(cell, widths, clocked, rules, gds, table, extra=extra,
                             name=f"plaq_wells_reach{extra}_{cell.removeprefix('plaq_')}")
         path = array.write_gds(Path(folder) / f"{array.name}.gds")

@@ -31,7 +31,10 @@ KIT_LEF = Path("sky130A") / "libs.ref" / KIT / "lef" / f"{KIT}.lef"
 KIT_CELLS = {
     "plaq_buf_x1": ("buf_1", "inv_1"),
     "plaq_and2_x1": ("and2_1", "nand2_1"),
+    "plaq_or2_x1": ("or2_1", "nor2_1"),
     "plaq_xor2_x1": ("xor2_1", "xnor2_1"),
+    "plaq_mux2_x1": ("mux2_1", "mux2i_1"),
+    "plaq_buf_x2": ("buf_2", "inv_2"),
     "plaq_tap": ("tapvpwrvgnd_1",),
     "plaq_fill_1": ("fill_1",),
     "plaq_fill_2": ("fill_2",),
@@ -352,6 +355,8 @@ def function_section(name):
     text = {
         "CORE WELLTAP": f"{name} is the well tap. It ties the nwell to VPWR and the substrate to VGND and has no logic function.",
         "CORE SPACER": f"{name} is a fill. It carries the rails, the nwell and the implants across a gap in a row and has no logic function.",
+        "ENDCAP PRE": f"{name} is the row end. It ties the nwell to VPWR and the substrate to VGND at either end of a row, "
+                      "keeps every shape inside its side edges and has no logic function.",
     }[cell.lef_class]
     return ["## Function", text]
 

@@ -40,11 +40,21 @@ name = "split_met1_pin"
 split = ["met1", "pin"]
 code = 0
 
-# the licon of the N-tap, which ties the tap's nwell to VPWR; every array holds the tap
+# the licon of the N-tap, which ties the tap's nwell to VPWR; every array holds the tap, and its row
+# ends still tie the nwell, so only the reach fails
 [[case]]
 name = "nwell_tie_without_licon"
 cell = "plaq_tap"
 judged = "all"
 remove = {layer = "licon1", inside = ["tap", "nwell"]}
 code = 1
-rules = ["LU.3", "nwell.4"]
+rules = ["LU.3"]
+
+# the same licon of the row end, which leaves the slices next to it two pitches from the tap's N-tap
+[[case]]
+name = "end_tie_without_licon"
+cell = "plaq_end"
+judged = "all"
+remove = {layer = "licon1", inside = ["tap", "nwell"]}
+code = 1
+rules = ["LU.3"]

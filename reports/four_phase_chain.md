@@ -1,6 +1,6 @@
 # Four-phase chain bench
 
-Made by `python -m plaq.chain --corner tt ss --report reports/four_phase_chain.md` on commit d871d3f with uncommitted changes in the tree, with seed 1 and 32 cycles, in 8 s of wall time.
+Made by `python -m plaq.chain --corner tt ss --report reports/four_phase_chain.md` on commit 1d3526b with uncommitted changes in the tree, with seed 1 and 32 cycles, in 14 s of wall time.
 
 6 slices on the four phases are simulated twice from the same stimulus, once as their Verilog models (cells/CELL/CELL.v) in iverilog and once as the extracted netlists (build/extracted/CELL.spice) in ngspice. The datum that each stage holds is read in the middle of its hold quarter in every cycle, and both simulations must give the function of the inputs there.
 
@@ -21,8 +21,8 @@ ngspice runs the generated deck build/chain/chain.sp on one thread. A hold gives
 
 | corner | holds judged | disagreements | ngspice (s) | iverilog (s) | ngspice run |
 |---|---|---|---|---|---|
-| tt | 192 | 0 | 7.9 | 0.0 | build/chain/runs/chain_tt_tt_n2hqzpl0 |
-| ss | 192 | 0 | 7.4 | 0.0 | build/chain/runs/chain_ss_ss_4houbw7d |
+| tt | 192 | 0 | 8.5 | 0.0 | build/chain/runs/chain_tt_tt_n9xr0dye |
+| ss | 192 | 0 | 13.8 | 0.0 | build/chain/runs/chain_ss_ss_itlm9hrz |
 
 The expected data exercise every stage as follows.
 
@@ -43,8 +43,8 @@ In a second run the datum on a reaches its 50% point 2 ns after the PC midpoint 
 
 | corner | setup, PC transition 0.1 ns (ns) | setup, PC transition 2 ns (ns) | setup, PC transition 10 ns (ns) | limit taken (ns) | arrival after the midpoint (ns) | ngspice run |
 |---|---|---|---|---|---|---|
-| tt | -3.10 | -4.62 | -14.57 | -4.62 at 2 ns | 2 | build/chain/runs/chain_late_tt_tt_er2n731e |
-| ss | -2.26 | -3.83 | -13.72 | -3.83 at 2 ns | 2 | build/chain/runs/chain_late_ss_ss_eohsdpeg |
+| tt | -3.10 | -4.62 | -14.57 | -4.62 at 2 ns | 2 | build/chain/runs/chain_late_tt_tt_0j0y7_0b |
+| ss | -2.26 | -3.83 | -13.72 | -3.83 at 2 ns | 2 | build/chain/runs/chain_late_ss_ss_reavqu9g |
 
 At tt the transistors differ from the expected data at 0 holds and the models at 24 holds (? is undecided).
 

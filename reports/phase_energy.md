@@ -1,6 +1,6 @@
 # Energy and levels of the four-phase benches
 
-Made by `python -m plaq.phase --report reports/phase_energy.md` on commit d871d3f with uncommitted changes in the tree, with ngspice in batch mode on one thread and the netlists of `signoff extract` in build/extracted. Each slice runs its own bench at the corner's supply and temperature, as signoff spec runs it.
+Made by `python -m plaq.phase --report reports/phase_energy.md` on commit 1d3526b with uncommitted changes in the tree, with ngspice in batch mode on one thread and the netlists of `signoff extract` in build/extracted. Each slice runs its own bench at the corner's supply and temperature, as signoff spec runs it.
 
 energy_fj is the mean energy that PC gives a cycle over every judged cycle, energy_toggle_fj the mean over the cycles whose output differs from that of the cycle before, and energy_repeat_fj the mean over those that repeat it, all in fJ. high_min, low_max and residual_max are shares of the supply.
 
@@ -10,9 +10,9 @@ benches/phase_buf.sp, 2 toggles and 2 repeats among the judged cycles.
 
 | corner | supply (V) | temperature (C) | errors | high_min | low_max | residual_max | energy_fj | energy_toggle_fj | energy_repeat_fj | run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | 0 | 0.99993 | -0.00006 | 0.37629 | 3.959 | 6.684 | 1.234 | build/benches/phase_buf_tt_u8kqztbg |
-| ss | 1.60 | 100 | 0 | 0.99991 | -0.00010 | 0.37271 | 3.557 | 5.889 | 1.225 | build/benches/phase_buf_ss__pm6thsr |
-| ff | 1.95 | -40 | 0 | 0.99994 | -0.00004 | 0.37208 | 4.114 | 7.036 | 1.191 | build/benches/phase_buf_ff_rvvq3od7 |
+| tt | 1.80 | 25 | 0 | 0.99993 | -0.00006 | 0.37629 | 3.959 | 6.684 | 1.234 | build/benches/phase_buf_tt_8yt4qmw7 |
+| ss | 1.60 | 100 | 0 | 0.99991 | -0.00010 | 0.37271 | 3.557 | 5.889 | 1.225 | build/benches/phase_buf_ss_81a9zfsj |
+| ff | 1.95 | -40 | 0 | 0.99994 | -0.00004 | 0.37208 | 4.114 | 7.036 | 1.191 | build/benches/phase_buf_ff_6kjng6ds |
 
 ## plaq_and2_x1
 
@@ -20,9 +20,9 @@ benches/phase_and2.sp, 6 toggles and 10 repeats among the judged cycles.
 
 | corner | supply (V) | temperature (C) | errors | high_min | low_max | residual_max | energy_fj | energy_toggle_fj | energy_repeat_fj | run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | 0 | 0.99982 | -0.00007 | 0.41572 | 4.012 | 7.720 | 1.788 | build/benches/phase_and2_tt_p2_gbiqn |
-| ss | 1.60 | 100 | 0 | 0.99976 | -0.00012 | 0.41234 | 3.660 | 6.913 | 1.707 | build/benches/phase_and2_ss__43mpsa3 |
-| ff | 1.95 | -40 | 0 | 0.99985 | -0.00005 | 0.40697 | 4.114 | 7.983 | 1.792 | build/benches/phase_and2_ff_n9d0u0u3 |
+| tt | 1.80 | 25 | 0 | 0.99982 | -0.00007 | 0.41572 | 4.012 | 7.720 | 1.788 | build/benches/phase_and2_tt_94gvxpuf |
+| ss | 1.60 | 100 | 0 | 0.99976 | -0.00012 | 0.41234 | 3.660 | 6.913 | 1.707 | build/benches/phase_and2_ss_63whwrnt |
+| ff | 1.95 | -40 | 0 | 0.99985 | -0.00005 | 0.40697 | 4.114 | 7.983 | 1.792 | build/benches/phase_and2_ff_hfpwc82c |
 
 ## plaq_or2_x1
 
@@ -30,9 +30,9 @@ benches/phase_or2.sp, 6 toggles and 10 repeats among the judged cycles.
 
 | corner | supply (V) | temperature (C) | errors | high_min | low_max | residual_max | energy_fj | energy_toggle_fj | energy_repeat_fj | run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | 0 | 0.99982 | -0.00007 | 0.41595 | 4.012 | 7.719 | 1.787 | build/benches/phase_or2_tt_sv091j1a |
-| ss | 1.60 | 100 | 0 | 0.99976 | -0.00012 | 0.41303 | 3.659 | 6.913 | 1.707 | build/benches/phase_or2_ss_k_an6ryn |
-| ff | 1.95 | -40 | 0 | 0.99985 | -0.00005 | 0.40701 | 4.114 | 7.983 | 1.792 | build/benches/phase_or2_ff_rrseyq7x |
+| tt | 1.80 | 25 | 0 | 0.99982 | -0.00007 | 0.41595 | 4.012 | 7.719 | 1.787 | build/benches/phase_or2_tt_y8itn8bn |
+| ss | 1.60 | 100 | 0 | 0.99976 | -0.00012 | 0.41303 | 3.659 | 6.913 | 1.707 | build/benches/phase_or2_ss_0n4x7w9t |
+| ff | 1.95 | -40 | 0 | 0.99985 | -0.00005 | 0.40701 | 4.114 | 7.983 | 1.792 | build/benches/phase_or2_ff_p1vju6hn |
 
 ## plaq_xor2_x1
 
@@ -40,9 +40,9 @@ benches/phase_xor2.sp, 8 toggles and 8 repeats among the judged cycles.
 
 | corner | supply (V) | temperature (C) | errors | high_min | low_max | residual_max | energy_fj | energy_toggle_fj | energy_repeat_fj | run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | 0 | 0.99957 | -0.00016 | 0.42495 | 5.456 | 8.127 | 2.784 | build/benches/phase_xor2_tt_n5j7g3hd |
-| ss | 1.60 | 100 | 0 | 0.99943 | -0.00026 | 0.42703 | 4.780 | 7.102 | 2.457 | build/benches/phase_xor2_ss__m7dgkpv |
-| ff | 1.95 | -40 | 0 | 0.99965 | -0.00011 | 0.41195 | 5.789 | 8.566 | 3.012 | build/benches/phase_xor2_ff_kab73ngs |
+| tt | 1.80 | 25 | 0 | 0.99957 | -0.00016 | 0.42495 | 5.456 | 8.127 | 2.784 | build/benches/phase_xor2_tt_rbcg9gwp |
+| ss | 1.60 | 100 | 0 | 0.99943 | -0.00026 | 0.42703 | 4.780 | 7.102 | 2.457 | build/benches/phase_xor2_ss_0a95hwb9 |
+| ff | 1.95 | -40 | 0 | 0.99965 | -0.00011 | 0.41195 | 5.789 | 8.566 | 3.012 | build/benches/phase_xor2_ff_f419lp53 |
 
 ## plaq_mux2_x1
 
@@ -50,6 +50,16 @@ benches/phase_mux2.sp, 32 toggles and 32 repeats among the judged cycles.
 
 | corner | supply (V) | temperature (C) | errors | high_min | low_max | residual_max | energy_fj | energy_toggle_fj | energy_repeat_fj | run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | 0 | 0.99958 | -0.00016 | 0.42483 | 5.479 | 8.414 | 2.544 | build/benches/phase_mux2_tt_tmw7jm3k |
-| ss | 1.60 | 100 | 0 | 0.99943 | -0.00026 | 0.42669 | 4.864 | 7.426 | 2.301 | build/benches/phase_mux2_ss_fitnhxpz |
-| ff | 1.95 | -40 | 0 | 0.99966 | -0.00011 | 0.41189 | 5.722 | 8.761 | 2.682 | build/benches/phase_mux2_ff_z9lj3ymb |
+| tt | 1.80 | 25 | 0 | 0.99958 | -0.00016 | 0.42483 | 5.479 | 8.414 | 2.544 | build/benches/phase_mux2_tt_scwo5j1h |
+| ss | 1.60 | 100 | 0 | 0.99943 | -0.00026 | 0.42669 | 4.864 | 7.426 | 2.301 | build/benches/phase_mux2_ss_1mdo98rq |
+| ff | 1.95 | -40 | 0 | 0.99966 | -0.00011 | 0.41189 | 5.722 | 8.761 | 2.682 | build/benches/phase_mux2_ff_l3qjt7fu |
+
+## plaq_buf_x2
+
+benches/phase_buf2.sp, 2 toggles and 2 repeats among the judged cycles.
+
+| corner | supply (V) | temperature (C) | errors | high_min | low_max | residual_max | energy_fj | energy_toggle_fj | energy_repeat_fj | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 | 25 | 0 | 0.99997 | -0.00005 | 0.36087 | 4.641 | 7.798 | 1.484 | build/benches/phase_buf2_tt_tjsa8vz8 |
+| ss | 1.60 | 100 | 0 | 0.99996 | -0.00008 | 0.34070 | 3.938 | 6.454 | 1.422 | build/benches/phase_buf2_ss_mqlwt1gf |
+| ff | 1.95 | -40 | 0 | 0.99998 | -0.00003 | 0.36965 | 5.160 | 8.755 | 1.564 | build/benches/phase_buf2_ff_rq5o8yjh |

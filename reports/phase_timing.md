@@ -1,6 +1,6 @@
 # Phase timing in OpenSTA
 
-Made by `python -m plaq.sta` on commit d871d3f with uncommitted changes in the tree, with OpenSTA 3.1.0. sta/phases.tcl times three netlists against lib/plaq_tt.lib and lib/plaq_ss.lib. The correct chain has three buffers on pc0, an and2 and an or2 on pc1, a buffer and an xor2 on pc2 and a mux2 on pc3, each reading the phase before. The same-phase netlist adds a pc2 buffer that feeds the pc2 xor2, and the backward netlist feeds the pc2 xor2 from a pc3 buffer.
+Made by `python -m plaq.sta` on commit 1d3526b with uncommitted changes in the tree, with OpenSTA 3.1.0. sta/phases.tcl times three netlists against lib/plaq_tt.lib and lib/plaq_ss.lib. The correct chain has three buffers on pc0, an and2 and an or2 on pc1, a buffer and an xor2 on pc2 and a mux2 on pc3, each reading the phase before. The same-phase netlist adds a pc2 buffer that feeds the pc2 xor2, and the backward netlist feeds the pc2 xor2 from a pc3 buffer.
 
 The clocks have a period of 40 ns. Each PC rises at 10 ns times its phase (the 50% point) and falls 23 ns later (the 20% point of a 10 ns ramp after a 10 ns hold). Their transitions are 6 ns rising (20-80%) and 2 ns falling (30-10%), set on the clocks and on the clock ports. The inputs arrive 2 ns after the pc3 rise and return to 00 at the pc3 fall, and the outputs must meet a pc0 slice's setup of zero, its whole high time for a rising rail and 2 ns for a falling one. Every net carries 10 fF.
 
@@ -19,7 +19,7 @@ An OpenSTA run on tests/cases/sta/disable_edges.lib, whose disable arc has 3 ns 
 
 | corner | disable arcs | measurement in the table OpenSTA reads | other edge's table also present |
 |---|---|---|---|
-| tt | 12 | 12 | 0 |
-| ss | 12 | 12 | 0 |
+| tt | 14 | 14 | 0 |
+| ss | 14 | 14 | 0 |
 
 Both tables of every disable arc hold the same numbers today, so this check passes whatever OpenSTA reads. tests/cases/sta/disable_swapped.lib, with the measurement in the other edge's table, fails it.

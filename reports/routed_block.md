@@ -4,16 +4,18 @@ The routed block plaq_block (block/plaq_block.v) is a four-phase dual-rail datap
 Phase 0 registers the inputs a, b, c and s, phases 1 and 2 form the full sum and carry of a, b and c, and phase 3 masks the sum with the bit that s selects from a two-word ROM column (y) and forms the carry (carry).
 Every slice reads slices of the phase before it, and the ROM column's wordline pair is driven on phase 1 and its bitlines are read on phase 2.
 block/flow.tcl places and routes it with OpenROAD, and block/merge.py merges the DEF with the cells' GDS.
-These figures come from `make block` and `build/venv/bin/python block/report.py` at commit d871d3f with uncommitted changes in the tree.
+These figures come from `make block` and `build/venv/bin/python block/report.py` at commit 1d3526b with uncommitted changes in the tree.
 
 ## Instances
 
 | cell | instances |
 |---|---|
 | plaq_and2_x1 | 2 |
-| plaq_buf_x1 | 7 |
+| plaq_buf_x1 | 5 |
+| plaq_buf_x2 | 2 |
+| plaq_end | 8 |
 | plaq_fill_1 | 6 |
-| plaq_fill_2 | 23 |
+| plaq_fill_2 | 15 |
 | plaq_mux2_x1 | 1 |
 | plaq_or2_x1 | 2 |
 | plaq_rombit0 | 1 |
@@ -22,17 +24,17 @@ These figures come from `make block` and `build/venv/bin/python block/report.py`
 | plaq_xor2_x1 | 3 |
 
 The core is 22.08 um wide and 4 rows (21.76 um) high, 480.5 um2.
-Slices and taps cover 350.3 um2 of it, a utilisation of 73%, and fill slices the remaining 130.1 um2.
+Slices, taps and row ends cover 390.4 um2 of it, a utilisation of 81%, and fill slices the remaining 90.1 um2.
 
 ## Signal wiring
 
 | layer | length (um) |
 |---|---|
-| met1 | 138.7 |
-| met2 | 228.1 |
-| met3 | 255.7 |
-| met4 | 92.5 |
-| total | 715.0 |
+| met1 | 167.3 |
+| met2 | 244.4 |
+| met3 | 272.8 |
+| met4 | 66.0 |
+| total | 750.5 |
 
 The phase band, the phase spines and the supply rails and straps are special wiring and are not counted.
 block/access.py finds 84 of the 84 mcon landings on slice pins on a li1 track crossing of rows 1 to 8.
@@ -45,22 +47,22 @@ The router does not match the two nets of a pair (open item plan:review:19).
 
 | driver | Y net | Y_N net | C of Y (fF) | C of Y_N (fF) | imbalance |
 |---|---|---|---|---|---|
-| full_sum (plaq_xor2_x1) | s2 | s2_n | 6.75 | 4.67 | 30.8% |
-| half_carry (plaq_and2_x1) | g1 | g1_n | 7.26 | 6.28 | 13.6% |
-| half_or (plaq_or2_x1) | o1 | o1_n | 7.28 | 5.47 | 24.9% |
-| half_sum (plaq_xor2_x1) | p1 | p1_n | 7.08 | 7.94 | 10.8% |
-| in_a (plaq_buf_x1) | a0 | a0_n | 10.36 | 13.39 | 22.6% |
-| in_b (plaq_buf_x1) | b0 | b0_n | 9.98 | 8.95 | 10.4% |
-| in_c (plaq_buf_x1) | c0 | c0_n | 4.52 | 4.96 | 8.9% |
-| in_s (plaq_buf_x1) | s0 | s0_n | 3.65 | 2.80 | 23.3% |
-| out_carry (plaq_or2_x1) | carry | carry_n | 5.65 | 5.64 | 0.1% |
-| out_sum (plaq_xor2_x1) | y | y_n | 4.98 | 7.45 | 33.1% |
-| pass_c (plaq_buf_x1) | c1 | c1_n | 8.71 | 7.68 | 11.8% |
-| pick_carry (plaq_mux2_x1) | g2 | g2_n | 5.75 | 5.69 | 1.1% |
-| propagate (plaq_and2_x1) | t2 | t2_n | 4.20 | 3.40 | 19.0% |
-| rom_read (plaq_buf_x1) | r2 | r2_n | 3.84 | 3.64 | 5.1% |
-| word (plaq_buf_x1) | wl | wl_n | 5.34 | 3.74 | 30.1% |
-| rom column (BL, BL_N) | bl | bl_n | 4.43 | 4.25 | 4.1% |
+| full_sum (plaq_xor2_x1) | s2 | s2_n | 6.74 | 5.03 | 25.3% |
+| half_carry (plaq_and2_x1) | g1 | g1_n | 5.79 | 8.00 | 27.6% |
+| half_or (plaq_or2_x1) | o1 | o1_n | 7.42 | 5.82 | 21.6% |
+| half_sum (plaq_xor2_x1) | p1 | p1_n | 7.01 | 7.75 | 9.6% |
+| in_a (plaq_buf_x1) | a0 | a0_n | 10.61 | 10.71 | 0.9% |
+| in_b (plaq_buf_x1) | b0 | b0_n | 8.84 | 8.36 | 5.4% |
+| in_c (plaq_buf_x1) | c0 | c0_n | 5.89 | 5.37 | 8.9% |
+| in_s (plaq_buf_x1) | s0 | s0_n | 3.38 | 3.29 | 2.7% |
+| out_carry (plaq_or2_x1) | carry | carry_n | 4.83 | 6.28 | 23.1% |
+| out_sum (plaq_xor2_x1) | y | y_n | 5.10 | 8.47 | 39.8% |
+| pass_c (plaq_buf_x2) | c1 | c1_n | 9.01 | 8.04 | 10.8% |
+| pick_carry (plaq_mux2_x1) | g2 | g2_n | 5.76 | 5.83 | 1.2% |
+| propagate (plaq_and2_x1) | t2 | t2_n | 4.12 | 3.43 | 16.7% |
+| rom_read (plaq_buf_x1) | r2 | r2_n | 3.92 | 4.09 | 4.2% |
+| word (plaq_buf_x2) | wl | wl_n | 7.54 | 6.97 | 7.5% |
+| rom column (BL, BL_N) | bl | bl_n | 3.26 | 3.31 | 1.4% |
 
 ## Second extraction
 
@@ -70,5 +72,5 @@ OpenRCX sees no shape inside the cells, so the coupling of a route to the cells'
 
 | net | Magic (fF) | in the cells (fF) | Magic, routed part (fF) | OpenRCX (fF) | ratio |
 |---|---|---|---|---|---|
-| s2 | 6.75 | 2.10 | 4.66 | 3.27 | 1.42 |
-| s2_n | 4.67 | 2.10 | 2.57 | 1.84 | 1.40 |
+| s2 | 6.74 | 2.10 | 4.64 | 3.17 | 1.46 |
+| s2_n | 5.03 | 2.10 | 2.93 | 2.29 | 1.28 |

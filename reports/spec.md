@@ -1,6 +1,6 @@
 # Specification rows
 
-Made by `python -m plaq.spec_report` from build/signoff/plaq/spec/table.md, which `signoff run signoff/plaq.toml` wrote on commit d871d3f with uncommitted changes in the tree. Each row holds at tt, ss and ff on the netlists of `signoff extract`, and and2_errors_mismatch in each of 30 mismatch samples at tt.
+Made by `python -m plaq.spec_report` from build/signoff/plaq/spec/table.md, which `signoff run signoff/plaq.toml` wrote on commit 1d3526b with uncommitted changes in the tree. Each row holds at tt, ss and ff on the netlists of `signoff extract`, and and2_errors_mismatch in each of 30 mismatch samples at tt.
 
 | name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -29,11 +29,11 @@ Made by `python -m plaq.spec_report` from build/signoff/plaq/spec/table.md, whic
 | mux2_low | highest low rail at the middle of hold | at most 0.05 | -0.00011058 | of vdd | ff | -0.00026407 | -0.00011058 | met |
 | mux2_residual | highest old high rail when PC next starts to rise | at most 0.5 | 0.42669 | of vdd | ss | 0.41189 | 0.42669 | met |
 | mux2_energy | mean energy from PC a cycle over every transition | no limit | 5.479 | fJ | tt | 4.8637 | 5.7217 | measured (stretch) |
-| buf2_errors | hold midpoints at which a rail disagrees with its datum | at most 0 |  |  |  |  |  | not measured |
-| buf2_high | lowest high rail at the middle of hold | at least 0.95 |  | of vdd |  |  |  | not measured |
-| buf2_low | highest low rail at the middle of hold | at most 0.05 |  | of vdd |  |  |  | not measured |
-| buf2_residual | highest old high rail when PC next starts to rise | at most 0.5 |  | of vdd |  |  |  | not measured |
-| buf2_energy | mean energy from PC a cycle over every transition | no limit |  | fJ |  |  |  | not measured (stretch) |
+| buf2_errors | hold midpoints at which a rail disagrees with its datum | at most 0 | 0 |  | tt | 0 | 0 | met |
+| buf2_high | lowest high rail at the middle of hold | at least 0.95 | 0.99996 | of vdd | ss | 0.99996 | 0.99998 | met |
+| buf2_low | highest low rail at the middle of hold | at most 0.05 | -3.3167e-05 | of vdd | ff | -7.8306e-05 | -3.3167e-05 | met |
+| buf2_residual | highest old high rail when PC next starts to rise | at most 0.5 | 0.36965 | of vdd | ff | 0.3407 | 0.36965 | met |
+| buf2_energy | mean energy from PC a cycle over every transition | no limit | 4.6409 | fJ | tt | 3.9381 | 5.1597 | measured (stretch) |
 | bitline_errors | hold midpoints at which a rail disagrees with its datum | at most 0 |  |  |  |  |  | not measured |
 | bitline_high | lowest high rail at the middle of hold | at least 0.95 |  | of vdd |  |  |  | not measured |
 | bitline_low | highest low rail at the middle of hold | at most 0.05 |  | of vdd |  |  |  | not measured |
@@ -55,7 +55,6 @@ Missed: buf_energy (4.1136 fJ at ff), and2_energy (4.1137 fJ at ff), xor2_energy
 
 ## Open rows
 
-- buf2_errors, buf2_high, buf2_low, buf2_residual: not built yet: plaq_buf_x2 and its bench benches/phase_buf2.sp are not drawn or written; signoff reports that the deck is missing.
 - bitline_errors, bitline_high, bitline_low, bitline_residual: not built yet: the bitline stage plaq_bitline_x2 and benches/phase_bitline.sp, which reads a column of sixteen ROM bits, are not drawn or written; signoff reports that the deck is missing.
 - rom_errors: not built yet: the ROM slice and its bench benches/rom_read.sp are not built; signoff reports that the deck is missing.
 

@@ -57,11 +57,10 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | high / low rail in hold (of vdd) | 0.99958 / -0.00016 | 0.99943 / -0.00026 | 0.99966 / -0.00011 | reports/spec_values.csv, mux2_high and mux2_low |
 
 ## Area and balance
-| cell | size (um) | area (um²) | read from |
-|---|---|---|---|
-| plaq_mux2_x1 | 5.520 by 5.440 | 30.029 | lef/plaq_mux2_x1.lef |
-
-sky130_fd_sc_hd has no cell to set beside it.
+| cell | size (um) | area (um²) | ratio | read from |
+|---|---|---|---|---|
+| plaq_mux2_x1 | 5.520 by 5.440 | 30.029 | 1.41 | lef/plaq_mux2_x1.lef |
+| sky130_fd_sc_hd__mux2_1 + sky130_fd_sc_hd__mux2i_1 | 4.140 + 3.680 by 2.720 | 21.270 | 1.00 | the kit's sky130_fd_sc_hd LEF |
 
 | pair (reports/balance.md) | true (aF) | false (aF) | imbalance (%) | within the limit |
 |---|---|---|---|---|

@@ -40,7 +40,7 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | Z to 0 delay, PC to Y / Y_N (ns) | 0.338 / 0.324 | 0.546 / 0.530 | 0.210 / 0.199 | lib/plaq_CORNER.lib |
 | rise transition, Y / Y_N (ns) | 2.043 / 2.025 | 1.833 / 1.798 | 2.369 / 2.354 | lib/plaq_CORNER.lib |
 | fall transition, Y / Y_N (ns) | 0.214 / 0.215 | 0.275 / 0.277 | 0.182 / 0.183 | lib/plaq_CORNER.lib |
-| setup, measured (ns) | -3.99 (A) | -2.16 (A_N) | -4.64 (B_N) | build/charz/CORNER.json |
+| setup, measured (ns) | -3.99 (A_N) | -2.16 (A_N) | -4.64 (B_N) | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
 | hold, falling data (ns) | 1.688 (A_N) | 2.221 (A_N) | 1.381 (A_N) | lib/plaq_CORNER.lib |
 | hold, rising data (ns) | 14.333 | 14.333 | 14.333 | lib/plaq_CORNER.lib |
@@ -53,11 +53,10 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | high / low rail in hold (of vdd) | 0.99982 / -0.00007 | 0.99976 / -0.00012 | 0.99985 / -0.00005 | reports/spec_values.csv, or2_high and or2_low |
 
 ## Area and balance
-| cell | size (um) | area (um²) | read from |
-|---|---|---|---|
-| plaq_or2_x1 | 4.140 by 5.440 | 22.522 | lef/plaq_or2_x1.lef |
-
-sky130_fd_sc_hd has no cell to set beside it.
+| cell | size (um) | area (um²) | ratio | read from |
+|---|---|---|---|---|
+| plaq_or2_x1 | 4.140 by 5.440 | 22.522 | 2.25 | lef/plaq_or2_x1.lef |
+| sky130_fd_sc_hd__or2_1 + sky130_fd_sc_hd__nor2_1 | 2.300 + 1.380 by 2.720 | 10.010 | 1.00 | the kit's sky130_fd_sc_hd LEF |
 
 | pair (reports/balance.md) | true (aF) | false (aF) | imbalance (%) | within the limit |
 |---|---|---|---|---|
