@@ -1,6 +1,6 @@
 set design plaq_block
 set out build/block
-set masters {plaq_buf_x1 plaq_and2_x1 plaq_or2_x1 plaq_xor2_x1 plaq_mux2_x1 plaq_buf_x2 plaq_rombit0 plaq_rombit1 plaq_tap plaq_end plaq_fill_1 plaq_fill_2}
+set masters {plaq_buf_x1 plaq_and2_x1 plaq_or2_x1 plaq_xor2_x1 plaq_mux2_x1 plaq_buf_x2 plaq_bitline_x2 plaq_rombit0 plaq_rombit1 plaq_tap plaq_end plaq_fill_1 plaq_fill_2}
 set fillers {plaq_fill_1 plaq_fill_2}
 set end plaq_end
 

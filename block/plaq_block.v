@@ -11,7 +11,7 @@ module plaq_block (
     wire a0, a0_n, b0, b0_n, c0, c0_n, s0, s0_n;
     wire p1, p1_n, g1, g1_n, o1, o1_n, c1, c1_n, wl, wl_n;
     wire bl, bl_n;
-    wire s2, s2_n, t2, t2_n, g2, g2_n, r2, r2_n;
+    wire s2, s2_n, t2, t2_n, g2, g2_n;
 
     // inputs on pc0
     plaq_buf_x1 in_a (.A(a), .A_N(a_n), .PC(pc0), .Y(a0), .Y_N(a0_n));
@@ -36,10 +36,11 @@ module plaq_block (
     plaq_and2_x1 propagate (.A(p1), .A_N(p1_n), .B(c1), .B_N(c1_n), .PC(pc2), .Y(t2), .Y_N(t2_n));
     // the majority of a, b and c: a | b where c is 1, a & b where it is 0
     plaq_mux2_x1 pick_carry (.A0(g1), .A0_N(g1_n), .A1(o1), .A1_N(o1_n), .S(c1), .S_N(c1_n), .PC(pc2), .Y(g2), .Y_N(g2_n));
-    plaq_buf_x1 rom_read (.A(bl), .A_N(bl_n), .PC(pc2), .Y(r2), .Y_N(r2_n));
+    // the bitline stage latches the bitline that the selected bit leaves high
+    plaq_bitline_x2 rom_read (.BL(bl), .BL_N(bl_n), .PC(pc2));
 
     // masked sum and carry = g | t on pc3
-    plaq_xor2_x1 out_sum (.A(s2), .A_N(s2_n), .B(r2), .B_N(r2_n), .PC(pc3), .Y(y), .Y_N(y_n));
+    plaq_xor2_x1 out_sum (.A(s2), .A_N(s2_n), .B(bl), .B_N(bl_n), .PC(pc3), .Y(y), .Y_N(y_n));
     plaq_or2_x1 out_carry (.A(g2), .A_N(g2_n), .B(t2), .B_N(t2_n), .PC(pc3), .Y(carry), .Y_N(carry_n));
 
 endmodule

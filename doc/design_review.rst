@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), the constraint tables, searches, model includes, pools and hierarchy of the review of characterisation on two cores and QA through the hierarchy (rows 38 to 46), the sweep of tied side states that plaq_mux2_x1 changed (row 47), and the size of the characteriser's and the stand-in's decks (row 48). Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), the constraint tables, searches, model includes, pools and hierarchy of the review of characterisation on two cores and QA through the hierarchy (rows 38 to 46), the sweep of tied side states that plaq_mux2_x1 changed (row 47), the size of the characteriser's and the stand-in's decks (row 48), and the bitline stage (row 34 of the review of the remaining cells, and rows 49 and 50). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -119,8 +119,8 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - The bitline stage is a plaq_buf_x2 with its inputs on VGND, so its models give fixed outputs whatever the word holds, and the ROM's logic view cannot read a 1. Its setup and hold lie on the constant A and A_N, so a wordline that discharges a bitline too late for pc0 still meets timing.
      - serious
      - The bitline stage gets its own cell and views, with BL and BL_N as bidirectional pins sampled at the PC rise and with setup and hold characterised on them. This agrees with row 3, which dropped a sense cell whose only input was PC, because the new cell has BL and BL_N as pins and its function can be stated in them.
-     - signoff logic, liberty and arcs on the bitline cell, and signoff logic on the ROM slice
-     - not built yet, listed in signoff/pending
+     - signoff liberty on plaq_bitline_x2, benches/phase_bitline.sp standing in for signoff logic and arcs (row 49), the stand-in's re-simulation of its tables, and signoff logic on the ROM slice
+     - plaq_bitline_x2 is built and its bench reads sixteen words with no error at tt, ss and ff; the ROM slice is not built yet (plan:slice:rom16)
    * - 19
      - The router treats Y and Y_N as unrelated nets, so 40 um of wire against 50 um gives about 20% imbalance, ten times the 2% limit, and no proof run looks at the routed block. Routing imbalance is the main leak of a measured masked dual-rail chip (Masked Dual-Rail Precharge Logic Encounters State-of-the-Art Power Analysis Methods, section IV).
      - serious
@@ -277,3 +277,21 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - A constraint's screening deck holds at most eight lanes, and its jobs run the needed side states in batches of that size, so the checks at the published value and the searches of the states that fail there run on a small deck. The stand-in splits each part into decks of one cell and at most eight lanes, run in a pool sized from the CPU affinity, and simulates a setup or hold only on the rails that the datum needs.
      - tests/test_charz.py (the screening decks of plaq_mux2_x1 hold eight lanes), tests/test_standin.py (every lane once in decks of one cell, needed rails only, each deck timed from its own clock), and `python -m plaq.charz.compare` between the library's tables before and after
      - no entry moved past 1% or 1 ps (5% or 2 ps for constraints); the characterisation of the seven cells took 211 s on 8 cores (from 498 s) and 1102 s under `taskset -c 0,1`, and the stand-in 52 s on 8 cores (from 477 s) with the same 296 figures within 1% or 2 ps of the earlier run (reports/ci_times.md)
+   * - 34
+     - The bitline stage's datum is a bitline pulled low, and its end is the bit cell letting go, which OpenSTA reads as a rising arrival (row 29). Under the slices' hold tables a rising edge is held for the whole time that PC is high, so a correct read would fail hold by about 10 ns at tt, and a bench that drives the rail would drive the node that it measures.
+     - serious
+     - The datum is active low on the inout pins BL and BL_N, and the description names, for each rail, the bit-cell device that pulls the other bitline. The characteriser, the stand-in and the bench pull each bitline through an nfet_01v8 of the bit's size with a driven gate, and the Liberty mirrors the rail's tables onto the pulled pin: setup_rising fall_constraint is the latest pull-down, hold_rising rise_constraint the earliest release and hold_rising fall_constraint the PC high time.
+     - ``python -m plaq.sta`` with the ROM path (pc3 driver, bit cell, pc0 stage) as a chain that must pass and a pc3 stage as a same-phase link that must fail, at tt and ss; tests/test_bitline.py; the stand-in on the stage's tables
+     - the ROM read passes with hold slack 5.657 ns at tt and 5.667 ns at ss, and the same-phase ROM link fails hold by 24.2 ns and 23.6 ns; the stand-in's figures of the stage lie within 5% or 2 ps of the Liberty at tt and ss
+   * - 49
+     - The stage drawn in the four sites of a ROM bit left no track column for an mcon pad, because the met1 straps of BL and BL_N lie one site from each crossing (plaq-pins found no access point for either pin). signoff logic drives input pins only and refused vectors that set a bitline ("write PIN=0 or PIN=1, of PC"), so it cannot read a datum through the stage.
+     - moderate
+     - The stage keeps the six sites of plaq_buf_x2, so the ROM slice's bitlines reach it on met3 across a column two sites wider than a bit. Its signoff entry names benches/phase_bitline.sp with a written reason, so the bench's rows bitline_errors, bitline_high, bitline_low and bitline_residual stand in for logic and arcs, as signoff provides for such cells.
+     - plaq-pins on the library, signoff logic (its note that the bench stands in) and the spec rows bitline_* at tt, ss and ff
+     - plaq-pins passes with two access points for each bitline, and the bench reads sixteen words of bit 0 of the PRESENT S-box with no error and a residual of 0.39 of the supply at every corner
+   * - 50
+     - Every load of a bitline sees each bit cell's 0 to Z release as a rising arrival, so a pc1 slice that reads the stage's outputs fails its whole-high-time hold by about 22 ns, although a release never raises the bitline.
+     - serious
+     - None yet. The stage's own release hold needs that arrival, so the bits' disable arcs stay, and a false path from the wordline phase to the readers' rising data would waive a check.
+     - sta/rom_read.v in ``python -m plaq.sta``, reported apart from the verdict, and its strict expected failure in tests/test_sta.py
+     - open (plan:sta:rom_reader in signoff/pending)

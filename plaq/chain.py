@@ -76,6 +76,16 @@ STAGES = (
     Stage("s5", "plaq_buf_x1", 6, (("A", "s4"),)),
 )
 
+# ROM column: bit ROM_BIT of the PRESENT S-box, one word read a cycle in address order
+SBOX = (0xC, 0x5, 0x6, 0xB, 0x9, 0x0, 0xA, 0xD, 0x3, 0xE, 0xF, 0x8, 0x4, 0x7, 0x1, 0x2)
+ROM_BIT = 0
+ROM_STAGE = "column"
+ROM_CELLS = ("plaq_buf_x2", "plaq_rombit0", "plaq_rombit1", "plaq_bitline_x2")
+
+# the one-hot address behaves as pc2 slices, the wordline drivers are on pc3 and the bitline stage on pc0
+ADDRESS_DEPTH = 3
+DRIVER_DEPTH = 4
+COLUMN_DEPTH = 5
 
 
 # timing of one datum through the chain
@@ -215,8 +225,9 @@ def measure_name(stage, rail, cycle):
     return f"{stage}_{rail}_{cycle}"
 
 
-def measures(cycles):
-    return [measure_name(stage, rail, cycle) for stage, cycle in judged(cycles) for rail in ("y", "y_n")]
+def measures(cycles, keys=None):
+    keys = judged(cycles) if keys is None else keys
+    return [measure_name(stage, rail, cycle) for stage, cycle in keys for rail in ("y", "y_n")]
 
 
 def pwl(points):
@@ -274,26 +285,43 @@ def decide(y, y_n, supply):
     return None
 
 
-def spice_levels(results, supply, cycles):
+def spice_levels(results, supply, cycles, keys=None, labels=("Y", "Y_N")):
     table, shown = {}, {}
-    for key in judged(cycles):
+    for key in judged(cycles) if keys is None else keys:
         names = [measure_name(key[0], rail, key[1]) for rail in ("y", "y_n")]
         missing = [name for name in names if name not in results]
         if missing:
             raise ChainError(f"ngspice gave no measure {', '.join(missing)}")
         y, y_n = (results[name] for name in names)
         table[key] = decide(y, y_n, supply)
-        shown[key] = f"Y {y:.3f} V, Y_N {y_n:.3f} V"
+        shown[key] = f"{labels[0]} {y:.3f} V, {labels[1]} {y_n:.3f} V"
     return table, shown
 
 
 # Verilog testbench
 
-def verilog_testbench(waves, cycles, title):
+def initial_block(waves, prints, rails):
+    """The stimulus of every wave at its Liberty threshold, and a $strobe of each (time, name, cycle) in prints."""
     changes = [(time, name, level) for name, points in waves.items() for time, level in events(points)]
-    prints = [(mid_hold(stage.depth, cycle), stage.name, cycle) for stage in STAGES for cycle in range(cycles)]
     timeline = sorted([(round(time * 1000), 0, name, level) for time, name, level in changes]
                       + [(round(time * 1000), 1, name, cycle) for time, name, cycle in prints])
+
+    # $strobe reads the outputs after every event of the same time step
+    lines = ["  initial begin"]
+    now = 0
+    for picoseconds, kind, name, value in timeline:
+        if picoseconds > now:
+            lines.append(f"    #{(picoseconds - now) / 1000:.3f};")
+            now = picoseconds
+        if kind == 0:
+            lines.append(f"    {name} = {value};")
+        else:
+            lines.append(f'    $strobe("level {name} {value} %b %b", {", ".join(rails(name))});')
+    return lines + ["    #1 $finish;", "  end"]
+
+
+def verilog_testbench(waves, cycles, title):
+    prints = [(mid_hold(stage.depth, cycle), stage.name, cycle) for stage in STAGES for cycle in range(cycles)]
 
     lines = [
         f"// {title}",
@@ -311,22 +339,11 @@ def verilog_testbench(waves, cycles, title):
         ports = ", ".join(f".{pin}({net})" for pin, net in connected.items())
         lines.append(f"  {stage.cell} {stage.name} ({ports});")
 
-    # $strobe reads the outputs after every event of the same time step
-    lines += ["", "  initial begin"]
-    now = 0
-    for picoseconds, kind, name, value in timeline:
-        if picoseconds > now:
-            lines.append(f"    #{(picoseconds - now) / 1000:.3f};")
-            now = picoseconds
-        if kind == 0:
-            lines.append(f"    {name} = {value};")
-        else:
-            lines.append(f'    $strobe("level {name} {value} %b %b", {name}_y, {name}_y_n);')
-    lines += ["    #1 $finish;", "  end", "endmodule", ""]
+    lines += ["", *initial_block(waves, prints, lambda name: (f"{name}_y", f"{name}_y_n")), "endmodule", ""]
     return "\n".join(lines)
 
 
-def verilog_levels(text, cycles):
+def verilog_levels(text, cycles, keys=None, labels=("Y", "Y_N")):
     table, shown = {}, {}
     for line in text.splitlines():
         words = line.split()
@@ -339,8 +356,8 @@ def verilog_levels(text, cycles):
         if key in table:
             raise ChainError(f"iverilog printed {name} in cycle {cycle} twice")
         table[key] = {("1", "0"): 1, ("0", "1"): 0}.get((y, y_n))
-        shown[key] = f"Y {y}, Y_N {y_n}"
-    missing = [key for key in judged(cycles) if key not in table]
+        shown[key] = f"{labels[0]} {y}, {labels[1]} {y_n}"
+    missing = [key for key in (judged(cycles) if keys is None else keys) if key not in table]
     if missing:
         listed = ", ".join(f"{name} in cycle {cycle}" for name, cycle in missing[:4])
         raise ChainError(f"iverilog printed no level for {len(missing)} holds ({listed})")
@@ -384,10 +401,13 @@ class Result:
         return disagreements(self.tables, self.shown)
 
 
-def run_verilog(source, cycles, executable="iverilog"):
+def run_verilog(source, cycles, executable="iverilog", cells=None, keys=None, labels=("Y", "Y_N")):
     if shutil.which(executable) is None or shutil.which("vvp") is None:
         raise ChainError(f"{executable} or vvp is not on PATH")
-    models = [CELLS / cell / f"{cell}.v" for cell in sorted({stage.cell for stage in STAGES})]
+    models = [CELLS / cell / f"{cell}.v" for cell in sorted(cells or {stage.cell for stage in STAGES})]
+    missing = [model for model in models if not model.is_file()]
+    if missing:
+        raise ChainError(f"{', '.join(map(str, missing))} is missing")
     program = source.with_suffix(".vvp")
     start = time.monotonic()
     compiled = subprocess.run([executable, "-g2005", "-gspecify", "-o", str(program), str(source), *map(str, models)],
@@ -399,14 +419,14 @@ def run_verilog(source, cycles, executable="iverilog"):
     source.with_suffix(".out").write_text(simulated.stdout + simulated.stderr)
     if simulated.returncode != 0:
         raise ChainError(f"vvp exited with {simulated.returncode} on {program}")
-    return verilog_levels(simulated.stdout, cycles), seconds, compiled.stderr
+    return verilog_levels(simulated.stdout, cycles, keys, labels), seconds, compiled.stderr
 
 
-def run_spice(deck, corner, cycles, executable="ngspice"):
+def run_spice(deck, corner, cycles, executable="ngspice", keys=None, labels=("Y", "Y_N")):
     supply, temperature = benches.CORNERS[corner]
-    bench = benches.run(deck, measures(cycles), corner, {"vdd": supply, "tc": temperature},
+    bench = benches.run(deck, measures(cycles, keys), corner, {"vdd": supply, "tc": temperature},
                         executable=executable, runs=RUNS, narrowed=True)
-    table, shown = spice_levels(bench.results, float(supply), cycles)
+    table, shown = spice_levels(bench.results, float(supply), cycles, keys, labels)
     return table, shown, bench
 
 
@@ -465,6 +485,149 @@ def simulate(data, corners, late, name, pool):
     return results, warnings
 
 
+# ROM column read
+
+def rom_contents(sbox=None, bit=ROM_BIT):
+    return tuple((value >> bit) & 1 for value in (SBOX if sbox is None else sbox))
+
+
+def rom_cell(datum):
+    # a plaq_rombit1 pulls BL_N low, so the stage latches BL high
+    return "plaq_rombit1" if datum else "plaq_rombit0"
+
+
+def rom_keys(cycles):
+    return [(ROM_STAGE, cycle) for cycle in range(cycles)]
+
+
+def rom_expected(addresses, contents):
+    return {(ROM_STAGE, cycle): contents[address] for cycle, address in enumerate(addresses)}
+
+
+def rom_stimulus(addresses, words):
+    if any(not 0 <= address < words for address in addresses):
+        raise ChainError(f"an address in {addresses} is outside the {words} words")
+    cycles = len(addresses)
+    phases = sorted({(DRIVER_DEPTH - 1) % 4, (COLUMN_DEPTH - 1) % 4})
+    waves = {f"pc{phase}": clock_wave(phase, cycles) for phase in phases}
+    for word in range(words):
+        selected = [int(address == word) for address in addresses]
+        waves[f"w{word}"] = rail_wave(ADDRESS_DEPTH, selected, 1)
+        waves[f"w{word}_n"] = rail_wave(ADDRESS_DEPTH, selected, 0)
+    return waves
+
+
+def rom_instances(contents):
+    """(instance, cell, {pin: net}) of the wordline drivers, the bits and the bitline stage."""
+    power = {"VGND": "vgnd", "VPWR": "vpwr", "VPB": "vpwr", "VNB": "vgnd"}
+    driver, column = f"pc{(DRIVER_DEPTH - 1) % 4}", f"pc{(COLUMN_DEPTH - 1) % 4}"
+    instances = []
+    for word, datum in enumerate(contents):
+        instances.append((f"word{word}", "plaq_buf_x2",
+                          {"A": f"w{word}", "A_N": f"w{word}_n", "PC": driver, "Y": f"wl{word}", "Y_N": f"wl{word}_n"} | power))
+        instances.append((f"bit{word}", rom_cell(datum), {"WL": f"wl{word}", "BL": "bl", "BL_N": "bl_n"} | power))
+    instances.append((ROM_STAGE, "plaq_bitline_x2", {"BL": "bl", "BL_N": "bl_n", "PC": column} | power))
+    return instances
+
+
+def rom_deck(waves, contents, cycles, title, extracted=EXTRACTED, corner="tt"):
+    instances = rom_instances(contents)
+    cells = sorted({cell for _, cell, _ in instances})
+    pins = {cell: subcircuit_pins(cell, extracted) for cell in cells}
+    lines = [
+        f"* {title}",
+        "",
+        f".param vdd=1.80 tc=25 cload={LOAD}",
+        ".temp {tc}",
+        *model_lines(corner),
+        *(f".include {pins[cell][0]}" for cell in cells),
+        "",
+        "Vpwr vpwr 0 {vdd}",
+        "Vgnd vgnd 0 0",
+        "",
+        "* power clocks",
+        *(f"V{name} {name} 0 {pwl(points)}" for name, points in waves.items() if name.startswith("pc")),
+        "",
+        "* one-hot address",
+        *(f"V{name} {name} 0 {pwl(points)}" for name, points in waves.items() if not name.startswith("pc")),
+        "",
+        "* column",
+    ]
+    for name, cell, connected in instances:
+        missing = [pin for pin in pins[cell][1] if pin not in connected]
+        if missing:
+            raise ChainError(f"{pins[cell][0]}: pins {', '.join(missing)} of {cell} are not connected")
+        lines.append(f"X{name} {' '.join(connected[pin] for pin in pins[cell][1])} {cell}")
+    lines += ["Cload_bl bl 0 {cload}", "Cload_bl_n bl_n 0 {cload}", ""]
+
+    stop = mid_hold(COLUMN_DEPTH, cycles - 1) + QUARTER / 2
+    lines += [".control", f"tran {STEP} {stop:.4f}n 0 {LARGEST_STEP}"]
+    for cycle in range(cycles):
+        at = mid_hold(COLUMN_DEPTH, cycle)
+        for rail, net in (("y", "bl"), ("y_n", "bl_n")):
+            lines.append(f"meas tran {measure_name(ROM_STAGE, rail, cycle)} find v({net}) at={at:.4f}n")
+    for cycle in range(cycles):
+        names = [measure_name(ROM_STAGE, rail, cycle) for rail in ("y", "y_n")]
+        lines.append(f"print {' '.join(names)} {'>' if cycle == 0 else '>>'} {benches.RESULTS_FILE}")
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def rom_testbench(waves, contents, cycles, title):
+    instances = rom_instances(contents)
+    nets = sorted({net for _, _, connected in instances for net in connected.values()} - set(waves) - {"vgnd", "vpwr"})
+    prints = [(mid_hold(COLUMN_DEPTH, cycle), ROM_STAGE, cycle) for cycle in range(cycles)]
+    lines = [
+        f"// {title}",
+        "`timescale 1ns/1ps",
+        "",
+        "module rom_tb;",
+        "  supply0 vgnd;",
+        "  supply1 vpwr;",
+        f"  reg {', '.join(f'{name} = 0' for name in waves)};",
+        f"  wire {', '.join(nets)};",
+        "",
+    ]
+    for name, cell, connected in instances:
+        lines.append(f"  {cell} {name} ({', '.join(f'.{pin}({net})' for pin, net in connected.items())});")
+    lines += ["", *initial_block(waves, prints, lambda name: ("bl", "bl_n")), "endmodule", ""]
+    return "\n".join(lines)
+
+
+def rom_title(addresses, contents):
+    return (f"ROM column of {len(contents)} words (bit {ROM_BIT} of the PRESENT S-box), plaq_buf_x2 wordline drivers "
+            f"and a plaq_bitline_x2, {len(addresses)} reads")
+
+
+def simulate_rom(addresses, corners, pool, contents=None, name="rom", extracted=EXTRACTED):
+    contents = rom_contents() if contents is None else tuple(contents)
+    cycles = len(addresses)
+    waves = rom_stimulus(addresses, len(contents))
+    title = rom_title(addresses, contents)
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    decks = {}
+    for corner in corners:
+        decks[corner] = FOLDER / f"{name}_{corner}.sp"
+        decks[corner].write_text(rom_deck(waves, contents, cycles, title, extracted, corner))
+    testbench = FOLDER / f"{name}_tb.v"
+    testbench.write_text(rom_testbench(waves, contents, cycles, title))
+
+    keys, labels = rom_keys(cycles), ("BL", "BL_N")
+    cells = {cell for _, cell, _ in rom_instances(contents)}
+    verilog = pool.submit(run_verilog, testbench, cycles, "iverilog", cells, keys, labels)
+    spice = {corner: pool.submit(run_spice, decks[corner], corner, cycles, "ngspice", keys, labels) for corner in corners}
+    (verilog_table, verilog_shown), verilog_seconds, warnings = verilog.result()
+    expected = rom_expected(addresses, contents)
+    results = []
+    for corner in corners:
+        table, shown, bench = spice[corner].result()
+        results.append(Result(
+            corner, False, {"expected": expected, "iverilog": verilog_table, "ngspice": table},
+            {"iverilog": verilog_shown, "ngspice": shown}, bench.folder, bench.seconds, verilog_seconds,
+        ))
+    return results, warnings
+
+
 # report
 
 def chain_table():
@@ -501,7 +664,23 @@ def late_rows(result):
     return lines
 
 
-def write_report(path, command, seed, cycles, data, results, lates, limits, warnings, seconds):
+def rom_rows(roms, addresses, contents):
+    corners = [result.corner for result in roms]
+    lines = ["| cycle | word | S-box | bit cell | expected BL | " + " | ".join(f"ngspice {corner}" for corner in corners)
+             + " | iverilog |", "|---" * (len(corners) + 6) + "|"]
+
+    def text(value):
+        return {None: "?"}.get(value, str(value))
+
+    for cycle, address in enumerate(addresses):
+        key = (ROM_STAGE, cycle)
+        spice = " | ".join(text(result.tables["ngspice"].get(key)) for result in roms)
+        lines.append(f"| {cycle} | {address} | {SBOX[address]:X} | {rom_cell(contents[address])} | {contents[address]} "
+                     f"| {spice} | {text(roms[0].tables['iverilog'].get(key))} |")
+    return lines
+
+
+def write_report(path, command, seed, cycles, data, results, lates, limits, warnings, seconds, roms=(), addresses=()):
     lines = [
         "# Four-phase chain bench",
         "",
@@ -548,6 +727,34 @@ def write_report(path, command, seed, cycles, data, results, lates, limits, warn
             "are not checked in this bench.",
             "",
         ]
+
+    if roms:
+        contents = rom_contents()
+        words = " ".join(f"{value:X}" for value in SBOX)
+        lines += [
+            "## ROM column read",
+            "",
+            f"Another run reads every word of a ROM column of {len(contents)} bits, programmed with bit {ROM_BIT} of the "
+            f"PRESENT S-box ({words}), so that words of both plaq_rombit0 and plaq_rombit1 are read. Each word "
+            "has a plaq_buf_x2 wordline driver on pc3 and a bit cell on the shared pair bl and bl_n, which a "
+            "plaq_bitline_x2 on pc0 reads. The drivers take a one-hot dual-rail address from sources that behave as "
+            "slices on pc2, and one word is read a cycle in address order. Both bitlines carry 3 fF, and the false "
+            "wordlines carry no dummy load. The deck build/chain/rom_CORNER.sp and the testbench build/chain/rom_tb.v "
+            "are written from one set of waves, as for the chain, and the stage's BL and BL_N are judged in the "
+            "middle of its hold quarter. BL = 1 is expected after a read of a plaq_rombit1 word.",
+            "",
+            "| corner | reads judged | disagreements | ngspice (s) | iverilog (s) | ngspice run |",
+            "|---|---|---|---|---|---|",
+        ]
+        for result in roms:
+            lines.append(
+                f"| {result.corner} | {len(addresses)} | {len(result.problems)} | {result.spice_seconds:.1f} "
+                f"| {result.verilog_seconds:.1f} | {benches.relative(result.spice_folder)} |"
+            )
+        for result in roms:
+            if result.problems:
+                lines += ["", f"Disagreements at {result.corner}:", "", *(f"- {line}" for line in result.problems)]
+        lines += ["", *rom_rows(roms, addresses, contents), ""]
 
     if lates:
         lines += [
@@ -607,6 +814,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--no-late", action="store_true", help="skip the late-datum run")
+    parser.add_argument("--no-rom", action="store_true", help="skip the ROM column read")
     parser.add_argument("--report", type=Path, default=REPORT)
     options = parser.parse_args(argv)
     if options.cycles < 2:
@@ -620,12 +828,15 @@ def main(argv=None):
         for corner, (limit, index, *_) in limits.items():
             if LATE >= -limit:
                 raise ChainError(f"a datum {LATE} ns after the midpoint is outside the measured setup of {limit:.2f} ns at {corner}")
-        # the two runs only wait on their simulations, which share one pool
-        with ThreadPoolExecutor(max_workers=cores()) as pool, ThreadPoolExecutor(max_workers=2) as outer:
+        # the runs only wait on their simulations, which share one pool
+        addresses = [] if options.no_rom else list(range(len(SBOX)))
+        with ThreadPoolExecutor(max_workers=cores()) as pool, ThreadPoolExecutor(max_workers=3) as outer:
             running = outer.submit(simulate, data, corners, False, "chain", pool)
             late = None if options.no_late else outer.submit(simulate, late_data(), corners, True, "chain_late", pool)
+            rom = outer.submit(simulate_rom, addresses, corners, pool) if addresses else None
             results, warnings = running.result()
             lates = late.result()[0] if late else []
+            roms = rom.result()[0] if rom else []
     except (ChainError, benches.BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"plaq.chain: error: {error}", file=sys.stderr)
         return 2
@@ -639,6 +850,12 @@ def main(argv=None):
         print(f"{result.corner}: {len(judged(options.cycles))} holds, {len(problems)} disagreements, "
               f"ngspice {result.spice_seconds:.1f} s, iverilog {result.verilog_seconds:.1f} s, {benches.relative(result.spice_folder)}")
         failed = failed or bool(problems)
+    for result in roms:
+        for line in result.problems:
+            print(f"{result.corner} rom: {line}")
+        print(f"{result.corner} rom: {len(addresses)} reads, {len(result.problems)} disagreements, "
+              f"ngspice {result.spice_seconds:.1f} s, {benches.relative(result.spice_folder)}")
+        failed = failed or bool(result.problems)
     for result in lates:
         for line in result.problems:
             print(f"{result.corner} late: {line}")
@@ -646,7 +863,8 @@ def main(argv=None):
               f"{benches.relative(result.spice_folder)}")
 
     command = "python -m plaq.chain " + " ".join(argv if argv is not None else sys.argv[1:])
-    write_report(options.report, command.strip(), options.seed, options.cycles, data, results, lates, limits, warnings, seconds)
+    write_report(options.report, command.strip(), options.seed, options.cycles, data, results, lates, limits, warnings, seconds,
+                 roms, addresses)
     print(f"wall time {seconds:.1f} s, wrote {benches.relative(options.report)}")
     return 1 if failed else 0
 

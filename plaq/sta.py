@@ -10,7 +10,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import liberty, report
-from .benches import BenchError, commit
+from .benches import BenchError, commit, relative
+from .cells import STAGES
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "phases.tcl"
@@ -24,11 +25,20 @@ NETLISTS = (
     ("correct chain", "sta/chain.v", True),
     ("same-phase link", "sta/chain_same_phase.v", False),
     ("backward link", "sta/chain_backward.v", False),
+    ("ROM read", "sta/rom.v", True),
+    ("same-phase ROM link", "sta/rom_same_phase.v", False),
 )
+
+# Timed and reported apart from the verdict. A bit's release of its bitline reaches every reader of
+# the column as a rising arrival, which the Liberty files cannot yet tell from a datum.
+ROM_READER = ("ROM column read on pc1", "sta/rom_read.v")
 
 # A logic slice releases its old high rail as PC falls (1 to Z), and a ROM bit releases
 # the bitline that it pulled low as WL falls (0 to Z).
 MEASURED_EDGE = {"PC": "1Z", "WL": "0Z"}
+
+# the characterisation names a bitline stage's BL and BL_N by a slice's output lanes
+LANES = ("Y", "Y_N")
 
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 PATH_TYPE = re.compile(r"^Path Type:\s*(\S+)\s*$")
@@ -53,6 +63,7 @@ class Run:
     paths: int
     output: Path
     launches: list
+    endpoints: list
 
     @property
     def passes(self):
@@ -106,6 +117,16 @@ def failing_launches(text):
     return launches
 
 
+def failing_endpoints(text):
+    """The endpoint instance of every violated path."""
+    endpoints = []
+    for block in text.split("Startpoint:")[1:]:
+        if "slack (VIOLATED)" in block:
+            endpoint = re.search(r"^Endpoint: (\S+)", block, re.MULTILINE)
+            endpoints.append(endpoint[1] if endpoint else "unknown")
+    return endpoints
+
+
 def opensta():
     found = shutil.which("sta")
     if not found:
@@ -136,7 +157,8 @@ def run(name, netlist, corner, library=None, runs=RUNS):
         raise StaError(f"{where}: {error}") from None
     if (done.returncode == 0) != (setup >= 0 and hold >= 0):
         raise StaError(f"{where}: exit {done.returncode} disagrees with slacks {setup} and {hold}")
-    return Run(name, corner, netlist, library, done.returncode, setup, hold, paths, output, failing_launches(text))
+    return Run(name, corner, netlist, library, done.returncode, setup, hold, paths, output, failing_launches(text),
+               failing_endpoints(text))
 
 
 def as_expected(result, must_pass):
@@ -204,6 +226,13 @@ def same(first, second):
             and all(math.isclose(x, y, rel_tol=1e-4, abs_tol=1e-5) for a, b in zip(first, second) for x, y in zip(a, b)))
 
 
+def characterised_pin(cell, pin):
+    stage = STAGES.get(cell)
+    if stage is not None and pin in stage.outputs:
+        return LANES[stage.outputs.index(pin)]
+    return pin
+
+
 def disable_check(library_text, charz, reading):
     """[(cell, pin, related, measured edge, table read, holds the measurement, other edge timed too)]."""
     rows = []
@@ -217,8 +246,9 @@ def disable_check(library_text, charz, reading):
                     edge = MEASURED_EDGE[related]
                     table = reading[edge]
                     other = reading["0Z" if edge == "1Z" else "1Z"]
+                    lane = characterised_pin(cell.name, pin.name)
                     source = [arc for arc in charz.get("cells", {}).get(cell.name, {}).get("arcs", [])
-                              if arc.get("pin") == pin.name and arc.get("type") == "three_state_disable"]
+                              if arc.get("pin") == lane and arc.get("type") == "three_state_disable"]
                     if len(source) != 1:
                         raise StaError(f"{where}: the characterisation has {len(source)} disable arcs")
                     read = full_table(group, table)
@@ -260,14 +290,29 @@ def slack_table(results):
     ])
 
 
-def report_text(results, reading, checks, variants, command):
+def reader_table(readers):
+    header = ("netlist", "corner", "worst setup slack (ns)", "worst hold slack (ns)", "failing paths", "their endpoints")
+    return report.table(header, [
+        (result.name, result.corner, f"{result.setup:.3f}", f"{result.hold:.3f}", len(result.endpoints),
+         ", ".join(sorted(set(result.endpoints))) or "none")
+        for result in readers
+    ])
+
+
+def report_text(results, reading, checks, variants, readers, command):
     lines = [
         "# Phase timing in OpenSTA",
         "",
-        f"Made by `{command}` on commit {commit()}, with OpenSTA {version()}. sta/phases.tcl times three netlists "
+        f"Made by `{command}` on commit {commit()}, with OpenSTA {version()}. sta/phases.tcl times five netlists "
         "against lib/plaq_tt.lib and lib/plaq_ss.lib. The correct chain has three buffers on pc0, an and2 and an or2 "
         "on pc1, a buffer and an xor2 on pc2 and a mux2 on pc3, each reading the phase before. The same-phase netlist adds a pc2 "
         "buffer that feeds the pc2 xor2, and the backward netlist feeds the pc2 xor2 from a pc3 buffer.",
+        "",
+        "The ROM netlist is the read path of the ROM slice cut down to one address bit and one column. An address "
+        "buffer on pc0, a predecoder buffer on pc1 and a decoder buffer on pc2 feed two plaq_buf_x2 wordline drivers "
+        "on pc3, whose true outputs are the wordlines of a plaq_rombit0 and a plaq_rombit1 on one bitline pair. A "
+        "plaq_bitline_x2 on pc0 reads the pair, and its checks on BL and BL_N end the netlist, which has no outputs. "
+        "The same-phase ROM netlist moves the bitline stage to pc3, the phase of the wordline drivers.",
         "",
         "The clocks have a period of 40 ns. Each PC rises at 10 ns times its phase (the 50% point) and falls 23 ns later "
         "(the 20% point of a 10 ns ramp after a 10 ns hold). Their transitions are 6 ns rising (20-80%) and 2 ns falling "
@@ -280,8 +325,8 @@ def report_text(results, reading, checks, variants, command):
     for result, must_pass in results:
         if must_pass and not result.passes:
             falls = sum(edge == "fall" for _, edge in result.launches)
-            lines += ["", f"The correct chain fails at {result.corner} on {len(result.launches)} paths, of which {falls} "
-                          "start at a PC fall (build/sta/chain_" + result.corner + ".txt)."]
+            lines += ["", f"The {result.name} fails at {result.corner} on {len(result.launches)} paths, of which {falls} "
+                          f"start at a PC fall ({relative(result.output)})."]
     if any(must_pass and not result.passes for result, must_pass in results):
         lines += [
             "",
@@ -295,6 +340,28 @@ def report_text(results, reading, checks, variants, command):
             "",
             *slack_table(variants),
         ]
+    if readers:
+        lines += [
+            "",
+            "## ROM column read on pc1",
+            "",
+            "sta/rom_read.v is the ROM netlist with the bitline pair also read by buffers on pc1, pc2 and pc3, the "
+            "last driving the outputs. This run is reported here and does not decide the exit code.",
+            "",
+            *reader_table(readers),
+        ]
+        if any(result.endpoints for result in readers):
+            lines += [
+                "",
+                "Every failing path starts at a pc3 edge and ends at a reader of the bitlines. It crosses a bit's "
+                "three_state_disable arc from WL, which OpenSTA times as a 0 to Z edge, a rising arrival, and meets "
+                "the pc1 reader's hold rise_constraint, its whole PC-high time. A bit never raises a bitline, since "
+                "only the bitline stage pulls one up at its own PC rise, so the arrival is false. The same arrival "
+                "is what the stage's hold rise_constraint (the earliest release of the pull-down) checks, so the "
+                "arc cannot simply be removed. OpenSTA reports the path before the reader as clock network delay, "
+                "and an exception through the bits' BL and BL_N pins has no effect. A reader of the stage's outputs "
+                "therefore fails until the library or the timing script handles this arrival.",
+            ]
     lines += [
         "",
         "## Disable edges",
@@ -302,19 +369,22 @@ def report_text(results, reading, checks, variants, command):
         "An OpenSTA run on tests/cases/sta/disable_edges.lib, whose disable arc has 3 ns in cell_rise and 4 ns in "
         f"cell_fall, reads the 0 to Z edge from {reading['0Z']} and the 1 to Z edge from {reading['1Z']} "
         "(report_edges, report_arrival and report_dcalc). A 0 to Z arrival is a rising arrival and a 1 to Z arrival a "
-        "falling one. A logic slice's disable arc is measured on the old high rail (1 to Z), and a ROM bit's on the "
-        "bitline that it pulled low (0 to Z), so each is checked in the table that OpenSTA reads for that edge "
-        "against build/charz/CORNER.json.",
+        "falling one. The disable arcs of a logic slice and of a bitline stage are measured on the old high rail "
+        "(1 to Z), and a ROM bit's on the bitline that it pulled low (0 to Z), so each is checked in the table that "
+        "OpenSTA reads for that edge against build/charz/CORNER.json. The characterisation names a bitline stage's "
+        "BL and BL_N by the lanes Y and Y_N.",
         "",
         *report.table(
             ("corner", "disable arcs", "measurement in the table OpenSTA reads", "other edge's table also present"),
             [(corner, len(rows), sum(row[5] for row in rows), sum(row[6] for row in rows)) for corner, rows in checks],
         ),
     ]
+    others = sum(row[6] for _, rows in checks for row in rows)
     lines += [
         "",
-        "Both tables of every disable arc hold the same numbers today, so this check passes whatever OpenSTA reads. "
-        "tests/cases/sta/disable_swapped.lib, with the measurement in the other edge's table, fails it.",
+        ("No disable arc carries a table for its other edge, so OpenSTA times the measured edge alone. " if not others else
+         f"{others} disable arcs also carry a table for the other edge, which OpenSTA times as well. ")
+        + "tests/cases/sta/disable_swapped.lib, with the measurement in the other edge's table, fails this check.",
         "",
     ]
     return "\n".join(lines)
@@ -345,18 +415,23 @@ def main(argv=None):
             RUNS.mkdir(parents=True, exist_ok=True)
             variant.write_text(measured_edge_only(library_text, reading))
             variants += [(run(name, netlist, corner, variant, RUNS / "measured_edge"), must_pass) for name, netlist, must_pass in NETLISTS]
-        text = report_text(results, reading, checks, variants, command)
+        readers = [run(*ROM_READER, corner) for corner in CORNERS]
+        text = report_text(results, reading, checks, variants, readers, command)
     except (OSError, json.JSONDecodeError, StaError, BenchError) as error:
         print(f"plaq.sta: error: {error}", file=sys.stderr)
         return 2
 
     options.report.write_text(text)
-    print(f"{'netlist':18} {'corner':6} {'setup':>9} {'hold':>9}  verdict")
+    width = max(len(name) for name, *_ in (*NETLISTS, ROM_READER))
+    print(f"{'netlist':{width}} {'corner':6} {'setup':>9} {'hold':>9}  verdict")
     for result, must_pass in results:
         verdict = "as expected" if as_expected(result, must_pass) else ("FAILS, must pass" if must_pass else "PASSES, must fail")
-        print(f"{result.name:18} {result.corner:6} {result.setup:9.3f} {result.hold:9.3f}  {verdict}")
+        print(f"{result.name:{width}} {result.corner:6} {result.setup:9.3f} {result.hold:9.3f}  {verdict}")
     for result, must_pass in variants:
-        print(f"{result.name:18} {result.corner:6} {result.setup:9.3f} {result.hold:9.3f}  with the measured disable edge only")
+        print(f"{result.name:{width}} {result.corner:6} {result.setup:9.3f} {result.hold:9.3f}  with the measured disable edge only")
+    for result in readers:
+        verdict = "passes" if result.passes else f"fails at {', '.join(sorted(set(result.endpoints)))}, open and not in the verdict"
+        print(f"{result.name:{width}} {result.corner:6} {result.setup:9.3f} {result.hold:9.3f}  {verdict}")
     print(f"disable edges: 0Z from {reading['0Z']}, 1Z from {reading['1Z']}")
     for corner, rows in checks:
         wrong = [f"{row[0]} {row[1]}" for row in rows if not row[5]]

@@ -9,7 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import benches, liberty, report
-from .cells import BITS, SLICES
+from .cells import BITS, SLICES, STAGES
+from .cells.description import Bitline
 from .cpus import cores
 from .models import model_lines
 
@@ -198,6 +199,40 @@ def lanes():
     return found
 
 
+def pin_of(model, rail):
+    """The Liberty pin of a rail's constraints: a bitline stage's rail stands for the bit cell that pulls the other bitline."""
+    return model.pulled(rail) if isinstance(model, Bitline) else rail
+
+
+def rail_of(model, pin):
+    return model.pulling(pin) if isinstance(model, Bitline) else pin
+
+
+def edges(model):
+    """The constraint tables of a rail's setup, of its release and of the PC high time; a stage's datum falls."""
+    if isinstance(model, Bitline):
+        return "fall_constraint", "rise_constraint", "fall_constraint"
+    return "rise_constraint", "fall_constraint", "rise_constraint"
+
+
+def pull_devices(model, prefix, nets, extracted):
+    """A bitline stage's bit cells: an nfet of the bit's size on each bitline, gated by the rail that stands for it."""
+    if not isinstance(model, Bitline):
+        return []
+    bit = Path(extracted) / f"{next(iter(BITS))}.spice"
+    junction = ""
+    for line in bit.read_text().splitlines() if bit.is_file() else []:
+        words = line.split()
+        if words and words[0][:1].upper() == "X" and len(words) > 5 and words[2] == "WL":
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            side, ground = ("d", "s") if words[1] in ("BL", "BL_N") else ("s", "d")
+            junction = (f"ad={values[f'a{side}']} pd={values[f'p{side}']} as={values[f'a{ground}']} ps={values[f'p{ground}']}")
+    if not junction:
+        raise StandinError(f"{bit}: no WL device to size the bit cells of {model.name}")
+    return [f"x{prefix}_{rail.lower()}_pull {nets[model.pulled(rail)]} {nets[rail]} 0 0 sky130_fd_pr__nfet_01v8 "
+            f"w={model.device_w:g} l=0.15 {junction}" for rail in model.rails]
+
+
 def part_lanes(part):
     """(prefix, lane) of every lane of a part, numbered over the whole library so that prefixes never repeat."""
     return [(f"l{number}", lane) for number, lane in enumerate(lanes()) if lane.kind in PARTS[part]]
@@ -276,15 +311,16 @@ class Deck:
 
     def slice_lane(self, prefix, lane, load, rails):
         model = SLICES[lane.cell]
-        nets = {rail: self.node(prefix, rail) for rail in model.rails + ("Y", "Y_N")}
+        nets = {rail: self.node(prefix, rail) for rail in model.rails + model.outputs}
         nets["PC"] = "pc"
         for rail in model.rails:
             if rail in rails:
                 self.circuit += rails[rail]
             else:
                 self.circuit.append(f"v{prefix}_{rail.lower()} {nets[rail]} 0 {pwl(rail_points([]))}")
-        self.circuit.append(instance(lane.cell, prefix, nets, self.extracted))
-        self.circuit += [f"c{prefix}_{rail.lower()} {nets[rail]} 0 {load:g}f" for rail in ("Y", "Y_N")]
+        self.circuit.append(instance(lane.cell, prefix, {key: value for key, value in nets.items() if key in model.ports}, self.extracted))
+        self.circuit += pull_devices(model, prefix, nets, self.extracted)
+        self.circuit += [f"c{prefix}_{rail.lower()} {nets[rail]} 0 {load:g}f" for rail in model.outputs]
 
     def before(self, lane, rail):
         # the opposite datum of cycle 0, back to 00 at mid-hold
@@ -338,7 +374,7 @@ class Deck:
     def judge(self, prefix, lane):
         model = SLICES[lane.cell]
         at = self.clock.mid_hold(1)
-        self.saved += [self.node(prefix, "Y"), self.node(prefix, "Y_N")]
+        self.saved += [self.node(prefix, output) for output in model.outputs]
         self.judges.append((prefix, self.node(prefix, model.rising(lane.datum)), self.node(prefix, model.falling(lane.datum)), at))
 
     def add_setup(self, prefix, lane):
@@ -563,18 +599,19 @@ def required():
     """(cell, pin, timing_type, table) of every table that the stand-in judges and that must be there."""
     keys = []
     for name, model in SLICES.items():
-        for output in ("Y", "Y_N"):
+        for output in model.outputs:
             keys += [(name, output, "three_state_enable", table) for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
+        setup, release, high = edges(model)
         for rail in model.rails:
-            keys += [(name, rail, "setup_rising", "rise_constraint"),
-                     (name, rail, "hold_rising", "fall_constraint"), (name, rail, "hold_rising", "rise_constraint")]
+            pin = pin_of(model, rail)
+            keys += [(name, pin, "setup_rising", setup), (name, pin, "hold_rising", release), (name, pin, "hold_rising", high)]
     for name, bit in BITS.items():
         keys += [(name, bit.driven, "three_state_enable", table) for table in ("cell_fall", "fall_transition")]
     return keys
 
 
 def disabled_pins():
-    return [(name, output) for name in SLICES for output in ("Y", "Y_N")] + [(name, bit.driven) for name, bit in BITS.items()]
+    return [(name, output) for name, model in SLICES.items() for output in model.outputs] + [(name, bit.driven) for name, bit in BITS.items()]
 
 
 def disable_keys(tables):
@@ -672,8 +709,10 @@ def figures_from(runs):
             if not passed:
                 raise StandinError(f"{title}: the slice loses the datum even at the passing end of the window "
                                    f"({deck.bounds[prefix][0]:.3f} ns)")
-            key = (lane.cell, lane.rail, "setup_rising", "rise_constraint") if lane.kind == "setup" else \
-                (lane.cell, lane.rail, "hold_rising", "fall_constraint")
+            model = SLICES[lane.cell]
+            setup, release, _ = edges(model)
+            pin = pin_of(model, lane.rail)
+            key = (lane.cell, pin, "setup_rising", setup) if lane.kind == "setup" else (lane.cell, pin, "hold_rising", release)
             candidates.setdefault(key, [])
             if bounded:
                 notes.append(f"{title}: no limit, the slice holds the datum at the failing end ({deck.bounds[prefix][1]:.3f} ns)")
@@ -783,16 +822,18 @@ def compare(tables, setups, figures, sides, levels):
             continue
 
         liberty = tables[key].at(PC_SLEW, DATA_SLEW, where)
-        if timing == "hold_rising" and table == "rise_constraint":
+        model = SLICES[cell]
+        high = edges(model)[2]
+        if timing == "hold_rising" and table == high:
             rows.append(Row(cell, pin, timing, table, constraint_point, liberty, clock.high_time(), "formula"))
         elif timing == "hold_rising":
             row = Row(cell, pin, timing, table, constraint_point, liberty, None, "ngspice", sides.get(key, ""))
             rows.append(hold_row(row, figures.get(key), clock.ramp * (0.9 - levels.rise)))
         else:
-            measured = setups[(cell, pin)]
-            rows.append(limit_row(Row(cell, pin, timing, "rise_constraint (measured, CORNER.json)", constraint_point, measured, None,
+            measured = setups[(cell, rail_of(model, pin))]
+            rows.append(limit_row(Row(cell, pin, timing, f"{table} (measured, CORNER.json)", constraint_point, measured, None,
                                       "ngspice", sides.get(key, "")), figures.get(key)))
-            rows.append(Row(cell, pin, timing, "rise_constraint (published)", constraint_point, liberty, max(measured, 0.0), "formula"))
+            rows.append(Row(cell, pin, timing, f"{table} (published)", constraint_point, liberty, max(measured, 0.0), "formula"))
     return rows
 
 
@@ -814,8 +855,9 @@ def limit_row(row, figure):
 
 
 def published_setups(tables):
-    return {(cell, pin): max(tables[(cell, pin, "setup_rising", "rise_constraint")].at(PC_SLEW, DATA_SLEW, f"{cell} {pin} setup"), 0.0)
-            for cell, model in SLICES.items() for pin in model.rails}
+    return {(cell, rail): max(tables[(cell, pin_of(model, rail), "setup_rising", edges(model)[0])].at(
+                PC_SLEW, DATA_SLEW, f"{cell} {pin_of(model, rail)} setup"), 0.0)
+            for cell, model in SLICES.items() for rail in model.rails}
 
 
 # report
@@ -865,6 +907,7 @@ def write_report(path, command, simulations, results, seconds):
         f"| setup_rising rise_constraint | {PC_SLEW:g} ns PC and {DATA_SLEW:g} ns data, {LARGEST_LOAD:g} fF; the least lead of the rail's 50% point before the PC 50% point that leaves the right rail above {JUDGE_HIGH:.0%} and the other below {JUDGE_LOW:.0%} of the supply at mid-hold, by {STEPS} bisection steps. It is compared with the measured setup of the characterisation, and the published value with the larger of that and zero |",
         f"| hold_rising fall_constraint | the same point and judgement; the least delay of the rail's 20% fall point after the PC 50% point |",
         "| hold_rising rise_constraint | the PC high time 0.5 R + Q + 0.8 R from the rise's 50% point to the fall's 20% point (formula) |",
+        "| bitline stage | each bitline pulled by an nfet of the ROM bit's size and junctions whose gate is the datum's rail, so the setup_rising fall_constraint is the gate's setup, the hold_rising rise_constraint its release and the hold_rising fall_constraint the PC high time |",
         f"| ROM bit three_state_enable | WL rising with {PC_SLEW:g} ns (20-80%), the bitlines starting at the supply on {LOAD:g} fF; WL 50% to bitline 20%, slew 30-10% |",
         f"| ROM bit three_state_disable | bitlines held at half the supply, WL falling with {PC_SLEW:g} ns (30-10%); WL 20% to the bit device's current falling below {OFF_SHARE:.0%} of its on current |",
         "",

@@ -58,17 +58,24 @@ set_load 0.01 [get_nets *]
 # Inputs are held by phase 3 of the cycle before. They arrive one enable delay after its
 # rise and return to 00 as it falls, which is a falling edge only.
 set enable 2.0
-set data [get_ports {a a_n b b_n c c_n}]
+set data [all_inputs -no_clocks]
+if {[llength $data] == 0} {
+  puts "phases: error: $netlist has no data inputs"
+  exit 2
+}
 set_input_delay $enable -clock pc3 $data
 set_input_delay 0.0 -fall -clock pc3 -clock_fall -add_delay $data
 
 # Outputs are read by a phase 0 slice. Its setup is zero, a rising rail must wait for the
 # end of its high time, and a return to 00 must come after its hold of a falling datum.
+# A netlist may end at registers, such as a ROM column, and have no outputs.
 set release 2.0
-set outputs [get_ports {y y_n}]
-set_output_delay -max 0.0 -clock pc0 $outputs
-set_output_delay -min -rise [expr {-$high}] -clock pc0 $outputs
-set_output_delay -min -fall [expr {-$release}] -clock pc0 $outputs
+set outputs [all_outputs]
+if {[llength $outputs] > 0} {
+  set_output_delay -max 0.0 -clock pc0 $outputs
+  set_output_delay -min -rise [expr {-$high}] -clock pc0 $outputs
+  set_output_delay -min -fall [expr {-$release}] -clock pc0 $outputs
+}
 
 report_checks -path_delay min_max -group_path_count 100 -endpoint_path_count 1 -fields {slew cap} -digits 3
 report_worst_slack -max -digits 3

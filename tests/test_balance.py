@@ -215,7 +215,7 @@ def test_magic_missing(tmp_path, monkeypatch):
 def test_library_passes(tmp_path):
     code, verdict = judge_library(tmp_path)
     assert code == 0, [finding["message"] for finding in verdict["findings"]]
-    assert verdict["counts"]["pairs"] == 21
+    assert verdict["counts"]["pairs"] == 22
 
 
 def judge_library(tmp_path):

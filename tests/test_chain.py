@@ -145,5 +145,5 @@ def test_four_cycles_at_tt_agree(tmp_path, monkeypatch):
     monkeypatch.setattr(chain, "FOLDER", tmp_path)
     monkeypatch.setattr(chain, "RUNS", tmp_path / "runs")
     report = tmp_path / "chain.md"
-    assert chain.main(["--cycles", "4", "--no-late", "--report", str(report)]) == 0
+    assert chain.main(["--cycles", "4", "--no-late", "--no-rom", "--report", str(report)]) == 0
     assert "| tt | 24 | 0 |" in report.read_text()

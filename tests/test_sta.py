@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from plaq import sta
-from plaq.cells import BITS, SLICES
+from plaq.cells import BITS, SLICES, STAGES
 from plaq.sta import StaError, slacks
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,12 +131,37 @@ def test_measured_edge_only_keeps_the_read_table():
     assert [(row[5], row[6]) for row in rows] == [(True, False), (True, False)]
 
 
+# bitline stage
+
+def test_a_stage_is_checked_on_the_lanes_of_its_bitlines():
+    rows = sta.disable_check((CASES / "disable_stage.lib").read_text(), measured(), READING)
+    assert [row[:7] for row in rows] == [
+        ("plaq_bitline_x2", "BL", "PC", "1Z", "cell_fall", True, False),
+        ("plaq_bitline_x2", "BL_N", "PC", "1Z", "cell_fall", True, False),
+    ]
+
+
+def test_a_stage_measurement_in_the_0z_table_fails():
+    rows = sta.disable_check((CASES / "disable_stage_swapped.lib").read_text(), measured(), READING)
+    assert [row[5] for row in rows] == [False, False]
+
+
+def test_a_stage_characterised_under_its_pin_names_fails():
+    charz = measured()
+    for arc in charz["cells"]["plaq_bitline_x2"]["arcs"]:
+        arc["pin"] = {"Y": "BL", "Y_N": "BL_N"}[arc["pin"]]
+    with pytest.raises(StaError, match="plaq_bitline_x2 BL: the characterisation has 0 disable arcs"):
+        sta.disable_check((CASES / "disable_stage.lib").read_text(), charz, READING)
+
+
 def test_committed_liberty_holds_the_measurements():
-    # both tables are equal in the committed files, so this holds for either reading
+    # SLICES holds the bitline stage too, and each of its bitlines has one disable arc
     for corner in ("tt", "ss"):
         charz = json.loads((ROOT / "build" / "charz" / f"{corner}.json").read_text())
         rows = sta.disable_check((ROOT / "lib" / f"plaq_{corner}.lib").read_text(), charz, READING)
         assert len(rows) == 2 * len(SLICES) + len(BITS) and all(row[5] for row in rows)
+        assert {row[:4] for row in rows if row[0] in STAGES} == {
+            ("plaq_bitline_x2", "BL", "PC", "1Z"), ("plaq_bitline_x2", "BL_N", "PC", "1Z")}
 
 
 @needs_sta
@@ -156,3 +181,46 @@ def test_correct_chain_passes_at_tt_with_the_measured_disable_edge_only(tmp_path
     library.write_text(sta.measured_edge_only((ROOT / "lib" / "plaq_tt.lib").read_text(), READING))
     result = sta.run("correct chain", "sta/chain.v", "tt", library, tmp_path)
     assert result.passes and result.code == 0
+
+
+# ROM path
+
+@needs_sta
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_rom_read_passes(tmp_path, corner):
+    result = sta.run("ROM read", "sta/rom.v", corner, runs=tmp_path)
+    assert result.passes and result.code == 0, f"setup {result.setup} ns, hold {result.hold} ns, failing at {result.endpoints}"
+    assert "Endpoint: column" in result.output.read_text()
+
+
+@needs_sta
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_same_phase_rom_link_fails_hold_at_the_bitline_stage(tmp_path, corner):
+    result = sta.run("same-phase ROM link", "sta/rom_same_phase.v", corner, runs=tmp_path)
+    assert not sta.as_expected(result, True) and sta.as_expected(result, False)
+    assert result.code == 1 and result.setup >= 0 and result.hold < 0
+    assert set(result.endpoints) == {"column"} and set(result.launches) == {("pc3", "rise")}
+
+
+@pytest.mark.parametrize("name, netlist, must_pass", [case for case in sta.NETLISTS if "ROM" in case[0]])
+def test_rom_cases_are_in_the_verdict(name, netlist, must_pass):
+    assert (ROOT / netlist).is_file()
+    assert must_pass == (name == "ROM read")
+
+
+@needs_sta
+def test_a_netlist_with_no_data_inputs_stops_the_script(tmp_path):
+    netlist = tmp_path / "clocks_only.v"
+    netlist.write_text("module phase_chain (pc0, pc1, pc2, pc3);\n  input pc0, pc1, pc2, pc3;\n"
+                       "  plaq_bitline_x2 column (.BL(), .BL_N(), .PC(pc0));\nendmodule\n")
+    with pytest.raises(StaError, match="no data inputs"):
+        sta.run("no inputs", str(netlist), "tt", runs=tmp_path)
+
+
+@needs_sta
+@pytest.mark.xfail(strict=True, reason="a bit's 0 to Z release of its bitline reaches the pc1 reader as a rising "
+                                       "arrival and fails its whole-high-time hold; needs a Liberty or script change")
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_rom_column_read_on_pc1_passes(tmp_path, corner):
+    result = sta.run(*sta.ROM_READER, corner, runs=tmp_path)
+    assert result.passes, f"hold {result.hold} ns at {result.endpoints}"

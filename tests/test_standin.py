@@ -41,11 +41,12 @@ def agreeing(tables, measured):
     figures = {}
     for key in standin.required() + standin.disable_keys(tables):
         cell, pin, timing, table = key
+        model = standin.SLICES.get(cell)
         if timing.startswith("three_state"):
             figures[key] = tables[key].at(standin.PC_SLEW, standin.LOAD * 1e-3, "")
         elif timing == "setup_rising":
-            figures[key] = measured[(cell, pin)]
-        elif table == "fall_constraint":
+            figures[key] = measured[(cell, standin.rail_of(model, pin))]
+        elif table == standin.edges(model)[1]:
             figures[key] = tables[key].at(standin.PC_SLEW, standin.DATA_SLEW, "")
     return figures
 

@@ -29,6 +29,10 @@ def made_up(source, rails):
 CASE["cells"]["plaq_or2_x1"] = made_up("plaq_and2_x1", {rail: rail for rail in ("A", "A_N", "B", "B_N")})
 CASE["cells"]["plaq_mux2_x1"] = made_up("plaq_xor2_x1", {"A0": "B", "A0_N": "B_N", "A1": "B", "A1_N": "B_N", "S": "A", "S_N": "A_N"})
 CASE["cells"]["plaq_buf_x2"] = made_up("plaq_buf_x1", {"A": "A", "A_N": "A_N"})
+# the bitline stage's rails are the gates of the bit cells, which have no pin capacitance of their own
+CASE["cells"]["plaq_bitline_x2"] = made_up("plaq_buf_x1", {"D": "A", "D_N": "A_N"})
+for rail in ("D", "D_N"):
+    del CASE["cells"]["plaq_bitline_x2"]["capacitance"][rail]
 
 
 def write(data):

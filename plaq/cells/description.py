@@ -118,6 +118,41 @@ class Slice:
 
 
 @dataclass(frozen=True)
+class Bitline(Slice):
+    """A bitline stage: a slice's latch with no pull-down tree, its outputs on the bidirectional pins BL and BL_N.
+
+    Its datum is active low. A bit cell pulls one bitline down while PC rises, and the stage latches the
+    other one high. The rails of its one pair are not pins: each stands for the gate of a bit-cell device (an
+    nfet_01v8 of width `device_w`), the true rail for the one that pulls the false bitline, so the datum 1
+    leaves the true bitline high. A rail's constraints are those of the bitline it pulls with every edge
+    swapped: its setup is the latest pull-down, the earliest release of the pull-down ends its hold, and a
+    new pull-down while PC is high flips the latch.
+    """
+
+    device_w: float = 0.42
+
+    def pulled(self, rail):
+        """The bitline that the device of this rail pulls down."""
+        return self.outputs[1] if rail == self.rails[0] else self.outputs[0]
+
+    def pulling(self, bitline):
+        """The rail whose device pulls this bitline."""
+        return next(rail for rail in self.rails if self.pulled(rail) == bitline)
+
+    @property
+    def inputs(self):
+        return []
+
+    @property
+    def rail_pairs(self):
+        return (self.outputs,)
+
+    def needed(self, datum, folder=SCHEMATICS):
+        # the stage has no tree: the one pull-down of the datum is all that resolves the latch
+        return set(self.high(datum))
+
+
+@dataclass(frozen=True)
 class RomBit:
     """A ROM bit: WL high pulls `driven` low, and the other bitline is never driven."""
 

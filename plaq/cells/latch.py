@@ -92,7 +92,7 @@ class Slice(layout.Slice):
             first, last = sorted((x, end))
             self.signal_pin(net, (first - half, y - half, last + half, y + half))
 
-    def latch(self, left, y_reach, y_n_reach):
+    def latch(self, left, y_reach, y_n_reach, direction="OUTPUT"):
         """The cross-coupled pairs: Y on the contact column at left, PC in the middle, Y_N at left + 2 sites.
 
         The Y and Y_N pins run along their rows out to the li1 columns y_reach and y_n_reach, because
@@ -118,12 +118,12 @@ class Slice(layout.Slice):
         y = self.tech.row(CROSS_Y)
         self.mcon(left, y, "Y")
         self.poly_contact(gate_y, y, "Y", li="h")
-        self.signal_pin("Y", _span(left - half, gate_y + half + kit.LI_PAD_END, columns, y), "OUTPUT")
+        self.signal_pin("Y", _span(left - half, gate_y + half + kit.LI_PAD_END, columns, y), direction)
 
         y = self.tech.row(CROSS_Y_N)
         self.mcon(right, y, "Y_N")
         self.poly_contact(gate_y_n, y, "Y_N", li="h")
-        self.signal_pin("Y_N", _span(gate_y_n - half - kit.LI_PAD_END, right + half, columns, y), "OUTPUT")
+        self.signal_pin("Y_N", _span(gate_y_n - half - kit.LI_PAD_END, right + half, columns, y), direction)
 
         self.mcon(middle, row_p, "PC")
         self.pc_stub(middle)

@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from plaq.cells import BITS, SLICES
+from plaq.cells import BITS, SLICES, STAGES
 from plaq.charz.session import CharzError
 from plaq.models import ModelError, model_lines
 
@@ -75,6 +75,44 @@ def quiet(prefix, rail):
     return f"{source(prefix, rail)} {node(prefix, rail)} 0 PWL(0 0 1 0)"
 
 
+def stage_outputs(cell, prefix):
+    """A bitline stage's pins on the lane's output nodes, so that its bitlines stand where a slice's Y and Y_N do."""
+    if cell.name not in STAGES:
+        return {}
+    return dict(zip(cell.outputs, (node(prefix, "Y"), node(prefix, "Y_N"))))
+
+
+def pull_devices(cell, prefix):
+    """The bit-cell devices that pull a bitline stage's outputs, each gated by the rail that stands for it,
+    with the drain junction that the extracted ROM bit gives its programmed device."""
+    if cell.name not in STAGES:
+        return []
+    junction = word_line_parameters(next(iter(BITS)))
+    lines = []
+    for rail in cell.rails:
+        pulled = node(prefix, "Y_N" if cell.pulled(rail) == cell.outputs[1] else "Y")
+        lines.append(f"x{prefix}_{rail.lower()}_pull {pulled} {node(prefix, rail)} 0 0 sky130_fd_pr__nfet_01v8 "
+                     f"w={cell.device_w:g} l=0.15 {junction}")
+    return lines
+
+
+def word_line_parameters(name):
+    """Junction parameters of a ROM bit's programmed device as the extraction gives them, its bitline side as the drain."""
+    words = next(line.split() for line in netlist(name).read_text().splitlines()
+                 if line[:1].upper() == "X" and line.split()[0].lower() == word_line_device(name))
+    values = {word.split("=")[0].lower(): word.split("=")[1] for word in words if "=" in word}
+    if words[1] in ("BL", "BL_N"):
+        bitline, ground = ("ad", "pd"), ("as", "ps")
+    elif words[3] in ("BL", "BL_N"):
+        bitline, ground = ("as", "ps"), ("ad", "pd")
+    else:
+        raise CharzError(f"{netlist(name)}: the WL device has no terminal on a bitline")
+    try:
+        return (f"ad={values[bitline[0]]} pd={values[bitline[1]]} as={values[ground[0]]} ps={values[ground[1]]}")
+    except KeyError as error:
+        raise CharzError(f"{netlist(name)}: the WL device has no {error.args[0]}") from None
+
+
 def lane(cell, index):
     return f"{cell.prefix}{index}"
 
@@ -104,7 +142,8 @@ def deck(corner, supply, temperature, cells, lanes, held=False, narrowed=True, m
                 prefix = lane(cell, index)
                 lines += [quiet(prefix, rail) for rail in cell.rails + ("PC",)]
                 nets = {rail: node(prefix, rail) for rail in cell.rails + ("PC", "Y", "Y_N")}
-                lines.append(instance(name, prefix, nets))
+                lines.append(instance(name, prefix, nets | stage_outputs(cell, prefix)))
+                lines += pull_devices(cell, prefix)
                 lines += [f"{load(prefix, rail)} {node(prefix, rail)} 0 1f" for rail in ("Y", "Y_N")]
 
             # held copy for the output AC analysis
@@ -113,7 +152,7 @@ def deck(corner, supply, temperature, cells, lanes, held=False, narrowed=True, m
                 lines += [quiet(prefix, rail) for rail in cell.rails + ("PC",)]
                 lines += [f"{source(prefix, rail)} {node(prefix, rail)} 0 DC 0 AC 0" for rail in ("Y", "Y_N")]
                 nets = {rail: node(prefix, rail) for rail in cell.rails + ("PC", "Y", "Y_N")}
-                lines.append(instance(name, prefix, nets))
+                lines.append(instance(name, prefix, nets | stage_outputs(cell, prefix)))
         else:
             cell = ROM[name]
             lines.append(f"* {name}")

@@ -605,7 +605,9 @@ def input_capacitance(bench):
     fall_window = (start + 4.0, start + 4.0 + PIN_RAMP + 1.0)
     results = {}
 
-    problems = [(name, rail, datum) for name in bench.cells if name in LOGIC for rail in LOGIC[name].rails for datum in LOGIC[name].data]
+    # a bitline stage's rails are the gates of the bit cells, which are no pins of the stage
+    problems = [(name, rail, datum) for name in bench.cells if name in LOGIC and LOGIC[name].inputs
+                for rail in LOGIC[name].rails for datum in LOGIC[name].data]
     for batch in logic_lanes(bench, problems):
         waves, loads, measures = {}, {}, {}
         for prefix, (name, rail, datum) in batch:

@@ -259,9 +259,9 @@ def logic_constraints(name, results):
 
 def logic_capacitance(name, results):
     cell = LOGIC[name]
-    pins = results[("input_capacitance", name)][name]
+    pins = results[("input_capacitance", name)].get(name, {})
     capacitance = {}
-    for rail in cell.rails:
+    for rail in cell.inputs:
         states = pins[rail]
         rise = sum(state["rise"] for state in states.values()) / len(states)
         fall = sum(state["fall"] for state in states.values()) / len(states)

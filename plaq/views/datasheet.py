@@ -14,7 +14,7 @@ from pathlib import Path
 import gdstk
 
 from .. import lef, liberty
-from ..cells import BITS, DESCRIPTIONS, SLICES
+from ..cells import BITS, DESCRIPTIONS, SLICES, STAGES
 from ..phase import NAMES as BENCHES
 from ..report import rows as table_rows, table
 from ..tech import LAYERS
@@ -340,6 +340,13 @@ def wells(source, name, gds):
 
 def function_section(name):
     cell = DESCRIPTIONS[name]
+    if name in STAGES:
+        true, false = cell.outputs
+        text = (f"{name} is the bitline stage of a ROM column, a 2N-2N2P latch on its power clock PC with no pull-down tree, "
+                f"whose bitlines {true} and {false} are bidirectional. While PC rises, a bit cell pulls one bitline low and the "
+                "stage latches the other high. It holds both while PC is high and leaves them three-state while PC is low.")
+        rows = [[f"{false} low", 1, 0], [f"{true} low", 0, 1]]
+        return ["## Function", text, "", *table(["pulled by the bit cell", true, false], rows)]
     if name in SLICES:
         false = [f"{pair}_N" for pair in cell.pairs] + [cell.outputs[1]]
         text = (f"{name} is a dual-rail 2N-2N2P slice. It latches Y = {cell.function} and its complement at the rise of "
@@ -363,7 +370,10 @@ def function_section(name):
 
 def ports_section(name, pins, lef):
     cell = DESCRIPTIONS[name]
-    if name in SLICES:
+    if name in STAGES:
+        groups = [(cell.outputs, "bitline pair, pulled low by a bit cell while PC is low, three-state while PC is low"),
+                  (("PC",), "power clock")]
+    elif name in SLICES:
         pairs = " and ".join(cell.pairs)
         groups = [(cell.inputs, f"data pair{'s' if len(cell.pairs) > 1 else ''} {pairs}"), (("PC",), "power clock"),
                   (cell.outputs, "output pair, three-state while PC is low")]
@@ -391,7 +401,15 @@ def layout_section(name, gds, wells_text):
     return ["## Layout", f"![{name}]({name}.svg)", f"Drawn from {gds}, with a key of the layer colours. {wells_text}"]
 
 
-def four_phase_section():
+def four_phase_section(name):
+    if name in STAGES:
+        rows = [
+            ["a bit cell pulls one bitline low", "while PC is low, and by the setup before the PC midpoint at the latest"],
+            ["the bit cell releases it", "while PC is high, no earlier than the hold of the release after the PC midpoint"],
+            ["a bit cell pulls the other bitline", "never while PC is high, because the latch would flip, so the hold of a "
+                                                  "falling bitline covers the high time"],
+        ]
+        return ["## Four-phase timing", *table(["each bitline", "relative to PC"], rows)]
     rows = [
         ["rises from 00 to its datum", "while PC is low, and by the setup before the PC midpoint at the latest"],
         ["returns to 00", "while PC is high, no earlier than the hold of falling data after the PC midpoint, and never "
@@ -452,6 +470,8 @@ def corner_figures(sources, name, corner, lib):
                 (f"capacitance, {' / '.join(cell.bitlines)} (fF)", slash(capacitance(cell.bitlines), 3, where), lib),
             ]
 
+        if name in STAGES:
+            return stage_figures(sources, name, corner, lib, group, where)
         enables = [group.group("pin", pin).timing("three_state_enable") for pin in cell.outputs]
         outputs = " / ".join(cell.outputs)
 
@@ -496,6 +516,47 @@ def corner_figures(sources, name, corner, lib):
         raise DatasheetError(str(error)) from None
 
 
+def stage_figures(sources, name, corner, lib, group, where):
+    """A bitline stage's figures: its datum is a bitline pulled low, so setup and the release hold are fall and rise tables."""
+    cell = STAGES[name]
+    outputs = " / ".join(cell.outputs)
+    enables = [group.group("pin", pin).timing("three_state_enable") for pin in cell.outputs]
+
+    def delays(kind):
+        return slash([enable.table(kind).nearest(*DELAY_POINT) for enable in enables], 3, where)
+
+    def constraint(kind, table_kind):
+        return {pin: group.group("pin", pin).timing(kind).table(table_kind).nearest(*CONSTRAINT_POINT) for pin in cell.outputs}
+
+    measured = {pin: measured_setup(sources, name, cell.pulling(pin), corner) for pin in cell.outputs}
+    energy = {kind: phase_energy(sources, name, corner, f"energy_{kind}_fj") for kind in ("toggle", "repeat")}
+    for kind, value in energy.items():
+        if value <= 0:
+            raise DatasheetError(f"{shown(sources.phase_energy)} gives {name} a {kind} energy of {value} fJ at {corner}")
+    residual_row, residual = spec_value(sources, name, "residual_max", corner)
+    high_row, high = spec_value(sources, name, "high_min", corner)
+    low_row, low = spec_value(sources, name, "low_max", corner)
+    energies, values = shown(sources.phase_energy), shown(sources.spec_values)
+    capacitance = [group.group("pin", pin).number("capacitance") * 1000 for pin in (*cell.outputs, "PC")]
+    return [
+        (f"Z to 1 delay, PC to {outputs} (ns)", delays("cell_rise"), lib),
+        (f"Z to 0 delay, PC to {outputs} (ns)", delays("cell_fall"), lib),
+        (f"rise transition, {outputs} (ns)", delays("rise_transition"), lib),
+        (f"fall transition, {outputs} (ns)", delays("fall_transition"), lib),
+        ("setup of a pull-down, measured (ns)", largest(measured, 2, where), shown(Path(sources.charz) / "CORNER.json")),
+        ("setup of a pull-down, published (ns)", largest(constraint("setup_rising", "fall_constraint"), 3, where), lib),
+        ("hold, release of the pull-down (ns)", largest(constraint("hold_rising", "rise_constraint"), 3, where), lib),
+        ("hold, no new pull-down (ns)", largest(constraint("hold_rising", "fall_constraint"), 3, where), lib),
+        (f"capacitance, {outputs}, driver off (fF)", slash(capacitance[:2], 3, where), lib),
+        ("capacitance, PC (fF)", slash(capacitance[2:], 3, where), lib),
+        ("energy a cycle, toggle (fJ)", number(energy["toggle"], 3, energies), f"{energies}, energy_toggle_fj"),
+        ("energy a cycle, repeat (fJ)", number(energy["repeat"], 3, energies), f"{energies}, energy_repeat_fj"),
+        ("residual of the old high bitline (of vdd)", number(residual, 3, values), f"{values}, {residual_row}"),
+        ("high / low bitline in hold (of vdd)", f"{number(high, 5, values)} / {number(low, 5, values)}",
+         f"{values}, {high_row} and {low_row}"),
+    ]
+
+
 def area_section(sources, name, width, height, lef):
     area = width * height
     size = f"{width:.3f} by {height:.3f}"
@@ -533,7 +594,7 @@ def page(sources, name):
 
     sections = [function_section(name), ports_section(name, pins, lef), layout_section(name, gds, wells(source, name, gds))]
     if name in SLICES:
-        sections.append(four_phase_section())
+        sections.append(four_phase_section(name))
     if name in SLICES or name in BITS:
         sections.append(corner_section(sources, name))
     area = area_section(sources, name, width, height, lef)

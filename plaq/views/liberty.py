@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .. import lef
-from ..cells import BITS, MODELLED, SLICES
+from ..cells import BITS, MODELLED, SLICES, STAGES
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -137,10 +137,48 @@ def power(data, cell, pin):
     return ["      internal_power () {", '        related_pin : "PC";', *lines, "      }"]
 
 
+def mirrored(data, stage, bitline):
+    """The constraints of the rail whose bit cell pulls this bitline, on the bitline with every edge swapped."""
+    rail = stage.pulling(bitline)
+    found = []
+    for group in data.get("constraints", []):
+        if group.get("pin") != rail:
+            continue
+        swapped = {key: value for key, value in group.items() if key not in CONSTRAINTS}
+        for edge, other in zip(CONSTRAINTS, reversed(CONSTRAINTS)):
+            if other in group:
+                swapped[edge] = group[other]
+        found.append(swapped | {"pin": bitline})
+    return found
+
+
+def stage_lines(name, data, heaviest):
+    """A bitline stage: its bitlines are inout pins, three-state while PC is low, and the characterisation's
+    lanes name them Y and Y_N."""
+    stage = STAGES[name]
+    lines = ["    ff (IQ, IQN) {", '      clocked_on : "PC";', f'      next_state : "{stage.outputs[0]}";', "    }",
+             "    pin (PC) {", "      direction : input;", "      clock : true;", "      related_ground_pin : VGND;",
+             "      related_power_pin : VPWR;", capacitance(name, data, "PC"), "    }"]
+    for bitline, lane, function in zip(stage.outputs, ("Y", "Y_N"), ("IQ", "IQN")):
+        lines += [f"    pin ({bitline}) {{", "      direction : inout;", "      related_ground_pin : VGND;",
+                  "      related_power_pin : VPWR;", capacitance(name, data, lane), f"      max_capacitance : {heaviest:.6g};",
+                  f'      function : "{function}";', '      three_state : "!PC";']
+        timed = groups(data, name, lane, ("three_state_enable", "three_state_disable"))
+        if not timed:
+            raise LibertyError(f"{name} {bitline} has no enable or disable arc")
+        constraints = mirrored(data, stage, bitline)
+        if not constraints:
+            raise LibertyError(f"{name} {bitline} has no constraint of the rail {stage.pulling(bitline)} that pulls it")
+        lines += timed + [line for group in constraints for line in timing(group, name)] + power(data, name, lane) + ["    }"]
+    return lines
+
+
 def cell_lines(name, data, area, heaviest):
     lines = [f"  cell ({name}) {{", f"    area : {area:.4f};"]
     for pg, kind in (("VGND", "primary_ground"), ("VPWR", "primary_power"), ("VNB", "pwell"), ("VPB", "nwell")):
         lines += [f"    pg_pin ({pg}) {{", f"      pg_type : {kind};", f"      voltage_name : {pg};", "    }"]
+    if name in STAGES:
+        return lines + stage_lines(name, data, heaviest) + ["  }"]
     if name in SLICES:
         model = SLICES[name]
         lines += ["    ff (IQ, IQN) {", '      clocked_on : "PC";', f'      next_state : "{model.function}";', "    }"]

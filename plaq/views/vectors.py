@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ..cells import SLICES
+from ..cells import SLICES, STAGES
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -42,6 +42,9 @@ def text():
     lines = ["# Written by plaq.views.vectors (python -m plaq.views.vectors). The four-phase vectors of each slice:",
              "# every datum arrives with PC low and follows every datum, and the steps with PC low are not judged.", ""]
     for name, model in SLICES.items():
+        # signoff drives input pins only, and a bitline stage's datum arrives on its inout bitlines
+        if name in STAGES:
+            continue
         lines += ["[[cell]]", f'name = "{name}"', "vectors = ["]
         lines += [f'    "{step}",' for step in cell_vectors(model)]
         lines += ["]", ""]

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from .. import liberty
-from ..cells import BITS, MODELLED, SLICES
+from ..cells import BITS, MODELLED, SLICES, STAGES
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -58,6 +58,38 @@ def slice_module(name, cell):
     return lines + ["  endspecify", "endmodule"]
 
 
+def stage_module(name, cell):
+    stage = STAGES[name]
+    true, false = stage.outputs
+    lines = [f"module {name} ({', '.join(stage.ports)});", f"  inout {true}, {false};", "  input PC;",
+             "  inout VGND, VPWR, VPB, VNB;", "", "  reg held, driven = 1'b0;", "",
+             "  // a bit cell pulls one bitline low and leaves the other floating. The stage drives the",
+             "  // bitlines only once it has sampled them, so the rise of PC never races its own drive",
+             "  always @(posedge PC) begin",
+             f"    held = {false} === 1'b0 ? 1'b1 : {true} === 1'b0 ? 1'b0 : 1'bx;",
+             "    driven = 1'b1;", "  end", "", "  always @(negedge PC)", "    driven = 1'b0;", "",
+             f"  bufif1 ({true}, held, driven);", f"  notif1 ({false}, held, driven);", "", "  specify"]
+    for pin in stage.outputs:
+        arcs = pin_arcs(cell, pin)
+        for kind in ("three_state_enable", "three_state_disable", "setup_rising", "hold_rising"):
+            if kind not in arcs:
+                raise VerilogError(f"{name} {pin} lacks a {kind} arc")
+        rise = value_at(arcs["three_state_enable"], "cell_rise", DELAY_POINT)
+        fall = value_at(arcs["three_state_enable"], "cell_fall", DELAY_POINT)
+        release = value_at(arcs["three_state_disable"], "cell_fall", DELAY_POINT)
+        lines.append(f"    (PC => {pin}) = ({ns(rise)}, {ns(fall)}, {ns(release)}, {ns(rise)}, {ns(release)}, {ns(fall)});")
+    # the datum is a bitline pulled low: the latest pull-down, the earliest release and no new pull-down while PC is high
+    for pin in stage.outputs:
+        arcs = pin_arcs(cell, pin)
+        setup, hold = arcs["setup_rising"], arcs["hold_rising"]
+        lines.append(f"    $setup(negedge {pin}, posedge PC, {ns(value_at(setup, 'fall_constraint', CONSTRAINT_POINT))});")
+        if setup.groups("rise_constraint"):
+            lines.append(f"    $setup(posedge {pin}, posedge PC, {ns(value_at(setup, 'rise_constraint', CONSTRAINT_POINT))});")
+        lines += [f"    $hold(posedge PC, posedge {pin}, {ns(value_at(hold, 'rise_constraint', CONSTRAINT_POINT))});",
+                  f"    $hold(posedge PC, negedge {pin}, {ns(value_at(hold, 'fall_constraint', CONSTRAINT_POINT))});"]
+    return lines + ["  endspecify", "endmodule"]
+
+
 def bit_module(name, cell):
     driven = BITS[name].driven
     idle = "BL_N" if driven == "BL" else "BL"
@@ -75,7 +107,10 @@ def bit_module(name, cell):
 def module(name, library_text, source):
     try:
         cell = liberty.parse(library_text, source).group("cell", name)
-        body = slice_module(name, cell) if name in SLICES else bit_module(name, cell)
+        if name in STAGES:
+            body = stage_module(name, cell)
+        else:
+            body = slice_module(name, cell) if name in SLICES else bit_module(name, cell)
     except liberty.ReadError as error:
         raise VerilogError(str(error)) from None
     except (VerilogError, TypeError, ValueError) as error:

@@ -1,6 +1,6 @@
 # Balance
 
-Made by `plaq-balance --report reports/balance.md` on commit 1d3526b with uncommitted changes in the tree, from the layouts in build/gds, the netlists that `signoff extract` wrote to build/extracted and the schematics in cells.
+Made by `plaq-balance --report reports/balance.md` on commit 6d286be with uncommitted changes in the tree, from the layouts in build/gds, the netlists that `signoff extract` wrote to build/extracted and the schematics in cells.
 
 Each net's capacitance is its wiring capacitance to every other net and to substrate (the extracted netlist) plus its coupling to the band rails (met2, 280 nm wide at y = 3450, 3910, 4370, 4830 nm), computed from its shapes under the band and the kit's coefficients in sky130A.tech. The imbalance is |C_true - C_false| / max(C_true, C_false), against the specification's limit of 2% (rules/plaq_slice.toml). Capacitances in aF.
 
@@ -25,6 +25,7 @@ Each net's capacitance is its wiring capacitance to every other net and to subst
 | plaq_mux2_x1 | p/q | 386.65 | 0.00 | 386.65 | 386.65 | 0.00 | 386.65 | 0.000 | yes |
 | plaq_buf_x2 | A/A_N | 258.57 | 0.00 | 258.57 | 258.58 | 0.00 | 258.58 | 0.004 | yes |
 | plaq_buf_x2 | Y/Y_N | 1314.66 | 179.01 | 1493.67 | 1310.40 | 179.01 | 1489.41 | 0.285 | yes |
+| plaq_bitline_x2 | BL/BL_N | 1253.64 | 179.01 | 1432.65 | 1260.87 | 179.01 | 1439.88 | 0.502 | yes |
 | plaq_rombit0 | BL/BL_N | 82.92 | 0.00 | 82.92 | 82.92 | 0.00 | 82.92 | 0.000 | yes |
 | plaq_rombit1 | BL/BL_N | 82.92 | 0.00 | 82.92 | 82.92 | 0.00 | 82.92 | 0.000 | yes |
 
@@ -32,7 +33,7 @@ Cells with no true and false pair: plaq_tap, plaq_fill_1, plaq_fill_2, plaq_end.
 
 ## Band coupling against Magic
 
-`python -m plaq.qa.balance_magic --cells plaq_buf_x1 plaq_and2_x1 plaq_or2_x1 plaq_xor2_x1 plaq_mux2_x1 plaq_buf_x2`: the tiler draws each slice in a row under its band, the strap via is taken out so that each rail is a net of its own, and Magic (the kit's startup file) flattens and extracts it with every coupling capacitance. Its coupling of each net of a pair to the four rails stands beside the band coupling of plaq-balance, in aF.
+`python -m plaq.qa.balance_magic --cells plaq_buf_x1 plaq_and2_x1 plaq_or2_x1 plaq_xor2_x1 plaq_mux2_x1 plaq_buf_x2 plaq_bitline_x2`: the tiler draws each slice in a row under its band, the strap via is taken out so that each rail is a net of its own, and Magic (the kit's startup file) flattens and extracts it with every coupling capacitance. Its coupling of each net of a pair to the four rails stands beside the band coupling of plaq-balance, in aF.
 
 | cell | net | plaq-balance | Magic | ratio |
 |---|---|---|---|---|
@@ -70,6 +71,8 @@ Cells with no true and false pair: plaq_tap, plaq_fill_1, plaq_fill_2, plaq_end.
 | plaq_buf_x2 | A_N | 0.00 | 2.23 | - |
 | plaq_buf_x2 | Y | 179.01 | 79.46 | 2.25 |
 | plaq_buf_x2 | Y_N | 179.01 | 94.86 | 1.89 |
+| plaq_bitline_x2 | BL | 179.01 | 79.34 | 2.26 |
+| plaq_bitline_x2 | BL_N | 179.01 | 94.74 | 1.89 |
 
 The same pairs with Magic's coupling to the rails in place of the model's, added to the wiring of the extracted netlist, in aF:
 
@@ -92,3 +95,4 @@ The same pairs with Magic's coupling to the rails in place of the model's, added
 | plaq_mux2_x1 | Y/Y_N | 1902.40 | 1916.13 | 0.717 |
 | plaq_buf_x2 | A/A_N | 260.80 | 260.81 | 0.004 |
 | plaq_buf_x2 | Y/Y_N | 1394.12 | 1405.26 | 0.793 |
+| plaq_bitline_x2 | BL/BL_N | 1332.98 | 1355.61 | 1.669 |

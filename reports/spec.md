@@ -1,6 +1,6 @@
 # Specification rows
 
-Made by `python -m plaq.spec_report` from build/signoff/plaq/spec/table.md, which `signoff run signoff/plaq.toml` wrote on commit 1d3526b with uncommitted changes in the tree. Each row holds at tt, ss and ff on the netlists of `signoff extract`, and and2_errors_mismatch in each of 30 mismatch samples at tt.
+Made by `python -m plaq.spec_report` from build/signoff/plaq/spec/table.md, which `signoff run signoff/plaq.toml` wrote on commit 6d286be with uncommitted changes in the tree. Each row holds at tt, ss and ff on the netlists of `signoff extract`, and and2_errors_mismatch in each of 30 mismatch samples at tt.
 
 | name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -34,11 +34,11 @@ Made by `python -m plaq.spec_report` from build/signoff/plaq/spec/table.md, whic
 | buf2_low | highest low rail at the middle of hold | at most 0.05 | -3.3167e-05 | of vdd | ff | -7.8306e-05 | -3.3167e-05 | met |
 | buf2_residual | highest old high rail when PC next starts to rise | at most 0.5 | 0.36965 | of vdd | ff | 0.3407 | 0.36965 | met |
 | buf2_energy | mean energy from PC a cycle over every transition | no limit | 4.6409 | fJ | tt | 3.9381 | 5.1597 | measured (stretch) |
-| bitline_errors | hold midpoints at which a rail disagrees with its datum | at most 0 |  |  |  |  |  | not measured |
-| bitline_high | lowest high rail at the middle of hold | at least 0.95 |  | of vdd |  |  |  | not measured |
-| bitline_low | highest low rail at the middle of hold | at most 0.05 |  | of vdd |  |  |  | not measured |
-| bitline_residual | highest old high rail when PC next starts to rise | at most 0.5 |  | of vdd |  |  |  | not measured |
-| bitline_energy | mean energy from PC a cycle over every transition | no limit |  | fJ |  |  |  | not measured (stretch) |
+| bitline_errors | hold midpoints at which a rail disagrees with its datum | at most 0 | 0 |  | tt | 0 | 0 | met |
+| bitline_high | lowest high rail at the middle of hold | at least 0.95 | 1 | of vdd | ff | 1 | 1 | met |
+| bitline_low | highest low rail at the middle of hold | at most 0.05 | -1.82e-05 | of vdd | ff | -3.978e-05 | -1.82e-05 | met |
+| bitline_residual | highest old high rail when PC next starts to rise | at most 0.5 | 0.39392 | of vdd | tt | 0.38866 | 0.39392 | met |
+| bitline_energy | mean energy from PC a cycle over every transition | no limit | 49.883 | fJ | tt | 43.461 | 53.475 | measured (stretch) |
 | and2_errors_mismatch | hold midpoints at which a rail disagrees with its datum, in every mismatch sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met |
 | rom_errors | bits of the 16 words read back unlike the programmed table | at most 0 |  |  |  |  |  | not measured |
 | rom_energy_ned | (max - min) / max of the energy a read from the four phases, over every word after every word | at most 0.01 |  |  |  |  |  | not measured (stretch) |
@@ -55,7 +55,6 @@ Missed: buf_energy (4.1136 fJ at ff), and2_energy (4.1137 fJ at ff), xor2_energy
 
 ## Open rows
 
-- bitline_errors, bitline_high, bitline_low, bitline_residual: not built yet: the bitline stage plaq_bitline_x2 and benches/phase_bitline.sp, which reads a column of sixteen ROM bits, are not drawn or written; signoff reports that the deck is missing.
 - rom_errors: not built yet: the ROM slice and its bench benches/rom_read.sp are not built; signoff reports that the deck is missing.
 
 Rows marked not measured (stretch) belong to benches that are not written yet and gate nothing.
