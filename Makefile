@@ -9,23 +9,25 @@ timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s
 
 .PHONY: library check install layouts lef extract block characterise models datasheets commit-models test qa proofs signoff pending clean
 
-# every cell has a folder under cells/, and a modelled cell keeps its Verilog model there
-CELLS := $(notdir $(wildcard cells/*))
-MODELLED := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.v)))
+# every cell has a folder under cells/, and a modelled cell keeps its Verilog model there. The ROM slice
+# is tiled from the cells by plaq.rom into build/rom, apart from the library's GDS
+ROM := plaq_rom16
+CELLS := $(filter-out $(ROM),$(notdir $(wildcard cells/*)))
+MODELLED := $(filter-out $(ROM),$(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.v))))
 CORNERS := tt ss ff
 KIT := $(PDK_ROOT)/sky130A/libs.tech
 
 # each stage writes into $(STAGE) and copies over only the files whose content changed, so that
 # the next stage runs only on a real change. The files have empty recipes, so make reads their
 # times again once their stage has run
-GDS := $(CELLS:%=build/gds/%.gds)
-ABSTRACTS := $(CELLS:%=build/lef/%.lef) build/lef/plaq_site.lef
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds) build/rom/$(ROM).gds
+ABSTRACTS := $(CELLS:%=build/lef/%.lef) build/lef/$(ROM).lef build/lef/plaq_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) build/extracted/$(ROM).spice
 DESCRIBED := $(CELLS:%=build/described/%.txt) build/described/modelled.txt build/described/spiceinit.txt
 CHARZ := $(CORNERS:%=build/charz/%.json)
 
 RULES := plaq/rules.py rules/plaq_slice.toml $(wildcard $(KIT)/klayout/drc/sky130A_mr.drc $(KIT)/magic/sky130A.tech)
-GENERATORS := plaq/build.py plaq/layout.py plaq/tech.py plaq/lef.py $(wildcard plaq/cells/*.py) $(RULES)
+GENERATORS := plaq/build.py plaq/layout.py plaq/tech.py plaq/lef.py plaq/tiler.py plaq/rom.py $(wildcard plaq/cells/*.py) $(RULES)
 
 library: build/.extracted build/.block build/.models build/.datasheets
 
@@ -39,9 +41,12 @@ $(BIN)/plaq-build: pyproject.toml
 layouts: build/.layouts
 
 build/.layouts: $(BIN)/plaq-build $(GENERATORS)
-	$(call timed,layouts,rm -rf $(STAGE)/gds $(STAGE)/lef \
+	$(call timed,layouts,rm -rf $(STAGE)/gds $(STAGE)/lef $(STAGE)/rom \
 		&& $(BIN)/plaq-build --gds $(STAGE)/gds --lef $(STAGE)/lef \
+		&& $(BIN)/python -m plaq.rom --cells $(STAGE)/gds --gds $(STAGE)/rom/$(ROM).gds --lef $(STAGE)/lef/$(ROM).lef \
+			--cdl $(STAGE)/rom/$(ROM).cdl \
 		&& $(BIN)/python -m plaq.update copy $(STAGE)/gds build/gds \
+		&& $(BIN)/python -m plaq.update copy $(STAGE)/rom build/rom \
 		&& $(BIN)/python -m plaq.update copy $(STAGE)/lef build/lef && touch $@)
 
 $(GDS) $(ABSTRACTS): build/.layouts ;
@@ -104,7 +109,7 @@ $(CHARZ): build/.charz ;
 
 # views
 
-VIEWS := plaq/views/liberty.py plaq/views/verilog.py plaq/views/vectors.py $(wildcard plaq/liberty.py) \
+VIEWS := plaq/views/liberty.py plaq/views/verilog.py plaq/views/vectors.py plaq/views/rom.py plaq/rom.py $(wildcard plaq/liberty.py) \
 	plaq/cells/description.py build/described/modelled.txt $(MODELLED:%=build/described/%.txt)
 
 models: build/.models

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), the constraint tables, searches, model includes, pools and hierarchy of the review of characterisation on two cores and QA through the hierarchy (rows 38 to 46), the sweep of tied side states that plaq_mux2_x1 changed (row 47), the size of the characteriser's and the stand-in's decks (row 48), and the bitline stage (row 34 of the review of the remaining cells, and rows 49 and 50). Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), the constraint tables, searches, model includes, pools and hierarchy of the review of characterisation on two cores and QA through the hierarchy (rows 38 to 46), the sweep of tied side states that plaq_mux2_x1 changed (row 47), the size of the characteriser's and the stand-in's decks (row 48), the bitline stage (row 34 of the review of the remaining cells, and rows 49 and 50), and the ROM slice (rows 35 and 37 of that review, and row 51). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +295,21 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - None yet. The stage's own release hold needs that arrival, so the bits' disable arcs stay, and a false path from the wordline phase to the readers' rising data would waive a check.
      - sta/rom_read.v in ``python -m plaq.sta``, reported apart from the verdict, and its strict expected failure in tests/test_sta.py
      - open (plan:sta:rom_reader in signoff/pending)
+   * - 35
+     - The residual of the old high rail dominates the ROM slice's charge. By hand at tt the wordline stage draws 30.6 fJ for a changed address against 19.7 fJ for a repeated one, and each bitline pair adds about 14 to 18 fC for each bit in which successive outputs differ, about 30 times what a pair at the 2% balance limit leaks.
+     - serious
+     - The plain slice leaks address repetition and the Hamming distance of successive outputs, the architecture gives the hand figures, and constant charge waits for the variant that clears both rails in wait.
+     - benches/rom_read.sp over all 256 successive address pairs at tt with both correlations, and one point within a factor of 2 of the hand figure
+     - not built yet (plan:bench:rom_charge and row 51)
+   * - 37
+     - plaq-balance leaves gate capacitance out, so a dummy load drawn to equal four gates and the wire cannot be judged by it: drawn as wiring it reads about 67% apart from the true wordline, and drawn as gates the check never sees them.
+     - minor
+     - The false wordline runs over the same length as the true one on met1 and drives four plaq_rombit0 of its row whose bitlines are tied to VGND, which are four gates of the bit device's size with drain and source on VGND. plaq-balance judges the wires and the rom_read bench the gates.
+     - plaq-balance on the extracted slice, and the rom_read bench
+     - the slice's LVS matches the dummies as plaq_rombit0; plaq-balance does not read the slice yet, and a sum of its extracted wiring puts the wordline pairs about 9.5% apart (plan:slice:rom16)
+   * - 51
+     - Reading the ROM slice through its transistors is slow: signoff logic took about 110 s of ngspice time a corner for 18 reads, and a probe of its schematic netlist 36 s for 10 reads at tt, so every word after every word (257 reads) takes about 15 to 28 minutes a corner on one core, against the 9 minutes that the plan gives signoff with the spec benches and the ROM slice on two cores.
+     - serious
+     - In CI signoff logic reads every word once, each after the word before it, at tt, ss and ff. Every word after every word and the rom_read bench at three corners are not run, and the plan's budget for them needs another split (a reduced read for the limits in CI, with the whole read as a study) before the bench is built.
+     - signoff logic on plaq_rom16 in CI, and the CI step times
+     - open (plan:slice:rom16 and plaq:spec:rom_errors in signoff/pending)

@@ -54,6 +54,17 @@ An opposite datum that arrives while PC is high flips the outputs, because the p
 The ROM bits drive one bitline low while WL is high (``bufif1`` of a constant 0) and leave the other bitline undriven.
 signoff treats the undriven bitline as a port that carries no signal (``bias = "open"``), because it holds only the drain of the device whose gate is on VGND.
 
+plaq_buf_x2 is the buffer's drawing on n and p strips twice as wide, in the same six sites, so each of its devices is twice as wide as plaq_buf_x1's.
+
+The bitline stage plaq_bitline_x2 is the latch of plaq_buf_x2 with no pull-down tree, and its bitlines BL and BL_N are inout pins.
+Its datum is active low: while PC rises, a bit cell pulls one bitline down and the stage latches the other high.
+Its description has one pair of rails, D and D_N, which are no pins: each stands for the gate of a bit-cell device (an nfet_01v8 of the ROM bit's size and junctions) that pulls the other bitline, so the datum 1 leaves BL high.
+The characteriser, the stand-in and benches/phase_bitline.sp pull each bitline through such a device with a driven gate and never drive a bitline.
+In Liberty the rail's constraints stand on the bitline that it pulls with every edge swapped: setup_rising fall_constraint is the latest pull-down, hold_rising rise_constraint the earliest release and hold_rising fall_constraint the whole time that PC is high, because a new pull-down then flips the latch.
+The pins' capacitance is that of the stage alone, measured with the latch pfet off.
+The Verilog model samples the pulled bitline at the PC rise and drives both bitlines only once it has sampled them, so a simulator never races the stage's own drive against the sample.
+signoff logic drives input pins only, so benches/phase_bitline.sp, which reads a column of sixteen extracted ROM bits through the stage, stands in for signoff logic and arcs on the stage (its entry in signoff/plaq.toml gives the reason).
+
 signoff logic judges each slice through its own vectors (signoff/vectors.toml, written by ``python -m plaq.views.vectors``).
 A datum arrives while PC is low, PC rises, the inputs return to 00 while PC is high and PC falls.
 The data follow a de Bruijn order, so every datum comes to a PC rise after each datum, and the steps with PC low are marked ``?`` and not judged.
@@ -112,6 +123,9 @@ A logic slice's disable arc is measured on the old high rail (1 to Z) and a ROM 
 A 0 to Z table on a slice would make OpenSTA time a rising arrival at every PC fall, and the next slice's hold would then fail on a rail that does not rise.
 ``python -m plaq.sta`` times a four-phase chain and two faulty links (sta/phases.tcl) at tt and ss, checks that each disable measurement stands in the table that OpenSTA reads for its edge, and writes reports/phase_timing.md.
 Each PC is a clock of 40 ns whose rise is taken at its 50% point and whose fall 23 ns later at its 20% point, with transitions of 6 ns rising and 2 ns falling.
+
+The ROM path (sta/rom.v: the address register, predecoder and decoder, two plaq_buf_x2 wordline drivers on pc3, a plaq_rombit0 and a plaq_rombit1 on one bitline pair and a plaq_bitline_x2 on pc0) must pass, and the same netlist with the stage on pc3 must fail hold.
+A slice on pc1 that reads the stage's bitlines fails hold, because every load of a bitline sees a bit cell's 0 to Z release as a rising arrival, and the case is reported apart from the verdict (plan:sta:rom_reader in signoff/pending).
 
 Four-phase chain
 ----------------

@@ -8,7 +8,7 @@ from decimal import Decimal
 from pathlib import Path
 
 from ..benches import commit
-from ..cells import LIBRARY
+from ..cells import BITS, LIBRARY, SLICES
 from .balance import worst
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -111,7 +111,7 @@ def wells_section():
         "",
         "| command | judged | verdict | findings | counts | wall time (s) |",
         "|---|---|---|---|---|---|",
-        f"| plaq-wells | its arrays of the five slices with diffusion | {own_verdict['verdict']} | {len(own_verdict['findings'])} | {counts(own_verdict)} | {own_seconds:.1f} |",
+        f"| plaq-wells | its arrays of the {len(wells.CELLS)} cells with diffusion | {own_verdict['verdict']} | {len(own_verdict['findings'])} | {counts(own_verdict)} | {own_seconds:.1f} |",
         f"| plaq-wells build/arrays/plaq_abut_*.gds | the arrays of plaq-abutment | {other_verdict['verdict']} | {len(other_verdict['findings'])} | {counts(other_verdict)} | {other_seconds:.1f} |",
         "",
         "| signoff run | judged | drc | wall time (s) | plaq-wells over signoff's drc |",
@@ -166,10 +166,10 @@ def main(argv=None):
         "",
         "| command | judged | verdict | findings | counts | wall time (s) |",
         "|---|---|---|---|---|---|",
-        f"| plaq-grid | the eight row cells | {grid_verdict['verdict']} | {len(grid_verdict['findings'])} | {counts(grid_verdict)} | {grid_seconds:.1f} |",
-        f"| plaq-pins | the five slices with signal pins, each in four contexts | {pins_verdict['verdict']} | {len(pins_verdict['findings'])} | {counts(pins_verdict)} | {pins_seconds:.1f} |",
-        f"| plaq-abutment | the arrays it builds of the eight row cells | {abutment_verdict['verdict']} | {len(abutment_verdict['findings'])} | {counts(abutment_verdict)} | {abutment_seconds:.1f} |",
-        f"| plaq-balance | the eight row cells, from their extracted netlists | {balance_verdict['verdict']} | {len(balance_verdict['findings'])} | cells {balance_verdict['counts']['cells']}, pairs {balance_verdict['counts'].get('pairs', 0)}, widest {widest['pair']} {widest['imbalance']}% | {balance_seconds:.1f} |",
+        f"| plaq-grid | the {len(LIBRARY)} row cells | {grid_verdict['verdict']} | {len(grid_verdict['findings'])} | {counts(grid_verdict)} | {grid_seconds:.1f} |",
+        f"| plaq-pins | the {len(SLICES) + len(BITS)} cells with signal pins, each in four contexts | {pins_verdict['verdict']} | {len(pins_verdict['findings'])} | {counts(pins_verdict)} | {pins_seconds:.1f} |",
+        f"| plaq-abutment | the arrays it builds of the {len(LIBRARY)} row cells | {abutment_verdict['verdict']} | {len(abutment_verdict['findings'])} | {counts(abutment_verdict)} | {abutment_seconds:.1f} |",
+        f"| plaq-balance | the {len(LIBRARY)} row cells, from their extracted netlists | {balance_verdict['verdict']} | {len(balance_verdict['findings'])} | cells {balance_verdict['counts']['cells']}, pairs {balance_verdict['counts'].get('pairs', 0)}, widest {widest['pair']} {widest['imbalance']}% | {balance_seconds:.1f} |",
         "",
         "The least distance from a junction that plaq-abutment found for each layer, in nm (layers with none near an edge are left out): "
         + ", ".join(f"{name.replace('_', ' ')} {value}" for name, value in least) + ".",
@@ -178,7 +178,7 @@ def main(argv=None):
         "",
         "| signoff run | judged | drc | wall time (s) | QA command over signoff's drc |",
         "|---|---|---|---|---|",
-        f"| signoff/plaq.toml --only drc | the eight row cells | {signoff_line(cells, 'drc of the cells')} | {cells_seconds:.1f} | plaq-grid {grid_seconds / cells_seconds:.2f}, plaq-pins {pins_seconds / cells_seconds:.2f} |",
+        f"| signoff/plaq.toml --only drc | the {len(LIBRARY)} row cells | {signoff_line(cells, 'drc of the cells')} | {cells_seconds:.1f} | plaq-grid {grid_seconds / cells_seconds:.2f}, plaq-pins {pins_seconds / cells_seconds:.2f} |",
         f"| signoff/arrays.toml --only drc | the arrays of plaq-abutment | {signoff_line(arrays, 'drc of the arrays')} | {arrays_seconds:.1f} | plaq-abutment {abutment_seconds / arrays_seconds:.2f} |",
         "",
         "Findings, if any, are listed in build/qa/plaq-grid.json, build/qa/plaq-pins.json, build/qa/plaq-abutment.json and build/qa/plaq-balance.json, "

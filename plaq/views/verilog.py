@@ -3,6 +3,8 @@ import sys
 from pathlib import Path
 
 from .. import liberty
+from ..rom import SBOX as ROM_TABLE
+from . import rom
 from ..cells import BITS, MODELLED, SLICES, STAGES
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -134,6 +136,8 @@ def main(argv=None):
     except VerilogError as error:
         print(f"plaq-verilog: error: {error}", file=sys.stderr)
         return 2
+    # the ROM slice's model comes from its table, not from Liberty
+    modules[rom.NAME] = rom.model(ROM_TABLE)
     options.out.mkdir(parents=True, exist_ok=True)
     for name, body in modules.items():
         (options.out / f"{name}.v").write_text(body)

@@ -133,3 +133,21 @@ After the change the jobs of each cell took 161 s (plaq_buf_x1), 1037 s (plaq_an
 Pinned to two cores (`taskset -c 0,1`, two sessions) the new code took 2397 s of wall time, 3610 s in jobs (setup_rise 1782, hold_fall 1132, enable 591, enable_fall 71, the rest 34) and 119 model loads (1174 s), while CI's run of commit e261081 shared the other six cores; its tables too are byte-identical to those committed. The earlier code was not run on two cores on this machine; the earlier CI run of commit 81bfb61 took 1796 s under two cores on the faster machine. CI's own run of commit e261081, on six cores beside the 2-core run, characterised in 953 s.
 
 The four cells still to come, estimated from the per-cell figures: plaq_or2_x1 is the AND2 network under other names, about 1040 s. plaq_buf_x2 and plaq_bitline_x2 are latches of the buffer's size with at most two side states, about 200 s each. plaq_mux2_x1 has three pairs, so 32 side states against the XOR2's 8 and about 64 needed constraint lanes of each kind against 16, about 2.5 to 4 times the XOR2, 5700 to 9200 s. With about 100 more model loads (8 to 10 s each) the whole core would take about 13000 to 16500 s of session time, 27 to 34 minutes on 8 cores of this machine, against the plan's 15. The share does not hold on this machine. The largest parts are the constraint searches and the model loads, which now cost a third of the job time, because each table deck is loaded once for a handful of short jobs.
+
+## Screening decks of eight lanes
+
+A deck holds a lane for each side state, and ngspice evaluates every device of a deck at every time step, so a large deck makes each lane pay for the time steps of all the others. One check of plaq_mux2_x1 at PC 10 ns and data 5 ns took 7.6 s on its 64-lane screening deck with all lanes driven and 7.1 s with only 8 driven, against 0.4 s on a deck of 8 lanes (0.5 s a lane for 1 to 8 lanes, 0.08 s for 16, 0.09 s for 32 and 0.11 s for 64). Each constraint's screening deck now holds eight lanes, and its jobs run the needed side states in batches of eight, and the stand-in splits each part into decks of one cell and at most eight lanes, with setup and hold only on the rails that the datum needs.
+
+| run | cores | wall | seconds in jobs | note |
+|---|---|---|---|---|
+| `python -m plaq.charz`, seven cells, commit a800bea | 8 | 498 s | 3594 | the screening deck of every needed side state |
+| the same, commit 1d3526b | 8 | 211 s | 1558 | no other load on the host |
+| the same, commit 1d3526b, `taskset -c 0,1` | 2 | 1102 s | 2106 | other work on cores 2 to 7 |
+| `python -m plaq.standin`, commit a800bea | 8 | 477 s | | one deck a part and corner |
+| the same, commit 1d3526b | 8 | 52 s | | |
+
+`python -m plaq.charz.compare` found no entry of the seven cells outside 1% or 1 ps (5% or 2 ps for constraints) between a800bea and 1d3526b, and the 8-core and 2-core runs of 1d3526b wrote the same tables. The stand-in gave the same 296 figures within 1% or 2 ps.
+
+`bash .ci/run` on a fresh clone of 6d286be (with plaq_buf_x2 and plaq_end) with an empty HOME and CI=true, pinned with `taskset -c 0,1` ("cpus: 2 of 8 on this host") while other work ran on cores 2 to 7, passed in 2548 s (42.5 minutes): apt 5 s, install 42 s, layouts 2 s, extraction 5 s, block 25 s, characterisation 1600 s, models 4 s, datasheets 3 s, pytest 327 s (720 passed, 3 expected failures), QA 62 s, proofs 337 s and signoff 135 s (SIGNOFF OPEN). The whole run is inside the 51 minutes that leave 15% of the hour, but the characterisation is past its 22-minute share and pytest, the QA commands and the proofs (12.1 minutes) past their 10.
+
+`bash .ci/run` on a fresh clone of 486df5b (with plaq_bitline_x2), pinned with `taskset -c 0,1` while lighter work ran on cores 2 to 7, passed in 2257 s (37.6 minutes): apt 4 s, install 40 s, layouts 2 s, extraction 6 s, block 17 s, characterisation of the nine cells 1346 s, models 5 s, datasheets 2 s, pytest 381 s (776 passed, 5 expected failures), QA 59 s, proofs 279 s and signoff 115 s (SIGNOFF OPEN).
