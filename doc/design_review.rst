@@ -299,17 +299,17 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - The residual of the old high rail dominates the ROM slice's charge. By hand at tt the wordline stage draws 30.6 fJ for a changed address against 19.7 fJ for a repeated one, and each bitline pair adds about 14 to 18 fC for each bit in which successive outputs differ, about 30 times what a pair at the 2% balance limit leaks.
      - serious
      - The plain slice leaks address repetition and the Hamming distance of successive outputs, the architecture gives the hand figures, and constant charge waits for the variant that clears both rails in wait.
-     - benches/rom_read.sp over all 256 successive address pairs at tt with both correlations, and one point within a factor of 2 of the hand figure
-     - not built yet (plan:bench:rom_charge and row 51)
+     - ``python -m plaq.rom_bench --study`` over all 256 successive address pairs at tt with both correlations, and one point within a factor of 2 of the hand figure
+     - r = 0.70 with the output Hamming distance and -0.68 with address repetition (reports/rom_charge.md); the point misses, 39.7 fC a bit against 14 to 18 fC, and the fit takes the whole slice's charge (plan:bench:rom_charge)
    * - 37
      - plaq-balance leaves gate capacitance out, so a dummy load drawn to equal four gates and the wire cannot be judged by it: drawn as wiring it reads about 67% apart from the true wordline, and drawn as gates the check never sees them.
      - minor
      - The false wordline runs over the same length as the true one on met1 and drives four plaq_rombit0 of its row whose bitlines are tied to VGND, which are four gates of the bit device's size with drain and source on VGND. plaq-balance judges the wires and the rom_read bench the gates.
      - plaq-balance on the extracted slice, and the rom_read bench
-     - the slice's LVS matches the dummies as plaq_rombit0; plaq-balance does not read the slice yet, and a sum of its extracted wiring puts the wordline pairs about 9.5% apart (plan:slice:rom16)
+     - the slice's LVS matches the dummies as plaq_rombit0; plaq-balance does not read the slice yet, a sum of its extracted wiring puts the wordline pairs about 9.5% apart, and the rom_read bench does not yet set the true and false wordline loads beside each other (plan:slice:rom16)
    * - 51
      - Reading the ROM slice through its transistors is slow: signoff logic took about 110 s of ngspice time a corner for 18 reads, and a probe of its schematic netlist 36 s for 10 reads at tt, so every word after every word (257 reads) takes about 15 to 28 minutes a corner on one core, against the 9 minutes that the plan gives signoff with the spec benches and the ROM slice on two cores.
      - serious
-     - In CI signoff logic reads every word once, each after the word before it, at tt, ss and ff. Every word after every word and the rom_read bench at three corners are not run, and the plan's budget for them needs another split (a reduced read for the limits in CI, with the whole read as a study) before the bench is built.
-     - signoff logic on plaq_rom16 in CI, and the CI step times
-     - open (plan:slice:rom16 and plaq:spec:rom_errors in signoff/pending)
+     - benches/rom_read.sp reads every word once, each after the word before it, through the extracted slice at tt, ss and ff, and its row rom_errors stands in for signoff logic on the slice (its signoff entry gives the reason). Every word after every word is a study outside CI (``python -m plaq.rom_bench --study``), split into parallel runs of one thread each.
+     - the spec row rom_errors in CI, the study, and the CI step times
+     - signoff logic over each word once passed at tt, ss and ff, but with the clean rerun of the fault and2_rails_swapped_logic it took the signoff step to 827 s and the 2-core CI run of 8a94881 to 58.3 minutes, so the bench stands in; rom_errors is 0 at every corner at about 130 s of ngspice a corner, and the study took 454 s on 4 CPUs at tt (plan:slice:rom16)

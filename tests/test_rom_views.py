@@ -12,16 +12,6 @@ def test_every_pair_follows_once():
     assert len(set(zip(order, order[1:]))) == 256 and len(order) == 257
 
 
-def test_each_word_is_read_once_and_judged_a_period_later():
-    steps = rom.read_steps(rom.every_word())
-    reads = rom.every_word()
-    # a first step, four a read and four more to read the last address
-    assert len(steps) == 1 + 4 * (len(reads) + 1)
-    judged = [step for step in steps if not step.startswith("?")]
-    assert len(judged) == 2 * len(reads)
-    assert all("A0=" not in step for step in steps if step.startswith("pc0=1"))
-
-
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_model_reads_the_table_one_period_after_the_address(tmp_path):
     model = tmp_path / "rom.v"

@@ -51,31 +51,9 @@ def model(table, name=NAME):
     return "\n".join([f"// {name}: written by plaq.views.verilog from its table", "`timescale 1ns/1ps", "", *lines, "endmodule", ""])
 
 
-def address_rails(number):
-    return " ".join(f"A{bit}={(number >> bit) & 1} A{bit}_N={1 - ((number >> bit) & 1)}" for bit in range(BITS))
-
-
 def every_pair(words=WORDS):
     """Every word after every word, starting and ending at 0."""
     return de_bruijn(list(range(words)))
-
-
-def read_steps(order):
-    """The steps that read each address of `order` in turn, and one period more to read the last. Each
-    address arrives while pc0 is low and returns to 00 while it is high, and the word it selects is judged
-    while pc0 is high one period later. Each PC is taken as high for its evaluate and hold quarters, so one
-    clock rises and another falls at every quarter."""
-    zero = " ".join(f"A{bit}=0 A{bit}_N=0" for bit in range(BITS))
-    steps = [f"? pc0=0 pc1=0 pc2=0 pc3=0 {zero}"]
-    for cycle, number in enumerate(order + [None]):
-        arrive = f" {address_rails(number)}" if number is not None else ""
-        steps += [
-            f"? pc2=1 pc0=0{arrive}",
-            "? pc3=1 pc1=0",
-            ("" if cycle else "? ") + "pc0=1 pc2=0",
-            ("" if cycle else "? ") + f"pc1=1 pc3=0 {zero}",
-        ]
-    return steps
 
 
 def every_word(words=WORDS):

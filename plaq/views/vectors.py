@@ -49,11 +49,6 @@ def text():
         lines += [f'    "{step}",' for step in cell_vectors(model)]
         lines += ["]", ""]
 
-    # the ROM slice reads each word once, since every word after every word takes about 25 minutes a corner on one core
-    from . import rom
-    lines += ["[[cell]]", f'name = "{rom.NAME}"', "vectors = ["]
-    lines += [f'    "{step}",' for step in rom.read_steps(rom.every_word())]
-    lines += ["]", ""]
     return "\n".join(lines)
 
 

@@ -35,7 +35,7 @@ Each logic slice has a four-phase bench under signoff spec (benches/phase_buf.sp
 
 The benches of the buffer slice (the residual of the old high rail at tt, ss and ff, and setup measured from that residual) are run by `build/venv/bin/python -m plaq.benches residual setup`, which rewrites reports/residual.md. pytest runs the residual bench at tt.
 
-The ROM slice plaq_rom16 holds the PRESENT S-box in 16 words of 4 bits. `build/venv/bin/plaq-rom --gds GDS --lef LEF --cdl CDL` tiles it from the cells (any table of sixteen words with `--table`), and `make library` writes it into build/rom. Its floorplan, sign-off and area are in reports/rom.md, and `build/venv/bin/python -m plaq.rom_area` gives the area of the same table synthesised by Yosys to sky130_fd_sc_hd.
+The ROM slice plaq_rom16 holds the PRESENT S-box in 16 words of 4 bits. `build/venv/bin/plaq-rom --gds GDS --lef LEF --cdl CDL` tiles it from the cells (any table of sixteen words with `--table`), and `make library` writes it into build/rom. Its floorplan, sign-off and area are in reports/rom.md, and `build/venv/bin/python -m plaq.rom_area` gives the area of the same table synthesised by Yosys to sky130_fd_sc_hd. benches/rom_read.sp, written by `build/venv/bin/python -m plaq.rom_bench`, reads every word once for the spec row rom_errors, and `build/venv/bin/python -m plaq.rom_bench --study --report reports/rom_charge.md` reads all 256 successive address pairs at tt and reports the charge a read and its correlations.
 
 The routed block (block/plaq_block.v) is placed and routed by block/flow.tcl in OpenROAD and merged with the cells' GDS by block/merge.py. `build/venv/bin/python block/report.py` extracts it with Magic and rewrites reports/routed_block.md.
 

@@ -151,3 +151,5 @@ A deck holds a lane for each side state, and ngspice evaluates every device of a
 `bash .ci/run` on a fresh clone of 6d286be (with plaq_buf_x2 and plaq_end) with an empty HOME and CI=true, pinned with `taskset -c 0,1` ("cpus: 2 of 8 on this host") while other work ran on cores 2 to 7, passed in 2548 s (42.5 minutes): apt 5 s, install 42 s, layouts 2 s, extraction 5 s, block 25 s, characterisation 1600 s, models 4 s, datasheets 3 s, pytest 327 s (720 passed, 3 expected failures), QA 62 s, proofs 337 s and signoff 135 s (SIGNOFF OPEN). The whole run is inside the 51 minutes that leave 15% of the hour, but the characterisation is past its 22-minute share and pytest, the QA commands and the proofs (12.1 minutes) past their 10.
 
 `bash .ci/run` on a fresh clone of 486df5b (with plaq_bitline_x2), pinned with `taskset -c 0,1` while lighter work ran on cores 2 to 7, passed in 2257 s (37.6 minutes): apt 4 s, install 40 s, layouts 2 s, extraction 6 s, block 17 s, characterisation of the nine cells 1346 s, models 5 s, datasheets 2 s, pytest 381 s (776 passed, 5 expected failures), QA 59 s, proofs 279 s and signoff 115 s (SIGNOFF OPEN).
+
+`bash .ci/run` on a fresh clone of 8a94881 (with plaq_rom16 and signoff logic over each of its words once), pinned with `taskset -c 0,1` while four ngspice runs and signoff simulations of other work ran on cores 4 to 7, passed in 3496 s (58.3 minutes): install 36 s, layouts 4 s, extraction 6 s, block 14 s, characterisation 1632 s, pytest 508 s (799 passed, 5 expected failures), QA 89 s, proofs 368 s and signoff 827 s (SIGNOFF OPEN). That is inside the hour but past the 51 minutes that leave 15% of it, so signoff logic on the slice was replaced by benches/rom_read.sp, which reads the same words.

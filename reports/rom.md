@@ -17,7 +17,7 @@ The true wordline runs on met1 at 2.21 um over the row and the false one at 2.89
 
 ## Sign-off
 
-`signoff run signoff/plaq.toml` judges the slice as a cell of its own (row = false): drc, lvs (608 devices and 22 ports), pex, lef, original and rebuilt (its CDL, LEF and Verilog model) pass. signoff logic reads every word once, each after the word before it (vectors in signoff/vectors.toml, written by `python -m plaq.views.vectors`), and passes at tt, ss and ff against the Verilog model, which plaq.views.verilog writes from the table. Reading every word after every word is not in CI: 18 reads took about 110 s of ngspice time a corner, so all 256 pairs would take about 25 minutes a corner on one core.
+`signoff run signoff/plaq.toml` judges the slice as a cell of its own (row = false): drc, lvs (608 devices and 22 ports), pex, lef, original and rebuilt (its CDL, LEF and Verilog model) pass. signoff logic over each word once, each after the word before it, passed at tt, ss and ff against the Verilog model, which plaq.views.verilog writes from the table, but it took about 110 s of ngspice a corner, and with the clean rerun of the logic fault it took the signoff step of a 2-core CI run to 827 s. benches/rom_read.sp, which reads the same words through the extracted slice, therefore stands in for logic on the slice, and its spec row rom_errors finds no wrong bit at tt, ss and ff. Reading every word after every word through the transistors would take about 25 minutes a corner on one core, so it is a study outside CI.
 
 ## Area beside static CMOS
 
@@ -29,6 +29,10 @@ The true wordline runs on met1 at 2.21 um over the row and the false one at 2.89
 | the table in sky130_fd_sc_hd | 107.6 | 1.0 |
 | the table between an address register and an output register (8 dfxtp_1) | 267.8 | 2.5 |
 
-## Not measured yet
+## Reads and charge
 
-benches/rom_read.sp, the charge a read over all 256 successive address pairs, its NED and its correlation with the Hamming distance of successive outputs and with address repetition are not built, so the comparison with the hand figure of the architecture's ROM section is not made either. A probe of the slice's schematic netlist (the cells' extracted netlists wired as the CDL) at tt took 36 s for 10 reads at a step limit of 0.2 ns and 65 s at 0.05 ns on one core, so 257 reads would take about 15 to 28 minutes a corner. plaq-grid, plaq-pins, plaq-abutment, plaq-wells and plaq-balance do not judge the slice yet, and a sum of the extracted wiring capacitance puts its wordline pairs about 9.5% apart, the decoder's select pair about 41% and some predecode and address pairs 12 to 19%, against the 2% limit.
+benches/rom_read.sp (written by `python -m plaq.rom_bench`) reads every word once through the extracted slice at T = 40 ns, and signoff's spec row rom_errors finds no wrong bit at tt, ss and ff. `python -m plaq.rom_bench --study` reads all 256 successive address pairs at tt and writes reports/rom_charge.md with the charge a read, its NED and NSD and its correlation with the Hamming distance of successive outputs and with address repetition.
+
+## Not judged yet
+
+plaq-grid, plaq-pins, plaq-abutment, plaq-wells and plaq-balance do not judge the slice yet (plaq-grid stops with exit 2 on it, since it has no prBoundary), and a sum of its extracted wiring capacitance puts its wordline pairs about 9.5% apart, the decoder's select pair about 41% and some predecode and address pairs 12 to 19%, against the 2% limit.
