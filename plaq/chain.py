@@ -14,6 +14,7 @@ from . import benches
 from .cells import SLICES
 from .cpus import cores
 from .models import model_lines
+from .rom import SBOX
 from .charz.waves import RISE_SPAN, rise_ramp
 
 ROOT = benches.ROOT
@@ -77,7 +78,6 @@ STAGES = (
 )
 
 # ROM column: bit ROM_BIT of the PRESENT S-box, one word read a cycle in address order
-SBOX = (0xC, 0x5, 0x6, 0xB, 0x9, 0x0, 0xA, 0xD, 0x3, 0xE, 0xF, 0x8, 0x4, 0x7, 0x1, 0x2)
 ROM_BIT = 0
 ROM_STAGE = "column"
 ROM_CELLS = ("plaq_buf_x2", "plaq_rombit0", "plaq_rombit1", "plaq_bitline_x2")

@@ -11,6 +11,8 @@ from pathlib import Path
 from . import benches, liberty, report
 from .cells import BITS, SLICES, STAGES
 from .cells.description import Bitline
+from .charz.cells import word_line_parameters
+from .charz.session import CharzError
 from .cpus import cores
 from .models import model_lines
 
@@ -219,16 +221,10 @@ def pull_devices(model, prefix, nets, extracted):
     """A bitline stage's bit cells: an nfet of the bit's size on each bitline, gated by the rail that stands for it."""
     if not isinstance(model, Bitline):
         return []
-    bit = Path(extracted) / f"{next(iter(BITS))}.spice"
-    junction = ""
-    for line in bit.read_text().splitlines() if bit.is_file() else []:
-        words = line.split()
-        if words and words[0][:1].upper() == "X" and len(words) > 5 and words[2] == "WL":
-            values = dict(word.split("=", 1) for word in words if "=" in word)
-            side, ground = ("d", "s") if words[1] in ("BL", "BL_N") else ("s", "d")
-            junction = (f"ad={values[f'a{side}']} pd={values[f'p{side}']} as={values[f'a{ground}']} ps={values[f'p{ground}']}")
-    if not junction:
-        raise StandinError(f"{bit}: no WL device to size the bit cells of {model.name}")
+    try:
+        junction = word_line_parameters(next(iter(BITS)), extracted)
+    except CharzError as error:
+        raise StandinError(f"{error} (sizing the bit cells of {model.name})") from None
     return [f"x{prefix}_{rail.lower()}_pull {nets[model.pulled(rail)]} {nets[rail]} 0 0 sky130_fd_pr__nfet_01v8 "
             f"w={model.device_w:g} l=0.15 {junction}" for rail in model.rails]
 

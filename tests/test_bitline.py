@@ -1,6 +1,5 @@
 import copy
 import json
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -79,7 +78,6 @@ def test_no_vectors_for_the_stage():
     assert 'name = "plaq_bitline_x2"' not in vectors.text()
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_verilog_latches_the_bitline_that_the_bit_cell_leaves_high(tmp_path):
     model = ROOT / "cells" / "plaq_bitline_x2" / "plaq_bitline_x2.v"
     bench = tmp_path / "bench.v"

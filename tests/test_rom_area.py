@@ -1,4 +1,3 @@
-import shutil
 
 import pytest
 
@@ -22,13 +21,11 @@ def test_a_table_that_is_not_sixteen_words_of_four_bits_is_refused(table):
 def test_a_missing_yosys_or_library_fails(tmp_path):
     with pytest.raises(rom_area.AreaError, match="not on PATH"):
         rom_area.synthesise(SBOX, tmp_path / "kit.lib", executable="nokit-yosys")
-    if shutil.which("yosys"):
-        with pytest.raises(rom_area.AreaError, match="missing"):
-            rom_area.synthesise(SBOX, tmp_path / "kit.lib")
+    with pytest.raises(rom_area.AreaError, match="missing"):
+        rom_area.synthesise(SBOX, tmp_path / "kit.lib")
     assert rom_area.main(["--pdk-root", str(tmp_path)]) == 2
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
 def test_registers_add_to_the_table(monkeypatch):
     import os
     areas = rom_area.synthesise(SBOX, os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), rom_area.KIT_LIB))

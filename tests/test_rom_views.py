@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import pytest
@@ -12,7 +11,6 @@ def test_every_pair_follows_once():
     assert len(set(zip(order, order[1:]))) == 256 and len(order) == 257
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_model_reads_the_table_one_period_after_the_address(tmp_path):
     model = tmp_path / "rom.v"
     model.write_text(rom.model(SBOX))

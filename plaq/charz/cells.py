@@ -96,21 +96,27 @@ def pull_devices(cell, prefix):
     return lines
 
 
-def word_line_parameters(name):
+def word_line_parameters(name, folder=None):
     """Junction parameters of a ROM bit's programmed device as the extraction gives them, its bitline side as the drain."""
-    words = next(line.split() for line in netlist(name).read_text().splitlines()
-                 if line[:1].upper() == "X" and line.split()[0].lower() == word_line_device(name))
+    path = Path(folder) / f"{name}.spice" if folder is not None else netlist(name)
+    if not path.is_file():
+        raise CharzError(f"{path} is missing (run `make library`)")
+    gated = [line.split() for line in path.read_text().splitlines()
+             if line[:1].upper() == "X" and len(line.split()) > 5 and line.split()[2] == "WL"]
+    if len(gated) != 1:
+        raise CharzError(f"{path}: expected one device gated by WL, found {len(gated)}")
+    words = gated[0]
     values = {word.split("=")[0].lower(): word.split("=")[1] for word in words if "=" in word}
     if words[1] in ("BL", "BL_N"):
         bitline, ground = ("ad", "pd"), ("as", "ps")
     elif words[3] in ("BL", "BL_N"):
         bitline, ground = ("as", "ps"), ("ad", "pd")
     else:
-        raise CharzError(f"{netlist(name)}: the WL device has no terminal on a bitline")
+        raise CharzError(f"{path}: the WL device has no terminal on a bitline")
     try:
         return (f"ad={values[bitline[0]]} pd={values[bitline[1]]} as={values[ground[0]]} ps={values[ground[1]]}")
     except KeyError as error:
-        raise CharzError(f"{netlist(name)}: the WL device has no {error.args[0]}") from None
+        raise CharzError(f"{path}: the WL device has no {error.args[0]}") from None
 
 
 def lane(cell, index):
