@@ -152,11 +152,13 @@ qa: library
 		&& $(BIN)/plaq-balance \
 		&& signoff run signoff/arrays.toml --only drc && signoff run signoff/wells.toml --only drc)
 
-# what stands in for signoff arcs on the slices: fresh ngspice runs of the tables, the four-phase chain
-# against the Verilog models, and the phases in OpenSTA; each writes its report under build/reports
+# what stands in for signoff arcs on the slices: fresh ngspice runs of the tables, the enable tables at
+# their corners on every side state, the four-phase chain against the Verilog models, and the phases in
+# OpenSTA; each writes its report under build/reports
 proofs: library
 	$(call timed,proofs,mkdir -p build/reports \
 		&& $(BIN)/python -m plaq.standin --report build/reports/standin.md \
+		&& $(BIN)/python -m plaq.charz.recheck --report build/reports/enable_recheck.md \
 		&& $(BIN)/python -m plaq.chain --corner tt ss --report build/reports/four_phase_chain.md \
 		&& $(BIN)/python -m plaq.sta --report build/reports/phase_timing.md)
 

@@ -115,6 +115,11 @@ The hold rise_constraint and the disable transitions are checked against their f
 A hold fall_constraint that the stand-in finds before the PC's 90% point is judged at that point, which the Liberty file publishes in its place.
 The command writes reports/standin.md and exits 1 when a figure is outside tolerance and not listed under ``plan:standin`` in signoff/pending, or when such a row lists a figure that is within tolerance.
 
+``python -m plaq.charz.recheck`` re-simulates the three_state_enable tables of every slice at the four corners of the table (PC 0.1 and 10 ns, 1 and 30 fF) and at PC 2 ns and 3 fF, at tt, ss and ff.
+It runs the characteriser's own enable stimulus (plaq/charz/jobs.py) on the extracted netlists and on every side state, with a largest time step of a two-hundredth of the PC ramp and no more than 10 ps, and its Z to 0 runs bring the data at the published setups of the same Liberty file.
+Each entry of cell_rise, rise_transition, cell_fall and fall_transition must lie within 5% or 2 ps of the slowest side state.
+The command writes reports/enable_recheck.md and exits 1 when an entry is outside tolerance and not listed under ``plan:recheck`` in signoff/pending, or when such a row lists an entry that is within tolerance.
+
 Phase timing
 ------------
 

@@ -5,8 +5,9 @@ import time
 from pathlib import Path
 
 from plaq.charz import jobs, tables
-from plaq.charz.cells import CELLS, LOGIC, ROM, deck, device_current
-from plaq.charz.pool import Deck, Job, Pool, cores
+from plaq.charz.cells import CELLS, LOGIC, ROM, device_current
+from plaq.charz.plan import Plan
+from plaq.charz.pool import Pool, cores
 from plaq.charz.session import CharzError
 from plaq.charz.tables import SCREEN_ARC, SCREEN_CONSTRAINTS
 
@@ -17,45 +18,6 @@ CONSTRAINTS = ("setup_rise", "setup_fall", "hold_fall")
 # each lane the time steps of all the others: one check of plaq_mux2_x1 took 7 s on its 64-lane deck,
 # with 64 or only 8 lanes driven, against 0.4 s on a deck of 8
 LANES_A_DECK = 8
-
-
-class Plan:
-    """The decks and jobs of one corner: one deck a cell and job kind, screening decks with a lane for
-    every needed side state, and table decks with a lane for each side state chosen at the screening point."""
-
-    def __init__(self, corner, run):
-        self.corner = corner
-        self.run = run
-        self.supply, self.temperature = jobs.CORNERS[corner]
-        self.decks, self.jobs = [], []
-        self.pool = None
-
-    def deck(self, name, cells, lanes, held=False, saved=()):
-        deck_name = f"{self.corner} {name}"
-        path = self.run / f"{deck_name.replace(' ', '_')}.sp"
-        entry = Deck(deck_name, self.corner, None, None)
-
-        def write():
-            count = lanes() if callable(lanes) else lanes
-            entry.lanes = count
-            counts = {cell: count for cell in cells if cell in LOGIC}
-            path.write_text(deck(self.corner, f"{self.supply:.2f}", f"{self.temperature}", cells, counts, held))
-            return path
-
-        def prepare(session):
-            if saved:
-                session.command("save all " + " ".join(saved))
-            return jobs.Bench(session, self.corner, cells, {cell: entry.lanes for cell in cells if cell in LOGIC}, held=held)
-
-        entry.write, entry.prepare = write, prepare
-        self.decks.append(entry)
-        return deck_name
-
-    def job(self, key, work, deck_name, needs=(), rank=3):
-        self.jobs.append(Job(self.corner, key, work, deck_name, tuple(needs), rank))
-
-    def done(self, key):
-        return self.pool.done(self.corner, key)
 
 
 def logic_jobs(plan, name):

@@ -291,7 +291,12 @@ def residual(bench):
 
 # enable rise, disable and the ROM bits
 
-def enable(bench, pc_slew, load_ff, states=()):
+def enable_step(pc_slew):
+    """The largest time step of an enable run: it follows the PC ramp, because a rail on 1 fF moves in about 10 ps."""
+    return min(ENABLE_STEP, rise_ramp(pc_slew) / 100)
+
+
+def enable(bench, pc_slew, load_ff, states=(), step=None):
     supply, residual_level = bench.supply, bench.residual
     clock = Clock(pc_slew, fall_slew=pc_slew)
     period = clock.begin(1)
@@ -335,9 +340,8 @@ def enable(bench, pc_slew, load_ff, states=()):
             first[f"{prefix}_wl20"] = bench.when(node(prefix, "WL"), 0.2 * supply, "fall", start_fall)
             stop = max(stop, start_fall + fall_ramp(pc_slew) + 3.0)
 
-    # the step follows the edge, because a bitline on 1 fF falls in about 10 ps
     bench.set(waves, loads)
-    bench.transient(stop, min(ENABLE_STEP, rise_ramp(pc_slew) / 100))
+    bench.transient(stop, step or enable_step(pc_slew))
     legend = {prefix: f"{name} {side_label(LOGIC[name], datum, previous)}" for prefix, (name, datum, previous) in labels.items()}
     # the energy that each lane's PC source gives from the wait of the test datum until PC is back at 0 V;
     # the last fall takes the table's 10-30% transition, three times the rise ramp, so it runs past 2 periods
@@ -384,7 +388,7 @@ def enable(bench, pc_slew, load_ff, states=()):
 
 # enable fall, with the datum at its published setup
 
-def enable_fall(bench, pc_slew, load_ff, arrivals, states=()):
+def enable_fall(bench, pc_slew, load_ff, arrivals, states=(), step=None):
     supply = bench.supply
     clock = Clock(pc_slew)
     waves, loads, measures, labels = {}, {}, {}, {}
@@ -400,7 +404,7 @@ def enable_fall(bench, pc_slew, load_ff, arrivals, states=()):
     if not labels:
         return {}
     bench.set(waves, loads)
-    bench.transient(clock.mid_hold(1), ENABLE_STEP)
+    bench.transient(clock.mid_hold(1), step or ENABLE_STEP)
     legend = {prefix: f"{name} {side_label(LOGIC[name], datum, previous)}, {falling_output(LOGIC[name], datum)} falling"
               for prefix, (name, datum, previous) in labels.items()}
     values = bench.measure(measures, f"enable fall {pc_slew} ns {load_ff} fF", legend)
