@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), the constraint tables, searches, model includes, pools and hierarchy of the review of characterisation on two cores and QA through the hierarchy (rows 38 to 46), the sweep of tied side states that plaq_mux2_x1 changed (row 47), the size of the characteriser's and the stand-in's decks (row 48), the bitline stage (row 34 of the review of the remaining cells, and rows 49 and 50), and the ROM slice (rows 35 and 37 of that review, and row 51). Each row gives the fix now in the architecture and the test or run that covers it.
+This table records the design review of the architecture (rows 1 to 16), three later cases (rows 17 to 19) that held for the architecture as written and changed it, the template changes that the first drawn slices forced (rows 20 and 21), rows 22 to 27 of the review of the register model and the routed block, the pin redraw that the block forced (row 28), the disable arcs that phase timing in OpenSTA changed (row 29), the balance redraw and band model that plaq-balance brought (rows 30 and 31), the characteriser's side states and decks (rows 32 and 33, from the review of the remaining cells), the constraint tables, searches, model includes, pools and hierarchy of the review of characterisation on two cores and QA through the hierarchy (rows 38 to 46), the sweep of tied side states that plaq_mux2_x1 changed (row 47), the size of the characteriser's and the stand-in's decks (row 48), the bitline stage (row 34 of the review of the remaining cells, and rows 49 and 50), the ROM slice (rows 35 and 37 of that review, and row 51), and the enable tables (row 52). Each row gives the fix now in the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +313,9 @@ This table records the design review of the architecture (rows 1 to 16), three l
      - benches/rom_read.sp reads every word once, each after the word before it, through the extracted slice at tt, ss and ff, and its row rom_errors stands in for signoff logic on the slice (its signoff entry gives the reason). Every word after every word is a study outside CI (``python -m plaq.rom_bench --study``), split into parallel runs of one thread each.
      - the spec row rom_errors in CI, the study, and the CI step times
      - signoff logic over each word once passed at tt, ss and ff, but with the clean rerun of the fault and2_rails_swapped_logic it took the signoff step to 827 s and the 2-core CI run of 8a94881 to 58.3 minutes, so the bench stands in; rom_errors is 0 at every corner at about 130 s of ngspice a corner, and the study took 454 s on 4 CPUs at tt (plan:slice:rom16)
+   * - 52
+     - Enable tables swept on one screened side state, with a 50 ps Z to 0 step, missed slower states.
+     - serious
+     - Every side state at every point; steps follow the PC ramp.
+     - python -m plaq.charz.recheck
+     - 840 of 840 within tolerance

@@ -116,9 +116,10 @@ A hold fall_constraint that the stand-in finds before the PC's 90% point is judg
 The command writes reports/standin.md and exits 1 when a figure is outside tolerance and not listed under ``plan:standin`` in signoff/pending, or when such a row lists a figure that is within tolerance.
 
 ``python -m plaq.charz.recheck`` re-simulates the three_state_enable tables of every slice at the four corners of the table (PC 0.1 and 10 ns, 1 and 30 fF) and at PC 2 ns and 3 fF, at tt, ss and ff.
-It runs the characteriser's own enable stimulus (plaq/charz/jobs.py) on the extracted netlists and on every side state, with a largest time step of a two-hundredth of the PC ramp and no more than 10 ps, and its Z to 0 runs bring the data at the published setups of the same Liberty file.
+It runs the characteriser's own enable stimulus (plaq/charz/jobs.py) on the extracted netlists and on every side state, with a largest time step half the characteriser's, and its Z to 0 runs bring the data at the published setups of the same Liberty file.
 Each entry of cell_rise, rise_transition, cell_fall and fall_transition must lie within 5% or 2 ps of the slowest side state.
 The command writes reports/enable_recheck.md and exits 1 when an entry is outside tolerance and not listed under ``plan:recheck`` in signoff/pending, or when such a row lists an entry that is within tolerance.
+``make recheck`` runs it against the committed Liberty files; ``make check`` does not, for its time: its ngspice jobs took 888 s, 150 s of wall time on 6 CPUs (reports/enable_recheck.md).
 
 Phase timing
 ------------
@@ -202,8 +203,8 @@ Constraint tables are indexed by the PC transition and the data transition.
 A side state is a datum and the previous datum, which gave the other output, so that the rising output starts from 0 V and the falling one from its residual.
 A setup or hold of a rail is set only by the side states whose datum needs that rail, which the cell's description reads from its CDL: a rail is needed when, without it, the falling output has no path through the tree to VGND.
 The other side states set no constraint on that rail and are listed under ``not_needed`` in the method of the table (in plaq_and2_x1, rail A at A = 1 and B = 0).
-Every needed side state of a delay or transition table is screened at one table point, the slowest PC ramp and the largest load (PC 10 ns and 30 fF), and each table is then swept on the side state that is worst there for its own figure.
-A delay, a transition, an energy and a release may therefore come from different side states, and build/charz/CORNER.json names the side state behind every entry.
+Every side state of a delay, transition, energy or release table is simulated at every point of the table, and each entry is that of the slowest side state at its point for its own figure (for rise_power, the one with the most energy), because the slowest state changes across a table.
+A delay, a transition, an energy and a release may therefore come from different side states, as may two entries of one table, and build/charz/CORNER.json names the side state behind every entry.
 
 The worst side state of a constraint changes across its table, so every needed side state of a constraint is searched at both corner points of the table (PC 0.1 ns and data 0.1 ns, PC 10 ns and data 5 ns).
 The table is searched at its other points on the side state that is most restrictive at either corner point (of states that tie there, the first).
@@ -216,7 +217,7 @@ One that fails at the restrictive end has no limit inside the window, so the cha
 A rail whose absence leaves the datum latched sets no setup.
 
 Every evaluation starts from the state that the previous datum leaves: the old high rail at its residual and the internal nodes of the tree as that datum's evaluation and release left them.
-A constraint transient therefore runs the previous datum as a preamble, with its data arriving 2 ns into a 4 ns wait and a hold of the PC ramp or 5 ns, whichever is longer, and then the quarters that decide the search: the whole wait in which the new datum arrives, the PC rise and half the hold, where the outputs are read.
+A constraint or enable transient therefore runs the previous datum as a preamble, with its data arriving 2 ns into a 4 ns wait and a hold of the PC ramp or 5 ns, whichever is longer, and then the quarters that decide its figures: for a constraint, the whole wait in which the new datum arrives, the PC rise and half the hold, where the outputs are read, and for an enable run the whole cycle of the new datum.
 The preamble's PC edges keep the table's ramp, because the old high rail's residual is set where it stops following the falling PC.
 
 The searches at the two corner points run over the whole window, to a resolution of 10 ps or 1% of the PC ramp.
@@ -228,10 +229,13 @@ A seeded search ends within 2% of its value and never finer than 2 ps, inside th
 A side state that loses the datum at a published value is searched from that value, which is already known to fail.
 The characteriser prints how many seeded searches had to widen their first window.
 
-The step limits stay at 0.1 ns for constraint searches and 0.05 ns for the other runs, because no looser limit held every figure of a trial within 1% or 1 ps (5% or 2 ps for constraints).
+The step limits stay at 0.1 ns for constraint searches and 0.05 ns for the runs of the PC charge and the capacitances, because no looser limit held every figure of a trial within 1% or 1 ps (5% or 2 ps for constraints).
 On plaq_xor2_x1 at tt, 0.2 ns moved no constraint and no rising enable figure, but 0.4 ns moved the A_N hold at PC 0.1 ns and data 0.1 ns by 10 ps, and the falling outputs of the enable_fall runs moved by up to 32 ps at 0.1 ns.
 At ff, 0.2 ns moved the A_N hold of plaq_xor2_x1 at PC 0.1 ns and data 1 ns by 77 ps (10%, on the unsafe side) and the rise delay of plaq_buf_x1 at PC 10 ns and 1 fF by 16 ps (2%).
-The preamble was also tried on the enable and enable_fall runs, where it saved 3% of their time and moved the rise transitions of plaq_xor2_x1 at ss by up to 15 ps (1.7%), so those runs keep the whole first cycle.
+An enable run's largest step follows the PC ramp: a twenty-fifth of it and no more than 50 ps in a Z to 1 run, whose rising output follows PC, and a fiftieth and no more than 20 ps in a Z to 0 run, whose old high rail falls in about 0.1 ns on 1 fF at every PC transition.
+A twenty-fifth of the ramp stopped ngspice with a time step too small in a Z to 0 run at PC 0.1 ns.
+Every entry of the delay, transition and energy tables of the slices' enable arcs at tt, ss and ff, taken with every side state, the preamble and these steps, lies within 5% or 2 ps of a trial with the whole first cycle and a hundredth of the ramp in both runs under the same caps (all but three within 2% or 1 ps), and in a trial at PC 0.1 ns with 1 and 30 fF, PC 10 ns with 1 fF and PC 2 ns with 3 fF, at tt and ff, the slowest state's delay and transition lay within 2% or 1 ps of runs with a four-hundredth of the ramp and no more than 2.5 ps.
+A ROM bit's runs take a hundredth of the ramp, because its bitline on 1 fF falls in about 10 ps.
 
 The permissive end of a hold is the PC's 90% point, the end of its rise (0.4 of the full ramp after the PC midpoint, 6.67 ns at a 10 ns PC transition).
 A datum that returns before that point leaves the latch to resolve with no tree conducting, from the charge that the datum and the one before it left on the internal nodes.
@@ -241,8 +245,9 @@ tests/test_hold_floor.py runs the last case against the committed ss Liberty fil
 A correct four-phase chain keeps its inputs about 9 ns past that point, so it still meets every hold.
 
 Each corner runs one deck a cell and job kind, so that a transient simulates only the lanes that its job measures.
-A screening deck has a lane for every needed side state, and a table deck has one for each side state chosen at the screening points.
-The one transient of the other side states at a table point runs on the screening deck.
+A constraint's screening deck runs the needed side states in batches of at most eight lanes, and its table deck has a lane for each side state chosen at the screening points.
+The one transient of the other side states at a constraint's table point runs on the screening deck.
+A cell's enable deck runs its side states in batches of at most eight lanes at every point of the enable tables.
 
 The decks include only the kit's continuous FET models of the corner, read at run time from the corner's section of libs.tech/combined/sky130.lib.spice: the switch parameters that the section sets first, its FET, resistor and capacitor parameter files, models_global.spice and models_fet.spice.
 The whole section also loads the BJT, diode, resistor, capacitor and legacy discrete models, and a load of it takes about 20 times as long.

@@ -433,3 +433,74 @@ def test_constraint_screening_decks_hold_at_most_a_batch_of_lanes(tmp_path):
     assert len(screens) == 3 and all(size == charz_main.LANES_A_DECK for size in screens.values())
     problems = charz_main.jobs.constraint_problems(charz_main.LOGIC["plaq_mux2_x1"], "setup_rise")[0]
     assert len(problems) > charz_main.LANES_A_DECK
+
+
+# enable tables: every side state at every point
+
+def enable_plan(tmp_path, name):
+    plan = charz_main.Plan("tt", tmp_path)
+    sizes = {}
+    plan.deck = lambda deck_name, cells, lanes, held=False, saved=(): sizes.setdefault(deck_name, lanes) and deck_name
+    charz_main.logic_jobs(plan, name)
+    return plan, sizes
+
+
+def test_every_side_state_runs_at_every_enable_point_in_batches(tmp_path):
+    plan, sizes = enable_plan(tmp_path, "plaq_mux2_x1")
+    every = jobs.side_states(LOGIC["plaq_mux2_x1"])
+    assert sizes["plaq_mux2_x1 enable"] == charz_main.LANES_A_DECK < len(every)
+    for kind in ("enable", "enable_fall"):
+        keys = [job.key for job in plan.jobs if job.key[0] == kind]
+        batches = len(every) // charz_main.LANES_A_DECK
+        assert len(keys) == len(jobs.PC_INDEX) * len(jobs.LOADS) * batches
+        assert {key[2:4] for key in keys} == {(slew, load) for slew in jobs.PC_INDEX for load in jobs.LOADS}
+    assert len([job for job in plan.jobs if job.key[0] == "pc_charge"]) == len(every) // charz_main.LANES_A_DECK
+
+
+def arc_results(values, kind="enable"):
+    """Results of two batches of plaq_buf_x1 at every point: values is {(batch, label): (output, delay)} at every point."""
+    results = {}
+    for slew in jobs.PC_INDEX:
+        for load in jobs.LOADS:
+            for batch in (0, 1):
+                entries = {label: {"output": output, "delay": delay, "transition": delay, "energy": delay, "disable": delay}
+                           for (number, label), (output, delay) in values.items() if number == batch}
+                results[(kind, "plaq_buf_x1", slew, load, batch)] = {"logic": {"plaq_buf_x1": entries}} if kind == "enable" else {"plaq_buf_x1": entries}
+    return results
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_an_enable_entry_is_the_slowest_side_state_across_batches(first, second):
+    results = arc_results({(0, "a"): ("Y", first), (1, "b"): ("Y", second), (0, "c"): ("Y_N", 0.9)})
+    entries = tables.arc_entries(results, "enable", "plaq_buf_x1", 2.0, 3.0)
+    assert set(entries) == {"a", "b", "c"}
+    assert tables.slowest(entries, "Y", "delay", "here") == (0.3, "a" if first > second else "b")
+    assert tables.slowest(entries, "Y_N", "delay", "here") == (0.9, "c")
+
+
+def test_an_enable_point_with_no_run_or_no_state_fails():
+    results = arc_results({(0, "a"): ("Y", 0.2)})
+    with pytest.raises(CharzError, match="no enable_fall run at 2.0 ns and 3.0 fF"):
+        tables.arc_entries(results, "enable_fall", "plaq_buf_x1", 2.0, 3.0)
+    with pytest.raises(CharzError, match="no side state gives Y_N"):
+        tables.slowest(tables.arc_entries(results, "enable", "plaq_buf_x1", 2.0, 3.0), "Y_N", "delay", "here")
+    results = arc_results({(0, "a"): ("Y", float("nan"))})
+    with pytest.raises(CharzError, match="no figure"):
+        tables.slowest(tables.arc_entries(results, "enable", "plaq_buf_x1", 2.0, 3.0), "Y", "delay", "here")
+
+
+def test_a_table_takes_a_different_side_state_where_another_is_slower(monkeypatch):
+    # a slower at the fastest PC, b everywhere else: each entry names its own state
+    results = {}
+    for slew in jobs.PC_INDEX:
+        for load in jobs.LOADS:
+            a, b = (0.5, 0.1) if slew == jobs.PC_INDEX[0] else (0.1, 0.2)
+            for kind in ("enable", "enable_fall"):
+                entries = {label: {"output": output, "delay": value, "transition": value, "energy": value, "disable": value}
+                           for label, output, value in (("a", "Y", a), ("b", "Y", b), ("c", "Y_N", 0.3), ("d", "Y_N", 0.3))}
+                results[(kind, "plaq_buf_x1", slew, load, 0)] = {"logic": {"plaq_buf_x1": entries}} if kind == "enable" else {"plaq_buf_x1": entries}
+    arc = tables.logic_arcs("plaq_buf_x1", results)[0]
+    assert arc["pin"] == "Y"
+    assert arc["cell_fall"][0] == [0.5] * len(jobs.LOADS) and arc["cell_fall"][1] == [0.2] * len(jobs.LOADS)
+    assert arc["side_states"]["cell_fall"][0] == ["a"] * len(jobs.LOADS)
+    assert arc["side_states"]["cell_rise"][-1] == ["b"] * len(jobs.LOADS)

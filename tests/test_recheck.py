@@ -209,7 +209,9 @@ def test_every_side_state_runs_at_every_point_in_decks_of_eight(tmp_path, tables
     assert [len(batch) for batch in recheck.batches(list(range(6)))] == [6]
 
 
-def test_the_step_is_at_most_half_the_characterisers():
+def test_the_step_is_half_the_characterisers():
     for slew in jobs.PC_INDEX:
-        assert recheck.step(slew) <= jobs.enable_step(slew) / 2
-        assert recheck.step(slew) <= rise_ramp(slew) / 200 + 1e-12
+        for falling in (False, True):
+            assert recheck.step(slew, falling) == pytest.approx(jobs.enable_step(slew, falling) / 2)
+        assert recheck.step(slew) <= min(0.025, rise_ramp(slew) / 50) + 1e-12
+        assert recheck.step(slew, True) <= min(0.01, rise_ramp(slew) / 100) + 1e-12

@@ -15,7 +15,7 @@ module plaq_and2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
   notif1 (Y_N, held, PC);
 
   specify
-    (PC => Y) = (1.878, 0.324, 0.000, 1.878, 0.000, 0.324);
+    (PC => Y) = (1.878, 0.325, 0.000, 1.878, 0.000, 0.325);
     (PC => Y_N) = (1.921, 0.338, 0.000, 1.921, 0.000, 0.338);
     $setup(posedge A, posedge PC, 0.000);
     $hold(posedge PC, posedge A, 14.333);

@@ -23,7 +23,7 @@ module plaq_bitline_x2 (BL, BL_N, PC, VGND, VPWR, VPB, VNB);
 
   specify
     (PC => BL) = (1.381, 0.196, 0.389, 1.381, 0.389, 0.196);
-    (PC => BL_N) = (1.381, 0.196, 0.381, 1.381, 0.381, 0.196);
+    (PC => BL_N) = (1.381, 0.197, 0.381, 1.381, 0.381, 0.197);
     $setup(negedge BL, posedge PC, 0.000);
     $hold(posedge PC, posedge BL, 1.640);
     $hold(posedge PC, negedge BL, 14.333);

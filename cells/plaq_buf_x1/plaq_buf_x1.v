@@ -15,7 +15,7 @@ module plaq_buf_x1 (A, A_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
   notif1 (Y_N, held, PC);
 
   specify
-    (PC => Y) = (1.821, 0.184, 0.000, 1.821, 0.000, 0.184);
+    (PC => Y) = (1.821, 0.185, 0.000, 1.821, 0.000, 0.185);
     (PC => Y_N) = (1.821, 0.184, 0.000, 1.821, 0.000, 0.184);
     $setup(posedge A, posedge PC, 0.000);
     $hold(posedge PC, posedge A, 14.333);

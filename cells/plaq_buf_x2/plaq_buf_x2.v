@@ -15,7 +15,7 @@ module plaq_buf_x2 (A, A_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
   notif1 (Y_N, held, PC);
 
   specify
-    (PC => Y) = (1.375, 0.098, 0.384, 1.375, 0.384, 0.098);
+    (PC => Y) = (1.375, 0.099, 0.384, 1.375, 0.384, 0.099);
     (PC => Y_N) = (1.375, 0.098, 0.376, 1.375, 0.376, 0.098);
     $setup(posedge A, posedge PC, 0.000);
     $hold(posedge PC, posedge A, 14.333);

@@ -15,8 +15,8 @@ module plaq_mux2_x1 (A0, A0_N, A1, A1_N, S, S_N, PC, Y, Y_N, VGND, VPWR, VPB, VN
   notif1 (Y_N, held, PC);
 
   specify
-    (PC => Y) = (1.939, 0.341, 0.000, 1.939, 0.000, 0.341);
-    (PC => Y_N) = (1.948, 0.340, 0.000, 1.948, 0.000, 0.340);
+    (PC => Y) = (1.939, 0.344, 0.000, 1.939, 0.000, 0.344);
+    (PC => Y_N) = (1.948, 0.342, 0.000, 1.948, 0.000, 0.342);
     $setup(posedge A0, posedge PC, 0.000);
     $hold(posedge PC, posedge A0, 14.333);
     $hold(posedge PC, negedge A0, 1.529);

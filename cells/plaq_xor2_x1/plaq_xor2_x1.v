@@ -15,7 +15,7 @@ module plaq_xor2_x1 (A, A_N, B, B_N, PC, Y, Y_N, VGND, VPWR, VPB, VNB);
   notif1 (Y_N, held, PC);
 
   specify
-    (PC => Y) = (1.932, 0.342, 0.000, 1.932, 0.000, 0.342);
+    (PC => Y) = (1.932, 0.341, 0.000, 1.932, 0.000, 0.341);
     (PC => Y_N) = (1.932, 0.342, 0.000, 1.932, 0.000, 0.342);
     $setup(posedge A, posedge PC, 0.000);
     $hold(posedge PC, posedge A, 14.333);

@@ -9,12 +9,12 @@ from plaq.charz.cells import CELLS, LOGIC, ROM, device_current
 from plaq.charz.plan import Plan
 from plaq.charz.pool import Pool, cores
 from plaq.charz.session import CharzError
-from plaq.charz.tables import SCREEN_ARC, SCREEN_CONSTRAINTS
+from plaq.charz.tables import SCREEN_CONSTRAINTS
 
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_fall")
 
-# a constraint's screening deck holds at most this many lanes, and its jobs run the needed side states in
-# batches of that size. ngspice evaluates every device at every time step, so a deck of many lanes costs
+# a constraint's screening deck and a cell's enable deck hold at most this many lanes, and their jobs run
+# the side states in batches of that size. ngspice evaluates every device at every time step, so a deck of many lanes costs
 # each lane the time steps of all the others: one check of plaq_mux2_x1 took 7 s on its 64-lane deck,
 # with 64 or only 8 lanes driven, against 0.4 s on a deck of 8
 LANES_A_DECK = 8
@@ -67,46 +67,26 @@ def logic_jobs(plan, name):
                      jobs.constraint_point(bench, kind, slew, data, plan.done(sweep_key), problems),
                      screen, (residual, sweep_key), rank=rank)
 
-    # rising enable, disable and energy
-    screen_key = ("enable", name, *SCREEN_ARC)
+    # rising and falling enable, disable, energy and PC charge: every side state at every table point, because
+    # the slowest state changes across a table, in batches of at most LANES_A_DECK lanes on one deck; the
+    # falling runs bring the data at their published setups
+    batches = [every[start:start + LANES_A_DECK] for start in range(0, len(every), LANES_A_DECK)]
+    enable_deck = plan.deck(f"{name} enable", [name], len(batches[0]))
 
-    def rise_states():
-        screen = plan.done(screen_key)
-        labels = tables.chosen_arcs(screen, "enable", name).values()
-        return [(name, *state) for state in tables.states_of(tables.arc_entries(screen, "enable", name), labels)]
-
-    screen = plan.deck(f"{name} enable screen", [name], len(every))
-    table = plan.deck(f"{name} enable table", [name], lambda: len(rise_states()))
-    plan.job(screen_key, lambda bench, pool: jobs.enable(bench, *SCREEN_ARC, every), screen, (residual,), rank=2)
-    plan.job(("pc_charge", name), lambda bench, pool: jobs.pc_charge(bench, every), screen, (residual,), rank=2)
-    for slew in reversed(jobs.PC_INDEX):
-        for load in jobs.LOADS:
-            if (slew, load) != SCREEN_ARC:
-                plan.job(("enable", name, slew, load), lambda bench, pool, slew=slew, load=load: jobs.enable(bench, slew, load, rise_states()),
-                         table, (residual, screen_key))
-
-    # falling enable, with the data at their published setups
-    fall_key = ("enable_fall", name, *SCREEN_ARC)
-
-    def fall_states():
-        screen = plan.done(fall_key)
-        labels = tables.chosen_arcs(screen, "enable_fall", name).values()
-        return [(name, *state) for state in tables.states_of(tables.arc_entries(screen, "enable_fall", name), labels)]
-
-    def fall(bench, pool, slew, load, states):
+    def fall(bench, slew, load, states):
         setups = plan.done(("setup_rise", name, slew, jobs.ENABLE_FALL_SLEW))
         return jobs.enable_fall(bench, slew, load, {name: tables.published_setups(setups, name)}, states)
 
-    screen = plan.deck(f"{name} enable_fall screen", [name], len(every))
-    table = plan.deck(f"{name} enable_fall table", [name], lambda: len(fall_states()))
-    plan.job(fall_key, lambda bench, pool: fall(bench, pool, *SCREEN_ARC, every), screen,
-             (residual, ("setup_rise", name, SCREEN_ARC[0], jobs.ENABLE_FALL_SLEW)), rank=2)
-    for slew in reversed(jobs.PC_INDEX):
-        for load in jobs.LOADS:
-            if (slew, load) != SCREEN_ARC:
-                plan.job(("enable_fall", name, slew, load),
-                         lambda bench, pool, slew=slew, load=load: fall(bench, pool, slew, load, fall_states()),
-                         table, (residual, fall_key, ("setup_rise", name, slew, jobs.ENABLE_FALL_SLEW)))
+    for number, batch in enumerate(batches):
+        plan.job(("pc_charge", name, number), lambda bench, pool, batch=batch: jobs.pc_charge(bench, batch), enable_deck, (residual,), rank=2)
+        for slew in reversed(jobs.PC_INDEX):
+            for load in jobs.LOADS:
+                plan.job(("enable", name, slew, load, number),
+                         lambda bench, pool, slew=slew, load=load, batch=batch: jobs.enable(bench, slew, load, batch),
+                         enable_deck, (residual,), rank=2)
+                plan.job(("enable_fall", name, slew, load, number),
+                         lambda bench, pool, slew=slew, load=load, batch=batch: fall(bench, slew, load, batch),
+                         enable_deck, (residual, ("setup_rise", name, slew, jobs.ENABLE_FALL_SLEW)))
 
     # capacitances, with a held copy for the outputs' AC analysis
     pins = len(cell.rails) * len(cell.data)

@@ -22,6 +22,15 @@ PC_CHARGE_SLEW = 2.0
 RESIDUAL_SLEW = 6.0
 # no looser step held every figure within 1% or 1 ps at all three corners (doc/views.rst)
 ENABLE_STEP = 0.05
+# an enable run's largest step follows the PC ramp within a cap: a twenty-fifth of it and ENABLE_STEP in the
+# Z to 1 runs, whose rising output follows PC, and a fiftieth and FALL_STEP in the Z to 0 runs, whose old
+# high rail falls in about 0.1 ns on 1 fF at every PC transition (a twenty-fifth stopped ngspice there with a
+# time step too small at PC 0.1 ns). A ROM bit's bitline falls in about 10 ps on 1 fF, so its runs take a
+# hundredth (doc/views.rst)
+FALL_STEP = 0.02
+RISE_SHARE = 25
+FALL_SHARE = 50
+ROM_SHARE = 100
 CONSTRAINT_STEP = 0.1
 RESIDUAL_STEP = 0.1
 AC_FREQUENCIES = (1e6, 1e7, 1e8)
@@ -291,14 +300,20 @@ def residual(bench):
 
 # enable rise, disable and the ROM bits
 
-def enable_step(pc_slew):
-    """The largest time step of an enable run: it follows the PC ramp, because a rail on 1 fF moves in about 10 ps."""
-    return min(ENABLE_STEP, rise_ramp(pc_slew) / 100)
+def enable_step(pc_slew, falling=False):
+    """The largest time step of a slice's Z to 1 run, or with falling its Z to 0 run."""
+    if falling:
+        return min(FALL_STEP, rise_ramp(pc_slew) / FALL_SHARE)
+    return min(ENABLE_STEP, rise_ramp(pc_slew) / RISE_SHARE)
+
+
+def rom_step(pc_slew):
+    return min(ENABLE_STEP, rise_ramp(pc_slew) / ROM_SHARE)
 
 
 def enable(bench, pc_slew, load_ff, states=(), step=None):
     supply, residual_level = bench.supply, bench.residual
-    clock = Clock(pc_slew, fall_slew=pc_slew)
+    clock = preamble_clock(pc_slew, fall_slew=pc_slew)
     period = clock.begin(1)
     waves, loads, first, labels = {}, {}, {}, {}
     stop = clock.low() + clock.quarter + 0.5
@@ -341,7 +356,7 @@ def enable(bench, pc_slew, load_ff, states=(), step=None):
             stop = max(stop, start_fall + fall_ramp(pc_slew) + 3.0)
 
     bench.set(waves, loads)
-    bench.transient(stop, step or enable_step(pc_slew))
+    bench.transient(stop, step or (rom_step(pc_slew) if roms else enable_step(pc_slew)))
     legend = {prefix: f"{name} {side_label(LOGIC[name], datum, previous)}" for prefix, (name, datum, previous) in labels.items()}
     # the energy that each lane's PC source gives from the wait of the test datum until PC is back at 0 V;
     # the last fall takes the table's 10-30% transition, three times the rise ramp, so it runs past 2 periods
@@ -390,7 +405,7 @@ def enable(bench, pc_slew, load_ff, states=(), step=None):
 
 def enable_fall(bench, pc_slew, load_ff, arrivals, states=(), step=None):
     supply = bench.supply
-    clock = Clock(pc_slew)
+    clock = preamble_clock(pc_slew)
     waves, loads, measures, labels = {}, {}, {}, {}
     for prefix, (name, datum, previous) in one_batch(bench, states, "enable fall"):
         cell = LOGIC[name]
@@ -404,7 +419,7 @@ def enable_fall(bench, pc_slew, load_ff, arrivals, states=(), step=None):
     if not labels:
         return {}
     bench.set(waves, loads)
-    bench.transient(clock.mid_hold(1), step or ENABLE_STEP)
+    bench.transient(clock.mid_hold(1), step or enable_step(pc_slew, falling=True))
     legend = {prefix: f"{name} {side_label(LOGIC[name], datum, previous)}, {falling_output(LOGIC[name], datum)} falling"
               for prefix, (name, datum, previous) in labels.items()}
     values = bench.measure(measures, f"enable fall {pc_slew} ns {load_ff} fF", legend)

@@ -15,7 +15,6 @@ from plaq.charz import jobs
 from plaq.charz.plan import Plan
 from plaq.charz.pool import Pool, cores
 from plaq.charz.session import CharzError
-from plaq.charz.waves import rise_ramp
 from plaq.standin import StandinError, edges, pin_of, read_liberty, within
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -26,9 +25,6 @@ PENDING = ROOT / "signoff" / "pending"
 
 # (PC transition in ns, load in fF): the four corners of the table and an inner point
 POINTS = ((0.1, 1.0), (0.1, 30.0), (10.0, 1.0), (10.0, 30.0), (2.0, 3.0))
-# the largest step: half the characteriser's, and no more than 10 ps
-STEP_SHARE = 200
-FINE_STEP = 0.01
 LANES_A_DECK = 8
 
 # Liberty table: (characteriser job, field)
@@ -45,8 +41,9 @@ class RecheckError(RuntimeError):
     pass
 
 
-def step(pc_slew):
-    return min(FINE_STEP, rise_ramp(pc_slew) / STEP_SHARE)
+def step(pc_slew, falling=False):
+    """The largest time step: half the characteriser's for the same run."""
+    return jobs.enable_step(pc_slew, falling) / 2
 
 
 def outputs(model):
@@ -94,7 +91,7 @@ def corner_plan(corner, cells, tables, run):
                          deck, (("residual",),))
                 plan.job(("enable_fall", name, slew, load, number),
                          lambda bench, pool, slew=slew, load=load, batch=batch, arrivals=arrivals:
-                         jobs.enable_fall(bench, slew, load, arrivals, batch, step(slew)),
+                         jobs.enable_fall(bench, slew, load, arrivals, batch, step(slew, falling=True)),
                          deck, (("residual",),))
     return plan
 
@@ -191,8 +188,9 @@ def write_report(path, command, rows, seconds, busy, corners, cells):
         f"for {', '.join(cells)} at {', '.join(corners)}.",
         "",
         "Each point runs the characteriser's own enable stimulus (plaq/charz/jobs.py) on the extracted netlists, on every "
-        "datum after every datum of the other output, with a largest time step of the PC ramp over "
-        f"{STEP_SHARE} and at most {FINE_STEP * 1e3:g} ps. The Z to 0 runs bring each rail at its published setup for the PC "
+        "datum after every datum of the other output, with a largest time step half the characteriser's "
+        f"(the PC ramp over {2 * jobs.RISE_SHARE} and at most {jobs.ENABLE_STEP * 500:g} ps in the Z to 1 runs, over "
+        f"{2 * jobs.FALL_SHARE} and at most {jobs.FALL_STEP * 500:g} ps in the Z to 0 runs). The Z to 0 runs bring each rail at its published setup for the PC "
         f"transition and a {jobs.ENABLE_FALL_SLEW:g} ns data transition, read from the same Liberty file. The points are the "
         "table's four corners and one inner point: " + "; ".join(point_text(point) for point in POINTS) + ". Each Liberty "
         "entry of three_state_enable cell_rise, rise_transition, cell_fall and fall_transition is set beside the slowest side "

@@ -5,7 +5,7 @@ from plaq.charz.jobs import (
 )
 from plaq.charz.search import pick_constraint, worst
 from plaq.charz.session import CharzError
-from plaq.charz.waves import MIN_QUARTER, fall_ramp, rise_ramp
+from plaq.charz.waves import ARRIVAL, MIN_QUARTER, fall_ramp, rise_ramp
 
 THRESHOLDS = {
     "input_threshold_pct_rise": 50.0, "output_threshold_pct_rise": 50.0,
@@ -33,10 +33,8 @@ def finite(value, where):
     return value
 
 
-# the table points at which every needed side state is searched: one for arcs, the fastest and slowest for constraints
-SCREEN_ARC = (PC_INDEX[-1], LOADS[-1])
+# the table points at which every needed side state of a constraint is searched: the fastest and the slowest
 SCREEN_CONSTRAINTS = ((CONSTRAINT_PC[0], CONSTRAINT_DATA[0]), (CONSTRAINT_PC[-1], CONSTRAINT_DATA[-1]))
-ARC_FIGURES = {"enable": ("delay", "transition", "disable", "energy"), "enable_fall": ("delay", "transition")}
 
 
 def published_setups(result, name):
@@ -47,21 +45,24 @@ def published_setups(result, name):
     return arrivals
 
 
-def arc_entries(result, kind, name):
-    return result["logic"].get(name, {}) if kind == "enable" else result.get(name, {})
+def arc_entries(results, kind, name, slew, load):
+    """{side state: figures} of a cell's enable or enable_fall runs at one table point, over all its batches."""
+    entries, batches = {}, 0
+    for key, result in results.items():
+        if len(key) == 5 and key[:4] == (kind, name, slew, load):
+            batches += 1
+            entries.update(result["logic"].get(name, {}) if kind == "enable" else result.get(name, {}))
+    if not batches:
+        raise CharzError(f"{name}: no {kind} run at {slew} ns and {load} fF")
+    return entries
 
 
-def chosen_arcs(screen, kind, name):
-    """{(output, figure): side state} of the worst side state at the screening point, each figure on its own."""
-    entries = arc_entries(screen, kind, name)
-    chosen = {}
-    for output in ("Y", "Y_N"):
-        for figure in ARC_FIGURES[kind]:
-            pick = worst((label, entry[figure]) for label, entry in entries.items() if entry["output"] == output)
-            if pick is None:
-                raise CharzError(f"{name}: no side state gives {output} its {kind} {figure}")
-            chosen[(output, figure)] = pick[0]
-    return chosen
+def slowest(entries, output, field, where):
+    """(value, side state) of the largest figure among the side states that give this output."""
+    pick = worst((label, finite(entry[field], f"{where} at {label}")) for label, entry in entries.items() if entry["output"] == output)
+    if pick is None:
+        raise CharzError(f"{where}: no side state gives {output}")
+    return pick[1], pick[0]
 
 
 def chosen_constraints(screens, name):
@@ -152,25 +153,18 @@ def grid_table(rows, columns, pick):
 
 
 def logic_arcs(name, results):
-    rises = chosen_arcs(results[("enable", name, *SCREEN_ARC)], "enable", name)
-    falls = chosen_arcs(results[("enable_fall", name, *SCREEN_ARC)], "enable_fall", name)
     arcs = []
     for output in ("Y", "Y_N"):
-        def figure(kind, chosen, field):
-            label = chosen[(output, field)]
-
+        def figure(kind, field):
             def pick(slew, load):
-                entries = arc_entries(results[(kind, name, slew, load)], kind, name)
-                if label not in entries:
-                    raise CharzError(f"{name} {output}: the {kind} run at {slew} ns and {load} fF lacks side state {label}")
-                return finite(entries[label][field], f"{name} {output} {field}"), label
+                return slowest(arc_entries(results, kind, name, slew, load), output, field, f"{name} {output} {kind} {field} at {slew} ns and {load} fF")
             return grid_table(PC_INDEX, LOADS, pick)
 
-        cell_rise, rise_sides = figure("enable", rises, "delay")
-        rise_transition, rise_transition_sides = figure("enable", rises, "transition")
-        rise_energy, energy_sides = figure("enable", rises, "energy")
-        cell_fall, fall_sides = figure("enable_fall", falls, "delay")
-        fall_transition, fall_transition_sides = figure("enable_fall", falls, "transition")
+        cell_rise, rise_sides = figure("enable", "delay")
+        rise_transition, rise_transition_sides = figure("enable", "transition")
+        rise_energy, energy_sides = figure("enable", "energy")
+        cell_fall, fall_sides = figure("enable_fall", "delay")
+        fall_transition, fall_transition_sides = figure("enable_fall", "transition")
         arcs.append({
             "pin": output, "related": "PC", "type": "three_state_enable",
             "index_1": list(PC_INDEX), "index_2": list(LOADS),
@@ -179,20 +173,20 @@ def logic_arcs(name, results):
             "side_states": {"cell_rise": rise_sides, "rise_transition": rise_transition_sides, "cell_fall": fall_sides,
                             "fall_transition": fall_transition_sides, "rise_energy": energy_sides},
             "method": {
-                "rise_energy": "fJ the PC source gives, less what it takes back, from the start of the wait in which this output rises from the recovered opposite state (a toggle) until PC is back at 0 V after its fall, on the side state with the most energy at the screening point",
-                "cell_rise": f"from the recovered opposite state, so the rising output starts at 0 V; the datum arrives {EARLY_SLEW} ns (20-80) early in the wait; delay from PC 50% to output 50%, transition 20-80",
+                "rise_energy": "fJ the PC source gives, less what it takes back, from the start of the wait in which this output rises from the recovered opposite state (a toggle) until PC is back at 0 V after its fall, on the side state with the most energy at the point",
+                "cell_rise": f"from the recovered opposite state, so the rising output starts at 0 V; the datum arrives {ARRIVAL:g} ns into a wait of {MIN_QUARTER:g} ns or the PC ramp, whichever is longer, with a {EARLY_SLEW} ns (20-80) edge; delay from PC 50% to output 50%, transition 20-80",
                 "cell_fall": f"the falling output is the old high rail at its residual; the rising data rails arrive with a {ENABLE_FALL_SLEW} ns (20-80) edge whose 50% point leads the PC 50% point by the published setup of their pin; delay from PC 50% to output 20%, transition 30-10",
-                "side_states": f"every datum after every datum of the other output is simulated at PC {SCREEN_ARC[0]} ns and {SCREEN_ARC[1]} fF, and each table is swept on the side state that is worst there for its own figure",
+                "side_states": "every datum after every datum of the other output is simulated at every point, and each entry is that of the slowest side state there for its own figure",
             },
         })
 
-        disable, disable_sides = figure("enable", rises, "disable")
+        disable, disable_sides = figure("enable", "disable")
         arcs.append({
             "pin": output, "related": "PC", "type": "three_state_disable",
             "index_1": list(PC_INDEX), "index_2": list(LOADS),
             "cell_rise": disable, "cell_fall": [list(row) for row in disable],
             "side_states": {"cell_rise": disable_sides, "cell_fall": disable_sides},
-            "method": "index_1 is the PC fall transition (30-10); delay from the PC 20% fall crossing to the old high rail crossing its residual plus 5% of the supply, the residual taken one quarter after PC reaches 0 V",
+            "method": "index_1 is the PC fall transition (30-10); delay from the PC 20% fall crossing to the old high rail crossing its residual plus 5% of the supply, the residual taken one quarter after PC reaches 0 V; the slowest side state at each point",
         })
     return arcs
 
@@ -270,8 +264,13 @@ def logic_capacitance(name, results):
             "method": f"charge drawn from the pin's source over a {PIN_RAMP} ns 0 to supply ramp (and returned on the fall), over the supply, PC held low, other rails at 0 V, mean over the recovered states after each legal datum",
         }
 
-    charges = results[("pc_charge", name)][name]
+    charges = {}
+    for key, result in results.items():
+        if key[:2] == ("pc_charge", name):
+            charges.update(result.get(name, {}))
     chosen = worst(charges.items())
+    if chosen is None:
+        raise CharzError(f"{name}: no PC charge run")
     capacitance["PC"] = {
         "value": chosen[1], "side_state": chosen[0],
         "method": f"charge of one unloaded PC rising edge (index {PC_CHARGE_SLEW} ns) from the recovered opposite state, over the supply, largest over the side states",

@@ -45,6 +45,8 @@ The routed block (block/plaq_block.v) is placed and routed by block/flow.tcl in 
 
 The kit's QA commands (`plaq-grid`, `plaq-pins`, `plaq-abutment`, `plaq-wells`, `plaq-balance`) are described in doc/qa.rst, and `build/venv/bin/python -m plaq.qa.core_report` runs them over the library beside signoff's DRC and rewrites reports/core_qa.md. `build/venv/bin/plaq-balance --report reports/balance.md && build/venv/bin/python -m plaq.qa.balance_magic --cells plaq_buf_x1 plaq_and2_x1 plaq_or2_x1 plaq_xor2_x1 plaq_mux2_x1 plaq_buf_x2 plaq_bitline_x2 --report reports/balance.md` rewrites reports/balance.md. `plaq-tile` abuts slices into rows and writes the array with its phase band.
 
+`make recheck` (`build/venv/bin/python -m plaq.charz.recheck`) re-simulates the enable tables of every slice at the four corners of the table and at PC 2 ns and 3 fF, at tt, ss and ff, on every side state with half the characteriser's time step, against the committed Liberty files, and rewrites reports/enable_recheck.md. `make check` does not run it, for its time.
+
 `build/venv/bin/python -m plaq.views.check` compares one delay, one setup and one output capacitance of the tt models with a second simulation (benches/models_check.sp), and the energy of one arc with the residual bench, and rewrites reports/models_check.md.
 
 ## Tools

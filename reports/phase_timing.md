@@ -1,6 +1,6 @@
 # Phase timing in OpenSTA
 
-Made by `python -m plaq.sta` on commit 6d286be with uncommitted changes in the tree, with OpenSTA 3.1.0. sta/phases.tcl times five netlists against lib/plaq_tt.lib and lib/plaq_ss.lib. The correct chain has three buffers on pc0, an and2 and an or2 on pc1, a buffer and an xor2 on pc2 and a mux2 on pc3, each reading the phase before. The same-phase netlist adds a pc2 buffer that feeds the pc2 xor2, and the backward netlist feeds the pc2 xor2 from a pc3 buffer.
+Made by `python -m plaq.sta` on commit 40557ec with uncommitted changes in the tree, with OpenSTA 3.1.0. sta/phases.tcl times five netlists against lib/plaq_tt.lib and lib/plaq_ss.lib. The correct chain has three buffers on pc0, an and2 and an or2 on pc1, a buffer and an xor2 on pc2 and a mux2 on pc3, each reading the phase before. The same-phase netlist adds a pc2 buffer that feeds the pc2 xor2, and the backward netlist feeds the pc2 xor2 from a pc3 buffer.
 
 The ROM netlist is the read path of the ROM slice cut down to one address bit and one column. An address buffer on pc0, a predecoder buffer on pc1 and a decoder buffer on pc2 feed two plaq_buf_x2 wordline drivers on pc3, whose true outputs are the wordlines of a plaq_rombit0 and a plaq_rombit1 on one bitline pair. A plaq_bitline_x2 on pc0 reads the pair, and its checks on BL and BL_N end the netlist, which has no outputs. The same-phase ROM netlist moves the bitline stage to pc3, the phase of the wordline drivers.
 
@@ -25,8 +25,8 @@ sta/rom_read.v is the ROM netlist with the bitline pair also read by buffers on 
 
 | netlist | corner | worst setup slack (ns) | worst hold slack (ns) | failing paths | their endpoints |
 |---|---|---|---|---|---|
-| ROM column read on pc1 | tt | 7.881 | -21.853 | 2 | read1 |
-| ROM column read on pc1 | ss | 7.197 | -21.239 | 2 | read1 |
+| ROM column read on pc1 | tt | 7.881 | -21.848 | 2 | read1 |
+| ROM column read on pc1 | ss | 7.197 | -21.233 | 2 | read1 |
 
 Every failing path starts at a pc3 edge and ends at a reader of the bitlines. It crosses a bit's three_state_disable arc from WL, which OpenSTA times as a 0 to Z edge, a rising arrival, and meets the pc1 reader's hold rise_constraint, its whole PC-high time. A bit never raises a bitline, since only the bitline stage pulls one up at its own PC rise, so the arrival is false. The same arrival is what the stage's hold rise_constraint (the earliest release of the pull-down) checks, so the arc cannot simply be removed. OpenSTA reports the path before the reader as clock network delay, and an exception through the bits' BL and BL_N pins has no effect. A reader of the stage's outputs therefore fails until the library or the timing script handles this arrival.
 

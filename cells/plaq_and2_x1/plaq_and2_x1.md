@@ -37,9 +37,9 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | figure | tt (1.8 V, 25 C) | ss (1.6 V, 100 C) | ff (1.95 V, -40 C) | read from |
 |---|---|---|---|---|
 | Z to 1 delay, PC to Y / Y_N (ns) | 1.878 / 1.921 | 2.351 / 2.389 | 1.455 / 1.496 | lib/plaq_CORNER.lib |
-| Z to 0 delay, PC to Y / Y_N (ns) | 0.324 / 0.338 | 0.530 / 0.546 | 0.199 / 0.210 | lib/plaq_CORNER.lib |
-| rise transition, Y / Y_N (ns) | 2.025 / 2.043 | 1.798 / 1.833 | 2.354 / 2.369 | lib/plaq_CORNER.lib |
-| fall transition, Y / Y_N (ns) | 0.215 / 0.214 | 0.277 / 0.275 | 0.183 / 0.182 | lib/plaq_CORNER.lib |
+| Z to 0 delay, PC to Y / Y_N (ns) | 0.325 / 0.338 | 0.530 / 0.546 | 0.200 / 0.210 | lib/plaq_CORNER.lib |
+| rise transition, Y / Y_N (ns) | 2.025 / 2.046 | 1.798 / 1.833 | 2.354 / 2.369 | lib/plaq_CORNER.lib |
+| fall transition, Y / Y_N (ns) | 0.213 / 0.212 | 0.274 / 0.273 | 0.180 / 0.179 | lib/plaq_CORNER.lib |
 | setup, measured (ns) | -3.99 (A) | -2.16 (A) | -4.64 (B) | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
 | hold, falling data (ns) | 1.688 (A) | 2.221 (A) | 1.383 (A) | lib/plaq_CORNER.lib |

@@ -34,9 +34,9 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | figure | tt (1.8 V, 25 C) | ss (1.6 V, 100 C) | ff (1.95 V, -40 C) | read from |
 |---|---|---|---|---|
 | Z to 1 delay, PC to BL / BL_N (ns) | 1.381 / 1.381 | 1.649 / 1.648 | 1.150 / 1.150 | lib/plaq_CORNER.lib |
-| Z to 0 delay, PC to BL / BL_N (ns) | 0.196 / 0.196 | 0.366 / 0.367 | 0.086 / 0.086 | lib/plaq_CORNER.lib |
+| Z to 0 delay, PC to BL / BL_N (ns) | 0.196 / 0.197 | 0.366 / 0.367 | 0.086 / 0.086 | lib/plaq_CORNER.lib |
 | rise transition, BL / BL_N (ns) | 2.355 / 2.356 | 2.168 / 2.169 | 2.564 / 2.564 | lib/plaq_CORNER.lib |
-| fall transition, BL / BL_N (ns) | 0.187 / 0.187 | 0.239 / 0.238 | 0.164 / 0.164 | lib/plaq_CORNER.lib |
+| fall transition, BL / BL_N (ns) | 0.184 / 0.184 | 0.236 / 0.236 | 0.160 / 0.160 | lib/plaq_CORNER.lib |
 | setup of a pull-down, measured (ns) | -4.83 | -3.59 | -5.28 | build/charz/CORNER.json |
 | setup of a pull-down, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
 | hold, release of the pull-down (ns) | 1.640 | 2.093 | 1.358 (BL_N) | lib/plaq_CORNER.lib |

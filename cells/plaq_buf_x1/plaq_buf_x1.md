@@ -35,9 +35,9 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | figure | tt (1.8 V, 25 C) | ss (1.6 V, 100 C) | ff (1.95 V, -40 C) | read from |
 |---|---|---|---|---|
 | Z to 1 delay, PC to Y / Y_N (ns) | 1.821 / 1.821 | 2.274 / 2.275 | 1.409 / 1.409 | lib/plaq_CORNER.lib |
-| Z to 0 delay, PC to Y / Y_N (ns) | 0.184 / 0.184 | 0.354 / 0.353 | 0.076 / 0.075 | lib/plaq_CORNER.lib |
+| Z to 0 delay, PC to Y / Y_N (ns) | 0.185 / 0.184 | 0.354 / 0.353 | 0.077 / 0.077 | lib/plaq_CORNER.lib |
 | rise transition, Y / Y_N (ns) | 2.057 / 2.056 | 1.823 / 1.822 | 2.381 / 2.380 | lib/plaq_CORNER.lib |
-| fall transition, Y / Y_N (ns) | 0.165 / 0.165 | 0.200 / 0.200 | 0.146 / 0.146 | lib/plaq_CORNER.lib |
+| fall transition, Y / Y_N (ns) | 0.161 / 0.161 | 0.198 / 0.198 | 0.144 / 0.144 | lib/plaq_CORNER.lib |
 | setup, measured (ns) | -4.62 | -3.83 | -5.10 | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
 | hold, falling data (ns) | 1.684 (A) | 2.173 (A) | 1.358 (A) | lib/plaq_CORNER.lib |

@@ -35,9 +35,9 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | figure | tt (1.8 V, 25 C) | ss (1.6 V, 100 C) | ff (1.95 V, -40 C) | read from |
 |---|---|---|---|---|
 | Z to 1 delay, PC to Y / Y_N (ns) | 1.375 / 1.375 | 1.636 / 1.636 | 1.148 / 1.148 | lib/plaq_CORNER.lib |
-| Z to 0 delay, PC to Y / Y_N (ns) | 0.098 / 0.098 | 0.204 / 0.203 | 0.015 / 0.015 | lib/plaq_CORNER.lib |
+| Z to 0 delay, PC to Y / Y_N (ns) | 0.099 / 0.098 | 0.205 / 0.204 | 0.016 / 0.016 | lib/plaq_CORNER.lib |
 | rise transition, Y / Y_N (ns) | 2.364 / 2.364 | 2.186 / 2.185 | 2.569 / 2.569 | lib/plaq_CORNER.lib |
-| fall transition, Y / Y_N (ns) | 0.142 / 0.142 | 0.170 / 0.170 | 0.124 / 0.124 | lib/plaq_CORNER.lib |
+| fall transition, Y / Y_N (ns) | 0.136 / 0.136 | 0.165 / 0.165 | 0.119 / 0.119 | lib/plaq_CORNER.lib |
 | setup, measured (ns) | -5.44 | -5.03 | -5.70 | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
 | hold, falling data (ns) | 1.459 (A) | 1.741 (A) | 1.333 | lib/plaq_CORNER.lib |

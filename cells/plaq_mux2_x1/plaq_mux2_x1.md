@@ -41,9 +41,9 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | figure | tt (1.8 V, 25 C) | ss (1.6 V, 100 C) | ff (1.95 V, -40 C) | read from |
 |---|---|---|---|---|
 | Z to 1 delay, PC to Y / Y_N (ns) | 1.939 / 1.948 | 2.417 / 2.430 | 1.509 / 1.515 | lib/plaq_CORNER.lib |
-| Z to 0 delay, PC to Y / Y_N (ns) | 0.341 / 0.340 | 0.566 / 0.564 | 0.209 / 0.208 | lib/plaq_CORNER.lib |
+| Z to 0 delay, PC to Y / Y_N (ns) | 0.344 / 0.342 | 0.566 / 0.564 | 0.213 / 0.212 | lib/plaq_CORNER.lib |
 | rise transition, Y / Y_N (ns) | 2.188 / 2.213 | 2.002 / 2.033 | 2.484 / 2.504 | lib/plaq_CORNER.lib |
-| fall transition, Y / Y_N (ns) | 0.253 / 0.253 | 0.326 / 0.326 | 0.214 / 0.214 | lib/plaq_CORNER.lib |
+| fall transition, Y / Y_N (ns) | 0.251 / 0.251 | 0.323 / 0.324 | 0.211 / 0.210 | lib/plaq_CORNER.lib |
 | setup, measured (ns) | -3.94 (A0) | -2.07 (A0) | -4.60 (S_N) | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
 | hold, falling data (ns) | 1.614 (A1) | 2.188 (A1) | 1.333 | lib/plaq_CORNER.lib |

@@ -37,9 +37,9 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | figure | tt (1.8 V, 25 C) | ss (1.6 V, 100 C) | ff (1.95 V, -40 C) | read from |
 |---|---|---|---|---|
 | Z to 1 delay, PC to Y / Y_N (ns) | 1.921 / 1.878 | 2.389 / 2.351 | 1.496 / 1.455 | lib/plaq_CORNER.lib |
-| Z to 0 delay, PC to Y / Y_N (ns) | 0.338 / 0.324 | 0.546 / 0.530 | 0.210 / 0.199 | lib/plaq_CORNER.lib |
-| rise transition, Y / Y_N (ns) | 2.043 / 2.025 | 1.833 / 1.798 | 2.369 / 2.354 | lib/plaq_CORNER.lib |
-| fall transition, Y / Y_N (ns) | 0.214 / 0.215 | 0.275 / 0.277 | 0.182 / 0.183 | lib/plaq_CORNER.lib |
+| Z to 0 delay, PC to Y / Y_N (ns) | 0.338 / 0.325 | 0.546 / 0.530 | 0.210 / 0.200 | lib/plaq_CORNER.lib |
+| rise transition, Y / Y_N (ns) | 2.046 / 2.025 | 1.833 / 1.798 | 2.369 / 2.354 | lib/plaq_CORNER.lib |
+| fall transition, Y / Y_N (ns) | 0.212 / 0.213 | 0.273 / 0.274 | 0.179 / 0.180 | lib/plaq_CORNER.lib |
 | setup, measured (ns) | -3.99 (A_N) | -2.16 (A_N) | -4.64 (B_N) | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
 | hold, falling data (ns) | 1.688 (A_N) | 2.221 (A_N) | 1.381 (A_N) | lib/plaq_CORNER.lib |

@@ -37,9 +37,9 @@ Delays and transitions are the Liberty entries at 6 ns and 10 fF on PC, which th
 | figure | tt (1.8 V, 25 C) | ss (1.6 V, 100 C) | ff (1.95 V, -40 C) | read from |
 |---|---|---|---|---|
 | Z to 1 delay, PC to Y / Y_N (ns) | 1.932 / 1.932 | 2.410 / 2.410 | 1.502 / 1.502 | lib/plaq_CORNER.lib |
-| Z to 0 delay, PC to Y / Y_N (ns) | 0.342 / 0.342 | 0.551 / 0.551 | 0.212 / 0.212 | lib/plaq_CORNER.lib |
+| Z to 0 delay, PC to Y / Y_N (ns) | 0.341 / 0.342 | 0.551 / 0.551 | 0.212 / 0.212 | lib/plaq_CORNER.lib |
 | rise transition, Y / Y_N (ns) | 2.222 / 2.229 | 2.038 / 2.047 | 2.512 / 2.518 | lib/plaq_CORNER.lib |
-| fall transition, Y / Y_N (ns) | 0.208 / 0.208 | 0.259 / 0.258 | 0.177 / 0.177 | lib/plaq_CORNER.lib |
+| fall transition, Y / Y_N (ns) | 0.204 / 0.204 | 0.263 / 0.263 | 0.173 / 0.173 | lib/plaq_CORNER.lib |
 | setup, measured (ns) | -3.96 (B) | -2.09 (B) | -4.62 (A) | build/charz/CORNER.json |
 | setup, published (ns) | 0.000 | 0.000 | 0.000 | lib/plaq_CORNER.lib |
 | hold, falling data (ns) | 1.788 (B_N) | 2.305 (B_N) | 1.432 (B_N) | lib/plaq_CORNER.lib |
