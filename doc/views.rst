@@ -50,6 +50,7 @@ Its outputs take the function and its complement from the inputs present while P
 In Liberty the slice is an ``ff`` group clocked on PC whose ``next_state`` is the function of the true rails, and Y and Y_N are three-state on ``!PC``.
 The Verilog model latches the function in an always block on the PC rise and drives Y and Y_N through ``bufif1`` and ``notif1`` gates enabled by PC.
 An opposite datum that arrives while PC is high flips the outputs, because the pull-down tree overpowers the latch pfet, so the four-phase discipline forbids it.
+VPWR must reach its level before any PC rises, and no PC may rise above VPWR, because the latch pfets' diffusions on PC would forward-bias into the nwell.
 
 The ROM bits drive one bitline low while WL is high (``bufif1`` of a constant 0) and leave the other bitline undriven.
 signoff treats the undriven bitline as a port that carries no signal (``bias = "open"``), because it holds only the drain of the device whose gate is on VGND.
@@ -80,19 +81,19 @@ Timing arcs
      - measured from
    * - Z to 1
      - ``three_state_enable`` cell_rise and rise_transition from PC
-     - the recovered opposite state, so the rising output starts at 0 V, with the datum arrived early
+     - the recovered opposite state, so the rising output starts at 0 V, with the datum arrived 2 ns into a 10 ns wait (a wait as long as the PC ramp, where that is longer)
    * - Z to 0
      - ``three_state_enable`` cell_fall and fall_transition from PC
-     - the residual of the old high rail, with the datum at its published setup limit
+     - the residual of the old high rail, with the datum at its published setup limit, its rails rising with a 1 ns (20% to 80%) edge
    * - 1 to Z and 0 to Z
      - ``three_state_disable`` from the PC fall, one table for both edges
-     - the old high rail, falling with PC, reaching its residual plus 5% of the supply
+     - the old high rail, falling with PC, reaching its residual plus 5% of the supply, the residual read one quarter after PC reaches 0 V
    * - setup
      - ``setup_rising`` of every data pin
      - the recovered opposite state at the largest load, published as the larger of the measured limit and zero
    * - hold, falling data
      - ``hold_rising`` fall_constraint
-     - the earliest return of the datum rail to 00 that still holds the datum
+     - the earliest return of the datum rail to 00 that still holds the datum, at 30 fF a rail, judged at mid-hold with one rail at 90% of the supply or above and the other at 10% or below
    * - hold, rising data
      - ``hold_rising`` rise_constraint
      - the whole time that PC is high, from the 50% point of its rise to the 20% point of its fall
@@ -100,6 +101,7 @@ Timing arcs
 Rise events are taken at 50% of the supply and fall events at 20%, with rising slews from 20% to 80% and falling slews from 30% to 10%.
 A Z to 0 output starts at the residual of the old high rail, near 38% of the supply at every corner, so it never crosses 50%.
 A disable arc's transition is that of the falling PC, which the released rail follows until it floats.
+A ROM bit's arc from WL starts from a bitline at the supply on the table's load.
 The transistors take a datum up to a few nanoseconds after the PC midpoint, but the Verilog model samples at the PC rise, so a negative setup is published as zero and the datasheet gives the measured limit.
 A rail that rises while PC is high flips the slice, so its hold covers the whole high time, and OpenSTA then rejects a slice that feeds one of its own phase or of the phase before.
 
@@ -217,6 +219,7 @@ One that fails at the restrictive end has no limit inside the window, so the cha
 A rail whose absence leaves the datum latched sets no setup.
 
 Every evaluation starts from the state that the previous datum leaves: the old high rail at its residual and the internal nodes of the tree as that datum's evaluation and release left them.
+The previous datum's rails fall with the previous phase to the buffer's residual, and PC takes the table's ramp on both edges of the previous cycle.
 A constraint or enable transient therefore runs the previous datum as a preamble, with its data arriving 2 ns into a 4 ns wait and a hold of the PC ramp or 5 ns, whichever is longer, and then the quarters that decide its figures: for a constraint, the whole wait in which the new datum arrives, the PC rise and half the hold, where the outputs are read, and for an enable run the whole cycle of the new datum.
 The preamble's PC edges keep the table's ramp, because the old high rail's residual is set where it stops following the falling PC.
 
@@ -264,7 +267,7 @@ An input rail at the residual draws no charge from PC in plaq_buf_x1, because th
 
 Input-pin capacitance is the charge over the swing with PC held low.
 The capacitance of a three-state output comes from an AC analysis at the held state with the latch pfet off, because a charge over the full swing with PC low is mostly current into PC through that pfet.
-The PC pin's capacitance is the charge of one unloaded rising edge at the worst side state, divided by the swing.
+The PC pin's capacitance is the charge of one unloaded rising edge at the worst side state, at a PC transition of 2 ns, with the datum arrived 2 ns into the wait, divided by the swing.
 The ROM bits' pins are measured with WL low.
 
 ``python -m plaq.views.liberty`` writes lib/plaq_CORNER.lib from the characterisation, and ``python -m plaq.views.verilog`` writes cells/CELL/CELL.v from the tt Liberty file.
