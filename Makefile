@@ -7,7 +7,7 @@ STAGE := build/stage
 # runs a recipe line and prints its wall time, so CI shows each step
 timed = @start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: library check install layouts lef extract block characterise models datasheets commit-models test qa proofs recheck signoff pending clean
+.PHONY: library check install layouts lef extract block characterise models datasheets commit-models test qa proofs signoff pending clean
 
 # every cell has a folder under cells/, and a modelled cell keeps its Verilog model there. The ROM slice
 # is tiled from the cells by plaq.rom into build/rom, apart from the library's GDS
@@ -152,18 +152,15 @@ qa: library
 		&& $(BIN)/plaq-balance \
 		&& signoff run signoff/arrays.toml --only drc && signoff run signoff/wells.toml --only drc)
 
-# what stands in for signoff arcs on the slices: fresh ngspice runs of the tables, the four-phase chain
-# against the Verilog models, and the phases in OpenSTA; each writes its report under build/reports
+# what stands in for signoff arcs on the slices: fresh ngspice runs of the tables, the enable tables at
+# their corners on every side state, the four-phase chain against the Verilog models, and the phases in
+# OpenSTA; each writes its report under build/reports
 proofs: library
 	$(call timed,proofs,mkdir -p build/reports \
 		&& $(BIN)/python -m plaq.standin --report build/reports/standin.md \
+		&& $(BIN)/python -m plaq.charz.recheck --report build/reports/enable_recheck.md \
 		&& $(BIN)/python -m plaq.chain --corner tt ss --report build/reports/four_phase_chain.md \
 		&& $(BIN)/python -m plaq.sta --report build/reports/phase_timing.md)
-
-# the enable tables at their corners and at PC 2 ns and 3 fF, on every side state with half the
-# characteriser's step, against the committed Liberty files: a study outside make check, for its time
-recheck: library
-	$(call timed,recheck,$(BIN)/python -m plaq.charz.recheck)
 
 signoff: library
 	$(call timed,signoff,signoff run $(CONFIG))

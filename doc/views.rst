@@ -121,7 +121,7 @@ The command writes reports/standin.md and exits 1 when a figure is outside toler
 It runs the characteriser's own enable stimulus (plaq/charz/jobs.py) on the extracted netlists and on every side state, with a largest time step half the characteriser's, and its Z to 0 runs bring the data at the published setups of the same Liberty file.
 Each entry of cell_rise, rise_transition, cell_fall and fall_transition must lie within 5% or 2 ps of the slowest side state.
 The command writes reports/enable_recheck.md and exits 1 when an entry is outside tolerance and not listed under ``plan:recheck`` in signoff/pending, or when such a row lists an entry that is within tolerance.
-``make recheck`` runs it against the committed Liberty files; ``make check`` does not, for its time: its ngspice jobs took 888 s, 150 s of wall time on 6 CPUs (reports/enable_recheck.md).
+``make proofs`` runs it against the committed Liberty files after the stand-in; its ngspice jobs took 827 s, 417 s of wall time under ``taskset -c 0,1`` (reports/ci_times.md).
 
 Phase timing
 ------------

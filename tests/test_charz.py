@@ -5,7 +5,7 @@ import pytest
 
 from plaq.charz import __main__ as charz_main
 from plaq.charz import jobs, tables
-from plaq.charz.cells import EXTRACTED, LOGIC, deck
+from plaq.charz.cells import LOGIC, deck
 from plaq.charz.pool import Deck, Job, Pool
 from plaq.charz.jobs import side_label
 from plaq.charz.search import bisect, decide, pick_constraint, seeded, worst

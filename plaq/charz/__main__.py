@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from plaq.charz import jobs, tables
-from plaq.charz.cells import CELLS, LOGIC, ROM, device_current
+from plaq.charz.cells import CELLS, LOGIC, device_current
 from plaq.charz.plan import Plan
 from plaq.charz.pool import Pool, cores
 from plaq.charz.session import CharzError
@@ -14,9 +14,9 @@ from plaq.charz.tables import SCREEN_CONSTRAINTS
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_fall")
 
 # a constraint's screening deck and a cell's enable deck hold at most this many lanes, and their jobs run
-# the side states in batches of that size. ngspice evaluates every device at every time step, so a deck of many lanes costs
-# each lane the time steps of all the others: one check of plaq_mux2_x1 took 7 s on its 64-lane deck,
-# with 64 or only 8 lanes driven, against 0.4 s on a deck of 8
+# the side states in batches of that size. ngspice evaluates every device at every time step, so a deck of
+# many lanes costs each lane the time steps of all the others: one check of plaq_mux2_x1 took 7 s on its
+# 64-lane deck, with 64 or only 8 lanes driven, against 0.4 s on a deck of 8
 LANES_A_DECK = 8
 
 

@@ -29,7 +29,7 @@ On a fresh machine these two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make library` | makes a virtual environment in build/venv, installs the kit with its pinned packages, draws every cell into build/gds, writes the abstracts into build/lef, extracts every cell into build/extracted with `signoff extract`, characterises the extracted netlists at tt, ss and ff into build/charz, writes the Liberty files, the Verilog models and the slices' vectors from them into build/lib, build/verilog and build/vectors, writes the datasheets into build/datasheets, and places and routes the block into build/block |
-| `make check` | runs pytest, then the kit's QA commands on the library (plaq-grid, plaq-pins, plaq-abutment, plaq-wells, plaq-balance and signoff's DRC on the arrays that plaq-abutment and plaq-wells write), then the stand-in for signoff arcs, the four-phase chain bench and phase timing in OpenSTA (`python -m plaq.standin`, `plaq.chain`, `plaq.sta`, with their reports under build/reports), then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
+| `make check` | runs pytest, then the kit's QA commands on the library (plaq-grid, plaq-pins, plaq-abutment, plaq-wells, plaq-balance and signoff's DRC on the arrays that plaq-abutment and plaq-wells write), then the stand-in for signoff arcs, the re-simulation of the enable tables, the four-phase chain bench and phase timing in OpenSTA (`python -m plaq.standin`, `plaq.charz.recheck`, `plaq.chain`, `plaq.sta`, with their reports under build/reports), then the whole `signoff run signoff/plaq.toml`, then prints the open items of signoff/pending |
 
 Each logic slice has a four-phase bench under signoff spec (benches/phase_buf.sp, phase_and2.sp, phase_or2.sp, phase_xor2.sp, phase_mux2.sp, phase_buf2.sp and phase_bitline.sp, written by `build/venv/bin/python -m plaq.phase` from the slices' descriptions). `signoff sim signoff/plaq.toml phase_and2 --corner ss` runs one while designing, and `build/venv/bin/python -m plaq.spec_report` rewrites reports/spec.md and reports/spec_values.csv from the table and the values of the last `signoff run`. `build/venv/bin/python -m plaq.phase --report reports/phase_energy.md` runs the seven benches at tt, ss and ff outside signoff and writes their figures, among them the mean energy of a cycle whose output toggles and of one whose output repeats. The bitline stage's bench reads a column of sixteen extracted ROM bits on a met3 bitline pair with its shields, and it stands in for signoff logic and arcs on plaq_bitline_x2, because signoff logic drives input pins only and the stage's datum arrives on its inout bitlines.
 
@@ -45,7 +45,7 @@ The routed block (block/plaq_block.v) is placed and routed by block/flow.tcl in 
 
 The kit's QA commands (`plaq-grid`, `plaq-pins`, `plaq-abutment`, `plaq-wells`, `plaq-balance`) are described in doc/qa.rst, and `build/venv/bin/python -m plaq.qa.core_report` runs them over the library beside signoff's DRC and rewrites reports/core_qa.md. `build/venv/bin/plaq-balance --report reports/balance.md && build/venv/bin/python -m plaq.qa.balance_magic --cells plaq_buf_x1 plaq_and2_x1 plaq_or2_x1 plaq_xor2_x1 plaq_mux2_x1 plaq_buf_x2 plaq_bitline_x2 --report reports/balance.md` rewrites reports/balance.md. `plaq-tile` abuts slices into rows and writes the array with its phase band.
 
-`make recheck` (`build/venv/bin/python -m plaq.charz.recheck`) re-simulates the enable tables of every slice at the four corners of the table and at PC 2 ns and 3 fF, at tt, ss and ff, on every side state with half the characteriser's time step, against the committed Liberty files, and rewrites reports/enable_recheck.md. `make check` does not run it, for its time.
+`build/venv/bin/python -m plaq.charz.recheck` re-simulates the enable tables of every slice at the four corners of the table and at PC 2 ns and 3 fF, at tt, ss and ff, on every side state with half the characteriser's time step, against the committed Liberty files, and rewrites reports/enable_recheck.md.
 
 `build/venv/bin/python -m plaq.views.check` compares one delay, one setup and one output capacitance of the tt models with a second simulation (benches/models_check.sp), and the energy of one arc with the residual bench, and rewrites reports/models_check.md.
 

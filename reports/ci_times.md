@@ -153,3 +153,9 @@ A deck holds a lane for each side state, and ngspice evaluates every device of a
 `bash .ci/run` on a fresh clone of 486df5b (with plaq_bitline_x2), pinned with `taskset -c 0,1` while lighter work ran on cores 2 to 7, passed in 2257 s (37.6 minutes): apt 4 s, install 40 s, layouts 2 s, extraction 6 s, block 17 s, characterisation of the nine cells 1346 s, models 5 s, datasheets 2 s, pytest 381 s (776 passed, 5 expected failures), QA 59 s, proofs 279 s and signoff 115 s (SIGNOFF OPEN).
 
 `bash .ci/run` on a fresh clone of 8a94881 (with plaq_rom16 and signoff logic over each of its words once), pinned with `taskset -c 0,1` while four ngspice runs and signoff simulations of other work ran on cores 4 to 7, passed in 3496 s (58.3 minutes): install 36 s, layouts 4 s, extraction 6 s, block 14 s, characterisation 1632 s, pytest 508 s (799 passed, 5 expected failures), QA 89 s, proofs 368 s and signoff 827 s (SIGNOFF OPEN). That is inside the hour but past the 51 minutes that leave 15% of it, so signoff logic on the slice was replaced by benches/rom_read.sp, which reads the same words.
+
+## Every side state at every point of the enable tables
+
+`python -m plaq.charz` with every side state at every point of the enable tables, the preamble on the enable runs and their steps following the PC ramp (commit 2a45999) took 369.8 s on 8 cores with nothing else heavy running, 2803 s in jobs: setup_rise 870, setup_fall 37, hold_fall 542, enable 641, enable_fall 679, the rest 34. The same code with the whole first cycle, a fiftieth of the ramp in both runs and no preamble had taken 455.7 s and 3484 s in jobs (enable 1101, enable_fall 996); the code before the change, 1994 s in jobs (enable 652, enable_fall 87).
+
+`bash .ci/run` on a fresh clone of 859cfa9 with an empty HOME and CI=true, pinned with `taskset -c 0,1` ("cpus: 2 of 8 on this host") with nothing else heavy on the host, passed in 2350 s (39.2 minutes): apt 2 s, install 26 s, layouts 2 s, extraction 5 s, block 9 s, characterisation 1364 s (2606 s in jobs, 604 deck loads in 111 s), models 3 s, datasheets 2 s, pytest 268 s (857 passed, 5 expected failures), QA 64 s, proofs 281 s and signoff 323 s (SIGNOFF OPEN). That run's proofs step did not hold the re-simulation of the enable tables. `python -m plaq.charz.recheck` on the same build, alone under `taskset -c 0,1`, took 417 s of wall time (427 s for the whole process) and 827 s in jobs, so the proofs step with it takes about 12 minutes and the whole run about 46.
